@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------
+# benches.py  Lumped-load and probe decks from the templates
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from typing import Callable
+
+from .kit import CellView, Conventions, Subckt
+from .spice import Deck
+
+START = 50e-12          # first ramp starts after the operating point
+SETTLE_FLOOR = 0.5e-9
+STEP_FLOOR = 0.25e-12
+STEP_CEILING = 2e-12
+SETTLE_TOLERANCE = 0.02  # share of the rail an output must reach before the next edge
+
+_TOKEN = re.compile(r"@([A-Z0-9_]+)@")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Templates
+# ----------------------------------------------------------------------
+
+def template(name: str) -> dict[str, str]:
+    text = resources.files("iffy_effort").joinpath("templates", name).read_text()
+    title, _, rest = text.partition("\n")
+    sections: dict[str, str] = {}
+    for chunk in rest.split("*@section ")[1:]:
+        label, _, body = chunk.partition("\n")
+        sections[label.strip()] = body
+    sections["deck"] = title + "\n" + sections["deck"]
+    return sections
+
+
+def render(text: str, values: dict[str, object]) -> str:
+    def substitute(match: re.Match) -> str:
+        key = match.group(1)
+        if key not in values:
+            raise BenchError(f"template token @{key}@ has no value")
+        return spice_number(values[key]) if isinstance(values[key], float) else str(values[key])
+    return _TOKEN.sub(substitute, text)
+
+
+def spice_number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------
+# Conventions in SPICE terms
+# ----------------------------------------------------------------------
+
+def ramp_scale(conventions: Conventions, edge: str) -> float:
+    lower = getattr(conventions, f"slew_lower_threshold_pct_{edge}")
+    upper = getattr(conventions, f"slew_upper_threshold_pct_{edge}")
+    return conventions.slew_derate / ((upper - lower) / 100.0)
+
+
+def pin_voltage(view: CellView, conventions: Conventions, pg_name: str) -> float:
+    for pg in view.pg_pins:
+        if pg.name == pg_name:
+            if pg.voltage_name not in conventions.voltage_map:
+                raise BenchError(f"{view.name}: voltage_map has no {pg.voltage_name} for pg_pin {pg.name}")
+            return conventions.voltage_map[pg.voltage_name]
+    raise BenchError(f"{view.name} has no pg_pin {pg_name}")
+
+
+def swing(view: CellView, conventions: Conventions, pin: str) -> float:
+    power = view.pin(pin).related_power_pin
+    if power is None:
+        raise BenchError(f"{view.name} pin {pin} has no related_power_pin")
+    return pin_voltage(view, conventions, power)
+
+
+def rails(view: CellView, conventions: Conventions) -> str:
+    lines = []
+    for pg in view.pg_pins:
+        lines.append(f"v{pg.name} {pg.name} 0 {spice_number(pin_voltage(view, conventions, pg.name))}")
+    return "\n".join(lines)
+
+
+def connections(subckt: Subckt, view: CellView, nets: dict[str, str], side: dict[str, int],
+                dangling: str) -> str:
+    # Constant side pins are tied to the rail of their own related power or ground pin.
+    pg_names = {pg.name for pg in view.pg_pins}
+    out = []
+    for port in subckt.ports:
+        if port in nets:
+            out.append(nets[port])
+        elif port in pg_names:
+            out.append(port)
+        elif port in side:
+            pin = view.pin(port)
+            rail = pin.related_power_pin if side[port] else pin.related_ground_pin
+            if rail is None:
+                raise BenchError(f"{view.name} pin {port} has no related rail for level {side[port]}")
+            out.append(rail)
+        elif view.pin(port).direction == "output":
+            out.append(f"{dangling}_{port}")
+        else:
+            raise BenchError(f"{view.name} port {port} is neither driven, tied nor an output")
+    return " ".join(out)
+
+
+def header_own(corner_section: str, model_lib: Path, temperature: float) -> str:
+    return (f'.lib "{model_lib}" {corner_section}\n'
+            f".temp {spice_number(temperature)}\n"
+            ".option seed=1")
+
+
+def header_signoff(header: Path, netlist: Path) -> str:
+    return f'.include "{header}"\n.include "{netlist}"'
+
+
+def include(path: Path, folder: Path) -> str:
+    return f'.include "{os.path.relpath(path, folder)}"'
+
+
+def step_for(slew: float, conventions: Conventions) -> float:
+    ramp = slew * min(ramp_scale(conventions, "rise"), ramp_scale(conventions, "fall"))
+    return min(STEP_CEILING, max(STEP_FLOOR, ramp / 40.0))
+
+
+# ----------------------------------------------------------------------
+# Lumped-load bench
+# ----------------------------------------------------------------------
+
+@dataclass
+class Point:
+    id: str
+    slew: float         # input slew between the slew thresholds (s)
+    load: float         # output capacitance (F)
+    step: float | None = None
+
+
+@dataclass
+class ArcSpec:
+    cell: str
+    related: str
+    output: str
+    sense: str
+    side_states: list[dict[str, int]]
+
+    @property
+    def name(self) -> str:
+        return f"{self.related}-{self.output}"
+
+
+def output_edges(sense: str) -> tuple[str, str]:
+    # first edge follows the rising input, second the falling one
+    if sense == "negative_unate":
+        return "fall", "rise"
+    if sense == "positive_unate":
+        return "rise", "fall"
+    raise BenchError(f"the lumped bench has no input edge for a {sense} arc")
+
+
+def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, view: CellView,
+                subckt: Subckt, arc: ArcSpec, points: list[Point], header: str,
+                out_slew: Callable[[float, float], float]) -> Deck:
+    parts = template("lumped.sp")
+    vin = swing(view, conventions, arc.related)
+    vout = swing(view, conventions, arc.output)
+    edge1, edge2 = output_edges(arc.sense)
+    scale_rise = ramp_scale(conventions, "rise")
+    scale_fall = ramp_scale(conventions, "fall")
+    states = arc.side_states or [{}]
+
+    # cells
+    duts = []
+    for index, side in enumerate(states):
+        nets = {arc.related: "rel", arc.output: f"out{index}"}
+        duts.append(render(parts["dut"], {
+            "STATE": index, "CELL": view.name,
+            "CONNECTIONS": connections(subckt, view, nets, side, f"open{index}")}))
+
+    # points
+    blocks = []
+    measures: dict[str, list[str]] = {}
+    for point in points:
+        ramp_rise = point.slew * scale_rise
+        ramp_fall = point.slew * scale_fall
+        wait = ramp_rise + max(SETTLE_FLOOR, 3.0 * out_slew(point.slew, point.load))
+        fall_start = START + ramp_rise + wait
+        settle = fall_start + ramp_fall + wait
+        stop = settle + 5e-12
+        step = point.step or step_for(point.slew, conventions)
+        lines = []
+        names = []
+        for index in range(len(states)):
+            lines.append(render(parts["measure"], {
+                "STATE": index, "POINT": point.id, "EDGE1": edge1, "EDGE2": edge2,
+                "VIN_RISE": vin * conventions.input_threshold_pct_rise / 100,
+                "VIN_FALL": vin * conventions.input_threshold_pct_fall / 100,
+                "VOUT1": vout * getattr(conventions, f"output_threshold_pct_{edge1}") / 100,
+                "VOUT2": vout * getattr(conventions, f"output_threshold_pct_{edge2}") / 100,
+                "SLEW1_FROM": slew_from(conventions, edge1, vout),
+                "SLEW1_TO": slew_to(conventions, edge1, vout),
+                "SLEW2_FROM": slew_from(conventions, edge2, vout),
+                "SLEW2_TO": slew_to(conventions, edge2, vout),
+                "SETTLE1": fall_start, "SETTLE2": settle}).rstrip("\n"))
+            names += [f"d{index}_{edge1}", f"s{index}_{edge1}", f"v{index}_1",
+                      f"d{index}_{edge2}", f"s{index}_{edge2}", f"v{index}_2"]
+        measures[point.id] = names
+        blocks.append(render(parts["point"], {
+            "SLEW": point.slew, "LOAD": point.load, "WAIT": wait, "STEP": step, "STOP": stop,
+            "MEASURES": "\n".join(lines)}).rstrip("\n"))
+
+    text = render(parts["deck"], {
+        "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner,
+        "HEADER": header, "RAMP_RISE": scale_rise, "RAMP_FALL": scale_fall,
+        "RAILS": rails(view, conventions), "START": START, "VIN": vin,
+        "DUTS": "\n".join(d.rstrip("\n") for d in duts), "POINTS": "\n".join(blocks)})
+    return Deck(name=name, text=text, measures=measures, folder=folder)
+
+
+def slew_from(conventions: Conventions, edge: str, vout: float) -> float:
+    if edge == "rise":
+        return vout * conventions.slew_lower_threshold_pct_rise / 100
+    return vout * conventions.slew_upper_threshold_pct_fall / 100
+
+
+def slew_to(conventions: Conventions, edge: str, vout: float) -> float:
+    if edge == "rise":
+        return vout * conventions.slew_upper_threshold_pct_rise / 100
+    return vout * conventions.slew_lower_threshold_pct_fall / 100
+
+
+def lumped_values(values: dict[str, dict[str, float]], point: Point, sense: str, states: int,
+                  vout: float, conventions: Conventions, where: str) -> dict[str, tuple[float, float, int]]:
+    """Delay and slew per output edge, from the slowest side state."""
+    edge1, edge2 = output_edges(sense)
+    got = values[point.id]
+    rails_at = {edge1: 0.0 if edge1 == "fall" else vout, edge2: 0.0 if edge2 == "fall" else vout}
+    out: dict[str, tuple[float, float, int]] = {}
+    for edge, settle in ((edge1, "1"), (edge2, "2")):
+        best = None
+        for index in range(max(states, 1)):
+            level = got[f"v{index}_{settle}"]
+            if abs(level - rails_at[edge]) > SETTLE_TOLERANCE * vout:
+                raise BenchError(f"{where}: point {point.id} state {index} output sits at {level:.3f} V "
+                                 f"before the next edge, so the window is too short")
+            delay = got[f"d{index}_{edge}"]
+            slew = got[f"s{index}_{edge}"] / conventions.slew_derate
+            if best is None or delay > best[0]:
+                best = (delay, slew, index)
+        out[edge] = best
+    return out
+
+
+# ----------------------------------------------------------------------
+# Probe deck: input capacitance and steady-slew chains
+# ----------------------------------------------------------------------
+
+PROBE_SLEW = 40e-12
+CHAIN_STAGES = 4
+
+
+@dataclass
+class ChainSpec:
+    id: str
+    arc: ArcSpec
+    fanout: int
+    side: dict[str, int]
+
+
+def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, view: CellView,
+               subckt: Subckt, cin_pins: dict[str, dict[str, int]], chains: list[ChainSpec],
+               header: str, window: float) -> Deck:
+    parts = template("probe.sp")
+    scale_rise = ramp_scale(conventions, "rise")
+    scale_fall = ramp_scale(conventions, "fall")
+    rise_end = START + PROBE_SLEW * scale_rise
+    fall_start = rise_end + window
+    fall_end = fall_start + PROBE_SLEW * scale_fall
+    settle = fall_end + window
+    stop = settle + 5e-12
+    blocks: list[str] = []
+    lines: list[str] = []
+    measures: dict[str, list[str]] = {}
+
+    def source(node: str, vin: float) -> None:
+        blocks.append(render(parts["source"], {
+            "NODE": node, "START": START, "RISE_END": rise_end, "FALL_START": fall_start,
+            "FALL_END": fall_end, "VIN": vin}).rstrip("\n"))
+
+    def instance(label: str, nets: dict[str, str], side: dict[str, int]) -> None:
+        blocks.append(render(parts["instance"], {
+            "NAME": label, "CELL": view.name,
+            "CONNECTIONS": connections(subckt, view, nets, side, f"open_{label}")}).rstrip("\n"))
+
+    # input capacitance, one cell per input pin
+    for pin, side in cin_pins.items():
+        node = f"cin_{pin}"
+        source(node, swing(view, conventions, pin))
+        instance(f"cin_{pin}", {pin: node}, side)
+        lines.append(render(parts["cin_measure"], {
+            "ID": f"cin_{pin}", "NODE": node, "FROM1": START - 10e-12, "TO1": fall_start - 10e-12,
+            "FROM2": fall_start - 10e-12, "TO2": stop - 10e-12}).rstrip("\n"))
+        measures[f"cin_{pin}"] = ["q_rise", "q_fall"]
+
+    # chains of like cells, every stage loaded by real inputs
+    for chain in chains:
+        arc = chain.arc
+        node = lambda stage: f"{chain.id}_n{stage}"
+        source(node(0), swing(view, conventions, arc.related))
+        for stage in range(CHAIN_STAGES):
+            instance(f"{chain.id}_s{stage}", {arc.related: node(stage), arc.output: node(stage + 1)}, chain.side)
+            extra = chain.fanout if stage == CHAIN_STAGES - 1 else chain.fanout - 1
+            for copy in range(extra):
+                instance(f"{chain.id}_l{stage}_{copy}", {arc.related: node(stage + 1)}, chain.side)
+        vout = swing(view, conventions, arc.output)
+        for stage in range(CHAIN_STAGES - 1, CHAIN_STAGES + 1):
+            ident = f"{chain.id}_{stage}"
+            lines.append(render(parts["chain_measure"], {
+                "ID": ident, "NODE": node(stage),
+                "LOW_RISE": vout * conventions.slew_lower_threshold_pct_rise / 100,
+                "UP_RISE": vout * conventions.slew_upper_threshold_pct_rise / 100,
+                "UP_FALL": vout * conventions.slew_upper_threshold_pct_fall / 100,
+                "LOW_FALL": vout * conventions.slew_lower_threshold_pct_fall / 100,
+                "SETTLE1": fall_start, "SETTLE2": settle}).rstrip("\n"))
+            measures[ident] = ["slew_rise", "slew_fall", "v_1", "v_2"]
+
+    text = render(parts["deck"], {
+        "CELL": view.name, "CORNER": corner, "HEADER": header, "RAILS": rails(view, conventions),
+        "BLOCKS": "\n".join(blocks), "STEP": step_for(PROBE_SLEW, conventions), "STOP": stop,
+        "MEASURES": "\n".join(lines)})
+    return Deck(name=name, text=text, measures=measures, folder=folder)
+
+
+def chain_settled(level: float, vout: float) -> bool:
+    return min(abs(level), abs(level - vout)) <= SETTLE_TOLERANCE * vout

@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------
+# fit.py  Logical-effort and written-model fits per arc and edge
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import lmfit
+import numpy as np
+
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+FIRST_KNOT = 10e-12
+SLEW_MARGIN = 1.2
+LOAD_FLOOR = 0.5e-15
+FIT_FANOUTS = (1.0, 2.0, 4.0, 8.0)
+HELDOUT_FANOUTS = (3.0, 5.0, 6.0, 7.0)
+
+# Powers of h in the written model: a cubic in sqrt(h).  The h**1.5 term was
+# added when the load axis was taken down to LOAD_FLOOR, because the form
+# A + B h + E sqrt(h) then missed the held-out bound on output slews.
+POWERS = (0.0, 0.5, 1.0, 1.5)
+DOMAIN_TOLERANCE = 1e-6
+
+
+class FitError(Exception):
+    pass
+
+
+def bound(value: float) -> float:
+    return max(BOUND_SHARE * abs(value), BOUND_FLOOR)
+
+
+def ratio(model: float, measured: float) -> float:
+    return abs(model - measured) / bound(measured)
+
+
+def worst(rows: list[dict], key: str = "ratio") -> dict:
+    if not rows:
+        raise FitError("no rows to pick a worst from")
+    best = rows[0]
+    for row in rows[1:]:
+        if row[key] > best[key]:
+            best = row
+    return best
+
+
+# ----------------------------------------------------------------------
+# Domain and point rules
+# ----------------------------------------------------------------------
+
+def slew_knots(steady_slew: float) -> list[float]:
+    if not steady_slew > 0:
+        raise FitError(f"steady slew {steady_slew} is not positive")
+    top = SLEW_MARGIN * steady_slew
+    knots = [FIRST_KNOT]
+    while knots[-1] < top * (1 - DOMAIN_TOLERANCE):
+        knots.append(knots[-1] * 2)
+    return knots
+
+
+def geometric_midpoints(values: list[float]) -> list[float]:
+    return [math.sqrt(a * b) for a, b in zip(values, values[1:])]
+
+
+def fanouts(h_floor: float, h_top: float) -> tuple[list[float], list[float]]:
+    """Fitted and held-out electrical efforts for one arc."""
+    if not 0 < h_floor < 1:
+        raise FitError(f"load floor h = {h_floor:.3g} is not below fanout 1")
+    if h_top < FIT_FANOUTS[-1] * (1 - DOMAIN_TOLERANCE):
+        raise FitError(f"load axis top h = {h_top:.3g} is below fanout 8")
+    fitted = [h_floor, *FIT_FANOUTS]
+    while fitted[-1] * 2 < h_top * (1 - DOMAIN_TOLERANCE):
+        fitted.append(fitted[-1] * 2)
+    if h_top > fitted[-1] * (1 + DOMAIN_TOLERANCE):
+        fitted.append(h_top)
+    held = [math.sqrt(h_floor), *HELDOUT_FANOUTS, *geometric_midpoints(fitted[4:])]
+    return fitted, sorted(held)
+
+
+@dataclass
+class Sample:
+    role: str           # fit, heldout
+    slew: float
+    h: float
+
+
+def samples(knots: list[float], fitted: list[float], held: list[float]) -> list[Sample]:
+    out = [Sample("fit", t, h) for t in knots for h in fitted]
+    out += [Sample("heldout", t, h) for t in knots for h in held]
+    out += [Sample("heldout", t, h) for t in geometric_midpoints(knots) for h in sorted(fitted + held)]
+    return out
+
+
+# ----------------------------------------------------------------------
+# Written model
+# ----------------------------------------------------------------------
+
+@dataclass
+class Model:
+    knots: list[float]
+    coefficients: list[list[float]]     # per knot, per power of h
+    h_range: tuple[float, float]
+    errors: list[list[float]] = field(default_factory=list)   # standard errors, same shape
+
+    def terms(self, slew: float) -> np.ndarray:
+        self.check(slew, None)
+        table = np.asarray(self.coefficients)
+        return np.array([np.interp(slew, self.knots, table[:, j]) for j in range(table.shape[1])])
+
+    def check(self, slew: float, h: float | None) -> None:
+        low, high = self.knots[0], self.knots[-1]
+        if not low * (1 - DOMAIN_TOLERANCE) <= slew <= high * (1 + DOMAIN_TOLERANCE):
+            raise FitError(f"slew {slew * 1e12:.2f} ps lies outside the fitted {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+        if h is not None and not self.h_range[0] * (1 - DOMAIN_TOLERANCE) <= h <= self.h_range[1] * (1 + DOMAIN_TOLERANCE):
+            raise FitError(f"fanout {h:.3g} lies outside the fitted {self.h_range[0]:.3g} to {self.h_range[1]:.3g}")
+
+    def __call__(self, slew: float, h: float) -> float:
+        self.check(slew, h)
+        return float(self.terms(slew) @ np.array([h ** p for p in POWERS]))
+
+    def tangent(self, slew: float, h: float) -> tuple[float, float]:
+        """Slope and intercept of the tangent in h at (slew, h)."""
+        terms = self.terms(slew)
+        slope = float(sum(c * p * h ** (p - 1) for c, p in zip(terms, POWERS) if p))
+        return slope, self(slew, h) - slope * h
+
+    def to_json(self) -> dict:
+        return {"knots": self.knots, "coefficients": self.coefficients, "h_range": list(self.h_range),
+                "powers": list(POWERS), "errors": self.errors}
+
+    @classmethod
+    def from_json(cls, data: dict) -> "Model":
+        if tuple(data["powers"]) != POWERS:
+            raise FitError(f"model powers {data['powers']} differ from this version's {list(POWERS)}")
+        return cls(list(data["knots"]), [list(row) for row in data["coefficients"]],
+                   tuple(data["h_range"]), [list(row) for row in data.get("errors", [])])
+
+
+def fit_model(points: list[tuple[float, float, float]], knots: list[float]) -> Model:
+    """Fit the written model to (slew, h, value) points that lie on the knots."""
+    params = lmfit.Parameters()
+    for k in range(len(knots)):
+        for j in range(len(POWERS)):
+            params.add(f"c{k}_{j}", value=0.0)
+    slews = np.array([p[0] for p in points])
+    hs = np.array([p[1] for p in points])
+    values = np.array([p[2] for p in points])
+    scale = np.array([bound(v) for v in values])
+    basis = np.stack([hs ** p for p in POWERS], axis=1)
+    weights = _hat_weights(slews, knots)
+    if not np.all(weights.sum(axis=1) > 0):
+        raise FitError("a fit point lies outside the knots")
+    for k in range(len(knots)):
+        if np.count_nonzero(weights[:, k] > 0.5) < len(POWERS):
+            raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {len(POWERS)} fit points")
+
+    def residual(p: lmfit.Parameters) -> np.ndarray:
+        table = np.array([[p[f"c{k}_{j}"].value for j in range(len(POWERS))] for k in range(len(knots))])
+        model = np.sum((weights @ table) * basis, axis=1)
+        return (model - values) / scale
+
+    result = lmfit.minimize(residual, params, method="leastsq")
+    table = [[result.params[f"c{k}_{j}"].value for j in range(len(POWERS))] for k in range(len(knots))]
+    errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(POWERS))] for k in range(len(knots))]
+    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors)
+
+
+def _hat_weights(slews: np.ndarray, knots: list[float]) -> np.ndarray:
+    weights = np.zeros((len(slews), len(knots)))
+    for k in range(len(knots)):
+        unit = np.zeros(len(knots))
+        unit[k] = 1.0
+        weights[:, k] = np.interp(slews, knots, unit, left=0.0, right=0.0)
+    for i, slew in enumerate(slews):
+        if abs(slew - knots[0]) <= knots[0] * DOMAIN_TOLERANCE:
+            weights[i, :] = 0.0
+            weights[i, 0] = 1.0
+        if abs(slew - knots[-1]) <= knots[-1] * DOMAIN_TOLERANCE:
+            weights[i, :] = 0.0
+            weights[i, -1] = 1.0
+    return weights
+
+
+# ----------------------------------------------------------------------
+# Textbook logical-effort fit
+# ----------------------------------------------------------------------
+
+@dataclass
+class Effort:
+    slope: float        # tau * g (s)
+    intercept: float    # tau * p (s)
+    k: float            # slew term, dimensionless
+    m: float            # slew term per unit fanout
+    slope_error: float = 0.0
+    intercept_error: float = 0.0
+
+    def __call__(self, slew: float, h: float) -> float:
+        return self.slope * h + self.intercept + (self.k + self.m * h) * slew
+
+    def to_json(self) -> dict:
+        return dict(self.__dict__)
+
+
+def fit_effort(points: list[tuple[float, float, float]]) -> Effort:
+    if len(points) < 4:
+        raise FitError(f"the logical-effort fit needs 4 points, got {len(points)}")
+    slews = np.array([p[0] for p in points])
+    hs = np.array([p[1] for p in points])
+    values = np.array([p[2] for p in points])
+    scale = np.array([bound(v) for v in values])
+    params = lmfit.Parameters()
+    params.add("slope", value=1e-11)
+    params.add("intercept", value=1e-11)
+    params.add("k", value=0.1)
+    params.add("m", value=0.0)
+
+    def residual(p: lmfit.Parameters) -> np.ndarray:
+        model = p["slope"] * hs + p["intercept"] + (p["k"] + p["m"] * hs) * slews
+        return (model - values) / scale
+
+    result = lmfit.minimize(residual, params, method="leastsq")
+    p = result.params
+    return Effort(p["slope"].value, p["intercept"].value, p["k"].value, p["m"].value,
+                  p["slope"].stderr or 0.0, p["intercept"].stderr or 0.0)
+
+
+def effort_fails_above(effort: Effort, points: list[tuple[float, float, float]]) -> float | None:
+    """Lowest input slew at which the textbook fit misses the bound, or None."""
+    misses = [slew for slew, h, value in points if ratio(effort(slew, h), value) > 1.0]
+    return min(misses) if misses else None
+
+
+def tau_from(reference_rise: Effort, reference_fall: Effort) -> float:
+    return 0.5 * (reference_rise.slope + reference_fall.slope)

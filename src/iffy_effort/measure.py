@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------
+# measure.py  Measurement tables in SI units
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import csv
+import math
+from pathlib import Path
+
+COLUMNS = ["cell", "arc", "edge", "corner", "context", "stage", "h", "t_in", "delay", "slew",
+           "load", "role", "state", "deck"]
+NUMERIC = {"stage": int, "h": float, "t_in": float, "delay": float, "slew": float, "load": float,
+           "state": int}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def write_rows(path: Path, rows: list[dict]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    with temporary.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            missing = [c for c in COLUMNS if c not in row]
+            if missing:
+                raise MeasureError(f"{path}: row lacks {', '.join(missing)}")
+            writer.writerow({c: _text(row[c]) for c in COLUMNS})
+    temporary.replace(path)
+
+
+def read_rows(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise MeasureError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
+        rows = []
+        for number, raw in enumerate(reader, start=2):
+            row = dict(raw)
+            for column, kind in NUMERIC.items():
+                try:
+                    row[column] = kind(raw[column])
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}:{number}: {column} is {raw[column]!r}")
+                if kind is float and not math.isfinite(row[column]):
+                    raise MeasureError(f"{path}:{number}: {column} is not finite")
+            rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no measurement")
+    return rows
+
+
+def _text(value: object) -> str:
+    if isinstance(value, float):
+        return repr(value)
+    return str(value)

@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------
+# spice.py  ngspice runs, run folders and the result cache
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+NGSPICE = "ngspice"
+SPICEINIT = "set num_threads=1\n"
+DONE = "iffy done"
+
+# .include FILE, or .lib FILE SECTION (a one-word .lib opens a section)
+_INCLUDE = re.compile(r"^[ \t]*\.(?:include[ \t]+|lib[ \t]+(?=\S+[ \t]+\S))(\"[^\"]+\"|'[^']+'|\S+)",
+                      re.IGNORECASE | re.MULTILINE)
+_RESULT = re.compile(r"^iffy (\S+) (\S+) ?(.*)$", re.MULTILINE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str                       # run folder name, unique within a corner
+    text: str
+    measures: dict[str, list[str]]  # point id -> measure names every run must return
+    folder: Path | None = None
+
+
+@dataclass
+class Result:
+    deck: Deck
+    key: str
+    log: str
+    cached: bool
+    values: dict[str, dict[str, float]] = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------
+# Tool version and included files
+# ----------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    if shutil.which(NGSPICE) is None:
+        raise SpiceError(f"{NGSPICE} is not on PATH")
+    out = subprocess.run([NGSPICE, "--version"], capture_output=True, text=True).stdout
+    for line in out.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SpiceError(f"cannot read the version of {NGSPICE}: {out[:200]!r}")
+
+
+def included_files(text: str, folder: Path) -> list[Path]:
+    seen: list[Path] = []
+    pending = [(text, folder)]
+    while pending:
+        body, base = pending.pop()
+        for match in _INCLUDE.finditer(body):
+            name = os.path.expandvars(match.group(1).strip("\"'"))
+            path = (base / name).resolve()
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise SpiceError(f"included file {path} is missing")
+            seen.append(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return sorted(seen)
+
+
+@lru_cache(maxsize=4096)
+def _file_hash(path: Path, size: int, mtime: float) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def cache_key(text: str, folder: Path) -> str:
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    for path in included_files(text, folder):
+        stat = path.stat()
+        digest.update(_file_hash(path, stat.st_size, stat.st_mtime).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+# ----------------------------------------------------------------------
+# Log parsing
+# ----------------------------------------------------------------------
+
+def parse_log(log: str, deck: Deck, where: str) -> dict[str, dict[str, float]]:
+    if DONE not in log:
+        raise SpiceError(f"{where}: the ngspice log is truncated (no '{DONE}' line)")
+    values: dict[str, dict[str, float]] = {}
+    for point, name, text in _RESULT.findall(log):
+        if point == "done":
+            continue
+        try:
+            number = float(text)
+        except ValueError:
+            raise SpiceError(f"{where}: measure {name} of point {point} failed ({text.strip() or 'no value'})")
+        if not math.isfinite(number):
+            raise SpiceError(f"{where}: measure {name} of point {point} is not finite ({text.strip()})")
+        values.setdefault(point, {})[name] = number
+    for point, names in deck.measures.items():
+        for name in names:
+            if name not in values.get(point, {}):
+                raise SpiceError(f"{where}: measure {name} of point {point} is missing from the log")
+    return values
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def prepare_folder(folder: Path) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def run_deck(deck: Deck, cache: Path | None) -> Result:
+    folder = deck.folder
+    if folder is None:
+        raise SpiceError(f"deck {deck.name} has no run folder")
+    prepare_folder(folder)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck.text)
+    key = cache_key(deck.text, folder)
+
+    cached_log = cache / f"{key}.out" if cache is not None else None
+    if cached_log is not None and cached_log.is_file():
+        log = cached_log.read_text()
+        return Result(deck, key, log, True, parse_log(log, deck, f"{deck_path} (cached {cached_log.name})"))
+
+    proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "ngspice.out").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"{deck_path}: ngspice exited with {proc.returncode}")
+    values = parse_log(log, deck, str(deck_path))
+    if cached_log is not None:
+        cache.mkdir(parents=True, exist_ok=True)
+        temporary = cached_log.with_suffix(".tmp")
+        temporary.write_text(log)
+        temporary.replace(cached_log)
+    return Result(deck, key, log, False, values)
+
+
+def run_all(decks: list[Deck], cache: Path | None, jobs: int | None = None) -> list[Result]:
+    jobs = jobs or os.cpu_count() or 1
+    if jobs == 1 or len(decks) <= 1:
+        return [run_deck(deck, cache) for deck in decks]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda deck: run_deck(deck, cache), decks))
