@@ -70,13 +70,17 @@ def fanouts(h_floor: float, h_top: float) -> tuple[list[float], list[float]]:
         raise FitError(f"load floor h = {h_floor:.3g} is not below fanout 1")
     if h_top < FIT_FANOUTS[-1] * (1 - DOMAIN_TOLERANCE):
         raise FitError(f"load axis top h = {h_top:.3g} is below fanout 8")
-    fitted = [h_floor, *FIT_FANOUTS]
-    while fitted[-1] * 2 < h_top * (1 - DOMAIN_TOLERANCE):
-        fitted.append(fitted[-1] * 2)
-    if h_top > fitted[-1] * (1 + DOMAIN_TOLERANCE):
-        fitted.append(h_top)
-    held = [math.sqrt(h_floor), *HELDOUT_FANOUTS, *geometric_midpoints(fitted[4:])]
-    return fitted, sorted(held)
+    # below fanout 1 the fitted loads halve down to the floor
+    low = [h_floor]
+    while low[-1] * 2 * math.sqrt(2) <= 1 + DOMAIN_TOLERANCE:
+        low.append(2.0 ** math.floor(math.log2(low[-1] * 2 * math.sqrt(2))))
+    high = [*FIT_FANOUTS]
+    while high[-1] * 2 < h_top * (1 - DOMAIN_TOLERANCE):
+        high.append(high[-1] * 2)
+    if h_top > high[-1] * (1 + DOMAIN_TOLERANCE):
+        high.append(h_top)
+    held = [*geometric_midpoints(low + [1.0]), *HELDOUT_FANOUTS, *geometric_midpoints(high[3:])]
+    return low + high, sorted(held)
 
 
 @dataclass

@@ -496,9 +496,11 @@ def lef_area(cell: str, kit: str | None = None) -> float:
 # ----------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------
-def subckt(cell: str, kit: str | None = None) -> Subckt:
+def subckt(cell: str, kit: str | None = None, path: Path | None = None) -> Subckt:
     name = full_name(cell)
-    path = spice_path(kit)
+    path = Path(path) if path is not None else spice_path(kit)
+    if not path.is_file():
+        raise KitError(f"netlist {path} is missing")
     text = path.read_text(errors="replace")
     start = re.search(r"^\.subckt\s+" + re.escape(name) + r"(?=\s)", text, re.M | re.I)
     if start is None:

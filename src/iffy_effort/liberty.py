@@ -9,6 +9,7 @@ from pathlib import Path
 from typing import Callable, Sequence
 
 from iffy_effort import kit
+from iffy_effort.fit import bound
 
 
 class LibertyError(Exception):
@@ -128,17 +129,10 @@ def table_from(function: Function, axis_1: Sequence[float],
 # ----------------------------------------------------------------------
 # Axis refinement
 # ----------------------------------------------------------------------
-RELATIVE_BOUND = 0.05
-FLOOR_BOUND = 2e-12                 # s
-
 # A centre point splits both axes only when it is clearly worse than the
 # edge midpoints. A function of one variable gives equal centre and edge
 # errors, and rounding alone would then add points to the other axis.
 CENTRE_MARGIN = 1e-6
-
-
-def bound(value: float) -> float:
-    return max(RELATIVE_BOUND * abs(value), FLOOR_BOUND)
 
 
 @dataclass

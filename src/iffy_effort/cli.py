@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# cli.py  iffy-effort command line
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from . import benches, emit, fit, flow, heldout, kit, liberty, logic, measure, spice
+
+ERRORS = (benches.BenchError, emit.EmitError, fit.FitError, flow.FlowError, heldout.HeldoutError,
+          kit.KitError, liberty.LibertyError, logic.LogicError, measure.MeasureError, spice.SpiceError)
+NOT_BUILT = ("chain", "compare", "findings")
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="iffy-effort")
+    top.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
+    top.add_argument("--kit", default=None, help="kit under $PDK_ROOT (default $PDK, else sky130A)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("fit", help="characterise and fit cells")
+    command.add_argument("--cells", type=Path, required=True, help="file with one cell per line")
+    command.add_argument("--corners", default="tt", help="comma-separated corners (tt, ss, ff)")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+
+    command = commands.add_parser("emit-lib", help="write the Liberty of one corner")
+    command.add_argument("--corner", required=True)
+    command.add_argument("-o", "--out", type=Path, default=Path("build"))
+
+    command = commands.add_parser("heldout", help="held-out points afresh, under signoff")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+
+    for name in NOT_BUILT:
+        command = commands.add_parser(name, help="not built yet")
+        command.add_argument("rest", nargs=argparse.REMAINDER)
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    args = parser().parse_args(argv)
+    if args.command in NOT_BUILT:
+        print(f"iffy-effort {args.command}: not built yet", file=sys.stderr)
+        return 2
+    try:
+        if args.command == "fit":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            flow.characterise(flow.read_cell_list(args.cells), corners, args.build, args.jobs, args.kit)
+            for corner in corners:
+                print((args.build / "fit" / corner / "summary.txt").read_text(), end="")
+            return 0
+        if args.command == "emit-lib":
+            command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)
+            path, left_out = emit.emit(args.build, args.corner, args.out, command, args.kit)
+            print(f"wrote {path}")
+            for line in left_out:
+                print(f"left out {line}")
+            return 0
+        if args.command == "heldout":
+            return heldout.from_environment(args.cell, args.build, args.jobs)
+    except ERRORS as error:
+        print(f"iffy-effort {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# emit.py  Liberty library from the lumped fits of a corner
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import fit, kit, liberty
+
+CELL_ATTRIBUTES = ("always_on", "cell_footprint")
+TABLE_MODELS = {
+    "cell_rise": ("rise", "delay"),
+    "cell_fall": ("fall", "delay"),
+    "rise_transition": ("rise", "slew"),
+    "fall_transition": ("fall", "slew"),
+}
+
+
+class EmitError(Exception):
+    pass
+
+
+def load_fit(build: Path, corner: str) -> dict:
+    path = build / "fit" / corner / "model.json"
+    if not path.is_file():
+        raise EmitError(f"{path} is missing; run iffy-effort fit first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise EmitError(f"{path} is not JSON: {error}")
+    if data.get("corner") != corner:
+        raise EmitError(f"{path} holds corner {data.get('corner')!r}, not {corner}")
+    return data
+
+
+def arc_tables(arc: dict) -> liberty.TimingGroup:
+    cin = arc["cin"]
+    models = {name: fit.Model.from_json(arc["edges"][edge][quantity]["model"])
+              for name, (edge, quantity) in TABLE_MODELS.items()}
+    functions = [lambda slew, load, m=model: m(slew, load / cin) for model in models.values()]
+    slews, loads = liberty.refine_axes(functions, arc["knots"], [h * cin for h in arc["fitted_h"]])
+    tables = {name: liberty.table_from(f, slews, loads) for name, f in zip(models, functions)}
+    return liberty.TimingGroup(related_pin=arc["related"], timing_sense=arc["sense"],
+                               timing_type=arc["timing_type"], **tables)
+
+
+def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
+    top_slew = max(arc["knots"][-1] for arc in cell["arcs"])
+    inputs = []
+    for pin in view.inputs:
+        if pin.name not in cell["cin"]:
+            raise EmitError(f"{name} pin {pin.name} has no measured capacitance")
+        inputs.append(liberty.InputPin(pin.name, cell["cin"][pin.name], pin.related_power_pin,
+                                       pin.related_ground_pin, max_transition=top_slew))
+    outputs = []
+    for pin in view.outputs:
+        arcs = [arc for arc in cell["arcs"] if arc["output"] == pin.name]
+        if not arcs:
+            raise EmitError(f"{name} output {pin.name} has no characterised arc")
+        outputs.append(liberty.OutputPin(
+            name=pin.name, function=pin.function, related_power_pin=pin.related_power_pin,
+            related_ground_pin=pin.related_ground_pin,
+            max_capacitance=max(arc["load_top"] for arc in arcs), max_transition=top_slew,
+            timing=[arc_tables(arc) for arc in arcs],
+            power_down_function=pin.attributes.get("power_down_function")))
+    attributes = {k: v for k, v in view.attributes.items() if k in CELL_ATTRIBUTES}
+    return liberty.LibCell(name=name, area=view.area, pg_pins=view.pg_pins, inputs=inputs,
+                           outputs=outputs, latch=view.latch, attributes=attributes)
+
+
+def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None = None) -> tuple[Path, list[str]]:
+    data = load_fit(build, corner)
+    conventions = kit.read_conventions(corner, kit_name)
+    names = list(data["cells"])
+    views = kit.read_cells(corner, names, kit_name)
+    smallest = min(c for cell in data["cells"].values() for c in cell["cin"].values())
+    if not fit.LOAD_FLOOR < smallest:
+        raise EmitError(f"the load axis starts at {fit.LOAD_FLOOR * 1e15:.2f} fF, not below the smallest "
+                        f"input capacitance {smallest * 1e15:.2f} fF")
+
+    cells = []
+    left_out = []
+    for name, cell in data["cells"].items():
+        if cell["passed"]:
+            cells.append(lib_cell(name, cell, views[name]))
+        else:
+            left_out.append(f"{name}/{corner}: held-out worst {cell['heldout_worst']:.2f} of the bound")
+    if not cells:
+        raise EmitError(f"no cell at {corner} passed its held-out bound")
+
+    library = f"iffy_effort_{corner}"
+    path = out / "lib" / corner / f"{library}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    comment = [
+        f"{library}: written by iffy-effort emit-lib from build/fit/{corner}/model.json",
+        f"command: {command}",
+        f"Tables are the fitted lumped-load model of the project's own ngspice runs",
+        f"({data['ngspice']}, kit Liberty {conventions.library} for the header).",
+    ]
+    liberty.write_library(path, library, conventions, cells, comment)
+    (path.parent / "left_out.txt").write_text("".join(line + "\n" for line in left_out))
+    return path, left_out

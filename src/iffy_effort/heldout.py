@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------
+# heldout.py  Held-out points simulated afresh against the fit
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from . import benches, emit, fit, kit, spice
+from .benches import ArcSpec, Point
+from .flow import EDGES, QUANTITIES
+
+
+class HeldoutError(Exception):
+    pass
+
+
+def arc_points(arc: dict) -> list[Point]:
+    points = []
+    for index, sample in enumerate(fit.samples(arc["knots"], arc["fitted_h"], arc["heldout_h"])):
+        if sample.role == "heldout":
+            points.append(Point(f"h{index}", sample.slew, sample.h * arc["cin"]))
+    return points
+
+
+def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder: Path,
+        jobs: int | None = None, kit_name: str | None = None) -> tuple[float, list[str]]:
+    data = emit.load_fit(build, corner)
+    name = kit.full_name(cell)
+    if name not in data["cells"]:
+        raise HeldoutError(f"{name} has no fit at {corner}")
+    entry = data["cells"][name]
+    if not entry["passed"]:
+        raise HeldoutError(f"{name} was left out of the {corner} library "
+                           f"(held-out worst {entry['heldout_worst']:.2f} of the bound)")
+    conventions = kit.read_conventions(corner, kit_name)
+    view = kit.read_cells(corner, [name], kit_name)[name]
+    subckt = kit.subckt(name, path=netlist)
+    text = benches.header_signoff(header, netlist)
+
+    decks = []
+    plans = []
+    for arc in entry["arcs"]:
+        spec = ArcSpec(name, arc["related"], arc["output"], arc["sense"], arc["side_states"])
+        models = {(edge, quantity): fit.Model.from_json(arc["edges"][edge][quantity]["model"])
+                  for edge in EDGES for quantity in QUANTITIES}
+        cin = arc["cin"]
+
+        def estimate(slew: float, load: float, models=models, cin=cin) -> float:
+            return max(models[(edge, "slew")](slew, load / cin) for edge in EDGES)
+
+        points = arc_points(arc)
+        decks.append(benches.lumped_deck(
+            f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
+            points, text, estimate))
+        plans.append((arc, spec, models, points))
+    results = spice.run_all(decks, None, jobs)
+
+    worst_all = 0.0
+    lines = []
+    for (arc, spec, models, points), result in zip(plans, results):
+        where = str(result.deck.folder / "deck.sp")
+        vout = benches.swing(view, conventions, spec.output)
+        worst = {}
+        for point in points:
+            got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states), vout,
+                                        conventions, where)
+            h = point.load / arc["cin"]
+            for edge in EDGES:
+                for column, quantity in enumerate(QUANTITIES):
+                    measured = got[edge][column]
+                    value = fit.ratio(models[(edge, quantity)](point.slew, h), measured)
+                    key = (edge, quantity)
+                    if key not in worst or value > worst[key][0]:
+                        worst[key] = (value, point.slew, h)
+        for (edge, quantity), (value, slew, h) in sorted(worst.items()):
+            lines.append(f"# {spec.name} {edge} {quantity}: worst {value:.3f} of the bound "
+                         f"at slew {slew * 1e12:.1f} ps and fanout {h:.2f}")
+            worst_all = max(worst_all, value)
+    return worst_all, lines
+
+
+def from_environment(cell: str, build: Path, jobs: int | None) -> int:
+    missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not os.environ.get(v)]
+    if missing:
+        raise HeldoutError(f"{', '.join(missing)} not set; this command runs under signoff")
+    worst, lines = run(cell, os.environ["SIGNOFF_CORNER"], build, Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / "heldout", jobs)
+    for line in lines:
+        print(line)
+    print(f"worst = {worst:.4f}")
+    return 0
