@@ -36,6 +36,10 @@ def ratio(model: float, measured: float) -> float:
     return abs(model - measured) / bound(measured)
 
 
+def passes(worst_ratio: float) -> bool:
+    return worst_ratio <= 1.0
+
+
 def worst(rows: list[dict], key: str = "ratio") -> dict:
     if not rows:
         raise FitError("no rows to pick a worst from")
@@ -107,6 +111,7 @@ class Model:
     coefficients: list[list[float]]     # per knot, per power of h
     h_range: tuple[float, float]
     errors: list[list[float]] = field(default_factory=list)   # standard errors, same shape
+    powers: tuple[float, ...] = POWERS
 
     def terms(self, slew: float) -> np.ndarray:
         self.check(slew, None)
@@ -122,17 +127,17 @@ class Model:
 
     def __call__(self, slew: float, h: float) -> float:
         self.check(slew, h)
-        return float(self.terms(slew) @ np.array([h ** p for p in POWERS]))
+        return float(self.terms(slew) @ np.array([h ** p for p in self.powers]))
 
     def tangent(self, slew: float, h: float) -> tuple[float, float]:
         """Slope and intercept of the tangent in h at (slew, h)."""
         terms = self.terms(slew)
-        slope = float(sum(c * p * h ** (p - 1) for c, p in zip(terms, POWERS) if p))
+        slope = float(sum(c * p * h ** (p - 1) for c, p in zip(terms, self.powers) if p))
         return slope, self(slew, h) - slope * h
 
     def to_json(self) -> dict:
         return {"knots": self.knots, "coefficients": self.coefficients, "h_range": list(self.h_range),
-                "powers": list(POWERS), "errors": self.errors}
+                "powers": list(self.powers), "errors": self.errors}
 
     @classmethod
     def from_json(cls, data: dict) -> "Model":
@@ -142,33 +147,34 @@ class Model:
                    tuple(data["h_range"]), [list(row) for row in data.get("errors", [])])
 
 
-def fit_model(points: list[tuple[float, float, float]], knots: list[float]) -> Model:
+def fit_model(points: list[tuple[float, float, float]], knots: list[float],
+              powers: tuple[float, ...] = POWERS) -> Model:
     """Fit the written model to (slew, h, value) points that lie on the knots."""
     params = lmfit.Parameters()
     for k in range(len(knots)):
-        for j in range(len(POWERS)):
+        for j in range(len(powers)):
             params.add(f"c{k}_{j}", value=0.0)
     slews = np.array([p[0] for p in points])
     hs = np.array([p[1] for p in points])
     values = np.array([p[2] for p in points])
     scale = np.array([bound(v) for v in values])
-    basis = np.stack([hs ** p for p in POWERS], axis=1)
+    basis = np.stack([hs ** p for p in powers], axis=1)
     weights = _hat_weights(slews, knots)
     if not np.all(weights.sum(axis=1) > 0):
         raise FitError("a fit point lies outside the knots")
     for k in range(len(knots)):
-        if np.count_nonzero(weights[:, k] > 0.5) < len(POWERS):
-            raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {len(POWERS)} fit points")
+        if np.count_nonzero(weights[:, k] > 0.5) < len(powers):
+            raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {len(powers)} fit points")
 
     def residual(p: lmfit.Parameters) -> np.ndarray:
-        table = np.array([[p[f"c{k}_{j}"].value for j in range(len(POWERS))] for k in range(len(knots))])
+        table = np.array([[p[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))])
         model = np.sum((weights @ table) * basis, axis=1)
         return (model - values) / scale
 
     result = lmfit.minimize(residual, params, method="leastsq")
-    table = [[result.params[f"c{k}_{j}"].value for j in range(len(POWERS))] for k in range(len(knots))]
-    errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(POWERS))] for k in range(len(knots))]
-    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors)
+    table = [[result.params[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))]
+    errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(powers))] for k in range(len(knots))]
+    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors, tuple(powers))
 
 
 def _hat_weights(slews: np.ndarray, knots: list[float]) -> np.ndarray:

@@ -205,8 +205,12 @@ def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetu
 # Fits and outputs
 # ----------------------------------------------------------------------
 
+def effort_domain(row: dict) -> bool:
+    return row["h"] >= 1.0 - fit.DOMAIN_TOLERANCE
+
+
 def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[dict]], domains: dict,
-               cin: dict, steady: dict, t_ref: float | None) -> dict:
+               cin: dict, steady: dict, t_ref: float | None) -> tuple[dict, list[dict]]:
     if REFERENCE_CELL not in setups:
         raise FlowError(f"tau is taken from {REFERENCE_CELL}, which is not in the cell list")
     cells: dict[str, dict] = {}
@@ -221,7 +225,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                 for quantity in QUANTITIES:
                     mine = [r for r in rows[name] if r["arc"] == arc.name and r["edge"] == edge]
                     fitted = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit"]
-                    textbook = [p for p in fitted if p[1] >= 1.0 - fit.DOMAIN_TOLERANCE]
+                    textbook = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit" and effort_domain(r)]
                     model = fit.fit_model(fitted, domain["knots"])
                     effort = fit.fit_effort(textbook)
                     for r in mine:
@@ -232,10 +236,11 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                             "ratio": fit.ratio(model(r["t_in"], r["h"]), r[quantity]),
                             "effort": effort(r["t_in"], r["h"]),
                             "effort_ratio": fit.ratio(effort(r["t_in"], r["h"]), r[quantity])})
+                    # the textbook form is judged where it was fitted, fanout 1 and up
                     edges[edge][quantity] = {
                         "model": model.to_json(), "effort": effort.to_json(),
                         "effort_fails_above": fit.effort_fails_above(
-                            effort, [(r["t_in"], r["h"], r[quantity]) for r in mine])}
+                            effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
             arcs_out.append({
                 "related": arc.related, "output": arc.output, "sense": arc.sense,
                 "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states,
@@ -262,7 +267,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                     top = fit.worst(held)
                     arc["heldout"][edge][quantity] = {
                         "worst": top["ratio"], "at_slew": top["t_in"], "at_h": top["h"],
-                        "effort_worst": fit.worst(mine, "effort_ratio")["effort_ratio"]}
+                        "effort_worst": fit.worst([r for r in mine if effort_domain(r)], "effort_ratio")["effort_ratio"]}
                     worst_cell = max(worst_cell, top["ratio"])
                     entry = arc["edges"][edge][quantity]
                     effort = entry["effort"]
@@ -273,7 +278,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                         slope, intercept = model.tangent(min(max(t_ref, model.knots[0]), model.knots[-1]), 4.0)
                         entry["local"] = {"tau_g": slope, "tau_p": intercept, "g": slope / tau, "p": intercept / tau}
         cell["heldout_worst"] = worst_cell
-        cell["passed"] = worst_cell <= 1.0
+        cell["passed"] = fit.passes(worst_cell)
     return {"corner": corner, "tau": tau, "t_ref": t_ref, "load_floor": fit.LOAD_FLOOR,
             "ngspice": spice.ngspice_version(), "cells": cells}, heldout_rows
 
@@ -301,17 +306,24 @@ def summary(result: dict) -> str:
     lines = [f"corner {result['corner']}: tau = {result['tau'] * ps:.2f} ps"
              + (f", t_ref = {result['t_ref'] * ps:.1f} ps" if result["t_ref"] else ""),
              "",
-             f"{'cell':40s} {'arc':6s} {'edge':4s} {'qty':5s} {'g':>6s} {'p':>6s} {'held-out':>8s} {'textbook':>8s}"]
+             f"{'cell':40s} {'arc':6s} {'edge':4s} {'qty':5s} {'g':>6s} {'p':>6s} {'g4':>6s} {'p4':>6s} "
+             f"{'held-out':>8s} {'textbook':>8s}"]
     for name, cell in result["cells"].items():
         for arc in cell["arcs"]:
             for edge in EDGES:
                 for quantity in QUANTITIES:
                     entry = arc["edges"][edge][quantity]
                     held = arc["heldout"][edge][quantity]
+                    local = entry.get("local", {"g": float("nan"), "p": float("nan")})
                     lines.append(f"{name:40s} {arc['related'] + '-' + arc['output']:6s} {edge:4s} {quantity:5s} "
-                                 f"{entry['g']:6.2f} {entry['p']:6.2f} {held['worst']:8.2f} {held['effort_worst']:8.2f}")
-        lines.append(f"{name:40s} {'':6s} {'':4s} {'':5s} {'':6s} {'':6s} {cell['heldout_worst']:8.2f} "
+                                 f"{entry['g']:6.2f} {entry['p']:6.2f} {local['g']:6.2f} {local['p']:6.2f} "
+                                 f"{held['worst']:8.2f} {held['effort_worst']:8.2f}")
+        lines.append(f"{name:40s} {'':6s} {'':4s} {'':5s} {'':27s} {cell['heldout_worst']:8.2f} "
                      + ("pass" if cell["passed"] else "MISS"))
+    lines += ["",
+              "g, p: textbook fit, tau (g h + p) + (k + m h) t, on fanouts 1 to 8",
+              "g4, p4: tangent of the written model at fanout 4 and t_ref, in units of tau",
+              "held-out, textbook: worst error as a share of max(5 %, 2 ps)"]
     return "\n".join(lines) + "\n"
 
 

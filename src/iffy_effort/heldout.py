@@ -61,22 +61,20 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     for (arc, spec, models, points), result in zip(plans, results):
         where = str(result.deck.folder / "deck.sp")
         vout = benches.swing(view, conventions, spec.output)
-        worst = {}
+        compared: dict[tuple[str, str], list[dict]] = {}
         for point in points:
             got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states), vout,
                                         conventions, where)
             h = point.load / arc["cin"]
             for edge in EDGES:
                 for column, quantity in enumerate(QUANTITIES):
-                    measured = got[edge][column]
-                    value = fit.ratio(models[(edge, quantity)](point.slew, h), measured)
-                    key = (edge, quantity)
-                    if key not in worst or value > worst[key][0]:
-                        worst[key] = (value, point.slew, h)
-        for (edge, quantity), (value, slew, h) in sorted(worst.items()):
-            lines.append(f"# {spec.name} {edge} {quantity}: worst {value:.3f} of the bound "
-                         f"at slew {slew * 1e12:.1f} ps and fanout {h:.2f}")
-            worst_all = max(worst_all, value)
+                    value = fit.ratio(models[(edge, quantity)](point.slew, h), got[edge][column])
+                    compared.setdefault((edge, quantity), []).append({"ratio": value, "slew": point.slew, "h": h})
+        for (edge, quantity), rows in sorted(compared.items()):
+            top = fit.worst(rows)
+            lines.append(f"# {spec.name} {edge} {quantity}: worst {top['ratio']:.3f} of the bound "
+                         f"at slew {top['slew'] * 1e12:.1f} ps and fanout {top['h']:.2f}")
+            worst_all = max(worst_all, top["ratio"])
     return worst_all, lines
 
 
