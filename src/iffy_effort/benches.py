@@ -166,7 +166,7 @@ def output_edges(sense: str) -> tuple[str, str]:
 
 def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, view: CellView,
                 subckt: Subckt, arc: ArcSpec, points: list[Point], header: str,
-                out_slew: Callable[[float, float], float]) -> Deck:
+                out_slew: Callable[[float, float], float], settle_factor: float = 3.0) -> Deck:
     parts = template("lumped.sp")
     vin = swing(view, conventions, arc.related)
     vout = swing(view, conventions, arc.output)
@@ -189,7 +189,7 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     for point in points:
         ramp_rise = point.slew * scale_rise
         ramp_fall = point.slew * scale_fall
-        wait = ramp_rise + max(SETTLE_FLOOR, 3.0 * out_slew(point.slew, point.load))
+        wait = ramp_rise + max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load))
         fall_start = START + ramp_rise + wait
         settle = fall_start + ramp_fall + wait
         stop = settle + 5e-12

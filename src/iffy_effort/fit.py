@@ -76,8 +76,11 @@ def fanouts(h_floor: float, h_top: float) -> tuple[list[float], list[float]]:
         raise FitError(f"load axis top h = {h_top:.3g} is below fanout 8")
     # below fanout 1 the fitted loads halve down to the floor
     low = [h_floor]
-    while low[-1] * 2 * math.sqrt(2) <= 1 + DOMAIN_TOLERANCE:
-        low.append(2.0 ** math.floor(math.log2(low[-1] * 2 * math.sqrt(2))))
+    while True:
+        candidate = 2.0 ** math.floor(math.log2(low[-1] * 2 * math.sqrt(2)))
+        if candidate >= 1.0:
+            break
+        low.append(candidate)
     high = [*FIT_FANOUTS]
     while high[-1] * 2 < h_top * (1 - DOMAIN_TOLERANCE):
         high.append(high[-1] * 2)

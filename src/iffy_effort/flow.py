@@ -72,14 +72,26 @@ def cin_side_states(setup: CellSetup) -> dict[str, dict[str, int]]:
 # ----------------------------------------------------------------------
 
 PROBE_WINDOW = {"tt": 3e-9, "ff": 2.5e-9, "ss": 6e-9}
+CHAIN_NODES = (benches.CHAIN_STAGES - 1, benches.CHAIN_STAGES)
+
+
+def largest(values: list[float]) -> float:
+    if not values:
+        raise FlowError("no steady slew was measured")
+    top = values[0]
+    for value in values[1:]:
+        if value > top:
+            top = value
+    return top
 
 
 def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
           build: Path, jobs: int | None) -> tuple[dict, dict, float | None]:
     decks = []
+    chains_of: dict[str, list[ChainSpec]] = {}
     for name, setup in setups.items():
         folder = build / "runs" / corner / name / "probe"
-        chains = []
+        chains = chains_of[name] = []
         for index, arc in enumerate(setup.arcs):
             for state, side in enumerate(arc.side_states):
                 chains.append(ChainSpec(f"fo8_{index}_{state}", arc, 8, side))
@@ -103,16 +115,16 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
             charge = values[f"cin_{pin.name}"]
             cin[name][pin.name] = 0.5 * (abs(charge["q_rise"]) + abs(charge["q_fall"])) / vin
         slews = []
-        for ident, got in values.items():
-            if not ident.startswith(("fo8", "fo4")):
-                continue
-            vout = benches.swing(setup.view, conventions, setup.arcs[0].output)
-            for level in ("v_1", "v_2"):
-                if not benches.chain_settled(got[level], vout):
-                    raise FlowError(f"{where}: chain node {ident} has not settled ({got[level]:.3f} V)")
-            if ident.startswith("fo8"):
-                slews += [got["slew_rise"], got["slew_fall"]]
-        steady[name] = max(slews) / conventions.slew_derate
+        for chain in chains_of[name]:
+            vout = benches.swing(setup.view, conventions, chain.arc.output)
+            for stage in CHAIN_NODES:
+                got = values[f"{chain.id}_{stage}"]
+                for level in ("v_1", "v_2"):
+                    if not benches.chain_settled(got[level], vout):
+                        raise FlowError(f"{where}: chain {chain.id} node {stage} has not settled ({got[level]:.3f} V)")
+                if chain.fanout == 8:
+                    slews += [got["slew_rise"], got["slew_fall"]]
+        steady[name] = largest(slews) / conventions.slew_derate
         if name == REFERENCE_CELL:
             inner = values[f"fo4_{benches.CHAIN_STAGES - 1}"]
             t_ref = 0.5 * (inner["slew_rise"] + inner["slew_fall"]) / conventions.slew_derate
@@ -194,11 +206,15 @@ def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetu
             for edge in EDGES:
                 for column in (0, 1):
                     a, b = full[edge][column], quarter[edge][column]
-                    if abs(a - b) > STEP_CHECK_SHARE * fit.bound(b):
+                    if not step_agrees(a, b):
                         raise FlowError(
                             f"{where}: {QUANTITIES[column]} {edge} moved {abs(a - b) * 1e12:.3f} ps at a quarter "
                             f"of the time step, more than a tenth of the bound")
     return rows, domains
+
+
+def step_agrees(full: float, quarter: float) -> bool:
+    return abs(full - quarter) <= STEP_CHECK_SHARE * fit.bound(quarter)
 
 
 # ----------------------------------------------------------------------
@@ -329,10 +345,11 @@ def summary(result: dict) -> str:
 
 def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | None,
                  kit_name: str | None = None) -> dict[str, dict]:
+    unknown = [c for c in corners if c not in kit.CORNERS]
+    if unknown or not corners:
+        raise FlowError(f"corner {', '.join(unknown) or '(none given)'}: not one of {', '.join(kit.CORNERS)}")
     out = {}
     for corner in corners:
-        if corner not in kit.CORNERS:
-            raise FlowError(f"corner {corner} is not one of {', '.join(kit.CORNERS)}")
         conventions = kit.read_conventions(corner, kit_name)
         setups = setup_cells(corner, cells, build, kit_name)
         header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)

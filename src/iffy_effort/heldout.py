@@ -11,6 +11,9 @@ from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
 
+HELDOUT_SETTLE_FACTOR = 10.0
+
+
 class HeldoutError(Exception):
     pass
 
@@ -49,10 +52,12 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
         def estimate(slew: float, load: float, models=models, cin=cin) -> float:
             return max(models[(edge, "slew")](slew, load / cin) for edge in EDGES)
 
+        # The netlist under test may be slower than the fitted one, so its
+        # outputs get a longer window before the settle check.
         points = arc_points(arc)
         decks.append(benches.lumped_deck(
             f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
-            points, text, estimate))
+            points, text, estimate, settle_factor=HELDOUT_SETTLE_FACTOR))
         plans.append((arc, spec, models, points))
     results = spice.run_all(decks, None, jobs)
 

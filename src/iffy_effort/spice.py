@@ -77,17 +77,12 @@ def included_files(text: str, folder: Path) -> list[Path]:
     return sorted(seen)
 
 
-@lru_cache(maxsize=4096)
-def _file_hash(path: Path, size: int, mtime: float) -> str:
-    return hashlib.sha256(path.read_bytes()).hexdigest()
-
-
 def cache_key(text: str, folder: Path) -> str:
+    # every included file is hashed on every call (3.5 MB of models take about 10 ms)
     digest = hashlib.sha256()
     digest.update(text.encode())
     for path in included_files(text, folder):
-        stat = path.stat()
-        digest.update(_file_hash(path, stat.st_size, stat.st_mtime).encode())
+        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 

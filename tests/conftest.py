@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------
+# conftest.py  Shared fit of the CI sample
+# ----------------------------------------------------------------------
+import json
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from iffy_effort import measure  # noqa: E402  (after the path of this tree)
+
+CORNER = "tt"
+SAMPLE = "tests/cases/ci_sample.txt"
+TOLERANCE = 1e-9
+
+
+@dataclass
+class FitRun:
+    build: Path
+    model: dict
+    summary: str
+    rows: dict[str, list[dict]]     # cell -> rows of its measurement table
+
+    def arc(self, cell: str) -> dict:
+        return self.model["cells"][cell]["arcs"][0]
+
+    def measured(self, cell: str, edge: str, h: float, slew: float, role: str = "fit") -> dict:
+        found = [row for row in self.rows[cell]
+                 if row["edge"] == edge and row["role"] == role
+                 and abs(row["h"] - h) <= TOLERANCE * h and abs(row["t_in"] - slew) <= TOLERANCE * slew]
+        assert len(found) == 1, f"{cell} {edge}: {len(found)} {role} rows at h = {h}, slew = {slew}"
+        return found[0]
+
+
+@pytest.fixture(scope="session")
+def fitted() -> FitRun:
+    # The fit is cached in build/cache, so a second call costs about 2 s.
+    # the package of this tree, also in a copy that signoff plants a fault in
+    environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+    run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", SAMPLE, "--corners", CORNER],
+                         cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, f"fit of {SAMPLE} failed:\n{run.stdout}\n{run.stderr}"
+
+    build = ROOT / "build"
+    folder = build / "fit" / CORNER
+    model = json.loads((folder / "model.json").read_text())
+    summary = (folder / "summary.txt").read_text()
+    cells = [line.strip() for line in (ROOT / SAMPLE).read_text().splitlines() if line.strip()]
+    rows = {cell: measure.read_rows(build / "measure" / CORNER / f"{cell}.csv") for cell in cells}
+    return FitRun(build, model, summary, rows)

@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------
+# test_cli.py  Command line and the held-out bench under signoff
+# ----------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from iffy_effort import heldout, kit
+from iffy_effort.heldout import HeldoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+INV_1 = "sky130_fd_sc_hd__inv_1"
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+
+
+def iffy(*args: str, env: dict | None = None, wait: bool = True):
+    command = [sys.executable, "-m", "iffy_effort", *args]
+    env = {**(os.environ if env is None else env), "PYTHONPATH": str(ROOT / "src")}
+    if not wait:
+        return subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                text=True)
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def quiet_environment() -> dict:
+    return {name: value for name, value in os.environ.items() if name not in SIGNOFF}
+
+
+# ----------------------------------------------------------------------
+# Commands and exit codes
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("args", [("chain", "x"), ("compare",), ("findings",)])
+def test_not_built_yet(args):
+    run = iffy(*args)
+    assert run.returncode == 2
+    assert "not built yet" in run.stdout + run.stderr
+
+
+def test_fit_unknown_corner(tmp_path):
+    run = iffy("--build", str(tmp_path / "build"), "fit", "--cells", "tests/cases/ci_sample.txt",
+               "--corners", "xx")
+    assert run.returncode == 1
+    assert "corner xx" in run.stderr
+
+
+def test_fit_without_inv_1(tmp_path, fitted):
+    # The shared cache makes the probe and lumped runs of this cell hits,
+    # because the decks name their netlist by a path relative to the build.
+    build = tmp_path / "build"
+    shutil.copytree(fitted.build / "cache", build / "cache")
+    run = iffy("--build", str(build), "fit", "--cells", "tests/cases/tb_cells_no_inv_1.txt", "--corners", "tt")
+    assert run.returncode == 1
+    assert INV_1 in run.stderr
+    assert not (build / "fit" / "tt" / "model.json").exists()
+
+
+def test_heldout_outside_signoff(monkeypatch):
+    run = iffy("heldout", "--cell", INV_1, env=quiet_environment())
+    assert run.returncode == 1
+    assert all(name in run.stderr for name in SIGNOFF)
+
+    for name in SIGNOFF:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(HeldoutError, match=", ".join(SIGNOFF)):
+        heldout.from_environment(INV_1, ROOT / "build", 1)
+
+
+# ----------------------------------------------------------------------
+# Held-out bench under the signoff interface
+# ----------------------------------------------------------------------
+def signoff_header(path: Path) -> Path:
+    path.write_text(f'.lib "{kit.model_lib_path()}" tt\n'
+                    ".option seed=1\n"
+                    ".temp 25\n"
+                    ".param vdd=1.8\n")
+    return path
+
+
+def long_pullup(text: str) -> str:
+    lines = []
+    for line in text.splitlines(keepends=True):
+        if "pfet" in line:
+            line = re.sub(r"\bl=150000u\b", "l=300000u", line)
+        lines.append(line)
+    return "".join(lines)
+
+
+@pytest.fixture(scope="module")
+def heldout_runs(fitted, tmp_path_factory):
+    # Both netlists are simulated at once, one ngspice each.
+    folder = tmp_path_factory.mktemp("signoff")
+    header = signoff_header(folder / "header.spice")
+    kit_text = kit.subckt(INV_1).text
+    netlists = {"kit": kit_text, "long_pullup": long_pullup(kit_text)}
+    assert netlists["long_pullup"] != kit_text
+
+    runs = {}
+    for name, text in netlists.items():
+        (folder / name).mkdir()
+        netlist = folder / name / "cells.spice"
+        netlist.write_text(text)
+        env = {**quiet_environment(), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_DIR": str(folder / name), "SIGNOFF_CORNER": "tt"}
+        runs[name] = iffy("heldout", "--cell", INV_1, env=env, wait=False)
+    results = {}
+    for name, run in runs.items():
+        stdout, stderr = run.communicate()
+        results[name] = (run.returncode, stdout, stderr)
+    return results
+
+
+def worst_of(stdout: str) -> float:
+    lines = stdout.strip().splitlines()
+    assert len(lines) > 1
+    found = re.fullmatch(r"worst = ([0-9.eE+-]+)", lines[-1])
+    assert found, f"last line {lines[-1]!r}"
+    return float(found.group(1))
+
+
+def test_heldout_kit_netlist(heldout_runs):
+    code, stdout, stderr = heldout_runs["kit"]
+    assert code == 0, stderr
+    assert 0 < worst_of(stdout) <= 1
+
+
+def test_heldout_long_pullup_misses(heldout_runs):
+    code, stdout, stderr = heldout_runs["long_pullup"]
+    assert code == 0, stderr
+    assert worst_of(stdout) > 1

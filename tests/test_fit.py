@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------
+# test_fit.py  Bound, domain rules, written model and textbook fit
+# ----------------------------------------------------------------------
+import math
+
+import pytest
+
+from iffy_effort import fit
+from iffy_effort.fit import Effort, FitError, Model
+
+PS = 1e-12
+
+
+# ----------------------------------------------------------------------
+# Bound and pass rule
+# ----------------------------------------------------------------------
+def test_bound_floor_and_share():
+    assert fit.bound(40 * PS) == 2 * PS
+    assert fit.bound(39 * PS) == 2 * PS
+    assert fit.bound(41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+    assert fit.bound(-41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+
+
+def test_ratio_is_taken_on_the_measured_value():
+    assert fit.ratio(42 * PS, 40 * PS) == pytest.approx(1.0, rel=1e-12)
+    assert fit.ratio(38 * PS, 40 * PS) == pytest.approx(1.0, rel=1e-12)
+    assert fit.ratio(40 * PS, 42 * PS) == pytest.approx(2 / 2.1, rel=1e-12)
+    assert fit.ratio(10 * PS, 11 * PS) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_passes_at_the_limit():
+    assert fit.passes(1.0)
+    assert not fit.passes(1.0 + 1e-9)
+    assert fit.passes(0.0)
+
+
+# ----------------------------------------------------------------------
+# Worst pick
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("ratios", [(0.3, 0.7), (0.7, 0.3)])
+def test_worst_picks_the_larger(ratios):
+    rows = [{"ratio": r, "effort_ratio": 1 - r} for r in ratios]
+    assert fit.worst(rows)["ratio"] == 0.7
+    assert fit.worst(rows, "effort_ratio")["effort_ratio"] == 0.7
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(FitError):
+        fit.worst([])
+
+
+# ----------------------------------------------------------------------
+# Slew knots
+# ----------------------------------------------------------------------
+ON_80 = 80 * PS / fit.SLEW_MARGIN
+
+
+@pytest.mark.parametrize("steady, top", [
+    (ON_80, 80 * PS),                   # 1.2 x steady slew falls on a knot
+    (ON_80 * (1 + 1e-7), 80 * PS),      # inside the domain tolerance
+    (ON_80 * (1 + 1e-5), 160 * PS),     # just above the knot
+    (5 * PS, 10 * PS),                  # below the first knot
+])
+def test_slew_knots(steady, top):
+    knots = fit.slew_knots(steady)
+    assert knots[0] == fit.FIRST_KNOT
+    assert knots[-1] == pytest.approx(top, rel=1e-12)
+    assert all(b == 2 * a for a, b in zip(knots, knots[1:]))
+
+
+@pytest.mark.parametrize("steady", [0.0, -10 * PS, math.nan])
+def test_slew_knots_need_a_positive_slew(steady):
+    with pytest.raises(FitError):
+        fit.slew_knots(steady)
+
+
+# ----------------------------------------------------------------------
+# Fanouts
+# ----------------------------------------------------------------------
+def mid(a, b):
+    return math.sqrt(a * b)
+
+
+@pytest.mark.parametrize("floor, low, held_low", [
+    (0.111, [0.111, 0.25, 0.5], [mid(0.111, 0.25), mid(0.25, 0.5), mid(0.5, 1)]),
+    (0.243, [0.243, 0.5], [mid(0.243, 0.5), mid(0.5, 1)]),
+    (0.4, [0.4], [mid(0.4, 1)]),
+])
+def test_fanouts_below_one(floor, low, held_low):
+    fitted, held = fit.fanouts(floor, 8.0)
+    assert fitted == pytest.approx(low + [1, 2, 4, 8], rel=1e-12)
+    assert held == pytest.approx(held_low + [3, 5, 6, 7], rel=1e-12)
+
+
+@pytest.mark.parametrize("floor", [1.0, 1.5])
+def test_fanouts_floor_at_or_above_one_fails(floor):
+    with pytest.raises(FitError, match="fanout 1"):
+        fit.fanouts(floor, 8.0)
+
+
+def test_fanouts_top_below_eight_fails():
+    with pytest.raises(FitError, match="fanout 8"):
+        fit.fanouts(0.243, 7.9)
+    fitted, _ = fit.fanouts(0.243, 8.0 * (1 - 1e-7))
+    assert fitted[-1] == 8.0
+
+
+def test_fanouts_top_above_eight():
+    fitted, held = fit.fanouts(0.243, 20.0)
+    assert fitted == pytest.approx([0.243, 0.5, 1, 2, 4, 8, 16, 20], rel=1e-12)
+    assert held == pytest.approx([mid(0.243, 0.5), mid(0.5, 1), 3, 5, 6, 7, mid(8, 16), mid(16, 20)],
+                                 rel=1e-12)
+
+
+@pytest.mark.parametrize("floor", [1 / (2 * math.sqrt(2)), 0.3535536])
+def test_fanouts_at_the_halving_boundary(floor):
+    fitted, held = fit.fanouts(floor, 8.0)
+    assert all(b > a for a, b in zip(fitted, fitted[1:]))
+    assert not set(held) & set(fitted)
+
+
+# ----------------------------------------------------------------------
+# Written model by hand
+# ----------------------------------------------------------------------
+KNOTS = [10 * PS, 20 * PS, 40 * PS]
+COEFFICIENTS = [
+    [5.0 * PS, 3.0 * PS, 8.0 * PS, -0.5 * PS],
+    [7.0 * PS, 2.0 * PS, 9.0 * PS, -0.3 * PS],
+    [12.0 * PS, 1.0 * PS, 11.0 * PS, -0.1 * PS],
+]
+H_RANGE = (0.25, 8.0)
+
+
+def hand_model() -> Model:
+    return Model(list(KNOTS), [list(row) for row in COEFFICIENTS], H_RANGE)
+
+
+def cubic(row, h):
+    a, b, c, d = row
+    return a + b * math.sqrt(h) + c * h + d * h * math.sqrt(h)
+
+
+def test_model_between_knots():
+    # slew 25 ps lies a quarter of the way from the 20 ps to the 40 ps knot
+    h = 3.0
+    at_20 = 7.0 + 2.0 * math.sqrt(3) + 27.0 - 0.9 * math.sqrt(3)
+    at_40 = 12.0 + math.sqrt(3) + 33.0 - 0.3 * math.sqrt(3)
+    expected = (0.75 * at_20 + 0.25 * at_40) * PS
+    assert hand_model()(25 * PS, h) == pytest.approx(expected, rel=1e-12)
+    assert at_20 * PS == pytest.approx(cubic(COEFFICIENTS[1], h), rel=1e-12)
+
+
+def test_model_at_a_knot():
+    model = hand_model()
+    for knot, row in zip(KNOTS, COEFFICIENTS):
+        assert model(knot, 5.0) == pytest.approx(cubic(row, 5.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, h", [
+    (9 * PS, 1.0), (41 * PS, 1.0), (20 * PS, 0.2), (20 * PS, 8.5),
+])
+def test_model_outside_the_fit_fails(slew, h):
+    with pytest.raises(FitError):
+        hand_model()(slew, h)
+
+
+def test_model_json_round_trip():
+    model = hand_model()
+    again = Model.from_json(model.to_json())
+    assert again(30 * PS, 2.0) == model(30 * PS, 2.0)
+    data = model.to_json()
+    data["powers"] = [0.0, 1.0]
+    with pytest.raises(FitError, match="powers"):
+        Model.from_json(data)
+
+
+def test_tangent_against_finite_difference():
+    model = hand_model()
+    slew, h, step = 30 * PS, 3.0, 1e-4
+    slope, intercept = model.tangent(slew, h)
+    numeric = (model(slew, h + step) - model(slew, h - step)) / (2 * step)
+    assert slope == pytest.approx(numeric, rel=1e-6)
+    assert intercept == pytest.approx(model(slew, h) - slope * h, rel=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Fits from synthetic points
+# ----------------------------------------------------------------------
+FIT_H = [0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
+
+
+def test_fit_model_recovers_coefficients():
+    truth = hand_model()
+    points = [(t, h, truth(t, h)) for t in KNOTS for h in FIT_H]
+    model = fit.fit_model(points, KNOTS)
+    assert model.knots == KNOTS
+    assert model.h_range == H_RANGE
+    for got, want in zip(model.coefficients, COEFFICIENTS):
+        assert got == pytest.approx(want, rel=1e-6)
+
+
+def test_fit_model_needs_four_points_per_knot():
+    truth = hand_model()
+    points = [(t, h, truth(t, h)) for t in KNOTS for h in FIT_H if t != KNOTS[1] or h < 1]
+    with pytest.raises(FitError, match="fewer than 4"):
+        fit.fit_model(points, KNOTS)
+
+
+TRUE_EFFORT = Effort(slope=15 * PS, intercept=12 * PS, k=0.3, m=0.02)
+EFFORT_POINTS = [(t * PS, h, TRUE_EFFORT(t * PS, h)) for t in (10, 20, 40, 80) for h in (1, 2, 4, 8)]
+
+
+def test_fit_effort_recovers_terms():
+    effort = fit.fit_effort(EFFORT_POINTS)
+    assert effort.slope == pytest.approx(TRUE_EFFORT.slope, rel=1e-6)
+    assert effort.intercept == pytest.approx(TRUE_EFFORT.intercept, rel=1e-6)
+    assert effort.k == pytest.approx(TRUE_EFFORT.k, rel=1e-6)
+    assert effort.m == pytest.approx(TRUE_EFFORT.m, rel=1e-6)
+
+
+def test_fit_effort_needs_four_points():
+    with pytest.raises(FitError):
+        fit.fit_effort(EFFORT_POINTS[:3])
+
+
+def test_effort_fails_above_lowest_miss():
+    # misses at 40 and 80 ps, listed high slew first
+    points = []
+    for slew, h, value in reversed(EFFORT_POINTS):
+        points.append((slew, h, value * 1.2 if slew >= 40 * PS and h == 8 else value))
+    assert fit.effort_fails_above(TRUE_EFFORT, points) == 40 * PS
+
+
+def test_effort_fails_above_none_when_all_pass():
+    points = [(slew, h, value * 1.04) for slew, h, value in EFFORT_POINTS]
+    assert fit.effort_fails_above(TRUE_EFFORT, points) is None
+
+
+def test_tau_is_the_mean_slope():
+    rise = Effort(slope=15 * PS, intercept=0, k=0, m=0)
+    fall = Effort(slope=5 * PS, intercept=0, k=0, m=0)
+    assert fit.tau_from(rise, fall) == pytest.approx(10 * PS, rel=1e-12)

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# test_flow.py  Cell lists, flow limits and Liberty emission
+# ----------------------------------------------------------------------
+import json
+
+import pytest
+
+from iffy_effort import emit, fit, flow
+from iffy_effort.emit import EmitError
+from iffy_effort.flow import FlowError
+
+PS = 1e-12
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+# ----------------------------------------------------------------------
+# Cell lists
+# ----------------------------------------------------------------------
+def test_read_cell_list(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("# sample\nsky130_fd_sc_hd__inv_1\n\n  lpflow_clkinvkapwr_2  # short name\n")
+    assert flow.read_cell_list(path) == ["sky130_fd_sc_hd__inv_1", "lpflow_clkinvkapwr_2"]
+
+
+def test_missing_cell_list_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        flow.read_cell_list(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "# only a comment\n"])
+def test_empty_cell_list_fails(tmp_path, text):
+    path = tmp_path / "cells.txt"
+    path.write_text(text)
+    with pytest.raises(FlowError, match="names no cell"):
+        flow.read_cell_list(path)
+
+
+# ----------------------------------------------------------------------
+# Limits inside the flow
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("quarter, limit", [
+    (40 * PS, 0.2 * PS),        # on the 2 ps floor
+    (100 * PS, 0.5 * PS),       # 5 % share
+])
+def test_quarter_step_limit(quarter, limit):
+    assert flow.step_agrees(quarter + limit * 0.999, quarter)
+    assert flow.step_agrees(quarter - limit * 0.999, quarter)
+    assert not flow.step_agrees(quarter + limit * 1.001, quarter)
+    assert not flow.step_agrees(quarter - limit * 1.001, quarter)
+
+
+def test_effort_domain_starts_at_fanout_one():
+    assert flow.effort_domain({"h": 1.0})
+    assert flow.effort_domain({"h": 1.0 - 1e-7})
+    assert not flow.effort_domain({"h": 1.0 - 1e-5})
+
+
+def test_fit_corner_needs_the_reference_inverter():
+    with pytest.raises(FlowError, match=flow.REFERENCE_CELL):
+        flow.fit_corner("tt", {CLKINV: None}, {CLKINV: []}, {}, {}, {}, None)
+
+
+# ----------------------------------------------------------------------
+# Liberty emission from the fit
+# ----------------------------------------------------------------------
+def write_model(build, corner, text):
+    folder = build / "fit" / corner
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text(text)
+
+
+def test_load_fit_missing(tmp_path):
+    with pytest.raises(EmitError, match="missing"):
+        emit.load_fit(tmp_path, "tt")
+
+
+def test_load_fit_not_json(tmp_path):
+    write_model(tmp_path, "tt", '{"corner": "tt", "cells": ')
+    with pytest.raises(EmitError, match="not JSON"):
+        emit.load_fit(tmp_path, "tt")
+
+
+def test_load_fit_wrong_corner(tmp_path, fitted):
+    write_model(tmp_path, "ss", json.dumps(fitted.model))
+    with pytest.raises(EmitError, match="holds corner 'tt', not ss"):
+        emit.load_fit(tmp_path, "ss")
+
+
+def smallest_cin(model: dict) -> float:
+    return min(c for cell in model["cells"].values() for c in cell["cin"].values())
+
+
+@pytest.mark.parametrize("share", [1.0, 1 + 1e-9])
+def test_emit_load_floor_not_below_cin_fails(tmp_path, fitted, monkeypatch, share):
+    monkeypatch.setattr(fit, "LOAD_FLOOR", smallest_cin(fitted.model) * share)
+    with pytest.raises(EmitError, match="smallest input capacitance"):
+        emit.emit(fitted.build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+
+
+def test_emit_load_floor_just_below_cin(tmp_path, fitted, monkeypatch):
+    monkeypatch.setattr(fit, "LOAD_FLOOR", smallest_cin(fitted.model) * (1 - 1e-9))
+    path, left_out = emit.emit(fitted.build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    assert path == tmp_path / "lib" / "tt" / "iffy_effort_tt.lib"
+    text = path.read_text()
+    for name, cell in fitted.model["cells"].items():
+        assert (f'cell ("{name}")' in text) is cell["passed"]
+        assert any(line.startswith(f"{name}/tt:") for line in left_out) is not cell["passed"]
+
+
+@pytest.mark.parametrize("values", [[1.55e-10, 1.98e-10], [1.98e-10, 1.55e-10]])
+def test_largest_steady_slew_in_either_order(values):
+    assert flow.largest(values) == 1.98e-10
+
+
+def test_no_steady_slew_fails():
+    with pytest.raises(flow.FlowError):
+        flow.largest([])

@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------
+# test_spice.py  Log parsing, run folders, threads and the run cache
+# ----------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from iffy_effort import benches, kit, spice
+from iffy_effort.benches import ArcSpec, Point
+from iffy_effort.spice import Deck, SpiceError
+
+CASES = Path(__file__).parent / "cases"
+INV_1 = "sky130_fd_sc_hd__inv_1"
+
+GOOD_LOG = """
+Circuit: * iffy-effort lumped-load bench
+
+d0_fall             =  1.026679e-11 targ=  6.860014e-11 trig=  5.833335e-11
+iffy p0 d0_fall 1.02668E-11
+iffy p0 d0_rise 1.72265E-11
+iffy p1 d0_fall 2.5E-11
+iffy done
+ngspice-45 done
+"""
+MEASURES = {"p0": ["d0_fall", "d0_rise"], "p1": ["d0_fall"]}
+
+
+def log_deck() -> Deck:
+    return Deck("case", "", MEASURES)
+
+
+# ----------------------------------------------------------------------
+# Log parsing
+# ----------------------------------------------------------------------
+def test_parse_log():
+    values = spice.parse_log(GOOD_LOG, log_deck(), "case")
+    assert values == {"p0": {"d0_fall": 1.02668e-11, "d0_rise": 1.72265e-11}, "p1": {"d0_fall": 2.5e-11}}
+
+
+def test_truncated_log_fails():
+    log = GOOD_LOG.replace("iffy done\n", "")
+    with pytest.raises(SpiceError, match="truncated"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+def test_failed_measure_fails():
+    # ngspice prints an empty value when a meas finds no crossing
+    log = GOOD_LOG.replace("iffy p0 d0_fall 1.02668E-11", "iffy p0 d0_fall ")
+    with pytest.raises(SpiceError, match="d0_fall of point p0 failed"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_non_finite_measure_fails(text):
+    log = GOOD_LOG.replace("2.5E-11", text)
+    with pytest.raises(SpiceError, match="not finite"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+def test_missing_measure_fails():
+    log = GOOD_LOG.replace("iffy p0 d0_rise 1.72265E-11\n", "")
+    with pytest.raises(SpiceError, match="d0_rise of point p0 is missing"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+# ----------------------------------------------------------------------
+# Included files
+# ----------------------------------------------------------------------
+def test_included_files_follow_nesting(tmp_path, monkeypatch):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.spice").write_text("* inner\n")
+    (tmp_path / "outer.lib").write_text(".lib tt\n.include \"sub/inner.spice\"\n.endl tt\n")
+    monkeypatch.setenv("TB_CASE_DIR", str(tmp_path))
+    text = "* deck\n.lib \"$TB_CASE_DIR/outer.lib\" tt\n* .include absent.spice\n"
+    assert spice.included_files(text, tmp_path) == [tmp_path / "outer.lib", tmp_path / "sub" / "inner.spice"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(SpiceError, match="absent.spice is missing"):
+        spice.included_files("* deck\n.include \"absent.spice\"\n", tmp_path)
+
+
+# ----------------------------------------------------------------------
+# One ngspice thread per run
+# ----------------------------------------------------------------------
+def inv_1_deck(folder: Path) -> str:
+    conventions = kit.read_conventions("tt")
+    view = kit.read_cells("tt", [INV_1])[INV_1]
+    subckt = kit.subckt(INV_1)
+    (folder / "cells.spice").write_text(subckt.text)
+    header = benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+    arc = ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
+    points = [Point(f"p{index}", 40e-12, load * 1e-15) for index, load in enumerate(range(2, 26, 2))]
+    deck = benches.lumped_deck("threads", folder, "tt", conventions, view, subckt, arc, points,
+                               header + "\n" + benches.include(folder / "cells.spice", folder),
+                               lambda slew, load: 0.0)
+    return deck.text
+
+
+def most_threads(folders: list[Path]) -> list[int]:
+    runs = [subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.DEVNULL,
+                             stderr=subprocess.DEVNULL) for folder in folders]
+    most = [0] * len(runs)
+    while any(run.poll() is None for run in runs):
+        for index, run in enumerate(runs):
+            try:
+                status = Path(f"/proc/{run.pid}/status").read_text()
+            except (FileNotFoundError, ProcessLookupError):
+                continue
+            found = re.search(r"^Threads:\s+(\d+)", status, re.MULTILINE)
+            if found:
+                most[index] = max(most[index], int(found.group(1)))
+        time.sleep(0.05)
+    assert [run.returncode for run in runs] == [0] * len(runs)
+    return most
+
+
+def test_run_folder_holds_one_thread(tmp_path):
+    own = tmp_path / "own"
+    spice.prepare_folder(own)
+    assert "set num_threads=1" in (own / ".spiceinit").read_text().splitlines()
+
+    # The control folder has an empty .spiceinit, so ngspice falls back to
+    # its default of two OpenMP threads for the BSIM4 devices.
+    control = tmp_path / "control"
+    spice.prepare_folder(control)
+    (control / ".spiceinit").write_text("")
+
+    for folder in (own, control):
+        (folder / "deck.sp").write_text(inv_1_deck(folder))
+    assert most_threads([own, control]) == [1, 2]
+
+
+# ----------------------------------------------------------------------
+# Run cache
+# ----------------------------------------------------------------------
+def rc_deck(folder: Path) -> Deck:
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "tb_rc.spice", folder / "tb_rc.spice")
+    return Deck("rc", (CASES / "tb_rc_deck.sp").read_text(), {"p0": ["d0_rise"]}, folder)
+
+
+def test_cache_hit_and_miss(tmp_path):
+    cache = tmp_path / "cache"
+    deck = rc_deck(tmp_path / "run")
+    first = spice.run_deck(deck, cache)
+    second = spice.run_deck(deck, cache)
+    assert (first.cached, second.cached) == (False, True)
+    assert second.key == first.key
+    assert second.values == first.values
+    assert 3e-12 < first.values["p0"]["d0_rise"] < 15e-12
+
+    netlist = deck.folder / "tb_rc.spice"
+    netlist.write_text(netlist.read_text().replace("r1 in out 1k", "r1 in out 2.2k"))
+    edited = spice.run_deck(deck, cache)
+    assert not edited.cached
+    assert edited.key != first.key
+    assert edited.values["p0"]["d0_rise"] > 1.5 * first.values["p0"]["d0_rise"]
+
+
+def test_cache_key_holds_the_ngspice_version(tmp_path, monkeypatch):
+    deck = rc_deck(tmp_path / "run")
+    key = spice.cache_key(deck.text, deck.folder)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-0 : another build")
+    assert spice.cache_key(deck.text, deck.folder) != key
+    assert not spice.run_deck(deck, tmp_path / "cache").cached
+
+
+def test_cache_key_follows_a_same_size_edit(tmp_path):
+    deck = rc_deck(tmp_path / "run")
+    netlist = deck.folder / "tb_rc.spice"
+    stamp = netlist.stat()
+    key = spice.cache_key(deck.text, deck.folder)
+    netlist.write_text(netlist.read_text().replace("r1 in out 1k", "r1 in out 2k"))
+    os.utime(netlist, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    assert spice.cache_key(deck.text, deck.folder) != key
