@@ -44,7 +44,7 @@ Each finding of the design review is listed below with its failing case, its sev
      - ngspice ignores OMP_NUM_THREADS and runs two threads.
      - serious
      - Fixed. Every run folder gets a ``.spiceinit`` with ``set num_threads=1``, and ``[spice] init`` of the sign-off holds the same line.
-     - ``tests/test_spice.py`` thread test (one thread with the line, two without).
+     - ``tests/test_spice.py::test_run_folder_holds_one_thread`` (one thread with the line, two without).
    * - R7
      - One process per arc, corner and fanout, repeated per fault, exceeds the 60 minute limit.
      - serious
@@ -54,7 +54,7 @@ Each finding of the design review is listed below with its failing case, its sev
      - At ss, lpflow_clkinvkapwr_2's fanout-8 slews (212 and 178 ps) leave a 160 ps slew axis.
      - serious
      - Fixed for the lumped bench. Each cell's slew axis reaches the first 10 ps times a power of 2 above 1.2 times the steady slew of its own fanout-8 chain (at tt, 198 ps for inv_1 and 156 ps for lpflow_clkinvkapwr_2, so both axes end at 320 ps). The check that every stage of the sta chain lies inside the axis waits for the chain bench.
-     - ``tests/test_fit.py`` knot rule tests. ``project:bench:steady-slew`` on ``signoff/pending``.
+     - ``tests/test_fit.py::test_slew_knots``. ``project:bench:steady-slew`` on ``signoff/pending``.
    * - R9
      - report_dcalc through the latch with a constant enable uses a zero input slew.
      - minor

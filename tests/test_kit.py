@@ -213,3 +213,11 @@ def test_copy_netlist_without_hash_rewrites(fake_kit, tmp_path):
     again = kit.copy_netlist("inv_1", build)
     assert not again.edited
     assert again.path.read_text() == kit.subckt("inv_1").text
+
+
+def test_kit_pin_capacitance_is_read_in_farads():
+    view = kit.read_cells("tt", ["lpflow_clkinvkapwr_2"])["lpflow_clkinvkapwr_2"]
+    pin = view.pin("A")
+    assert pin.kit_capacitance["capacitance"] == pytest.approx(5.187e-15)
+    assert pin.kit_capacitance["rise_capacitance"] > pin.kit_capacitance["fall_capacitance"]
+    assert "capacitance" not in pin.attributes

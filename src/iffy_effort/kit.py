@@ -84,6 +84,7 @@ class Pin:
     related_ground_pin: str | None = None
     timing: list[KitTiming] = field(default_factory=list)
     attributes: dict[str, str] = field(default_factory=dict)   # other non-numeric pin metadata
+    kit_capacitance: dict[str, float] = field(default_factory=dict)   # F, for comparison only
 
 
 @dataclass
@@ -413,7 +414,22 @@ def _timing(group: Group) -> list[KitTiming]:
     return [KitTiming(pin, timing_type, sense) for pin in related.split()]
 
 
-def _cell_view(group: Group, name: str, area: float) -> CellView:
+KIT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def _kit_capacitance(group: Group, cap_scale: float) -> dict[str, float]:
+    out = {}
+    for attribute in KIT_CAPACITANCES:
+        value = _optional(group, attribute)
+        if value is not None:
+            try:
+                out[attribute] = float(value) * cap_scale
+            except ValueError:
+                raise KitError(f"pin attribute {attribute} is {value!r}, not a number")
+    return out
+
+
+def _cell_view(group: Group, name: str, area: float, cap_scale: float) -> CellView:
     pg_pins = []
     for pg in group.get_groups("pg_pin"):
         for pg_name in _names(pg):
@@ -438,6 +454,7 @@ def _cell_view(group: Group, name: str, area: float) -> CellView:
                 related_ground_pin=_optional(pin_group, "related_ground_pin"),
                 timing=list(timing),
                 attributes=_metadata(pin_group, pin_fields),
+                kit_capacitance=_kit_capacitance(pin_group, cap_scale),
             ))
 
     latch = None
@@ -468,10 +485,11 @@ def read_cells(corner: str, names, kit: str | None = None,
     if not path.is_file():
         raise KitError(f"Liberty not found: {path}")
     stamp = _stamp(path)
+    cap_scale = read_conventions(corner, kit, path).cap_scale
     views = {}
     for cell in names:
         name = full_name(cell)
-        views[cell] = _cell_view(_cell_group(stamp, name), name, lef_area(name, kit))
+        views[cell] = _cell_view(_cell_group(stamp, name), name, lef_area(name, kit), cap_scale)
     return views
 
 

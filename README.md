@@ -58,3 +58,4 @@ It simulates the written Liberty again in ngspice (logic, pins, senses, tables o
 | `signoff/` | `iffy_effort.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md` |
