@@ -19,7 +19,7 @@ CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 def test_read_cell_list(tmp_path):
     path = tmp_path / "cells.txt"
     path.write_text("# sample\nsky130_fd_sc_hd__inv_1\n\n  lpflow_clkinvkapwr_2  # short name\n")
-    assert flow.read_cell_list(path) == ["sky130_fd_sc_hd__inv_1", "lpflow_clkinvkapwr_2"]
+    assert flow.read_cell_list(path) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"]
 
 
 def test_missing_cell_list_fails(tmp_path):

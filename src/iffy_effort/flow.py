@@ -35,7 +35,7 @@ def read_cell_list(path: Path) -> list[str]:
     if not path.is_file():
         raise FlowError(f"cell list {path} is missing")
     names = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
-    names = [n for n in names if n]
+    names = list(dict.fromkeys(kit.full_name(n) for n in names if n))
     if not names:
         raise FlowError(f"cell list {path} names no cell")
     return names
@@ -49,11 +49,17 @@ def setup_cells(corner: str, names: list[str], build: Path, kit_name: str | None
         arcs = logic.cell_arcs(view)
         if not arcs:
             raise FlowError(f"{name} has no timing arc to characterise")
+        copy = kit.copy_netlist(name, build, kit_name)
         setups[name] = CellSetup(
-            view=view, subckt=kit.subckt(name, kit_name), copy=kit.copy_netlist(name, build, kit_name),
+            view=view, subckt=kit.subckt(name, path=copy.path), copy=copy,
             arcs=[ArcSpec(name, a.related_pin, a.output, a.timing_sense, a.side_states or [{}]) for a in arcs],
             timing_types={f"{a.related_pin}-{a.output}": a.timing_type for a in arcs})
     return setups
+
+
+def require_reference(names) -> None:
+    if REFERENCE_CELL not in names:
+        raise FlowError(f"tau is taken from {REFERENCE_CELL}, which is not in the cell list")
 
 
 def cin_side_states(setup: CellSetup) -> dict[str, dict[str, int]]:
@@ -227,8 +233,7 @@ def effort_domain(row: dict) -> bool:
 
 def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[dict]], domains: dict,
                cin: dict, steady: dict, t_ref: float | None) -> tuple[dict, list[dict]]:
-    if REFERENCE_CELL not in setups:
-        raise FlowError(f"tau is taken from {REFERENCE_CELL}, which is not in the cell list")
+    require_reference(setups)
     cells: dict[str, dict] = {}
     heldout_rows: list[dict] = []
     for name, setup in setups.items():
@@ -348,6 +353,7 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
     unknown = [c for c in corners if c not in kit.CORNERS]
     if unknown or not corners:
         raise FlowError(f"corner {', '.join(unknown) or '(none given)'}: not one of {', '.join(kit.CORNERS)}")
+    require_reference(cells)
     out = {}
     for corner in corners:
         conventions = kit.read_conventions(corner, kit_name)
