@@ -323,10 +323,10 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
             ident = f"{chain.id}_{stage}"
             lines.append(render(parts["chain_measure"], {
                 "ID": ident, "NODE": node(stage),
-                "LOW_RISE": vout * conventions.slew_lower_threshold_pct_rise / 100,
-                "UP_RISE": vout * conventions.slew_upper_threshold_pct_rise / 100,
-                "UP_FALL": vout * conventions.slew_upper_threshold_pct_fall / 100,
-                "LOW_FALL": vout * conventions.slew_lower_threshold_pct_fall / 100,
+                "LOW_RISE": slew_from(conventions, "rise", vout),
+                "UP_RISE": slew_to(conventions, "rise", vout),
+                "UP_FALL": slew_from(conventions, "fall", vout),
+                "LOW_FALL": slew_to(conventions, "fall", vout),
                 "SETTLE1": fall_start, "SETTLE2": settle}).rstrip("\n"))
             measures[ident] = ["slew_rise", "slew_fall", "v_1", "v_2"]
 

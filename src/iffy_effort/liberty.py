@@ -240,8 +240,12 @@ def _numbers(values: Sequence[float], scale: float) -> str:
     return ", ".join(_number(value / scale) for value in values)
 
 
+def _template_name(rows: int, columns: int) -> str:
+    return f"del_1_{rows}_{columns}"
+
+
 def _template(table: Table) -> str:
-    return f"del_1_{len(table.index_1)}_{len(table.index_2)}"
+    return _template_name(len(table.index_1), len(table.index_2))
 
 
 class _Text:
@@ -315,7 +319,7 @@ def _write_header(text: _Text, conventions: kit.Conventions) -> None:
 def _write_templates(text: _Text, tables: list[Table]) -> None:
     shapes = sorted({(len(table.index_1), len(table.index_2)) for table in tables})
     for rows, columns in shapes:
-        text.open("lu_table_template", f"del_1_{rows}_{columns}")
+        text.open("lu_table_template", _template_name(rows, columns))
         text.string("variable_1", "input_net_transition")
         text.string("variable_2", "total_output_net_capacitance")
         text.line(f'index_1 ("{", ".join(str(n + 1) for n in range(rows))}");')
