@@ -55,7 +55,7 @@ held out       geometric midpoint of each pair of knots               every fitt
 
 Every fit is made with lmfit, with each residual divided by its bound, max(5 % of the measured value, 2 ps). The textbook fit is tau (g h + p) + (k + m h) t on fanouts 1 to 8, and tau is the mean of inv_1's delay slopes tau g of rise and fall. The written model is a cubic in sqrt(h) at each slew knot, A + E sqrt(h) + B h + F h^1.5, with the coefficients linear in t between knots. The h^1.5 term was added when the load axis was taken below fanout 1 (``reports/model_form.md``).
 
-A cell is written into the library only if every held-out point of every arc, edge, delay and slew is within the bound. Each table of a timing group gains grid points until the bilinear interpolation of the model itself is within a tenth of the bound.
+A cell is written into the library only if every held-out point of every arc, edge, delay and slew is within the bound, and only if every timing group that the kit's Liberty gives the cell (arcs, setup, hold, pulse width) is characterised at that corner. Each table of a timing group gains grid points until the bilinear interpolation of the model itself is within a tenth of the bound.
 
 3. Figures at tt
 ----------------
@@ -91,6 +91,8 @@ lpflow_clkinvkapwr_2     fall    delay  1.06  1.49  1.16  3.66  0.52      3.26
 lpflow_clkinvkapwr_2     fall    slew   1.44  0.07  1.31  1.17  0.52      1.84
 =======================  ======  =====  ====  ====  ====  ====  ========  ========
 
+The slew p figures lie within their own standard error of zero. They also miss the intercept of the line through the measured slews at fanouts 1 and 8 (10 ps input) by 21 to 41 %, because output slew is not linear in fanout, so they describe the fit and not the cell (``project:test:slew-p-two-point``).
+
 The textbook form misses the bound on every arc. Its misses start at the 10 ps knot on all but inv_1's rise delay, which holds below 80 ps, because a slew term linear over 10 ps to 320 ps cannot follow the measured delays. Effort-based sizing should use the written model (g4, p4) on these cells.
 
 4. Verification
@@ -104,7 +106,7 @@ check                                     where
 held-out points, fresh ngspice, bound 1   ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL``
 committed sample equals the rebuilt lib   ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
 time step                                 one point per cell rerun at a quarter step, within a tenth of the bound
-settling                                  every output within 2 % of its rail before the next edge
+settling                                  every output within 2 % of its rail before the next edge, else the point runs again with its window doubled, at most three times
 planted netlist fault                     ``[[fault]]`` clkinvkapwr_2_pullup_length
 unit tests and hand calculations          ``make test``
 ========================================  ==============================================================

@@ -23,7 +23,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R2
      - inv_1 A to Y fall at tt: a slew term linear over 20 to 160 ps is 13.7 % low at 80 ps. The textbook form missed by 3.18 times the bound, knots alone by 1.97.
      - serious
-     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported (2.24 to 3.76 of the bound on this release's arcs).
+     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported (2.24 to 3.76 of the bound on the delay of this release's arcs, column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds the third table below).
      - Held-out rows ``heldout_inv_1`` and ``heldout_lpflow_clkinvkapwr_2`` in ``signoff/iffy_effort.toml`` (0.51 and 0.52 of the bound). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
    * - R3
      - sta with charge-over-swing pin capacitance sums 373.5 ps on a 5-stage fanout-4 chain of lpflow_clkinvkapwr_2 against 336.5 ps from ngspice (+11 %).
@@ -53,7 +53,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R8
      - At ss, lpflow_clkinvkapwr_2's fanout-8 slews (212 and 178 ps) leave a 160 ps slew axis.
      - serious
-     - Fixed for the lumped bench. Each cell's slew axis reaches the first 10 ps times a power of 2 above 1.2 times the steady slew of its own fanout-8 chain (at tt, 198 ps for inv_1 and 156 ps for lpflow_clkinvkapwr_2, so both axes end at 320 ps). The check that every stage of the sta chain lies inside the axis waits for the chain bench.
+     - Fixed for the lumped bench. Each cell's slew axis reaches the first 10 ps times a power of 2 above 1.2 times the steady slew of its own fanout-8 chain (at tt, 198 ps for inv_1 and 156 ps for lpflow_clkinvkapwr_2, so both axes end at 320 ps, from ``steady_slew`` in ``build/fit/tt/model.json`` of the same run). The check that every stage of the sta chain lies inside the axis waits for the chain bench.
      - ``tests/test_fit.py::test_slew_knots``. ``project:bench:steady-slew`` on ``signoff/pending``.
    * - R9
      - report_dcalc through the latch with a constant enable uses a zero input slew.
@@ -110,3 +110,70 @@ The cases below were raised against the plan by reading it. Each was checked wit
      - not built yet, listed
      - CI will run only the fanout-4 chains that the pin capacitances need and the whole-chain rows, and the CPU time is added up before the sample is fixed.
      - ``project:ci:chain-budget`` on ``signoff/pending``.
+
+3. Review of the first release
+------------------------------
+
+The cases below were found by reading or running the first release on a clean clone. Each was fixed at its cause with a test that fails without the fix, and no bound was eased. Rows F12 and F13 were found while the repairs were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 33
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - F1
+     - ``fit.worst`` kept a NaN first row and ``max(0.0, nan)`` gave 0.0, so a 3.0 miss behind a NaN passed. A model.json entry with no arcs made ``iffy-effort heldout`` print a worst of 0 and exit 0.
+     - A non-finite or non-numeric ratio is an error naming the cell, arc, edge, quantity, slew and fanout. A cell with no compared point is an error, both in ``fit`` and in ``heldout``. ``passes`` requires a finite value.
+     - ``tests/test_fit.py::test_worst_refuses_a_non_finite_ratio`` (first and last position), ``test_worst_of_a_miss_behind_nan_is_no_pass``, ``test_passes_needs_a_finite_value``. ``tests/test_cli.py::test_heldout_cell_without_arcs_fails``.
+   * - F2
+     - ``fit`` on ``tests/cases/lpflow.txt`` then ``emit-lib`` wrote lpflow_inputisolatch_1 with its D to Q arc alone, and OpenSTA warned "no latch enable found for D -> Q" (1121), which fails signoff's liberty check on the whole library.
+     - emit-lib leaves out every cell for which the kit Liberty has a timing group that the fit of that corner lacks, and names the groups in ``left_out.txt`` and on the terminal.
+     - ``tests/test_flow.py::test_emit_leaves_the_latch_out`` (SLEEP_B to Q rising_edge, D setup_falling and hold_falling against SLEEP_B, SLEEP_B min_pulse_width named, inv_1 kept), ``test_missing_groups_of_the_latch``.
+   * - F3
+     - ``.ci/run`` printed the open list with ``grep``, which exits 1 on an empty list and ended the run under ``pipefail`` before ``signoff run``.
+     - ``.ci/print_pending`` prints the rows, or "signoff/pending is empty", and fails only on a missing list.
+     - ``tests/test_pending.py::test_empty_list_prints_and_goes_on``, ``test_rows_are_printed``, ``test_missing_list_fails``.
+   * - F4
+     - The 'tool:' row said less than signoff 1.6c does. Without [[spec]] rows the liberty check fails ss/present and ff/present. With the held-out [[spec]] rows, with or without ``corners = ["tt"]``, it only prints the note "corners with no lib: ss, ff".
+     - The row ``project:tool:corner-present`` now says what ``signoff run --only liberty`` printed on copies of the configuration. ``project:corner:ss`` and ``project:corner:ff`` still stand in.
+     - ``tests/test_pending.py::test_every_corner_without_lib_is_pending``.
+   * - F5
+     - The function parser put XOR below AND. "A ^ B & C" at A=1, B=1, C=0 gave 1, where Yosys gives 0.
+     - The precedence is now ! and ', then ^, then & and juxtaposition, then | and +, as Yosys builds it.
+     - ``tests/test_logic.py::test_parser_agrees_with_yosys`` on every input vector of ten functions in ``tests/cases/functions.lib``, and the corrected ``test_precedence``.
+   * - F6
+     - The slew g and p, g4 and p4 and t_ref had no independent check, and the fanout-4 check re-simulated a fitted point with the bench itself.
+     - Checks were added against two measured points, the fit solved by linear algebra, a separately written lumped deck at fanouts 3, 4 and 5 at t_ref, and a separately written fanout-4 chain of inv_1. The written model is compared at fanout 6 and 60 ps, a point the fit never saw. The slew p misses its two-point hand calculation by 21 to 41 %, which stands as a listed miss.
+     - ``tests/test_hand.py``: ``test_slew_effort_by_hand``, ``test_slew_parasitic_by_algebra``, ``test_slew_parasitic_by_hand`` (xfail, ``project:test:slew-p-two-point``), ``test_tangent_at_fanout_4_against_a_direct_run``, ``test_t_ref_against_a_second_chain``, ``test_model_against_a_direct_run``.
+   * - F7
+     - The domain tolerance of 1e-6 was tested only 2.5 % to 20 % out, ``effort_fails_above`` in one order, and a wrong corner used a made-up name.
+     - Tests at 2e-6 outside and 0.5e-6 inside each end of both axes and of the fanout-8 floor, both orders of the failing slews, and the kit's own ss_n40C_1v28 as a corner the project does not build.
+     - ``tests/test_fit.py::test_model_domain_just_outside_fails``, ``test_model_domain_just_inside_passes``, ``test_fanouts_top_below_eight_fails``, ``test_effort_fails_above_lowest_miss``. ``tests/test_kit.py::test_unknown_corner_fails``.
+   * - F8
+     - The cache key did not hold the run folder's ``.spiceinit``, so a changed init line reused an old result.
+     - The key holds the ``.spiceinit`` text, and a missing ``.spiceinit`` is an error.
+     - ``tests/test_spice.py::test_cache_key_holds_the_spiceinit``, ``test_cache_key_without_spiceinit_fails``.
+   * - F9
+     - This table quoted "2.24 to 3.76 of the bound" and the steady slews 198 ps and 156 ps with no run.
+     - Rows R2 and R8 now name the run and the file.
+     - The figures were made again by ``make main`` at tt on the tree of the commit that adds this table.
+   * - F10
+     - ``fit`` at ss stopped with "point p4 state 0 output sits at 1.563 V before the next edge" on lpflow_inputisolatch_1 D to Q, because the window was estimated once. A short window also leaves delay and slew measures without a crossing.
+     - A point that has not settled runs again in a retry deck with its window doubled, at most three times, and then fails naming the deck, the point and the last window. Its settling levels are judged before its failed measures, and a settled point with a failed measure still fails.
+     - ``tests/test_benches.py::test_short_window_settles_on_a_retry`` (inv_1 at tt, 40 fF settles after one doubling), ``test_window_that_never_suffices_fails_after_three_doublings`` (300 fF). ``tests/test_spice.py::test_failed_measure_kept_where_the_deck_allows_it``.
+   * - F11
+     - When ngspice stopped a transient with "Timestep too small", the run failed as "measure d0_rise of point p121 failed (no value)".
+     - A log that holds "Timestep too small" or "simulation(s) aborted" fails with ngspice's own lines and the last point reported before them.
+     - ``tests/test_spice.py::test_aborted_transient_fails_with_its_own_line`` on ``tests/cases/log_timestep_too_small.txt``, ``test_aborted_transient_before_done_line``.
+   * - F12
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless one is given, which is a whole picosecond or femtofarad on figures kept in SI units. A check written as 15 % of a 2.4 ps figure passed at 21 %.
+     - The tests take ``approx`` from ``tests/conftest.py``, which sets the absolute tolerance to zero unless a test gives one. Every test passed again after the change, except the slew p hand calculation of F6.
+     - The whole suite.
+   * - F13
+     - ``fit`` moved t_ref into the slew knots before it took the tangent, so g4 and p4 would silently be taken at another slew than the one the summary names.
+     - The tangent is taken at t_ref itself, and a t_ref outside the fitted slews is an error of the model's domain check.
+     - ``tests/test_fit.py::test_model_domain_just_outside_fails`` covers the domain check that now applies.
+

@@ -16,6 +16,12 @@ sys.path.insert(0, str(ROOT / "src"))
 from iffy_effort import measure  # noqa: E402  (after the path of this tree)
 
 CORNER = "tt"
+
+
+def approx(expected, rel: float = 1e-6, abs: float = 0.0):
+    # pytest.approx adds an absolute 1e-12 unless told otherwise, which is a
+    # whole picosecond or femtofarad on figures kept in SI units.
+    return pytest.approx(expected, rel=rel, abs=abs)
 SAMPLE = "tests/cases/ci_sample.txt"
 TOLERANCE = 1e-9
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import pytest
 
-from iffy_effort import benches, kit
+from iffy_effort import benches, kit, spice
 from iffy_effort.benches import BenchError, Point
 
 VOUT = 1.8
@@ -89,3 +89,76 @@ def test_render_needs_every_token():
     assert benches.render("r @A@ @B@", {"A": 1.5e-15, "B": "x"}) == "r 1.5e-15 x"
     with pytest.raises(BenchError, match="@C@"):
         benches.render("@C@", {})
+
+
+# ----------------------------------------------------------------------
+# Settling retries on inv_1 at tt
+# ----------------------------------------------------------------------
+# With no expected output slew the window is the 0.5 ns floor. At a 40 ps
+# input, 4 fF settles in it, 40 fF needs one doubling and 300 fF is still
+# short after three (measured on this machine).
+INV_1 = "sky130_fd_sc_hd__inv_1"
+FF = 1e-15
+
+
+def inv_1_job(folder, points) -> benches.LumpedJob:
+    conventions = kit.read_conventions("tt")
+    view = kit.read_cells("tt", [INV_1])[INV_1]
+    subckt = kit.subckt(INV_1)
+    (folder / "cells.spice").write_text(subckt.text)
+    header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+              + f'\n.include "{folder / "cells.spice"}"')
+    arc = benches.ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
+    return benches.LumpedJob("retry", folder / "run", "tt", conventions, view, subckt, arc, points, header,
+                             lambda slew, load: 0.0)
+
+
+def test_short_window_settles_on_a_retry(tmp_path):
+    job = inv_1_job(tmp_path, [Point("quick", 40e-12, 4 * FF), Point("slow", 40e-12, 40 * FF)])
+    run = benches.run_lumped([job], None, 1)[0]
+    assert run.decks["quick"] == tmp_path / "run" / "deck.sp"
+    assert run.decks["slow"] == tmp_path / "run" / "retry1" / "deck.sp"
+    assert run.keys["quick"] != run.keys["slow"]
+    assert not (tmp_path / "run" / "retry2").exists()
+    assert "alterparam iffy_wait" in run.decks["slow"].read_text()
+    assert "point quick" not in run.decks["slow"].read_text()
+    got = benches.lumped_values(run.values, Point("slow", 40e-12, 40 * FF), "negative_unate", 1, VOUT,
+                                job.conventions, "case")
+    assert got["fall"][0] < got["rise"][0]
+
+
+def test_window_that_never_suffices_fails_after_three_doublings(tmp_path):
+    point = Point("never", 40e-12, 300 * FF)
+    job = inv_1_job(tmp_path, [point])
+    last = benches.settle_wait(Point("never", 40e-12, 300 * FF, window=8.0), job.conventions, job.out_slew,
+                               job.settle_factor)
+    with pytest.raises(BenchError) as error:
+        benches.run_lumped([job], None, 1)
+    message = str(error.value)
+    assert str(tmp_path / "run" / "retry3" / "deck.sp") in message
+    assert "point never" in message
+    assert "after 3 doublings" in message
+    assert f"last window {last * 1e9:.3f} ns" in message
+    assert not (tmp_path / "run" / "retry4").exists()
+
+
+def fake_results(values, failed):
+    def run_all(decks, cache, workers):
+        return [spice.Result(deck, "key", "", False, values, failed) for deck in decks]
+    return run_all
+
+
+def test_settled_point_with_a_failed_measure_fails(tmp_path, monkeypatch):
+    job = inv_1_job(tmp_path, [Point("p0", 40e-12, 4 * FF)])
+    settled = {"p0": {"v0_1": 0.0, "v0_2": VOUT, "s0_fall": 1e-11, "d0_rise": 1e-11, "s0_rise": 1e-11}}
+    monkeypatch.setattr(spice, "run_all", fake_results(settled, {"p0": {"d0_fall": ""}}))
+    with pytest.raises(BenchError, match="measure d0_fall of point p0 failed"):
+        benches.run_lumped([job], None, 1)
+
+
+def test_failed_settling_level_fails(tmp_path, monkeypatch):
+    job = inv_1_job(tmp_path, [Point("p0", 40e-12, 4 * FF)])
+    values = {"p0": {"v0_1": 0.0, "d0_fall": 1e-11, "s0_fall": 1e-11, "d0_rise": 1e-11, "s0_rise": 1e-11}}
+    monkeypatch.setattr(spice, "run_all", fake_results(values, {"p0": {"v0_2": ""}}))
+    with pytest.raises(BenchError, match="measure v0_2 of point p0 failed"):
+        benches.run_lumped([job], None, 1)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_cli.py  Command line and the held-out bench under signoff
 # ----------------------------------------------------------------------
+import json
 import os
 import re
 import shutil
@@ -43,9 +44,9 @@ def test_not_built_yet(args):
 
 def test_fit_unknown_corner(tmp_path):
     run = iffy("--build", str(tmp_path / "build"), "fit", "--cells", "tests/cases/ci_sample.txt",
-               "--corners", "xx")
+               "--corners", "ss_n40C_1v28")
     assert run.returncode == 1
-    assert "corner xx" in run.stderr
+    assert "corner ss_n40C_1v28" in run.stderr
 
 
 def test_fit_without_inv_1(tmp_path, fitted):
@@ -132,3 +133,22 @@ def test_heldout_long_pullup_misses(heldout_runs):
     code, stdout, stderr = heldout_runs["long_pullup"]
     assert code == 0, stderr
     assert worst_of(stdout) > 1
+
+
+# ----------------------------------------------------------------------
+# Held-out gate on an entry with nothing to compare
+# ----------------------------------------------------------------------
+def test_heldout_cell_without_arcs_fails(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    (build / "fit" / "tt").mkdir(parents=True)
+    entry = {"passed": True, "heldout_worst": 0.0, "arcs": [], "cin": {}}
+    (build / "fit" / "tt" / "model.json").write_text(json.dumps({"corner": "tt", "cells": {INV_1: entry}}))
+    with pytest.raises(HeldoutError, match="no characterised arc"):
+        heldout.run(INV_1, "tt", build, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+
+    env = {**quiet_environment(), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path / "run"),
+           "SIGNOFF_CORNER": "tt"}
+    run = iffy("--build", str(build), "heldout", "--cell", INV_1, env=env)
+    assert run.returncode == 1
+    assert "worst =" not in run.stdout

@@ -7,6 +7,7 @@ import pytest
 
 from iffy_effort import fit
 from iffy_effort.fit import Effort, FitError, Model
+from conftest import approx
 
 PS = 1e-12
 
@@ -17,21 +18,26 @@ PS = 1e-12
 def test_bound_floor_and_share():
     assert fit.bound(40 * PS) == 2 * PS
     assert fit.bound(39 * PS) == 2 * PS
-    assert fit.bound(41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
-    assert fit.bound(-41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+    assert fit.bound(41 * PS) == approx(2.05 * PS, rel=1e-12)
+    assert fit.bound(-41 * PS) == approx(2.05 * PS, rel=1e-12)
 
 
 def test_ratio_is_taken_on_the_measured_value():
-    assert fit.ratio(42 * PS, 40 * PS) == pytest.approx(1.0, rel=1e-12)
-    assert fit.ratio(38 * PS, 40 * PS) == pytest.approx(1.0, rel=1e-12)
-    assert fit.ratio(40 * PS, 42 * PS) == pytest.approx(2 / 2.1, rel=1e-12)
-    assert fit.ratio(10 * PS, 11 * PS) == pytest.approx(0.5, rel=1e-12)
+    assert fit.ratio(42 * PS, 40 * PS) == approx(1.0, rel=1e-12)
+    assert fit.ratio(38 * PS, 40 * PS) == approx(1.0, rel=1e-12)
+    assert fit.ratio(40 * PS, 42 * PS) == approx(2 / 2.1, rel=1e-12)
+    assert fit.ratio(10 * PS, 11 * PS) == approx(0.5, rel=1e-12)
 
 
 def test_passes_at_the_limit():
     assert fit.passes(1.0)
     assert not fit.passes(1.0 + 1e-9)
     assert fit.passes(0.0)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_passes_needs_a_finite_value(value):
+    assert not fit.passes(value)
 
 
 # ----------------------------------------------------------------------
@@ -49,6 +55,33 @@ def test_worst_of_nothing_fails():
         fit.worst([])
 
 
+def held_row(ratio, slew_ps, h):
+    return {"cell": "sky130_fd_sc_hd__inv_1", "arc": "A-Y", "edge": "fall", "quantity": "delay",
+            "t_in": slew_ps * PS, "h": h, "ratio": ratio}
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "0.3"])
+def test_worst_refuses_a_non_finite_ratio(position, bad):
+    rows = [held_row(3.0, 20, 2.0), held_row(0.4, 40, 5.0)]
+    if position == "first":
+        rows.insert(0, held_row(bad, 113, 3.0))
+    else:
+        rows.append(held_row(bad, 113, 3.0))
+    with pytest.raises(FitError) as error:
+        fit.worst(rows)
+    message = str(error.value)
+    for part in ("sky130_fd_sc_hd__inv_1", "A-Y", "fall", "delay", "slew 113.0 ps", "fanout 3"):
+        assert part in message
+
+
+def test_worst_of_a_miss_behind_nan_is_no_pass():
+    # A NaN first hid a 3.0 miss, and the cell then passed with a worst of 0.
+    rows = [{"ratio": math.nan, "h": 1.0}, {"ratio": 3.0, "h": 2.0}]
+    with pytest.raises(FitError, match="fanout 1"):
+        fit.worst(rows)
+
+
 # ----------------------------------------------------------------------
 # Slew knots
 # ----------------------------------------------------------------------
@@ -64,7 +97,7 @@ ON_80 = 80 * PS / fit.SLEW_MARGIN
 def test_slew_knots(steady, top):
     knots = fit.slew_knots(steady)
     assert knots[0] == fit.FIRST_KNOT
-    assert knots[-1] == pytest.approx(top, rel=1e-12)
+    assert knots[-1] == approx(top, rel=1e-12)
     assert all(b == 2 * a for a, b in zip(knots, knots[1:]))
 
 
@@ -88,8 +121,8 @@ def mid(a, b):
 ])
 def test_fanouts_below_one(floor, low, held_low):
     fitted, held = fit.fanouts(floor, 8.0)
-    assert fitted == pytest.approx(low + [1, 2, 4, 8], rel=1e-12)
-    assert held == pytest.approx(held_low + [3, 5, 6, 7], rel=1e-12)
+    assert fitted == approx(low + [1, 2, 4, 8], rel=1e-12)
+    assert held == approx(held_low + [3, 5, 6, 7], rel=1e-12)
 
 
 @pytest.mark.parametrize("floor", [1.0, 1.5])
@@ -101,14 +134,16 @@ def test_fanouts_floor_at_or_above_one_fails(floor):
 def test_fanouts_top_below_eight_fails():
     with pytest.raises(FitError, match="fanout 8"):
         fit.fanouts(0.243, 7.9)
-    fitted, _ = fit.fanouts(0.243, 8.0 * (1 - 1e-7))
+    with pytest.raises(FitError, match="fanout 8"):
+        fit.fanouts(0.243, 8.0 * (1 - 2e-6))
+    fitted, _ = fit.fanouts(0.243, 8.0 * (1 - 0.5e-6))
     assert fitted[-1] == 8.0
 
 
 def test_fanouts_top_above_eight():
     fitted, held = fit.fanouts(0.243, 20.0)
-    assert fitted == pytest.approx([0.243, 0.5, 1, 2, 4, 8, 16, 20], rel=1e-12)
-    assert held == pytest.approx([mid(0.243, 0.5), mid(0.5, 1), 3, 5, 6, 7, mid(8, 16), mid(16, 20)],
+    assert fitted == approx([0.243, 0.5, 1, 2, 4, 8, 16, 20], rel=1e-12)
+    assert held == approx([mid(0.243, 0.5), mid(0.5, 1), 3, 5, 6, 7, mid(8, 16), mid(16, 20)],
                                  rel=1e-12)
 
 
@@ -146,14 +181,14 @@ def test_model_between_knots():
     at_20 = 7.0 + 2.0 * math.sqrt(3) + 27.0 - 0.9 * math.sqrt(3)
     at_40 = 12.0 + math.sqrt(3) + 33.0 - 0.3 * math.sqrt(3)
     expected = (0.75 * at_20 + 0.25 * at_40) * PS
-    assert hand_model()(25 * PS, h) == pytest.approx(expected, rel=1e-12)
-    assert at_20 * PS == pytest.approx(cubic(COEFFICIENTS[1], h), rel=1e-12)
+    assert hand_model()(25 * PS, h) == approx(expected, rel=1e-12)
+    assert at_20 * PS == approx(cubic(COEFFICIENTS[1], h), rel=1e-12)
 
 
 def test_model_at_a_knot():
     model = hand_model()
     for knot, row in zip(KNOTS, COEFFICIENTS):
-        assert model(knot, 5.0) == pytest.approx(cubic(row, 5.0), rel=1e-12)
+        assert model(knot, 5.0) == approx(cubic(row, 5.0), rel=1e-12)
 
 
 @pytest.mark.parametrize("slew, h", [
@@ -162,6 +197,33 @@ def test_model_at_a_knot():
 def test_model_outside_the_fit_fails(slew, h):
     with pytest.raises(FitError):
         hand_model()(slew, h)
+
+
+# each end of both axes, with the domain tolerance of 1e-6
+OUTSIDE = 2e-6
+INSIDE = 0.5e-6
+ENDS = [
+    ("slew", KNOTS[0], -1),
+    ("slew", KNOTS[-1], +1),
+    ("h", H_RANGE[0], -1),
+    ("h", H_RANGE[1], +1),
+]
+
+
+def at_end(axis, end, direction, share):
+    value = end * (1 + direction * share)
+    return (value, 2.0) if axis == "slew" else (20 * PS, value)
+
+
+@pytest.mark.parametrize("axis, end, direction", ENDS)
+def test_model_domain_just_outside_fails(axis, end, direction):
+    with pytest.raises(FitError, match="outside"):
+        hand_model()(*at_end(axis, end, direction, OUTSIDE))
+
+
+@pytest.mark.parametrize("axis, end, direction", ENDS)
+def test_model_domain_just_inside_passes(axis, end, direction):
+    assert hand_model()(*at_end(axis, end, direction, INSIDE)) > 0
 
 
 def test_model_json_round_trip():
@@ -179,8 +241,8 @@ def test_tangent_against_finite_difference():
     slew, h, step = 30 * PS, 3.0, 1e-4
     slope, intercept = model.tangent(slew, h)
     numeric = (model(slew, h + step) - model(slew, h - step)) / (2 * step)
-    assert slope == pytest.approx(numeric, rel=1e-6)
-    assert intercept == pytest.approx(model(slew, h) - slope * h, rel=1e-12)
+    assert slope == approx(numeric, rel=1e-6)
+    assert intercept == approx(model(slew, h) - slope * h, rel=1e-12)
 
 
 # ----------------------------------------------------------------------
@@ -196,7 +258,7 @@ def test_fit_model_recovers_coefficients():
     assert model.knots == KNOTS
     assert model.h_range == H_RANGE
     for got, want in zip(model.coefficients, COEFFICIENTS):
-        assert got == pytest.approx(want, rel=1e-6)
+        assert got == approx(want, rel=1e-6)
 
 
 def test_fit_model_needs_four_points_per_knot():
@@ -212,10 +274,10 @@ EFFORT_POINTS = [(t * PS, h, TRUE_EFFORT(t * PS, h)) for t in (10, 20, 40, 80) f
 
 def test_fit_effort_recovers_terms():
     effort = fit.fit_effort(EFFORT_POINTS)
-    assert effort.slope == pytest.approx(TRUE_EFFORT.slope, rel=1e-6)
-    assert effort.intercept == pytest.approx(TRUE_EFFORT.intercept, rel=1e-6)
-    assert effort.k == pytest.approx(TRUE_EFFORT.k, rel=1e-6)
-    assert effort.m == pytest.approx(TRUE_EFFORT.m, rel=1e-6)
+    assert effort.slope == approx(TRUE_EFFORT.slope, rel=1e-6)
+    assert effort.intercept == approx(TRUE_EFFORT.intercept, rel=1e-6)
+    assert effort.k == approx(TRUE_EFFORT.k, rel=1e-6)
+    assert effort.m == approx(TRUE_EFFORT.m, rel=1e-6)
 
 
 def test_fit_effort_needs_four_points():
@@ -223,11 +285,14 @@ def test_fit_effort_needs_four_points():
         fit.fit_effort(EFFORT_POINTS[:3])
 
 
-def test_effort_fails_above_lowest_miss():
-    # misses at 40 and 80 ps, listed high slew first
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_effort_fails_above_lowest_miss(order):
+    # misses at 40 and 80 ps only
     points = []
-    for slew, h, value in reversed(EFFORT_POINTS):
+    for slew, h, value in EFFORT_POINTS:
         points.append((slew, h, value * 1.2 if slew >= 40 * PS and h == 8 else value))
+    if order == "high first":
+        points.reverse()
     assert fit.effort_fails_above(TRUE_EFFORT, points) == 40 * PS
 
 
@@ -239,4 +304,4 @@ def test_effort_fails_above_none_when_all_pass():
 def test_tau_is_the_mean_slope():
     rise = Effort(slope=15 * PS, intercept=0, k=0, m=0)
     fall = Effort(slope=5 * PS, intercept=0, k=0, m=0)
-    assert fit.tau_from(rise, fall) == pytest.approx(10 * PS, rel=1e-12)
+    assert fit.tau_from(rise, fall) == approx(10 * PS, rel=1e-12)

@@ -5,12 +5,13 @@ import json
 
 import pytest
 
-from iffy_effort import emit, fit, flow
+from iffy_effort import emit, fit, flow, kit
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
 
 PS = 1e-12
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+INV_1 = "sky130_fd_sc_hd__inv_1"
 
 
 # ----------------------------------------------------------------------
@@ -115,3 +116,53 @@ def test_largest_steady_slew_in_either_order(values):
 def test_no_steady_slew_fails():
     with pytest.raises(flow.FlowError):
         flow.largest([])
+
+
+# ----------------------------------------------------------------------
+# Cells with kit timing groups that the fit lacks
+# ----------------------------------------------------------------------
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LATCH_MISSING = [
+    "D setup_falling against SLEEP_B",
+    "D hold_falling against SLEEP_B",
+    "SLEEP_B to Q rising_edge",
+    "SLEEP_B min_pulse_width",
+]
+
+
+def latch_entry(fitted) -> dict:
+    # D to Q alone, as the flow characterises it, with tables borrowed from inv_1
+    entry = json.loads(json.dumps(fitted.model["cells"][INV_1]))
+    arc = entry["arcs"][0]
+    arc.update(related="D", output="Q", sense="positive_unate", timing_type="combinational",
+               side_states=[{"SLEEP_B": 1}])
+    entry["cin"] = {"D": arc["cin"], "SLEEP_B": arc["cin"]}
+    return entry
+
+
+def test_missing_groups_of_the_latch(fitted):
+    views = kit.read_cells("tt", [LATCH, INV_1])
+    assert emit.missing_groups(views[LATCH], latch_entry(fitted)) == LATCH_MISSING
+    assert emit.missing_groups(views[INV_1], fitted.model["cells"][INV_1]) == []
+
+
+def test_missing_groups_without_arcs(fitted):
+    view = kit.read_cells("tt", [INV_1])[INV_1]
+    assert emit.missing_groups(view, {"arcs": []}) == ["A to Y combinational"]
+
+
+def test_emit_leaves_the_latch_out(tmp_path, fitted):
+    model = json.loads(json.dumps(fitted.model))
+    model["cells"][LATCH] = latch_entry(fitted)
+    build = tmp_path / "build"
+    (build / "fit" / "tt").mkdir(parents=True)
+    (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
+    path, left_out = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    text = path.read_text()
+    assert f'cell ("{LATCH}")' not in text
+    assert f'cell ("{INV_1}")' in text
+    line = [item for item in left_out if item.startswith(f"{LATCH}/tt:")]
+    assert len(line) == 1
+    for group in LATCH_MISSING:
+        assert group in line[0]
+    assert not any(item.startswith(f"{INV_1}/") for item in left_out)

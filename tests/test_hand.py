@@ -4,30 +4,41 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from iffy_effort import benches, kit, spice
-from iffy_effort.benches import ArcSpec, Point
 from iffy_effort.fit import Effort, Model
 from iffy_effort.spice import Deck
+from conftest import approx
 
 CASES = Path(__file__).parent / "cases"
 INV_1 = "sky130_fd_sc_hd__inv_1"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "slew")
 PS = 1e-12
 FF = 1e-15
 KNOT = 10 * PS
+ROUNDING = 0.0051       # summary.txt prints efforts to two decimals
 
 
-def hand_slope(fitted, cell: str, edge: str) -> float:
-    d1 = fitted.measured(cell, edge, 1.0, KNOT)["delay"]
-    d8 = fitted.measured(cell, edge, 8.0, KNOT)["delay"]
-    return (d8 - d1) / 7
+def hand_slope(fitted, cell: str, edge: str, quantity: str = "delay") -> float:
+    first = fitted.measured(cell, edge, 1.0, KNOT)[quantity]
+    last = fitted.measured(cell, edge, 8.0, KNOT)[quantity]
+    return (last - first) / 7
 
 
 def delay_entry(fitted, cell: str, edge: str) -> dict:
     return fitted.arc(cell)["edges"][edge]["delay"]
+
+
+def printed(fitted, cell: str, edge: str, quantity: str) -> dict[str, float]:
+    """g, p, g4 and p4 of one row of summary.txt."""
+    rows = [line.split() for line in fitted.summary.splitlines()]
+    found = [row for row in rows if row[:1] == [cell] and row[2:4] == [edge, quantity]]
+    assert len(found) == 1, f"summary.txt has {len(found)} rows for {cell} {edge} {quantity}"
+    return dict(zip(("g", "p", "g4", "p4"), map(float, found[0][4:8])))
 
 
 # ----------------------------------------------------------------------
@@ -38,14 +49,14 @@ def test_tau_by_hand(fitted):
     found = re.search(r"\btau = ([0-9.eE+-]+) ps\b", fitted.summary)
     assert found, "summary.txt gives no 'tau = X ps'"
     reported = float(found.group(1)) * PS
-    assert reported == pytest.approx(hand, rel=0.25), (
+    assert reported == approx(hand, rel=0.25), (
         f"reported tau {reported / PS:.3g} ps disagrees with the hand calculation {hand / PS:.3g} ps")
-    assert fitted.model["tau"] == pytest.approx(reported, rel=0.01)
+    assert fitted.model["tau"] == approx(reported, rel=0.01)
 
 
 def test_inv_1_mean_delay_effort_is_one(fitted):
     mean = sum(delay_entry(fitted, INV_1, edge)["g"] for edge in EDGES) / 2
-    assert mean == pytest.approx(1.0, abs=1e-9)
+    assert mean == approx(1.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("cell", [INV_1, CLKINV])
@@ -53,7 +64,7 @@ def test_inv_1_mean_delay_effort_is_one(fitted):
 def test_delay_slope_by_hand(fitted, cell, edge):
     # the textbook slope in h at the 10 ps knot is tau*g + m*t
     effort = delay_entry(fitted, cell, edge)["effort"]
-    assert effort["slope"] + effort["m"] * KNOT == pytest.approx(hand_slope(fitted, cell, edge), rel=0.25)
+    assert effort["slope"] + effort["m"] * KNOT == approx(hand_slope(fitted, cell, edge), rel=0.25)
 
 
 # ----------------------------------------------------------------------
@@ -62,9 +73,9 @@ def test_delay_slope_by_hand(fitted, cell, edge):
 @pytest.mark.parametrize("edge", EDGES)
 def test_clkinv_effort_by_hand(fitted, edge):
     entry = delay_entry(fitted, CLKINV, edge)
-    assert entry["g"] == pytest.approx(hand_slope(fitted, CLKINV, edge) / fitted.model["tau"], rel=0.25)
-    assert entry["g"] * fitted.model["tau"] == pytest.approx(entry["effort"]["slope"], rel=1e-9)
-    assert entry["p"] * fitted.model["tau"] == pytest.approx(entry["effort"]["intercept"], rel=1e-9)
+    assert entry["g"] == approx(hand_slope(fitted, CLKINV, edge) / fitted.model["tau"], rel=0.25)
+    assert entry["g"] * fitted.model["tau"] == approx(entry["effort"]["slope"], rel=1e-9)
+    assert entry["p"] * fitted.model["tau"] == approx(entry["effort"]["intercept"], rel=1e-9)
 
 
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
@@ -74,41 +85,177 @@ def test_clkinv_textbook_at_fanout_4(fitted, edge, other):
     predicted = Effort(**delay_entry(fitted, CLKINV, edge)["effort"])(KNOT, 4.0)
     own = fitted.measured(CLKINV, edge, 4.0, KNOT)["delay"]
     swapped = fitted.measured(CLKINV, other, 4.0, KNOT)["delay"]
-    assert predicted == pytest.approx(own, rel=0.25)
+    assert predicted == approx(own, rel=0.25)
     assert abs(predicted - own) < abs(predicted - swapped)
 
 
 # ----------------------------------------------------------------------
-# Written model against a direct fanout-4 run
+# Slew efforts by hand
 # ----------------------------------------------------------------------
-FO4_SLEW = 40 * PS
+@pytest.mark.parametrize("cell", [INV_1, CLKINV])
+@pytest.mark.parametrize("edge", EDGES)
+def test_slew_effort_by_hand(fitted, cell, edge):
+    # The delay column lies more than 25 % off these slopes.  The slew edges of
+    # lpflow_clkinvkapwr_2 are only 3 % apart, so only inv_1 catches a swap.
+    entry = fitted.arc(cell)["edges"][edge]["slew"]
+    slope = entry["g"] * fitted.model["tau"] + entry["effort"]["m"] * KNOT
+    assert slope == approx(hand_slope(fitted, cell, edge, "slew"), rel=0.15)
+    assert printed(fitted, cell, edge, "slew")["g"] == approx(entry["g"], abs=ROUNDING)
 
 
-def test_fo4_against_a_direct_run(fitted, tmp_path):
-    arc = fitted.arc(INV_1)
-    cin = arc["cin"]
-    models = {(edge, quantity): Model.from_json(arc["edges"][edge][quantity]["model"])
-              for edge in EDGES for quantity in ("delay", "slew")}
+@pytest.mark.xfail(strict=True, reason="listed miss: project:test:slew-p-two-point on signoff/pending")
+@pytest.mark.parametrize("cell", [INV_1, CLKINV])
+@pytest.mark.parametrize("edge", EDGES)
+def test_slew_parasitic_by_hand(fitted, cell, edge):
+    # intercept of the line through fanouts 1 and 8 at the 10 ps knot
+    entry = fitted.arc(cell)["edges"][edge]["slew"]
+    first = fitted.measured(cell, edge, 1.0, KNOT)["slew"]
+    last = fitted.measured(cell, edge, 8.0, KNOT)["slew"]
+    hand = (8 * first - last) / 7
+    intercept = entry["p"] * fitted.model["tau"] + entry["effort"]["k"] * KNOT
+    assert intercept == approx(hand, rel=0.15)
+
+
+def textbook_by_algebra(fitted, cell: str, edge: str, quantity: str) -> np.ndarray:
+    """tau g, tau p (ps), k and m of the weighted textbook fit, solved directly."""
+    rows = [r for r in fitted.rows[cell]
+            if r["edge"] == edge and r["role"] == "fit" and r["h"] >= 1 - 1e-9]
+    h = np.array([r["h"] for r in rows])
+    t = np.array([r["t_in"] / PS for r in rows])
+    value = np.array([r[quantity] / PS for r in rows])
+    bound = np.maximum(0.05 * value, 2.0)
+    basis = np.stack([h, np.ones_like(h), t, h * t], axis=1)
+    solution, *_ = np.linalg.lstsq(basis / bound[:, None], value / bound, rcond=None)
+    return solution
+
+
+@pytest.mark.parametrize("cell", [INV_1, CLKINV])
+@pytest.mark.parametrize("edge", EDGES)
+def test_slew_parasitic_by_algebra(fitted, cell, edge):
+    # Slew p is within its own standard error of zero, and the textbook form
+    # misses single points by more than tau p, so no pair of measured points
+    # can fix it.  The fit is linear in its terms, so the same weighted least
+    # squares is solved here by linear algebra from the measured rows.
+    entry = fitted.arc(cell)["edges"][edge]["slew"]
+    tau_g, tau_p, _, _ = textbook_by_algebra(fitted, cell, edge, "slew")
+    assert entry["p"] * fitted.model["tau"] / PS == approx(tau_p, rel=1e-3)
+    assert entry["g"] * fitted.model["tau"] / PS == approx(tau_g, rel=1e-3)
+    assert printed(fitted, cell, edge, "slew")["p"] == approx(entry["p"], abs=ROUNDING)
+
+
+# ----------------------------------------------------------------------
+# Direct runs of inv_1 from the decks in tests/cases
+# ----------------------------------------------------------------------
+START = 50 * PS
+TURN = 1.5e-9           # falling input edge
+STOP = 3e-9
+STEP = 0.5 * PS
+MID_SLEW = 60 * PS      # halfway between the 40 and 80 ps knots
+MID_FANOUT = 6.0
+CHAIN_SLEW = 80 * PS
+
+
+@pytest.fixture(scope="module")
+def direct(fitted, tmp_path_factory) -> dict[str, dict[str, float]]:
     conventions = kit.read_conventions("tt")
-    view = kit.read_cells("tt", [INV_1])[INV_1]
-    spec = ArcSpec(INV_1, arc["related"], arc["output"], arc["sense"], arc["side_states"])
-    folder = tmp_path / "fo4"
-    header = benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
-    netlist = benches.include(fitted.build / "netlists" / f"{INV_1}.spice", folder)
-    point = Point("fo4", FO4_SLEW, 4 * cin)
+    netlist = fitted.build / "netlists" / f"{INV_1}.spice"
+    assert kit.subckt(INV_1, path=netlist).ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    vdd = conventions.voltage_map["VPWR"]
+    cin = fitted.arc(INV_1)["cin"]
+    root = tmp_path_factory.mktemp("direct")
 
-    def out_slew(slew, load):
-        return max(models[(edge, "slew")](slew, load / cin) for edge in EDGES)
+    # values both decks share
+    common = {
+        "HEADER": benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature),
+        "VDD": vdd,
+        "SCALE_RISE": benches.ramp_scale(conventions, "rise"),
+        "SCALE_FALL": benches.ramp_scale(conventions, "fall"),
+        "START": START, "TURN": TURN, "STEP": STEP, "STOP": STOP,
+        "VIN_RISE": vdd * conventions.input_threshold_pct_rise / 100,
+        "VIN_FALL": vdd * conventions.input_threshold_pct_fall / 100,
+        "VOUT_RISE": vdd * conventions.output_threshold_pct_rise / 100,
+        "VOUT_FALL": vdd * conventions.output_threshold_pct_fall / 100,
+        "LOW_RISE": vdd * conventions.slew_lower_threshold_pct_rise / 100,
+        "UP_RISE": vdd * conventions.slew_upper_threshold_pct_rise / 100,
+        "UP_FALL": vdd * conventions.slew_upper_threshold_pct_fall / 100,
+        "LOW_FALL": vdd * conventions.slew_lower_threshold_pct_fall / 100}
+    measures = ["delay_rise", "delay_fall", "slew_rise", "slew_fall"]
+    plans = [
+        ("tb_inv_1_lumped.sp", {"SLEW_REF": fitted.model["t_ref"], "SLEW_MID": MID_SLEW,
+                                "LOAD_3": 3 * cin, "LOAD_4": 4 * cin, "LOAD_5": 5 * cin,
+                                "LOAD_MID": MID_FANOUT * cin},
+         {point: measures for point in ("h3", "h4", "h5", "mid")}),
+        ("tb_inv_1_fo4_chain.sp", {"SLEW": CHAIN_SLEW},
+         {node: ["slew_rise", "slew_fall"] for node in ("n3", "n4")})]
 
-    deck = benches.lumped_deck("fo4", folder, "tt", conventions, view, kit.subckt(INV_1), spec, [point],
-                               header + "\n" + netlist, out_slew)
-    result = spice.run_deck(deck, None)
-    got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states),
-                                benches.swing(view, conventions, spec.output), conventions, "fo4")
+    decks = []
+    for name, values, wanted in plans:
+        folder = root / Path(name).stem
+        text = benches.render((CASES / name).read_text(), {
+            **common, **values, "NETLIST": benches.include(netlist, folder)})
+        decks.append(Deck(Path(name).stem, text, wanted, folder))
+    results = spice.run_all(decks, None, 2)
+
+    # slews in library terms, as the fit reports them
+    out = {}
+    for result in results:
+        for point, got in result.values.items():
+            out[point] = {name: value / conventions.slew_derate if name.startswith("slew") else value
+                          for name, value in got.items()}
+    return out
+
+
+# ----------------------------------------------------------------------
+# Tangent figures at t_ref
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("quantity", QUANTITIES)
+@pytest.mark.parametrize("edge", EDGES)
+def test_tangent_at_fanout_4_against_a_direct_run(fitted, direct, edge, quantity):
+    # The two edges of inv_1 differ by 2x or more in g4.  p4 is checked through
+    # the tangent's value at fanout 4, because d(4) - 4 slope would carry four
+    # times the error of the central difference.
+    entry = fitted.arc(INV_1)["edges"][edge][quantity]
+    tau = fitted.model["tau"]
+    key = f"{quantity}_{edge}"
+    slope = (direct["h5"][key] - direct["h3"][key]) / 2
+    assert entry["local"]["g"] * tau == approx(slope, rel=0.10)
+    assert (4 * entry["local"]["g"] + entry["local"]["p"]) * tau == approx(direct["h4"][key], rel=0.05)
+    figures = printed(fitted, INV_1, edge, quantity)
+    assert figures["g4"] == approx(entry["local"]["g"], abs=ROUNDING)
+    assert figures["p4"] == approx(entry["local"]["p"], abs=ROUNDING)
+
+
+# ----------------------------------------------------------------------
+# Reference slew against a second fanout-4 chain
+# ----------------------------------------------------------------------
+T_REF_SHARE = 0.02
+
+
+def test_t_ref_against_a_second_chain(fitted, direct):
+    # t_ref is the mean of both edges, so a swap cannot move it.  The edges lie
+    # far apart, so a t_ref taken from one edge alone would miss.
+    rise, fall = direct["n4"]["slew_rise"], direct["n4"]["slew_fall"]
+    steady = (rise + fall) / 2
+    assert abs(rise - fall) / 2 > 2 * T_REF_SHARE * steady
+    assert fitted.model["t_ref"] == approx(steady, rel=T_REF_SHARE)
+
+    found = re.search(r"\bt_ref = ([0-9.]+) ps\b", fitted.summary)
+    assert found, "summary.txt gives no 't_ref = X ps'"
+    assert float(found.group(1)) * PS == approx(fitted.model["t_ref"], abs=0.05 * PS + 1e-18)
+
+
+# ----------------------------------------------------------------------
+# Written model at a point the fit never saw
+# ----------------------------------------------------------------------
+def test_model_against_a_direct_run(fitted, direct):
+    arc = fitted.arc(INV_1)
+    assert MID_FANOUT not in arc["fitted_h"] and MID_SLEW not in arc["knots"]
+    assert arc["knots"][0] < MID_SLEW < arc["knots"][-1]
     for edge in EDGES:
-        delay, slew, _ = got[edge]
-        assert models[(edge, "delay")](FO4_SLEW, 4.0) == pytest.approx(delay, rel=0.05), edge
-        assert models[(edge, "slew")](FO4_SLEW, 4.0) == pytest.approx(slew, rel=0.05), edge
+        for quantity in QUANTITIES:
+            model = Model.from_json(arc["edges"][edge][quantity]["model"])
+            measured = direct["mid"][f"{quantity}_{edge}"]
+            assert model(MID_SLEW, MID_FANOUT) == approx(measured, rel=0.05), f"{edge} {quantity}"
 
 
 # ----------------------------------------------------------------------
@@ -136,7 +283,7 @@ def test_cin_against_small_signal(fitted, tmp_path):
     assert low > 0 and high > 0
     small_signal = (low + high) / 2
     charge = fitted.model["cells"][INV_1]["cin"]["A"]
-    assert charge == pytest.approx(small_signal, rel=0.30)
+    assert charge == approx(small_signal, rel=0.30)
 
 
 def test_cin_range_and_gate_area(fitted):

@@ -7,6 +7,7 @@ import pytest
 
 from iffy_effort import kit
 from iffy_effort.kit import KitError
+from conftest import approx
 
 CASES = Path(__file__).parent / "cases"
 
@@ -34,10 +35,11 @@ def test_missing_pdk_root_fails(monkeypatch):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(KitError, match="typical_hot"):
-        kit.liberty_path("typical_hot")
-    with pytest.raises(KitError, match="typical_hot"):
-        kit.read_conventions("typical_hot")
+    # a corner that the kit has and the project does not build
+    with pytest.raises(KitError, match="ss_n40C_1v28"):
+        kit.liberty_path("ss_n40C_1v28")
+    with pytest.raises(KitError, match="ss_n40C_1v28"):
+        kit.read_conventions("ss_n40C_1v28")
 
 
 # ----------------------------------------------------------------------
@@ -47,11 +49,11 @@ def test_tt_conventions():
     tt = kit.read_conventions("tt")
     assert tt.library == "sky130_fd_sc_hd__tt_025C_1v80"
     assert tt.operating_conditions == "tt_025C_1v80"
-    assert tt.voltage == pytest.approx(1.8)
-    assert tt.temperature == pytest.approx(25.0)
-    assert tt.process == pytest.approx(1.0)
-    assert tt.nom_voltage == pytest.approx(1.8)
-    assert tt.nom_temperature == pytest.approx(25.0)
+    assert tt.voltage == approx(1.8)
+    assert tt.temperature == approx(25.0)
+    assert tt.process == approx(1.0)
+    assert tt.nom_voltage == approx(1.8)
+    assert tt.nom_temperature == approx(25.0)
     assert tt.input_threshold_pct_rise == tt.input_threshold_pct_fall == 50.0
     assert tt.output_threshold_pct_rise == tt.output_threshold_pct_fall == 50.0
     assert tt.slew_lower_threshold_pct_rise == tt.slew_lower_threshold_pct_fall == 20.0
@@ -59,28 +61,28 @@ def test_tt_conventions():
     assert tt.slew_derate == 1.0
     assert tt.time_unit == "1ns"
     assert tt.capacitive_load_unit == (1.0, "pf")
-    assert tt.time_scale == pytest.approx(1e-9, rel=1e-12)
-    assert tt.cap_scale == pytest.approx(1e-12, rel=1e-12)
+    assert tt.time_scale == approx(1e-9, rel=1e-12)
+    assert tt.cap_scale == approx(1e-12, rel=1e-12)
     assert tt.voltage_scale == 1.0
-    assert tt.voltage_map["KAPWR"] == pytest.approx(1.8)
+    assert tt.voltage_map["KAPWR"] == approx(1.8)
     assert tt.voltage_map["VGND"] == 0.0
 
 
 def test_corner_voltages():
-    assert kit.read_conventions("ss").voltage == pytest.approx(1.6)
-    assert kit.read_conventions("ff").voltage == pytest.approx(1.95)
+    assert kit.read_conventions("ss").voltage == approx(1.6)
+    assert kit.read_conventions("ff").voltage == approx(1.95)
 
 
 def test_header_units_are_scaled():
     case = kit.read_conventions("tt", path=CASES / "header_units.lib")
     assert case.library == "units_case"
-    assert case.time_scale == pytest.approx(1e-12, rel=1e-12)
-    assert case.cap_scale == pytest.approx(1e-15, rel=1e-12)
-    assert case.voltage_scale == pytest.approx(1e-3, rel=1e-12)
+    assert case.time_scale == approx(1e-12, rel=1e-12)
+    assert case.cap_scale == approx(1e-15, rel=1e-12)
+    assert case.voltage_scale == approx(1e-3, rel=1e-12)
     assert case.operating_conditions == "slow_hot"
-    assert case.voltage == pytest.approx(1.5)
+    assert case.voltage == approx(1.5)
     assert case.temperature == 125.0
-    assert case.voltage_map == pytest.approx({"VPWR": 1.5, "VGND": 0.0})
+    assert case.voltage_map == approx({"VPWR": 1.5, "VGND": 0.0})
     assert case.slew_derate == 0.5
 
 
@@ -104,7 +106,7 @@ def test_garbled_header_fails():
 def test_latch_cell_view():
     view = kit.read_cells("tt", ["lpflow_inputisolatch_1"])["lpflow_inputisolatch_1"]
     assert view.name == "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    assert view.area == pytest.approx(kit.lef_area("lpflow_inputisolatch_1"), abs=1e-12)
+    assert view.area == approx(kit.lef_area("lpflow_inputisolatch_1"), abs=1e-12)
     assert [pin.name for pin in view.pins] == ["D", "Q", "SLEEP_B"]
     assert [pin.name for pin in view.inputs] == ["D", "SLEEP_B"]
     assert view.pin("Q").function == "IQ"
@@ -132,7 +134,7 @@ def test_cell_slice_skips_quoted_and_commented_braces():
     view = kit.read_cells("tt", ["inv_1"], path=path)["inv_1"]
     assert view.attributes["cell_footprint"] == "brace } in a string"
     assert [pin.name for pin in view.pins] == ["A", "Y"]
-    assert view.area == pytest.approx(3.7536, abs=1e-9)
+    assert view.area == approx(3.7536, abs=1e-9)
 
 
 def test_missing_cell_fails():
@@ -144,7 +146,7 @@ def test_missing_cell_fails():
 # LEF and netlists
 # ----------------------------------------------------------------------
 def test_lef_area():
-    assert kit.lef_area("sky130_fd_sc_hd__inv_1") == pytest.approx(3.7536, abs=1e-9)
+    assert kit.lef_area("sky130_fd_sc_hd__inv_1") == approx(3.7536, abs=1e-9)
     with pytest.raises(KitError, match="no_such_cell"):
         kit.lef_area("no_such_cell")
 
@@ -218,6 +220,6 @@ def test_copy_netlist_without_hash_rewrites(fake_kit, tmp_path):
 def test_kit_pin_capacitance_is_read_in_farads():
     view = kit.read_cells("tt", ["lpflow_clkinvkapwr_2"])["lpflow_clkinvkapwr_2"]
     pin = view.pin("A")
-    assert pin.kit_capacitance["capacitance"] == pytest.approx(5.187e-15)
+    assert pin.kit_capacitance["capacitance"] == approx(5.187e-15)
     assert pin.kit_capacitance["rise_capacitance"] > pin.kit_capacitance["fall_capacitance"]
     assert "capacitance" not in pin.attributes

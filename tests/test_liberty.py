@@ -23,6 +23,7 @@ from iffy_effort.liberty import (
     table_from,
     write_library,
 )
+from conftest import approx
 
 # ----------------------------------------------------------------------
 # Table lookup
@@ -43,7 +44,7 @@ VALUES = [[0.0, 4.0, 16.0],
     (-1.0, -1.0, -2.0),     # below both ends
 ])
 def test_bilinear(x, y, expected):
-    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12)
+    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("index_1, index_2", [
@@ -240,10 +241,10 @@ def test_writer_reread(library):
     assert top["capacitive_load_unit"][1] == "pf"
     assert top["default_operating_conditions"] == "tt_025C_1v80"
     conditions = top.get_group("operating_conditions", "tt_025C_1v80")
-    assert float(conditions["voltage"]) == pytest.approx(1.8)
-    assert float(conditions["temperature"]) == pytest.approx(25.0)
-    assert float(top["nom_voltage"]) == pytest.approx(1.8)
-    assert float(top["slew_upper_threshold_pct_fall"]) == pytest.approx(80.0)
+    assert float(conditions["voltage"]) == approx(1.8)
+    assert float(conditions["temperature"]) == approx(25.0)
+    assert float(top["nom_voltage"]) == approx(1.8)
+    assert float(top["slew_upper_threshold_pct_fall"]) == approx(80.0)
     supplies = {str(entry[0]).strip('"'): float(entry[1])
                 for entry in top.get_attributes("voltage_map")}
     assert supplies == {"KAPWR": 1.8, "VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
@@ -256,15 +257,15 @@ def test_writer_reread(library):
     assert kapwr.get_group("pg_pin", "KAPWR")["pg_type"] == "backup_power"
     assert kapwr.get_group("pg_pin", "VNB")["physical_connection"] == "device_layer"
     pin_a = kapwr.get_group("pin", "A")
-    assert float(pin_a["capacitance"]) == pytest.approx(0.005187, rel=1e-9)
-    assert float(pin_a["rise_capacitance"]) == pytest.approx(0.005526, rel=1e-9)
+    assert float(pin_a["capacitance"]) == approx(0.005187, rel=1e-9)
+    assert float(pin_a["rise_capacitance"]) == approx(0.005526, rel=1e-9)
     assert pin_a["related_power_pin"] == "KAPWR"
     pin_y = kapwr.get_group("pin", "Y")
     timing = pin_y.get_group("timing")
     assert timing["timing_sense"] == "negative_unate"
     rise = timing.get_group("cell_rise")
-    assert rise.get_array("values")[0][0] == pytest.approx(0.0125, rel=1e-9)
-    assert rise.get_array("index_2")[0][0] == pytest.approx(0.0005, rel=1e-9)
+    assert rise.get_array("values")[0][0] == approx(0.0125, rel=1e-9)
+    assert rise.get_array("index_2")[0][0] == approx(0.0005, rel=1e-9)
     assert np.allclose(rise.get_array("values") * 1e-9, RISE.values, rtol=1e-7, atol=0)
 
     # plain inverter

@@ -2,8 +2,14 @@
 # test_logic.py  Function parser, sensitising states and senses
 # ----------------------------------------------------------------------
 import itertools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from iffy_effort import kit, logic
 from iffy_effort.kit import CellView, KitTiming, Pin
@@ -58,8 +64,9 @@ def truth_table(expr, names):
 @pytest.mark.parametrize("text, reference", [
     ("A | B & C", lambda a, b, c: a | (b & c)),
     ("A + B * C", lambda a, b, c: a | (b & c)),
-    ("A ^ B & C", lambda a, b, c: a ^ (b & c)),
+    ("A ^ B & C", lambda a, b, c: (a ^ b) & c),
     ("A | B ^ C", lambda a, b, c: a | (b ^ c)),
+    ("A B ^ C", lambda a, b, c: a & (b ^ c)),
     ("!A & B | C", lambda a, b, c: ((1 - a) & b) | c),
     ("A B + C", lambda a, b, c: (a & b) | c),
     ("A' B C'", lambda a, b, c: (1 - a) & b & (1 - c)),
@@ -72,6 +79,10 @@ def test_precedence(text, reference):
     assert truth_table(text, names) == expected
 
 
+def test_xor_binds_tighter_than_and():
+    assert logic.evaluate("A ^ B & C", {"A": 1, "B": 1, "C": 0}) == 0
+
+
 def test_variables():
     assert logic.variables("(A&!SLEEP)") == {"A", "SLEEP"}
     assert logic.variables("1 | 0") == set()
@@ -82,6 +93,94 @@ def test_garbled_function_fails(text):
     with pytest.raises(LogicError) as error:
         logic.parse(text)
     assert repr(text) in str(error.value)
+
+
+# ----------------------------------------------------------------------
+# Agreement with Yosys
+# ----------------------------------------------------------------------
+FUNCTIONS = Path(__file__).resolve().parent / "cases" / "functions.lib"
+HEADER = re.compile(r"((?:\\\S+\s+)+)\|\s+\\(\S+)")
+RULE = re.compile(r"(?:-+\s+)+\|\s+-+")
+ROW = re.compile(r"((?:1'[01]\s+)+)\|\s+1'([01])")
+
+
+def _text(value) -> str:
+    return str(getattr(value, "value", value))
+
+
+def read_functions(path: Path) -> dict[str, tuple[list[str], str, str]]:
+    cases = {}
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        inputs, outputs = [], []
+        for pin in cell.get_groups("pin"):
+            name = _text(pin.args[0])
+            direction = _text(pin.get_attributes("direction")[0])
+            if direction == "input":
+                inputs.append(name)
+            else:
+                outputs.append((name, _text(pin.get_attributes("function")[0])))
+        assert len(outputs) == 1, f"{_text(cell.args[0])}: expected one output pin"
+        cases[_text(cell.args[0])] = (inputs, *outputs[0])
+    return cases
+
+
+CASES = read_functions(FUNCTIONS)
+
+
+def read_eval_table(path: Path, inputs: list[str], output: str) -> dict[tuple[int, ...], int]:
+    table = {}
+    header_seen = False
+    for line in path.read_text().splitlines():
+        stripped = line.strip()
+        if not stripped or re.fullmatch(r"\d+\. Executing EVAL pass.*", stripped):
+            continue
+        header = HEADER.fullmatch(stripped)
+        if header:
+            assert header.group(1).split() == [f"\\{name}" for name in inputs], line
+            assert header.group(2) == output, line
+            header_seen = True
+            continue
+        if RULE.fullmatch(stripped):
+            continue
+        row = ROW.fullmatch(stripped)
+        assert row, f"{path.name}: cannot read {line!r}"
+        values = tuple(int(value[-1]) for value in row.group(1).split())
+        assert len(values) == len(inputs) and values not in table, line
+        table[values] = int(row.group(2))
+    assert header_seen, f"{path.name}: no table header"
+    assert len(table) == 2 ** len(inputs), f"{path.name}: {len(table)} rows"
+    return table
+
+
+@pytest.fixture(scope="module")
+def yosys_tables(tmp_path_factory):
+    # TMPDIR stays short because Yosys's abc hangs under a long temporary path.
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    folder = tmp_path_factory.mktemp("yosys")
+    lines = [f"read_liberty {FUNCTIONS}"]
+    for cell, (inputs, output, _) in CASES.items():
+        lines.append(f"tee -q -o {folder / cell}.txt eval -table {','.join(inputs)} -show {output} {cell}")
+    script = folder / "eval.ys"
+    script.write_text("\n".join(lines) + "\n")
+
+    run = subprocess.run(["yosys", "-q", "-s", str(script)], capture_output=True, text=True,
+                         timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {cell: read_eval_table(folder / f"{cell}.txt", inputs, output)
+            for cell, (inputs, output, _) in CASES.items()}
+
+
+def test_function_cases_are_present():
+    assert len(CASES) >= 4
+    assert all("^" in function for _, _, function in CASES.values())
+
+
+@pytest.mark.parametrize("cell", list(CASES))
+def test_parser_agrees_with_yosys(yosys_tables, cell):
+    inputs, _, function = CASES[cell]
+    wrong = [values for values, expected in sorted(yosys_tables[cell].items())
+             if logic.evaluate(function, dict(zip(inputs, values))) != expected]
+    assert wrong == [], f"{function!r} differs from Yosys at {inputs} = {wrong}"
 
 
 # ----------------------------------------------------------------------

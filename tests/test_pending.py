@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_pending.py  Corners without a library stay on the open list
 # ----------------------------------------------------------------------
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -24,3 +26,41 @@ def test_pending_rows_have_reasons():
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             assert len(line.split(None, 1)) == 2, f"row without a reason: {line!r}"
+
+
+# ----------------------------------------------------------------------
+# Printing step of .ci/run
+# ----------------------------------------------------------------------
+def print_pending(path: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["bash", str(ROOT / ".ci" / "print_pending"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_ci_prints_through_the_script():
+    assert "bash .ci/print_pending signoff/pending" in (ROOT / ".ci" / "run").read_text()
+
+
+def test_empty_list_prints_and_goes_on(tmp_path):
+    # grep exits 1 on no match, which ended the run under pipefail
+    copy = tmp_path / "pending"
+    comments = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+                if line.startswith("#") or not line.strip()]
+    copy.write_text("\n".join(comments) + "\n")
+    run = print_pending(copy)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == f"{copy} is empty"
+
+
+def test_rows_are_printed(tmp_path):
+    copy = tmp_path / "pending"
+    shutil.copy(ROOT / "signoff" / "pending", copy)
+    run = print_pending(copy)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == [line for line in copy.read_text().splitlines()
+                                       if line.strip() and not line.startswith("#")]
+
+
+def test_missing_list_fails(tmp_path):
+    run = print_pending(tmp_path / "absent")
+    assert run.returncode != 0
+    assert "missing" in run.stdout + run.stderr

@@ -38,8 +38,26 @@ def log_deck() -> Deck:
 # Log parsing
 # ----------------------------------------------------------------------
 def test_parse_log():
-    values = spice.parse_log(GOOD_LOG, log_deck(), "case")
+    values, failed = spice.parse_log(GOOD_LOG, log_deck(), "case")
     assert values == {"p0": {"d0_fall": 1.02668e-11, "d0_rise": 1.72265e-11}, "p1": {"d0_fall": 2.5e-11}}
+    assert failed == {}
+
+
+@pytest.mark.parametrize("text", ["", "nan", "inf"])
+def test_failed_measure_kept_where_the_deck_allows_it(text):
+    log = GOOD_LOG.replace("iffy p0 d0_fall 1.02668E-11", f"iffy p0 d0_fall {text}")
+    deck = Deck("case", "", MEASURES, may_fail=True)
+    values, failed = spice.parse_log(log, deck, "case")
+    assert failed == {"p0": {"d0_fall": text}}
+    assert values["p0"] == {"d0_rise": 1.72265e-11}
+    with pytest.raises(SpiceError, match="d0_fall of point p0"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+def test_missing_measure_fails_even_where_failures_are_allowed():
+    log = GOOD_LOG.replace("iffy p0 d0_rise 1.72265E-11\n", "")
+    with pytest.raises(SpiceError, match="d0_rise of point p0 is missing"):
+        spice.parse_log(log, Deck("case", "", MEASURES, may_fail=True), "case")
 
 
 def test_truncated_log_fails():
@@ -65,6 +83,27 @@ def test_non_finite_measure_fails(text):
 def test_missing_measure_fails():
     log = GOOD_LOG.replace("iffy p0 d0_rise 1.72265E-11\n", "")
     with pytest.raises(SpiceError, match="d0_rise of point p0 is missing"):
+        spice.parse_log(log, log_deck(), "case")
+
+
+def test_aborted_transient_fails_with_its_own_line():
+    log = (CASES / "log_timestep_too_small.txt").read_text()
+    deck = Deck("case", "", {"p120": ["d0_fall"], "p121": ["d0_fall"]})
+    with pytest.raises(SpiceError) as error:
+        spice.parse_log(log, deck, "case")
+    message = str(error.value)
+    assert "Timestep too small; time = 4.63027e-09" in message
+    assert 'trouble with node "xdut0.a_27_47#"' in message
+    assert "tran simulation(s) aborted" in message
+    assert "after the results of point p120" in message
+    assert "truncated" not in message and "missing" not in message
+
+
+def test_aborted_transient_before_done_line():
+    # ngspice goes on to the next point and the done line after an abort
+    log = GOOD_LOG.replace("iffy p1 d0_fall 2.5E-11\n", "\ntran simulation(s) aborted\n")
+    with pytest.raises(SpiceError, match=r"stopped a transient: tran simulation\(s\) aborted after the results "
+                                         r"of point p0"):
         spice.parse_log(log, log_deck(), "case")
 
 
@@ -140,7 +179,7 @@ def test_run_folder_holds_one_thread(tmp_path):
 # Run cache
 # ----------------------------------------------------------------------
 def rc_deck(folder: Path) -> Deck:
-    folder.mkdir(parents=True, exist_ok=True)
+    spice.prepare_folder(folder)
     shutil.copy(CASES / "tb_rc.spice", folder / "tb_rc.spice")
     return Deck("rc", (CASES / "tb_rc_deck.sp").read_text(), {"p0": ["d0_rise"]}, folder)
 
@@ -179,3 +218,21 @@ def test_cache_key_follows_a_same_size_edit(tmp_path):
     netlist.write_text(netlist.read_text().replace("r1 in out 1k", "r1 in out 2k"))
     os.utime(netlist, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
     assert spice.cache_key(deck.text, deck.folder) != key
+
+
+def test_cache_key_holds_the_spiceinit(tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    deck = rc_deck(tmp_path / "run")
+    first = spice.run_deck(deck, cache)
+    monkeypatch.setattr(spice, "SPICEINIT", "set num_threads=1\nset ngbehavior=hsa\n")
+    changed = spice.run_deck(deck, cache)
+    assert not changed.cached
+    assert changed.key != first.key
+    assert "ngbehavior" in (deck.folder / ".spiceinit").read_text()
+
+
+def test_cache_key_without_spiceinit_fails(tmp_path):
+    deck = rc_deck(tmp_path / "run")
+    (deck.folder / ".spiceinit").unlink()
+    with pytest.raises(SpiceError, match=".spiceinit is missing"):
+        spice.cache_key(deck.text, deck.folder)

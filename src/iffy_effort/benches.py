@@ -11,6 +11,7 @@ from importlib import resources
 from pathlib import Path
 from typing import Callable
 
+from . import spice
 from .kit import CellView, Conventions, Subckt
 from .spice import Deck
 
@@ -140,6 +141,7 @@ class Point:
     slew: float         # input slew between the slew thresholds (s)
     load: float         # output capacitance (F)
     step: float | None = None
+    window: float = 1.0  # multiple of the estimated settling window
 
 
 @dataclass
@@ -189,7 +191,7 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     for point in points:
         ramp_rise = point.slew * scale_rise
         ramp_fall = point.slew * scale_fall
-        wait = ramp_rise + max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load))
+        wait = settle_wait(point, conventions, out_slew, settle_factor)
         fall_start = START + ramp_rise + wait
         settle = fall_start + ramp_fall + wait
         stop = settle + 5e-12
@@ -223,6 +225,13 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     return Deck(name=name, text=text, measures=measures, folder=folder)
 
 
+def settle_wait(point: Point, conventions: Conventions, out_slew: Callable[[float, float], float],
+                settle_factor: float) -> float:
+    """Time from the start of an input ramp to the next edge."""
+    ramp = point.slew * ramp_scale(conventions, "rise")
+    return point.window * (ramp + max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load)))
+
+
 def slew_from(conventions: Conventions, edge: str, vout: float) -> float:
     if edge == "rise":
         return vout * conventions.slew_lower_threshold_pct_rise / 100
@@ -240,21 +249,115 @@ def lumped_values(values: dict[str, dict[str, float]], point: Point, sense: str,
     """Delay and slew per output edge, from the slowest side state."""
     edge1, edge2 = output_edges(sense)
     got = values[point.id]
-    rails_at = {edge1: 0.0 if edge1 == "fall" else vout, edge2: 0.0 if edge2 == "fall" else vout}
+    problem = unsettled(got, point, sense, states, vout)
+    if problem:
+        raise BenchError(f"{where}: {problem}, so the window is too short")
     out: dict[str, tuple[float, float, int]] = {}
-    for edge, settle in ((edge1, "1"), (edge2, "2")):
+    for edge in (edge1, edge2):
         best = None
         for index in range(max(states, 1)):
-            level = got[f"v{index}_{settle}"]
-            if abs(level - rails_at[edge]) > SETTLE_TOLERANCE * vout:
-                raise BenchError(f"{where}: point {point.id} state {index} output sits at {level:.3f} V "
-                                 f"before the next edge, so the window is too short")
             delay = got[f"d{index}_{edge}"]
             slew = got[f"s{index}_{edge}"] / conventions.slew_derate
             if best is None or delay > best[0]:
                 best = (delay, slew, index)
         out[edge] = best
     return out
+
+
+def level_names(states: int) -> list[str]:
+    return [f"v{index}_{settle}" for settle in ("1", "2") for index in range(max(states, 1))]
+
+
+def unsettled(got: dict[str, float], point: Point, sense: str, states: int, vout: float) -> str | None:
+    """Why a point's output has not reached its rail before the next edge, or None."""
+    edge1, edge2 = output_edges(sense)
+    for edge, settle in ((edge1, "1"), (edge2, "2")):
+        rail = 0.0 if edge == "fall" else vout
+        for index in range(max(states, 1)):
+            level = got[f"v{index}_{settle}"]
+            if abs(level - rail) > SETTLE_TOLERANCE * vout:
+                return f"point {point.id} state {index} output sits at {level:.3f} V before the next edge"
+    return None
+
+
+# ----------------------------------------------------------------------
+# Lumped runs with settling retries
+# ----------------------------------------------------------------------
+# A point whose output has not settled runs again in a retry deck with its
+# window doubled, because the window is only an estimate from the expected
+# output slew.
+SETTLE_RETRIES = 3
+
+
+@dataclass
+class LumpedJob:
+    name: str
+    folder: Path
+    corner: str
+    conventions: Conventions
+    view: CellView
+    subckt: Subckt
+    arc: ArcSpec
+    points: list[Point]
+    header: str
+    out_slew: Callable[[float, float], float]
+    settle_factor: float = 3.0
+
+    def deck(self, points: list[Point], attempt: int) -> Deck:
+        folder = self.folder if attempt == 0 else self.folder / f"retry{attempt}"
+        name = self.name if attempt == 0 else f"{self.name}/retry{attempt}"
+        deck = lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
+                           points, self.header, self.out_slew, self.settle_factor)
+        deck.may_fail = True
+        return deck
+
+
+@dataclass
+class LumpedRun:
+    values: dict[str, dict[str, float]]   # point id -> measures
+    keys: dict[str, str]                  # point id -> cache key of the run that gave it
+    decks: dict[str, Path]                # point id -> deck that gave it
+
+
+def run_lumped(jobs: list[LumpedJob], cache: Path | None, workers: int | None) -> list[LumpedRun]:
+    runs = [LumpedRun({}, {}, {}) for _ in jobs]
+    waiting = [list(job.points) for job in jobs]
+    for attempt in range(SETTLE_RETRIES + 1):
+        active = [index for index, points in enumerate(waiting) if points]
+        if not active:
+            break
+        decks = [jobs[index].deck(waiting[index], attempt) for index in active]
+        for index, deck, result in zip(active, decks, spice.run_all(decks, cache, workers)):
+            job = jobs[index]
+            vout = swing(job.view, job.conventions, job.arc.output)
+            where = deck.folder / "deck.sp"
+            again = []
+            states = len(job.arc.side_states)
+            for point in waiting[index]:
+                got = result.values.get(point.id, {})
+                failed = result.failed.get(point.id, {})
+                for name in level_names(states):
+                    if name in failed:
+                        raise BenchError(spice.measure_failure(str(where), point.id, name, failed[name]))
+
+                # A window that is too short also leaves delay or slew measures
+                # without a crossing, so the levels are judged first.
+                problem = unsettled(got, point, job.arc.sense, states, vout)
+                if problem is None and failed:
+                    name, text = next(iter(failed.items()))
+                    raise BenchError(spice.measure_failure(str(where), point.id, name, text))
+                if problem is None:
+                    runs[index].values[point.id] = got
+                    runs[index].keys[point.id] = result.key
+                    runs[index].decks[point.id] = where
+                elif attempt == SETTLE_RETRIES:
+                    wait = settle_wait(point, job.conventions, job.out_slew, job.settle_factor)
+                    raise BenchError(f"{where}: {problem} after {SETTLE_RETRIES} doublings of its window "
+                                     f"(last window {wait * 1e9:.3f} ns)")
+                else:
+                    again.append(Point(point.id, point.slew, point.load, point.step, point.window * 2))
+            waiting[index] = again
+    return runs
 
 
 # ----------------------------------------------------------------------

@@ -6,7 +6,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import fit, kit, liberty
+from . import fit, kit, liberty, logic
 
 CELL_ATTRIBUTES = ("always_on", "cell_footprint")
 TABLE_MODELS = {
@@ -32,6 +32,21 @@ def load_fit(build: Path, corner: str) -> dict:
     if data.get("corner") != corner:
         raise EmitError(f"{path} holds corner {data.get('corner')!r}, not {corner}")
     return data
+
+
+def missing_groups(view: kit.CellView, cell: dict) -> list[str]:
+    """Kit timing groups of a cell that its fit does not characterise."""
+    built = {(arc["output"], arc["related"], arc["timing_type"]) for arc in cell.get("arcs", [])}
+    missing = []
+    for item in logic.unbuilt_kit_timing(view, built):
+        pin, related, kind = item.pin, item.timing.related_pin, item.timing.timing_type
+        if related == pin:
+            missing.append(f"{pin} {kind}")
+        elif logic.is_check(kind):
+            missing.append(f"{pin} {kind} against {related}")
+        else:
+            missing.append(f"{related} to {pin} {kind}")
+    return list(dict.fromkeys(missing))
 
 
 def arc_tables(arc: dict) -> liberty.TimingGroup:
@@ -82,7 +97,10 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
     cells = []
     left_out = []
     for name, cell in data["cells"].items():
-        if cell["passed"]:
+        missing = missing_groups(views[name], cell)
+        if missing:
+            left_out.append(f"{name}/{corner}: kit timing groups not characterised: {', '.join(missing)}")
+        elif cell["passed"]:
             cells.append(lib_cell(name, cell, views[name]))
         else:
             left_out.append(f"{name}/{corner}: held-out worst {cell['heldout_worst']:.2f} of the bound")

@@ -37,12 +37,35 @@ def ratio(model: float, measured: float) -> float:
 
 
 def passes(worst_ratio: float) -> bool:
-    return worst_ratio <= 1.0
+    return math.isfinite(worst_ratio) and worst_ratio <= 1.0
+
+
+IDENTITY = ("cell", "arc", "edge", "quantity", "point", "t_in", "slew", "h")
+
+
+def describe(row: dict) -> str:
+    words = []
+    for name in IDENTITY:
+        if name not in row:
+            continue
+        value = row[name]
+        if name in ("t_in", "slew"):
+            words.append(f"slew {value * 1e12:.1f} ps")
+        elif name == "h":
+            words.append(f"fanout {value:.3g}")
+        else:
+            words.append(str(value))
+    return " ".join(words) or "an unnamed row"
 
 
 def worst(rows: list[dict], key: str = "ratio") -> dict:
+    # A NaN never compares greater, so it would hide a miss behind it.
     if not rows:
         raise FitError("no rows to pick a worst from")
+    for row in rows:
+        value = row.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{key} is {value!r} at {describe(row)}")
     best = rows[0]
     for row in rows[1:]:
         if row[key] > best[key]:

@@ -173,7 +173,7 @@ def step_check_point(domain: dict, conventions: kit.Conventions) -> tuple[Point,
 
 def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
            cin: dict, steady: dict, build: Path, jobs: int | None) -> tuple[dict, dict]:
-    decks = []
+    lumped_jobs = []
     plans = []
     domains: dict[str, dict[str, dict]] = {}
     for name, setup in setups.items():
@@ -187,26 +187,28 @@ def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetu
             extra = list(step_check_point(domain, conventions)) if index == 0 else []
             folder = build / "runs" / corner / name / arc.name
             netlist = benches.include(setup.copy.path, folder)
-            decks.append(benches.lumped_deck(
+            lumped_jobs.append(benches.LumpedJob(
                 f"{name}/{arc.name}", folder, corner, conventions, setup.view, setup.subckt, arc,
                 [p for p, _ in points] + extra, header + "\n" + netlist,
                 slew_estimate(steady[name], domain["cin"])))
             plans.append((name, setup, arc, domain, points, extra))
-    results = spice.run_all(decks, build / "cache", jobs)
+    results = benches.run_lumped(lumped_jobs, build / "cache", jobs)
 
     rows: dict[str, list[dict]] = {name: [] for name in setups}
     for (name, setup, arc, domain, points, extra), result in zip(plans, results):
-        where = str(result.deck.folder / "deck.sp")
         vout = benches.swing(setup.view, conventions, arc.output)
         states = len(arc.side_states)
         for point, role in points:
+            where = str(result.decks[point.id])
             got = benches.lumped_values(result.values, point, arc.sense, states, vout, conventions, where)
             for edge, (delay, slew, state) in got.items():
                 rows[name].append({
                     "cell": name, "arc": arc.name, "edge": edge, "corner": corner, "context": "lumped",
                     "stage": 0, "h": point.load / domain["cin"], "t_in": point.slew, "delay": delay,
-                    "slew": slew, "load": point.load, "role": role, "state": state, "deck": result.key})
+                    "slew": slew, "load": point.load, "role": role, "state": state,
+                    "deck": result.keys[point.id]})
         if extra:
+            where = str(result.decks[extra[0].id])
             full = benches.lumped_values(result.values, extra[0], arc.sense, states, vout, conventions, where)
             quarter = benches.lumped_values(result.values, extra[1], arc.sense, states, vout, conventions, where)
             for edge in EDGES:
@@ -276,7 +278,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
     tau = fit.tau_from(fit.Effort(**reference["rise"]["delay"]["effort"]),
                        fit.Effort(**reference["fall"]["delay"]["effort"]))
     for name, cell in cells.items():
-        worst_cell = 0.0
+        tops = []
         for arc in cell["arcs"]:
             arc["heldout"] = {}
             for edge in EDGES:
@@ -289,17 +291,19 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                     arc["heldout"][edge][quantity] = {
                         "worst": top["ratio"], "at_slew": top["t_in"], "at_h": top["h"],
                         "effort_worst": fit.worst([r for r in mine if effort_domain(r)], "effort_ratio")["effort_ratio"]}
-                    worst_cell = max(worst_cell, top["ratio"])
+                    tops.append(top)
                     entry = arc["edges"][edge][quantity]
                     effort = entry["effort"]
                     entry["g"] = effort["slope"] / tau
                     entry["p"] = effort["intercept"] / tau
                     if t_ref is not None:
                         model = fit.Model.from_json(entry["model"])
-                        slope, intercept = model.tangent(min(max(t_ref, model.knots[0]), model.knots[-1]), 4.0)
+                        slope, intercept = model.tangent(t_ref, 4.0)
                         entry["local"] = {"tau_g": slope, "tau_p": intercept, "g": slope / tau, "p": intercept / tau}
-        cell["heldout_worst"] = worst_cell
-        cell["passed"] = fit.passes(worst_cell)
+        if not tops:
+            raise FlowError(f"{name} has no held-out point at {corner}")
+        cell["heldout_worst"] = fit.worst(tops)["ratio"]
+        cell["passed"] = fit.passes(cell["heldout_worst"])
     return {"corner": corner, "tau": tau, "t_ref": t_ref, "load_floor": fit.LOAD_FLOOR,
             "ngspice": spice.ngspice_version(), "cells": cells}, heldout_rows
 

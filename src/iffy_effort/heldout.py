@@ -6,7 +6,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from . import benches, emit, fit, kit, spice
+from . import benches, emit, fit, kit
 from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
@@ -33,6 +33,8 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     if name not in data["cells"]:
         raise HeldoutError(f"{name} has no fit at {corner}")
     entry = data["cells"][name]
+    if not entry.get("arcs"):
+        raise HeldoutError(f"{name} has no characterised arc at {corner}, so no point can be compared")
     if not entry["passed"]:
         raise HeldoutError(f"{name} was left out of the {corner} library "
                            f"(held-out worst {entry['heldout_worst']:.2f} of the bound)")
@@ -41,7 +43,7 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     subckt = kit.subckt(name, path=netlist)
     text = benches.header_signoff(header, netlist)
 
-    decks = []
+    lumped_jobs = []
     plans = []
     for arc in entry["arcs"]:
         spec = ArcSpec(name, arc["related"], arc["output"], arc["sense"], arc["side_states"])
@@ -55,32 +57,36 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
         # The netlist under test may be slower than the fitted one, so its
         # outputs get a longer window before the settle check.
         points = arc_points(arc)
-        decks.append(benches.lumped_deck(
+        lumped_jobs.append(benches.LumpedJob(
             f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
             points, text, estimate, settle_factor=HELDOUT_SETTLE_FACTOR))
         plans.append((arc, spec, models, points))
-    results = spice.run_all(decks, None, jobs)
+    results = benches.run_lumped(lumped_jobs, None, jobs)
 
-    worst_all = 0.0
+    tops = []
     lines = []
     for (arc, spec, models, points), result in zip(plans, results):
-        where = str(result.deck.folder / "deck.sp")
         vout = benches.swing(view, conventions, spec.output)
         compared: dict[tuple[str, str], list[dict]] = {}
         for point in points:
+            where = str(result.decks[point.id])
             got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states), vout,
                                         conventions, where)
             h = point.load / arc["cin"]
             for edge in EDGES:
                 for column, quantity in enumerate(QUANTITIES):
                     value = fit.ratio(models[(edge, quantity)](point.slew, h), got[edge][column])
-                    compared.setdefault((edge, quantity), []).append({"ratio": value, "slew": point.slew, "h": h})
+                    compared.setdefault((edge, quantity), []).append({
+                        "cell": name, "arc": spec.name, "edge": edge, "quantity": quantity,
+                        "point": point.id, "slew": point.slew, "h": h, "ratio": value})
         for (edge, quantity), rows in sorted(compared.items()):
             top = fit.worst(rows)
             lines.append(f"# {spec.name} {edge} {quantity}: worst {top['ratio']:.3f} of the bound "
                          f"at slew {top['slew'] * 1e12:.1f} ps and fanout {top['h']:.2f}")
-            worst_all = max(worst_all, top["ratio"])
-    return worst_all, lines
+            tops.append(top)
+    if not tops:
+        raise HeldoutError(f"{name} has no held-out point to compare at {corner}")
+    return fit.worst(tops)["ratio"], lines
 
 
 def from_environment(cell: str, build: Path, jobs: int | None) -> int:

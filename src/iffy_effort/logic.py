@@ -61,7 +61,9 @@ def _tokens(text: str) -> list[tuple[str, str]]:
 
 
 class _Parser:
-    # Precedence, lowest first: OR (| +), XOR (^), AND (& * space), NOT (! ')
+    # Precedence, lowest first: OR (| +), AND (& * space), XOR (^), NOT (! ').
+    # XOR binds tighter than AND in Liberty, so "A ^ B & C" is (A ^ B) & C
+    # and "A B ^ C" is A & (B ^ C), as Yosys read_liberty builds them.
     def __init__(self, text: str):
         self.text = text
         self.tokens = _tokens(text)
@@ -87,27 +89,27 @@ class _Parser:
         return expr
 
     def either(self) -> Expr:
-        expr = self.exclusive()
+        expr = self.both()
         while self.peek() in ("|", "+"):
             self.take()
-            expr = Expr("or", (expr, self.exclusive()))
-        return expr
-
-    def exclusive(self) -> Expr:
-        expr = self.both()
-        while self.peek() == "^":
-            self.take()
-            expr = Expr("xor", (expr, self.both()))
+            expr = Expr("or", (expr, self.both()))
         return expr
 
     def both(self) -> Expr:
-        expr = self.unary()
+        expr = self.exclusive()
         while True:
             if self.peek() in ("&", "*"):
                 self.take()
             elif self.peek() not in _STARTS_OPERAND:
                 return expr
-            expr = Expr("and", (expr, self.unary()))
+            expr = Expr("and", (expr, self.exclusive()))
+
+    def exclusive(self) -> Expr:
+        expr = self.unary()
+        while self.peek() == "^":
+            self.take()
+            expr = Expr("xor", (expr, self.unary()))
+        return expr
 
     def unary(self) -> Expr:
         if self.peek() == "!":
@@ -206,7 +208,7 @@ _CHECKS = ("setup", "hold", "recovery", "removal", "skew", "min_pulse_width",
            "minimum_period", "nochange", "non_seq")
 
 
-def _is_check(timing_type: str) -> bool:
+def is_check(timing_type: str) -> bool:
     return timing_type.startswith(_CHECKS)
 
 
@@ -234,7 +236,7 @@ def _function(view: CellView, text: str) -> tuple[Expr, Expr]:
 def _kit_timing_type(view: CellView, output: str, related: str) -> str:
     groups = [t for t in view.pin(output).timing if t.related_pin == related]
     for timing in groups:
-        if not _is_check(timing.timing_type):
+        if not is_check(timing.timing_type):
             return timing.timing_type
     raise LogicError(f"{view.name}: the kit has no timing group for {related} to {output}")
 
@@ -282,8 +284,10 @@ def cell_arcs(view: CellView) -> list[Arc]:
     return arcs
 
 
-def unbuilt_kit_timing(view: CellView) -> list[KitArc]:
-    built = {(arc.output, arc.related_pin, arc.timing_type) for arc in cell_arcs(view)}
+def unbuilt_kit_timing(view: CellView, built: set[tuple[str, str, str]] | None = None) -> list[KitArc]:
+    """Kit timing groups outside built, by default outside what cell_arcs finds."""
+    if built is None:
+        built = {(arc.output, arc.related_pin, arc.timing_type) for arc in cell_arcs(view)}
     return [KitArc(pin.name, timing)
             for pin in view.pins for timing in pin.timing
             if (pin.name, timing.related_pin, timing.timing_type) not in built]

@@ -17,6 +17,7 @@ from pathlib import Path
 NGSPICE = "ngspice"
 SPICEINIT = "set num_threads=1\n"
 DONE = "iffy done"
+ABORTED = ("Timestep too small", "simulation(s) aborted")
 
 # .include FILE, or .lib FILE SECTION (a one-word .lib opens a section)
 _INCLUDE = re.compile(r"^[ \t]*\.(?:include[ \t]+|lib[ \t]+(?=\S+[ \t]+\S))(\"[^\"]+\"|'[^']+'|\S+)",
@@ -34,6 +35,7 @@ class Deck:
     text: str
     measures: dict[str, list[str]]  # point id -> measure names every run must return
     folder: Path | None = None
+    may_fail: bool = False          # failed measures go to Result.failed for the caller to judge
 
 
 @dataclass
@@ -43,6 +45,7 @@ class Result:
     log: str
     cached: bool
     values: dict[str, dict[str, float]] = field(default_factory=dict)
+    failed: dict[str, dict[str, str]] = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------
@@ -79,8 +82,12 @@ def included_files(text: str, folder: Path) -> list[Path]:
 
 def cache_key(text: str, folder: Path) -> str:
     # every included file is hashed on every call (3.5 MB of models take about 10 ms)
+    init = folder / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"{init} is missing, so the run's start-up lines are unknown")
     digest = hashlib.sha256()
     digest.update(text.encode())
+    digest.update(hashlib.sha256(init.read_bytes()).hexdigest().encode())
     for path in included_files(text, folder):
         digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
     digest.update(ngspice_version().encode())
@@ -91,25 +98,55 @@ def cache_key(text: str, folder: Path) -> str:
 # Log parsing
 # ----------------------------------------------------------------------
 
-def parse_log(log: str, deck: Deck, where: str) -> dict[str, dict[str, float]]:
+def aborted(log: str) -> str | None:
+    """ngspice's own lines where it gave up a transient, or None."""
+    lines = [line.strip() for line in log.splitlines() if any(mark in line for mark in ABORTED)]
+    if not lines:
+        return None
+    points = _RESULT.findall(log[:log.find(lines[0])])
+    after = f" after the results of point {points[-1][0]}" if points else " before the first result"
+    return "; ".join(dict.fromkeys(lines)) + after
+
+
+def measure_failure(where: str, point: str, name: str, text: str) -> str:
+    if text.strip() and _finite_text(text) is None:
+        return f"{where}: measure {name} of point {point} is not finite ({text.strip()})"
+    return f"{where}: measure {name} of point {point} failed ({text.strip() or 'no value'})"
+
+
+def _finite_text(text: str) -> float | None:
+    try:
+        number = float(text)
+    except ValueError:
+        return None
+    return number if math.isfinite(number) else None
+
+
+def parse_log(log: str, deck: Deck, where: str) -> tuple[dict[str, dict[str, float]], dict[str, dict[str, str]]]:
+    """Measures by point, and the failed ones where the deck allows them."""
+    # An aborted transient leaves its measures empty, which would hide the cause.
+    stopped = aborted(log)
+    if stopped:
+        raise SpiceError(f"{where}: ngspice stopped a transient: {stopped}")
     if DONE not in log:
         raise SpiceError(f"{where}: the ngspice log is truncated (no '{DONE}' line)")
     values: dict[str, dict[str, float]] = {}
+    failed: dict[str, dict[str, str]] = {}
     for point, name, text in _RESULT.findall(log):
         if point == "done":
             continue
-        try:
-            number = float(text)
-        except ValueError:
-            raise SpiceError(f"{where}: measure {name} of point {point} failed ({text.strip() or 'no value'})")
-        if not math.isfinite(number):
-            raise SpiceError(f"{where}: measure {name} of point {point} is not finite ({text.strip()})")
+        number = _finite_text(text)
+        if number is None:
+            if not deck.may_fail:
+                raise SpiceError(measure_failure(where, point, name, text))
+            failed.setdefault(point, {})[name] = text.strip()
+            continue
         values.setdefault(point, {})[name] = number
     for point, names in deck.measures.items():
         for name in names:
-            if name not in values.get(point, {}):
+            if name not in values.get(point, {}) and name not in failed.get(point, {}):
                 raise SpiceError(f"{where}: measure {name} of point {point} is missing from the log")
-    return values
+    return values, failed
 
 
 # ----------------------------------------------------------------------
@@ -133,20 +170,22 @@ def run_deck(deck: Deck, cache: Path | None) -> Result:
     cached_log = cache / f"{key}.out" if cache is not None else None
     if cached_log is not None and cached_log.is_file():
         log = cached_log.read_text()
-        return Result(deck, key, log, True, parse_log(log, deck, f"{deck_path} (cached {cached_log.name})"))
+        return Result(deck, key, log, True, *parse_log(log, deck, f"{deck_path} (cached {cached_log.name})"))
 
     proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.out").write_text(log)
     if proc.returncode != 0:
-        raise SpiceError(f"{deck_path}: ngspice exited with {proc.returncode}")
-    values = parse_log(log, deck, str(deck_path))
+        stopped = aborted(log)
+        raise SpiceError(f"{deck_path}: ngspice exited with {proc.returncode}"
+                         + (f" after it stopped a transient: {stopped}" if stopped else ""))
+    values, failed = parse_log(log, deck, str(deck_path))
     if cached_log is not None:
         cache.mkdir(parents=True, exist_ok=True)
         temporary = cached_log.with_suffix(".tmp")
         temporary.write_text(log)
         temporary.replace(cached_log)
-    return Result(deck, key, log, False, values)
+    return Result(deck, key, log, False, values, failed)
 
 
 def run_all(decks: list[Deck], cache: Path | None, jobs: int | None = None) -> list[Result]:
