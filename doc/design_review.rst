@@ -163,7 +163,7 @@ The cases below were found by reading or running the first release on a clean cl
    * - F10
      - ``fit`` at ss stopped with "point p4 state 0 output sits at 1.563 V before the next edge" on lpflow_inputisolatch_1 D to Q, because the window was estimated once. A short window also leaves delay and slew measures without a crossing.
      - A point that has not settled runs again in a retry deck with its window doubled, at most three times, and then fails naming the deck, the point and the last window. Its settling levels are judged before its failed measures, and a settled point with a failed measure still fails.
-     - ``tests/test_benches.py::test_short_window_settles_on_a_retry`` (inv_1 at tt, 40 fF settles after one doubling), ``test_window_that_never_suffices_fails_after_three_doublings`` (300 fF). ``tests/test_spice.py::test_failed_measure_kept_where_the_deck_allows_it``.
+     - ``tests/test_benches.py::test_short_window_settles_on_a_retry`` (inv_1 at tt, 40 fF settles after one doubling), ``test_window_that_never_suffices_fails_after_three_doublings`` (300 fF). ``tests/test_spice.py::test_failed_measure_kept_where_the_deck_allows_it``. With the fix, ``iffy-effort fit --cells tests/cases/lpflow.txt --corners ss`` runs through. lpflow_inputisolatch_1 D to Q settled after one doubling, and every cell of the list passed its held-out bound at ss (0.13 to 0.65 of the bound).
    * - F11
      - When ngspice stopped a transient with "Timestep too small", the run failed as "measure d0_rise of point p121 failed (no value)".
      - A log that holds "Timestep too small" or "simulation(s) aborted" fails with ngspice's own lines and the last point reported before them.

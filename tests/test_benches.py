@@ -106,8 +106,9 @@ def inv_1_job(folder, points) -> benches.LumpedJob:
     view = kit.read_cells("tt", [INV_1])[INV_1]
     subckt = kit.subckt(INV_1)
     (folder / "cells.spice").write_text(subckt.text)
+    # relative include, as the flow writes it
     header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
-              + f'\n.include "{folder / "cells.spice"}"')
+              + "\n" + benches.include(folder / "cells.spice", folder / "run"))
     arc = benches.ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
     return benches.LumpedJob("retry", folder / "run", "tt", conventions, view, subckt, arc, points, header,
                              lambda slew, load: 0.0)
@@ -117,9 +118,9 @@ def test_short_window_settles_on_a_retry(tmp_path):
     job = inv_1_job(tmp_path, [Point("quick", 40e-12, 4 * FF), Point("slow", 40e-12, 40 * FF)])
     run = benches.run_lumped([job], None, 1)[0]
     assert run.decks["quick"] == tmp_path / "run" / "deck.sp"
-    assert run.decks["slow"] == tmp_path / "run" / "retry1" / "deck.sp"
+    assert run.decks["slow"] == tmp_path / "run.retry1" / "deck.sp"
     assert run.keys["quick"] != run.keys["slow"]
-    assert not (tmp_path / "run" / "retry2").exists()
+    assert not (tmp_path / "run.retry2").exists()
     assert "alterparam iffy_wait" in run.decks["slow"].read_text()
     assert "point quick" not in run.decks["slow"].read_text()
     got = benches.lumped_values(run.values, Point("slow", 40e-12, 40 * FF), "negative_unate", 1, VOUT,
@@ -135,11 +136,11 @@ def test_window_that_never_suffices_fails_after_three_doublings(tmp_path):
     with pytest.raises(BenchError) as error:
         benches.run_lumped([job], None, 1)
     message = str(error.value)
-    assert str(tmp_path / "run" / "retry3" / "deck.sp") in message
+    assert str(tmp_path / "run.retry3" / "deck.sp") in message
     assert "point never" in message
     assert "after 3 doublings" in message
     assert f"last window {last * 1e9:.3f} ns" in message
-    assert not (tmp_path / "run" / "retry4").exists()
+    assert not (tmp_path / "run.retry4").exists()
 
 
 def fake_results(values, failed):

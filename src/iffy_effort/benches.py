@@ -304,8 +304,9 @@ class LumpedJob:
     settle_factor: float = 3.0
 
     def deck(self, points: list[Point], attempt: int) -> Deck:
-        folder = self.folder if attempt == 0 else self.folder / f"retry{attempt}"
-        name = self.name if attempt == 0 else f"{self.name}/retry{attempt}"
+        # Retry folders sit beside the first one, so relative includes still hold.
+        folder = self.folder if attempt == 0 else self.folder.with_name(f"{self.folder.name}.retry{attempt}")
+        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
         deck = lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
                            points, self.header, self.out_slew, self.settle_factor)
         deck.may_fail = True
