@@ -18,18 +18,18 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R1
      - After one ``chain`` call the chain fit of every other cell and corner has no points, and lpflow_clkinvkapwr_2 has one fanout.
      - serious
-     - Not built yet. ``fit`` will run the chains at fanouts 1 to 8 of every listed cell through the cache (chain bench issue, step 3).
-     - ``project:bench:chain`` and ``project:fit:chain-context`` on ``signoff/pending``.
+     - Fixed. ``fit`` runs, through the cache, 3-stage chains at fanouts 1 to 8 of every arc of every listed cell, and fits the chain context from their first stages. ``iffy-effort chain`` runs one chain more and reuses the corner's fit, characterising the cell first where the fit lacks it.
+     - ``tests/test_chain_fit.py`` (chain rows of every fanout in the measurement tables), ``tests/test_wholechain.py`` (the ``chain`` command on the fitted build).
    * - R2
      - inv_1 A to Y fall at tt: a slew term linear over 20 to 160 ps is 13.7 % low at 80 ps. The textbook form missed by 3.18 times the bound, knots alone by 1.97.
      - serious
-     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported (2.24 to 3.76 of the bound on the delay of this release's arcs, column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds the third table below).
+     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported (2.43 to 4.29 of the bound on the delay of this release's arcs, column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds the fourth table below, and 2.24 to 3.76 with straight ramps on the tree of the commit that adds the third).
      - Held-out rows ``heldout_inv_1`` and ``heldout_lpflow_clkinvkapwr_2`` in ``signoff/iffy_effort.toml`` (0.51 and 0.52 of the bound). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
    * - R3
      - sta with charge-over-swing pin capacitance sums 373.5 ps on a 5-stage fanout-4 chain of lpflow_clkinvkapwr_2 against 336.5 ps from ngspice (+11 %).
      - serious
-     - Not built yet. rise_capacitance and fall_capacitance come from the chain and lumped fits at fanout 4 (chain bench issue, step 4). The release writes ``capacitance`` alone, as charge over swing.
-     - ``project:pin:rise-fall-capacitance`` and ``project:gate:whole-chain-sta`` on ``signoff/pending``.
+     - Fixed. rise_capacitance and fall_capacitance are the load per pin and input edge at which the lumped model gives the chain model's delay at fanout 4 and t_ref, kept within 1.35 of charge over swing. ``capacitance`` stays charge over swing. lpflow_clkinvkapwr_2 fall came out at 3.241 fF and is written at the limit, 3.329 fF.
+     - ``tests/test_chain_fit.py`` (hand calculation from the two fits, and the written attributes). Whole-chain rows ``chain_sta_inv_1`` and ``chain_sta_lpflow_clkinvkapwr_2`` (``reports/whole_chain_tt.md``).
    * - R4
      - lpflow_inputisolatch_1 has Q = "IQ", so Boolean analysis finds no D.
      - serious
@@ -48,18 +48,18 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R7
      - One process per arc, corner and fanout, repeated per fault, exceeds the 60 minute limit.
      - serious
-     - Partly fixed. Held-out rows are written per cell, so the netlist fault refits lpflow_clkinvkapwr_2 alone and inv_1 comes from the cache. One process runs every lumped point of an arc. Chain decks are not built yet.
-     - ``reports/ci_time.md`` (whole CI run on 2 cores). ``project:bench:chain`` and ``project:ci:chain-budget`` on ``signoff/pending``.
+     - Fixed. Held-out and whole-chain rows are written per cell, so the netlist fault refits lpflow_clkinvkapwr_2 alone and inv_1 comes from the cache. One process runs every lumped point of an arc, and one deck holds the chains of every fanout of an arc as separate, unconnected chains.
+     - ``reports/ci_time.md`` (whole CI run on 2 cores). ``tests/test_chain_fit.py`` (one deck key for every fanout of an arc).
    * - R8
      - At ss, lpflow_clkinvkapwr_2's fanout-8 slews (212 and 178 ps) leave a 160 ps slew axis.
      - serious
-     - Fixed for the lumped bench. Each cell's slew axis reaches the first 10 ps times a power of 2 above 1.2 times the steady slew of its own fanout-8 chain (at tt, 198 ps for inv_1 and 156 ps for lpflow_clkinvkapwr_2, so both axes end at 320 ps, from ``steady_slew`` in ``build/fit/tt/model.json`` of the same run). The check that every stage of the sta chain lies inside the axis waits for the chain bench.
-     - ``tests/test_fit.py::test_slew_knots``. ``project:bench:steady-slew`` on ``signoff/pending``.
+     - Fixed for the lumped bench. Each cell's slew axis reaches the first 5 ps times a power of 2 above 1.2 times the steady slew of its own fanout-8 chain (at tt, 198 ps for inv_1 and 156 ps for lpflow_clkinvkapwr_2, so both axes end at 320 ps, from ``steady_slew`` in ``build/fit/tt/model.json`` of the same run). Every stage of the chain bench is checked to lie inside the axis, and a fit fails where one does not. That check found inv_1's fanout-1 chain at 9.69 ps at tt, below the first knot of 10 ps, so the knots now start at 5 ps.
+     - ``tests/test_fit.py::test_slew_knots``. ``tests/test_chain_fit.py`` (every chain stage inside the axis, ``flow.inside_axis`` at its limits). ``project:bench:steady-slew`` on ``signoff/pending``.
    * - R9
      - report_dcalc through the latch with a constant enable uses a zero input slew.
      - minor
-     - Not built yet (chain bench issue, step 6).
-     - ``project:measure:report-dcalc`` on ``signoff/pending``.
+     - Fixed in the bench. report_dcalc of the kit Liberty is logged for every stage at every imposed slew with the input slew it used, in ``build/measure/CORNER/CELL.dcalc.csv``, ready for the comparison, which is not built yet. Through lpflow_inputisolatch_1 at tt it used the imposed 40 ps at the first stage and 0 ps at every later stage, as the review found (a 3-stage chain at fanouts 1 and 4, run once while the bench was built).
+     - ``tests/test_chain.py`` (report_dcalc parser), ``tests/test_chain_fit.py`` (the logged table). ``project:command:compare`` on ``signoff/pending``.
    * - R10
      - lpflow_isobufsrc_4 X: one max_capacitance of 69.4 fF lets STA read the A to X tables 3.6 times past their fitted range.
      - minor
@@ -146,7 +146,7 @@ The cases below were found by reading or running the first release on a clean cl
      - ``tests/test_logic.py::test_parser_agrees_with_yosys`` on every input vector of ten functions in ``tests/cases/functions.lib``, and the corrected ``test_precedence``.
    * - F6
      - The slew g and p, g4 and p4 and t_ref had no independent check, and the fanout-4 check re-simulated a fitted point with the bench itself.
-     - Checks were added against two measured points, the fit solved by linear algebra, a separately written lumped deck at fanouts 3, 4 and 5 at t_ref, and a separately written fanout-4 chain of inv_1. The written model is compared at fanout 6 and 60 ps, a point the fit never saw. The slew p misses its two-point hand calculation by 21 to 41 %, which stands as a listed miss.
+     - Checks were added against two measured points, the fit solved by linear algebra, a separately written lumped deck at fanouts 3, 4 and 5 at t_ref, and a separately written fanout-4 chain of inv_1. The written model is compared at fanout 6 and 60 ps, a point the fit never saw. With straight ramps the slew p missed its two-point hand calculation by 21 to 41 % on all four arc edges. With the driver waveform of table 4, inv_1 fall alone misses, by 26 %, which stands as a listed miss.
      - ``tests/test_hand.py``: ``test_slew_effort_by_hand``, ``test_slew_parasitic_by_algebra``, ``test_slew_parasitic_by_hand`` (xfail, ``project:test:slew-p-two-point``), ``test_tangent_at_fanout_4_against_a_direct_run``, ``test_t_ref_against_a_second_chain``, ``test_model_against_a_direct_run``.
    * - F7
      - The domain tolerance of 1e-6 was tested only 2.5 % to 20 % out, ``effort_fails_above`` in one order, and a wrong corner used a made-up name.
@@ -177,3 +177,37 @@ The cases below were found by reading or running the first release on a clean cl
      - The tangent is taken at t_ref itself, and a t_ref outside the fitted slews is an error of the model's domain check.
      - ``tests/test_fit.py::test_model_domain_just_outside_fails`` covers the domain check that now applies.
 
+
+4. Findings of the chain bench
+------------------------------
+
+The cases below were found while the chain bench was built and run on inv_1 and lpflow_clkinvkapwr_2 at tt. Each figure was measured on this machine with the command named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 30 33
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - C1
+     - With straight input ramps, the chain model missed the 5-stage fanout-4 chain by -9.0 % (inv_1) and -10.7 % (lpflow_clkinvkapwr_2), and sta with the written Liberty by -11.7 % and -15.3 %, against a 10 % bound (``iffy-effort wholechain`` on the kit netlists, with ``driver_waveform.txt`` holding the straight ramp ``0 0`` and ``1 1``). The third stage of that lpflow_clkinvkapwr_2 chain took 76.62 ps after a real 79.66 ps edge. Driven directly by a ramp of that slew it took 72.13 ps (-5.9 %), and by the measured shape of that edge 76.95 ps (+0.4 %).
+     - Every imposed input edge has the driver waveform, a real gate output measured on inv_1 and written by ``tools/driver_waveform.py``. The sign-off simulates with the same shape (``[models] waveform``). The whole-chain errors became 2.6 % and 2.4 % for the model, 6.3 % and 6.8 % for sta.
+     - Rows ``chain_model_*`` and ``chain_sta_*`` of ``signoff/iffy_effort.toml`` (``reports/whole_chain_tt.md``). ``tests/test_benches.py`` (shape read, scaled and checked against the sign-off configuration).
+   * - C2
+     - The fanout-1 chain of inv_1 at tt gives 9.69 ps at its second stage, below the first knot of 10 ps, so the fit read its model outside the fitted axis.
+     - The knots start at 5 ps, and a fit fails where a chain stage leaves the axis.
+     - ``tests/test_chain_fit.py``.
+   * - C3
+     - sta finds no path through lpflow_inputisolatch_1 with a constant enable (error 1931, "No paths found"), where an empty deck was expected.
+     - The latch chains are written from the project's own template with the same stage structure and checks.
+     - ``tests/test_chain.py`` (own template, rails and names).
+   * - C4
+     - At a 0.25 ps step limit the chain deck of lpflow_clkinvkapwr_2 took 95 s for two slews. The step limit of the imposed edge is not needed by the later, slower stages.
+     - Chain decks run at a 2 ps limit, which moved every stage delay and slew by 0.08 ps at most at 5 and 10 ps inputs (30 s). The first deck of each cell reruns its smallest slew at 0.5 ps and fails if any stage moves by more than a tenth of the bound.
+     - The quarter-step check in every ``fit``.
+   * - C5
+     - The chain model, fitted on first stages driven by the shape, misses single later stages (driven by the real edge before them) by up to 2.54 times the bound at tt (column stages of ``build/fit/tt/summary.txt``), while whole chains hold within 2.6 %.
+     - None. No gate is set on single later stages, and the figure is reported beside the held-out errors. The held-out rule of the design judges first stages and whole chains.
+     - ``build/fit/tt/summary.txt`` of ``make main``.

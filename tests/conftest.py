@@ -36,11 +36,12 @@ class FitRun:
     def arc(self, cell: str) -> dict:
         return self.model["cells"][cell]["arcs"][0]
 
-    def measured(self, cell: str, edge: str, h: float, slew: float, role: str = "fit") -> dict:
+    def measured(self, cell: str, edge: str, h: float, slew: float, role: str = "fit",
+                 context: str = "lumped") -> dict:
         found = [row for row in self.rows[cell]
-                 if row["edge"] == edge and row["role"] == role
+                 if row["context"] == context and row["edge"] == edge and row["role"] == role
                  and abs(row["h"] - h) <= TOLERANCE * h and abs(row["t_in"] - slew) <= TOLERANCE * slew]
-        assert len(found) == 1, f"{cell} {edge}: {len(found)} {role} rows at h = {h}, slew = {slew}"
+        assert len(found) == 1, f"{cell} {edge}: {len(found)} {context} {role} rows at h = {h}, slew = {slew}"
         return found[0]
 
 

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------
 # test_benches.py  Settling limit and side-state pick of the benches
 # ----------------------------------------------------------------------
+import re
+
 import pytest
 
 from iffy_effort import benches, kit, spice
 from iffy_effort.benches import BenchError, Point
+from conftest import approx
 
 VOUT = 1.8
 LIMIT = benches.SETTLE_TOLERANCE * VOUT
@@ -116,7 +119,7 @@ def inv_1_job(folder, points) -> benches.LumpedJob:
 
 def test_short_window_settles_on_a_retry(tmp_path):
     job = inv_1_job(tmp_path, [Point("quick", 40e-12, 4 * FF), Point("slow", 40e-12, 40 * FF)])
-    run = benches.run_lumped([job], None, 1)[0]
+    run = benches.run_settled([job], None, 1)[0]
     assert run.decks["quick"] == tmp_path / "run" / "deck.sp"
     assert run.decks["slow"] == tmp_path / "run.retry1" / "deck.sp"
     assert run.keys["quick"] != run.keys["slow"]
@@ -134,7 +137,7 @@ def test_window_that_never_suffices_fails_after_three_doublings(tmp_path):
     last = benches.settle_wait(Point("never", 40e-12, 300 * FF, window=8.0), job.conventions, job.out_slew,
                                job.settle_factor)
     with pytest.raises(BenchError) as error:
-        benches.run_lumped([job], None, 1)
+        benches.run_settled([job], None, 1)
     message = str(error.value)
     assert str(tmp_path / "run.retry3" / "deck.sp") in message
     assert "point never" in message
@@ -154,7 +157,7 @@ def test_settled_point_with_a_failed_measure_fails(tmp_path, monkeypatch):
     settled = {"p0": {"v0_1": 0.0, "v0_2": VOUT, "s0_fall": 1e-11, "d0_rise": 1e-11, "s0_rise": 1e-11}}
     monkeypatch.setattr(spice, "run_all", fake_results(settled, {"p0": {"d0_fall": ""}}))
     with pytest.raises(BenchError, match="measure d0_fall of point p0 failed"):
-        benches.run_lumped([job], None, 1)
+        benches.run_settled([job], None, 1)
 
 
 def test_failed_settling_level_fails(tmp_path, monkeypatch):
@@ -162,4 +165,61 @@ def test_failed_settling_level_fails(tmp_path, monkeypatch):
     values = {"p0": {"v0_1": 0.0, "d0_fall": 1e-11, "s0_fall": 1e-11, "d0_rise": 1e-11, "s0_rise": 1e-11}}
     monkeypatch.setattr(spice, "run_all", fake_results(values, {"p0": {"v0_2": ""}}))
     with pytest.raises(BenchError, match="measure v0_2 of point p0 failed"):
-        benches.run_lumped([job], None, 1)
+        benches.run_settled([job], None, 1)
+
+
+# ----------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------
+def test_driver_waveform_is_the_signoff_one():
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "iffy_effort.toml").read_text())
+    assert [tuple(point) for point in config["models"]["waveform"]] == benches.driver_waveform()
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("0 0\n1 0.5\n", "share 0 to share 1"),
+    ("0 0.1\n1 1\n", "share 0 to share 1"),
+    ("0 0\n1 0.6\n1 1\n", "must both rise"),
+    ("0 0\n0.5 0.7\n0.6 0.5\n1 1\n", "must both rise"),
+    ("0 0\n0.5 x\n1 1\n", "cannot read"),
+    ("0 0\n", "share 0 to share 1"),
+])
+def test_garbled_driver_waveform_fails(text, problem):
+    with pytest.raises(BenchError, match=problem):
+        benches.driver_waveform(text)
+
+
+def test_edge_offsets_by_hand(conventions):
+    # a shape whose 20 % and 80 % points lie 3 time units apart
+    shape = [(0.0, 0.0), (1.0, 0.2), (2.0, 0.5), (4.0, 0.8), (6.0, 1.0)]
+    rise = benches.edge_offsets(conventions, "rise", shape)
+    assert rise == [(approx(t / 3), share) for t, share in
+                    [(0.0, 0.0), (1.0, 0.2), (2.0, 0.5), (4.0, 0.8), (6.0, 1.0)]]
+
+    # the falling edge runs from 80 % to 20 % of the rail, shares 0.2 to 0.8 again
+    fall = benches.edge_offsets(conventions, "fall", shape)
+    assert [offset for offset, _ in fall] == [approx(t / 3) for t in (0.0, 1.0, 2.0, 4.0, 6.0)]
+
+
+def test_source_pwl_crosses_the_thresholds_one_slew_apart(conventions):
+    # the PWL of the committed shape at a 40 ps slew, read back by hand
+    text = benches.source_pwl(conventions, VOUT, 50e-12)
+    pairs = re.findall(r"\{([^}]*)\} ([-0-9.e+]+)", text)
+    slew, wait = 40e-12, 1e-9
+    points = [(eval(expression, {"iffy_slew": slew, "iffy_wait": wait}), float(volts))
+              for expression, volts in pairs]
+    rise = [(t, v) for t, v in points[:len(points) // 2]]
+    fall = [(t, v) for t, v in points[len(points) // 2:]]
+
+    def crossing(edge, level):
+        for (t0, v0), (t1, v1) in zip(edge, edge[1:]):
+            if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+                return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        raise AssertionError(f"no crossing of {level}")
+
+    assert crossing(rise, 0.8 * VOUT) - crossing(rise, 0.2 * VOUT) == approx(slew, rel=1e-4)
+    assert crossing(fall, 0.2 * VOUT) - crossing(fall, 0.8 * VOUT) == approx(slew, rel=1e-4)
+    assert rise[0] == (approx(50e-12), 0.0) and rise[-1][1] == VOUT
+    assert fall[0][1] == VOUT and fall[-1][1] == 0.0

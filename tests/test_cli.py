@@ -35,7 +35,7 @@ def quiet_environment() -> dict:
 # ----------------------------------------------------------------------
 # Commands and exit codes
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("args", [("chain", "x"), ("compare",), ("findings",)])
+@pytest.mark.parametrize("args", [("compare",), ("findings",)])
 def test_not_built_yet(args):
     run = iffy(*args)
     assert run.returncode == 2
@@ -133,6 +133,29 @@ def test_heldout_long_pullup_misses(heldout_runs):
     code, stdout, stderr = heldout_runs["long_pullup"]
     assert code == 0, stderr
     assert worst_of(stdout) > 1
+
+
+CHAIN_LINE = re.compile(r"# A-Y chain (rise|fall) (delay|slew): worst ([0-9.]+) of the bound "
+                        r"at slew ([0-9.]+) ps and fanout ([0-9]+)")
+
+
+@pytest.mark.parametrize("netlist", ["kit", "long_pullup"])
+def test_heldout_chain_lines(heldout_runs, netlist):
+    code, stdout, stderr = heldout_runs[netlist]
+    assert code == 0, stderr
+    found = {}
+    for line in stdout.splitlines():
+        if line.startswith("# A-Y chain"):
+            match = CHAIN_LINE.fullmatch(line)
+            assert match, f"unexpected chain line {line!r}"
+            edge, quantity, worst, _, fanout = match.groups()
+            assert (edge, quantity) not in found
+            assert 1 <= int(fanout) <= 8
+            found[(edge, quantity)] = float(worst)
+    assert set(found) == {(edge, quantity) for edge in ("rise", "fall") for quantity in ("delay", "slew")}
+
+    # the last line is the worst of the lumped and chain lines together
+    assert max(found.values()) <= worst_of(stdout) + 0.001
 
 
 # ----------------------------------------------------------------------

@@ -34,8 +34,9 @@ def delay_entry(fitted, cell: str, edge: str) -> dict:
 
 
 def printed(fitted, cell: str, edge: str, quantity: str) -> dict[str, float]:
-    """g, p, g4 and p4 of one row of summary.txt."""
-    rows = [line.split() for line in fitted.summary.splitlines()]
+    """g, p, g4 and p4 of one row of the lumped table of summary.txt."""
+    lumped = fitted.summary.split("chain context")[0]
+    rows = [line.split() for line in lumped.splitlines()]
     found = [row for row in rows if row[:1] == [cell] and row[2:4] == [edge, quantity]]
     assert len(found) == 1, f"summary.txt has {len(found)} rows for {cell} {edge} {quantity}"
     return dict(zip(("g", "p", "g4", "p4"), map(float, found[0][4:8])))
@@ -103,9 +104,15 @@ def test_slew_effort_by_hand(fitted, cell, edge):
     assert printed(fitted, cell, edge, "slew")["g"] == approx(entry["g"], abs=ROUNDING)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: project:test:slew-p-two-point on signoff/pending")
-@pytest.mark.parametrize("cell", [INV_1, CLKINV])
-@pytest.mark.parametrize("edge", EDGES)
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: project:test:slew-p-two-point on signoff/pending")
+
+
+@pytest.mark.parametrize("cell, edge", [
+    (INV_1, "rise"),
+    pytest.param(INV_1, "fall", marks=MISSED),
+    (CLKINV, "rise"),
+    (CLKINV, "fall"),
+])
 def test_slew_parasitic_by_hand(fitted, cell, edge):
     # intercept of the line through fanouts 1 and 8 at the 10 ps knot
     entry = fitted.arc(cell)["edges"][edge]["slew"]
@@ -119,7 +126,7 @@ def test_slew_parasitic_by_hand(fitted, cell, edge):
 def textbook_by_algebra(fitted, cell: str, edge: str, quantity: str) -> np.ndarray:
     """tau g, tau p (ps), k and m of the weighted textbook fit, solved directly."""
     rows = [r for r in fitted.rows[cell]
-            if r["edge"] == edge and r["role"] == "fit" and r["h"] >= 1 - 1e-9]
+            if r["context"] == "lumped" and r["edge"] == edge and r["role"] == "fit" and r["h"] >= 1 - 1e-9]
     h = np.array([r["h"] for r in rows])
     t = np.array([r["t_in"] / PS for r in rows])
     value = np.array([r[quantity] / PS for r in rows])
@@ -155,6 +162,24 @@ MID_FANOUT = 6.0
 CHAIN_SLEW = 80 * PS
 
 
+WAVEFORM = Path(__file__).parent.parent / "src" / "iffy_effort" / "templates" / "driver_waveform.txt"
+
+
+def driver_pwl(slew: float, vdd: float, conventions) -> str:
+    """Both edges of the committed driver waveform, its 20 % to 80 % time scaled to the slew."""
+    rows = [line.split() for line in WAVEFORM.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    times = [float(time) for time, _ in rows]
+    shares = [float(share) for _, share in rows]
+    low = conventions.slew_lower_threshold_pct_rise / 100
+    high = conventions.slew_upper_threshold_pct_rise / 100
+    assert low in shares and high in shares
+    scale = slew * conventions.slew_derate / (times[shares.index(high)] - times[shares.index(low)])
+    points = [(0.0, 0.0)]
+    points += [(START + (time - times[0]) * scale, share * vdd) for time, share in zip(times, shares)]
+    points += [(TURN + (time - times[0]) * scale, (1 - share) * vdd) for time, share in zip(times, shares)]
+    return "pwl(" + " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points) + ")"
+
+
 @pytest.fixture(scope="module")
 def direct(fitted, tmp_path_factory) -> dict[str, dict[str, float]]:
     conventions = kit.read_conventions("tt")
@@ -168,9 +193,7 @@ def direct(fitted, tmp_path_factory) -> dict[str, dict[str, float]]:
     common = {
         "HEADER": benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature),
         "VDD": vdd,
-        "SCALE_RISE": benches.ramp_scale(conventions, "rise"),
-        "SCALE_FALL": benches.ramp_scale(conventions, "fall"),
-        "START": START, "TURN": TURN, "STEP": STEP, "STOP": STOP,
+        "STEP": STEP, "STOP": STOP,
         "VIN_RISE": vdd * conventions.input_threshold_pct_rise / 100,
         "VIN_FALL": vdd * conventions.input_threshold_pct_fall / 100,
         "VOUT_RISE": vdd * conventions.output_threshold_pct_rise / 100,
@@ -181,11 +204,12 @@ def direct(fitted, tmp_path_factory) -> dict[str, dict[str, float]]:
         "LOW_FALL": vdd * conventions.slew_lower_threshold_pct_fall / 100}
     measures = ["delay_rise", "delay_fall", "slew_rise", "slew_fall"]
     plans = [
-        ("tb_inv_1_lumped.sp", {"SLEW_REF": fitted.model["t_ref"], "SLEW_MID": MID_SLEW,
+        ("tb_inv_1_lumped.sp", {"SOURCE_REF": driver_pwl(fitted.model["t_ref"], vdd, conventions),
+                                "SOURCE_MID": driver_pwl(MID_SLEW, vdd, conventions),
                                 "LOAD_3": 3 * cin, "LOAD_4": 4 * cin, "LOAD_5": 5 * cin,
                                 "LOAD_MID": MID_FANOUT * cin},
          {point: measures for point in ("h3", "h4", "h5", "mid")}),
-        ("tb_inv_1_fo4_chain.sp", {"SLEW": CHAIN_SLEW},
+        ("tb_inv_1_fo4_chain.sp", {"SOURCE": driver_pwl(CHAIN_SLEW, vdd, conventions)},
          {node: ["slew_rise", "slew_fall"] for node in ("n3", "n4")})]
 
     decks = []

@@ -24,6 +24,7 @@ def worst_by_form(rows: list[dict], powers: tuple[float, ...], fitted_on: str, j
         return which == "all" or (which == "high") == high
 
     out = {}
+    rows = [r for r in rows if r["context"] == "lumped"]
     keys = sorted({(r["cell"], r["arc"], r["edge"]) for r in rows})
     for cell, arc, edge in keys:
         mine = [r for r in rows if (r["cell"], r["arc"], r["edge"]) == (cell, arc, edge)]
@@ -53,6 +54,8 @@ def main() -> int:
     args = parser.parse_args()
     rows = []
     for path in sorted((args.build / "measure" / args.corner).glob("*.csv")):
+        if path.name.endswith(".dcalc.csv"):
+            continue
         rows += measure.read_rows(path)
     if not rows:
         raise SystemExit(f"no measurements under {args.build / 'measure' / args.corner}")

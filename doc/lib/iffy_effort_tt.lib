@@ -3,6 +3,9 @@
  * command: iffy-effort emit-lib --corner tt -o build/
  * Tables are the fitted lumped-load model of the project's own ngspice runs
  * (ngspice-45 : Circuit level simulation program, kit Liberty sky130_fd_sc_hd__tt_025C_1v80 for the header).
+ * Every input edge had the driver waveform of src/iffy_effort/templates/driver_waveform.txt,
+ * which signoff/iffy_effort.toml gives under [models] waveform. rise_capacitance and
+ * fall_capacitance are delay-equivalent loads from chains of like cells.
  */
 library ("iffy_effort_tt") {
     delay_model : "table_lookup";
@@ -39,11 +42,17 @@ library ("iffy_effort_tt") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("del_1_6_14") {
+    lu_table_template ("del_1_7_14") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3, 4, 5, 6");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14");
+    }
+    lu_table_template ("del_1_7_15") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
     }
 
     cell ("sky130_fd_sc_hd__inv_1") {
@@ -72,6 +81,8 @@ library ("iffy_effort_tt") {
         pin ("A") {
             direction : "input";
             capacitance : 0.002056252778;
+            rise_capacitance : 0.001972451656;
+            fall_capacitance : 0.001615528971;
             max_transition : 0.32;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -88,45 +99,49 @@ library ("iffy_effort_tt") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
-                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
-                    values ("0.01721281444, 0.0195293037, 0.02176026221, 0.02596595515, 0.03006339207, 0.0340936254, 0.03807751412, 0.04595101483, 0.05374024534, 0.06147355374, 0.07683251092, 0.09210275424, 0.1073211186, 0.1376781932", \
-                            "0.02155068245, 0.02374055226, 0.02588685606, 0.02999254524, 0.03403833766, 0.03804475179, 0.04202241941, 0.0499148502, 0.05774559697, 0.06553033595, 0.08099656662, 0.09635860734, 0.1116404396, 0.1420176807", \
-                            "0.03039652984, 0.03265675323, 0.03483731726, 0.03895730619, 0.04298185485, 0.04694964144, 0.05088008506, 0.05867001942, 0.06640270969, 0.07410315754, 0.08945859637, 0.1047982173, 0.1201504172, 0.1509457713", \
-                            "0.04318773315, 0.04699101166, 0.05024657807, 0.05573300284, 0.06057807642, 0.06504896326, 0.06927916062, 0.07729823259, 0.08498235682, 0.09249957044, 0.1073727802, 0.122321674, 0.137525184, 0.1690135071", \
-                            "0.06227887004, 0.06829599526, 0.07333198249, 0.08156366542, 0.08856107867, 0.09479576456, 0.1005069886, 0.1108716141, 0.1202993611, 0.1291134508, 0.1455835448, 0.1611297094, 0.1761661939, 0.2055571128", \
-                            "0.09157345566, 0.1001181945, 0.1074458568, 0.1196862219, 0.1302602375, 0.139741688, 0.1484275768, 0.1640637813, 0.1780041723, 0.1906848795, 0.2132326805, 0.2329560138, 0.2505172086, 0.2806447399");
+                cell_rise ("del_1_7_15") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001285157986, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
+                    values ("0.01618552768, 0.01855907888, 0.02082088299, 0.0229565544, 0.0250474867, 0.02913805854, 0.03314667976, 0.03710059485, 0.04490217137, 0.05261497476, 0.06027463613, 0.07550833378, 0.09069320145, 0.1058714311, 0.1362896286", \
+                            "0.01872959113, 0.02103658681, 0.02326071674, 0.02537606496, 0.0274572897, 0.03154878391, 0.03557495653, 0.0395560169, 0.04742618557, 0.05521393729, 0.06294678779, 0.07830619037, 0.09357721375, 0.1087957601, 0.1391496749", \
+                            "0.02368117615, 0.02615621769, 0.02849573316, 0.03069304676, 0.03283613448, 0.03701170554, 0.0410880479, 0.04509820329, 0.05299011431, 0.06077494668, 0.06849587499, 0.0838353951, 0.09911753374, 0.1143932984, 0.1450242495", \
+                            "0.03203816675, 0.03507779641, 0.03784196495, 0.04036943912, 0.04278575613, 0.04739034641, 0.05178872865, 0.05604806739, 0.0642926915, 0.07230319222, 0.08016840998, 0.0956483105, 0.1109597418, 0.1262109636, 0.1567466908", \
+                            "0.04535176839, 0.04945456678, 0.05308213253, 0.05632729952, 0.059374562, 0.06505457028, 0.07034935582, 0.07537483298, 0.08486777979, 0.09384941576, 0.1024800911, 0.1190320832, 0.1349556581, 0.1504674667, 0.1807135601", \
+                            "0.06648475113, 0.07226710149, 0.07730379643, 0.08175318505, 0.08588548411, 0.09347709747, 0.1004327138, 0.1069342499, 0.1189705065, 0.1300894414, 0.1405502347, 0.1600619101, 0.1782257065, 0.1954135664, 0.227674801", \
+                            "0.09990151194, 0.1083527661, 0.1156419447, 0.1220274626, 0.1279142658, 0.1386234304, 0.1483195922, 0.1572862914, 0.1736498368, 0.1885042263, 0.202258627, 0.2273648733, 0.2501203242, 0.2711267685, 0.3092258907");
                 }
-                rise_transition ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
-                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
-                    values ("0.01128924746, 0.01406487258, 0.01683900346, 0.02223714732, 0.02763344408, 0.03302861457, 0.03842302312, 0.04921033134, 0.05999634149, 0.07078153732, 0.09235049748, 0.1139184555, 0.1354860063, 0.1786210702", \
-                            "0.01130835211, 0.01407860035, 0.01684906554, 0.02224270411, 0.02763644701, 0.03303017607, 0.03842383864, 0.04921087003, 0.0599974435, 0.07078353143, 0.09235424716, 0.1139230754, 0.1354901097, 0.1786191585", \
-                            "0.01479483649, 0.01665167194, 0.01878077805, 0.02334872942, 0.02823537251, 0.0333078879, 0.03849991359, 0.04910295005, 0.05987198811, 0.07072352875, 0.09250545485, 0.1142481768, 0.1358628865, 0.1785508757", \
-                            "0.02274660104, 0.02461314101, 0.02655998083, 0.03051430408, 0.0346343305, 0.03888680011, 0.04325203461, 0.05227153638, 0.06162290293, 0.07126285644, 0.09129604685, 0.1122074475, 0.1338921594, 0.179301363", \
-                            "0.03383225396, 0.0375694303, 0.04068914484, 0.04585328149, 0.05038616793, 0.05459655723, 0.05863481106, 0.06650103626, 0.07435171355, 0.08235240928, 0.09910632128, 0.1170842577, 0.1363872102, 0.1790269195", \
-                            "0.0515217242, 0.05733672829, 0.06214073931, 0.06989847453, 0.07643061502, 0.08222686307, 0.08753369623, 0.09720205181, 0.1060874085, 0.1145107981, 0.1306348979, 0.1463805844, 0.1621239703, 0.194325916");
+                rise_transition ("del_1_7_15") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001285157986, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
+                    values ("0.01128887579, 0.01406440005, 0.01683848007, 0.01953783216, 0.0222365968, 0.02763291443, 0.03302812852, 0.03842259125, 0.0492100151, 0.05999612983, 0.07078140661, 0.09235043602, 0.1139183254, 0.1354856652, 0.1786198846", \
+                            "0.01161126413, 0.01428151492, 0.01698419699, 0.01963360392, 0.02229539565, 0.027643413, 0.03301233425, 0.03839425641, 0.04918061072, 0.05998223302, 0.07078947439, 0.09240172328, 0.1139951332, 0.1355603791, 0.1785913536", \
+                            "0.01335634804, 0.01580434547, 0.01832730941, 0.02082807215, 0.0233599114, 0.02848848922, 0.03367715091, 0.03890761226, 0.04945458163, 0.0600797164, 0.07075788612, 0.09221969336, 0.1137727928, 0.1353837019, 0.1787087953", \
+                            "0.01698855428, 0.01954953178, 0.02208876268, 0.02455230861, 0.02701372224, 0.03194138914, 0.03688469347, 0.04184889388, 0.05184794532, 0.06194483591, 0.07213891025, 0.09280744559, 0.1138285276, 0.135178341, 0.1787849451", \
+                            "0.02318629484, 0.02636287524, 0.02930469322, 0.03203559848, 0.03468063847, 0.03980686319, 0.04479995605, 0.04971709982, 0.0594410283, 0.06912071692, 0.07882164188, 0.09841069909, 0.1183445899, 0.1386723752, 0.1805636353", \
+                            "0.03438168589, 0.0381998205, 0.04167699714, 0.04485960484, 0.04790447279, 0.05371141805, 0.05926239191, 0.06464052971, 0.07505547057, 0.0851779489, 0.09511810496, 0.1146814189, 0.1340278051, 0.1532920076, 0.1918408424", \
+                            "0.05310912708, 0.05831715621, 0.06291267717, 0.06701821064, 0.07086970017, 0.07804195754, 0.08472265207, 0.09106117435, 0.1030332955, 0.1143643953, 0.125259957, 0.1461832303, 0.1663531319, 0.1860438905, 0.2245631257");
                 }
-                cell_fall ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
-                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
-                    values ("0.01026681308, 0.01127498173, 0.01224199202, 0.01405936635, 0.01582641887, 0.01756305057, 0.01927929639, 0.02267196769, 0.02603107854, 0.02936980943, 0.03601350504, 0.04263649902, 0.04925457168, 0.06250674062", \
-                            "0.01328375207, 0.01447387586, 0.01556770207, 0.01754655846, 0.01941108706, 0.02120813097, 0.02296116374, 0.02638473305, 0.02974323155, 0.03306661069, 0.03966907421, 0.0462654044, 0.05288878035, 0.06627759036", \
-                            "0.01650452723, 0.01857937024, 0.020318262, 0.02317526349, 0.02562800526, 0.0278394621, 0.02989153364, 0.03369095136, 0.03724202786, 0.04065066035, 0.0472583535, 0.05377756378, 0.06032997652, 0.07376456544", \
-                            "0.01987170529, 0.02286861622, 0.02541768165, 0.02964659474, 0.03328332543, 0.03654073791, 0.03952808885, 0.04492982294, 0.04979032293, 0.0542646137, 0.06239146355, 0.06973932437, 0.07652888446, 0.08891356339", \
-                            "0.02178487907, 0.02608646863, 0.02978742546, 0.03599103322, 0.04136866109, 0.04620317514, 0.05064115324, 0.05864923843, 0.0658061159, 0.07232796154, 0.08394617981, 0.09412548481, 0.1031967218, 0.1187629099", \
-                            "0.01840043738, 0.02471598795, 0.03015738442, 0.03929004713, 0.04721478936, 0.05434281319, 0.06088745497, 0.07269550002, 0.0832418312, 0.09284257665, 0.1099104201, 0.1248121387, 0.1380356049, 0.1605551921");
+                cell_fall ("del_1_7_15") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001285157986, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
+                    values ("0.009237402829, 0.01022216481, 0.01117016469, 0.01207130636, 0.01295782186, 0.01470113583, 0.01641793169, 0.01811717161, 0.02148197361, 0.02481918105, 0.02814040959, 0.03475885178, 0.04136629269, 0.04797616462, 0.06122873328", \
+                            "0.0110730132, 0.01219278287, 0.01323741561, 0.01421017593, 0.01515321042, 0.01697911981, 0.01875163739, 0.02048907959, 0.02389746651, 0.02725239773, 0.03057742001, 0.03718597805, 0.04378130994, 0.05039005056, 0.06369750919", \
+                            "0.01377020797, 0.01524953077, 0.01656508326, 0.01774885628, 0.01886683742, 0.02096823336, 0.02294844732, 0.02484740879, 0.02848649035, 0.03199153592, 0.03541502387, 0.0421263582, 0.04875375392, 0.05536013997, 0.0686327991", \
+                            "0.01738846549, 0.01942252225, 0.02119425608, 0.02276121544, 0.02421915994, 0.02690701815, 0.02938332441, 0.03171206059, 0.03606466095, 0.04013898358, 0.04402327888, 0.05141053018, 0.05846335692, 0.06530024622, 0.07857562732", \
+                            "0.02129944833, 0.02430714996, 0.0268850347, 0.02913402451, 0.03120158939, 0.0349534491, 0.03834520967, 0.04148172407, 0.04721626934, 0.05244576129, 0.05731803519, 0.06631107104, 0.07460174372, 0.08239785328, 0.09695561122", \
+                            "0.02307408591, 0.02782749211, 0.03184512633, 0.03530927984, 0.03846149041, 0.04410509196, 0.04912566046, 0.05370269508, 0.06191587362, 0.06924041345, 0.07593097018, 0.08796350079, 0.09871798891, 0.10855685, 0.1262765827", \
+                            "0.0194283778, 0.02619136561, 0.03202168733, 0.03711988365, 0.0418076051, 0.05029362303, 0.05791754998, 0.06490701857, 0.07748413266, 0.08867118513, 0.09880835822, 0.1166929726, 0.132128419, 0.1456474377, 0.1681539943");
                 }
-                fall_transition ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
-                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
-                    values ("0.004488376519, 0.005597147289, 0.006708042049, 0.008873940403, 0.01104227198, 0.01321199629, 0.01538259573, 0.01972533734, 0.02406916525, 0.02841344183, 0.03710207157, 0.04578973913, 0.05447580978, 0.07184210495", \
-                            "0.006402138062, 0.007079354165, 0.00787966467, 0.009630642318, 0.01152875047, 0.01351419243, 0.0155569612, 0.01975104542, 0.02403220781, 0.02836190519, 0.03708798459, 0.04583417013, 0.05455696495, 0.07185128683", \
-                            "0.00981158805, 0.01084605423, 0.01181234919, 0.01360489428, 0.01534913538, 0.0170809239, 0.01881682887, 0.02233236815, 0.02593057277, 0.02962415896, 0.03731215825, 0.04540068721, 0.05387742007, 0.07193226893", \
-                            "0.01502213959, 0.01701016838, 0.01863237123, 0.02123210492, 0.02342221941, 0.02538270398, 0.02720269584, 0.03060659669, 0.03386074868, 0.03707250994, 0.04357922506, 0.05036912931, 0.05754115575, 0.07318249643", \
-                            "0.02406510369, 0.02669696691, 0.02894097031, 0.0326748814, 0.03589707755, 0.03879200605, 0.04145428772, 0.04628622402, 0.05065395303, 0.05469143636, 0.06206643207, 0.06878103362, 0.07502510877, 0.08651404187", \
-                            "0.03874814544, 0.04260313915, 0.0458911594, 0.05135589399, 0.05605708228, 0.0602630697, 0.064112196, 0.07104174693, 0.07723148746, 0.08288127967, 0.09299963914, 0.1019600524, 0.1100571034, 0.1243144991");
+                fall_transition ("del_1_7_15") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                    index_2 ("0.0005, 0.0007640631944, 0.001028126389, 0.001285157986, 0.001542189583, 0.002056252778, 0.002570315972, 0.003084379167, 0.004112505556, 0.005140631944, 0.006168758333, 0.008225011111, 0.01028126389, 0.01233751667, 0.01645002222");
+                    values ("0.004561333282, 0.005648604328, 0.00674453183, 0.007816301434, 0.008891425757, 0.01104836475, 0.0132111188, 0.01537757816, 0.01971718601, 0.02406172731, 0.02840857002, 0.03710387365, 0.04579684786, 0.05448476491, 0.07184070797", \
+                            "0.005231822736, 0.006244439568, 0.007279566029, 0.008300718875, 0.009331318892, 0.01141240484, 0.01351208935, 0.01562488158, 0.01987791497, 0.02415645078, 0.02845280929, 0.03708243856, 0.04574587121, 0.05443248826, 0.07185253208", \
+                            "0.006767769957, 0.007870965586, 0.008946194452, 0.009978056157, 0.01100115147, 0.01303285145, 0.01505571853, 0.01707655515, 0.02112539934, 0.02519458296, 0.02929021764, 0.03756987336, 0.04597115355, 0.05449277792, 0.07188233438", \
+                            "0.009823694638, 0.01115025048, 0.01237880668, 0.01351834121, 0.01462069939, 0.01675243356, 0.01882219055, 0.02085384962, 0.02485258707, 0.02880952318, 0.03275352883, 0.04065947634, 0.04863598448, 0.05671002502, 0.07319252572", \
+                            "0.01607184275, 0.01765190924, 0.01908692061, 0.02039762357, 0.02164949468, 0.02403212805, 0.02630474458, 0.0285027144, 0.03275020628, 0.03686920041, 0.04090682283, 0.04883669248, 0.05666145977, 0.06443958292, 0.07997284565", \
+                            "0.02587220528, 0.02857732256, 0.03084470099, 0.03279309939, 0.03456563513, 0.03775099671, 0.04061241132, 0.04325660587, 0.04812030992, 0.05262559938, 0.05691275286, 0.06512411331, 0.07311063735, 0.081040569, 0.0970593209", \
+                            "0.03980489981, 0.04461730076, 0.04854743733, 0.0518459073, 0.05478191218, 0.05990137135, 0.06432941496, 0.06828120424, 0.07521750951, 0.08129111652, 0.08679400798, 0.09670620008, 0.1057239358, 0.1142253477, 0.1304575519");
                 }
             }
         }
@@ -163,6 +178,8 @@ library ("iffy_effort_tt") {
         pin ("A") {
             direction : "input";
             capacitance : 0.004493666667;
+            rise_capacitance : 0.004545534134;
+            fall_capacitance : 0.003328641975;
             max_transition : 0.32;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -179,45 +196,49 @@ library ("iffy_effort_tt") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                cell_rise ("del_1_7_14") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
                     index_2 ("0.0005, 0.0008117083333, 0.001123416667, 0.001685125, 0.002246833333, 0.00337025, 0.004493666667, 0.0067405, 0.008987333333, 0.013481, 0.01797466667, 0.02246833333, 0.026962, 0.03594933333");
-                    values ("0.01221843437, 0.01319440518, 0.01411930392, 0.0157163512, 0.01726037323, 0.02025910117, 0.0231875072, 0.0289296636, 0.03458557038, 0.04576820562, 0.05686620233, 0.06792685351, 0.07897276128, 0.1010652279", \
-                            "0.016854055, 0.01775383216, 0.01862575236, 0.02015836784, 0.02166099178, 0.02461410619, 0.02752446147, 0.03327058334, 0.03895525976, 0.0502166934, 0.06138847264, 0.07250172126, 0.08357252348, 0.1056219847", \
-                            "0.02348544976, 0.02497665296, 0.02626808017, 0.02832641131, 0.03018348164, 0.03356791698, 0.03670262149, 0.04259290912, 0.04822872183, 0.05921069271, 0.07011194127, 0.08108678857, 0.0922020238, 0.1149675301", \
-                            "0.03278075103, 0.035382169, 0.03752854516, 0.04077654857, 0.04355336135, 0.04831520393, 0.05245565398, 0.05972912339, 0.06625101004, 0.07818774883, 0.08942136218, 0.1003669743, 0.111221562, 0.1330449842", \
-                            "0.04665506361, 0.05045666191, 0.05364218343, 0.05852492856, 0.06273799224, 0.06999071103, 0.07627144267, 0.08711122994, 0.09650595076, 0.112684574, 0.1266202482, 0.139033174, 0.1503015361, 0.1702470629", \
-                            "0.06699934287, 0.07251571331, 0.07719006616, 0.08442920119, 0.09073245849, 0.1016694159, 0.1111931149, 0.1276553025, 0.1418650535, 0.1659946655, 0.1862210318, 0.203631114, 0.2188141441, 0.2438569339");
+                    values ("0.01087207839, 0.01187433097, 0.01281531223, 0.01442796138, 0.01597790626, 0.0189735518, 0.02188857988, 0.02759134225, 0.03320289081, 0.04430290304, 0.0553383977, 0.06636157634, 0.07739635717, 0.09954544697", \
+                            "0.01345364516, 0.01450089563, 0.01547569624, 0.01713411918, 0.01871836064, 0.02176346165, 0.02471308374, 0.03046139044, 0.03610134031, 0.04723439417, 0.05828964463, 0.06932900269, 0.08038088111, 0.1025754531", \
+                            "0.01771435478, 0.01900183385, 0.02015677296, 0.02205807243, 0.02382316174, 0.02712602006, 0.03025214063, 0.03622259488, 0.04198805502, 0.05323273595, 0.0643146515, 0.07534956501, 0.08639121951, 0.108597209", \
+                            "0.02436369479, 0.02613668515, 0.02767564692, 0.03012813021, 0.03233485602, 0.0363301535, 0.039991772, 0.04675830237, 0.05309218264, 0.06507065364, 0.07654826161, 0.08775556523, 0.09880589612, 0.1206691492", \
+                            "0.03486194705, 0.03733348318, 0.0394549877, 0.04279259518, 0.04575294839, 0.05101730014, 0.05574271891, 0.06425180687, 0.07198341298, 0.08607653865, 0.09902682011, 0.1112273355, 0.1228815965, 0.1449976229", \
+                            "0.05061597109, 0.05432527397, 0.05747183324, 0.06235818692, 0.06663209837, 0.0741057468, 0.08068852806, 0.09227318112, 0.1025279738, 0.1206270262, 0.1366474275, 0.1512506912, 0.1647848428, 0.18942273", \
+                            "0.07395907112, 0.07972322095, 0.08456561845, 0.0920070296, 0.09844385248, 0.1095534678, 0.1191979828, 0.1358814107, 0.1503672979, 0.1753405599, 0.1968508473, 0.2159888268, 0.2333295798, 0.2639063179");
                 }
-                rise_transition ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                rise_transition ("del_1_7_14") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
                     index_2 ("0.0005, 0.0008117083333, 0.001123416667, 0.001685125, 0.002246833333, 0.00337025, 0.004493666667, 0.0067405, 0.008987333333, 0.013481, 0.01797466667, 0.02246833333, 0.026962, 0.03594933333");
-                    values ("0.00627613891, 0.00737071594, 0.008464245945, 0.01043337888, 0.01240139892, 0.01633552541, 0.02026810388, 0.02813061919, 0.03599101842, 0.05170826373, 0.06742272334, 0.08313549551, 0.09884713434, 0.1302681909", \
-                            "0.007391037952, 0.008204630202, 0.009099797046, 0.01082199456, 0.01262516012, 0.01636224455, 0.02019630788, 0.02800557233, 0.03590241125, 0.05177187275, 0.06762496561, 0.08340471957, 0.0990881231, 0.1301315365", \
-                            "0.01211931079, 0.01255192487, 0.01313041867, 0.01437439604, 0.01577424561, 0.01884316533, 0.02213112129, 0.02908427112, 0.03634322419, 0.05138473299, 0.06684751008, 0.08257447711, 0.09848557057, 0.1306877081", \
-                            "0.01769060912, 0.01905089515, 0.02021607963, 0.02206776665, 0.02374791043, 0.02686611601, 0.0298434033, 0.03570957574, 0.04166405546, 0.05416628437, 0.06760684246, 0.08201182089, 0.09735859641, 0.1307381148", \
-                            "0.02719688822, 0.02961637898, 0.03157564224, 0.0344912213, 0.0369505492, 0.04113329223, 0.04477118202, 0.05125693764, 0.05725608139, 0.06884623212, 0.08055127655, 0.09268986725, 0.1053898836, 0.1326623907", \
-                            "0.04291184294, 0.04631649321, 0.04915453302, 0.05348437567, 0.05720587668, 0.06359387248, 0.06911909069, 0.07867139746, 0.08699661543, 0.1015110505, 0.114270499, 0.1258996159, 0.1367196304, 0.1566313399");
+                    values ("0.00633131454, 0.007408609521, 0.008490179097, 0.01044484323, 0.01240362225, 0.01632762311, 0.02025617904, 0.02811924486, 0.03598517662, 0.05171652937, 0.06744182109, 0.08315870395, 0.09886642154, 0.1302538434", \
+                            "0.00714260296, 0.008088961523, 0.009073524701, 0.01089939256, 0.01276415663, 0.01655803919, 0.02040135796, 0.02816509168, 0.03598298068, 0.05168843231, 0.06742590049, 0.083163842, 0.09888805235, 0.1302694178", \
+                            "0.008929647812, 0.009870468387, 0.01083226839, 0.01259632214, 0.01438602065, 0.01801445038, 0.0216876725, 0.02912475174, 0.03664928991, 0.05188676714, 0.06731613168, 0.08289870679, 0.09861163797, 0.1303714175", \
+                            "0.0119877699, 0.01321186486, 0.01435822566, 0.0163234863, 0.01821747447, 0.0218996533, 0.02551364436, 0.03267344359, 0.03982903652, 0.05427413691, 0.06897414254, 0.08395402251, 0.09921503669, 0.1305542273", \
+                            "0.01775653145, 0.01927430396, 0.0206483832, 0.02293103162, 0.0250687447, 0.02910646675, 0.03296384762, 0.04040395586, 0.04765868262, 0.06195369645, 0.07618356801, 0.09046016365, 0.1048321345, 0.1339458517", \
+                            "0.02863944402, 0.03051216088, 0.03218821404, 0.0349369752, 0.03747581524, 0.04219123587, 0.0466122487, 0.05494811979, 0.0628746088, 0.07802919271, 0.09262454673, 0.1068713669, 0.1208768378, 0.1483940458", \
+                            "0.04700286804, 0.04982278025, 0.05224781434, 0.05607306592, 0.05947765158, 0.06556210454, 0.07105884429, 0.08104539534, 0.09022115408, 0.1071995093, 0.123088817, 0.1383079868, 0.1530693123, 0.1816725393");
                 }
-                cell_fall ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                cell_fall ("del_1_7_14") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
                     index_2 ("0.0005, 0.0008117083333, 0.001123416667, 0.001685125, 0.002246833333, 0.00337025, 0.004493666667, 0.0067405, 0.008987333333, 0.013481, 0.01797466667, 0.02246833333, 0.026962, 0.03594933333");
-                    values ("0.01285576149, 0.01395136141, 0.01497761378, 0.01673207632, 0.01841401698, 0.02165495288, 0.02479825282, 0.03092328326, 0.03692416688, 0.04873223471, 0.06040413607, 0.07200668949, 0.08357241953, 0.1066595848", \
-                            "0.01603846297, 0.01709413724, 0.01809590353, 0.01982656668, 0.02149948326, 0.02474536294, 0.02790969948, 0.03409732378, 0.04016997611, 0.05211667544, 0.06390176258, 0.07558401131, 0.08719352091, 0.1102595046", \
-                            "0.02032390626, 0.02195581701, 0.02337087398, 0.02562754686, 0.02766324723, 0.03136874741, 0.03479284644, 0.04120126015, 0.04729967995, 0.0590942748, 0.07069928149, 0.08229470562, 0.09396185232, 0.1176600443", \
-                            "0.02499211558, 0.02763225753, 0.02984220062, 0.03323505571, 0.03617636761, 0.04129101754, 0.04579317783, 0.05377657791, 0.06096757719, 0.07409007236, 0.08630065432, 0.09802206657, 0.1094618798, 0.1319237884", \
-                            "0.02966810765, 0.03326098187, 0.03634277056, 0.04117624605, 0.04543956101, 0.05294608468, 0.05958612948, 0.07127334231, 0.08156503882, 0.09947085292, 0.1149219081, 0.1285884502, 0.1408355205, 0.1619165382", \
-                            "0.03129943589, 0.03640678305, 0.04081680042, 0.04777445931, 0.0539422468, 0.06484783063, 0.07452202474, 0.09156252143, 0.1065381596, 0.1324178459, 0.1544626383, 0.1736465197, 0.190509496, 0.2185457107");
+                    values ("0.01221508104, 0.01330448893, 0.0143213867, 0.01605532023, 0.01771455, 0.02090805334, 0.024004102, 0.03003994559, 0.03596113901, 0.04764042225, 0.0592231048, 0.07077344418, 0.08232149472, 0.1054686433", \
+                            "0.01390880722, 0.01503750567, 0.01608686628, 0.01786964059, 0.01957002623, 0.02283199627, 0.02598465623, 0.0321116767, 0.03810448841, 0.04988885626, 0.0615410649, 0.07313466455, 0.084704825, 0.1078447161", \
+                            "0.01685429104, 0.01819612125, 0.01940660503, 0.02140885894, 0.0232748252, 0.02677731757, 0.03009929437, 0.03644930152, 0.04257859659, 0.05450783815, 0.0662227399, 0.07784452102, 0.08943102152, 0.1126127847", \
+                            "0.02114663728, 0.02293085552, 0.02449415595, 0.02700743299, 0.02928694113, 0.03344554388, 0.03728183511, 0.04440884619, 0.05110348085, 0.06377974093, 0.07591082936, 0.08772325469, 0.0993302497, 0.1221662083", \
+                            "0.02669750283, 0.02919230642, 0.03134695139, 0.03475683608, 0.03779815857, 0.0432367353, 0.04814355648, 0.05702004968, 0.06511474394, 0.07990441833, 0.0935042229, 0.1063058593, 0.1185139447, 0.141602672", \
+                            "0.03161328651, 0.03547135919, 0.03874622884, 0.04383506747, 0.04828879131, 0.05608171303, 0.06294970588, 0.07504272671, 0.08575206585, 0.1046583384, 0.1213938622, 0.1366462255, 0.1507775343, 0.1764862262", \
+                            "0.03293793238, 0.0385863083, 0.04341039769, 0.05094284366, 0.05755661878, 0.06914177867, 0.079333144, 0.09715691997, 0.1127420099, 0.1396250257, 0.1625852792, 0.182699304, 0.2005527087, 0.2308320112");
                 }
-                fall_transition ("del_1_6_14") {
-                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+                fall_transition ("del_1_7_14") {
+                    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
                     index_2 ("0.0005, 0.0008117083333, 0.001123416667, 0.001685125, 0.002246833333, 0.00337025, 0.004493666667, 0.0067405, 0.008987333333, 0.013481, 0.01797466667, 0.02246833333, 0.026962, 0.03594933333");
-                    values ("0.005590110197, 0.006641578814, 0.007693834574, 0.009591094959, 0.01148915294, 0.01528658269, 0.01908501536, 0.02668342636, 0.03428290201, 0.04948315582, 0.06468391488, 0.07988454821, 0.09508477648, 0.125483523", \
-                            "0.006457697514, 0.007298099762, 0.008200801379, 0.009910923061, 0.01168308763, 0.01532793502, 0.01904769745, 0.02659734072, 0.03421665004, 0.04952038846, 0.06482003475, 0.08007104993, 0.09525513358, 0.1253942068", \
-                            "0.0103546904, 0.01100125987, 0.01172283354, 0.01312941823, 0.0146207447, 0.01775651569, 0.02102384404, 0.02780429983, 0.03480393914, 0.04923358275, 0.06406691385, 0.07920024861, 0.09457626368, 0.1259215804", \
-                            "0.01537379127, 0.01703987327, 0.018428082, 0.02056813934, 0.02244960605, 0.02582215682, 0.02893524854, 0.03487469704, 0.04074771653, 0.05283877283, 0.06568583095, 0.07939716129, 0.09399067144, 0.125768672", \
-                            "0.02379465047, 0.02649922517, 0.02870535695, 0.03200718236, 0.03480191021, 0.03955293154, 0.04366049123, 0.0508739124, 0.05738574731, 0.06951330898, 0.08123813873, 0.09296993521, 0.1048927263, 0.1296450121", \
-                            "0.03787457191, 0.04148145987, 0.04452795102, 0.04923473351, 0.05332730905, 0.06042896554, 0.0666256879, 0.07739614252, 0.08678411461, 0.1030082733, 0.1169867919, 0.1293999459, 0.1406094807, 0.1602346554");
+                    values ("0.005584848979, 0.00663698468, 0.007689740804, 0.009587676135, 0.01148623706, 0.01528438465, 0.01908331012, 0.02668234479, 0.03428217733, 0.04948276168, 0.0646836196, 0.07988426903, 0.09508450058, 0.1254833507", \
+                            "0.006024991219, 0.006996751798, 0.007990804774, 0.0098122164, 0.01165624942, 0.01538162808, 0.01913554585, 0.02668752691, 0.03427010358, 0.04947329992, 0.06469214602, 0.07990860788, 0.09511465902, 0.1254811859", \
+                            "0.007462144191, 0.00841427754, 0.009379035168, 0.01113660876, 0.0129104386, 0.01649023844, 0.02010038723, 0.02738451775, 0.03473238292, 0.04957037288, 0.06455737031, 0.07966599242, 0.09487958984, 0.1255790559", \
+                            "0.01023440879, 0.01145496625, 0.01259304685, 0.01453665605, 0.01640361793, 0.02002200964, 0.02356382724, 0.03056355184, 0.03754498928, 0.05161398989, 0.06591170109, 0.08046973008, 0.09529301915, 0.1257178227", \
+                            "0.01594935237, 0.01747341358, 0.01884386847, 0.02110661852, 0.02321440177, 0.02717576109, 0.03094420327, 0.03818711797, 0.04523142178, 0.05908965057, 0.07287691322, 0.08671295643, 0.1006499025, 0.1289162516", \
+                            "0.02615269883, 0.02841535506, 0.03035113957, 0.03339454796, 0.03610001883, 0.04094390407, 0.04534362277, 0.05342541224, 0.06097451279, 0.07529621747, 0.08913458066, 0.1027851368, 0.1163875035, 0.1437205377", \
+                            "0.04037883122, 0.04456645513, 0.04798038086, 0.05307573728, 0.05736520687, 0.06458277656, 0.07072432548, 0.08124118921, 0.09041643071, 0.1067188951, 0.1216334215, 0.1358894125, 0.1498384035, 0.1775213522");
                 }
             }
         }

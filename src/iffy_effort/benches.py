@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
-import math
 import os
 import re
 from dataclasses import dataclass
@@ -64,6 +63,75 @@ def ramp_scale(conventions: Conventions, edge: str) -> float:
     lower = getattr(conventions, f"slew_lower_threshold_pct_{edge}")
     upper = getattr(conventions, f"slew_upper_threshold_pct_{edge}")
     return conventions.slew_derate / ((upper - lower) / 100.0)
+
+
+# ----------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------
+# Every imposed input edge has the shape of a real gate output, scaled so
+# that its time between the slew thresholds is the Liberty slew, because a
+# straight ramp of the same slew drives a gate faster than the gate before
+# it does. The shape is the same for both edges, as signoff takes it.
+WAVEFORM = "driver_waveform.txt"
+
+
+def driver_waveform(text: str | None = None) -> list[tuple[float, float]]:
+    """(time, share of the transition) pairs of the committed shape."""
+    if text is None:
+        text = resources.files("iffy_effort").joinpath("templates", WAVEFORM).read_text()
+    points = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.split("*")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        try:
+            time, share = (float(word) for word in words)
+        except ValueError:
+            raise BenchError(f"{WAVEFORM}:{number}: cannot read {line!r} as time and share")
+        points.append((time, share))
+    if len(points) < 2 or points[0][1] != 0.0 or points[-1][1] != 1.0:
+        raise BenchError(f"{WAVEFORM} must run from share 0 to share 1")
+    for (t0, s0), (t1, s1) in zip(points, points[1:]):
+        if not (t1 > t0 and s1 > s0):
+            raise BenchError(f"{WAVEFORM}: time and share must both rise, not ({t0}, {s0}) then ({t1}, {s1})")
+    return points
+
+
+def _time_at(points: list[tuple[float, float]], share: float) -> float:
+    for (t0, s0), (t1, s1) in zip(points, points[1:]):
+        if s0 <= share <= s1:
+            return t0 + (share - s0) * (t1 - t0) / (s1 - s0)
+    raise BenchError(f"share {share} lies outside the driver waveform")
+
+
+def edge_offsets(conventions: Conventions, edge: str,
+                 points: list[tuple[float, float]] | None = None) -> list[tuple[float, float]]:
+    """Offsets from the start of an edge in slews, with the share of the transition."""
+    points = points or driver_waveform()
+    lower = getattr(conventions, f"slew_lower_threshold_pct_{edge}") / 100
+    upper = getattr(conventions, f"slew_upper_threshold_pct_{edge}") / 100
+    first, last = (lower, upper) if edge == "rise" else (1 - upper, 1 - lower)
+    scale = conventions.slew_derate / (_time_at(points, last) - _time_at(points, first))
+    return [((time - points[0][0]) * scale, share) for time, share in points]
+
+
+def edge_length(conventions: Conventions, edge: str) -> float:
+    """Time from the start to the end of an edge, in slews."""
+    return edge_offsets(conventions, edge)[-1][0]
+
+
+def source_pwl(conventions: Conventions, vin: float, start: float) -> str:
+    """PWL of one rising and one falling edge, timed by iffy_slew and iffy_wait."""
+    rise = edge_offsets(conventions, "rise")
+    fall = edge_offsets(conventions, "fall")
+    turn = f"{spice_number(start)}+iffy_slew*{spice_number(rise[-1][0])}+iffy_wait"
+    words = ["0 0"]
+    words += [f"{{{spice_number(start)}+iffy_slew*{spice_number(offset)}}} {spice_number(share * vin)}"
+              for offset, share in rise]
+    words += [f"{{{turn}+iffy_slew*{spice_number(offset)}}} {spice_number((1 - share) * vin)}"
+              for offset, share in fall]
+    return "pwl(" + " ".join(words) + ")"
 
 
 def pin_voltage(view: CellView, conventions: Conventions, pg_name: str) -> float:
@@ -173,8 +241,8 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     vin = swing(view, conventions, arc.related)
     vout = swing(view, conventions, arc.output)
     edge1, edge2 = output_edges(arc.sense)
-    scale_rise = ramp_scale(conventions, "rise")
-    scale_fall = ramp_scale(conventions, "fall")
+    length_rise = edge_length(conventions, "rise")
+    length_fall = edge_length(conventions, "fall")
     states = arc.side_states or [{}]
 
     # cells
@@ -189,8 +257,8 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     blocks = []
     measures: dict[str, list[str]] = {}
     for point in points:
-        ramp_rise = point.slew * scale_rise
-        ramp_fall = point.slew * scale_fall
+        ramp_rise = point.slew * length_rise
+        ramp_fall = point.slew * length_fall
         wait = settle_wait(point, conventions, out_slew, settle_factor)
         fall_start = START + ramp_rise + wait
         settle = fall_start + ramp_fall + wait
@@ -219,8 +287,8 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
 
     text = render(parts["deck"], {
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner,
-        "HEADER": header, "RAMP_RISE": scale_rise, "RAMP_FALL": scale_fall,
-        "RAILS": rails(view, conventions), "START": START, "VIN": vin,
+        "HEADER": header, "SOURCE": source_pwl(conventions, vin, START),
+        "RAILS": rails(view, conventions),
         "DUTS": "\n".join(d.rstrip("\n") for d in duts), "POINTS": "\n".join(blocks)})
     return Deck(name=name, text=text, measures=measures, folder=folder)
 
@@ -228,7 +296,7 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
 def settle_wait(point: Point, conventions: Conventions, out_slew: Callable[[float, float], float],
                 settle_factor: float) -> float:
     """Time from the start of an input ramp to the next edge."""
-    ramp = point.slew * ramp_scale(conventions, "rise")
+    ramp = point.slew * edge_length(conventions, "rise")
     return point.window * (ramp + max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load)))
 
 
@@ -281,12 +349,17 @@ def unsettled(got: dict[str, float], point: Point, sense: str, states: int, vout
 
 
 # ----------------------------------------------------------------------
-# Lumped runs with settling retries
+# Runs with settling retries
 # ----------------------------------------------------------------------
 # A point whose output has not settled runs again in a retry deck with its
 # window doubled, because the window is only an estimate from the expected
-# output slew.
+# output slew. A job gives its points, decks, level measures and windows.
 SETTLE_RETRIES = 3
+
+
+def retry_folder(folder: Path, attempt: int) -> Path:
+    # Retry folders sit beside the first one, so relative includes still hold.
+    return folder if attempt == 0 else folder.with_name(f"{folder.name}.retry{attempt}")
 
 
 @dataclass
@@ -304,24 +377,33 @@ class LumpedJob:
     settle_factor: float = 3.0
 
     def deck(self, points: list[Point], attempt: int) -> Deck:
-        # Retry folders sit beside the first one, so relative includes still hold.
-        folder = self.folder if attempt == 0 else self.folder.with_name(f"{self.folder.name}.retry{attempt}")
+        folder = retry_folder(self.folder, attempt)
         name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
         deck = lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
                            points, self.header, self.out_slew, self.settle_factor)
         deck.may_fail = True
         return deck
 
+    def levels(self, point: Point) -> list[str]:
+        return level_names(len(self.arc.side_states))
+
+    def unsettled(self, got: dict[str, float], point: Point) -> str | None:
+        vout = swing(self.view, self.conventions, self.arc.output)
+        return unsettled(got, point, self.arc.sense, len(self.arc.side_states), vout)
+
+    def wait(self, point: Point) -> float:
+        return settle_wait(point, self.conventions, self.out_slew, self.settle_factor)
+
 
 @dataclass
-class LumpedRun:
+class SettledRun:
     values: dict[str, dict[str, float]]   # point id -> measures
     keys: dict[str, str]                  # point id -> cache key of the run that gave it
     decks: dict[str, Path]                # point id -> deck that gave it
 
 
-def run_lumped(jobs: list[LumpedJob], cache: Path | None, workers: int | None) -> list[LumpedRun]:
-    runs = [LumpedRun({}, {}, {}) for _ in jobs]
+def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[SettledRun]:
+    runs = [SettledRun({}, {}, {}) for _ in jobs]
     waiting = [list(job.points) for job in jobs]
     for attempt in range(SETTLE_RETRIES + 1):
         active = [index for index, points in enumerate(waiting) if points]
@@ -330,20 +412,18 @@ def run_lumped(jobs: list[LumpedJob], cache: Path | None, workers: int | None) -
         decks = [jobs[index].deck(waiting[index], attempt) for index in active]
         for index, deck, result in zip(active, decks, spice.run_all(decks, cache, workers)):
             job = jobs[index]
-            vout = swing(job.view, job.conventions, job.arc.output)
             where = deck.folder / "deck.sp"
             again = []
-            states = len(job.arc.side_states)
             for point in waiting[index]:
                 got = result.values.get(point.id, {})
                 failed = result.failed.get(point.id, {})
-                for name in level_names(states):
+                for name in job.levels(point):
                     if name in failed:
                         raise BenchError(spice.measure_failure(str(where), point.id, name, failed[name]))
 
                 # A window that is too short also leaves delay or slew measures
                 # without a crossing, so the levels are judged first.
-                problem = unsettled(got, point, job.arc.sense, states, vout)
+                problem = job.unsettled(got, point)
                 if problem is None and failed:
                     name, text = next(iter(failed.items()))
                     raise BenchError(spice.measure_failure(str(where), point.id, name, text))
@@ -352,9 +432,8 @@ def run_lumped(jobs: list[LumpedJob], cache: Path | None, workers: int | None) -
                     runs[index].keys[point.id] = result.key
                     runs[index].decks[point.id] = where
                 elif attempt == SETTLE_RETRIES:
-                    wait = settle_wait(point, job.conventions, job.out_slew, job.settle_factor)
                     raise BenchError(f"{where}: {problem} after {SETTLE_RETRIES} doublings of its window "
-                                     f"(last window {wait * 1e9:.3f} ns)")
+                                     f"(last window {job.wait(point) * 1e9:.3f} ns)")
                 else:
                     again.append(Point(point.id, point.slew, point.load, point.step, point.window * 2))
             waiting[index] = again

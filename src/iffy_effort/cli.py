@@ -8,11 +8,12 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import benches, emit, fit, flow, heldout, kit, liberty, logic, measure, spice
+from . import benches, chain, emit, fit, flow, heldout, kit, liberty, logic, measure, spice, wholechain
 
-ERRORS = (benches.BenchError, emit.EmitError, fit.FitError, flow.FlowError, heldout.HeldoutError,
-          kit.KitError, liberty.LibertyError, logic.LogicError, measure.MeasureError, spice.SpiceError)
-NOT_BUILT = ("chain", "compare", "findings")
+ERRORS = (benches.BenchError, chain.ChainError, emit.EmitError, fit.FitError, flow.FlowError,
+          heldout.HeldoutError, kit.KitError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
+          spice.SpiceError, wholechain.WholeChainError)
+NOT_BUILT = ("compare", "findings")
 
 
 def parser() -> argparse.ArgumentParser:
@@ -32,6 +33,20 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("heldout", help="held-out points afresh, under signoff")
     command.add_argument("--cell", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+
+    command = commands.add_parser("chain", help="one chain of like cells: ngspice, model and report_dcalc")
+    command.add_argument("cell")
+    command.add_argument("--stages", type=int, default=5)
+    command.add_argument("--fanout", type=int, default=4)
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--slew", type=float, default=wholechain.DEFAULT_SLEW * 1e12,
+                         help="input slew of the first stage in ps (default 50)")
+    command.add_argument("--jobs", type=int, default=None)
+
+    command = commands.add_parser("wholechain", help="whole-chain error afresh, under signoff")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--against", choices=("model", "sta"), required=True)
     command.add_argument("--jobs", type=int, default=None)
 
     for name in NOT_BUILT:
@@ -62,6 +77,13 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)
+        if args.command == "chain":
+            lines = wholechain.session(args.cell, args.stages, args.fanout, args.corner, args.slew * 1e-12,
+                                       args.build, args.jobs, args.kit)
+            print("\n".join(lines))
+            return 0
+        if args.command == "wholechain":
+            return wholechain.from_environment(args.cell, args.against, args.build, args.jobs)
     except ERRORS as error:
         print(f"iffy-effort {args.command}: {error}", file=sys.stderr)
         return 1

@@ -63,11 +63,16 @@ def arc_tables(arc: dict) -> liberty.TimingGroup:
 def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
     top_slew = max(arc["knots"][-1] for arc in cell["arcs"])
     inputs = []
+    equivalent = cell.get("pin_capacitance", {})
     for pin in view.inputs:
         if pin.name not in cell["cin"]:
             raise EmitError(f"{name} pin {pin.name} has no measured capacitance")
+        if pin.name not in equivalent:
+            raise EmitError(f"{name} pin {pin.name} has no delay-equivalent capacitance")
         inputs.append(liberty.InputPin(pin.name, cell["cin"][pin.name], pin.related_power_pin,
-                                       pin.related_ground_pin, max_transition=top_slew))
+                                       pin.related_ground_pin, max_transition=top_slew,
+                                       rise_capacitance=equivalent[pin.name]["rise"]["written"],
+                                       fall_capacitance=equivalent[pin.name]["fall"]["written"]))
     outputs = []
     for pin in view.outputs:
         arcs = [arc for arc in cell["arcs"] if arc["output"] == pin.name]
@@ -113,8 +118,11 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
     comment = [
         f"{library}: written by iffy-effort emit-lib from build/fit/{corner}/model.json",
         f"command: {command}",
-        f"Tables are the fitted lumped-load model of the project's own ngspice runs",
+        "Tables are the fitted lumped-load model of the project's own ngspice runs",
         f"({data['ngspice']}, kit Liberty {conventions.library} for the header).",
+        "Every input edge had the driver waveform of src/iffy_effort/templates/driver_waveform.txt,",
+        "which signoff/iffy_effort.toml gives under [models] waveform. rise_capacitance and",
+        "fall_capacitance are delay-equivalent loads from chains of like cells.",
     ]
     liberty.write_library(path, library, conventions, cells, comment)
     (path.parent / "left_out.txt").write_text("".join(line + "\n" for line in left_out))

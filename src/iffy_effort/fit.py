@@ -11,7 +11,7 @@ import numpy as np
 
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12
-FIRST_KNOT = 10e-12
+FIRST_KNOT = 5e-12      # inv_1's fanout-1 chain gives 9.69 ps slews at tt
 SLEW_MARGIN = 1.2
 LOAD_FLOOR = 0.5e-15
 FIT_FANOUTS = (1.0, 2.0, 4.0, 8.0)

@@ -9,7 +9,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, fit, kit, logic, measure, spice
+from . import benches, chain, fit, kit, logic, measure, spice
 from .benches import ArcSpec, ChainSpec, Point
 
 REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
@@ -121,14 +121,14 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
             charge = values[f"cin_{pin.name}"]
             cin[name][pin.name] = 0.5 * (abs(charge["q_rise"]) + abs(charge["q_fall"])) / vin
         slews = []
-        for chain in chains_of[name]:
-            vout = benches.swing(setup.view, conventions, chain.arc.output)
+        for probe_chain in chains_of[name]:
+            vout = benches.swing(setup.view, conventions, probe_chain.arc.output)
             for stage in CHAIN_NODES:
-                got = values[f"{chain.id}_{stage}"]
+                got = values[f"{probe_chain.id}_{stage}"]
                 for level in ("v_1", "v_2"):
                     if not benches.chain_settled(got[level], vout):
-                        raise FlowError(f"{where}: chain {chain.id} node {stage} has not settled ({got[level]:.3f} V)")
-                if chain.fanout == 8:
+                        raise FlowError(f"{where}: chain {probe_chain.id} node {stage} has not settled ({got[level]:.3f} V)")
+                if probe_chain.fanout == 8:
                     slews += [got["slew_rise"], got["slew_fall"]]
         steady[name] = largest(slews) / conventions.slew_derate
         if name == REFERENCE_CELL:
@@ -171,9 +171,19 @@ def step_check_point(domain: dict, conventions: kit.Conventions) -> tuple[Point,
     return Point("step_full", slew, load, step), Point("step_quarter", slew, load, step / 4)
 
 
-def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
-           cin: dict, steady: dict, build: Path, jobs: int | None) -> tuple[dict, dict]:
-    lumped_jobs = []
+@dataclass
+class LumpedPlan:
+    name: str
+    setup: CellSetup
+    arc: ArcSpec
+    domain: dict
+    points: list[tuple[Point, str]]
+    extra: list[Point]
+
+
+def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
+                cin: dict, steady: dict, build: Path) -> tuple[list, list[LumpedPlan], dict]:
+    jobs = []
     plans = []
     domains: dict[str, dict[str, dict]] = {}
     for name, setup in setups.items():
@@ -187,27 +197,31 @@ def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetu
             extra = list(step_check_point(domain, conventions)) if index == 0 else []
             folder = build / "runs" / corner / name / arc.name
             netlist = benches.include(setup.copy.path, folder)
-            lumped_jobs.append(benches.LumpedJob(
+            jobs.append(benches.LumpedJob(
                 f"{name}/{arc.name}", folder, corner, conventions, setup.view, setup.subckt, arc,
                 [p for p, _ in points] + extra, header + "\n" + netlist,
                 slew_estimate(steady[name], domain["cin"])))
-            plans.append((name, setup, arc, domain, points, extra))
-    results = benches.run_lumped(lumped_jobs, build / "cache", jobs)
+            plans.append(LumpedPlan(name, setup, arc, domain, points, extra))
+    return jobs, plans, domains
 
-    rows: dict[str, list[dict]] = {name: [] for name in setups}
-    for (name, setup, arc, domain, points, extra), result in zip(plans, results):
-        vout = benches.swing(setup.view, conventions, arc.output)
+
+def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPlan], results: list,
+                rows: dict[str, list[dict]]) -> None:
+    for plan, result in zip(plans, results):
+        arc = plan.arc
+        vout = benches.swing(plan.setup.view, conventions, arc.output)
         states = len(arc.side_states)
-        for point, role in points:
+        for point, role in plan.points:
             where = str(result.decks[point.id])
             got = benches.lumped_values(result.values, point, arc.sense, states, vout, conventions, where)
             for edge, (delay, slew, state) in got.items():
-                rows[name].append({
-                    "cell": name, "arc": arc.name, "edge": edge, "corner": corner, "context": "lumped",
-                    "stage": 0, "h": point.load / domain["cin"], "t_in": point.slew, "delay": delay,
+                rows[plan.name].append({
+                    "cell": plan.name, "arc": arc.name, "edge": edge, "corner": corner, "context": "lumped",
+                    "stage": 0, "h": point.load / plan.domain["cin"], "t_in": point.slew, "delay": delay,
                     "slew": slew, "load": point.load, "role": role, "state": state,
                     "deck": result.keys[point.id]})
-        if extra:
+        if plan.extra:
+            extra = plan.extra
             where = str(result.decks[extra[0].id])
             full = benches.lumped_values(result.values, extra[0], arc.sense, states, vout, conventions, where)
             quarter = benches.lumped_values(result.values, extra[1], arc.sense, states, vout, conventions, where)
@@ -218,7 +232,85 @@ def lumped(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetu
                         raise FlowError(
                             f"{where}: {QUANTITIES[column]} {edge} moved {abs(a - b) * 1e12:.3f} ps at a quarter "
                             f"of the time step, more than a tenth of the bound")
-    return rows, domains
+
+
+# ----------------------------------------------------------------------
+# Chain bench
+# ----------------------------------------------------------------------
+# The chains of fit points are 3 stages long. The first stage is driven by
+# the ideal ramp at a knot or a midpoint and gives the fitted and held-out
+# points of the chain context. Later stages run at the chain's own slews.
+CHAIN_FANOUTS = list(range(1, 9))
+CHAIN_FIT_STAGES = 3
+CHAIN_WINDOW = 2.0          # settling window per stage, in steady fanout-8 slews
+
+
+@dataclass
+class ChainPlan:
+    name: str
+    arc: ArcSpec
+    chains: chain.ArcChains
+    knots: list[float]
+
+
+def chain_slews(knots: list[float]) -> list[float]:
+    return sorted(knots + fit.geometric_midpoints(knots))
+
+
+def chain_role(row: dict, knots: list[float]) -> str:
+    if row["stage"] > 0:
+        return "stage"
+    on_knot = any(abs(row["imposed"] - knot) <= knot * fit.DOMAIN_TOLERANCE for knot in knots)
+    return "fit" if on_knot and row["fanout"] in fit.FIT_FANOUTS else "heldout"
+
+
+def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
+               steady: dict, domains: dict, build: Path, kit_name: str | None) -> list[ChainPlan]:
+    plans = []
+    liberty = kit.liberty_path(corner, kit_name)
+    model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
+    for name, setup in setups.items():
+        for index, arc in enumerate(setup.arcs):
+            knots = domains[name][arc.name]["knots"]
+            folder = build / "runs" / corner / name / f"{arc.name}.chain"
+            netlist = benches.include(setup.copy.path, folder / "run")
+            chains = chain.prepare(f"{name}/{arc.name}.chain", folder, liberty, conventions, setup.view,
+                                   setup.subckt, arc, CHAIN_FANOUTS, CHAIN_FIT_STAGES, chain_slews(knots),
+                                   header + "\n" + netlist, CHAIN_WINDOW * CHAIN_FIT_STAGES * steady[name], model,
+                                   step_check=index == 0)
+            plans.append(ChainPlan(name, arc, chains, knots))
+    return plans
+
+
+def chain_rows(corner: str, plans: list[ChainPlan], results: list, cin: dict,
+               rows: dict[str, list[dict]], dcalc: dict[str, list[dict]]) -> None:
+    for plan, result in zip(plans, results):
+        arc = plan.arc
+        for row in chain.measured_stages(plan.chains, result.values, result.decks):
+            rows[plan.name].append({
+                "cell": plan.name, "arc": arc.name, "edge": row["edge"], "corner": corner, "context": "chain",
+                "stage": row["stage"], "h": float(row["fanout"]), "t_in": row["t_in"], "delay": row["delay"],
+                "slew": row["slew"], "load": row["fanout"] * cin[plan.name][arc.related],
+                "role": chain_role(row, plan.knots), "state": row["state"], "deck": result.keys[row["point"]]})
+        for row in chain.dcalc_rows(plan.chains):
+            dcalc.setdefault(plan.name, []).append({"cell": plan.name, "arc": arc.name, "corner": corner, **row})
+        if plan.chains.step_check:
+            chain_step_check(plan, result)
+
+
+def chain_step_check(plan: ChainPlan, result) -> None:
+    rows = chain.measured_stages(plan.chains, result.values, result.decks, check=True)
+    full = {(r["fanout"], r["stage"], r["source"]): r for r in rows if r["point"] != chain.STEP_CHECK}
+    for row in rows:
+        if row["point"] != chain.STEP_CHECK:
+            continue
+        other = full[(row["fanout"], row["stage"], row["source"])]
+        for quantity in QUANTITIES:
+            if not step_agrees(other[quantity], row[quantity]):
+                raise FlowError(
+                    f"{result.decks[row['point']]}: chain f{row['fanout']} stage {row['stage']} {quantity} moved "
+                    f"{abs(other[quantity] - row[quantity]) * 1e12:.3f} ps at a quarter of the time step, "
+                    f"more than a tenth of the bound")
 
 
 def step_agrees(full: float, quarter: float) -> bool:
@@ -233,6 +325,72 @@ def effort_domain(row: dict) -> bool:
     return row["h"] >= 1.0 - fit.DOMAIN_TOLERANCE
 
 
+def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], context: str,
+                heldout_rows: list[dict]) -> dict:
+    """Written model and textbook fit of one arc in one load context, per edge and quantity."""
+    edges: dict[str, dict] = {}
+    for edge in EDGES:
+        edges[edge] = {}
+        mine = [r for r in rows if r["context"] == context and r["arc"] == arc.name and r["edge"] == edge]
+        for quantity in QUANTITIES:
+            fitted = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit"]
+            textbook = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit" and effort_domain(r)]
+            model = fit.fit_model(fitted, knots)
+            effort = fit.fit_effort(textbook)
+            for r in mine:
+                inside_axis(name, arc, r, knots)
+                predicted = model(r["t_in"], r["h"])
+                heldout_rows.append({
+                    "cell": name, "arc": arc.name, "edge": edge, "quantity": quantity, "context": context,
+                    "stage": r["stage"], "role": r["role"], "h": r["h"], "t_in": r["t_in"], "load": r["load"],
+                    "measured": r[quantity], "model": predicted, "ratio": fit.ratio(predicted, r[quantity]),
+                    "effort": effort(r["t_in"], r["h"]),
+                    "effort_ratio": fit.ratio(effort(r["t_in"], r["h"]), r[quantity])})
+            # the textbook form is judged where it was fitted, fanout 1 and up
+            edges[edge][quantity] = {
+                "model": model.to_json(), "effort": effort.to_json(),
+                "effort_fails_above": fit.effort_fails_above(
+                    effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
+    return edges
+
+
+def inside_axis(name: str, arc: ArcSpec, row: dict, knots: list[float]) -> None:
+    # Every chain stage must run inside the fitted slew axis, or STA would
+    # read the model outside the range where it was judged.
+    low, high = knots[0], knots[-1]
+    if not low * (1 - fit.DOMAIN_TOLERANCE) <= row["t_in"] <= high * (1 + fit.DOMAIN_TOLERANCE):
+        raise FlowError(f"{name} {arc.name} {row['context']} fanout {row['h']:g} stage {row['stage']} "
+                        f"{row['edge']}: input slew {row['t_in'] * 1e12:.2f} ps lies outside the slew axis "
+                        f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
+
+
+def worst_of(name: str, arc: dict, context: str, heldout_rows: list[dict], role: str) -> dict:
+    out: dict[str, dict] = {}
+    for edge in EDGES:
+        out[edge] = {}
+        for quantity in QUANTITIES:
+            mine = [r for r in heldout_rows if r["cell"] == name and r["context"] == context
+                    and r["arc"] == f"{arc['related']}-{arc['output']}" and r["edge"] == edge
+                    and r["quantity"] == quantity]
+            top = fit.worst([r for r in mine if r["role"] == role])
+            out[edge][quantity] = {
+                "worst": top["ratio"], "at_slew": top["t_in"], "at_h": top["h"],
+                "effort_worst": fit.worst([r for r in mine if effort_domain(r)], "effort_ratio")["effort_ratio"]}
+    return out
+
+
+def add_figures(edges: dict, tau: float, t_ref: float | None) -> None:
+    for edge in EDGES:
+        for quantity in QUANTITIES:
+            entry = edges[edge][quantity]
+            effort = entry["effort"]
+            entry["g"] = effort["slope"] / tau
+            entry["p"] = effort["intercept"] / tau
+            if t_ref is not None:
+                slope, intercept = fit.Model.from_json(entry["model"]).tangent(t_ref, 4.0)
+                entry["local"] = {"tau_g": slope, "tau_p": intercept, "g": slope / tau, "p": intercept / tau}
+
+
 def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[dict]], domains: dict,
                cin: dict, steady: dict, t_ref: float | None) -> tuple[dict, list[dict]]:
     require_reference(setups)
@@ -242,32 +400,16 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
         arcs_out = []
         for arc in setup.arcs:
             domain = domains[name][arc.name]
-            edges: dict[str, dict] = {}
-            for edge in EDGES:
-                edges[edge] = {}
-                for quantity in QUANTITIES:
-                    mine = [r for r in rows[name] if r["arc"] == arc.name and r["edge"] == edge]
-                    fitted = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit"]
-                    textbook = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit" and effort_domain(r)]
-                    model = fit.fit_model(fitted, domain["knots"])
-                    effort = fit.fit_effort(textbook)
-                    for r in mine:
-                        heldout_rows.append({
-                            "cell": name, "arc": arc.name, "edge": edge, "quantity": quantity,
-                            "role": r["role"], "h": r["h"], "t_in": r["t_in"], "load": r["load"],
-                            "measured": r[quantity], "model": model(r["t_in"], r["h"]),
-                            "ratio": fit.ratio(model(r["t_in"], r["h"]), r[quantity]),
-                            "effort": effort(r["t_in"], r["h"]),
-                            "effort_ratio": fit.ratio(effort(r["t_in"], r["h"]), r[quantity])})
-                    # the textbook form is judged where it was fitted, fanout 1 and up
-                    edges[edge][quantity] = {
-                        "model": model.to_json(), "effort": effort.to_json(),
-                        "effort_fails_above": fit.effort_fails_above(
-                            effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
-            arcs_out.append({
+            entry = {
                 "related": arc.related, "output": arc.output, "sense": arc.sense,
-                "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states,
-                **domain, "edges": edges})
+                "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states, **domain,
+                "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows)}
+            if not any(r["context"] == "chain" and r["arc"] == arc.name for r in rows[name]):
+                raise FlowError(f"{name} {arc.name} has no chain point at {corner}")
+            entry["chain"] = {
+                "fanouts": CHAIN_FANOUTS, "stages": CHAIN_FIT_STAGES,
+                "edges": fit_context(name, arc, rows[name], domain["knots"], "chain", heldout_rows)}
+            arcs_out.append(entry)
         cells[name] = {
             "netlist": {"path": str(setup.copy.path), "edited": setup.copy.edited,
                         "sha256": hashlib.sha256(setup.copy.path.read_bytes()).hexdigest()},
@@ -280,41 +422,84 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
     for name, cell in cells.items():
         tops = []
         for arc in cell["arcs"]:
-            arc["heldout"] = {}
-            for edge in EDGES:
-                arc["heldout"][edge] = {}
-                for quantity in QUANTITIES:
-                    mine = [r for r in heldout_rows if r["cell"] == name and r["arc"] == f"{arc['related']}-{arc['output']}"
-                            and r["edge"] == edge and r["quantity"] == quantity]
-                    held = [r for r in mine if r["role"] == "heldout"]
-                    top = fit.worst(held)
-                    arc["heldout"][edge][quantity] = {
-                        "worst": top["ratio"], "at_slew": top["t_in"], "at_h": top["h"],
-                        "effort_worst": fit.worst([r for r in mine if effort_domain(r)], "effort_ratio")["effort_ratio"]}
-                    tops.append(top)
-                    entry = arc["edges"][edge][quantity]
-                    effort = entry["effort"]
-                    entry["g"] = effort["slope"] / tau
-                    entry["p"] = effort["intercept"] / tau
-                    if t_ref is not None:
-                        model = fit.Model.from_json(entry["model"])
-                        slope, intercept = model.tangent(t_ref, 4.0)
-                        entry["local"] = {"tau_g": slope, "tau_p": intercept, "g": slope / tau, "p": intercept / tau}
+            arc["heldout"] = worst_of(name, arc, "lumped", heldout_rows, "heldout")
+            arc["chain"]["heldout"] = worst_of(name, arc, "chain", heldout_rows, "heldout")
+            arc["chain"]["stages_worst"] = worst_of(name, arc, "chain", heldout_rows, "stage")
+            add_figures(arc["edges"], tau, t_ref)
+            add_figures(arc["chain"]["edges"], tau, t_ref)
+            for table in (arc["heldout"], arc["chain"]["heldout"]):
+                tops += [{"ratio": table[edge][quantity]["worst"], "arc": f"{arc['related']}-{arc['output']}",
+                          "edge": edge, "quantity": quantity} for edge in EDGES for quantity in QUANTITIES]
         if not tops:
             raise FlowError(f"{name} has no held-out point at {corner}")
         cell["heldout_worst"] = fit.worst(tops)["ratio"]
         cell["passed"] = fit.passes(cell["heldout_worst"])
+        if t_ref is not None:
+            cell["pin_capacitance"] = pin_capacitances(cell, t_ref)
     return {"corner": corner, "tau": tau, "t_ref": t_ref, "load_floor": fit.LOAD_FLOOR,
             "ngspice": spice.ngspice_version(), "cells": cells}, heldout_rows
 
 
-HELDOUT_COLUMNS = ["cell", "arc", "edge", "quantity", "role", "h", "t_in", "load", "measured", "model",
-                   "ratio", "effort", "effort_ratio"]
+# ----------------------------------------------------------------------
+# Delay-equivalent pin capacitance
+# ----------------------------------------------------------------------
+# A gate load does not act like its charge-equivalent capacitor, so each
+# input pin gets the load per input edge that gives the lumped model the
+# delay of a fanout-4 chain of the cell, kept within the factor that the
+# sign-off allows against charge over swing.
+EQUIVALENT_FANOUT = 4.0
+CAPACITANCE_FACTOR = 1.35
 
 
-def write_outputs(build: Path, corner: str, rows: dict, result: dict, heldout_rows: list[dict]) -> None:
+def equivalent_fanout(lumped: fit.Model, target: float, slew: float) -> float:
+    """Electrical effort at which the lumped model gives the target delay, by bisection."""
+    low, high = lumped.h_range
+    if not lumped(slew, low) <= target <= lumped(slew, high):
+        raise FlowError(f"chain delay {target * 1e12:.2f} ps lies outside the lumped model's "
+                        f"{lumped(slew, low) * 1e12:.2f} to {lumped(slew, high) * 1e12:.2f} ps")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if lumped(slew, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def within_factor(value: float, reference: float, factor: float = CAPACITANCE_FACTOR) -> float:
+    return min(max(value, reference / factor), reference * factor)
+
+
+def pin_capacitances(cell: dict, t_ref: float) -> dict[str, dict]:
+    out: dict[str, dict] = {}
+    for arc in cell["arcs"]:
+        pin = arc["related"]
+        if pin in out:
+            continue
+        charge = cell["cin"][pin]
+        out[pin] = {}
+        for edge in EDGES:
+            # the loads' input edge is the driver's output edge
+            lumped = fit.Model.from_json(arc["edges"][edge]["delay"]["model"])
+            chained = fit.Model.from_json(arc["chain"]["edges"][edge]["delay"]["model"])
+            target = chained(t_ref, EQUIVALENT_FANOUT)
+            h = equivalent_fanout(lumped, target, t_ref)
+            equivalent = h * charge / EQUIVALENT_FANOUT
+            out[pin][edge] = {"equivalent": equivalent, "written": within_factor(equivalent, charge),
+                              "arc": f"{arc['related']}-{arc['output']}", "chain_delay": target, "h": h}
+    return out
+
+
+HELDOUT_COLUMNS = ["cell", "arc", "edge", "quantity", "context", "stage", "role", "h", "t_in", "load",
+                   "measured", "model", "ratio", "effort", "effort_ratio"]
+
+
+def write_outputs(build: Path, corner: str, rows: dict, result: dict, heldout_rows: list[dict],
+                  dcalc: dict[str, list[dict]]) -> None:
     for name, cell_rows in rows.items():
         measure.write_rows(build / "measure" / corner / f"{name}.csv", cell_rows)
+    for name, cell_rows in dcalc.items():
+        measure.write_rows(build / "measure" / corner / f"{name}.dcalc.csv", cell_rows, measure.DCALC_COLUMNS)
     folder = build / "fit" / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
@@ -345,11 +530,43 @@ def summary(result: dict) -> str:
                                  f"{held['worst']:8.2f} {held['effort_worst']:8.2f}")
         lines.append(f"{name:40s} {'':6s} {'':4s} {'':5s} {'':27s} {cell['heldout_worst']:8.2f} "
                      + ("pass" if cell["passed"] else "MISS"))
+    lines += ["", "chain context: first stage of 3-stage chains of like cells at fanouts 1 to 8", "",
+              f"{'cell':40s} {'arc':6s} {'edge':4s} {'qty':5s} {'g':>6s} {'p':>6s} {'g4':>6s} {'p4':>6s} "
+              f"{'held-out':>8s} {'stages':>8s} {'vs lumped':>9s}"]
+    for name, cell in result["cells"].items():
+        for arc in cell["arcs"]:
+            for edge in EDGES:
+                for quantity in QUANTITIES:
+                    entry = arc["chain"]["edges"][edge][quantity]
+                    local = entry.get("local", {"g": float("nan"), "p": float("nan")})
+                    lines.append(f"{name:40s} {arc['related'] + '-' + arc['output']:6s} {edge:4s} {quantity:5s} "
+                                 f"{entry['g']:6.2f} {entry['p']:6.2f} {local['g']:6.2f} {local['p']:6.2f} "
+                                 f"{arc['chain']['heldout'][edge][quantity]['worst']:8.2f} "
+                                 f"{arc['chain']['stages_worst'][edge][quantity]['worst']:8.2f} "
+                                 f"{context_difference(arc, edge, quantity, result['t_ref']):8.1f}%")
+    lines += ["", f"{'cell':40s} {'pin':7s} {'charge':>7s} {'rise':>7s} {'fall':>7s}   (fF)"]
+    for name, cell in result["cells"].items():
+        for pin, edges in cell.get("pin_capacitance", {}).items():
+            marks = [f"{edge} {edges[edge]['equivalent'] * 1e15:.3f} kept within {CAPACITANCE_FACTOR}"
+                     for edge in EDGES if edges[edge]["written"] != edges[edge]["equivalent"]]
+            lines.append(f"{name:40s} {pin:7s} {cell['cin'][pin] * 1e15:7.3f} {edges['rise']['written'] * 1e15:7.3f} "
+                         f"{edges['fall']['written'] * 1e15:7.3f}" + (f"   ({'; '.join(marks)})" if marks else ""))
     lines += ["",
               "g, p: textbook fit, tau (g h + p) + (k + m h) t, on fanouts 1 to 8",
               "g4, p4: tangent of the written model at fanout 4 and t_ref, in units of tau",
-              "held-out, textbook: worst error as a share of max(5 %, 2 ps)"]
+              "held-out, textbook: worst error as a share of max(5 %, 2 ps)",
+              "stages: worst error of the chain model on the later stages, at the chain's own slews",
+              "vs lumped: chain model against the lumped model at fanout 4 and t_ref",
+              "rise, fall: delay-equivalent pin capacitance per input edge, written as rise_ and fall_capacitance"]
     return "\n".join(lines) + "\n"
+
+
+def context_difference(arc: dict, edge: str, quantity: str, t_ref: float | None) -> float:
+    if t_ref is None:
+        return float("nan")
+    lumped = fit.Model.from_json(arc["edges"][edge][quantity]["model"])(t_ref, EQUIVALENT_FANOUT)
+    chained = fit.Model.from_json(arc["chain"]["edges"][edge][quantity]["model"])(t_ref, EQUIVALENT_FANOUT)
+    return 100 * (chained - lumped) / lumped
 
 
 def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | None,
@@ -364,8 +581,17 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
         setups = setup_cells(corner, cells, build, kit_name)
         header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
         cin, steady, t_ref = probe(corner, conventions, setups, header, build, jobs)
-        rows, domains = lumped(corner, conventions, setups, header, cin, steady, build, jobs)
+
+        # lumped and chain decks share one pool of runs
+        lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, build)
+        chains = chain_jobs(corner, conventions, setups, header, steady, domains, build, kit_name)
+        results = benches.run_settled(lumped + [plan.chains.job for plan in chains], build / "cache", jobs)
+        rows: dict[str, list[dict]] = {name: [] for name in setups}
+        dcalc: dict[str, list[dict]] = {}
+        lumped_rows(corner, conventions, plans, results[:len(lumped)], rows)
+        chain_rows(corner, chains, results[len(lumped):], cin, rows, dcalc)
+
         result, heldout_rows = fit_corner(corner, setups, rows, domains, cin, steady, t_ref)
-        write_outputs(build, corner, rows, result, heldout_rows)
+        write_outputs(build, corner, rows, result, heldout_rows, dcalc)
         out[corner] = result
     return out

@@ -6,12 +6,13 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from . import benches, emit, fit, kit
+from . import benches, chain, emit, fit, flow, kit
 from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
 
 HELDOUT_SETTLE_FACTOR = 10.0
+HELDOUT_CHAIN_WINDOW = 2.0
 
 
 class HeldoutError(Exception):
@@ -61,11 +62,40 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
             f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
             points, text, estimate, settle_factor=HELDOUT_SETTLE_FACTOR))
         plans.append((arc, spec, models, points))
-    results = benches.run_lumped(lumped_jobs, None, jobs)
+
+    # chains of every fanout, for the held-out points of the chain context
+    liberty = kit.liberty_path(corner, kit_name)
+    model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
+    window = HELDOUT_CHAIN_WINDOW * flow.CHAIN_WINDOW * flow.CHAIN_FIT_STAGES * entry["steady_slew"]
+    chain_plans = []
+    for arc, spec, _, _ in plans:
+        chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
+                               view, subckt, spec, flow.CHAIN_FANOUTS, flow.CHAIN_FIT_STAGES,
+                               flow.chain_slews(arc["knots"]), text, window, model)
+        chain_plans.append((arc, spec, chains))
+    results = benches.run_settled(lumped_jobs + [c.job for _, _, c in chain_plans], None, jobs)
 
     tops = []
     lines = []
-    for (arc, spec, models, points), result in zip(plans, results):
+    for (arc, spec, chains), result in zip(chain_plans, results[len(lumped_jobs):]):
+        models = {(edge, quantity): fit.Model.from_json(arc["chain"]["edges"][edge][quantity]["model"])
+                  for edge in EDGES for quantity in QUANTITIES}
+        compared = {}
+        for row in chain.measured_stages(chains, result.values, result.decks):
+            if flow.chain_role(row, arc["knots"]) != "heldout":
+                continue
+            for quantity in QUANTITIES:
+                value = fit.ratio(models[(row["edge"], quantity)](row["t_in"], row["fanout"]), row[quantity])
+                compared.setdefault((row["edge"], quantity), []).append({
+                    "cell": name, "arc": spec.name, "edge": row["edge"], "quantity": quantity,
+                    "point": row["point"], "slew": row["t_in"], "h": float(row["fanout"]), "ratio": value})
+        for (edge, quantity), rows in sorted(compared.items()):
+            top = fit.worst(rows)
+            lines.append(f"# {spec.name} chain {edge} {quantity}: worst {top['ratio']:.3f} of the bound "
+                         f"at slew {top['slew'] * 1e12:.1f} ps and fanout {top['h']:.0f}")
+            tops.append(top)
+
+    for (arc, spec, models, points), result in zip(plans, results[:len(lumped_jobs)]):
         vout = benches.swing(view, conventions, spec.output)
         compared: dict[tuple[str, str], list[dict]] = {}
         for point in points:

@@ -12,36 +12,43 @@ COLUMNS = ["cell", "arc", "edge", "corner", "context", "stage", "h", "t_in", "de
 NUMERIC = {"stage": int, "h": float, "t_in": float, "delay": float, "slew": float, "load": float,
            "state": int}
 
+# report_dcalc of the kit Liberty on the chains, with the input slew it used
+DCALC_COLUMNS = ["cell", "arc", "corner", "state", "fanout", "stage", "instance", "edge_in", "edge_out",
+                 "imposed", "t_in", "load", "delay", "slew"]
+DCALC_NUMERIC = {"state": int, "fanout": int, "stage": int, "imposed": float, "t_in": float, "load": float,
+                 "delay": float, "slew": float}
+
 
 class MeasureError(Exception):
     pass
 
 
-def write_rows(path: Path, rows: list[dict]) -> None:
+def write_rows(path: Path, rows: list[dict], columns: list[str] = COLUMNS) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
     with temporary.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         for row in rows:
-            missing = [c for c in COLUMNS if c not in row]
+            missing = [c for c in columns if c not in row]
             if missing:
                 raise MeasureError(f"{path}: row lacks {', '.join(missing)}")
-            writer.writerow({c: _text(row[c]) for c in COLUMNS})
+            writer.writerow({c: _text(row[c]) for c in columns})
     temporary.replace(path)
 
 
-def read_rows(path: Path) -> list[dict]:
+def read_rows(path: Path, columns: list[str] = COLUMNS, numeric: dict | None = None) -> list[dict]:
+    numeric = NUMERIC if numeric is None else numeric
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            raise MeasureError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
+        if reader.fieldnames != columns:
+            raise MeasureError(f"{path}: columns {reader.fieldnames} are not {columns}")
         rows = []
         for number, raw in enumerate(reader, start=2):
             row = dict(raw)
-            for column, kind in NUMERIC.items():
+            for column, kind in numeric.items():
                 try:
                     row[column] = kind(raw[column])
                 except (TypeError, ValueError):

@@ -8,9 +8,8 @@ vVNB VNB 0 0
 vVPB VPB 0 @VDD@
 vVPWR VPWR 0 @VDD@
 
-* chain input, one rising and one falling ramp
-.param ramp_rise={@SLEW@ * @SCALE_RISE@} ramp_fall={@SLEW@ * @SCALE_FALL@}
-vin n0 0 pwl(0 0 @START@ 0 {@START@ + ramp_rise} @VDD@ @TURN@ @VDD@ {@TURN@ + ramp_fall} 0)
+* chain input, one rising and one falling edge of the driver waveform
+vin n0 0 @SOURCE@
 
 * stages 0 to 3, each into the next stage and three side copies
 xs0 n0 VGND VNB VPB VPWR n1 sky130_fd_sc_hd__inv_1

@@ -8,11 +8,9 @@ vVNB VNB 0 0
 vVPB VPB 0 @VDD@
 vVPWR VPWR 0 @VDD@
 
-* ramps, full swing in slew times the ramp scale of the edge
-.param ramp_ref_rise={@SLEW_REF@ * @SCALE_RISE@} ramp_ref_fall={@SLEW_REF@ * @SCALE_FALL@}
-.param ramp_mid_rise={@SLEW_MID@ * @SCALE_RISE@} ramp_mid_fall={@SLEW_MID@ * @SCALE_FALL@}
-vref a_ref 0 pwl(0 0 @START@ 0 {@START@ + ramp_ref_rise} @VDD@ @TURN@ @VDD@ {@TURN@ + ramp_ref_fall} 0)
-vmid a_mid 0 pwl(0 0 @START@ 0 {@START@ + ramp_mid_rise} @VDD@ @TURN@ @VDD@ {@TURN@ + ramp_mid_fall} 0)
+* inputs, one rising and one falling edge of the driver waveform
+vref a_ref 0 @SOURCE_REF@
+vmid a_mid 0 @SOURCE_MID@
 
 * fanouts 3, 4 and 5 at the reference slew
 x3 a_ref VGND VNB VPB VPWR y3 sky130_fd_sc_hd__inv_1

@@ -2,13 +2,12 @@
 *@section deck
 @HEADER@
 .param iffy_slew=10p iffy_load=1f iffy_wait=1n
-.param iffy_ramp_rise={iffy_slew*@RAMP_RISE@} iffy_ramp_fall={iffy_slew*@RAMP_FALL@}
 
 * supplies and bias, from voltage_map
 @RAILS@
 
-* related pin: one rising and one falling ramp between the rails
-vrel rel 0 pwl(0 0 @START@ 0 {@START@+iffy_ramp_rise} @VIN@ {@START@+iffy_ramp_rise+iffy_wait} @VIN@ {@START@+iffy_ramp_rise+iffy_wait+iffy_ramp_fall} 0)
+* related pin: one rising and one falling edge of the driver waveform
+vrel rel 0 @SOURCE@
 
 * one cell per sensitising side state
 @DUTS@

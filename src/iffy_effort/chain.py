@@ -1,0 +1,580 @@
+# ----------------------------------------------------------------------
+# chain.py  Chains of like cells through sta and write_path_spice
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from . import benches, kit
+from .benches import ArcSpec, Point
+from .kit import CellView, Conventions
+from .spice import Deck
+
+STA = "sta"
+STA_DONE = "iffy-sta done"
+JOIN_OHMS = 1.0
+STA_JOIN_OHMS = 1e-4
+TOP = "iffy_chain"
+
+
+class ChainError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Chain layout
+# ----------------------------------------------------------------------
+# Stage k of chain PREFIX is instance PREFIX_s{k}. It drives the next stage
+# and fanout - 1 copies of the same input pin, and the last stage drives
+# fanout terminal copies, so every measured stage sees fanout gate loads.
+
+@dataclass
+class ChainSpec:
+    prefix: str                 # f4, or s1f4 where an arc has more than one side state
+    arc: ArcSpec
+    fanout: int
+    stages: int
+    side: dict[str, int]
+
+    @property
+    def port_in(self) -> str:
+        return f"in_{self.prefix}"
+
+    @property
+    def port_out(self) -> str:
+        return f"out_{self.prefix}"
+
+    def stage(self, index: int) -> str:
+        return f"{self.prefix}_s{index}"
+
+    def pin_in(self, index: int) -> str:
+        return f"{self.stage(index)}/{self.arc.related}"
+
+    def pin_out(self, index: int) -> str:
+        return f"{self.stage(index)}/{self.arc.output}"
+
+
+def chain_specs(arc: ArcSpec, fanouts: list[int], stages: int) -> list[ChainSpec]:
+    if stages < 1:
+        raise ChainError(f"a chain needs at least one stage, not {stages}")
+    states = arc.side_states or [{}]
+    specs = []
+    for state, side in enumerate(states):
+        for fanout in fanouts:
+            if fanout < 1 or int(fanout) != fanout:
+                raise ChainError(f"fanout {fanout} is not a whole number of gate loads")
+            prefix = f"f{int(fanout)}" if len(states) == 1 else f"s{state}f{int(fanout)}"
+            specs.append(ChainSpec(prefix, arc, int(fanout), stages, side))
+    return specs
+
+
+def stage_edges(sense: str, stages: int, first: str) -> list[tuple[str, str]]:
+    """Input and output edge of every stage when the chain input makes edge first."""
+    flip = {"rise": "fall", "fall": "rise"}
+    if sense not in ("positive_unate", "negative_unate"):
+        raise ChainError(f"a chain of {sense} stages has no defined edge")
+    edges = []
+    edge = first
+    for _ in range(stages):
+        out = edge if sense == "positive_unate" else flip[edge]
+        edges.append((edge, out))
+        edge = out
+    return edges
+
+
+# ----------------------------------------------------------------------
+# Verilog and port-only stubs for sta
+# ----------------------------------------------------------------------
+
+def _pins(view: CellView, chain: ChainSpec, net_in: str, net_out: str | None) -> str:
+    pins = []
+    for pin in view.pins:
+        if pin.name == chain.arc.related:
+            pins.append(f".{pin.name}({net_in})")
+        elif pin.direction == "input":
+            if pin.name not in chain.side:
+                raise ChainError(f"{view.name} input {pin.name} has no level in the side state {chain.side}")
+            pins.append(f".{pin.name}(1'b{chain.side[pin.name]})")
+        elif pin.name == chain.arc.output and net_out is not None:
+            pins.append(f".{pin.name}({net_out})")
+        else:
+            pins.append(f".{pin.name}()")
+    return ", ".join(pins)
+
+
+def verilog(view: CellView, chains: list[ChainSpec]) -> str:
+    ports = [port for chain in chains for port in (chain.port_in, chain.port_out)]
+    lines = [f"// iffy-effort chain bench: {view.name}, written by iffy-effort",
+             f"module {TOP} ({', '.join(ports)});"]
+    for chain in chains:
+        lines.append(f"  input {chain.port_in};")
+        lines.append(f"  output {chain.port_out};")
+        nets = [chain.port_in] + [f"{chain.prefix}_n{k + 1}" for k in range(chain.stages)]
+        lines.append(f"  wire {', '.join(nets[1:])};")
+        for k in range(chain.stages):
+            lines.append(f"  {view.name} {chain.stage(k)} ({_pins(view, chain, nets[k], nets[k + 1])});")
+            copies = chain.fanout if k == chain.stages - 1 else chain.fanout - 1
+            for copy in range(copies):
+                lines.append(f"  {view.name} {chain.prefix}_l{k}_{copy} ({_pins(view, chain, nets[k + 1], None)});")
+        lines.append(f"  assign {chain.port_out} = {nets[-1]};")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def stubs(subckt: kit.Subckt) -> str:
+    # write_path_spice stops with error 1605 on a subcircuit file whose cells
+    # instantiate other subcircuits, so sta sees the ports alone.
+    return f"* port-only stub of {subckt.name} for sta\n.subckt {subckt.name} {' '.join(subckt.ports)}\n.ends\n"
+
+
+# ----------------------------------------------------------------------
+# sta run
+# ----------------------------------------------------------------------
+
+@dataclass
+class StaRun:
+    log: str
+    decks: dict[str, str]               # chain prefix -> path deck text
+    dcalc: list[dict] = field(default_factory=list)
+
+
+def _library_time(seconds: float, conventions: Conventions) -> str:
+    return f"{seconds / conventions.time_scale:.9g}"
+
+
+def power_pins(view: CellView) -> tuple[str, str]:
+    power = [pg.name for pg in view.pg_pins if pg.pg_type == "primary_power"]
+    ground = [pg.name for pg in view.pg_pins if pg.pg_type == "primary_ground"]
+    if len(power) != 1 or len(ground) != 1:
+        raise ChainError(f"{view.name} has no single primary power and ground pin ({power}, {ground})")
+    return power[0], ground[0]
+
+
+def run_sta(folder: Path, liberty: Path, view: CellView, subckt: kit.Subckt, chains: list[ChainSpec],
+            slews: list[float], conventions: Conventions, model_line: str, paths: bool = True) -> StaRun:
+    if shutil.which(STA) is None:
+        raise ChainError(f"{STA} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("path_*"):
+        old.unlink()
+    (folder / "chain.v").write_text(verilog(view, chains))
+    (folder / "stubs.spice").write_text(stubs(subckt))
+    (folder / "model.spice").write_text(model_line + "\n")
+    arc = chains[0].arc
+    power, ground = power_pins(view)
+    stages = " ".join(f"{chain.stage(k)} {arc.related} {arc.output}"
+                      for chain in chains for k in range(chain.stages))
+    path_list = " ".join(f"{chain.port_in} {chain.port_out} path_{chain.prefix}" for chain in chains) if paths else ""
+    script = benches.render(_tcl_template(), {
+        "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": conventions.corner,
+        "LIBERTY": liberty, "VERILOG": "chain.v", "TOP": TOP,
+        "SLEWS": " ".join(_library_time(slew, conventions) for slew in slews),
+        "STAGES": stages, "PATHS": path_list, "STUBS": "stubs.spice", "MODEL": "model.spice",
+        "POWER": power, "GROUND": ground})
+    (folder / "chain.tcl").write_text(script)
+
+    run = subprocess.run([STA, "-no_init", "-no_splash", "-exit", "chain.tcl"], cwd=folder,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "sta.out").write_text(log)
+    where = folder / "sta.out"
+    problems = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
+    if run.returncode != 0 or problems:
+        raise ChainError(f"{where}: sta exited with {run.returncode}: {'; '.join(problems) or log[-300:]}")
+    if STA_DONE not in log:
+        raise ChainError(f"{where}: the sta log is truncated (no '{STA_DONE}' line)")
+
+    decks = {}
+    for chain in chains if paths else []:
+        path = folder / f"path_{chain.prefix}_1.sp"
+        if not path.is_file():
+            raise ChainError(f"{where}: write_path_spice wrote no deck for {chain.port_in} to {chain.port_out}")
+        decks[chain.prefix] = path.read_text()
+    return StaRun(log, decks, parse_dcalc(log, conventions, str(where)))
+
+
+def _tcl_template() -> str:
+    return resources.files("iffy_effort").joinpath("templates", "chain.tcl").read_text()
+
+
+# ----------------------------------------------------------------------
+# report_dcalc log
+# ----------------------------------------------------------------------
+_MARKER = re.compile(r"^iffy-dcalc (\S+) (\S+)$", re.MULTILINE)
+_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$", re.MULTILINE)
+_FIELD = {
+    "t_in": re.compile(r"input_net_transition = (\S+)"),
+    "load": re.compile(r"total_output_net_capacitance = (\S+)"),
+    "delay": re.compile(r"^Delay = (\S+)$", re.MULTILINE),
+    "slew": re.compile(r"^Slew = (\S+)$", re.MULTILINE),
+}
+_EDGE = {"^": "rise", "v": "fall"}
+
+
+def parse_dcalc(log: str, conventions: Conventions, where: str) -> list[dict]:
+    """Delay, slew and the input slew that report_dcalc used, per stage arc."""
+    rows = []
+    markers = list(_MARKER.finditer(log))
+    if not markers:
+        raise ChainError(f"{where}: no report_dcalc section in the sta log")
+    ends = [m.start() for m in markers[1:]] + [log.find(STA_DONE) if STA_DONE in log else len(log)]
+    for marker, end in zip(markers, ends):
+        imposed, instance = marker.groups()
+        try:
+            imposed_time = float(imposed) * conventions.time_scale
+        except ValueError:
+            raise ChainError(f"{where}: report_dcalc marker gives slew {imposed!r}")
+        chunk = log[marker.end():end]
+        arcs = list(_ARC.finditer(chunk))
+        if len(arcs) != 2:
+            raise ChainError(f"{where}: report_dcalc of {instance} at {imposed} gave {len(arcs)} arcs, not 2")
+        bounds = [a.start() for a in arcs[1:]] + [len(chunk)]
+        for found, stop in zip(arcs, bounds):
+            body = chunk[found.end():stop]
+            row = {"instance": instance, "imposed": imposed_time,
+                   "edge_in": _EDGE[found.group(2)], "edge_out": _EDGE[found.group(4)]}
+            for name, pattern in _FIELD.items():
+                values = pattern.findall(body)
+                if name in ("delay", "slew") and len(values) != 1:
+                    raise ChainError(f"{where}: report_dcalc of {instance} {found.group(0)} gives "
+                                     f"{len(values)} '{name}' lines")
+                if not values:
+                    raise ChainError(f"{where}: report_dcalc of {instance} {found.group(0)} gives no {name}")
+                try:
+                    number = float(values[0])
+                except ValueError:
+                    raise ChainError(f"{where}: report_dcalc of {instance} gives {name} {values[0]!r}")
+                if not math.isfinite(number):
+                    raise ChainError(f"{where}: report_dcalc of {instance} gives {name} {values[0]!r}")
+                scale = conventions.cap_scale if name == "load" else conventions.time_scale
+                row[name] = number * scale
+            rows.append(row)
+    return rows
+
+
+# ----------------------------------------------------------------------
+# Finishing the decks of write_path_spice
+# ----------------------------------------------------------------------
+_SOURCE = re.compile(r"^v1 (\S+) 0 pwl\(\n(?:\+.*\n)*?\+\)\n", re.MULTILINE)
+_SUBCKT = re.compile(r"^\.subckt (stage\d+) .*?^\.ends\n", re.MULTILINE | re.DOTALL)
+_INSTANCE = re.compile(r"^xstage(\d+) (.*) (stage\d+)$", re.MULTILINE)
+_RESISTOR = re.compile(r"^(R\d+) (\S+) (\S+) (\S+)$", re.MULTILINE)
+_PG_SOURCE = re.compile(r"^(v\w*\d+) ([^/\s]+)/(\S+) 0 (\S+)$", re.MULTILINE)
+
+
+def finish(text: str, chain: ChainSpec, view: CellView, conventions: Conventions, where: str) -> str:
+    """The stages of one path deck, renamed for a shared deck and repaired."""
+    if not text.strip():
+        raise ChainError(f"{where}: the deck of write_path_spice is empty")
+    if not text.startswith(f"* Path from {chain.port_in} ") or not text.rstrip().endswith(".end"):
+        raise ChainError(f"{where}: the deck of write_path_spice is truncated or not a path deck")
+    if "* Stage instances" not in text:
+        raise ChainError(f"{where}: the deck of write_path_spice has no stage instances")
+    source = _SOURCE.search(text)
+    if source is None or source.group(1) != chain.port_in:
+        raise ChainError(f"{where}: no input source on {chain.port_in}")
+
+    instances = _INSTANCE.findall(text)
+    subckts = _SUBCKT.findall(text)
+    if len(instances) != chain.stages + 1 or len(subckts) != chain.stages + 1:
+        raise ChainError(f"{where}: {len(instances)} stage instances and {len(subckts)} stage subcircuits "
+                         f"for a chain of {chain.stages} stages")
+    body = text[text.index("* Stage instances"):text.rstrip().rindex(".end")]
+    body = re.sub(r"\b(x?)stage(\d+)\b", lambda m: f"{m.group(1)}{chain.prefix}_stage{m.group(2)}", body)
+
+    # The 0.1 mOhm joins make the operating point of a long chain very slow
+    # or singular, so they are written as 1 Ohm.
+    def join(match: re.Match) -> str:
+        name, a, b, value = match.groups()
+        try:
+            ohms = float(value)
+        except ValueError:
+            raise ChainError(f"{where}: resistor {name} {a} {b} is {value!r}, not a value")
+        if not math.isclose(ohms, STA_JOIN_OHMS, rel_tol=1e-3):
+            raise ChainError(f"{where}: resistor {name} {a} {b} is {value} Ohm, not a pin join")
+        return f"{name} {a} {b} {benches.spice_number(JOIN_OHMS)}"
+    body = _RESISTOR.sub(join, body)
+
+    check_rails(body, chain, view, conventions, where)
+    return body.rstrip("\n") + "\n"
+
+
+def check_rails(body: str, chain: ChainSpec, view: CellView, conventions: Conventions, where: str) -> None:
+    """Every pg pin at its voltage_map value, every side pin at its rail."""
+    pg = {pin.name for pin in view.pg_pins}
+    seen = 0
+    for _, instance, pin, value in _PG_SOURCE.findall(body):
+        if pin in pg:
+            want = benches.pin_voltage(view, conventions, pin)
+        elif pin in chain.side:
+            cell_pin = view.pin(pin)
+            rail = cell_pin.related_power_pin if chain.side[pin] else cell_pin.related_ground_pin
+            want = benches.pin_voltage(view, conventions, rail)
+        else:
+            raise ChainError(f"{where}: source on {instance}/{pin}, which is neither a rail nor a side pin")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ChainError(f"{where}: {instance}/{pin} is tied to {value!r}, not a voltage")
+        if not math.isclose(volts, want, abs_tol=5e-4):
+            raise ChainError(f"{where}: {instance}/{pin} is tied to {value} V, not {want:.3f} V")
+        seen += 1
+    instances = chain.stages * chain.fanout + 1   # stages, their copies and the terminal loads
+    expected = instances * (len(pg) + len(chain.side))
+    if seen != expected:
+        raise ChainError(f"{where}: {seen} rail and side sources for {instances} cells, not {expected}")
+
+
+def own_body(chain: ChainSpec, view: CellView, subckt: kit.Subckt, conventions: Conventions) -> str:
+    """The stages of one chain from the project's own template, for a path sta cannot write."""
+    pg = {pin.name for pin in view.pg_pins}
+    arc = chain.arc
+    lines = [f"* chain {chain.prefix}, written by iffy-effort: sta writes no path through a transparent latch"]
+    sources = []
+
+    def instance(label: str, net_in: str, net_out: str | None) -> None:
+        nodes = []
+        for port in subckt.ports:
+            node = f"{label}/{port}"
+            if port in pg:
+                sources.append((node, benches.pin_voltage(view, conventions, port)))
+            elif port in chain.side:
+                pin = view.pin(port)
+                rail = pin.related_power_pin if chain.side[port] else pin.related_ground_pin
+                sources.append((node, benches.pin_voltage(view, conventions, rail)))
+            nodes.append(node)
+        lines.append(f"x{label} {' '.join(nodes)} {view.name}")
+
+    def join(a: str, b: str) -> None:
+        lines.append(f"R{chain.prefix}_{len(lines)} {a} {b} {benches.spice_number(JOIN_OHMS)}")
+
+    join(chain.port_in, chain.pin_in(0))
+    for k in range(chain.stages):
+        instance(chain.stage(k), chain.pin_in(k), chain.pin_out(k))
+        if k + 1 < chain.stages:
+            join(chain.pin_out(k), chain.pin_in(k + 1))
+        else:
+            join(chain.pin_out(k), chain.port_out)
+        copies = chain.fanout if k == chain.stages - 1 else chain.fanout - 1
+        for copy in range(copies):
+            label = f"{chain.prefix}_l{k}_{copy}"
+            instance(label, f"{label}/{arc.related}", None)
+            join(chain.pin_out(k), f"{label}/{arc.related}")
+    lines += [f"v{chain.prefix}_{index + 1} {node} 0 {value:.3f}" for index, (node, value) in enumerate(sources)]
+    body = "\n".join(lines) + "\n"
+    check_rails(body, chain, view, conventions, f"own chain {chain.prefix}")
+    return body
+
+
+# ----------------------------------------------------------------------
+# Chain deck for ngspice
+# ----------------------------------------------------------------------
+
+def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView, chains: list[ChainSpec],
+               bodies: dict[str, str], points: list[Point], header: str, wait_of) -> Deck:
+    parts = benches.template("chain.sp")
+    arc = chains[0].arc
+    vin = benches.swing(view, conventions, arc.related)
+    vout = benches.swing(view, conventions, arc.output)
+    pwl = benches.source_pwl(conventions, vin, benches.START)
+    sources = [benches.render(parts["source"], {"PORT": chain.port_in, "SOURCE": pwl}).rstrip("\n")
+               for chain in chains]
+
+    blocks = []
+    measures: dict[str, list[str]] = {}
+    for point in points:
+        ramp_rise = point.slew * benches.edge_length(conventions, "rise")
+        ramp_fall = point.slew * benches.edge_length(conventions, "fall")
+        wait = wait_of(point)
+        fall_start = benches.START + ramp_rise + wait
+        settle = fall_start + ramp_fall + wait
+        lines = []
+        names = []
+        for chain in chains:
+            for order, first in (("1", "rise"), ("2", "fall")):
+                for stage, (edge_in, edge_out) in enumerate(stage_edges(arc.sense, chain.stages, first)):
+                    ident = f"{chain.prefix}_{stage}"
+                    lines.append(benches.render(parts["measure"], {
+                        "ID": ident, "ORDER": order, "POINT": point.id,
+                        "IN": chain.pin_in(stage), "OUT": chain.pin_out(stage),
+                        "EDGE_IN": edge_in, "EDGE_OUT": edge_out,
+                        "VIN": vin * getattr(conventions, f"input_threshold_pct_{edge_in}") / 100,
+                        "VOUT": vout * getattr(conventions, f"output_threshold_pct_{edge_out}") / 100,
+                        "IN_FROM": benches.slew_from(conventions, edge_in, vin),
+                        "IN_TO": benches.slew_to(conventions, edge_in, vin),
+                        "OUT_FROM": benches.slew_from(conventions, edge_out, vout),
+                        "OUT_TO": benches.slew_to(conventions, edge_out, vout),
+                        "SETTLE": fall_start if order == "1" else settle}).rstrip("\n"))
+                    names += [f"{kind}{ident}_{order}" for kind in "diov"]
+        measures[point.id] = names
+        step = point.step or benches.step_for(point.slew, conventions)
+        blocks.append(benches.render(parts["point"], {
+            "SLEW": point.slew, "WAIT": wait, "STEP": step, "STOP": settle + 5e-12,
+            "MEASURES": "\n".join(lines)}).rstrip("\n"))
+
+    text = benches.render(parts["deck"], {
+        "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": conventions.corner,
+        "FANOUTS": " ".join(str(chain.fanout) for chain in chains), "STAGES": chains[0].stages,
+        "HEADER": header, "SOURCES": "\n".join(sources),
+        "CHAINS": "\n".join(bodies[chain.prefix].rstrip("\n") for chain in chains),
+        "POINTS": "\n".join(blocks)})
+    return Deck(name=name, text=text, measures=measures, folder=folder)
+
+
+def unsettled(got: dict[str, float], point: Point, chains: list[ChainSpec], vout: float) -> str | None:
+    for chain in chains:
+        for order, first in (("1", "rise"), ("2", "fall")):
+            for stage, (_, edge_out) in enumerate(stage_edges(chain.arc.sense, chain.stages, first)):
+                level = got[f"v{chain.prefix}_{stage}_{order}"]
+                rail = vout if edge_out == "rise" else 0.0
+                if abs(level - rail) > benches.SETTLE_TOLERANCE * vout:
+                    return (f"point {point.id} chain {chain.prefix} stage {stage} output sits at {level:.3f} V "
+                            f"before the next edge")
+    return None
+
+
+def level_names(chains: list[ChainSpec]) -> list[str]:
+    return [f"v{chain.prefix}_{stage}_{order}" for chain in chains for order in "12"
+            for stage in range(chain.stages)]
+
+
+@dataclass
+class ChainJob:
+    name: str
+    folder: Path
+    conventions: Conventions
+    view: CellView
+    chains: list[ChainSpec]
+    bodies: dict[str, str]
+    points: list[Point]
+    header: str
+    window: float               # estimated settling window of one edge (s)
+
+    def deck(self, points: list[Point], attempt: int) -> Deck:
+        folder = benches.retry_folder(self.folder, attempt)
+        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
+        deck = chain_deck(name, folder, self.conventions, self.view, self.chains, self.bodies, points,
+                          self.header, self.wait)
+        deck.may_fail = True
+        return deck
+
+    def levels(self, point: Point) -> list[str]:
+        return level_names(self.chains)
+
+    def unsettled(self, got: dict[str, float], point: Point) -> str | None:
+        vout = benches.swing(self.view, self.conventions, self.chains[0].arc.output)
+        return unsettled(got, point, self.chains, vout)
+
+    def wait(self, point: Point) -> float:
+        ramp = point.slew * benches.edge_length(self.conventions, "rise")
+        return point.window * (ramp + max(benches.SETTLE_FLOOR, self.window))
+
+
+def stage_values(values: dict[str, dict[str, float]], point: Point, chain: ChainSpec,
+                 conventions: Conventions) -> list[dict]:
+    """Delay and slews of every stage for both input edges of one point."""
+    rows = []
+    got = values[point.id]
+    for order, first in (("1", "rise"), ("2", "fall")):
+        for stage, (edge_in, edge_out) in enumerate(stage_edges(chain.arc.sense, chain.stages, first)):
+            ident = f"{chain.prefix}_{stage}_{order}"
+            rows.append({
+                "chain": chain.prefix, "fanout": chain.fanout, "stage": stage, "source": first,
+                "edge_in": edge_in, "edge": edge_out, "delay": got[f"d{ident}"],
+                "t_in": got[f"i{ident}"] / conventions.slew_derate,
+                "slew": got[f"o{ident}"] / conventions.slew_derate})
+    return rows
+
+
+def model_line(corner_section: str, model_lib: Path) -> str:
+    return f'.lib "{model_lib}" {corner_section}'
+
+
+# ----------------------------------------------------------------------
+# One arc's chains, from Verilog to the ngspice job
+# ----------------------------------------------------------------------
+IMPOSED_SHARE = 0.01    # the first stage's measured input slew against the ramp
+
+# Chain decks run at a 2 ps step limit whatever the imposed slew, because the
+# later stages' edges are slow. Measured on lpflow_clkinvkapwr_2 at tt with 5
+# and 10 ps inputs, every stage delay and slew moved by 0.08 ps at most from a
+# 0.25 ps limit while the deck ran 3.2 times faster. The quarter-step point
+# checks it on every deck that asks for it.
+CHAIN_STEP = 2e-12
+STEP_CHECK = "step_quarter"
+
+# instance name of a stage: PREFIX_sK, PREFIX is fH or sSfH
+_STAGE_NAME = re.compile(r"^(?:s(\d+))?f(\d+)_s(\d+)$")
+
+
+@dataclass
+class ArcChains:
+    job: ChainJob
+    sta: StaRun
+
+    @property
+    def step_check(self) -> bool:
+        return any(point.id == STEP_CHECK for point in self.job.points)
+
+
+def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, view: CellView,
+            subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int, slews: list[float],
+            header: str, window: float, model: str, step_check: bool = False) -> ArcChains:
+    specs = chain_specs(arc, fanouts, stages)
+    own = view.latch is not None
+    sta = run_sta(folder / "sta", liberty, view, subckt, specs, slews, conventions, model, paths=not own)
+    if own:
+        bodies = {spec.prefix: own_body(spec, view, subckt, conventions) for spec in specs}
+    else:
+        bodies = {spec.prefix: finish(sta.decks[spec.prefix], spec, view, conventions,
+                                      str(folder / "sta" / f"path_{spec.prefix}_1.sp")) for spec in specs}
+    points = [Point(f"t{index}", slew, 0.0, CHAIN_STEP) for index, slew in enumerate(slews)]
+    if step_check:
+        points.append(Point(STEP_CHECK, slews[0], 0.0, CHAIN_STEP / 4))
+    job = ChainJob(name, folder / "run", conventions, view, specs, bodies, points, header, window)
+    return ArcChains(job, sta)
+
+
+def measured_stages(chains: ArcChains, values: dict[str, dict[str, float]], where: dict[str, Path],
+                    check: bool = False) -> list[dict]:
+    """Stage rows of every point, the slowest side state kept where an arc has several.
+    With check, the rows of the first point and of its quarter-step rerun."""
+    job = chains.job
+    best: dict[tuple, dict] = {}
+    if check:
+        points = [job.points[0]] + [point for point in job.points if point.id == STEP_CHECK]
+    else:
+        points = [point for point in job.points if point.id != STEP_CHECK]
+    for point in points:
+        for spec in job.chains:
+            state = int(spec.prefix[1:spec.prefix.index("f")]) if spec.prefix.startswith("s") else 0
+            for row in stage_values(values, point, spec, job.conventions):
+                if row["stage"] == 0:
+                    measured = row["t_in"]
+                    if abs(measured - point.slew) > IMPOSED_SHARE * point.slew:
+                        raise ChainError(f"{where[point.id]}: chain {spec.prefix} takes "
+                                         f"{measured * 1e12:.2f} ps at its first input, not the imposed "
+                                         f"{point.slew * 1e12:.2f} ps")
+                    row["t_in"] = point.slew
+                row.update(point=point.id, imposed=point.slew, state=state)
+                key = (point.id, spec.fanout, row["stage"], row["source"])
+                if key not in best or row["delay"] > best[key]["delay"]:
+                    best[key] = row
+    return list(best.values())
+
+
+def dcalc_rows(chains: ArcChains) -> list[dict]:
+    rows = []
+    for row in chains.sta.dcalc:
+        found = _STAGE_NAME.match(row["instance"])
+        if found is None:
+            raise ChainError(f"report_dcalc names {row['instance']}, which is no stage of the chains")
+        rows.append({**row, "state": int(found.group(1) or 0), "fanout": int(found.group(2)),
+                     "stage": int(found.group(3))})
+    return rows

@@ -1,0 +1,34 @@
+* iffy-effort chain bench: @CELL@ @RELATED@ to @OUTPUT@ at @CORNER@, fanouts @FANOUTS@, @STAGES@ stages
+*@section deck
+@HEADER@
+.param iffy_slew=10p iffy_wait=1n
+
+* chain inputs: one rising and one falling edge of the driver waveform
+@SOURCES@
+
+* chains from write_path_spice, pins joined by 1 Ohm
+@CHAINS@
+
+.control
+@POINTS@
+echo "iffy done"
+quit
+.endc
+.end
+*@section source
+v@PORT@ @PORT@ 0 @SOURCE@
+*@section point
+alterparam iffy_slew=@SLEW@
+alterparam iffy_wait=@WAIT@
+reset
+tran @STEP@ @STOP@ 0 @STEP@
+@MEASURES@
+*@section measure
+meas tran d@ID@_@ORDER@ trig v(@IN@) val=@VIN@ @EDGE_IN@=1 targ v(@OUT@) val=@VOUT@ @EDGE_OUT@=1
+meas tran i@ID@_@ORDER@ trig v(@IN@) val=@IN_FROM@ @EDGE_IN@=1 targ v(@IN@) val=@IN_TO@ @EDGE_IN@=1
+meas tran o@ID@_@ORDER@ trig v(@OUT@) val=@OUT_FROM@ @EDGE_OUT@=1 targ v(@OUT@) val=@OUT_TO@ @EDGE_OUT@=1
+meas tran v@ID@_@ORDER@ find v(@OUT@) at=@SETTLE@
+echo "iffy @POINT@ d@ID@_@ORDER@ $&d@ID@_@ORDER@"
+echo "iffy @POINT@ i@ID@_@ORDER@ $&i@ID@_@ORDER@"
+echo "iffy @POINT@ o@ID@_@ORDER@ $&o@ID@_@ORDER@"
+echo "iffy @POINT@ v@ID@_@ORDER@ $&v@ID@_@ORDER@"

@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------
+# wholechain.py  Whole chains: ngspice, the model and sta compared
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from . import benches, chain, emit, fit, flow, kit
+from .benches import ArcSpec
+
+FANOUT = 4
+STAGES = 5
+BOUND = 0.10                # share of the ngspice path delay
+EDGES = ("rise", "fall")
+
+
+class WholeChainError(Exception):
+    pass
+
+
+@dataclass
+class Simulated:
+    spec: chain.ChainSpec
+    stages: list[dict]      # ngspice, one row per point, input edge and stage
+    dcalc: list[dict]       # report_dcalc of the kit Liberty
+
+
+def arc_entry(data: dict, name: str, corner: str) -> dict:
+    if name not in data["cells"]:
+        raise WholeChainError(f"{name} has no fit at {corner}")
+    arcs = data["cells"][name]["arcs"]
+    if not arcs:
+        raise WholeChainError(f"{name} has no characterised arc at {corner}")
+    return arcs[0]
+
+
+def arc_spec(name: str, arc: dict) -> ArcSpec:
+    return ArcSpec(name, arc["related"], arc["output"], arc["sense"], arc["side_states"])
+
+
+# ----------------------------------------------------------------------
+# ngspice on one chain
+# ----------------------------------------------------------------------
+
+def simulate(name: str, folder: Path, corner: str, conventions: kit.Conventions, view: kit.CellView,
+             subckt: kit.Subckt, spec: ArcSpec, fanout: int, stages: int, slews: list[float], header: str,
+             window: float, cache: Path | None, workers: int | None, kit_name: str | None = None) -> Simulated:
+    model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
+    chains = chain.prepare(name, folder, kit.liberty_path(corner, kit_name), conventions, view, subckt, spec,
+                           [fanout], stages, slews, header, window, model)
+    result = benches.run_settled([chains.job], cache, workers)[0]
+    return Simulated(chains.job.chains[0], chain.measured_stages(chains, result.values, result.decks),
+                     chain.dcalc_rows(chains))
+
+
+def path_delay(rows: list[dict], point: str, source: str) -> float:
+    mine = [r for r in rows if r["point"] == point and r["source"] == source]
+    if not mine:
+        raise WholeChainError(f"no stage of point {point} for a {source} input")
+    return sum(r["delay"] for r in mine)
+
+
+# ----------------------------------------------------------------------
+# The chain model, stage by stage with its own slews
+# ----------------------------------------------------------------------
+
+def model_stages(arc: dict, fanout: int, stages: int, slew: float, first: str) -> list[dict]:
+    models = {(edge, quantity): fit.Model.from_json(arc["chain"]["edges"][edge][quantity]["model"])
+              for edge in EDGES for quantity in ("delay", "slew")}
+    rows = []
+    t_in = slew
+    for stage, (edge_in, edge_out) in enumerate(chain.stage_edges(arc["sense"], stages, first)):
+        delay = models[(edge_out, "delay")](t_in, fanout)
+        t_out = models[(edge_out, "slew")](t_in, fanout)
+        rows.append({"stage": stage, "edge_in": edge_in, "edge": edge_out, "t_in": t_in, "delay": delay,
+                     "slew": t_out})
+        t_in = t_out
+    return rows
+
+
+# ----------------------------------------------------------------------
+# sta with a written Liberty on the same chain
+# ----------------------------------------------------------------------
+_PATH = re.compile(r"^iffy-path (\S+) (rise|fall)$", re.MULTILINE)
+_ARRIVAL = re.compile(r"^\s*(\S+)\s+data arrival time$", re.MULTILINE)
+
+
+def sta_paths(folder: Path, liberty: Path, view: kit.CellView, spec: chain.ChainSpec, slews: list[float],
+              conventions: kit.Conventions) -> dict[tuple[float, str], float]:
+    """Arrival at the chain output per imposed slew and input edge."""
+    if shutil.which(chain.STA) is None:
+        raise WholeChainError(f"{chain.STA} is not on PATH")
+    if not liberty.is_file():
+        raise WholeChainError(f"{liberty} is missing; run iffy-effort emit-lib first")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "chain.v").write_text(chain.verilog(view, [spec]))
+    script = benches.render(resources.files("iffy_effort").joinpath("templates", "path.tcl").read_text(), {
+        "CELL": view.name, "RELATED": spec.arc.related, "OUTPUT": spec.arc.output, "CORNER": conventions.corner,
+        "LIBERTY": os.path.abspath(liberty), "VERILOG": "chain.v", "TOP": chain.TOP,
+        "SLEWS": " ".join(f"{slew / conventions.time_scale:.9g}" for slew in slews),
+        "FROM": spec.port_in, "TO": spec.port_out})
+    (folder / "path.tcl").write_text(script)
+    run = subprocess.run([chain.STA, "-no_init", "-no_splash", "-exit", "path.tcl"], cwd=folder,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "sta.out").write_text(log)
+    return parse_paths(log, conventions, str(folder / "sta.out"), run.returncode, len(slews))
+
+
+def parse_paths(log: str, conventions: kit.Conventions, where: str, code: int = 0,
+                expected: int | None = None) -> dict[tuple[float, str], float]:
+    problems = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
+    if code != 0 or problems:
+        raise WholeChainError(f"{where}: sta exited with {code}: {'; '.join(problems) or log[-300:]}")
+    if chain.STA_DONE not in log:
+        raise WholeChainError(f"{where}: the sta log is truncated (no '{chain.STA_DONE}' line)")
+    markers = list(_PATH.finditer(log))
+    if not markers or (expected is not None and len(markers) != 2 * expected):
+        raise WholeChainError(f"{where}: {len(markers)} path reports, not {2 * (expected or 1)}")
+    ends = [m.start() for m in markers[1:]] + [log.index(chain.STA_DONE)]
+    out = {}
+    for marker, end in zip(markers, ends):
+        arrivals = _ARRIVAL.findall(log[marker.end():end])
+        if len(arrivals) != 1:
+            raise WholeChainError(f"{where}: path at {marker.group(1)} {marker.group(2)} gives "
+                                  f"{len(arrivals)} arrival times")
+        try:
+            value = float(arrivals[0]) * conventions.time_scale
+        except ValueError:
+            raise WholeChainError(f"{where}: arrival {arrivals[0]!r} is not a number")
+        key = (float(marker.group(1)) * conventions.time_scale, marker.group(2))
+        if key in out:
+            raise WholeChainError(f"{where}: path at {marker.group(1)} {marker.group(2)} is reported twice")
+        out[key] = value
+    return out
+
+
+# ----------------------------------------------------------------------
+# Whole-chain error
+# ----------------------------------------------------------------------
+
+def error(predicted: float, measured: float) -> float:
+    return (predicted - measured) / measured
+
+
+def worst(rows: list[dict]) -> dict:
+    """Row of the largest absolute error."""
+    return fit.worst([{**row, "size": abs(row["error"])} for row in rows], "size")
+
+
+def passes(share: float) -> bool:
+    return fit.passes(share / BOUND)
+
+
+def compare(simulated: Simulated, slews: list[float], predict) -> list[dict]:
+    rows = []
+    for index, slew in enumerate(slews):
+        for source in EDGES:
+            measured = path_delay(simulated.stages, f"t{index}", source)
+            predicted = predict(slew, source)
+            rows.append({"slew": slew, "source": source, "measured": measured, "predicted": predicted,
+                         "error": error(predicted, measured)})
+    return rows
+
+
+def bench(cell: str, corner: str, against: str, build: Path, header: Path, netlist: Path, folder: Path,
+          workers: int | None, kit_name: str | None = None) -> tuple[float, list[str]]:
+    data = emit.load_fit(build, corner)
+    name = kit.full_name(cell)
+    arc = arc_entry(data, name, corner)
+    if not data["cells"][name]["passed"]:
+        raise WholeChainError(f"{name} was left out of the {corner} library")
+    conventions = kit.read_conventions(corner, kit_name)
+    view = kit.read_cells(corner, [name], kit_name)[name]
+    subckt = kit.subckt(name, path=netlist)
+    spec = arc_spec(name, arc)
+    slews = list(arc["knots"])
+    window = flow.CHAIN_WINDOW * STAGES * data["cells"][name]["steady_slew"]
+    simulated = simulate(f"{name}/whole", folder / "chain", corner, conventions, view, subckt, spec, FANOUT,
+                         STAGES, slews, benches.header_signoff(header, netlist), window, None, workers, kit_name)
+
+    if against == "model":
+        def predict(slew, source):
+            return sum(r["delay"] for r in model_stages(arc, FANOUT, STAGES, slew, source))
+    elif against == "sta":
+        lib = build / "lib" / corner / f"iffy_effort_{corner}.lib"
+        arrivals = sta_paths(folder / "sta", lib, view, simulated.spec, slews, conventions)
+
+        def predict(slew, source):
+            for (imposed, edge), value in arrivals.items():
+                if edge == source and abs(imposed - slew) <= 1e-6 * slew:
+                    return value
+            raise WholeChainError(f"sta gives no {source} path at {slew * 1e12:.2f} ps")
+    else:
+        raise WholeChainError(f"no whole-chain source {against!r} (model, sta)")
+
+    rows = compare(simulated, slews, predict)
+    lines = [f"# {against} {row['source']} input at {row['slew'] * 1e12:.1f} ps: "
+             f"{row['predicted'] * 1e12:.2f} ps against ngspice {row['measured'] * 1e12:.2f} ps "
+             f"({row['error'] * 100:+.2f} %)" for row in rows]
+    return abs(worst(rows)["error"]), lines
+
+
+def from_environment(cell: str, against: str, build: Path, workers: int | None) -> int:
+    missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not os.environ.get(v)]
+    if missing:
+        raise WholeChainError(f"{', '.join(missing)} not set; this command runs under signoff")
+    share, lines = bench(cell, os.environ["SIGNOFF_CORNER"], against, build, Path(os.environ["SIGNOFF_HEADER"]),
+                         Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
+    for line in lines:
+        print(line)
+    print(f"worst = {share * 100:.4f}")
+    return 0
+
+
+# ----------------------------------------------------------------------
+# iffy-effort chain: one chain, stage by stage
+# ----------------------------------------------------------------------
+DEFAULT_SLEW = 50e-12
+
+
+def ensure_fit(name: str, corner: str, build: Path, workers: int | None, kit_name: str | None) -> dict:
+    """The corner's fit, characterised first where it lacks the cell."""
+    path = build / "fit" / corner / "model.json"
+    cells = []
+    if path.is_file():
+        data = emit.load_fit(build, corner)
+        if name in data["cells"]:
+            return data
+        cells = list(data["cells"])
+    wanted = list(dict.fromkeys([flow.REFERENCE_CELL, *cells, name]))
+    flow.characterise(wanted, [corner], build, workers, kit_name)
+    return emit.load_fit(build, corner)
+
+
+def session(cell: str, stages: int, fanout: int, corner: str, slew: float, build: Path, workers: int | None,
+            kit_name: str | None = None) -> list[str]:
+    name = kit.full_name(cell)
+    if corner not in kit.CORNERS:
+        raise WholeChainError(f"corner {corner}: not one of {', '.join(kit.CORNERS)}")
+    data = ensure_fit(name, corner, build, workers, kit_name)
+    arc = arc_entry(data, name, corner)
+    conventions = kit.read_conventions(corner, kit_name)
+    view = kit.read_cells(corner, [name], kit_name)[name]
+    copy = kit.copy_netlist(name, build, kit_name)
+    subckt = kit.subckt(name, path=copy.path)
+    spec = arc_spec(name, arc)
+    folder = build / "runs" / corner / name / f"{spec.name}.chain{stages}x{fanout}"
+    header = (benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
+              + "\n" + benches.include(copy.path, folder / "run"))
+    window = flow.CHAIN_WINDOW * stages * data["cells"][name]["steady_slew"]
+    simulated = simulate(f"{name}/{spec.name}.chain", folder, corner, conventions, view, subckt, spec, fanout,
+                         stages, [slew], header, window, build / "cache", workers, kit_name)
+
+    ps = 1e12
+    lines = [f"{name} {spec.name}, {stages} stages at fanout {fanout}, {slew * ps:.1f} ps input, {corner}",
+             "  ngspice: the project's run; model: chain fit, stage by stage with its own slews; "
+             "report_dcalc: sta with the kit Liberty",
+             "",
+             f"{'input':5s} {'stage':>5s} {'edge':4s} {'t_in':>8s} {'ngspice':>8s} {'model':>8s} "
+             f"{'t_in sta':>8s} {'dcalc':>8s}   (ps)"]
+    for source in EDGES:
+        predicted = model_stages(arc, fanout, stages, slew, source)
+        measured = sorted((r for r in simulated.stages if r["source"] == source), key=lambda r: r["stage"])
+        calculated = []
+        for row, guess in zip(measured, predicted):
+            found = [d for d in simulated.dcalc if d["stage"] == row["stage"] and d["edge_in"] == row["edge_in"]]
+            if len(found) != 1:
+                raise WholeChainError(f"report_dcalc gives {len(found)} rows for stage {row['stage']} "
+                                      f"with a {row['edge_in']} input")
+            calculated.append(found[0])
+            lines.append(f"{source:5s} {row['stage']:5d} {row['edge']:4s} {row['t_in'] * ps:8.2f} "
+                         f"{row['delay'] * ps:8.2f} {guess['delay'] * ps:8.2f} {found[0]['t_in'] * ps:8.2f} "
+                         f"{found[0]['delay'] * ps:8.2f}")
+        lines.append(f"{source:5s} {'sum':>5s} {'':4s} {'':8s} {path_delay(simulated.stages, 't0', source) * ps:8.2f} "
+                     f"{sum(g['delay'] for g in predicted) * ps:8.2f} {'':8s} "
+                     f"{sum(d['delay'] for d in calculated) * ps:8.2f}")
+        lines.append("")
+    return lines

@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs on the kit's SPICE netlists with the combined sky130 device models. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The first release characterises inv_1 (the reference for tau) and lpflow_clkinvkapwr_2 at the tt corner, in the lumped-load context, and writes a Liberty library that OpenSTA and Yosys read. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises inv_1 (the reference for tau) and lpflow_clkinvkapwr_2 at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
@@ -19,7 +19,8 @@ The tools below must be on the machine. None of them is installed by pip.
 |---|---|
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | netlists, device models, Liberty headers, LEF |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty (tests and sign-off) |
+| OpenSTA (`sta`) | chain decks through write_path_spice, report_dcalc, whole chains with the written Liberty |
+| Yosys | reading the written Liberty (tests and sign-off) |
 | signoff | the project's sign-off (section 3) |
 | patch | planting faults during sign-off |
 
@@ -36,10 +37,12 @@ The session below runs the flow on the default inputs.
 |---|---|---|
 | `fit --cells FILE --corners tt` | kit netlists and Liberty header | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/tt/CELL.csv`, `build/fit/tt/{model.json,heldout.csv,summary.txt}` |
 | `emit-lib --corner tt -o build/` | `build/fit/tt/model.json` | `build/lib/tt/iffy_effort_tt.lib` |
-| `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure that signoff judges |
-| `chain`, `compare`, `findings` | | not built yet (exit status 2) |
+| `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
+| `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure of both load contexts that signoff judges |
+| `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
+| `compare`, `findings` | | not built yet (exit status 2) |
 
-`fit` characterises from its own copy of each kit netlist in `build/netlists/`. A copy that was edited while the kit's text stayed the same is kept, so a netlist can be studied by editing its copy.
+`fit` also writes `build/measure/tt/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises from its own copy of each kit netlist in `build/netlists/`. A copy that was edited while the kit's text stayed the same is kept, so a netlist can be studied by editing its copy.
 
 ## 3. Sign-off
 
@@ -47,7 +50,7 @@ The project is signed off by the `signoff` command, which the machine provides a
 
     signoff run signoff/iffy_effort.toml
 
-It simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables, reruns the held-out bench of every cell and plants the faults of `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+It simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables, reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
 ## 4. Layout
 
@@ -58,4 +61,4 @@ It simulates the written Liberty again in ngspice (logic, pins, senses, tables o
 | `signoff/` | `iffy_effort.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md` |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, and `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt` |
