@@ -211,3 +211,7 @@ The cases below were found while the chain bench was built and run on inv_1 and 
      - The chain model, fitted on first stages driven by the shape, misses single later stages (driven by the real edge before them) by up to 2.54 times the bound at tt (column stages of ``build/fit/tt/summary.txt``), while whole chains hold within 2.6 %.
      - None. No gate is set on single later stages, and the figure is reported beside the held-out errors. The held-out rule of the design judges first stages and whole chains.
      - ``build/fit/tt/summary.txt`` of ``make main``.
+   * - C6
+     - The review left open whether write_path_spice ties KAPWR (pg_type backup_power) as the Liberty says, and whether ``.temp`` reaches the chain decks.
+     - Every pg pin and side pin source of every chain deck is checked against voltage_map and the side state, and a deck fails on any other value. KAPWR came out at voltage_map's KAPWR at tt and ss. At both corners KAPWR equals VPWR in this kit, so the check cannot tell a tie to KAPWR from a tie to VPWR here. The chain decks take the header of the lumped bench, which holds ``.temp`` of the corner, and drop the model include of write_path_spice.
+     - ``tests/test_chain.py`` (rails at tt and ss, a wrong KAPWR voltage fails, the header holds the corner's ``.lib`` once).

@@ -18,6 +18,16 @@ from iffy_effort import measure  # noqa: E402  (after the path of this tree)
 CORNER = "tt"
 
 
+def iffy(*args: str, env: dict | None = None, wait: bool = True):
+    """The command line of this tree, run in its root."""
+    command = [sys.executable, "-m", "iffy_effort", *args]
+    env = {**(os.environ if env is None else env), "PYTHONPATH": str(ROOT / "src")}
+    if not wait:
+        return subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                text=True)
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
 def approx(expected, rel: float = 1e-6, abs: float = 0.0):
     # pytest.approx adds an absolute 1e-12 unless told otherwise, which is a
     # whole picosecond or femtofarad on figures kept in SI units.

@@ -5,27 +5,17 @@ import json
 import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from iffy_effort import heldout, kit
 from iffy_effort.heldout import HeldoutError
+from conftest import iffy
 
 ROOT = Path(__file__).resolve().parent.parent
 INV_1 = "sky130_fd_sc_hd__inv_1"
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-
-
-def iffy(*args: str, env: dict | None = None, wait: bool = True):
-    command = [sys.executable, "-m", "iffy_effort", *args]
-    env = {**(os.environ if env is None else env), "PYTHONPATH": str(ROOT / "src")}
-    if not wait:
-        return subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                text=True)
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def quiet_environment() -> dict:

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -12,7 +10,7 @@ import pytest
 from iffy_effort import emit, kit, wholechain
 from iffy_effort.fit import FitError, Model
 from iffy_effort.wholechain import WholeChainError
-from conftest import approx
+from conftest import approx, iffy
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -23,15 +21,6 @@ EMIT_COMMAND = "iffy-effort emit-lib --corner tt -o build/"
 EDGES = ("rise", "fall")
 PS = 1e-12
 ROUNDING = 0.0051       # ps, the chain command prints two decimals
-
-
-def iffy(*args: str, env: dict | None = None, wait: bool = True):
-    command = [sys.executable, "-m", "iffy_effort", *args]
-    env = {**(os.environ if env is None else env), "PYTHONPATH": str(ROOT / "src")}
-    if not wait:
-        return subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                text=True)
-    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")

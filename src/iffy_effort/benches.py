@@ -150,6 +150,15 @@ def swing(view: CellView, conventions: Conventions, pin: str) -> float:
     return pin_voltage(view, conventions, power)
 
 
+def side_rail(view: CellView, pin_name: str, level: int) -> str:
+    """The pg pin that ties a constant side pin to its level."""
+    pin = view.pin(pin_name)
+    rail = pin.related_power_pin if level else pin.related_ground_pin
+    if rail is None:
+        raise BenchError(f"{view.name} pin {pin_name} has no related rail for level {level}")
+    return rail
+
+
 def rails(view: CellView, conventions: Conventions) -> str:
     lines = []
     for pg in view.pg_pins:
@@ -168,11 +177,7 @@ def connections(subckt: Subckt, view: CellView, nets: dict[str, str], side: dict
         elif port in pg_names:
             out.append(port)
         elif port in side:
-            pin = view.pin(port)
-            rail = pin.related_power_pin if side[port] else pin.related_ground_pin
-            if rail is None:
-                raise BenchError(f"{view.name} pin {port} has no related rail for level {side[port]}")
-            out.append(rail)
+            out.append(side_rail(view, port, side[port]))
         elif view.pin(port).direction == "output":
             out.append(f"{dangling}_{port}")
         else:

@@ -313,9 +313,7 @@ def check_rails(body: str, chain: ChainSpec, view: CellView, conventions: Conven
         if pin in pg:
             want = benches.pin_voltage(view, conventions, pin)
         elif pin in chain.side:
-            cell_pin = view.pin(pin)
-            rail = cell_pin.related_power_pin if chain.side[pin] else cell_pin.related_ground_pin
-            want = benches.pin_voltage(view, conventions, rail)
+            want = benches.pin_voltage(view, conventions, benches.side_rail(view, pin, chain.side[pin]))
         else:
             raise ChainError(f"{where}: source on {instance}/{pin}, which is neither a rail nor a side pin")
         try:
@@ -345,8 +343,7 @@ def own_body(chain: ChainSpec, view: CellView, subckt: kit.Subckt, conventions: 
             if port in pg:
                 sources.append((node, benches.pin_voltage(view, conventions, port)))
             elif port in chain.side:
-                pin = view.pin(port)
-                rail = pin.related_power_pin if chain.side[port] else pin.related_ground_pin
+                rail = benches.side_rail(view, port, chain.side[port])
                 sources.append((node, benches.pin_voltage(view, conventions, rail)))
             nodes.append(node)
         lines.append(f"x{label} {' '.join(nodes)} {view.name}")
