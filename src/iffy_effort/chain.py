@@ -41,6 +41,7 @@ class ChainSpec:
     fanout: int
     stages: int
     side: dict[str, int]
+    state: int = 0              # index of the side state
 
     @property
     def port_in(self) -> str:
@@ -70,7 +71,7 @@ def chain_specs(arc: ArcSpec, fanouts: list[int], stages: int) -> list[ChainSpec
             if fanout < 1 or int(fanout) != fanout:
                 raise ChainError(f"fanout {fanout} is not a whole number of gate loads")
             prefix = f"f{int(fanout)}" if len(states) == 1 else f"s{state}f{int(fanout)}"
-            specs.append(ChainSpec(prefix, arc, int(fanout), stages, side))
+            specs.append(ChainSpec(prefix, arc, int(fanout), stages, side, state))
     return specs
 
 
@@ -506,9 +507,6 @@ IMPOSED_SHARE = 0.01    # the first stage's measured input slew against the ramp
 CHAIN_STEP = 2e-12
 STEP_CHECK = "step_quarter"
 
-# instance name of a stage: PREFIX_sK, PREFIX is fH or sSfH
-_STAGE_NAME = re.compile(r"^(?:s(\d+))?f(\d+)_s(\d+)$")
-
 
 @dataclass
 class ArcChains:
@@ -550,7 +548,6 @@ def measured_stages(chains: ArcChains, values: dict[str, dict[str, float]], wher
         points = [point for point in job.points if point.id != STEP_CHECK]
     for point in points:
         for spec in job.chains:
-            state = int(spec.prefix[1:spec.prefix.index("f")]) if spec.prefix.startswith("s") else 0
             for row in stage_values(values, point, spec, job.conventions):
                 if row["stage"] == 0:
                     measured = row["t_in"]
@@ -559,7 +556,7 @@ def measured_stages(chains: ArcChains, values: dict[str, dict[str, float]], wher
                                          f"{measured * 1e12:.2f} ps at its first input, not the imposed "
                                          f"{point.slew * 1e12:.2f} ps")
                     row["t_in"] = point.slew
-                row.update(point=point.id, imposed=point.slew, state=state)
+                row.update(point=point.id, imposed=point.slew, state=spec.state)
                 key = (point.id, spec.fanout, row["stage"], row["source"])
                 if key not in best or row["delay"] > best[key]["delay"]:
                     best[key] = row
@@ -567,11 +564,11 @@ def measured_stages(chains: ArcChains, values: dict[str, dict[str, float]], wher
 
 
 def dcalc_rows(chains: ArcChains) -> list[dict]:
+    stages = {spec.stage(k): (spec, k) for spec in chains.job.chains for k in range(spec.stages)}
     rows = []
     for row in chains.sta.dcalc:
-        found = _STAGE_NAME.match(row["instance"])
-        if found is None:
+        if row["instance"] not in stages:
             raise ChainError(f"report_dcalc names {row['instance']}, which is no stage of the chains")
-        rows.append({**row, "state": int(found.group(1) or 0), "fanout": int(found.group(2)),
-                     "stage": int(found.group(3))})
+        spec, stage = stages[row["instance"]]
+        rows.append({**row, "state": spec.state, "fanout": spec.fanout, "stage": stage})
     return rows

@@ -238,8 +238,9 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
 # Chain bench
 # ----------------------------------------------------------------------
 # The chains of fit points are 3 stages long. The first stage is driven by
-# the ideal ramp at a knot or a midpoint and gives the fitted and held-out
-# points of the chain context. Later stages run at the chain's own slews.
+# the driver waveform at a knot or a midpoint and gives the fitted and
+# held-out points of the chain context. Later stages run at the chain's own
+# slews.
 CHAIN_FANOUTS = list(range(1, 9))
 CHAIN_FIT_STAGES = 3
 CHAIN_WINDOW = 2.0          # settling window per stage, in steady fanout-8 slews
