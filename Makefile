@@ -2,16 +2,17 @@
 # Makefile  Main job and tests of iffy-effort
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS   ?= tests/cases/ci_sample.txt
-CORNERS ?= tt
+CELLS     ?= tests/cases/ci_sample.txt
+COMMITTED ?= tests/cases/committed.txt
+CORNERS   ?= tt
 
-.PHONY: install main test signoff
+.PHONY: install main test signoff coefficients
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 main: install
-	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --corners $(CORNERS)
+	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners $(CORNERS)
 	$(PYTHON) -m iffy_effort emit-lib --corner tt -o build/
 
 test: install
@@ -19,3 +20,6 @@ test: install
 
 signoff:
 	signoff run signoff/iffy_effort.toml
+
+coefficients: install
+	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners $(CORNERS)

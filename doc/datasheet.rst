@@ -4,28 +4,35 @@ iffy_effort library datasheet
 1. Library
 ----------
 
-The iffy_effort libraries are NLDM Liberty files made from a fitted model of the project's own ngspice runs on the kit's sky130_fd_sc_hd netlists, with the combined sky130 device models. The header of each library is copied by value from the kit Liberty of its corner, and the tables are the fitted lumped-load model sampled on the library's own grid. Every input edge of the characterisation has the driver waveform of section 2.1. rise_capacitance and fall_capacitance are the delay-equivalent loads of the chain context. No kit table is copied.
+The iffy_effort libraries are NLDM Liberty files made from a fitted model of the project's own ngspice runs on a C-only extraction of the kit's layout of each sky130_fd_sc_hd cell, with the combined sky130 device models. The header of each library is copied by value from the kit Liberty of its corner, and the tables are the fitted lumped-load model sampled on the library's own grid. Every input edge of the characterisation has the driver waveform of section 2.1. capacitance is the charge over swing of the pin, rise_capacitance and fall_capacitance are the delay-equivalent loads of the chain context, and max_transition and max_capacitance are the tops of the slew and load axes of section 2.2. No kit table is copied.
 
 The release contents are given in the table below. Every other cell and corner of the study stands on ``signoff/pending``.
 
-=======================================  ======  ========  ===============================
-cell                                     corner  arcs      role
-=======================================  ======  ========  ===============================
-sky130_fd_sc_hd__inv_1                   tt      A to Y    reference for tau
-sky130_fd_sc_hd__lpflow_clkinvkapwr_2    tt      A to Y    first cell, netlist fault
-=======================================  ======  ========  ===============================
+=====================================  ======  ====================  =========  ========================
+cell                                   corner  arcs                  fit        role
+=====================================  ======  ====================  =========  ========================
+sky130_fd_sc_hd__inv_1                 tt      A to Y                CI         reference for tau
+sky130_fd_sc_hd__lpflow_clkinvkapwr_2  tt      A to Y                CI         netlist fault
+sky130_fd_sc_hd__lpflow_clkinvkapwr_8  tt      A to Y                CI         sense fault
+sky130_fd_sc_hd__lpflow_clkbufkapwr_2  tt      A to X                committed
+sky130_fd_sc_hd__lpflow_inputiso1p_1   tt      A to X, SLEEP to X    committed
+sky130_fd_sc_hd__lpflow_inputiso0n_1   tt      A to X, SLEEP_B to X  committed
+sky130_fd_sc_hd__lpflow_isobufsrc_4    tt      A to X, SLEEP to X    CI         rise and fall swap fault
+=====================================  ======  ====================  =========  ========================
+
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised as far as its D to Q arc and is left out of the library, because its SLEEP_B to Q arc (rising_edge), the setup_falling and hold_falling checks of D and the min_pulse_width of SLEEP_B are not built.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
-==========================  ==========================================
-convention                  value
-==========================  ==========================================
-conditions                  tt_025C_1v80, 1.80 V, 25 C
-delay thresholds            50 % of the swing, input and output
-slew thresholds             20 % to 80 %, slew_derate_from_library 1.0
-units                       1 ns, 1 pF, 1 V, 1 nW
-rails                       every pg_pin at its voltage_map value (KAPWR, VPWR, VPB 1.80 V)
-==========================  ==========================================
+================  ===============================================================
+convention        value
+================  ===============================================================
+conditions        tt_025C_1v80, 1.80 V, 25 C
+delay thresholds  50 % of the swing, input and output
+slew thresholds   20 % to 80 %, slew_derate_from_library 1.0
+units             1 ns, 1 pF, 1 V, 1 nW
+rails             every pg_pin at its voltage_map value (KAPWR, VPWR, VPB 1.80 V)
+================  ===============================================================
 
 2. Method
 ---------
@@ -33,39 +40,54 @@ rails                       every pg_pin at its voltage_map value (KAPWR, VPWR, 
 2.1 Benches
 ~~~~~~~~~~~
 
-A probe deck per cell measures the input capacitance of every pin as charge over swing and the steady output slew of a 4-stage chain of the cell at fanout 8, each stage loaded by real copies of its own input pin. inv_1 also gets a fanout-4 chain, whose steady slew is the reference slew t_ref. The lumped-load bench then drives the related pin with the driver waveform and loads the output with a capacitor, and measures both output edges in one transient per point. One ngspice process runs all points of an arc through ``alterparam``, ``reset`` and ``tran``, each process in its own folder with ``set num_threads=1``.
+Every bench simulates a C-only extraction of the kit's layout. Magic 8.3 runs headless on the cell's layout in ``libs.ref/sky130_fd_sc_hd/mag`` with the kit's magicrc and the template ``src/iffy_effort/templates/extract.tcl``, which sets ``extract no resistance`` and ``ext2spice cthresh 0``. The threshold must be set because the kit's magicrc leaves it at 2 fF, which drops every wiring capacitor of a small cell. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the magicrc or the Magic version changes (``src/iffy_effort/extract.py``). lpflow_clkinvkapwr_2, for example, extracts with 21 capacitors, 0.816 fF on Y and 0.775 fF on A. signoff simulates its own extraction of the same layout (``parasitics = "c"`` in ``signoff/iffy_effort.toml``).
 
-The driver waveform is the shape of a real gate output. It was measured at the third stage input of a 5-stage fanout-4 chain of inv_1 at tt, normalised to its own 20 % to 80 % time, and rise and fall were averaged (``tools/driver_waveform.py``, which writes ``src/iffy_effort/templates/driver_waveform.txt``). Each imposed edge is that shape scaled so that its time between the slew thresholds is the Liberty slew, and the falling edge is its mirror. A straight ramp of the same slew drives a gate faster than the gate before it does, and models made with ramps missed 5-stage chains by 9 % to 15 % (section 4 of the design review table). The same shape is given to the sign-off under ``[models] waveform``. It is used at every corner.
+A probe deck per cell measures the input capacitance of every pin as charge over swing and, for every arc, the steady output slew of a 4-stage chain of the cell at fanout 8, each stage loaded by real copies of its own input pin. inv_1 also gets a fanout-4 chain, whose steady slew is the reference slew t_ref. The lumped-load bench then drives the related pin with the driver waveform and loads the output with a capacitor, and measures both output edges in one transient per point. One ngspice process runs every point of an arc, each process in its own folder with ``set num_threads=1``. Each point sets the driver with ``alter @vrel[pwl] = [...]`` and the load with ``alter cload0 = value`` before its ``tran``, so the circuit is set up once per deck and not ``reset``.
 
-The chain bench is the logical-effort experiment. Python writes a Verilog chain of like cells in which every stage drives fanout copies of the same input pin, one of them the next stage, and the last stage drives fanout terminal copies. sta reads the kit Liberty of the corner, logs report_dcalc of every stage at every imposed slew, and writes each chain with write_path_spice. The decks are then repaired as listed below and joined into one deck per arc that holds the chains of fanouts 1 to 8 as separate, unconnected chains.
+The driver waveform is the shape of a real gate output. It was measured at the third stage input of a 5-stage fanout-4 chain of inv_1 at tt, normalised to its own 20 % to 80 % time, and rise and fall were averaged (``tools/driver_waveform.py``, which writes ``src/iffy_effort/templates/driver_waveform.txt``). Each imposed edge is that shape scaled so that its time between the slew thresholds is the Liberty slew, and the falling edge is its mirror. A straight ramp of the same slew drives a gate faster than the gate before it does, and with straight ramps the whole-chain rows missed their bound (Design review table, section 4). The same shape is given to the sign-off under ``[models] waveform``. It is used at every corner.
 
-===============================================================  ==============================================================
-hazard (OpenSTA 3.1.0, ngspice 45)                               repair
-===============================================================  ==============================================================
-error 1605 on a subcircuit file whose cells hold subcircuits     sta reads port-only stubs, the deck includes the netlist
-pins joined by 0.1 mOhm, a slow or singular operating point      joins written as 1 Ohm
-the model file is written as an ``.include``                     sta is given a one-line ``.lib`` file, and the deck's own header holds the models
-no path through the transparent latch (error 1931)               the latch chains are written from the project's own template
-``-through`` in the path arguments crashes sta                   paths named by their ports only
-pg pins and side pins tied by sta                                every tie checked against voltage_map and the side state
-===============================================================  ==============================================================
+The chain bench is the logical-effort experiment. Python writes a Verilog chain of like cells in which every stage drives fanout copies of the same input pin, one of them the next stage, and the last stage drives fanout terminal copies. sta reads the kit Liberty of the corner, logs report_dcalc of every stage at every imposed slew, and writes each chain with write_path_spice. The decks are then repaired as listed below.
 
-Fit chains are 3 stages long and run at a 2 ps step limit. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. One point per cell is run again at a quarter of the step.
+============================================================  =================================================================================
+hazard (OpenSTA 3.1.0, ngspice 45)                            repair
+============================================================  =================================================================================
+error 1605 on a subcircuit file whose cells hold subcircuits  sta reads port-only stubs, the deck includes the netlist
+pins joined by 0.1 mOhm, a slow or singular operating point   joins written as 1 Ohm
+the model file is written as an ``.include``                  sta is given a one-line ``.lib`` file, and the deck's own header holds the models
+no path through the transparent latch (error 1931)            the latch chains are written from the project's own template
+``-through`` in the path arguments crashes sta                paths named by their ports only
+pg pins and side pins tied by sta                             every tie checked against voltage_map and the side state
+============================================================  =================================================================================
+
+Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 1)/9 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps.
+
+Both benches apply the rules below to every point.
+
+================  ============================================================================================================================================
+rule              action
+================  ============================================================================================================================================
+settling          every output within 2 % of its rail before the next edge, else the point runs again with its window doubled, at most three times
+step halving      a point whose transient ngspice stops ("Timestep too small") runs again at half its step, at most twice, then fails with ngspice's own words
+lumped time step  the top knot of the first arc of each cell, at its smallest fitted load, runs again at a quarter of the step
+chain time step   the first and last fanout decks of every arc run their smallest slew again at a quarter of the step
+================  ============================================================================================================================================
+
+A quarter-step rerun must agree with its point within a tenth of the bound of section 2.3, or the fit fails.
 
 2.2 Domain
 ~~~~~~~~~~
 
-The input-slew axis runs from 5 ps to the first power-of-two multiple of 5 ps that reaches 1.2 times the steady fanout-8 slew, and its knots are that series. It starts at 5 ps because the fanout-1 chain of inv_1 gives 9.69 ps at tt, and every chain stage must lie inside the axis. The load axis of an output runs from 0.5 fF, below the smallest input capacitance of the library, to 8 times the largest input capacitance of the arcs on that output.
+The input-slew axis of a cell runs from 5 ps to the first power-of-two multiple of 5 ps that reaches 1.2 times the cell's largest steady fanout-8 slew, and its knots are that series. Every chain stage must lie inside the axis, or the fit fails. The load axis of an output runs from 0.5 fF, below the smallest input capacitance of the library, to 8 times the largest input capacitance of the arcs on that output.
 
 The points of each arc are fixed by the rules below before any fit is made.
 
-=============  =====================================================  ===========================================
-set            input slew                                             electrical effort h = C/Cin
-=============  =====================================================  ===========================================
-fitted         every knot                                             the floor 0.5 fF/Cin, halving powers of 2 above it, then 1, 2, 4, 8
-held out       every knot                                             geometric midpoints below 1, then 3, 5, 6, 7
-held out       geometric midpoint of each pair of knots               every fitted and held-out h
-=============  =====================================================  ===========================================
+========  ========================================  =============================================================================================================================
+set       input slew                                electrical effort h = C/Cin
+========  ========================================  =============================================================================================================================
+fitted    every knot                                the floor 0.5 fF/Cin, halving powers of 2 above it, then 1, 2, 4, 8, further powers of 2 below the load axis top, and the top
+held out  every knot                                geometric midpoints of neighbouring fitted h up to 1 and from 8, then 3, 5, 6, 7
+held out  geometric midpoint of each pair of knots  every fitted and held-out h
+========  ========================================  =============================================================================================================================
 
 2.3 Fits
 ~~~~~~~~
@@ -74,85 +96,193 @@ Every fit is made with lmfit, with each residual divided by its bound, max(5 % o
 
 The chain context is fitted in the same form on the first stages of the chains, on fanouts 1, 2, 4 and 8 at the knots, and the same held-out rule applies with fanouts 3, 5, 6 and 7. The pin capacitance per input edge (rise_capacitance, fall_capacitance) is the load per pin at which the lumped model gives the delay of the chain model at fanout 4 and t_ref, kept within a factor of 1.35 of charge over swing.
 
-A cell is written into the library only if every held-out point of every arc, edge, delay and slew is within the bound in both contexts, and only if every timing group that the kit's Liberty gives the cell (arcs, setup, hold, pulse width) is characterised at that corner. Each table of a timing group gains grid points until the bilinear interpolation of the model itself is within a tenth of the bound.
+A cell is written into the library only if every held-out point of every arc, edge, delay and slew is within the bound in both contexts, and only if every timing group that the kit's Liberty gives the cell (arcs, setup, hold, pulse width) is characterised at that corner. Each table of a timing group gains grid points until the bilinear interpolation of the model itself is within a tenth of the bound. A committed fit is read only if it names a cell and corner of the kit, holds every arc of the cell, and was fitted on the current extraction (sha256 of the netlist), and ``fit`` fails with its file named otherwise.
 
 3. Figures at tt
 ----------------
 
-The figures below come from ``make main`` on the tree of the commit that adds them (``build/fit/tt/summary.txt`` and ``model.json``).
+The figures below come from ``make main`` on the tree of the commit that adds them (``build/fit/tt/summary.txt`` and ``build/fit/tt/model.json``). The committed cells enter that run through their committed fits. The reference figures are listed below.
 
-==========================================  ==============
-figure                                      value
-==========================================  ==============
-tau                                         10.45 ps
-t_ref (inv_1 fanout-4 chain)                77.1 ps
-inv_1 A, charge over swing                  2.056 fF
-lpflow_clkinvkapwr_2 A, charge over swing   4.494 fF
-inv_1 steady fanout-8 slew                  198.1 ps
-lpflow_clkinvkapwr_2 steady fanout-8 slew   155.5 ps
-slew axis, both cells                       5 ps to 320 ps
-load axis inv_1 Y                           0.5 fF to 16.45 fF
-load axis lpflow_clkinvkapwr_2 Y            0.5 fF to 35.95 fF
-==========================================  ==============
+============================  ========
+figure                        value
+============================  ========
+tau                           12.45 ps
+t_ref (inv_1 fanout-4 chain)  97.8 ps
+============================  ========
+
+The axes of each arc are listed below. Every slew axis starts at 5 ps and every load axis at 0.5 fF. The slew axis follows the largest steady slew of the cell, so both arcs of a cell share it.
+
+====================  =========  ================  ==================  ==================
+cell                  arc        steady slew (ps)  slew axis top (ps)  load axis top (fF)
+====================  =========  ================  ==================  ==================
+inv_1                 A-Y                   242.6                 320               19.37
+lpflow_clkinvkapwr_2  A-Y                   199.0                 320               44.03
+lpflow_clkinvkapwr_8  A-Y                   199.9                 320              176.70
+lpflow_clkbufkapwr_2  A-X                   110.4                 160               18.59
+lpflow_inputiso1p_1   A-X                   174.4                 320               12.97
+lpflow_inputiso1p_1   SLEEP-X               176.2                 320               12.97
+lpflow_inputiso0n_1   A-X                   158.2                 320               13.01
+lpflow_inputiso0n_1   SLEEP_B-X             170.2                 320               13.01
+lpflow_isobufsrc_4    A-X                   140.7                 640               74.68
+lpflow_isobufsrc_4    SLEEP-X               459.3                 640               74.68
+====================  =========  ================  ==================  ==================
 
 The effort figures of each arc and edge in the lumped context are listed in the next table, in units of tau. g and p are the textbook fit, g4 and p4 the tangent of the written model at fanout 4 and t_ref. The last two columns give the worst error of the written model on held-out points and of the textbook fit on every point of fanout 1 and up, as shares of the bound.
 
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
-cell                     edge    qty    g     p      g4    p4    held-out  textbook
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
-inv_1                    rise    delay  1.44   1.36  1.54  5.05  0.27      2.43
-inv_1                    rise    slew   2.02   0.45  1.90  1.79  0.23      0.77
-inv_1                    fall    delay  0.56   1.28  0.81  2.99  0.58      4.29
-inv_1                    fall    slew   0.79   0.18  0.75  1.60  0.39      1.35
-lpflow_clkinvkapwr_2     rise    delay  1.02   1.19  1.19  4.55  0.34      2.93
-lpflow_clkinvkapwr_2     rise    slew   1.46   0.34  1.37  1.77  0.32      0.78
-lpflow_clkinvkapwr_2     fall    delay  1.07   1.46  1.25  3.82  0.58      3.43
-lpflow_clkinvkapwr_2     fall    slew   1.42   0.23  1.32  1.62  0.36      0.88
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ========
+cell                  arc        edge  qty    g     p      g4    p4     held-out  textbook
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ========
+inv_1                 A-Y        rise  delay  1.42   1.67  1.53   5.67      0.26      1.98
+inv_1                 A-Y        rise  slew   2.01   1.04  1.89   2.42      0.20      0.78
+inv_1                 A-Y        fall  delay  0.58   1.25  0.81   3.29      0.55      3.87
+inv_1                 A-Y        fall  slew   0.79   0.38  0.75   1.94      0.41      0.90
+lpflow_clkinvkapwr_2  A-Y        rise  delay  1.06   1.30  1.23   5.01      0.34      2.55
+lpflow_clkinvkapwr_2  A-Y        rise  slew   1.51   0.63  1.41   2.13      0.19      0.78
+lpflow_clkinvkapwr_2  A-Y        fall  delay  1.11   1.56  1.29   4.24      0.57      2.88
+lpflow_clkinvkapwr_2  A-Y        fall  slew   1.47   0.53  1.37   2.00      0.38      0.89
+lpflow_clkinvkapwr_8  A-Y        rise  delay  1.07   1.28  1.24   4.99      0.45      2.56
+lpflow_clkinvkapwr_8  A-Y        rise  slew   1.52   0.58  1.42   2.08      0.26      0.78
+lpflow_clkinvkapwr_8  A-Y        fall  delay  1.11   1.54  1.30   4.21      0.68      2.91
+lpflow_clkinvkapwr_8  A-Y        fall  slew   1.47   0.48  1.38   1.96      0.53      0.90
+lpflow_clkbufkapwr_2  A-X        rise  delay  0.73   5.02  0.72   8.19      0.19      0.57
+lpflow_clkbufkapwr_2  A-X        rise  slew   0.95   1.15  0.93   1.25      0.05      0.26
+lpflow_clkbufkapwr_2  A-X        fall  delay  0.57   6.12  0.58  10.48      0.14      0.46
+lpflow_clkbufkapwr_2  A-X        fall  slew   0.60   1.23  0.58   1.39      0.05      0.22
+lpflow_inputiso1p_1   A-X        rise  delay  0.99   4.56  0.98   7.28      0.28      1.38
+lpflow_inputiso1p_1   A-X        rise  slew   1.35   1.47  1.34   1.52      0.07      0.28
+lpflow_inputiso1p_1   A-X        fall  delay  0.76  15.74  0.77  19.67      0.10      0.54
+lpflow_inputiso1p_1   A-X        fall  slew   0.58   3.18  0.58   3.36      0.16      0.74
+lpflow_inputiso1p_1   SLEEP-X    rise  delay  1.00   4.85  0.99   7.70      0.27      1.29
+lpflow_inputiso1p_1   SLEEP-X    rise  slew   1.35   1.49  1.35   1.53      0.06      0.23
+lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.77  17.04  0.77  20.46      0.07      0.35
+lpflow_inputiso1p_1   SLEEP-X    fall  slew   0.59   3.18  0.58   3.35      0.11      0.56
+lpflow_inputiso0n_1   A-X        rise  delay  1.02   6.43  1.01   9.29      0.23      1.02
+lpflow_inputiso0n_1   A-X        rise  slew   1.32   1.91  1.32   1.96      0.11      0.20
+lpflow_inputiso0n_1   A-X        fall  delay  0.58   8.81  0.58  13.22      0.17      0.60
+lpflow_inputiso0n_1   A-X        fall  slew   0.53   1.86  0.52   2.04      0.08      0.53
+lpflow_inputiso0n_1   SLEEP_B-X  rise  delay  1.01   6.82  1.00   9.27      0.20      0.73
+lpflow_inputiso0n_1   SLEEP_B-X  rise  slew   1.31   1.90  1.31   1.94      0.08      0.20
+lpflow_inputiso0n_1   SLEEP_B-X  fall  delay  0.57  10.14  0.59  14.71      0.15      0.53
+lpflow_inputiso0n_1   SLEEP_B-X  fall  slew   0.52   1.96  0.51   2.10      0.06      0.53
+lpflow_isobufsrc_4    A-X        rise  delay  0.79   7.30  0.80  10.16      0.32      1.84
+lpflow_isobufsrc_4    A-X        rise  slew   1.05   2.90  1.05   2.99      0.12      0.63
+lpflow_isobufsrc_4    A-X        fall  delay  0.24   9.95  0.32  14.02      0.23      1.44
+lpflow_isobufsrc_4    A-X        fall  slew   0.20   2.14  0.21   2.26      0.37      0.88
+lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.86   4.64  2.90   7.98      0.28      1.46
+lpflow_isobufsrc_4    SLEEP-X    rise  slew   3.89   2.74  3.84   3.30      0.09      0.55
+lpflow_isobufsrc_4    SLEEP-X    fall  delay  0.58   1.69  0.77   3.89      0.68      5.41
+lpflow_isobufsrc_4    SLEEP-X    fall  slew   0.75   0.84  0.73   2.22      0.46      1.54
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ========
 
 The same figures in the chain context are listed below. The last column gives the worst error of the chain model on the later stages of the chains, which run at the chain's own slews and are not held-out points of the fit.
 
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
-cell                     edge    qty    g     p      g4    p4    held-out  stages  
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
-inv_1                    rise    delay  1.48   1.04  1.60  4.55  0.25      2.35
-inv_1                    rise    slew   2.22   0.22  2.05  1.83  0.17      2.54
-inv_1                    fall    delay  0.44   1.29  0.69  2.75  0.52      1.23
-inv_1                    fall    slew   0.83  -0.09  0.84  1.24  0.34      2.21
-lpflow_clkinvkapwr_2     rise    delay  1.09   0.99  1.25  4.37  0.25      1.81
-lpflow_clkinvkapwr_2     rise    slew   1.59   0.18  1.47  1.70  0.19      2.29
-lpflow_clkinvkapwr_2     fall    delay  0.77   1.47  0.97  3.51  0.46      1.89
-lpflow_clkinvkapwr_2     fall    slew   1.55  -0.18  1.55  1.14  0.25      2.45
-=======================  ======  =====  ====  =====  ====  ====  ========  ========
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
+cell                  arc        edge  qty    g     p      g4    p4     held-out  stages
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
+inv_1                 A-Y        rise  delay  1.39   1.51  1.50   5.41      0.22    2.63
+inv_1                 A-Y        rise  slew   2.23   0.75  2.05   2.46      0.18    2.54
+inv_1                 A-Y        fall  delay  0.45   1.26  0.69   3.12      0.53    1.54
+inv_1                 A-Y        fall  slew   0.74   0.27  0.73   1.80      0.25    1.30
+lpflow_clkinvkapwr_2  A-Y        rise  delay  1.06   1.17  1.22   4.87      0.27    2.26
+lpflow_clkinvkapwr_2  A-Y        rise  slew   1.69   0.29  1.67   1.60      0.36    2.16
+lpflow_clkinvkapwr_2  A-Y        fall  delay  0.81   1.55  0.99   3.99      0.38    2.07
+lpflow_clkinvkapwr_2  A-Y        fall  slew   1.58   0.08  1.60   1.30      0.39    1.66
+lpflow_clkinvkapwr_8  A-Y        rise  delay  1.05   1.14  1.21   4.81      0.27    2.18
+lpflow_clkinvkapwr_8  A-Y        rise  slew   1.71   0.21  1.67   1.62      0.37    2.60
+lpflow_clkinvkapwr_8  A-Y        fall  delay  0.80   1.53  0.98   3.93      0.39    1.98
+lpflow_clkinvkapwr_8  A-Y        fall  slew   1.61  -0.03  1.66   1.18      0.33    1.74
+lpflow_clkbufkapwr_2  A-X        rise  delay  0.66   4.96  0.65   8.12      0.17    0.39
+lpflow_clkbufkapwr_2  A-X        rise  slew   0.94   0.97  0.93   0.93      0.02    0.15
+lpflow_clkbufkapwr_2  A-X        fall  delay  0.45   6.01  0.45  10.35      0.12    0.41
+lpflow_clkbufkapwr_2  A-X        fall  slew   0.51   1.22  0.49   1.40      0.05    0.19
+lpflow_inputiso1p_1   A-X        rise  delay  0.85   4.48  0.83   7.18      0.26    0.41
+lpflow_inputiso1p_1   A-X        rise  slew   1.53   1.09  1.58   0.76      0.33    0.35
+lpflow_inputiso1p_1   A-X        fall  delay  0.67  15.56  0.67  19.49      0.09    0.70
+lpflow_inputiso1p_1   A-X        fall  slew   0.50   3.11  0.48   3.28      0.13    0.07
+lpflow_inputiso1p_1   SLEEP-X    rise  delay  0.84   4.79  0.82   7.63      0.25    0.45
+lpflow_inputiso1p_1   SLEEP-X    rise  slew   1.53   1.05  1.59   0.62      0.43    0.45
+lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.67  16.90  0.67  20.26      0.06    0.44
+lpflow_inputiso1p_1   SLEEP-X    fall  slew   0.51   3.14  0.50   3.30      0.09    0.04
+lpflow_inputiso0n_1   A-X        rise  delay  0.89   6.36  0.87   9.20      0.20    0.17
+lpflow_inputiso0n_1   A-X        rise  slew   1.31   1.67  1.31   1.49      0.07    0.12
+lpflow_inputiso0n_1   A-X        fall  delay  0.51   8.71  0.51  13.11      0.16    0.80
+lpflow_inputiso0n_1   A-X        fall  slew   0.47   1.86  0.46   2.04      0.06    0.14
+lpflow_inputiso0n_1   SLEEP_B-X  rise  delay  0.87   6.71  0.86   9.15      0.18    0.19
+lpflow_inputiso0n_1   SLEEP_B-X  rise  slew   1.42   1.66  1.43   1.41      0.06    0.09
+lpflow_inputiso0n_1   SLEEP_B-X  fall  delay  0.50  10.02  0.50  14.59      0.14    0.68
+lpflow_inputiso0n_1   SLEEP_B-X  fall  slew   0.45   1.94  0.44   2.08      0.04    0.15
+lpflow_isobufsrc_4    A-X        rise  delay  0.75   7.21  0.73  10.13      0.30    0.54
+lpflow_isobufsrc_4    A-X        rise  slew   1.04   2.77  1.04   2.77      0.08    0.12
+lpflow_isobufsrc_4    A-X        fall  delay  0.28   9.61  0.28  13.91      0.21    1.00
+lpflow_isobufsrc_4    A-X        fall  slew   0.20   2.10  0.20   2.27      0.29    0.08
+lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.80   4.37  2.85   7.55      0.20    1.72
+lpflow_isobufsrc_4    SLEEP-X    rise  slew   4.24   2.46  4.13   3.37      0.07    1.32
+lpflow_isobufsrc_4    SLEEP-X    fall  delay  0.45   1.71  0.63   3.78      0.57    2.01
+lpflow_isobufsrc_4    SLEEP-X    fall  slew   0.66   0.82  0.66   2.20      0.34    1.33
+====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
 
-The pin capacitances are listed below in fF. The fall load of lpflow_clkinvkapwr_2 came out below charge over swing by more than the factor 1.35 and is written at that limit.
+The pin capacitances are listed below in fF. The fall loads of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_clkbufkapwr_2 came out below charge over swing by more than the factor 1.35 and are written at that limit, and the last column gives the value before the limit.
 
-=======================  ===  ======  ======  ======  ==============
-cell                     pin  charge  rise    fall    fall, unkept
-=======================  ===  ======  ======  ======  ==============
-inv_1                    A     2.056   1.972   1.616   1.616
-lpflow_clkinvkapwr_2     A     4.494   4.546   3.329   3.241
-=======================  ===  ======  ======  ======  ==============
+====================  =======  ======  ======  ======  =================
+cell                  pin      charge  rise    fall    fall before limit
+====================  =======  ======  ======  ======  =================
+inv_1                 A         2.421   2.269   1.939
+lpflow_clkinvkapwr_2  A         5.504   5.303   4.077              4.006
+lpflow_clkinvkapwr_8  A        22.088  20.765  16.361             15.675
+lpflow_clkbufkapwr_2  A         2.324   2.038   1.721              1.704
+lpflow_inputiso1p_1   A         1.614   1.330   1.322
+lpflow_inputiso1p_1   SLEEP     1.621   1.319   1.301
+lpflow_inputiso0n_1   A         1.626   1.371   1.341
+lpflow_inputiso0n_1   SLEEP_B   1.611   1.336   1.310
+lpflow_isobufsrc_4    A         2.509   2.268   2.027
+lpflow_isobufsrc_4    SLEEP     9.335   8.833   7.355
+====================  =======  ======  ======  ======  =================
 
-The slew p figures lie close to their own standard error. The slew p of inv_1 fall also misses the intercept of the line through the measured slews at fanouts 1 and 8 (10 ps input) by 26 %, because output slew is not linear in fanout, so it describes the fit and not the cell (``project:test:slew-p-two-point``). The other three slew p figures lie within 5 % to 13 % of that intercept.
+The textbook form misses the bound on the delay of most arcs. The lowest input slew at which it misses is 5 ps, the first knot, on both edges of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4 A to X, and on inv_1 fall, lpflow_isobufsrc_4 SLEEP to X fall and lpflow_inputiso1p_1 A to X rise. It is 56.6 ps on inv_1 rise and lpflow_inputiso1p_1 SLEEP to X rise, 113 ps on lpflow_inputiso0n_1 A to X rise and 640 ps on lpflow_isobufsrc_4 SLEEP to X rise (effort_fails_above in ``build/fit/tt/model.json``). The delay holds on every edge of lpflow_clkbufkapwr_2, on lpflow_inputiso0n_1 SLEEP_B to X and on the fall delays of both inputiso cells. On the output slew the form holds the bound everywhere except lpflow_isobufsrc_4 SLEEP to X fall at 640 ps. The worst miss is 5.41 of the bound, on lpflow_isobufsrc_4 SLEEP to X fall delay. Effort-based sizing should use the written model (g4, p4) on these cells.
 
-The textbook form misses the bound on the delay of every arc, from the first knot (5 ps) up, because a slew term linear over 5 ps to 320 ps cannot follow the measured delays. On the output slew it holds the bound on three of the four arc edges and misses inv_1 fall above 320 ps. Effort-based sizing should use the written model (g4, p4) on these cells.
-
-The whole-chain figures of the sign-off rows are given in ``reports/whole_chain_tt.md``.
+The slew p of inv_1 and lpflow_clkinvkapwr_2 is checked against the intercept of the line through the measured slews at fanouts 1 and 8 (10 ps input). All four lie within 7 % of it (inv_1 rise -1.6 %, fall +6.8 %, lpflow_clkinvkapwr_2 rise +2.0 %, fall -2.8 %), so the miss of inv_1 fall that stood on ``signoff/pending`` is closed.
 
 4. Verification
 ---------------
 
-The written library is judged by ``signoff run signoff/iffy_effort.toml``, which simulates it again in ngspice and runs the project's held-out bench on each cell. The project's own checks are listed below.
+The written library is judged by ``signoff run signoff/iffy_effort.toml``, which extracts each cell's layout itself, simulates the library again in ngspice and runs the project's own benches on every cell. The project's checks are listed below.
 
-========================================  ==============================================================
-check                                     where
-========================================  ==============================================================
-held-out points, fresh ngspice, bound 1   ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL``, lumped and chain context
-whole chains, fresh ngspice, 10 %         rows ``chain_model_CELL`` (chain model) and ``chain_sta_CELL`` (sta with the written Liberty)
-committed sample equals the rebuilt lib   ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
-time step                                 one lumped point and one chain slew per cell rerun at a quarter step, within a tenth of the bound
-settling                                  every output within 2 % of its rail before the next edge, else the point runs again with its window doubled, at most three times
-planted netlist fault                     ``[[fault]]`` clkinvkapwr_2_pullup_length
-unit tests and hand calculations          ``make test``
-========================================  ==============================================================
+=======================================  =====================================================================================================================================
+check                                    where
+=======================================  =====================================================================================================================================
+held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the seven cells, lumped and chain context
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL`` (chain model) and ``chain_sta_CELL`` (sta with the written Liberty), 5 stages at fanout 4, both input edges
+kit median, 10 %                         check reference on signoff's own C-only extraction
+committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
+time step                                quarter-step reruns of section 2.1 in every fit
+settling and step halving                every point of both benches (section 2.1), ``tests/test_benches.py``
+planted faults                           ``[[fault]]`` rows, listed in the fault table below
+Yosys mapping                            ``tests/test_yosys_mapping.py``, a small design mapped with abc onto the written library and proved equal to its source
+committed fits                           kit cell, corner, arcs and netlist hash checked on every read, ``tests/test_coefficients.py``
+unit tests and hand calculations         ``make test``
+=======================================  =====================================================================================================================================
+
+The four planted faults are listed below.
+
+===========================  ===================================================================================  ===============================================
+fault                        planted                                                                              caught by
+===========================  ===================================================================================  ===============================================
+clkinvkapwr_2_pullup_length  channel length of the three pull-up transistors doubled in the project's extraction  arcs, lpflow_clkinvkapwr_2 A-Y rise delay
+tau_in_ns                    tau printed in ns under a ps label                                                   ``tests/test_hand.py``, hand calculation of tau
+clkinvkapwr_8_sense          timing_sense positive_unate on every arc of lpflow_clkinvkapwr_8                     liberty, senses of lpflow_clkinvkapwr_8
+isobufsrc_4_swap             rise and fall tables of lpflow_isobufsrc_4 SLEEP to X exchanged                      arcs, lpflow_isobufsrc_4 SLEEP-X rise delay
+===========================  ===================================================================================  ===============================================
+
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` on the same tree. The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.97 % over 2268 entries, against a bound of 10 %. All 90 items of check arcs pass, and check faults caught all four faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md``. The held-out and whole-chain rows of check spec are listed below, the held-out figure as a share of the bound and the whole-chain figures as the worst error of the chain model and of sta with the written Liberty against ngspice.
+
+====================  ===================  ===============  =======
+cell                  held-out (of bound)  chain model (%)  sta (%)
+====================  ===================  ===============  =======
+inv_1                              0.5454             2.25     5.70
+lpflow_clkinvkapwr_2               0.5703             1.86     7.23
+lpflow_clkinvkapwr_8               0.6788             1.71     7.55
+lpflow_clkbufkapwr_2               0.1923             1.61     2.13
+lpflow_inputiso1p_1                0.4290             2.42     3.90
+lpflow_inputiso0n_1                0.2267             1.71     1.30
+lpflow_isobufsrc_4                 0.6844             2.00     1.48
+====================  ===================  ===============  =======

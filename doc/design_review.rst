@@ -23,8 +23,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R2
      - inv_1 A to Y fall at tt: a slew term linear over 20 to 160 ps is 13.7 % low at 80 ps. The textbook form missed by 3.18 times the bound, knots alone by 1.97.
      - serious
-     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported (2.43 to 4.29 of the bound on the delay of this release's arcs, column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds the fourth table below, and 2.24 to 3.76 with straight ramps on the tree of the commit that adds the third).
-     - Held-out rows ``heldout_inv_1`` and ``heldout_lpflow_clkinvkapwr_2`` in ``signoff/iffy_effort.toml`` (0.51 and 0.52 of the bound). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
+     - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported: 0.35 to 5.41 of the bound on the delay of the seven cells' arcs on the extracted netlists (column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds table 5), after 2.43 to 4.29 on the two cells of the plain netlists (commit that adds table 4) and 2.24 to 3.76 with straight ramps (commit that adds table 3).
+     - Held-out rows ``heldout_CELL`` of the seven cells in ``signoff/iffy_effort.toml`` (0.19 to 0.68 of the bound, ``reports/heldout_tt.md``). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
    * - R3
      - sta with charge-over-swing pin capacitance sums 373.5 ps on a 5-stage fanout-4 chain of lpflow_clkinvkapwr_2 against 336.5 ps from ngspice (+11 %).
      - serious
@@ -46,10 +46,10 @@ Each finding of the design review is listed below with its failing case, its sev
      - Fixed. Every run folder gets a ``.spiceinit`` with ``set num_threads=1``, and ``[spice] init`` of the sign-off holds the same line.
      - ``tests/test_spice.py::test_run_folder_holds_one_thread`` (one thread with the line, two without).
    * - R7
-     - One process per arc, corner and fanout, repeated per fault, exceeds the 60 minute limit.
+     - One process per arc, corner and fanout, repeated per fanout, exceeds the 60 minute limit.
      - serious
-     - Fixed. Held-out and whole-chain rows are written per cell, so the netlist fault refits lpflow_clkinvkapwr_2 alone and inv_1 comes from the cache. One process runs every lumped point of an arc, and one deck holds the chains of every fanout of an arc as separate, unconnected chains.
-     - ``reports/ci_time.md`` (whole CI run on 2 cores). ``tests/test_chain_fit.py`` (one deck key for every fanout of an arc).
+     - Fixed. Held-out and whole-chain rows are written per cell, so the netlist fault refits lpflow_clkinvkapwr_2 alone and the other cells come from the cache. One process runs every lumped point of an arc. The chains of every fanout first shared one deck, as the review proposed, but that deck cost far more than the models it saved, so every fanout of an arc now has a deck of its own and the points of a deck change the source by ``alter`` instead of ``reset`` (table 5, E1). The CI sample is fitted afresh and the other cells are written from committed fits.
+     - ``reports/ci_time.md`` (whole CI run on 2 cores). ``tests/test_chain_fit.py::test_every_fanout_has_a_deck_of_its_own``.
    * - R8
      - At ss, lpflow_clkinvkapwr_2's fanout-8 slews (212 and 178 ps) leave a 160 ps slew axis.
      - serious
@@ -68,8 +68,18 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R11
      - lpflow_isobufsrc_4 A to X rise and fall cross inside the grid, so a swap there may pass.
      - minor
-     - Not built yet. The swap will be planted on SLEEP to X.
-     - ``project:fault:isobufsrc_4-swap`` on ``signoff/pending``.
+     - Fixed. The swap is planted on SLEEP to X, whose rise delay effort is 5 times its fall at tt (g of 2.86 and 0.58 in ``build/fit/tt/summary.txt`` of ``make main``).
+     - Fault ``isobufsrc_4_swap`` of ``signoff/iffy_effort.toml`` (arcs on SLEEP to X rise).
+   * - R12
+     - With the kit's magicrc alone, ``ext2spice cthresh`` stays at 2 fF, so lpflow_clkinvkapwr_2 extracts with five transistors and no capacitor, and its fall delay at 32 ps and 4.49 fF is 9.1 % fast.
+     - serious
+     - Fixed. ``templates/extract.tcl`` sets ``extract no resistance`` and, after ``ext2spice lvs``, which raises the threshold again, ``ext2spice cthresh 0``. lpflow_clkinvkapwr_2 then has 21 capacitors, 0.816 fF on Y and 0.775 fF on A, the same values as the extraction that signoff simulates. The kit median was measured again on the project's own extraction (``reports/kit_median.md``).
+     - ``tests/test_extract.py::test_wiring_capacitance_is_kept``. ``tests/test_hand.py::test_extracted_pin_capacitance_by_hand`` (inv_1's pin capacitance against the hand sum of its capacitors on A). The held-out rows, which simulate signoff's extraction against fits of the project's own.
+   * - R13
+     - Magic writes the capacitor lines in another order on every run, so the netlist fault fails to apply at random and every extraction changes every cache key.
+     - serious
+     - Fixed. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the kit's magicrc or the Magic version changes. A netlist edited in place is kept while those stay the same. The netlist fault is cut against the sorted form.
+     - ``tests/test_extract.py`` (two extractions give one text, order of Magic's lines, kept while the inputs stay, every input in the hash). Fault ``clkinvkapwr_2_pullup_length``.
 
 2. Cases of the second review
 -----------------------------
@@ -146,8 +156,8 @@ The cases below were found by reading or running the first release on a clean cl
      - ``tests/test_logic.py::test_parser_agrees_with_yosys`` on every input vector of ten functions in ``tests/cases/functions.lib``, and the corrected ``test_precedence``.
    * - F6
      - The slew g and p, g4 and p4 and t_ref had no independent check, and the fanout-4 check re-simulated a fitted point with the bench itself.
-     - Checks were added against two measured points, the fit solved by linear algebra, a separately written lumped deck at fanouts 3, 4 and 5 at t_ref, and a separately written fanout-4 chain of inv_1. The written model is compared at fanout 6 and 60 ps, a point the fit never saw. With straight ramps the slew p missed its two-point hand calculation by 21 to 41 % on all four arc edges. With the driver waveform of table 4, inv_1 fall alone misses, by 26 %, which stands as a listed miss.
-     - ``tests/test_hand.py``: ``test_slew_effort_by_hand``, ``test_slew_parasitic_by_algebra``, ``test_slew_parasitic_by_hand`` (xfail, ``project:test:slew-p-two-point``), ``test_tangent_at_fanout_4_against_a_direct_run``, ``test_t_ref_against_a_second_chain``, ``test_model_against_a_direct_run``.
+     - Checks were added against two measured points, the fit solved by linear algebra, a separately written lumped deck at fanouts 3, 4 and 5 at t_ref, and a separately written fanout-4 chain of inv_1. The written model is compared at fanout 6 and 60 ps, a point the fit never saw. With straight ramps the slew p missed its two-point hand calculation by 21 to 41 % on all four arc edges. With the driver waveform of table 4, inv_1 fall alone missed, by 26 %, which stood as a listed miss. On the extracted netlists of table 5 all four lie within 7 % (inv_1 rise -1.6 %, fall +6.8 %, lpflow_clkinvkapwr_2 rise +2.0 %, fall -2.8 %, from ``make main`` on the tree of the commit that adds table 5), so the miss is closed.
+     - ``tests/test_hand.py``: ``test_slew_effort_by_hand``, ``test_slew_parasitic_by_algebra``, ``test_slew_parasitic_by_hand``, ``test_tangent_at_fanout_4_against_a_direct_run``, ``test_t_ref_against_a_second_chain``, ``test_model_against_a_direct_run``.
    * - F7
      - The domain tolerance of 1e-6 was tested only 2.5 % to 20 % out, ``effort_fails_above`` in one order, and a wrong corner used a made-up name.
      - Tests at 2e-6 outside and 0.5e-6 inside each end of both axes and of the fanout-8 floor, both orders of the failing slews, and the kit's own ss_n40C_1v28 as a corner the project does not build.
@@ -215,3 +225,33 @@ The cases below were found while the chain bench was built and run on inv_1 and 
      - The review left open whether write_path_spice ties KAPWR (pg_type backup_power) as the Liberty says, and whether ``.temp`` reaches the chain decks.
      - Every pg pin and side pin source of every chain deck is checked against voltage_map and the side state, and a deck fails on any other value. KAPWR came out at voltage_map's KAPWR at tt and ss. At both corners KAPWR equals VPWR in this kit, so the check cannot tell a tie to KAPWR from a tie to VPWR here. The chain decks take the header of the lumped bench, which holds ``.temp`` of the corner, and drop the model include of write_path_spice.
      - ``tests/test_chain.py`` (rails at tt and ss, a wrong KAPWR voltage fails, the header holds the corner's ``.lib`` once).
+
+5. Findings of the extraction and the seven cells
+-------------------------------------------------
+
+The cases below were found while the extraction was built and the seven combinational cells were fitted at tt. Each figure was measured on this machine with the command or deck named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 30 33
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - E1
+     - The chains of every fanout of lpflow_clkinvkapwr_8 A to Y in one deck took 192 s for one 40 ps point on the extracted netlist, 30 s of it expanding subcircuits, against 5.1 s for the fanout-1 chain alone and 15.6 s for fanout 8. A second point after ``reset`` cost 7.4 s more, and 1.7 s more without it. The isobufsrc_4 chain decks had not finished in 26 minutes before.
+     - Every fanout has a deck of its own, and each point sets the driver by ``alter @vin[pwl]`` (the lumped bench also sets its load by ``alter``), so the circuit is set up once per deck. The same point gave the same delays both ways within 4 fs. The settling window of a fanout-h deck is (h + 1)/9 of the fanout-8 window. The seven cells and the latch fitted at tt in 685 s on 7 workers.
+     - ``tests/test_chain_fit.py::test_every_fanout_has_a_deck_of_its_own``, ``tests/test_benches.py`` (the retry's source). ``reports/ci_time.md``.
+   * - E2
+     - In the fanout-1 deck of inv_1 A to Y at tt, ngspice stopped the 320 ps point ("Timestep too small", at the second breakpoint of the falling input) at a 2 ps step limit, and ran it through at 1 ps. Other solver options (gear, reltol, abstol, itl4) did not help.
+     - A point whose measures failed in a deck that ngspice stopped runs again at half its step, at most twice, and then fails with ngspice's own words. A stopped deck in which no point failed is an error. ngspice writes its abort to stderr, so the log no longer claims which point came before it.
+     - ``tests/test_benches.py`` (half step, last halving, an abort that names no point), ``tests/test_spice.py``.
+   * - E3
+     - With the step of a chain deck taken from the cell's steady slew, the quarter-step check failed on lpflow_isobufsrc_4 A to X at fanout 8 (stage 0 slew moved 0.814 ps at a 10 ps limit), because the cell's steady slew comes from SLEEP to X, whose loads are 3.7 times heavier.
+     - The step comes from the arc's own fanout-8 slew, and the first and last fanout decks of every arc run the quarter-step check. On the kit's plain netlists the check then failed on SLEEP to X at fanout 8 (0.480 ps moved at a 10 ps limit, for ``reports/kit_median.md``), so the step limit of a chain deck is at most 5 ps.
+     - The quarter-step check in every ``fit``.
+   * - E4
+     - Yosys 0.69 abc stops on a library without a buffer cell ("ABC failed with status B"), and its default area mapping never uses one.
+     - The mapping test picks the smallest buffer cell of the written library by its function and places it on the design's feed-through with ``insbuf``. The proof takes the cells' functions from the kit's Liberty, so a wrong function in the written library fails it.
+     - ``tests/test_yosys_mapping.py``.

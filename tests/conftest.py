@@ -33,6 +33,7 @@ def approx(expected, rel: float = 1e-6, abs: float = 0.0):
     # whole picosecond or femtofarad on figures kept in SI units.
     return pytest.approx(expected, rel=rel, abs=abs)
 SAMPLE = "tests/cases/ci_sample.txt"
+COMMITTED = "tests/cases/committed.txt"
 TOLERANCE = 1e-9
 
 
@@ -60,8 +61,8 @@ def fitted() -> FitRun:
     # The fit is cached in build/cache, so a second call costs about 2 s.
     # the package of this tree, also in a copy that signoff plants a fault in
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
-    run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", SAMPLE, "--corners", CORNER],
-                         cwd=ROOT, capture_output=True, text=True, env=environment)
+    run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", SAMPLE, "--committed", COMMITTED,
+                          "--corners", CORNER], cwd=ROOT, capture_output=True, text=True, env=environment)
     assert run.returncode == 0, f"fit of {SAMPLE} failed:\n{run.stdout}\n{run.stderr}"
 
     build = ROOT / "build"

@@ -124,7 +124,13 @@ def test_short_window_settles_on_a_retry(tmp_path):
     assert run.decks["slow"] == tmp_path / "run.retry1" / "deck.sp"
     assert run.keys["quick"] != run.keys["slow"]
     assert not (tmp_path / "run.retry2").exists()
-    assert "alterparam iffy_wait" in run.decks["slow"].read_text()
+    # the retry's source waits twice as long between its two edges
+    alter = re.search(r"^alter @vrel\[pwl\] = \[ (.*) \]$", run.decks["slow"].read_text(), re.M).group(1)
+    times = [float(word) for word in alter.split()[0::2]]
+    middle = len(times) // 2
+    doubled = benches.settle_wait(Point("slow", 40e-12, 40 * FF, window=2.0), job.conventions, job.out_slew,
+                                  job.settle_factor)
+    assert times[middle + 1] - times[middle] == approx(doubled, rel=1e-6)
     assert "point quick" not in run.decks["slow"].read_text()
     got = benches.lumped_values(run.values, Point("slow", 40e-12, 40 * FF), "negative_unate", 1, VOUT,
                                 job.conventions, "case")
@@ -203,13 +209,13 @@ def test_edge_offsets_by_hand(conventions):
     assert [offset for offset, _ in fall] == [approx(t / 3) for t in (0.0, 1.0, 2.0, 4.0, 6.0)]
 
 
-def test_source_pwl_crosses_the_thresholds_one_slew_apart(conventions):
+def test_source_values_cross_the_thresholds_one_slew_apart(conventions):
     # the PWL of the committed shape at a 40 ps slew, read back by hand
-    text = benches.source_pwl(conventions, VOUT, 50e-12)
-    pairs = re.findall(r"\{([^}]*)\} ([-0-9.e+]+)", text)
     slew, wait = 40e-12, 1e-9
-    points = [(eval(expression, {"iffy_slew": slew, "iffy_wait": wait}), float(volts))
-              for expression, volts in pairs]
+    words = [float(word) for word in benches.source_values(conventions, VOUT, 50e-12, slew, wait).split()]
+    points = list(zip(words[0::2], words[1::2]))
+    assert points[0] == (0.0, 0.0)
+    points = points[1:]
     rise = [(t, v) for t, v in points[:len(points) // 2]]
     fall = [(t, v) for t, v in points[len(points) // 2:]]
 
@@ -223,3 +229,100 @@ def test_source_pwl_crosses_the_thresholds_one_slew_apart(conventions):
     assert crossing(fall, 0.2 * VOUT) - crossing(fall, 0.8 * VOUT) == approx(slew, rel=1e-4)
     assert rise[0] == (approx(50e-12), 0.0) and rise[-1][1] == VOUT
     assert fall[0][1] == VOUT and fall[-1][1] == 0.0
+    assert fall[0][0] - rise[-1][0] == approx(wait, rel=1e-6)
+
+
+def test_source_values_refuse_a_zero_slew(conventions):
+    with pytest.raises(benches.BenchError, match="do not rise in time"):
+        benches.source_values(conventions, VOUT, 50e-12, 0.0, 1e-9)
+
+
+# ----------------------------------------------------------------------
+# Transients that ngspice gives up
+# ----------------------------------------------------------------------
+class FakeJob:
+    """Two points whose levels settle; a deck's results come from the test."""
+
+    def __init__(self, tmp_path, conventions):
+        self.folder = tmp_path / "run"
+        self.conventions = conventions
+        self.points = [Point("p0", 40e-12, 4 * FF), Point("p1", 40e-12, 8 * FF, step=1e-12)]
+        self.decks = []
+
+    def deck(self, points, attempt):
+        deck = spice.Deck(f"fake{attempt}", "", {}, benches.retry_folder(self.folder, attempt), may_fail=True)
+        self.decks.append(list(points))
+        return deck
+
+    def levels(self, point):
+        return ["v0_1"]
+
+    def unsettled(self, got, point):
+        return None
+
+    def wait(self, point):
+        return 1e-9
+
+
+def fake_runs(monkeypatch, outcomes):
+    """outcomes[attempt] maps a point id to 'ok' or 'aborted'."""
+    calls = []
+
+    def run_all(decks, cache, workers):
+        results = []
+        for deck in decks:
+            attempt = len(calls)
+            calls.append(deck)
+            result = spice.Result(deck, f"key{attempt}", "", False)
+            for point, outcome in outcomes[attempt].items():
+                if outcome == "ok":
+                    result.values[point] = {"v0_1": 0.0, "d0_rise": 1e-11}
+                else:
+                    result.values[point] = {"v0_1": 0.0}
+                    result.failed[point] = {"d0_rise": ""}
+                    result.aborted = "doAnalyses: TRAN:  Timestep too small; tran simulation(s) aborted"
+            results.append(result)
+        return results
+    monkeypatch.setattr(spice, "run_all", run_all)
+
+
+def test_aborted_point_runs_again_at_half_its_step(tmp_path, monkeypatch, conventions):
+    job = FakeJob(tmp_path, conventions)
+    fake_runs(monkeypatch, [{"p0": "ok", "p1": "aborted"}, {"p1": "ok"}])
+    run = benches.run_settled([job], None, 1)[0]
+    assert [p.id for p in job.decks[1]] == ["p1"]
+    assert job.decks[1][0].step == approx(0.5e-12)
+    assert job.decks[1][0].halvings == 1
+    assert run.keys == {"p0": "key0", "p1": "key1"}
+
+
+def test_aborted_point_without_its_own_step_halves_the_bench_step(tmp_path, monkeypatch, conventions):
+    job = FakeJob(tmp_path, conventions)
+    fake_runs(monkeypatch, [{"p0": "aborted", "p1": "ok"}, {"p0": "ok"}])
+    benches.run_settled([job], None, 1)
+    assert job.decks[1][0].step == approx(benches.step_for(40e-12, conventions) / 2)
+
+
+def test_aborted_point_fails_after_its_last_halving(tmp_path, monkeypatch, conventions):
+    job = FakeJob(tmp_path, conventions)
+    fake_runs(monkeypatch, [{"p0": "ok", "p1": "aborted"}] + [{"p1": "aborted"}] * benches.STEP_RETRIES)
+    with pytest.raises(BenchError) as error:
+        benches.run_settled([job], None, 1)
+    message = str(error.value)
+    assert "Timestep too small" in message
+    assert f"point p1, after {benches.STEP_RETRIES} halvings of its step" in message
+    assert f"run.retry{benches.STEP_RETRIES}/deck.sp" in message
+
+
+def test_abort_that_names_no_point_fails(tmp_path, monkeypatch, conventions):
+    job = FakeJob(tmp_path, conventions)
+    fake_runs(monkeypatch, [{"p0": "ok", "p1": "ok"}])
+    original = spice.run_all
+
+    def with_abort(decks, cache, workers):
+        results = original(decks, cache, workers)
+        results[0].aborted = "tran simulation(s) aborted"
+        return results
+    monkeypatch.setattr(spice, "run_all", with_abort)
+    with pytest.raises(BenchError, match="no point's measures show which: tran simulation"):
+        benches.run_settled([job], None, 1)

@@ -270,7 +270,8 @@ def test_chain_deck_takes_its_models_from_the_header(clkinv_tt, tt, tmp_path):
     model = model_line("tt")
     assert model.startswith('.lib "') and model.endswith('sky130.lib.spice" tt')
     assert lines.count(model) == 1
-    assert lines.index(model) < lines.index("* chain inputs: one rising and one falling edge of the driver waveform")
+    assert lines.index(model) < lines.index("* chain inputs: one rising and one falling edge of the driver waveform, "
+                                            "set per point")
     includes = [line for line in lines if re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE)]
     assert includes == [model, netlist]
     assert not re.search(r"model\.spice|stubs\.spice|path_f\d", deck.text)
@@ -442,12 +443,16 @@ def a21oi_chains(tt) -> chain.ArcChains:
     specs = chain.chain_specs(A21OI_ARC, [2], 2)
     job = chain.ChainJob("case", Path("case"), tt, view_of("tt", A21OI), specs,
                          {spec.prefix: "" for spec in specs}, [POINT], "", 0.0)
-    return chain.ArcChains(job, chain.StaRun("", {}))
+    return chain.ArcChains([job], chain.StaRun("", {}))
+
+
+def a21oi_runs(values: dict) -> list[benches.SettledRun]:
+    return [benches.SettledRun(values, {POINT.id: "key"}, {POINT.id: Path("case/deck.sp")})]
 
 
 def a21oi_values(chains, tt, delays: dict[int, tuple[float, float]], first_share: float = 0.0) -> dict:
     # Delays are given per side state and source edge, and stage 1 is 1 ps slower.
-    deck = chains.job.deck(chains.job.points, 0)
+    deck = chains.jobs[0].deck(chains.jobs[0].points, 0)
     values = {}
     for name in deck.measures[POINT.id]:
         kind, prefix, stage, order = name[0], *name[1:].rsplit("_", 2)
@@ -463,7 +468,7 @@ def a21oi_values(chains, tt, delays: dict[int, tuple[float, float]], first_share
 def test_first_input_slew_just_inside(tt, share):
     chains = a21oi_chains(tt)
     values = a21oi_values(chains, tt, {0: (30e-12, 30e-12), 1: (20e-12, 20e-12)}, share)
-    rows = chain.measured_stages(chains, values, {POINT.id: Path("case/deck.sp")})
+    rows = chain.measured_stages(chains, a21oi_runs(values))
     assert all(row["t_in"] == SLEW for row in rows if row["stage"] == 0)
     assert all(row["t_in"] == approx(30e-12) for row in rows if row["stage"] == 1)
 
@@ -473,7 +478,7 @@ def test_first_input_slew_just_past(tt, share):
     chains = a21oi_chains(tt)
     values = a21oi_values(chains, tt, {0: (30e-12, 30e-12), 1: (20e-12, 20e-12)}, share)
     with pytest.raises(ChainError, match=r"case/deck.sp: chain s0f2 takes .* not the imposed 40.00 ps"):
-        chain.measured_stages(chains, values, {POINT.id: Path("case/deck.sp")})
+        chain.measured_stages(chains, a21oi_runs(values))
 
 
 @pytest.mark.parametrize("state_0, state_1, slow", [
@@ -483,7 +488,7 @@ def test_first_input_slew_just_past(tt, share):
 def test_slowest_side_state_is_kept(tt, state_0, state_1, slow):
     chains = a21oi_chains(tt)
     values = a21oi_values(chains, tt, {0: state_0, 1: state_1})
-    rows = chain.measured_stages(chains, values, {POINT.id: Path("case/deck.sp")})
+    rows = chain.measured_stages(chains, a21oi_runs(values))
     assert len(rows) == 4
     for row in rows:
         column = 0 if row["source"] == "rise" else 1
@@ -542,7 +547,7 @@ def test_latch_chain_is_written_without_sta_paths(tmp_path, tt):
                              LATCH_ARC, [1], 2, [SLEW], "* header", 0.0, model_line("tt"))
     assert prepared.sta.decks == {}
     assert not list((tmp_path / "sta").glob("path_*"))
-    assert prepared.job.bodies["f1"].startswith("* chain f1, written by iffy-effort")
+    assert prepared.jobs[0].bodies["f1"].startswith("* chain f1, written by iffy-effort")
     assert len(prepared.sta.dcalc) == 4
 
 
@@ -595,8 +600,9 @@ def test_inv_1_chains_end_to_end(tmp_path, tt):
               + "\n" + benches.include(tmp_path / "cells.spice", tmp_path / "run"))
     prepared = chain.prepare("inv_1/A-Y.chain", tmp_path, kit.liberty_path("tt"), tt, view_of("tt", INV_1), subckt,
                              INV_ARC, [1, 2], 3, [SLEW], header, 0.0, model_line("tt"))
-    run = benches.run_settled([prepared.job], None, 1)[0]
-    rows = chain.measured_stages(prepared, run.values, run.decks)
+    runs = benches.run_settled(prepared.jobs, None, 1)
+    assert [job.folder.name for job in prepared.jobs] == ["run_f1", "run_f2"]
+    rows = chain.measured_stages(prepared, runs)
     assert len(rows) == 2 * 3 * 2
 
     assert all(row["delay"] > 0 for row in rows)
@@ -608,8 +614,41 @@ def test_inv_1_chains_end_to_end(tmp_path, tt):
             assert all(row["edge"] != row["edge_in"] for row in stages)
             assert all(after["edge_in"] == before["edge"] for before, after in zip(stages, stages[1:]))
             assert stages[0]["t_in"] == SLEW
-            measured = run.values["t0"][f"if{fanout}_0_{'1' if source == 'rise' else '2'}"] / tt.slew_derate
+            measured = runs[fanout - 1].values["t0"][f"if{fanout}_0_{'1' if source == 'rise' else '2'}"] / tt.slew_derate
             assert measured == approx(SLEW, rel=chain.IMPOSED_SHARE)
 
     middle = {(row["fanout"], row["source"]): row["delay"] for row in rows if row["stage"] == 1}
     assert middle[(2, "rise")] > middle[(1, "rise")] and middle[(2, "fall")] > middle[(1, "fall")]
+
+
+# ----------------------------------------------------------------------
+# Step and window of a fanout's deck
+# ----------------------------------------------------------------------
+def steady_for_step(step: float, fanout: int, tt) -> float:
+    """The steady slew that gives a chain deck exactly this step before its limits."""
+    scale = min(benches.ramp_scale(tt, "rise"), benches.ramp_scale(tt, "fall"))
+    return step * 20 / scale / (chain.FASTEST_SHARE * fanout / 8)
+
+
+@pytest.mark.parametrize("share, expected", [(0.999, chain.CHAIN_STEP), (1.001, 1.001 * chain.CHAIN_STEP)])
+def test_chain_step_just_above_and_below_its_floor(tt, share, expected):
+    steady = steady_for_step(chain.CHAIN_STEP * share, 8, tt)
+    assert chain.chain_step(steady, 8, tt) == approx(expected)
+
+
+@pytest.mark.parametrize("share, expected", [(0.999, 0.999), (1.001, 1.0)])
+def test_chain_step_just_below_and_above_its_ceiling(tt, share, expected):
+    steady = steady_for_step(chain.CHAIN_STEP_CEILING * share, 8, tt)
+    assert chain.chain_step(steady, 8, tt) == approx(expected * chain.CHAIN_STEP_CEILING)
+
+
+def test_chain_step_grows_with_fanout(tt):
+    steady = steady_for_step(4e-12, 8, tt)
+    assert chain.chain_step(steady, 4, tt) == approx(chain.CHAIN_STEP)
+    assert chain.chain_step(steady, 8, tt) == approx(4e-12)
+
+
+def test_window_share_of_fanouts():
+    assert chain.window_share(8) == 1.0
+    assert chain.window_share(1) == approx(2 / 9)
+    assert chain.window_share(4) < chain.window_share(5)

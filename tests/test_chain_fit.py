@@ -86,8 +86,13 @@ def test_inside_axis_fails_just_outside(slew):
 MEASURE = re.compile(r"^iffy (\S+) (\S+) (\S+)$", re.MULTILINE)
 
 
+def read_log(fitted, key: str) -> dict[tuple[str, str], float]:
+    text = (fitted.build / "cache" / f"{key}.out").read_text()
+    return {(point, name): float(value) for point, name, value in MEASURE.findall(text)}
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_fanouts_share_one_deck(fitted, cell):
+def test_every_fanout_has_a_deck_of_its_own(fitted, cell):
     rows = chain_rows(fitted, cell)
     lumped = {row["deck"] for row in fitted.rows[cell] if row["context"] == "lumped"}
     groups: dict[tuple, list[dict]] = defaultdict(list)
@@ -98,26 +103,27 @@ def test_fanouts_share_one_deck(fitted, cell):
     for (arc_name, slew), group in groups.items():
         assert {int(row["h"]) for row in group} == FANOUTS, f"{cell} {slew / PS:.2f} ps"
         keys = {row["deck"] for row in group}
-        assert len(keys) == 1, f"{cell} {arc_name} at {slew / PS:.2f} ps comes from {len(keys)} decks"
+        assert len(keys) == len(FANOUTS), f"{cell} {arc_name} at {slew / PS:.2f} ps: fanouts share a deck"
         assert not keys & lumped
 
-    # the cached log of that deck gives every fanout's first-stage delay
+    # the cached log of each deck gives its own fanout's first-stage delays and no other
     sense = fitted.arc(cell)["sense"]
     slews = flow.chain_slews(knots_of(fitted, cell, "A-Y"))
-    logs = {}
+    logs: dict[str, dict] = {}
     for (arc_name, slew), group in groups.items():
-        key = group[0]["deck"]
-        if key not in logs:
-            logs[key] = {(point, name): float(value)
-                         for point, name, value in MEASURE.findall((fitted.build / "cache" / f"{key}.out").read_text())}
         index = [k for k, imposed in enumerate(slews) if abs(imposed - slew) <= TOLERANCE * imposed]
         assert len(index) == 1
         for row in group:
+            if row["deck"] not in logs:
+                logs[row["deck"]] = read_log(fitted, row["deck"])
+            log = logs[row["deck"]]
             order = "1" if first_edge(sense, row["edge"]) == "rise" else "2"
-            assert logs[key][(f"t{index[0]}", f"df{int(row['h'])}_0_{order}")] == row["delay"]
+            assert log[(f"t{index[0]}", f"df{int(row['h'])}_0_{order}")] == row["delay"]
+            assert {name[2] for _, name in log if name.startswith("df")} == {str(int(row["h"]))}
 
     # later stages come from the same decks
-    assert {row["deck"] for row in rows if row["stage"] > 0} <= {group[0]["deck"] for group in groups.values()}
+    assert {row["deck"] for row in rows if row["stage"] > 0} <= {row["deck"] for group in groups.values()
+                                                                 for row in group}
 
 
 # ----------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import heldout, kit
+from iffy_effort import extract, heldout, kit
 from iffy_effort.heldout import HeldoutError
 from conftest import iffy
 
@@ -76,7 +76,7 @@ def long_pullup(text: str) -> str:
     lines = []
     for line in text.splitlines(keepends=True):
         if "pfet" in line:
-            line = re.sub(r"\bl=150000u\b", "l=300000u", line)
+            line = re.sub(r"\bl=0\.15$", "l=0.3", line.rstrip("\n")) + "\n"
         lines.append(line)
     return "".join(lines)
 
@@ -86,9 +86,10 @@ def heldout_runs(fitted, tmp_path_factory):
     # Both netlists are simulated at once, one ngspice each.
     folder = tmp_path_factory.mktemp("signoff")
     header = signoff_header(folder / "header.spice")
-    kit_text = kit.subckt(INV_1).text
-    netlists = {"kit": kit_text, "long_pullup": long_pullup(kit_text)}
-    assert netlists["long_pullup"] != kit_text
+    # signoff supplies its own C-only extraction, which equals the project's
+    extracted = extract.extract(INV_1, fitted.build).path.read_text()
+    netlists = {"extracted": extracted, "long_pullup": long_pullup(extracted)}
+    assert netlists["long_pullup"].count("l=0.3\n") == 1
 
     runs = {}
     for name, text in netlists.items():
@@ -113,8 +114,8 @@ def worst_of(stdout: str) -> float:
     return float(found.group(1))
 
 
-def test_heldout_kit_netlist(heldout_runs):
-    code, stdout, stderr = heldout_runs["kit"]
+def test_heldout_extracted_netlist(heldout_runs):
+    code, stdout, stderr = heldout_runs["extracted"]
     assert code == 0, stderr
     assert 0 < worst_of(stdout) <= 1
 
@@ -129,7 +130,7 @@ CHAIN_LINE = re.compile(r"# A-Y chain (rise|fall) (delay|slew): worst ([0-9.]+) 
                         r"at slew ([0-9.]+) ps and fanout ([0-9]+)")
 
 
-@pytest.mark.parametrize("netlist", ["kit", "long_pullup"])
+@pytest.mark.parametrize("netlist", ["extracted", "long_pullup"])
 def test_heldout_chain_lines(heldout_runs, netlist):
     code, stdout, stderr = heldout_runs[netlist]
     assert code == 0, stderr
@@ -165,3 +166,17 @@ def test_heldout_cell_without_arcs_fails(tmp_path, monkeypatch):
     run = iffy("--build", str(build), "heldout", "--cell", INV_1, env=env)
     assert run.returncode == 1
     assert "worst =" not in run.stdout
+
+
+# ----------------------------------------------------------------------
+# Chain slews of the held-out bench
+# ----------------------------------------------------------------------
+def test_chain_heldout_slews():
+    knots = [5e-12, 10e-12, 20e-12]
+    slews = heldout.chain_heldout_slews(knots)
+    middle = [pytest.approx(5e-12 * 2 ** 0.5, rel=1e-9), pytest.approx(10e-12 * 2 ** 0.5, rel=1e-9)]
+    assert sorted(slews) == list(range(1, 9))
+    for fanout in (1, 2, 4, 8):
+        assert slews[fanout] == middle
+    for fanout in (3, 5, 6, 7):
+        assert len(slews[fanout]) == 5 and slews[fanout][0] == 5e-12 and slews[fanout][-1] == 20e-12

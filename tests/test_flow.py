@@ -166,3 +166,42 @@ def test_emit_leaves_the_latch_out(tmp_path, fitted):
     for group in LATCH_MISSING:
         assert group in line[0]
     assert not any(item.startswith(f"{INV_1}/") for item in left_out)
+
+
+# ----------------------------------------------------------------------
+# Chain decks per fanout
+# ----------------------------------------------------------------------
+class Jobs:
+    def __init__(self, count):
+        self.jobs = list(range(count))
+
+
+def test_split_runs_groups_by_arc():
+    assert flow.split_runs([Jobs(2), Jobs(3)], list("abcde")) == [["a", "b"], ["c", "d", "e"]]
+
+
+@pytest.mark.parametrize("runs, message", [(list("abcdef"), "1 chain runs belong to no arc"),
+                                           (list("abcd"), "3 chain decks of an arc but only 2 runs left")])
+def test_split_runs_count_mismatch_fails(runs, message):
+    with pytest.raises(FlowError, match=message):
+        flow.split_runs([Jobs(2), Jobs(3)], runs)
+
+
+def test_emit_refuses_mixed_netlist_kinds(tmp_path, fitted):
+    data = json.loads((fitted.build / "fit" / "tt" / "model.json").read_text())
+    first = next(iter(data["cells"]))
+    data["cells"][first]["netlist"]["kind"] = "plain"
+    (tmp_path / "fit" / "tt").mkdir(parents=True)
+    (tmp_path / "fit" / "tt" / "model.json").write_text(json.dumps(data))
+    with pytest.raises(EmitError, match="mixes netlist kinds"):
+        emit.emit(tmp_path, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+
+
+def test_unknown_netlist_kind_fails(tmp_path):
+    with pytest.raises(FlowError, match="netlist kind 'schematic'"):
+        flow.netlist("inv_1", tmp_path, None, "schematic")
+
+
+def test_committed_fits_refuse_plain_netlists(tmp_path):
+    with pytest.raises(FlowError, match="committed fits are of the extracted netlists"):
+        flow.characterise([flow.REFERENCE_CELL], ["tt"], tmp_path, 1, None, "plain", ["lpflow_clkbufkapwr_2"])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from iffy_effort import benches, kit, spice
+from iffy_effort import benches, extract, flow, kit, spice
 from iffy_effort.fit import Effort, Model
 from iffy_effort.spice import Deck
 from conftest import approx
@@ -104,12 +104,9 @@ def test_slew_effort_by_hand(fitted, cell, edge):
     assert printed(fitted, cell, edge, "slew")["g"] == approx(entry["g"], abs=ROUNDING)
 
 
-MISSED = pytest.mark.xfail(strict=True, reason="listed miss: project:test:slew-p-two-point on signoff/pending")
-
-
 @pytest.mark.parametrize("cell, edge", [
     (INV_1, "rise"),
-    pytest.param(INV_1, "fall", marks=MISSED),
+    (INV_1, "fall"),
     (CLKINV, "rise"),
     (CLKINV, "fall"),
 ])
@@ -139,10 +136,10 @@ def textbook_by_algebra(fitted, cell: str, edge: str, quantity: str) -> np.ndarr
 @pytest.mark.parametrize("cell", [INV_1, CLKINV])
 @pytest.mark.parametrize("edge", EDGES)
 def test_slew_parasitic_by_algebra(fitted, cell, edge):
-    # Slew p is within its own standard error of zero, and the textbook form
-    # misses single points by more than tau p, so no pair of measured points
-    # can fix it.  The fit is linear in its terms, so the same weighted least
-    # squares is solved here by linear algebra from the measured rows.
+    # The textbook form misses single points by more than tau p, so no pair
+    # of measured points pins slew p down exactly. The fit is linear in its
+    # terms, so the same weighted least squares is solved here by linear
+    # algebra from the measured rows.
     entry = fitted.arc(cell)["edges"][edge]["slew"]
     tau_g, tau_p, _, _ = textbook_by_algebra(fitted, cell, edge, "slew")
     assert entry["p"] * fitted.model["tau"] / PS == approx(tau_p, rel=1e-3)
@@ -290,7 +287,7 @@ AC_FREQUENCY = 1e6
 
 def test_cin_against_small_signal(fitted, tmp_path):
     conventions = kit.read_conventions("tt")
-    subckt = kit.subckt(INV_1)
+    subckt = kit.subckt(INV_1, path=extract.extract(INV_1, fitted.build).path)
     assert subckt.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     folder = tmp_path / "ac"
     folder.mkdir()
@@ -316,3 +313,27 @@ def test_cin_range_and_gate_area(fitted):
     assert 1.5 * FF < inv_1 < 3 * FF
     # gate width 3 x 1.0 + 2 x 0.42 um against 1.0 + 0.65 um
     assert clkinv > 1.8 * inv_1
+
+
+# ----------------------------------------------------------------------
+# Extraction against the plain netlist
+# ----------------------------------------------------------------------
+def test_extracted_pin_capacitance_by_hand(fitted, tmp_path):
+    # The capacitors on A add their value to its charge over swing, and the
+    # one from A to Y twice, because Y swings the other way.
+    text = extract.extract(INV_1, fitted.build).path.read_text()
+    added = 0.0
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, a, b, value = line.split()
+            if "A" in (a, b):
+                added += (2 if {a, b} == {"A", "Y"} else 1) * float(value.rstrip("f")) * FF
+    assert added == approx(0.3667 * FF, rel=1e-3)
+
+    conventions = kit.read_conventions("tt")
+    setups = flow.setup_cells("tt", [INV_1], tmp_path, None, "plain")
+    header = benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+    plain = flow.probe("tt", conventions, setups, header, tmp_path, 1)[0][INV_1]["A"]
+    extracted = fitted.model["cells"][INV_1]["cin"]["A"]
+    assert extracted - plain == approx(added, rel=0.10), (
+        f"extraction adds {(extracted - plain) / FF:.3f} fF to A against a hand sum of {added / FF:.3f} fF")

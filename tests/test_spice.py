@@ -95,15 +95,27 @@ def test_aborted_transient_fails_with_its_own_line():
     assert "Timestep too small; time = 4.63027e-09" in message
     assert 'trouble with node "xdut0.a_27_47#"' in message
     assert "tran simulation(s) aborted" in message
-    assert "after the results of point p120" in message
     assert "truncated" not in message and "missing" not in message
+
+
+def test_aborted_transient_of_a_may_fail_deck_is_kept_for_the_caller():
+    # the abort lines come last, from stderr
+    log = (GOOD_LOG.replace("iffy p1 d0_fall 2.5E-11\n", "iffy p1 d0_fall \n")
+           + "doAnalyses: TRAN:  Timestep too small; time = 2.36e-09\ntran simulation(s) aborted\n")
+    deck = log_deck()
+    deck.may_fail = True
+    values, failed = spice.parse_log(log, deck, "case")
+    assert failed == {"p1": {"d0_fall": ""}}
+    assert spice.aborted(log) == "doAnalyses: TRAN:  Timestep too small; time = 2.36e-09; tran simulation(s) aborted"
+    deck.may_fail = False
+    with pytest.raises(SpiceError, match=r"time = 2.36e-09; tran simulation\(s\) aborted \(measures failed at p1\)"):
+        spice.parse_log(log, deck, "case")
 
 
 def test_aborted_transient_before_done_line():
     # ngspice goes on to the next point and the done line after an abort
     log = GOOD_LOG.replace("iffy p1 d0_fall 2.5E-11\n", "\ntran simulation(s) aborted\n")
-    with pytest.raises(SpiceError, match=r"stopped a transient: tran simulation\(s\) aborted after the results "
-                                         r"of point p0"):
+    with pytest.raises(SpiceError, match=r"stopped a transient: tran simulation\(s\) aborted$"):
         spice.parse_log(log, log_deck(), "case")
 
 

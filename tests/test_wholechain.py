@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import emit, kit, wholechain
+from iffy_effort import emit, extract, kit, wholechain
 from iffy_effort.fit import FitError, Model
 from iffy_effort.wholechain import WholeChainError
 from conftest import approx, iffy
@@ -311,8 +311,9 @@ def whole_runs(fitted, library, tmp_path_factory):
                       ".option seed=1\n"
                       ".temp 25\n"
                       ".param vdd=1.8\n")
+    # signoff supplies its own C-only extraction, which equals the project's
     netlist = folder / "cells.spice"
-    netlist.write_text(kit.subckt(INV_1).text)
+    netlist.write_text(extract.extract(INV_1, fitted.build).path.read_text())
     quiet = {name: value for name, value in os.environ.items() if name not in SIGNOFF}
     env = {**quiet, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt"}
@@ -343,7 +344,7 @@ def worst_of(stdout: str) -> float:
 
 
 @pytest.mark.parametrize("against", AGAINST)
-def test_whole_chain_kit_netlist(fitted, whole_runs, against):
+def test_whole_chain_extracted_netlist(fitted, whole_runs, against):
     code, stdout, stderr = whole_runs[against]
     assert code == 0, stderr
     rows = bench_rows(stdout, against)

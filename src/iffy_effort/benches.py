@@ -121,17 +121,18 @@ def edge_length(conventions: Conventions, edge: str) -> float:
     return edge_offsets(conventions, edge)[-1][0]
 
 
-def source_pwl(conventions: Conventions, vin: float, start: float) -> str:
-    """PWL of one rising and one falling edge, timed by iffy_slew and iffy_wait."""
+def source_values(conventions: Conventions, vin: float, start: float, slew: float, wait: float) -> str:
+    """Time and value pairs of one rising and one falling edge, for a pwl source or its alter."""
     rise = edge_offsets(conventions, "rise")
     fall = edge_offsets(conventions, "fall")
-    turn = f"{spice_number(start)}+iffy_slew*{spice_number(rise[-1][0])}+iffy_wait"
-    words = ["0 0"]
-    words += [f"{{{spice_number(start)}+iffy_slew*{spice_number(offset)}}} {spice_number(share * vin)}"
-              for offset, share in rise]
-    words += [f"{{{turn}+iffy_slew*{spice_number(offset)}}} {spice_number((1 - share) * vin)}"
-              for offset, share in fall]
-    return "pwl(" + " ".join(words) + ")"
+    turn = start + slew * rise[-1][0] + wait
+    pairs = [(0.0, 0.0)]
+    pairs += [(start + slew * offset, share * vin) for offset, share in rise]
+    pairs += [(turn + slew * offset, (1 - share) * vin) for offset, share in fall]
+    for (t0, _), (t1, _) in zip(pairs, pairs[1:]):
+        if not t1 > t0:
+            raise BenchError(f"driver edges of slew {slew:g} s do not rise in time ({t0:g} then {t1:g} s)")
+    return " ".join(f"{time:.9g} {spice_number(value)}" for time, value in pairs)
 
 
 def pin_voltage(view: CellView, conventions: Conventions, pg_name: str) -> float:
@@ -215,6 +216,7 @@ class Point:
     load: float         # output capacitance (F)
     step: float | None = None
     window: float = 1.0  # multiple of the estimated settling window
+    halvings: int = 0    # times the step was halved after ngspice gave up the transient
 
 
 @dataclass
@@ -250,12 +252,19 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     length_fall = edge_length(conventions, "fall")
     states = arc.side_states or [{}]
 
+    if not points:
+        raise BenchError(f"{name}: a lumped deck needs at least one point")
+
+    def pwl(point: Point) -> str:
+        return source_values(conventions, vin, START, point.slew,
+                             settle_wait(point, conventions, out_slew, settle_factor))
+
     # cells
     duts = []
     for index, side in enumerate(states):
         nets = {arc.related: "rel", arc.output: f"out{index}"}
         duts.append(render(parts["dut"], {
-            "STATE": index, "CELL": view.name,
+            "STATE": index, "CELL": view.name, "LOAD": points[0].load,
             "CONNECTIONS": connections(subckt, view, nets, side, f"open{index}")}))
 
     # points
@@ -286,13 +295,15 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
             names += [f"d{index}_{edge1}", f"s{index}_{edge1}", f"v{index}_1",
                       f"d{index}_{edge2}", f"s{index}_{edge2}", f"v{index}_2"]
         measures[point.id] = names
+        loads = [render(parts["load"], {"STATE": index, "LOAD": point.load}).rstrip("\n")
+                 for index in range(len(states))]
         blocks.append(render(parts["point"], {
-            "SLEW": point.slew, "LOAD": point.load, "WAIT": wait, "STEP": step, "STOP": stop,
+            "SOURCE": pwl(point), "LOADS": "\n".join(loads), "STEP": step, "STOP": stop,
             "MEASURES": "\n".join(lines)}).rstrip("\n"))
 
     text = render(parts["deck"], {
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner,
-        "HEADER": header, "SOURCE": source_pwl(conventions, vin, START),
+        "HEADER": header, "SOURCE": pwl(points[0]),
         "RAILS": rails(view, conventions),
         "DUTS": "\n".join(d.rstrip("\n") for d in duts), "POINTS": "\n".join(blocks)})
     return Deck(name=name, text=text, measures=measures, folder=folder)
@@ -360,6 +371,7 @@ def unsettled(got: dict[str, float], point: Point, sense: str, states: int, vout
 # window doubled, because the window is only an estimate from the expected
 # output slew. A job gives its points, decks, level measures and windows.
 SETTLE_RETRIES = 3
+STEP_RETRIES = 2
 
 
 def retry_folder(folder: Path, attempt: int) -> Path:
@@ -410,7 +422,7 @@ class SettledRun:
 def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[SettledRun]:
     runs = [SettledRun({}, {}, {}) for _ in jobs]
     waiting = [list(job.points) for job in jobs]
-    for attempt in range(SETTLE_RETRIES + 1):
+    for attempt in range(SETTLE_RETRIES + STEP_RETRIES + 1):
         active = [index for index, points in enumerate(waiting) if points]
         if not active:
             break
@@ -418,10 +430,25 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
         for index, deck, result in zip(active, decks, spice.run_all(decks, cache, workers)):
             job = jobs[index]
             where = deck.folder / "deck.sp"
+            if result.aborted and not any(result.failed.get(point.id) for point in waiting[index]):
+                raise BenchError(f"{where}: ngspice stopped a transient, and no point's measures show which: "
+                                 f"{result.aborted}")
             again = []
             for point in waiting[index]:
                 got = result.values.get(point.id, {})
                 failed = result.failed.get(point.id, {})
+
+                # ngspice gives up a transient now and then where a step lands next
+                # to a source breakpoint (timestep too small), and the same point
+                # runs through at a smaller step limit.
+                if result.aborted and failed:
+                    if point.halvings == STEP_RETRIES:
+                        raise BenchError(f"{where}: ngspice stopped a transient: {result.aborted} "
+                                         f"(point {point.id}, after {STEP_RETRIES} halvings of its step)")
+                    step = point.step or step_for(point.slew, job.conventions)
+                    again.append(Point(point.id, point.slew, point.load, step / 2, point.window,
+                                       point.halvings + 1))
+                    continue
                 for name in job.levels(point):
                     if name in failed:
                         raise BenchError(spice.measure_failure(str(where), point.id, name, failed[name]))
@@ -436,12 +463,15 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                     runs[index].values[point.id] = got
                     runs[index].keys[point.id] = result.key
                     runs[index].decks[point.id] = where
-                elif attempt == SETTLE_RETRIES:
+                elif point.window >= 2 ** SETTLE_RETRIES:
                     raise BenchError(f"{where}: {problem} after {SETTLE_RETRIES} doublings of its window "
                                      f"(last window {job.wait(point) * 1e9:.3f} ns)")
                 else:
-                    again.append(Point(point.id, point.slew, point.load, point.step, point.window * 2))
+                    again.append(Point(point.id, point.slew, point.load, point.step, point.window * 2,
+                                       point.halvings))
             waiting[index] = again
+    if any(waiting):
+        raise BenchError("points still wait after every retry")
     return runs
 
 

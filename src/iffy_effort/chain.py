@@ -376,12 +376,17 @@ def own_body(chain: ChainSpec, view: CellView, subckt: kit.Subckt, conventions: 
 
 def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView, chains: list[ChainSpec],
                bodies: dict[str, str], points: list[Point], header: str, wait_of) -> Deck:
+    if not points:
+        raise ChainError(f"{name}: a chain deck needs at least one point")
     parts = benches.template("chain.sp")
     arc = chains[0].arc
     vin = benches.swing(view, conventions, arc.related)
     vout = benches.swing(view, conventions, arc.output)
-    pwl = benches.source_pwl(conventions, vin, benches.START)
-    sources = [benches.render(parts["source"], {"PORT": chain.port_in, "SOURCE": pwl}).rstrip("\n")
+
+    def pwl(point: Point) -> str:
+        return benches.source_values(conventions, vin, benches.START, point.slew, wait_of(point))
+
+    sources = [benches.render(parts["source"], {"PORT": chain.port_in, "VALUES": pwl(points[0])}).rstrip("\n")
                for chain in chains]
 
     blocks = []
@@ -412,13 +417,15 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
                     names += [f"{kind}{ident}_{order}" for kind in "diov"]
         measures[point.id] = names
         step = point.step or benches.step_for(point.slew, conventions)
+        alters = [benches.render(parts["alter"], {"PORT": chain.port_in, "VALUES": pwl(point)}).rstrip("\n")
+                  for chain in chains]
         blocks.append(benches.render(parts["point"], {
-            "SLEW": point.slew, "WAIT": wait, "STEP": step, "STOP": settle + 5e-12,
+            "ALTERS": "\n".join(alters), "STEP": step, "STOP": settle + 5e-12,
             "MEASURES": "\n".join(lines)}).rstrip("\n"))
 
     text = benches.render(parts["deck"], {
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": conventions.corner,
-        "FANOUTS": " ".join(str(chain.fanout) for chain in chains), "STAGES": chains[0].stages,
+        "FANOUTS": " ".join(dict.fromkeys(str(chain.fanout) for chain in chains)), "STAGES": chains[0].stages,
         "HEADER": header, "SOURCES": "\n".join(sources),
         "CHAINS": "\n".join(bodies[chain.prefix].rstrip("\n") for chain in chains),
         "POINTS": "\n".join(blocks)})
@@ -499,72 +506,118 @@ def model_line(corner_section: str, model_lib: Path) -> str:
 # ----------------------------------------------------------------------
 IMPOSED_SHARE = 0.01    # the first stage's measured input slew against the ramp
 
-# Chain decks run at a 2 ps step limit whatever the imposed slew, because the
-# later stages' edges are slow. Measured on lpflow_clkinvkapwr_2 at tt with 5
-# and 10 ps inputs, every stage delay and slew moved by 0.08 ps at most from a
-# 0.25 ps limit while the deck ran 3.2 times faster. The quarter-step point
-# checks it on every deck that asks for it.
+# Chain decks run at a step limit of 2 ps or more, because the later stages'
+# edges are slow. Measured on lpflow_clkinvkapwr_2 at tt with 5 and 10 ps
+# inputs, every stage delay and slew moved by 0.08 ps at most from a 0.25 ps
+# limit while the deck ran 3.2 times faster. A deck whose stages are slower
+# still gets a twentieth of the ramp of its fastest expected stage edge, up to
+# 5 ps. At 10 ps the first stage slew of lpflow_isobufsrc_4 SLEEP to X at
+# fanout 8 moved 0.48 ps at a quarter step on the kit's plain netlist, past a
+# tenth of the bound. The quarter-step points of the first and last fanout
+# check both ends.
 CHAIN_STEP = 2e-12
+CHAIN_STEP_CEILING = 5e-12
+FASTEST_SHARE = 0.3     # fastest stage edge at a fanout, against steady slew x fanout / 8
 STEP_CHECK = "step_quarter"
+
+
+def chain_step(steady: float, fanout: int, conventions: Conventions) -> float:
+    fastest = FASTEST_SHARE * steady * fanout / 8
+    ramp = fastest * min(benches.ramp_scale(conventions, "rise"), benches.ramp_scale(conventions, "fall"))
+    return min(CHAIN_STEP_CEILING, max(CHAIN_STEP, ramp / 20))
+
+
+def window_share(fanout: int) -> float:
+    """Settling window of a fanout against that of fanout 8."""
+    return (fanout + 1) / 9
 
 
 @dataclass
 class ArcChains:
-    job: ChainJob
+    jobs: list[ChainJob]        # one deck per fanout, every side state in it
     sta: StaRun
 
     @property
+    def specs(self) -> list[ChainSpec]:
+        return [spec for job in self.jobs for spec in job.chains]
+
+    @property
     def step_check(self) -> bool:
-        return any(point.id == STEP_CHECK for point in self.job.points)
+        return any(point.id == STEP_CHECK for job in self.jobs for point in job.points)
 
 
+# The chains of every fanout once shared one deck, so that the models were
+# loaded once. Measured on lpflow_clkinvkapwr_8 at tt with one 40 ps point,
+# that deck took 192 s (30 s of subcircuit expansion alone) against 5.1 s
+# for the fanout-1 chain and 15.6 s for the fanout-8 chain on their own, so
+# every fanout has a deck of its own.
 def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, view: CellView,
-            subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int, slews: list[float],
-            header: str, window: float, model: str, step_check: bool = False) -> ArcChains:
+            subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int,
+            slews: list[float] | dict[int, list[float]], header: str, window: float, model: str,
+            step_check: bool = False, steady: float = 0.0) -> ArcChains:
+    """Chains of one arc; slews is one list for every fanout or a list per fanout. window is the
+    settling window of a fanout-8 chain, and steady the cell's steady fanout-8 slew."""
+    per_fanout = slews if isinstance(slews, dict) else {fanout: list(slews) for fanout in fanouts}
+    if sorted(per_fanout) != sorted(fanouts) or not all(per_fanout.values()):
+        raise ChainError(f"{name}: slews are given for fanouts {sorted(per_fanout)}, not {sorted(fanouts)}")
+    every = sorted({slew for values in per_fanout.values() for slew in values})
+    ident = {slew: f"t{index}" for index, slew in enumerate(every)}
+
     specs = chain_specs(arc, fanouts, stages)
     own = view.latch is not None
-    sta = run_sta(folder / "sta", liberty, view, subckt, specs, slews, conventions, model, paths=not own)
+    sta = run_sta(folder / "sta", liberty, view, subckt, specs, every, conventions, model, paths=not own)
     if own:
         bodies = {spec.prefix: own_body(spec, view, subckt, conventions) for spec in specs}
     else:
         bodies = {spec.prefix: finish(sta.decks[spec.prefix], spec, view, conventions,
                                       str(folder / "sta" / f"path_{spec.prefix}_1.sp")) for spec in specs}
-    points = [Point(f"t{index}", slew, 0.0, CHAIN_STEP) for index, slew in enumerate(slews)]
-    if step_check:
-        points.append(Point(STEP_CHECK, slews[0], 0.0, CHAIN_STEP / 4))
-    job = ChainJob(name, folder / "run", conventions, view, specs, bodies, points, header, window)
-    return ArcChains(job, sta)
+    jobs = []
+    for fanout in fanouts:
+        mine = [spec for spec in specs if spec.fanout == fanout]
+        step = chain_step(steady, fanout, conventions)
+        points = [Point(ident[slew], slew, 0.0, step) for slew in sorted(per_fanout[fanout])]
+        if step_check and fanout in (fanouts[0], fanouts[-1]):
+            points.append(Point(STEP_CHECK, points[0].slew, 0.0, step / 4))
+        jobs.append(ChainJob(f"{name}/f{fanout}", folder / f"run_f{fanout}", conventions, view, mine,
+                             {spec.prefix: bodies[spec.prefix] for spec in mine}, points, header,
+                             window * window_share(fanout)))
+    return ArcChains(jobs, sta)
 
 
-def measured_stages(chains: ArcChains, values: dict[str, dict[str, float]], where: dict[str, Path],
-                    check: bool = False) -> list[dict]:
+def measured_stages(chains: ArcChains, runs: list, check: bool = False) -> list[dict]:
     """Stage rows of every point, the slowest side state kept where an arc has several.
-    With check, the rows of the first point and of its quarter-step rerun."""
-    job = chains.job
+    runs holds the settled run of every job. With check, the rows of the first
+    point and of its quarter-step rerun."""
+    if len(runs) != len(chains.jobs):
+        raise ChainError(f"{len(runs)} runs for {len(chains.jobs)} chain decks")
     best: dict[tuple, dict] = {}
-    if check:
-        points = [job.points[0]] + [point for point in job.points if point.id == STEP_CHECK]
-    else:
-        points = [point for point in job.points if point.id != STEP_CHECK]
-    for point in points:
-        for spec in job.chains:
-            for row in stage_values(values, point, spec, job.conventions):
-                if row["stage"] == 0:
-                    measured = row["t_in"]
-                    if abs(measured - point.slew) > IMPOSED_SHARE * point.slew:
-                        raise ChainError(f"{where[point.id]}: chain {spec.prefix} takes "
-                                         f"{measured * 1e12:.2f} ps at its first input, not the imposed "
-                                         f"{point.slew * 1e12:.2f} ps")
-                    row["t_in"] = point.slew
-                row.update(point=point.id, imposed=point.slew, state=spec.state)
-                key = (point.id, spec.fanout, row["stage"], row["source"])
-                if key not in best or row["delay"] > best[key]["delay"]:
-                    best[key] = row
+    for job, run in zip(chains.jobs, runs):
+        if check:
+            points = [job.points[0]] + [point for point in job.points if point.id == STEP_CHECK]
+            if len(points) == 1:
+                continue
+        else:
+            points = [point for point in job.points if point.id != STEP_CHECK]
+        for point in points:
+            for spec in job.chains:
+                for row in stage_values(run.values, point, spec, job.conventions):
+                    if row["stage"] == 0:
+                        measured = row["t_in"]
+                        if abs(measured - point.slew) > IMPOSED_SHARE * point.slew:
+                            raise ChainError(f"{run.decks[point.id]}: chain {spec.prefix} takes "
+                                             f"{measured * 1e12:.2f} ps at its first input, not the imposed "
+                                             f"{point.slew * 1e12:.2f} ps")
+                        row["t_in"] = point.slew
+                    row.update(point=point.id, imposed=point.slew, state=spec.state,
+                               deck=run.keys[point.id], where=str(run.decks[point.id]))
+                    key = (point.id, spec.fanout, row["stage"], row["source"])
+                    if key not in best or row["delay"] > best[key]["delay"]:
+                        best[key] = row
     return list(best.values())
 
 
 def dcalc_rows(chains: ArcChains) -> list[dict]:
-    stages = {spec.stage(k): (spec, k) for spec in chains.job.chains for k in range(spec.stages)}
+    stages = {spec.stage(k): (spec, k) for spec in chains.specs for k in range(spec.stages)}
     rows = []
     for row in chains.sta.dcalc:
         if row["instance"] not in stages:

@@ -8,11 +8,13 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import benches, chain, emit, fit, flow, heldout, kit, liberty, logic, measure, spice, wholechain
+from . import (benches, chain, coefficients, emit, extract, fit, flow, heldout, kit, liberty, logic, measure, spice,
+               wholechain)
 
-ERRORS = (benches.BenchError, chain.ChainError, emit.EmitError, fit.FitError, flow.FlowError,
-          heldout.HeldoutError, kit.KitError, liberty.LibertyError, logic.LogicError, measure.MeasureError,
-          spice.SpiceError, wholechain.WholeChainError)
+ERRORS = (benches.BenchError, chain.ChainError, coefficients.CoefficientError, emit.EmitError,
+          extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, kit.KitError,
+          liberty.LibertyError, logic.LogicError, measure.MeasureError, spice.SpiceError,
+          wholechain.WholeChainError)
 NOT_BUILT = ("compare", "findings")
 
 
@@ -26,6 +28,15 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--cells", type=Path, required=True, help="file with one cell per line")
     command.add_argument("--corners", default="tt", help="comma-separated corners (tt, ss, ff)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    command.add_argument("--netlists", choices=flow.NETLISTS, default="extracted",
+                         help="C-only extraction of the kit's layout (default), or the kit's plain netlists")
+    command.add_argument("--committed", type=Path, default=None,
+                         help="file of cells written from their committed fits instead of characterised")
+
+    command = commands.add_parser("coefficients", help="characterise cells and commit their fits")
+    command.add_argument("--cells", type=Path, required=True)
+    command.add_argument("--corners", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
 
     command = commands.add_parser("emit-lib", help="write the Liberty of one corner")
     command.add_argument("--corner", required=True)
@@ -64,9 +75,21 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "fit":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-            flow.characterise(flow.read_cell_list(args.cells), corners, args.build, args.jobs, args.kit)
+            committed = flow.read_cell_list(args.committed) if args.committed else []
+            flow.characterise(flow.read_cell_list(args.cells), corners, args.build, args.jobs, args.kit,
+                              args.netlists, committed)
             for corner in corners:
                 print((args.build / "fit" / corner / "summary.txt").read_text(), end="")
+            return 0
+        if args.command == "coefficients":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            cells = flow.read_cell_list(args.cells)
+            made = flow.characterise(list(dict.fromkeys([flow.REFERENCE_CELL, *cells])), corners, args.build,
+                                     args.jobs, args.kit)
+            command = coefficients.COMMAND.format(cells=args.cells, corners=args.corners)
+            for corner in corners:
+                for path in coefficients.write(made[corner], cells, command):
+                    print(f"wrote {path}")
             return 0
         if args.command == "emit-lib":
             command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)

@@ -112,6 +112,13 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
     if not cells:
         raise EmitError(f"no cell at {corner} passed its held-out bound")
 
+    kinds = {cell["netlist"].get("kind", "extracted") for cell in data["cells"].values()}
+    if len(kinds) != 1:
+        raise EmitError(f"the fit at {corner} mixes netlist kinds ({', '.join(sorted(kinds))})")
+    basis = ("C-only extractions of the kit's layout" if kinds == {"extracted"}
+             else "the kit's plain netlists, not the extracted ones that signoff simulates")
+    committed = [name for name, cell in data["cells"].items() if cell.get("committed")]
+
     library = f"iffy_effort_{corner}"
     path = out / "lib" / corner / f"{library}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -119,11 +126,14 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         f"{library}: written by iffy-effort emit-lib from build/fit/{corner}/model.json",
         f"command: {command}",
         "Tables are the fitted lumped-load model of the project's own ngspice runs",
-        f"({data['ngspice']}, kit Liberty {conventions.library} for the header).",
+        f"({data['ngspice']}, kit Liberty {conventions.library} for the header)",
+        f"on {basis}.",
         "Every input edge had the driver waveform of src/iffy_effort/templates/driver_waveform.txt,",
         "which signoff/iffy_effort.toml gives under [models] waveform. rise_capacitance and",
         "fall_capacitance are delay-equivalent loads from chains of like cells.",
     ]
+    if committed:
+        comment.append("Written from committed fits (src/iffy_effort/coefficients/): " + ", ".join(committed) + ".")
     liberty.write_library(path, library, conventions, cells, comment)
     (path.parent / "left_out.txt").write_text("".join(line + "\n" for line in left_out))
     return path, left_out

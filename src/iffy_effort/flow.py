@@ -9,7 +9,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, chain, fit, kit, logic, measure, spice
+from . import benches, chain, coefficients, extract, fit, kit, logic, measure, spice
 from .benches import ArcSpec, ChainSpec, Point
 
 REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
@@ -29,6 +29,7 @@ class CellSetup:
     copy: kit.NetlistCopy
     arcs: list[ArcSpec]
     timing_types: dict[str, str]
+    netlist_kind: str = "extracted"
 
 
 def read_cell_list(path: Path) -> list[str]:
@@ -41,7 +42,20 @@ def read_cell_list(path: Path) -> list[str]:
     return names
 
 
-def setup_cells(corner: str, names: list[str], build: Path, kit_name: str | None) -> dict[str, CellSetup]:
+NETLISTS = ("extracted", "plain")
+
+
+def netlist(name: str, build: Path, kit_name: str | None, kind: str = "extracted") -> kit.NetlistCopy:
+    """The cell's C-only extraction, or for comparison the kit's plain netlist."""
+    if kind == "extracted":
+        return extract.extract(name, build, kit_name)
+    if kind == "plain":
+        return kit.copy_netlist(name, build, kit_name)
+    raise FlowError(f"netlist kind {kind!r}: not one of {', '.join(NETLISTS)}")
+
+
+def setup_cells(corner: str, names: list[str], build: Path, kit_name: str | None,
+                netlists: str = "extracted") -> dict[str, CellSetup]:
     views = kit.read_cells(corner, names, kit_name)
     setups = {}
     for name in names:
@@ -49,11 +63,11 @@ def setup_cells(corner: str, names: list[str], build: Path, kit_name: str | None
         arcs = logic.cell_arcs(view)
         if not arcs:
             raise FlowError(f"{name} has no timing arc to characterise")
-        copy = kit.copy_netlist(name, build, kit_name)
+        copy = netlist(name, build, kit_name, netlists)
         setups[name] = CellSetup(
             view=view, subckt=kit.subckt(name, path=copy.path), copy=copy,
             arcs=[ArcSpec(name, a.related_pin, a.output, a.timing_sense, a.side_states or [{}]) for a in arcs],
-            timing_types={f"{a.related_pin}-{a.output}": a.timing_type for a in arcs})
+            timing_types={f"{a.related_pin}-{a.output}": a.timing_type for a in arcs}, netlist_kind=netlists)
     return setups
 
 
@@ -92,7 +106,7 @@ def largest(values: list[float]) -> float:
 
 
 def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
-          build: Path, jobs: int | None) -> tuple[dict, dict, float | None]:
+          build: Path, jobs: int | None) -> tuple[dict, dict, float | None, dict]:
     decks = []
     chains_of: dict[str, list[ChainSpec]] = {}
     for name, setup in setups.items():
@@ -111,6 +125,7 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
 
     cin: dict[str, dict[str, float]] = {}
     steady: dict[str, float] = {}
+    arc_steady: dict[str, dict[str, float]] = {}
     t_ref = None
     for (name, setup), result in zip(setups.items(), results):
         where = str(result.deck.folder / "deck.sp")
@@ -121,6 +136,7 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
             charge = values[f"cin_{pin.name}"]
             cin[name][pin.name] = 0.5 * (abs(charge["q_rise"]) + abs(charge["q_fall"])) / vin
         slews = []
+        arc_steady[name] = {}
         for probe_chain in chains_of[name]:
             vout = benches.swing(setup.view, conventions, probe_chain.arc.output)
             for stage in CHAIN_NODES:
@@ -130,11 +146,14 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
                         raise FlowError(f"{where}: chain {probe_chain.id} node {stage} has not settled ({got[level]:.3f} V)")
                 if probe_chain.fanout == 8:
                     slews += [got["slew_rise"], got["slew_fall"]]
+                    mine = largest([got["slew_rise"], got["slew_fall"]]) / conventions.slew_derate
+                    arc_steady[name][probe_chain.arc.name] = largest(
+                        [arc_steady[name].get(probe_chain.arc.name, 0.0), mine])
         steady[name] = largest(slews) / conventions.slew_derate
         if name == REFERENCE_CELL:
             inner = values[f"fo4_{benches.CHAIN_STAGES - 1}"]
             t_ref = 0.5 * (inner["slew_rise"] + inner["slew_fall"]) / conventions.slew_derate
-    return cin, steady, t_ref
+    return cin, steady, t_ref, arc_steady
 
 
 # ----------------------------------------------------------------------
@@ -278,7 +297,7 @@ def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cell
             chains = chain.prepare(f"{name}/{arc.name}.chain", folder, liberty, conventions, setup.view,
                                    setup.subckt, arc, CHAIN_FANOUTS, CHAIN_FIT_STAGES, chain_slews(knots),
                                    header + "\n" + netlist, CHAIN_WINDOW * CHAIN_FIT_STAGES * steady[name], model,
-                                   step_check=index == 0)
+                                   step_check=True, steady=domains[name][arc.name]["arc_steady_slew"])
             plans.append(ChainPlan(name, arc, chains, knots))
     return plans
 
@@ -287,20 +306,34 @@ def chain_rows(corner: str, plans: list[ChainPlan], results: list, cin: dict,
                rows: dict[str, list[dict]], dcalc: dict[str, list[dict]]) -> None:
     for plan, result in zip(plans, results):
         arc = plan.arc
-        for row in chain.measured_stages(plan.chains, result.values, result.decks):
+        for row in chain.measured_stages(plan.chains, result):
             rows[plan.name].append({
                 "cell": plan.name, "arc": arc.name, "edge": row["edge"], "corner": corner, "context": "chain",
                 "stage": row["stage"], "h": float(row["fanout"]), "t_in": row["t_in"], "delay": row["delay"],
                 "slew": row["slew"], "load": row["fanout"] * cin[plan.name][arc.related],
-                "role": chain_role(row, plan.knots), "state": row["state"], "deck": result.keys[row["point"]]})
+                "role": chain_role(row, plan.knots), "state": row["state"], "deck": row["deck"]})
         for row in chain.dcalc_rows(plan.chains):
             dcalc.setdefault(plan.name, []).append({"cell": plan.name, "arc": arc.name, "corner": corner, **row})
         if plan.chains.step_check:
             chain_step_check(plan, result)
 
 
+def split_runs(arcs: list[chain.ArcChains], runs: list) -> list[list]:
+    """The flat list of chain runs, grouped by the arc whose decks they are."""
+    out = []
+    for chains in arcs:
+        count = len(chains.jobs)
+        if len(runs) < count:
+            raise FlowError(f"{count} chain decks of an arc but only {len(runs)} runs left")
+        out.append(runs[:count])
+        runs = runs[count:]
+    if runs:
+        raise FlowError(f"{len(runs)} chain runs belong to no arc")
+    return out
+
+
 def chain_step_check(plan: ChainPlan, result) -> None:
-    rows = chain.measured_stages(plan.chains, result.values, result.decks, check=True)
+    rows = chain.measured_stages(plan.chains, result, check=True)
     full = {(r["fanout"], r["stage"], r["source"]): r for r in rows if r["point"] != chain.STEP_CHECK}
     for row in rows:
         if row["point"] != chain.STEP_CHECK:
@@ -309,7 +342,7 @@ def chain_step_check(plan: ChainPlan, result) -> None:
         for quantity in QUANTITIES:
             if not step_agrees(other[quantity], row[quantity]):
                 raise FlowError(
-                    f"{result.decks[row['point']]}: chain f{row['fanout']} stage {row['stage']} {quantity} moved "
+                    f"{row['where']}: chain f{row['fanout']} stage {row['stage']} {quantity} moved "
                     f"{abs(other[quantity] - row[quantity]) * 1e12:.3f} ps at a quarter of the time step, "
                     f"more than a tenth of the bound")
 
@@ -412,7 +445,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                 "edges": fit_context(name, arc, rows[name], domain["knots"], "chain", heldout_rows)}
             arcs_out.append(entry)
         cells[name] = {
-            "netlist": {"path": str(setup.copy.path), "edited": setup.copy.edited,
+            "netlist": {"path": str(setup.copy.path), "edited": setup.copy.edited, "kind": setup.netlist_kind,
                         "sha256": hashlib.sha256(setup.copy.path.read_bytes()).hexdigest()},
             "cin": cin[name], "steady_slew": steady[name], "arcs": arcs_out}
 
@@ -530,7 +563,8 @@ def summary(result: dict) -> str:
                                  f"{entry['g']:6.2f} {entry['p']:6.2f} {local['g']:6.2f} {local['p']:6.2f} "
                                  f"{held['worst']:8.2f} {held['effort_worst']:8.2f}")
         lines.append(f"{name:40s} {'':6s} {'':4s} {'':5s} {'':27s} {cell['heldout_worst']:8.2f} "
-                     + ("pass" if cell["passed"] else "MISS"))
+                     + ("pass" if cell["passed"] else "MISS")
+                     + (f" (committed {cell['committed']})" if cell.get("committed") else ""))
     lines += ["", "chain context: first stage of 3-stage chains of like cells at fanouts 1 to 8", "",
               f"{'cell':40s} {'arc':6s} {'edge':4s} {'qty':5s} {'g':>6s} {'p':>6s} {'g4':>6s} {'p4':>6s} "
               f"{'held-out':>8s} {'stages':>8s} {'vs lumped':>9s}"]
@@ -570,29 +604,53 @@ def context_difference(arc: dict, edge: str, quantity: str, t_ref: float | None)
     return 100 * (chained - lumped) / lumped
 
 
+def add_committed(result: dict, committed: list[str], build: Path, kit_name: str | None) -> None:
+    """Cells written from their committed fits, with this run's tau and t_ref."""
+    corner = result["corner"]
+    for name in committed:
+        if name in result["cells"]:
+            raise FlowError(f"{name} is both characterised and taken from its committed fit")
+        cell = coefficients.read(corner, name, extract.extract(name, build, kit_name).path, kit_name)
+        for arc in cell["arcs"]:
+            add_figures(arc["edges"], result["tau"], result["t_ref"])
+            add_figures(arc["chain"]["edges"], result["tau"], result["t_ref"])
+        if result["t_ref"] is not None:
+            cell["pin_capacitance"] = pin_capacitances(cell, result["t_ref"])
+        result["cells"][name] = cell
+
+
 def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | None,
-                 kit_name: str | None = None) -> dict[str, dict]:
+                 kit_name: str | None = None, netlists: str = "extracted",
+                 committed: list[str] = ()) -> dict[str, dict]:
     unknown = [c for c in corners if c not in kit.CORNERS]
     if unknown or not corners:
         raise FlowError(f"corner {', '.join(unknown) or '(none given)'}: not one of {', '.join(kit.CORNERS)}")
     require_reference(cells)
+    if committed and netlists != "extracted":
+        raise FlowError("committed fits are of the extracted netlists, so they cannot join a fit of plain ones")
     out = {}
     for corner in corners:
         conventions = kit.read_conventions(corner, kit_name)
-        setups = setup_cells(corner, cells, build, kit_name)
+        setups = setup_cells(corner, cells, build, kit_name, netlists)
         header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
-        cin, steady, t_ref = probe(corner, conventions, setups, header, build, jobs)
+        cin, steady, t_ref, arc_steady = probe(corner, conventions, setups, header, build, jobs)
 
         # lumped and chain decks share one pool of runs
         lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, build)
+        for name, arcs in domains.items():
+            for arc_name, domain in arcs.items():
+                domain["arc_steady_slew"] = arc_steady[name][arc_name]
         chains = chain_jobs(corner, conventions, setups, header, steady, domains, build, kit_name)
-        results = benches.run_settled(lumped + [plan.chains.job for plan in chains], build / "cache", jobs)
+        chain_decks = [job for plan in chains for job in plan.chains.jobs]
+        results = benches.run_settled(lumped + chain_decks, build / "cache", jobs)
         rows: dict[str, list[dict]] = {name: [] for name in setups}
         dcalc: dict[str, list[dict]] = {}
         lumped_rows(corner, conventions, plans, results[:len(lumped)], rows)
-        chain_rows(corner, chains, results[len(lumped):], cin, rows, dcalc)
+        chain_rows(corner, chains, split_runs([plan.chains for plan in chains], results[len(lumped):]), cin,
+                   rows, dcalc)
 
         result, heldout_rows = fit_corner(corner, setups, rows, domains, cin, steady, t_ref)
+        add_committed(result, list(committed), build, kit_name)
         write_outputs(build, corner, rows, result, heldout_rows, dcalc)
         out[corner] = result
     return out

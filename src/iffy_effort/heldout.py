@@ -27,6 +27,14 @@ def arc_points(arc: dict) -> list[Point]:
     return points
 
 
+def chain_heldout_slews(knots: list[float]) -> dict[int, list[float]]:
+    """Slews of the chain decks that hold a held-out point: the midpoints at
+    every fanout, and every knot at the fanouts the fit never sees."""
+    middle = fit.geometric_midpoints(knots)
+    return {fanout: sorted(middle) if fanout in fit.FIT_FANOUTS else flow.chain_slews(knots)
+            for fanout in flow.CHAIN_FANOUTS}
+
+
 def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder: Path,
         jobs: int | None = None, kit_name: str | None = None) -> tuple[float, list[str]]:
     data = emit.load_fit(build, corner)
@@ -71,17 +79,20 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     for arc, spec, _, _ in plans:
         chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
                                view, subckt, spec, flow.CHAIN_FANOUTS, flow.CHAIN_FIT_STAGES,
-                               flow.chain_slews(arc["knots"]), text, window, model)
+                               chain_heldout_slews(arc["knots"]), text, window, model,
+                               steady=arc["arc_steady_slew"])
         chain_plans.append((arc, spec, chains))
-    results = benches.run_settled(lumped_jobs + [c.job for _, _, c in chain_plans], None, jobs)
+    chain_decks = [job for _, _, chains in chain_plans for job in chains.jobs]
+    results = benches.run_settled(lumped_jobs + chain_decks, None, jobs)
+    chain_runs = flow.split_runs([chains for _, _, chains in chain_plans], results[len(lumped_jobs):])
 
     tops = []
     lines = []
-    for (arc, spec, chains), result in zip(chain_plans, results[len(lumped_jobs):]):
+    for (arc, spec, chains), result in zip(chain_plans, chain_runs):
         models = {(edge, quantity): fit.Model.from_json(arc["chain"]["edges"][edge][quantity]["model"])
                   for edge in EDGES for quantity in QUANTITIES}
         compared = {}
-        for row in chain.measured_stages(chains, result.values, result.decks):
+        for row in chain.measured_stages(chains, result):
             if flow.chain_role(row, arc["knots"]) != "heldout":
                 continue
             for quantity in QUANTITIES:

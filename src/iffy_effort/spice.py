@@ -46,6 +46,7 @@ class Result:
     cached: bool
     values: dict[str, dict[str, float]] = field(default_factory=dict)
     failed: dict[str, dict[str, str]] = field(default_factory=dict)
+    aborted: str | None = None      # ngspice's own lines where it gave up a transient (may_fail decks)
 
 
 # ----------------------------------------------------------------------
@@ -100,12 +101,11 @@ def cache_key(text: str, folder: Path) -> str:
 
 def aborted(log: str) -> str | None:
     """ngspice's own lines where it gave up a transient, or None."""
+    # ngspice writes them to stderr, so their place in the log names no point.
     lines = [line.strip() for line in log.splitlines() if any(mark in line for mark in ABORTED)]
     if not lines:
         return None
-    points = _RESULT.findall(log[:log.find(lines[0])])
-    after = f" after the results of point {points[-1][0]}" if points else " before the first result"
-    return "; ".join(dict.fromkeys(lines)) + after
+    return "; ".join(dict.fromkeys(lines))
 
 
 def measure_failure(where: str, point: str, name: str, text: str) -> str:
@@ -126,8 +126,10 @@ def parse_log(log: str, deck: Deck, where: str) -> tuple[dict[str, dict[str, flo
     """Measures by point, and the failed ones where the deck allows them."""
     # An aborted transient leaves its measures empty, which would hide the cause.
     stopped = aborted(log)
-    if stopped:
-        raise SpiceError(f"{where}: ngspice stopped a transient: {stopped}")
+    if stopped and not deck.may_fail:
+        empty = sorted({point for point, _, text in _RESULT.findall(log) if _finite_text(text) is None} - {"done"})
+        raise SpiceError(f"{where}: ngspice stopped a transient: {stopped}"
+                         + (f" (measures failed at {', '.join(empty)})" if empty else ""))
     if DONE not in log:
         raise SpiceError(f"{where}: the ngspice log is truncated (no '{DONE}' line)")
     values: dict[str, dict[str, float]] = {}
@@ -170,7 +172,8 @@ def run_deck(deck: Deck, cache: Path | None) -> Result:
     cached_log = cache / f"{key}.out" if cache is not None else None
     if cached_log is not None and cached_log.is_file():
         log = cached_log.read_text()
-        return Result(deck, key, log, True, *parse_log(log, deck, f"{deck_path} (cached {cached_log.name})"))
+        return Result(deck, key, log, True, *parse_log(log, deck, f"{deck_path} (cached {cached_log.name})"),
+                      aborted=aborted(log))
 
     proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
@@ -185,7 +188,7 @@ def run_deck(deck: Deck, cache: Path | None) -> Result:
         temporary = cached_log.with_suffix(".tmp")
         temporary.write_text(log)
         temporary.replace(cached_log)
-    return Result(deck, key, log, False, values, failed)
+    return Result(deck, key, log, False, values, failed, aborted=aborted(log))
 
 
 def run_all(decks: list[Deck], cache: Path | None, jobs: int | None = None) -> list[Result]:

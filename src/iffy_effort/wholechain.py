@@ -50,13 +50,13 @@ def arc_spec(name: str, arc: dict) -> ArcSpec:
 
 def simulate(name: str, folder: Path, corner: str, conventions: kit.Conventions, view: kit.CellView,
              subckt: kit.Subckt, spec: ArcSpec, fanout: int, stages: int, slews: list[float], header: str,
-             window: float, cache: Path | None, workers: int | None, kit_name: str | None = None) -> Simulated:
+             window: float, cache: Path | None, workers: int | None, kit_name: str | None = None,
+             steady: float = 0.0) -> Simulated:
     model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
     chains = chain.prepare(name, folder, kit.liberty_path(corner, kit_name), conventions, view, subckt, spec,
-                           [fanout], stages, slews, header, window, model)
-    result = benches.run_settled([chains.job], cache, workers)[0]
-    return Simulated(chains.job.chains[0], chain.measured_stages(chains, result.values, result.decks),
-                     chain.dcalc_rows(chains))
+                           [fanout], stages, slews, header, window, model, steady=steady)
+    runs = benches.run_settled(chains.jobs, cache, workers)
+    return Simulated(chains.specs[0], chain.measured_stages(chains, runs), chain.dcalc_rows(chains))
 
 
 def path_delay(rows: list[dict], point: str, source: str) -> float:
@@ -249,7 +249,7 @@ def session(cell: str, stages: int, fanout: int, corner: str, slew: float, build
     arc = arc_entry(data, name, corner)
     conventions = kit.read_conventions(corner, kit_name)
     view = kit.read_cells(corner, [name], kit_name)[name]
-    copy = kit.copy_netlist(name, build, kit_name)
+    copy = flow.netlist(name, build, kit_name, data["cells"][name]["netlist"].get("kind", "extracted"))
     subckt = kit.subckt(name, path=copy.path)
     spec = arc_spec(name, arc)
     folder = build / "runs" / corner / name / f"{spec.name}.chain{stages}x{fanout}"

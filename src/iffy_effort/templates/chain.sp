@@ -1,9 +1,8 @@
 * iffy-effort chain bench: @CELL@ @RELATED@ to @OUTPUT@ at @CORNER@, fanouts @FANOUTS@, @STAGES@ stages
 *@section deck
 @HEADER@
-.param iffy_slew=10p iffy_wait=1n
 
-* chain inputs: one rising and one falling edge of the driver waveform
+* chain inputs: one rising and one falling edge of the driver waveform, set per point
 @SOURCES@
 
 * chains from write_path_spice, pins joined by 1 Ohm
@@ -16,11 +15,11 @@ quit
 .endc
 .end
 *@section source
-v@PORT@ @PORT@ 0 @SOURCE@
+v@PORT@ @PORT@ 0 pwl(@VALUES@)
+*@section alter
+alter @v@PORT@[pwl] = [ @VALUES@ ]
 *@section point
-alterparam iffy_slew=@SLEW@
-alterparam iffy_wait=@WAIT@
-reset
+@ALTERS@
 tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@
 *@section measure

@@ -1,13 +1,12 @@
 * iffy-effort lumped-load bench: @CELL@ @RELATED@ to @OUTPUT@ at @CORNER@
 *@section deck
 @HEADER@
-.param iffy_slew=10p iffy_load=1f iffy_wait=1n
 
 * supplies and bias, from voltage_map
 @RAILS@
 
-* related pin: one rising and one falling edge of the driver waveform
-vrel rel 0 @SOURCE@
+* related pin: one rising and one falling edge of the driver waveform, set per point
+vrel rel 0 pwl(@SOURCE@)
 
 * one cell per sensitising side state
 @DUTS@
@@ -20,14 +19,14 @@ quit
 .end
 *@section dut
 xdut@STATE@ @CONNECTIONS@ @CELL@
-cload@STATE@ out@STATE@ 0 {iffy_load}
+cload@STATE@ out@STATE@ 0 @LOAD@
 *@section point
-alterparam iffy_slew=@SLEW@
-alterparam iffy_load=@LOAD@
-alterparam iffy_wait=@WAIT@
-reset
+alter @vrel[pwl] = [ @SOURCE@ ]
+@LOADS@
 tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@
+*@section load
+alter cload@STATE@ = @LOAD@
 *@section measure
 meas tran d@STATE@_@EDGE1@ trig v(rel) val=@VIN_RISE@ rise=1 targ v(out@STATE@) val=@VOUT1@ @EDGE1@=1
 meas tran s@STATE@_@EDGE1@ trig v(out@STATE@) val=@SLEW1_FROM@ @EDGE1@=1 targ v(out@STATE@) val=@SLEW1_TO@ @EDGE1@=1

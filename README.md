@@ -1,12 +1,12 @@
 # iffy-effort
 
-iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs on the kit's SPICE netlists with the combined sky130 device models. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
+iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises inv_1 (the reference for tau) and lpflow_clkinvkapwr_2 at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
-The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, the cells of `tests/cases/ci_sample.txt`, corner tt) and writes `build/lib/tt/iffy_effort_tt.lib`. The second passes the tests.
+The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, corner tt) and writes `build/lib/tt/iffy_effort_tt.lib`: it characterises the cells of `tests/cases/ci_sample.txt` afresh and writes those of `tests/cases/committed.txt` from their committed fits. The second passes the tests.
 
     make main
     make test
@@ -18,9 +18,10 @@ The tools below must be on the machine. None of them is installed by pip.
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation |
-| the sky130A kit under `$PDK_ROOT` | netlists, device models, Liberty headers, LEF |
+| Magic 8.3 | C-only extraction of each cell's layout, headless |
+| the sky130A kit under `$PDK_ROOT` | layouts and magicrc, netlists (port order), device models, Liberty headers, LEF |
 | OpenSTA (`sta`) | chain decks through write_path_spice, report_dcalc, whole chains with the written Liberty |
-| Yosys | reading the written Liberty (tests and sign-off) |
+| Yosys | reading the written Liberty, and mapping a small design onto it with a proof of equivalence (tests and sign-off) |
 | signoff | the project's sign-off (section 3) |
 | patch | planting faults during sign-off |
 
@@ -30,19 +31,26 @@ The Python dependencies (numpy, scipy, pandas, lmfit, liberty-parser, matplotlib
 
 The session below runs the flow on the default inputs.
 
-    iffy-effort fit --cells tests/cases/ci_sample.txt --corners tt
+    iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt
     iffy-effort emit-lib --corner tt -o build/
 
 | command | reads | writes |
 |---|---|---|
-| `fit --cells FILE --corners tt` | kit netlists and Liberty header | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/tt/CELL.csv`, `build/fit/tt/{model.json,heldout.csv,summary.txt}` |
+| `fit --cells FILE [--committed FILE] --corners tt` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/tt/CELL.csv`, `build/fit/tt/{model.json,heldout.csv,summary.txt}` |
+| `coefficients --cells FILE --corners tt` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/tt/CELL.json` |
 | `emit-lib --corner tt -o build/` | `build/fit/tt/model.json` | `build/lib/tt/iffy_effort_tt.lib` |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
 | `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure of both load contexts that signoff judges |
 | `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
 | `compare`, `findings` | | not built yet (exit status 2) |
 
-`fit` also writes `build/measure/tt/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises from its own copy of each kit netlist in `build/netlists/`. A copy that was edited while the kit's text stayed the same is kept, so a netlist can be studied by editing its copy.
+`fit` also writes `build/measure/tt/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
+
+The cells of `tests/cases/committed.txt` are written from their committed fits, which one command regenerates after any change to the benches, the fit or the netlists:
+
+    make coefficients
+
+A committed fit whose cell or corner the kit lacks, which lacks an arc of its cell, or which was fitted on another netlist than the current extraction fails `fit` with its file named. signoff simulates every cell afresh against its fit, committed or not.
 
 ## 3. Sign-off
 
@@ -50,7 +58,7 @@ The project is signed off by the `signoff` command, which the machine provides a
 
     signoff run signoff/iffy_effort.toml
 
-It simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables, reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+It extracts each cell's layout itself (`parasitics = "c"`), simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables (median error at most 10 % for extracted netlists), reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
 ## 4. Layout
 
@@ -61,4 +69,4 @@ It simulates the written Liberty again in ngspice (logic, pins, senses, tables o
 | `signoff/` | `iffy_effort.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, and `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt` |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, and `heldout_report.py`, which writes `reports/heldout_tt.md` from a fit |
