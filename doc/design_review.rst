@@ -80,6 +80,21 @@ Each finding of the design review is listed below with its failing case, its sev
      - serious
      - Fixed. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the kit's magicrc or the Magic version changes. A netlist edited in place is kept while those stay the same. The netlist fault is cut against the sorted form.
      - ``tests/test_extract.py`` (two extractions give one text, order of Magic's lines, kept while the inputs stay, every input in the hash). Fault ``clkinvkapwr_2_pullup_length``.
+   * - R14
+     - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
+     - serious
+     - Built in part. emit-lib writes the library of every characterised corner, and its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the kit median of ``signoff/iffy_effort_corners.toml`` where that report exists. The corners configuration names every written corner and gave 6.97 % at tt, 10.46 % at ss and 14.68 % at ff on the seven cells (``--only reference``, run by hand on fits of ``fit --corners ss,ff``). CI fits tt only, so it does not run that configuration yet.
+     - ``tests/test_flow.py`` (corner status signed, left out, measured, not measured, garbled inputs), ``tests/test_pending.py`` (the two configurations agree). ``project:corner:ss``, ``project:corner:ff`` and ``project:ci:three-corners`` on ``signoff/pending``.
+   * - R15
+     - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
+     - serious
+     - Fixed in the configuration. Each cell has one whole-chain bench, ``chain_CELL``, whose single simulation gives two rows, ``chain_model_CELL`` and ``chain_sta_CELL``. The bench compares sta only at a signed corner and says so elsewhere. Both rows stand at tt while CI fits tt only.
+     - ``tests/test_wholechain.py`` (both figures from one run). Rows of ``signoff/iffy_effort.toml``.
+   * - R16
+     - The legacy-model explanation rests on one fall point of inv_1, and its rise at ss does not fit it.
+     - serious
+     - Fixed. ``iffy-effort cause`` runs one point of every arc and edge of the seven cells at tt, ss and ff with the combined and the legacy models on the extracted netlists, and interpolates the kit's table at the same point. The legacy models are named only where the kit's ratio lies within 5 % of the legacy ratio and more than 5 % from the combined one. They are named for 18 of 20 arc edges at ss and 16 of 20 at ff, and not for inv_1 rise at ss, where neither model set comes within 5 %.
+     - ``tests/test_cause.py`` (rule at its limits and in both orders, bilinear interpolation off the grid and in the last interval, missing inputs). ``reports/kit_corners.md``.
 
 2. Cases of the second review
 -----------------------------

@@ -258,14 +258,14 @@ class FakeJob:
         return ["v0_1"]
 
     def unsettled(self, got, point):
-        return None
+        return None if got["v0_1"] == 0.0 else f"point {point.id} sits at {got['v0_1']} V"
 
     def wait(self, point):
         return 1e-9
 
 
 def fake_runs(monkeypatch, outcomes):
-    """outcomes[attempt] maps a point id to 'ok' or 'aborted'."""
+    """outcomes[attempt] maps a point id to 'ok', 'short' (not settled) or 'aborted'."""
     calls = []
 
     def run_all(decks, cache, workers):
@@ -277,9 +277,12 @@ def fake_runs(monkeypatch, outcomes):
             for point, outcome in outcomes[attempt].items():
                 if outcome == "ok":
                     result.values[point] = {"v0_1": 0.0, "d0_rise": 1e-11}
-                else:
-                    result.values[point] = {"v0_1": 0.0}
+                elif outcome == "short":
+                    result.values[point] = {"v0_1": 0.9}
                     result.failed[point] = {"d0_rise": ""}
+                else:
+                    result.values[point] = {}
+                    result.failed[point] = {"v0_1": "", "d0_rise": ""}
                     result.aborted = "doAnalyses: TRAN:  Timestep too small; tran simulation(s) aborted"
             results.append(result)
         return results
@@ -324,5 +327,16 @@ def test_abort_that_names_no_point_fails(tmp_path, monkeypatch, conventions):
         results[0].aborted = "tran simulation(s) aborted"
         return results
     monkeypatch.setattr(spice, "run_all", with_abort)
-    with pytest.raises(BenchError, match="no point's measures show which: tran simulation"):
+    with pytest.raises(BenchError, match="no point's level measures show which: tran simulation"):
         benches.run_settled([job], None, 1)
+
+
+def test_unsettled_point_in_an_aborted_deck_doubles_its_window(tmp_path, monkeypatch, conventions):
+    # p0 is stopped by ngspice, p1 only needs a longer window
+    job = FakeJob(tmp_path, conventions)
+    fake_runs(monkeypatch, [{"p0": "aborted", "p1": "short"}, {"p0": "ok", "p1": "ok"}])
+    benches.run_settled([job], None, 1)
+    retried = {point.id: point for point in job.decks[1]}
+    assert (retried["p0"].halvings, retried["p0"].window) == (1, 1.0)
+    assert (retried["p1"].halvings, retried["p1"].window) == (0, 2.0)
+    assert retried["p1"].step == 1e-12

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------
 import math
 
+import numpy as np
+
 import pytest
 
 from iffy_effort import fit
-from iffy_effort.fit import Effort, FitError, Model
+from iffy_effort.fit import Effort, FitError, Model, fit_model
 from conftest import approx
 
 PS = 1e-12
@@ -305,3 +307,56 @@ def test_tau_is_the_mean_slope():
     rise = Effort(slope=15 * PS, intercept=0, k=0, m=0)
     fall = Effort(slope=5 * PS, intercept=0, k=0, m=0)
     assert fit.tau_from(rise, fall) == approx(10 * PS, rel=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Standard error of the tangent
+# ----------------------------------------------------------------------
+def covariant_model(covariance) -> Model:
+    knots = [10e-12, 20e-12]
+    rows = [[1e-12, 2e-12, 3e-12, 4e-12], [2e-12, 3e-12, 4e-12, 5e-12]]
+    return Model(knots, rows, (0.25, 8.0), covariance=np.asarray(covariance, dtype=float))
+
+
+def test_tangent_errors_by_hand():
+    # only the second knot's h term is uncertain, so halfway between the
+    # knots the slope error is half its error times d(h)/dh = 1 ...
+    powers = list(Model([1e-12], [[0, 0, 0, 0]], (1, 1)).powers)
+    index = 4 + powers.index(1.0)
+    covariance = np.zeros((8, 8))
+    covariance[index, index] = (2e-13) ** 2
+    model = covariant_model(covariance)
+    slope, intercept = model.tangent_errors(15e-12, 4.0)
+    assert slope == approx(0.5 * 2e-13, rel=1e-9)
+    # ... and h - h = 0 of it reaches the intercept
+    assert intercept == approx(0.0, abs=1e-20)
+
+
+def test_tangent_errors_follow_the_slew_between_knots():
+    covariance = np.eye(8) * (1e-13) ** 2
+    model = covariant_model(covariance)
+    near_first = model.tangent_errors(11e-12, 4.0)
+    middle = model.tangent_errors(15e-12, 4.0)
+    # two independent knots weigh least at the middle
+    assert middle[0] < near_first[0] and middle[1] < near_first[1]
+
+
+def test_tangent_errors_need_the_covariance():
+    model = Model([10e-12, 20e-12], [[1e-12] * 4, [2e-12] * 4], (0.25, 8.0))
+    with pytest.raises(FitError, match="no covariance"):
+        model.tangent_errors(15e-12, 4.0)
+
+
+def test_tangent_errors_of_a_fit_against_resampling():
+    # a second estimate: refit noisy copies and take the spread of the slope
+    knots = [5e-12, 10e-12, 20e-12]
+    rng = np.random.default_rng(7)
+    clean = [(t, h, (10 + 3 * h + 2 * np.sqrt(h)) * 1e-12 * (1 + t / 40e-12))
+             for t in knots for h in (0.25, 0.5, 1, 2, 4, 8)]
+    noise = 0.01
+    slopes = []
+    for _ in range(60):
+        noisy = [(t, h, v * (1 + noise * rng.standard_normal())) for t, h, v in clean]
+        slopes.append(fit_model(noisy, knots).tangent(10e-12, 4.0)[0])
+    model = fit_model([(t, h, v * (1 + noise * rng.standard_normal())) for t, h, v in clean], knots)
+    assert model.tangent_errors(10e-12, 4.0)[0] == approx(float(np.std(slopes)), rel=0.5)

@@ -2,6 +2,7 @@
 # test_flow.py  Cell lists, flow limits and Liberty emission
 # ----------------------------------------------------------------------
 import json
+from pathlib import Path
 
 import pytest
 
@@ -205,3 +206,61 @@ def test_unknown_netlist_kind_fails(tmp_path):
 def test_committed_fits_refuse_plain_netlists(tmp_path):
     with pytest.raises(FlowError, match="committed fits are of the extracted netlists"):
         flow.characterise([flow.REFERENCE_CELL], ["tt"], tmp_path, 1, None, "plain", ["lpflow_clkbufkapwr_2"])
+
+
+# ----------------------------------------------------------------------
+# Signed and left-out corners
+# ----------------------------------------------------------------------
+CONFIGURATION = """
+[[corner]]
+name = "tt"
+lib = ["build/lib/tt/iffy_effort_tt.lib"]
+
+[[corner]]
+name = "ss"
+"""
+
+
+@pytest.fixture
+def configuration(tmp_path):
+    path = tmp_path / "iffy_effort.toml"
+    path.write_text(CONFIGURATION)
+    return path
+
+
+def corners_report(tmp_path, figures) -> Path:
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"figures": figures}))
+    return path
+
+
+def test_corner_status_signed_and_left_out(tmp_path, configuration):
+    report = corners_report(tmp_path, {"kit_median_error_tt_extracted_pct": 6.97,
+                                       "kit_median_error_ss_extracted_pct": 12.4})
+    tt = emit.corner_status("tt", configuration, report)
+    ss = emit.corner_status("ss", configuration, report)
+    assert tt.startswith("signed:") and "kit median 7.0 % against 10 %" in tt
+    assert ss.startswith("left out of the signed configuration") and "names no ss library" in ss
+    assert "kit median 12.4 % against 10 %" in ss
+
+
+def test_corner_status_without_the_corners_run(tmp_path, configuration):
+    status = emit.corner_status("ss", configuration, tmp_path / "absent.json")
+    assert "kit median not measured yet" in status
+
+
+def test_corner_status_without_its_figure(tmp_path, configuration):
+    report = corners_report(tmp_path, {"kit_median_error_tt_extracted_pct": 6.97})
+    assert "not measured yet" in emit.corner_status("ff", configuration, report)
+
+
+def test_corner_status_garbled_inputs_fail(tmp_path, configuration):
+    garbled = tmp_path / "report.json"
+    garbled.write_text("{")
+    with pytest.raises(EmitError, match="not JSON"):
+        emit.corner_status("ss", configuration, garbled)
+    with pytest.raises(EmitError, match="is missing"):
+        emit.corner_status("ss", tmp_path / "absent.toml", tmp_path / "absent.json")
+    configuration.write_text("[[corner]\n")
+    with pytest.raises(EmitError, match="iffy_effort.toml"):
+        emit.corner_status("ss", configuration, tmp_path / "absent.json")

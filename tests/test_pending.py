@@ -64,3 +64,19 @@ def test_missing_list_fails(tmp_path):
     run = print_pending(tmp_path / "absent")
     assert run.returncode != 0
     assert "missing" in run.stdout + run.stderr
+
+
+# ----------------------------------------------------------------------
+# Configuration that measures every written corner
+# ----------------------------------------------------------------------
+def test_corners_configuration_matches_the_main_one():
+    main = tomllib.loads((ROOT / "signoff" / "iffy_effort.toml").read_text())
+    corners = tomllib.loads((ROOT / "signoff" / "iffy_effort_corners.toml").read_text())
+    for table in ("kind", "kit", "library", "spice", "models"):
+        assert corners[table] == main[table], f"the two configurations differ in {table}"
+    named = {corner["name"]: corner for corner in corners["corner"]}
+    assert set(named) == {corner["name"] for corner in main["corner"]}
+    for corner in main["corner"]:
+        assert named[corner["name"]]["lib"] == [f"build/lib/{corner['name']}/iffy_effort_{corner['name']}.lib"]
+        for key in ("process", "vdd", "temp"):
+            assert named[corner["name"]][key] == corner[key]

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import pytest
 from iffy_effort import benches, kit, spice
 from iffy_effort.benches import ArcSpec, Point
 from iffy_effort.spice import Deck, SpiceError
+from conftest import ROOT
 
 CASES = Path(__file__).parent / "cases"
 INV_1 = "sky130_fd_sc_hd__inv_1"
@@ -248,3 +250,15 @@ def test_cache_key_without_spiceinit_fails(tmp_path):
     (deck.folder / ".spiceinit").unlink()
     with pytest.raises(SpiceError, match=".spiceinit is missing"):
         spice.cache_key(deck.text, deck.folder)
+
+
+# ----------------------------------------------------------------------
+# Worker count
+# ----------------------------------------------------------------------
+def test_worker_count_follows_the_cores_allowed():
+    # CI runs under taskset on two cores of a larger machine
+    script = "import sys; sys.path.insert(0, sys.argv[1]); from iffy_effort import spice; print(spice.cores())"
+    run = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", script, str(ROOT / "src")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "1"

@@ -304,7 +304,7 @@ BENCH_ROW = re.compile(r"^# (model|sta) (rise|fall) input at ([0-9.]+) ps: ([0-9
 
 @pytest.fixture(scope="module")
 def whole_runs(fitted, library, tmp_path_factory):
-    # Both sources are simulated at once, one ngspice each.
+    # One run gives both sources from one simulation, as under signoff.
     folder = tmp_path_factory.mktemp("signoff")
     header = folder / "header.spice"
     header.write_text(f'.lib "{kit.model_lib_path()}" tt\n'
@@ -317,12 +317,15 @@ def whole_runs(fitted, library, tmp_path_factory):
     quiet = {name: value for name, value in os.environ.items() if name not in SIGNOFF}
     env = {**quiet, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt"}
-    runs = {against: iffy("wholechain", "--cell", INV_1, "--against", against, env=env, wait=False)
-            for against in AGAINST}
+    run = iffy("wholechain", "--cell", INV_1, "--against", "both", env=env)
+    lines = run.stdout.strip().splitlines()
+    figures = [line for line in lines if not line.startswith("#")]
+    assert [line.split(" = ")[0] for line in figures] == list(AGAINST), run.stdout[-500:] + run.stderr
     results = {}
-    for against, run in runs.items():
-        stdout, stderr = run.communicate()
-        results[against] = (run.returncode, stdout, stderr)
+    for against, figure in zip(AGAINST, figures):
+        mine = [line for line in lines if line.startswith(f"# {against} ")]
+        text = "\n".join(mine + [f"worst = {figure.split(' = ')[1]}"]) + "\n"
+        results[against] = (run.returncode, text, run.stderr)
     return results
 
 

@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------
 # whole_chain_report.py  Whole-chain table from a signoff run
 # ----------------------------------------------------------------------
-"""Writes reports/whole_chain_CORNER.md from the logs of the chain_model_CELL
-and chain_sta_CELL rows of one signoff run.
+"""Writes reports/whole_chain_CORNER.md from the logs of the chain_CELL benches
+of one signoff run, which give the rows chain_model_CELL and chain_sta_CELL.
 
     python3 tools/whole_chain_report.py --corner tt --run "signoff run ... on the tree of commit X"
 """
@@ -15,39 +15,40 @@ from pathlib import Path
 
 ROW = re.compile(r"^# (model|sta) (rise|fall) input at ([0-9.]+) ps: ([0-9.]+) ps against ngspice "
                  r"([0-9.]+) ps \(([+-][0-9.]+) %\)$")
-WORST = re.compile(r"^worst = ([0-9.eE+-]+)$")
+FIGURE = re.compile(r"^(model|sta) = ([0-9.eE+-]+)$")
 
 
-def read_log(path: Path) -> tuple[dict, float]:
+def read_log(path: Path) -> dict[str, tuple[dict, float]]:
+    """Points and worst error of each source in one bench log."""
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
-    rows = {}
-    worst = None
+    rows: dict[str, dict] = {"model": {}, "sta": {}}
+    worst = {}
     for line in path.read_text().splitlines():
         found = ROW.match(line)
         if found:
-            _, edge, slew, predicted, measured, error = found.groups()
-            rows[(float(slew), edge)] = (float(measured), float(predicted), float(error))
-        elif WORST.match(line):
-            worst = float(WORST.match(line).group(1))
+            source, edge, slew, predicted, measured, error = found.groups()
+            rows[source][(float(slew), edge)] = (float(measured), float(predicted), float(error))
+        elif FIGURE.match(line):
+            source, value = FIGURE.match(line).groups()
+            worst[source] = float(value)
         elif line.strip():
             raise SystemExit(f"{path}: unparsed line {line!r}")
-    if worst is None or not rows:
-        raise SystemExit(f"{path}: no rows or no worst line")
-    return rows, worst
+    if set(worst) != {"model", "sta"} or not rows["model"] or set(rows["model"]) != set(rows["sta"]):
+        raise SystemExit(f"{path}: the model and sta figures or points are incomplete")
+    return {source: (rows[source], worst[source]) for source in worst}
 
 
 def report(folder: Path, corner: str, run: str) -> str:
-    cells = sorted({path.name.removeprefix("chain_model_") for path in folder.glob("chain_model_*")})
+    cells = sorted(path.name.removeprefix("chain_") for path in folder.glob("chain_*")
+                   if not path.name.startswith(("chain_model_", "chain_sta_")))
     if not cells:
-        raise SystemExit(f"{folder} holds no chain_model_ row")
+        raise SystemExit(f"{folder} holds no chain_ bench")
     worst_lines = []
     point_lines = []
     for cell in cells:
-        model, model_worst = read_log(folder / f"chain_model_{cell}" / corner / "command.log")
-        sta, sta_worst = read_log(folder / f"chain_sta_{cell}" / corner / "command.log")
-        if set(model) != set(sta):
-            raise SystemExit(f"{cell}: the model and sta rows cover other points")
+        logged = read_log(folder / f"chain_{cell}" / corner / "command.log")
+        (model, model_worst), (sta, sta_worst) = logged["model"], logged["sta"]
         worst_lines.append(f"| {cell} | {model_worst:.2f} % | {sta_worst:.2f} % |")
         for key in sorted(model):
             slew, edge = key
@@ -80,8 +81,8 @@ def report(folder: Path, corner: str, run: str) -> str:
         "|---|---|---|---|---|---|---|---|",
         *point_lines,
         "",
-        f"Run: {run} (rows chain_model_CELL and chain_sta_CELL, "
-        f"build/signoff/iffy_effort/spec/*/{corner}/command.log).",
+        f"Run: {run} (benches chain_CELL, rows chain_model_CELL and chain_sta_CELL, "
+        f"build/signoff/iffy_effort/spec/chain_*/{corner}/command.log).",
     ]
     return "\n".join(lines) + "\n"
 

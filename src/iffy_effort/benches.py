@@ -419,6 +419,14 @@ class SettledRun:
     decks: dict[str, Path]                # point id -> deck that gave it
 
 
+def stopped(result: spice.Result, job, point: Point) -> bool:
+    """Whether ngspice gave up this point's transient."""
+    # An aborted transient ends before the level measures at the end of its
+    # point. A point that merely has not settled still has its levels.
+    failed = result.failed.get(point.id, {})
+    return result.aborted is not None and any(name in failed for name in job.levels(point))
+
+
 def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[SettledRun]:
     runs = [SettledRun({}, {}, {}) for _ in jobs]
     waiting = [list(job.points) for job in jobs]
@@ -430,8 +438,8 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
         for index, deck, result in zip(active, decks, spice.run_all(decks, cache, workers)):
             job = jobs[index]
             where = deck.folder / "deck.sp"
-            if result.aborted and not any(result.failed.get(point.id) for point in waiting[index]):
-                raise BenchError(f"{where}: ngspice stopped a transient, and no point's measures show which: "
+            if result.aborted and not any(stopped(result, job, point) for point in waiting[index]):
+                raise BenchError(f"{where}: ngspice stopped a transient, and no point's level measures show which: "
                                  f"{result.aborted}")
             again = []
             for point in waiting[index]:
@@ -441,7 +449,7 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                 # ngspice gives up a transient now and then where a step lands next
                 # to a source breakpoint (timestep too small), and the same point
                 # runs through at a smaller step limit.
-                if result.aborted and failed:
+                if stopped(result, job, point):
                     if point.halvings == STEP_RETRIES:
                         raise BenchError(f"{where}: ngspice stopped a transient: {result.aborted} "
                                          f"(point {point.id}, after {STEP_RETRIES} halvings of its step)")

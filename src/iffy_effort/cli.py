@@ -6,12 +6,13 @@ from __future__ import annotations
 import argparse
 import shlex
 import sys
+import time
 from pathlib import Path
 
-from . import (benches, chain, coefficients, emit, extract, fit, flow, heldout, kit, liberty, logic, measure, spice,
-               wholechain)
+from . import (benches, cause, chain, coefficients, emit, extract, fit, flow, heldout, kit, liberty, logic, measure,
+               spice, wholechain)
 
-ERRORS = (benches.BenchError, chain.ChainError, coefficients.CoefficientError, emit.EmitError,
+ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, kit.KitError,
           liberty.LibertyError, logic.LogicError, measure.MeasureError, spice.SpiceError,
           wholechain.WholeChainError)
@@ -57,8 +58,14 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("wholechain", help="whole-chain error afresh, under signoff")
     command.add_argument("--cell", required=True)
-    command.add_argument("--against", choices=("model", "sta"), required=True)
+    command.add_argument("--against", choices=("model", "sta", "both"), required=True)
     command.add_argument("--jobs", type=int, default=None)
+
+    command = commands.add_parser("cause", help="corner ratios of the kit tables, legacy and combined models")
+    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners, tt among them")
+    command.add_argument("--cells", type=Path, default=None, help="file with one cell per line (default: the seven)")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("-o", "--out", type=Path, default=Path("reports/kit_corners.md"))
 
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
@@ -93,10 +100,12 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "emit-lib":
             command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)
-            path, left_out = emit.emit(args.build, args.corner, args.out, command, args.kit)
+            status = emit.corner_status(args.corner)
+            path, left_out = emit.emit(args.build, args.corner, args.out, command, args.kit, status)
             print(f"wrote {path}")
             for line in left_out:
                 print(f"left out {line}")
+            print(f"corner {args.corner}: {status}")
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)
@@ -107,6 +116,17 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "wholechain":
             return wholechain.from_environment(args.cell, args.against, args.build, args.jobs)
+        if args.command == "cause":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            cells = flow.read_cell_list(args.cells) if args.cells else list(cause.CELLS)
+            command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)
+            start = time.monotonic()
+            rows = cause.run(cells, corners, args.build, args.jobs, args.kit)
+            seconds = time.monotonic() - start
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text(cause.report(rows, cause.check_corners(corners), command))
+            print(f"wrote {args.out} ({seconds:.0f} s)")
+            return 0
     except ERRORS as error:
         print(f"iffy-effort {args.command}: {error}", file=sys.stderr)
         return 1

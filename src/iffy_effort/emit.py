@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import json
+import tomllib
 from pathlib import Path
 
 from . import fit, kit, liberty, logic
@@ -19,6 +20,48 @@ TABLE_MODELS = {
 
 class EmitError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------
+# Signed and left-out corners
+# ----------------------------------------------------------------------
+# A corner is signed where the sign-off configuration names its library.
+# Every other characterised corner is still written, and its kit median is
+# measured by the corners configuration, whose report gives the figure.
+CONFIGURATION = Path("signoff/iffy_effort.toml")
+CORNERS_REPORT = Path("build/signoff/iffy_effort_corners/report.json")
+MEDIAN_BOUND = 10.0     # % for extracted netlists, signoff's reference check
+
+
+def signed_corners(configuration: Path = CONFIGURATION) -> set[str]:
+    if not configuration.is_file():
+        raise EmitError(f"{configuration} is missing, so no corner can be called signed")
+    try:
+        data = tomllib.loads(configuration.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise EmitError(f"{configuration}: {error}")
+    return {corner["name"] for corner in data.get("corner", []) if corner.get("lib")}
+
+
+def measured_median(corner: str, report: Path = CORNERS_REPORT) -> float | None:
+    """Kit median of a corner from the corners run, or None where that run has not been made."""
+    if not report.is_file():
+        return None
+    try:
+        figures = json.loads(report.read_text()).get("figures", {})
+    except json.JSONDecodeError as error:
+        raise EmitError(f"{report} is not JSON: {error}")
+    value = figures.get(f"kit_median_error_{corner}_extracted_pct")
+    return None if value is None else float(value)
+
+
+def corner_status(corner: str, configuration: Path = CONFIGURATION, report: Path = CORNERS_REPORT) -> str:
+    median = measured_median(corner, report)
+    measured = (f"kit median {median:.1f} % against {MEDIAN_BOUND:g} % ({report})" if median is not None
+                else f"kit median not measured yet ({report} is missing)")
+    if corner in signed_corners(configuration):
+        return f"signed: {configuration} names this library; {measured}"
+    return f"left out of the signed configuration ({configuration} names no {corner} library); {measured}"
 
 
 def load_fit(build: Path, corner: str) -> dict:
@@ -89,7 +132,8 @@ def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
                            outputs=outputs, latch=view.latch, attributes=attributes)
 
 
-def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None = None) -> tuple[Path, list[str]]:
+def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None = None,
+         status: str | None = None) -> tuple[Path, list[str]]:
     data = load_fit(build, corner)
     conventions = kit.read_conventions(corner, kit_name)
     names = list(data["cells"])
@@ -132,6 +176,8 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         "which signoff/iffy_effort.toml gives under [models] waveform. rise_capacitance and",
         "fall_capacitance are delay-equivalent loads from chains of like cells.",
     ]
+    if status is not None:
+        comment.append(f"Corner {corner}: {status}.")
     if committed:
         comment.append("Written from committed fits (src/iffy_effort/coefficients/): " + ", ".join(committed) + ".")
     liberty.write_library(path, library, conventions, cells, comment)

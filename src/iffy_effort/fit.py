@@ -138,6 +138,7 @@ class Model:
     h_range: tuple[float, float]
     errors: list[list[float]] = field(default_factory=list)   # standard errors, same shape
     powers: tuple[float, ...] = POWERS
+    covariance: np.ndarray | None = None    # of the coefficients, knot by knot; kept by the fit only
 
     def terms(self, slew: float) -> np.ndarray:
         self.check(slew, None)
@@ -160,6 +161,21 @@ class Model:
         terms = self.terms(slew)
         slope = float(sum(c * p * h ** (p - 1) for c, p in zip(terms, self.powers) if p))
         return slope, self(slew, h) - slope * h
+
+    def tangent_errors(self, slew: float, h: float) -> tuple[float, float]:
+        """Standard errors of the tangent's slope and intercept, from the fit's covariance."""
+        if self.covariance is None:
+            raise FitError("the model holds no covariance, so its tangent has no standard error")
+        self.check(slew, h)
+        unit = np.eye(len(self.knots))
+        weights = np.array([np.interp(slew, self.knots, unit[k]) for k in range(len(self.knots))])
+        slope = np.array([p * h ** (p - 1) if p else 0.0 for p in self.powers])
+        intercept = np.array([h ** p for p in self.powers]) - slope * h
+        errors = []
+        for row in (slope, intercept):
+            gradient = np.outer(weights, row).ravel()
+            errors.append(float(np.sqrt(max(gradient @ self.covariance @ gradient, 0.0))))
+        return errors[0], errors[1]
 
     def to_json(self) -> dict:
         return {"knots": self.knots, "coefficients": self.coefficients, "h_range": list(self.h_range),
@@ -200,7 +216,14 @@ def fit_model(points: list[tuple[float, float, float]], knots: list[float],
     result = lmfit.minimize(residual, params, method="leastsq")
     table = [[result.params[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))]
     errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(powers))] for k in range(len(knots))]
-    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors, tuple(powers))
+    if result.covar is None:
+        raise FitError("the fit gave no covariance, so its figures would have no standard error")
+    # lmfit orders the covariance as the parameters were added, knot by knot
+    order = [f"c{k}_{j}" for k in range(len(knots)) for j in range(len(powers))]
+    if list(result.var_names) != order:
+        raise FitError(f"fit parameters came back as {result.var_names[:3]}..., not knot by knot")
+    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors, tuple(powers),
+                 np.asarray(result.covar))
 
 
 def _hat_weights(slews: np.ndarray, knots: list[float]) -> np.ndarray:

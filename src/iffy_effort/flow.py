@@ -360,7 +360,7 @@ def effort_domain(row: dict) -> bool:
 
 
 def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], context: str,
-                heldout_rows: list[dict]) -> dict:
+                heldout_rows: list[dict], t_ref: float | None = None) -> dict:
     """Written model and textbook fit of one arc in one load context, per edge and quantity."""
     edges: dict[str, dict] = {}
     for edge in EDGES:
@@ -385,6 +385,10 @@ def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], c
                 "model": model.to_json(), "effort": effort.to_json(),
                 "effort_fails_above": fit.effort_fails_above(
                     effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
+            if t_ref is not None:
+                slope_error, intercept_error = model.tangent_errors(t_ref, EQUIVALENT_FANOUT)
+                edges[edge][quantity]["local_error"] = {
+                    "tau_g": slope_error, "tau_p": intercept_error, "slew": t_ref, "h": EQUIVALENT_FANOUT}
     return edges
 
 
@@ -421,8 +425,13 @@ def add_figures(edges: dict, tau: float, t_ref: float | None) -> None:
             entry["g"] = effort["slope"] / tau
             entry["p"] = effort["intercept"] / tau
             if t_ref is not None:
-                slope, intercept = fit.Model.from_json(entry["model"]).tangent(t_ref, 4.0)
+                slope, intercept = fit.Model.from_json(entry["model"]).tangent(t_ref, EQUIVALENT_FANOUT)
                 entry["local"] = {"tau_g": slope, "tau_p": intercept, "g": slope / tau, "p": intercept / tau}
+                errors = entry.get("local_error")
+                if errors is None or abs(errors["slew"] - t_ref) > fit.DOMAIN_TOLERANCE * t_ref:
+                    raise FlowError(f"the tangent at t_ref = {t_ref * 1e12:.2f} ps has no standard error "
+                                    "from its fit; the fit was made at another t_ref")
+                entry["local"].update(tau_g_error=errors["tau_g"], tau_p_error=errors["tau_p"])
 
 
 def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[dict]], domains: dict,
@@ -437,12 +446,12 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
             entry = {
                 "related": arc.related, "output": arc.output, "sense": arc.sense,
                 "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states, **domain,
-                "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows)}
+                "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows, t_ref)}
             if not any(r["context"] == "chain" and r["arc"] == arc.name for r in rows[name]):
                 raise FlowError(f"{name} {arc.name} has no chain point at {corner}")
             entry["chain"] = {
                 "fanouts": CHAIN_FANOUTS, "stages": CHAIN_FIT_STAGES,
-                "edges": fit_context(name, arc, rows[name], domain["knots"], "chain", heldout_rows)}
+                "edges": fit_context(name, arc, rows[name], domain["knots"], "chain", heldout_rows, t_ref)}
             arcs_out.append(entry)
         cells[name] = {
             "netlist": {"path": str(setup.copy.path), "edited": setup.copy.edited, "kind": setup.netlist_kind,

@@ -191,8 +191,13 @@ def run_deck(deck: Deck, cache: Path | None) -> Result:
     return Result(deck, key, log, False, values, failed, aborted=aborted(log))
 
 
+def cores() -> int:
+    # the cores this process may run on, which taskset or a container can limit below os.cpu_count()
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def run_all(decks: list[Deck], cache: Path | None, jobs: int | None = None) -> list[Result]:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     if jobs == 1 or len(decks) <= 1:
         return [run_deck(deck, cache) for deck in decks]
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -169,8 +169,15 @@ def compare(simulated: Simulated, slews: list[float], predict) -> list[dict]:
     return rows
 
 
-def bench(cell: str, corner: str, against: str, build: Path, header: Path, netlist: Path, folder: Path,
-          workers: int | None, kit_name: str | None = None) -> tuple[float, list[str]]:
+SOURCES = ("model", "sta")
+
+
+def bench(cell: str, corner: str, sources: list[str], build: Path, header: Path, netlist: Path, folder: Path,
+          workers: int | None, kit_name: str | None = None) -> dict[str, tuple[float, list[str]]]:
+    """Worst error and point lines of each source against one simulation of the chain."""
+    unknown = [source for source in sources if source not in SOURCES]
+    if unknown or not sources:
+        raise WholeChainError(f"no whole-chain source {', '.join(unknown) or '(none)'} ({', '.join(SOURCES)})")
     data = emit.load_fit(build, corner)
     name = kit.full_name(cell)
     arc = arc_entry(data, name, corner)
@@ -185,26 +192,26 @@ def bench(cell: str, corner: str, against: str, build: Path, header: Path, netli
     simulated = simulate(f"{name}/whole", folder / "chain", corner, conventions, view, subckt, spec, FANOUT,
                          STAGES, slews, benches.header_signoff(header, netlist), window, None, workers, kit_name)
 
-    if against == "model":
-        def predict(slew, source):
-            return sum(r["delay"] for r in model_stages(arc, FANOUT, STAGES, slew, source))
-    elif against == "sta":
-        lib = build / "lib" / corner / f"iffy_effort_{corner}.lib"
-        arrivals = sta_paths(folder / "sta", lib, view, simulated.spec, slews, conventions)
+    out = {}
+    for source in sources:
+        if source == "model":
+            def predict(slew, edge):
+                return sum(r["delay"] for r in model_stages(arc, FANOUT, STAGES, slew, edge))
+        else:
+            lib = build / "lib" / corner / f"iffy_effort_{corner}.lib"
+            arrivals = sta_paths(folder / "sta", lib, view, simulated.spec, slews, conventions)
 
-        def predict(slew, source):
-            for (imposed, edge), value in arrivals.items():
-                if edge == source and abs(imposed - slew) <= 1e-6 * slew:
-                    return value
-            raise WholeChainError(f"sta gives no {source} path at {slew * 1e12:.2f} ps")
-    else:
-        raise WholeChainError(f"no whole-chain source {against!r} (model, sta)")
-
-    rows = compare(simulated, slews, predict)
-    lines = [f"# {against} {row['source']} input at {row['slew'] * 1e12:.1f} ps: "
-             f"{row['predicted'] * 1e12:.2f} ps against ngspice {row['measured'] * 1e12:.2f} ps "
-             f"({row['error'] * 100:+.2f} %)" for row in rows]
-    return abs(worst(rows)["error"]), lines
+            def predict(slew, edge, arrivals=arrivals):
+                for (imposed, path_edge), value in arrivals.items():
+                    if path_edge == edge and abs(imposed - slew) <= 1e-6 * slew:
+                        return value
+                raise WholeChainError(f"sta gives no {edge} path at {slew * 1e12:.2f} ps")
+        rows = compare(simulated, slews, predict)
+        lines = [f"# {source} {row['source']} input at {row['slew'] * 1e12:.1f} ps: "
+                 f"{row['predicted'] * 1e12:.2f} ps against ngspice {row['measured'] * 1e12:.2f} ps "
+                 f"({row['error'] * 100:+.2f} %)" for row in rows]
+        out[source] = (abs(worst(rows)["error"]), lines)
+    return out
 
 
 def from_environment(cell: str, against: str, build: Path, workers: int | None) -> int:
@@ -212,11 +219,26 @@ def from_environment(cell: str, against: str, build: Path, workers: int | None) 
                if not os.environ.get(v)]
     if missing:
         raise WholeChainError(f"{', '.join(missing)} not set; this command runs under signoff")
-    share, lines = bench(cell, os.environ["SIGNOFF_CORNER"], against, build, Path(os.environ["SIGNOFF_HEADER"]),
-                         Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
-    for line in lines:
-        print(line)
-    print(f"worst = {share * 100:.4f}")
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    # Both sources share one simulation. sta reads the written Liberty of a
+    # signed corner only, so elsewhere the model is compared alone.
+    if against == "both":
+        sources = ["model", "sta"] if corner in emit.signed_corners() else ["model"]
+    else:
+        sources = [against]
+    results = bench(cell, corner, sources, build, Path(os.environ["SIGNOFF_HEADER"]),
+                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
+    for source in sources:
+        for line in results[source][1]:
+            print(line)
+    if against == "both":
+        if "sta" not in sources:
+            print(f"# sta: corner {corner} is not signed, so sta has no written Liberty to read")
+        for source in sources:
+            print(f"{source} = {results[source][0] * 100:.4f}")
+    else:
+        print(f"worst = {results[against][0] * 100:.4f}")
     return 0
 
 

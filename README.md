@@ -38,10 +38,11 @@ The session below runs the flow on the default inputs.
 |---|---|---|
 | `fit --cells FILE [--committed FILE] --corners tt` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/tt/CELL.csv`, `build/fit/tt/{model.json,heldout.csv,summary.txt}` |
 | `coefficients --cells FILE --corners tt` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/tt/CELL.json` |
-| `emit-lib --corner tt -o build/` | `build/fit/tt/model.json` | `build/lib/tt/iffy_effort_tt.lib` |
+| `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured it |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
 | `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure of both load contexts that signoff judges |
 | `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
+| `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
 | `compare`, `findings` | | not built yet (exit status 2) |
 
 `fit` also writes `build/measure/tt/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
