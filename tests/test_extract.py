@@ -51,6 +51,7 @@ def test_netlist_form():
     lines = path.read_text().splitlines()
     assert lines[0].startswith(f"* {extract.GENERATOR}: {CELL} from ")
     assert lines[0].endswith(".mag, capacitance only (generated file)")
+    assert f" from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/{CELL}.mag," in lines[0]
     assert lines[1] == f".subckt {CELL} " + " ".join(kit.subckt(CELL).ports)
     assert len([line for line in lines if line.startswith("X")]) == 5
     pairs = [(a, b) for a, b, _ in capacitors(path.read_text())]
@@ -99,6 +100,8 @@ def test_digest_follows_every_input(tmp_path, monkeypatch):
     rc.write_bytes(magicrc.read_bytes() + b"\n")
     assert extract.input_digest(layout, rc) != base
 
+    monkeypatch.setattr(extract, "FORM", extract.FORM + 1)
+    assert extract.input_digest(layout, magicrc) != base
     monkeypatch.setattr(extract, "magic_version", lambda: "8.3.0")
     assert extract.input_digest(layout, magicrc) != base
 

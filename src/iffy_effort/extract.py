@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import hashlib
+import os
 import re
 import shutil
 import subprocess
@@ -17,6 +18,7 @@ MAGIC = "magic"
 TEMPLATE = "extract.tcl"
 DONE = "iffy-extract done"
 GENERATOR = "iffy-effort extract"
+FORM = 2                # of the written netlist; raise it when normalise() writes another text
 
 _CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _DEVICE = re.compile(r"^[XM]\S*\s", re.I)
@@ -63,7 +65,9 @@ def magic_version() -> str:
 
 def input_digest(layout: Path, magicrc: Path) -> str:
     digest = hashlib.sha256()
-    for part in (layout.read_bytes(), template_text().encode(), magicrc.read_bytes(), magic_version().encode()):
+    parts = (layout.read_bytes(), template_text().encode(), magicrc.read_bytes(), magic_version().encode(),
+             str(FORM).encode())
+    for part in parts:
         digest.update(hashlib.sha256(part).hexdigest().encode())
     return digest.hexdigest()
 
@@ -77,6 +81,14 @@ def input_digest(layout: Path, magicrc: Path) -> str:
 
 def node(name: str) -> str:
     return name[:-1] if name.endswith("#") else name
+
+
+def portable(path: Path) -> str:
+    """The layout's path below $PDK_ROOT, so the netlist does not depend on where the kit is installed."""
+    root = os.environ.get("PDK_ROOT")
+    if root and path.resolve().is_relative_to(Path(root).resolve()):
+        return "$PDK_ROOT/" + str(path.resolve().relative_to(Path(root).resolve()))
+    return str(path)
 
 
 def normalise(text: str, subckt: kit.Subckt, layout: Path, where: str) -> str:
@@ -121,7 +133,7 @@ def normalise(text: str, subckt: kit.Subckt, layout: Path, where: str) -> str:
     if len({node(n) for n in nodes}) != len(nodes):
         raise ExtractError(f"{name}: {where} has node names that differ only by a trailing '#'")
 
-    out = [f"* {GENERATOR}: {name} from {layout}, capacitance only (generated file)",
+    out = [f"* {GENERATOR}: {name} from {portable(layout)}, capacitance only (generated file)",
            f".subckt {name} {' '.join(subckt.ports)}"]
     out += devices
     out += [f"C{index} {a} {b} {value}" for index, ((a, b), value) in enumerate(sorted(capacitors))]
