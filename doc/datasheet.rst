@@ -247,11 +247,11 @@ The slew p of inv_1 and lpflow_clkinvkapwr_2 is checked against the intercept of
 
 The written library is judged by ``signoff run signoff/iffy_effort.toml``, which extracts each cell's layout itself, simulates the library again in ngspice and runs the project's own benches on every cell. The project's checks are listed below.
 
-=======================================  =====================================================================================================================================
+=======================================  =================================================================================================================================================================
 check                                    where
-=======================================  =====================================================================================================================================
+=======================================  =================================================================================================================================================================
 held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the seven cells, lumped and chain context
-whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL`` (chain model) and ``chain_sta_CELL`` (sta with the written Liberty), 5 stages at fanout 4, both input edges
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL`` (chain model) and ``chain_sta_CELL`` (sta with the written Liberty) of one bench ``chain_CELL``, 5 stages at fanout 4, both input edges
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
 time step                                quarter-step reruns of section 2.1 in every fit
@@ -260,7 +260,7 @@ planted faults                           ``[[fault]]`` rows, listed in the fault
 Yosys mapping                            ``tests/test_yosys_mapping.py``, a small design mapped with abc onto the written library and proved equal to its source
 committed fits                           kit cell, corner, arcs and netlist hash checked on every read, ``tests/test_coefficients.py``
 unit tests and hand calculations         ``make test``
-=======================================  =====================================================================================================================================
+=======================================  =================================================================================================================================================================
 
 The four planted faults are listed below.
 

@@ -83,7 +83,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R14
      - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
      - serious
-     - Built in part. emit-lib writes the library of every characterised corner, and its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the kit median of ``signoff/iffy_effort_corners.toml`` where that report exists. The corners configuration names every written corner and gave 6.97 % at tt, 10.46 % at ss and 14.68 % at ff on the seven cells (``--only reference``, run by hand on fits of ``fit --corners ss,ff``). CI fits tt only, so it does not run that configuration yet.
+     - Built in part. emit-lib writes the library of every characterised corner, and its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the kit median of ``signoff/iffy_effort_corners.toml`` where that report exists. The corners configuration names every written corner and gave 6.97 % at tt, 10.46 % at ss and 14.68 % at ff on the seven cells (``--only reference``, run by hand on the libraries of ``iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff`` on the tree of commit d46edab, which ran through with every cell within its held-out bound at every corner, ``reports/heldout_ss.md`` and ``reports/heldout_ff.md``). CI fits tt only, so it does not run that configuration yet.
      - ``tests/test_flow.py`` (corner status signed, left out, measured, not measured, garbled inputs), ``tests/test_pending.py`` (the two configurations agree). ``project:corner:ss``, ``project:corner:ff`` and ``project:ci:three-corners`` on ``signoff/pending``.
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.

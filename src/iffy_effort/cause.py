@@ -346,6 +346,6 @@ def report(rows: list[Row], corners: list[str], command: str) -> str:
         lines.append("| " + " | ".join(cells) + " |")
 
     lines += ["", "## 5. Run", "",
-              f"Every figure above was made by `{command}`, run in the root of the tree. Its decks are "
-              "under build/cause/<models>/<corner>/<cell>/<arc>/deck.sp."]
+              f"Every figure above was made by `{command}`, run in the root of the tree of the commit that "
+              "adds this report. Its decks are under build/cause/<models>/<corner>/<cell>/<arc>/deck.sp."]
     return "\n".join(lines) + "\n"

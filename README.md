@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. The fit also runs at ss and ff, where every cell passes its held-out bound, but the median error of those libraries against the kit's tables (10.5 % and 14.7 %, `signoff/pending`) misses the 10 % bound, so they are written and left out of the sign-off. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 

@@ -47,14 +47,14 @@ The chain context (first stages of chains of like cells, whole fanouts) gives th
 | lpflow_inputiso0n_1 | SLEEP_B to X | fall | 0.14 | 226 ps, 1 | 0.04 | 113 ps, 5 |
 | lpflow_inputiso1p_1 | A to X | rise | 0.26 | 226 ps, 1 | 0.33 | 320 ps, 6 |
 | lpflow_inputiso1p_1 | A to X | fall | 0.09 | 226 ps, 1 | 0.13 | 113 ps, 1 |
-| lpflow_inputiso1p_1 | SLEEP to X | rise | 0.25 | 226 ps, 1 | 0.43 | 160 ps, 7 |
+| lpflow_inputiso1p_1 | SLEEP to X | rise | 0.25 | 226 ps, 1 | 0.43 | 7 ps, 7 |
 | lpflow_inputiso1p_1 | SLEEP to X | fall | 0.06 | 226 ps, 1 | 0.09 | 113 ps, 1 |
 | lpflow_isobufsrc_4 | A to X | rise | 0.30 | 453 ps, 1 | 0.08 | 453 ps, 1 |
 | lpflow_isobufsrc_4 | A to X | fall | 0.21 | 453 ps, 3 | 0.29 | 453 ps, 1 |
 | lpflow_isobufsrc_4 | SLEEP to X | rise | 0.20 | 453 ps, 1 | 0.07 | 113 ps, 3 |
 | lpflow_isobufsrc_4 | SLEEP to X | fall | 0.57 | 453 ps, 1 | 0.34 | 453 ps, 1 |
 
-Run: make main on the tree of the commit that adds this report (`build/fit/tt/model.json`).
+Run: `make main` within .ci/run on a fresh clone of commit d46edab (`build/fit/tt/model.json`).
 
 The same held-out points simulated afresh by signoff on its own extraction of each layout give the figures below (worst of both contexts).
 
@@ -64,10 +64,10 @@ The same held-out points simulated afresh by signoff on its own extraction of ea
 | lpflow_clkinvkapwr_2 | pass | 0.5703 of the bound (at most 1) at tt |
 | lpflow_clkinvkapwr_8 | pass | 0.6788 of the bound (at most 1) at tt |
 | lpflow_clkbufkapwr_2 | pass | 0.1923 of the bound (at most 1) at tt |
-| lpflow_inputiso1p_1 | pass | 0.429 of the bound (at most 1) at tt |
+| lpflow_inputiso1p_1 | pass | 0.4293 of the bound (at most 1) at tt |
 | lpflow_inputiso0n_1 | pass | 0.2267 of the bound (at most 1) at tt |
 | lpflow_isobufsrc_4 | pass | 0.6844 of the bound (at most 1) at tt |
 
-Run: signoff run signoff/iffy_effort.toml on a copy of the same tree and build.
+Run: `signoff run signoff/iffy_effort.toml` in the same CI run.
 
 The rows of lpflow_clkbufkapwr_2, lpflow_inputiso0n_1, lpflow_inputiso1p_1 come from their committed fits in `src/iffy_effort/coefficients/tt/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.

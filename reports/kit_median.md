@@ -25,5 +25,5 @@ inv_1 and lpflow_inputiso1p_1 stay about 12 % slower than the kit's tables on th
 
 Runs:
 
-- Extracted: `make main` on the tree of the commit that adds this report, then `signoff run signoff/iffy_effort.toml` on a copy of that tree and build (check reference, item tt/extracted).
-- Plain: `iffy-effort fit --netlists plain` of the same seven cells at tt on that tree, `iffy-effort emit-lib --corner tt`, then `signoff run --only reference` on a copy of `signoff/iffy_effort.toml` without `parasitics = "c"` (item tt/plain). Every cell passed its held-out bound on the plain netlists too (0.18 to 0.81 of the bound).
+- Extracted: `make main` and `signoff run signoff/iffy_effort.toml` within `.ci/run` on a fresh clone of commit d46edab (check reference, item tt/extracted, `reports/ci_time.md`). A run on a copy of the tree before it gave the same 6.97 %, and its entry table gave the per-cell figures.
+- Plain: `iffy-effort fit --netlists plain` of the same seven cells at tt on the tree of commit 9b30533, `iffy-effort emit-lib --corner tt`, then `signoff run --only reference` on a copy of `signoff/iffy_effort.toml` without `parasitics = "c"` (item tt/plain). Every cell passed its held-out bound on the plain netlists too (0.18 to 0.81 of the bound).
