@@ -446,9 +446,9 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                 got = result.values.get(point.id, {})
                 failed = result.failed.get(point.id, {})
 
-                # ngspice gives up a transient now and then where a step lands next
-                # to a source breakpoint (timestep too small), and the same point
-                # runs through at a smaller step limit.
+                # ngspice gives up a transient now and then (timestep too small).
+                # The one case studied stopped at a breakpoint of the driver and
+                # ran through at half the step limit, so the point runs again so.
                 if stopped(result, job, point):
                     if point.halvings == STEP_RETRIES:
                         raise BenchError(f"{where}: ngspice stopped a transient: {result.aborted} "
