@@ -4,22 +4,30 @@
 PYTHON  ?= python3
 CELLS     ?= tests/cases/ci_sample.txt
 COMMITTED ?= tests/cases/committed.txt
-CORNERS   ?= tt
+CORNERS   ?= tt,ss,ff
 
-.PHONY: install main test signoff coefficients
+.PHONY: install main test signoff medians coefficients
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 main: install
 	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners $(CORNERS)
-	$(PYTHON) -m iffy_effort emit-lib --corner tt -o build/
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	    $(PYTHON) -m iffy_effort emit-lib --corner $$corner -o build/ || exit 1; \
+	done
 
 test: install
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/iffy_effort.toml
+
+# kit median of every written corner: a measurement, judged against signoff/pending by iffy-effort medians
+medians:
+	signoff run signoff/iffy_effort_corners.toml --only reference; status=$$?; \
+	    if [ $$status -gt 1 ]; then echo "signoff stopped with status $$status"; exit 1; fi
+	$(PYTHON) -m iffy_effort medians --corners $(CORNERS)
 
 coefficients: install
 	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners $(CORNERS)

@@ -154,7 +154,7 @@ lpflow_inputiso1p_1   A-X        fall  delay  0.76  15.74  0.77  19.67      0.10
 lpflow_inputiso1p_1   A-X        fall  slew   0.58   3.18  0.58   3.36      0.16      0.74
 lpflow_inputiso1p_1   SLEEP-X    rise  delay  1.00   4.85  0.99   7.70      0.27      1.29
 lpflow_inputiso1p_1   SLEEP-X    rise  slew   1.35   1.49  1.35   1.53      0.06      0.23
-lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.77  17.04  0.77  20.46      0.07      0.35
+lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.77  17.24  0.77  20.70      0.07      0.34
 lpflow_inputiso1p_1   SLEEP-X    fall  slew   0.59   3.18  0.58   3.35      0.11      0.56
 lpflow_inputiso0n_1   A-X        rise  delay  1.02   6.43  1.01   9.29      0.23      1.02
 lpflow_inputiso0n_1   A-X        rise  slew   1.32   1.91  1.32   1.96      0.11      0.20
@@ -162,14 +162,14 @@ lpflow_inputiso0n_1   A-X        fall  delay  0.58   8.81  0.58  13.22      0.17
 lpflow_inputiso0n_1   A-X        fall  slew   0.53   1.86  0.52   2.04      0.08      0.53
 lpflow_inputiso0n_1   SLEEP_B-X  rise  delay  1.01   6.82  1.00   9.27      0.20      0.73
 lpflow_inputiso0n_1   SLEEP_B-X  rise  slew   1.31   1.90  1.31   1.94      0.08      0.20
-lpflow_inputiso0n_1   SLEEP_B-X  fall  delay  0.57  10.14  0.59  14.71      0.15      0.53
+lpflow_inputiso0n_1   SLEEP_B-X  fall  delay  0.58  10.14  0.59  14.71      0.15      0.53
 lpflow_inputiso0n_1   SLEEP_B-X  fall  slew   0.52   1.96  0.51   2.10      0.06      0.53
 lpflow_isobufsrc_4    A-X        rise  delay  0.79   7.30  0.80  10.16      0.32      1.84
 lpflow_isobufsrc_4    A-X        rise  slew   1.05   2.90  1.05   2.99      0.12      0.63
 lpflow_isobufsrc_4    A-X        fall  delay  0.24   9.95  0.32  14.02      0.23      1.44
 lpflow_isobufsrc_4    A-X        fall  slew   0.20   2.14  0.21   2.26      0.37      0.88
-lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.86   4.64  2.90   7.98      0.28      1.46
-lpflow_isobufsrc_4    SLEEP-X    rise  slew   3.89   2.74  3.84   3.30      0.09      0.55
+lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.85   4.94  2.89   8.32      0.30      1.44
+lpflow_isobufsrc_4    SLEEP-X    rise  slew   3.89   2.74  3.85   3.26      0.13      0.58
 lpflow_isobufsrc_4    SLEEP-X    fall  delay  0.58   1.69  0.77   3.89      0.68      5.41
 lpflow_isobufsrc_4    SLEEP-X    fall  slew   0.75   0.84  0.73   2.22      0.46      1.54
 ====================  =========  ====  =====  ====  =====  ====  =====  ========  ========
@@ -179,15 +179,15 @@ The same figures in the chain context are listed below. The last column gives th
 ====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
 cell                  arc        edge  qty    g     p      g4    p4     held-out  stages
 ====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
-inv_1                 A-Y        rise  delay  1.39   1.51  1.50   5.41      0.22    2.63
-inv_1                 A-Y        rise  slew   2.23   0.75  2.05   2.46      0.18    2.54
+inv_1                 A-Y        rise  delay  1.39   1.51  1.50   5.41      0.22    2.62
+inv_1                 A-Y        rise  slew   2.23   0.75  2.05   2.46      0.18    2.53
 inv_1                 A-Y        fall  delay  0.45   1.26  0.69   3.12      0.53    1.54
 inv_1                 A-Y        fall  slew   0.74   0.27  0.73   1.80      0.25    1.30
 lpflow_clkinvkapwr_2  A-Y        rise  delay  1.06   1.17  1.22   4.87      0.27    2.26
-lpflow_clkinvkapwr_2  A-Y        rise  slew   1.69   0.29  1.67   1.60      0.36    2.16
+lpflow_clkinvkapwr_2  A-Y        rise  slew   1.69   0.29  1.67   1.60      0.36    2.13
 lpflow_clkinvkapwr_2  A-Y        fall  delay  0.81   1.55  0.99   3.99      0.38    2.07
 lpflow_clkinvkapwr_2  A-Y        fall  slew   1.58   0.08  1.60   1.30      0.39    1.66
-lpflow_clkinvkapwr_8  A-Y        rise  delay  1.05   1.14  1.21   4.81      0.27    2.18
+lpflow_clkinvkapwr_8  A-Y        rise  delay  1.05   1.14  1.21   4.81      0.27    2.17
 lpflow_clkinvkapwr_8  A-Y        rise  slew   1.71   0.21  1.67   1.62      0.37    2.60
 lpflow_clkinvkapwr_8  A-Y        fall  delay  0.80   1.53  0.98   3.93      0.39    1.98
 lpflow_clkinvkapwr_8  A-Y        fall  slew   1.61  -0.03  1.66   1.18      0.33    1.74
@@ -195,16 +195,16 @@ lpflow_clkbufkapwr_2  A-X        rise  delay  0.66   4.96  0.65   8.12      0.17
 lpflow_clkbufkapwr_2  A-X        rise  slew   0.94   0.97  0.93   0.93      0.02    0.15
 lpflow_clkbufkapwr_2  A-X        fall  delay  0.45   6.01  0.45  10.35      0.12    0.41
 lpflow_clkbufkapwr_2  A-X        fall  slew   0.51   1.22  0.49   1.40      0.05    0.19
-lpflow_inputiso1p_1   A-X        rise  delay  0.85   4.48  0.83   7.18      0.26    0.41
+lpflow_inputiso1p_1   A-X        rise  delay  0.85   4.48  0.83   7.18      0.26    0.42
 lpflow_inputiso1p_1   A-X        rise  slew   1.53   1.09  1.58   0.76      0.33    0.35
 lpflow_inputiso1p_1   A-X        fall  delay  0.67  15.56  0.67  19.49      0.09    0.70
 lpflow_inputiso1p_1   A-X        fall  slew   0.50   3.11  0.48   3.28      0.13    0.07
 lpflow_inputiso1p_1   SLEEP-X    rise  delay  0.84   4.79  0.82   7.63      0.25    0.45
 lpflow_inputiso1p_1   SLEEP-X    rise  slew   1.53   1.05  1.59   0.62      0.43    0.45
-lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.67  16.90  0.67  20.26      0.06    0.44
-lpflow_inputiso1p_1   SLEEP-X    fall  slew   0.51   3.14  0.50   3.30      0.09    0.04
+lpflow_inputiso1p_1   SLEEP-X    fall  delay  0.66  17.07  0.66  20.50      0.06    0.48
+lpflow_inputiso1p_1   SLEEP-X    fall  slew   0.51   3.15  0.50   3.31      0.09    0.04
 lpflow_inputiso0n_1   A-X        rise  delay  0.89   6.36  0.87   9.20      0.20    0.17
-lpflow_inputiso0n_1   A-X        rise  slew   1.31   1.67  1.31   1.49      0.07    0.12
+lpflow_inputiso0n_1   A-X        rise  slew   1.31   1.67  1.31   1.49      0.08    0.12
 lpflow_inputiso0n_1   A-X        fall  delay  0.51   8.71  0.51  13.11      0.16    0.80
 lpflow_inputiso0n_1   A-X        fall  slew   0.47   1.86  0.46   2.04      0.06    0.14
 lpflow_inputiso0n_1   SLEEP_B-X  rise  delay  0.87   6.71  0.86   9.15      0.18    0.19
@@ -215,10 +215,10 @@ lpflow_isobufsrc_4    A-X        rise  delay  0.75   7.21  0.73  10.13      0.30
 lpflow_isobufsrc_4    A-X        rise  slew   1.04   2.77  1.04   2.77      0.08    0.12
 lpflow_isobufsrc_4    A-X        fall  delay  0.28   9.61  0.28  13.91      0.21    1.00
 lpflow_isobufsrc_4    A-X        fall  slew   0.20   2.10  0.20   2.27      0.29    0.08
-lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.80   4.37  2.85   7.55      0.20    1.72
-lpflow_isobufsrc_4    SLEEP-X    rise  slew   4.24   2.46  4.13   3.37      0.07    1.32
-lpflow_isobufsrc_4    SLEEP-X    fall  delay  0.45   1.71  0.63   3.78      0.57    2.01
-lpflow_isobufsrc_4    SLEEP-X    fall  slew   0.66   0.82  0.66   2.20      0.34    1.33
+lpflow_isobufsrc_4    SLEEP-X    rise  delay  2.79   4.66  2.84   7.86      0.20    2.40
+lpflow_isobufsrc_4    SLEEP-X    rise  slew   4.24   2.46  4.13   3.34      0.07    1.33
+lpflow_isobufsrc_4    SLEEP-X    fall  delay  0.45   1.71  0.63   3.78      0.57    1.85
+lpflow_isobufsrc_4    SLEEP-X    fall  slew   0.66   0.82  0.66   2.20      0.34    1.38
 ====================  =========  ====  =====  ====  =====  ====  =====  ========  ======
 
 The pin capacitances are listed below in fF. The fall loads of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_clkbufkapwr_2 came out below charge over swing by more than the factor 1.35 and are written at that limit, and the last column gives the value before the limit.
@@ -231,11 +231,11 @@ lpflow_clkinvkapwr_2  A         5.504   5.303   4.077              4.006
 lpflow_clkinvkapwr_8  A        22.088  20.765  16.361             15.675
 lpflow_clkbufkapwr_2  A         2.324   2.038   1.721              1.704
 lpflow_inputiso1p_1   A         1.614   1.330   1.322
-lpflow_inputiso1p_1   SLEEP     1.621   1.319   1.301
+lpflow_inputiso1p_1   SLEEP     1.621   1.319   1.298
 lpflow_inputiso0n_1   A         1.626   1.371   1.341
 lpflow_inputiso0n_1   SLEEP_B   1.611   1.336   1.310
 lpflow_isobufsrc_4    A         2.509   2.268   2.027
-lpflow_isobufsrc_4    SLEEP     9.335   8.833   7.355
+lpflow_isobufsrc_4    SLEEP     9.335   8.807   7.356
 ====================  =======  ======  ======  ======  =================
 
 The textbook form misses the bound on the delay of most arcs. The lowest input slew at which it misses is 5 ps, the first knot, on both edges of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4 A to X, and on inv_1 fall, lpflow_isobufsrc_4 SLEEP to X fall and lpflow_inputiso1p_1 A to X rise. It is 56.6 ps on inv_1 rise and lpflow_inputiso1p_1 SLEEP to X rise, 113 ps on lpflow_inputiso0n_1 A to X rise and 640 ps on lpflow_isobufsrc_4 SLEEP to X rise (effort_fails_above in ``build/fit/tt/model.json``). The delay holds on every edge of lpflow_clkbufkapwr_2, on lpflow_inputiso0n_1 SLEEP_B to X and on the fall delays of both inputiso cells. On the output slew the form holds the bound everywhere except lpflow_isobufsrc_4 SLEEP to X fall at 640 ps. The worst miss is 5.41 of the bound, on lpflow_isobufsrc_4 SLEEP to X fall delay. Effort-based sizing should use the written model (g4, p4) on these cells.

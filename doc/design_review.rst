@@ -24,7 +24,7 @@ Each finding of the design review is listed below with its failing case, its sev
      - inv_1 A to Y fall at tt: a slew term linear over 20 to 160 ps is 13.7 % low at 80 ps. The textbook form missed by 3.18 times the bound, knots alone by 1.97.
      - serious
      - Fixed. The written model has coefficients linear between knots spaced by 2 and a curvature term in effort. With the load axis taken down to 0.5 fF, A + B h + E sqrt(h) missed again (1.02), so the form is now a cubic in sqrt(h). The textbook fit is kept and its error reported: 0.35 to 5.41 of the bound on the delay of the seven cells' arcs on the extracted netlists (column textbook of ``build/fit/tt/summary.txt`` from ``make main`` at tt on the tree of the commit that adds table 5), after 2.43 to 4.29 on the two cells of the plain netlists (commit that adds table 4) and 2.24 to 3.76 with straight ramps (commit that adds table 3).
-     - Held-out rows ``heldout_CELL`` of the seven cells in ``signoff/iffy_effort.toml`` (0.19 to 0.68 of the bound, ``reports/heldout_tt.md``). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
+     - Held-out rows ``heldout_CELL`` of the seven cells in ``signoff/iffy_effort.toml`` (0.19 to 0.68 of the bound at tt, 0.16 to 0.59 at ss, 0.25 to 0.86 at ff, ``reports/heldout.md``). ``reports/model_form.md``. Unit tests of the model in ``tests/test_fit.py``.
    * - R3
      - sta with charge-over-swing pin capacitance sums 373.5 ps on a 5-stage fanout-4 chain of lpflow_clkinvkapwr_2 against 336.5 ps from ngspice (+11 %).
      - serious
@@ -83,13 +83,13 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R14
      - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
      - serious
-     - Built in part. emit-lib writes the library of every characterised corner, and its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the kit median of ``signoff/iffy_effort_corners.toml`` where that report exists. The corners configuration names every written corner and gave 6.97 % at tt, 10.46 % at ss and 14.68 % at ff on the seven cells (``--only reference``, run by hand on the libraries of ``iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff`` on the tree of commit d46edab, which ran through with every cell within its held-out bound at every corner, ``reports/heldout_ss.md`` and ``reports/heldout_ff.md``). CI fits tt only, so it does not run that configuration yet.
-     - ``tests/test_flow.py`` (corner status signed, left out, measured, not measured, garbled inputs), ``tests/test_pending.py`` (the two configurations agree). ``project:corner:ss``, ``project:corner:ff`` and ``project:ci:three-corners`` on ``signoff/pending``.
+     - Fixed. ``make main`` fits the CI sample at tt, ss and ff and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
+     - ``tests/test_medians.py`` (the bound at 10.0, 10.0001 and 9.9999 %, a row with another median in both corners, a signed miss, an unlisted hold, missing and garbled report, check, item and figure, a crashed check), ``tests/test_flow.py`` (corner status with its reason). ``make medians`` in ``.ci/run``. ``project:corner:ss`` and ``project:corner:ff`` on ``signoff/pending``.
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
      - serious
-     - Fixed in the configuration. Each cell has one whole-chain bench, ``chain_CELL``, whose single simulation gives two rows, ``chain_model_CELL`` and ``chain_sta_CELL``. The bench compares sta only at a signed corner and says so elsewhere. Both rows stand at tt while CI fits tt only.
-     - ``tests/test_wholechain.py`` (both figures from one run). Rows of ``signoff/iffy_effort.toml``.
+     - Fixed. Each cell has one whole-chain bench, ``chain_CELL``, whose single simulation gives two rows: ``chain_model_CELL`` at every corner, and ``chain_sta_CELL`` at the signed corner tt, with that reason. At an unsigned corner the bench prints the model's figure alone and says why sta has no figure. The held-out rows ``heldout_CELL`` stand at every corner too.
+     - ``tests/test_wholechain.py`` (both figures from one run). Rows of ``signoff/iffy_effort.toml``, run whole in CI.
    * - R16
      - The legacy-model explanation rests on one fall point of inv_1, and its rise at ss does not fit it.
      - serious
@@ -127,9 +127,9 @@ The cases below were raised against the plan by reading it. Each was checked wit
      - ``project:gate:mixed-cell-chains`` on ``signoff/pending``.
    * - S4
      - CI writes only the sample, so cells outside it are either never gated or block every release.
-     - still open, listed
-     - The release's two cells are both in the sample. Committed coefficients for the other cells, written and judged in CI, come with those cells.
-     - ``project:ci:cells-outside-sample`` on ``signoff/pending``.
+     - fixed
+     - The cells of ``tests/cases/committed.txt`` are written from fits committed under ``src/iffy_effort/coefficients/CORNER/`` at tt, ss and ff, and signoff's arcs check and held-out rows simulate them afresh in every CI run. A committed fit of another netlist, corner or arc set fails ``fit``.
+     - ``tests/test_coefficients.py``. Rows ``heldout_CELL`` and ``chain_model_CELL`` of the committed cells in ``signoff/iffy_effort.toml``.
    * - S5
      - The planned chain decks alone exceed the CI time limit at ss.
      - not built yet, listed
@@ -270,3 +270,38 @@ The cases below were found while the extraction was built and the seven combinat
      - Yosys 0.69 abc stops on a library without a buffer cell ("ABC failed with status B"), and its default area mapping never uses one.
      - The mapping test picks the smallest buffer cell of the written library by its function and places it on the design's feed-through with ``insbuf``. The proof takes the cells' functions from the kit's Liberty, so a wrong function in the written library fails it.
      - ``tests/test_yosys_mapping.py``.
+
+6. Findings of the ss and ff corners
+------------------------------------
+
+The cases below were found while the fit was brought to three corners in CI. Each figure was measured on this machine with the run named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 30 33
+
+   * - case
+     - failing case
+     - fix
+     - test or run
+   * - G1
+     - The lumped and chain benches ran the falling input edge of a point after a wait behind its rising edge, so each second edge started from whatever state the first left. lpflow_isobufsrc_4 SLEEP to X at tt, 14.1 ps input, rose in 57.65, 58.68, 59.54, 60.25, 60.76 and 61.14 ps after 0.1, 0.5, 2, 8, 30 and 100 ns of rest, and in 62.21 ps from the operating point with SLEEP high. The fit's windows (0.5 ns or more) left that arc's rise about 1 ps short, a third of the bound, and the figure moved with any change of window.
+     - Each input edge runs in a transient of its own that starts from the operating point before it (``templates/lumped.sp``, ``templates/chain.sp``). The window after an edge then only has to hold the output edge: its floor went from 0.5 ns to 0.1 ns, and a point that has not settled runs again with its window doubled.
+     - ``tests/test_benches.py::test_edge_does_not_depend_on_the_window_before_it`` (the same arc at one and four windows), the retry tests at 4, 7 and 40 fF.
+   * - G2
+     - ``.lib sky130.lib.spice tt`` made ngspice read every file of every section before it picked one: a one-resistor deck took 5.4 s against 0.14 s, and a chain deck of lpflow_clkinvkapwr_2 23.2 s against 12.1 s.
+     - Decks hold the section's own ``.param`` and ``.include`` lines with absolute paths, as signoff's header does. The measures of that chain deck and of a lumped deck at ss came out identical to the last digit.
+     - ``tests/test_benches.py`` (section lines, a missing section, an unclosed one, a nested ``.lib``, a missing include, a missing library, and one inverter point under both headers giving the same delay).
+   * - G3
+     - With a chain window of 1.5 steady slews a stage, taken from the arc's own steady slew, the A to X chains of lpflow_isobufsrc_4 at tt needed their window doubled on 11 of 15 points, because a buffer's stage delay, not its output slew, sets its time.
+     - The probe measures the last stage's delay of each arc's fanout-8 chain, and the window is 1.25 times (stages x delay + 1.5 slews), scaled by (h + 8)/16 below fanout 8. No chain point of the sample needed a retry at tt after the change.
+     - ``tests/test_flow.py::test_chain_window_by_hand``, ``test_chain_window_of_an_older_fit_fails``, ``tests/test_chain.py::test_window_share_of_fanouts``.
+   * - G4
+     - A step limit per chain point from the slower of the imposed edge and the stage edges, up to 20 ps, was tried to make slow points cheaper.
+     - Not adopted: the chain decks of the sample at tt took 981 s of runs against 775 s with one limit per fanout, so the limit stays as section 4.4 of the design gives it.
+     - The quarter-step check in every ``fit``.
+   * - G5
+     - tau at ss and ff had no check of its own.
+     - tau at each corner is compared with two direct inv_1 runs at fanouts 1 and 8 and a 5 ps input at that corner (``tests/cases/tb_inv_1_tau.sp``): 17.89 ps by hand against 17.60 ps fitted at ss, 11.25 ps against 10.78 ps at ff, within the 10 % of the test, and every other corner's tau lies outside it.
+     - ``tests/test_hand.py::test_tau_at_the_corner_by_hand``.
+

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from iffy_effort import measure  # noqa: E402  (after the path of this tree)
 
 CORNER = "tt"
+CORNERS = ("tt", "ss", "ff")      # the fit of the CI job, as make main runs it
 
 
 def iffy(*args: str, env: dict | None = None, wait: bool = True):
@@ -43,6 +44,7 @@ class FitRun:
     model: dict
     summary: str
     rows: dict[str, list[dict]]     # cell -> rows of its measurement table
+    corners: dict[str, dict]        # corner -> its model.json, tt among them
 
     def arc(self, cell: str) -> dict:
         return self.model["cells"][cell]["arcs"][0]
@@ -58,11 +60,11 @@ class FitRun:
 
 @pytest.fixture(scope="session")
 def fitted() -> FitRun:
-    # The fit is cached in build/cache, so a second call costs about 2 s.
+    # The fit is cached in build/cache, so after make main it costs a few seconds.
     # the package of this tree, also in a copy that signoff plants a fault in
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
     run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", SAMPLE, "--committed", COMMITTED,
-                          "--corners", CORNER], cwd=ROOT, capture_output=True, text=True, env=environment)
+                          "--corners", ",".join(CORNERS)], cwd=ROOT, capture_output=True, text=True, env=environment)
     assert run.returncode == 0, f"fit of {SAMPLE} failed:\n{run.stdout}\n{run.stderr}"
 
     build = ROOT / "build"
@@ -71,4 +73,5 @@ def fitted() -> FitRun:
     summary = (folder / "summary.txt").read_text()
     cells = [line.strip() for line in (ROOT / SAMPLE).read_text().splitlines() if line.strip()]
     rows = {cell: measure.read_rows(build / "measure" / CORNER / f"{cell}.csv") for cell in cells}
-    return FitRun(build, model, summary, rows)
+    corners = {corner: json.loads((build / "fit" / corner / "model.json").read_text()) for corner in CORNERS}
+    return FitRun(build, model, summary, rows, corners)

@@ -2,6 +2,7 @@
 # test_benches.py  Settling limit and side-state pick of the benches
 # ----------------------------------------------------------------------
 import re
+import subprocess
 
 import pytest
 
@@ -97,8 +98,8 @@ def test_render_needs_every_token():
 # ----------------------------------------------------------------------
 # Settling retries on inv_1 at tt
 # ----------------------------------------------------------------------
-# With no expected output slew the window is the 0.5 ns floor. At a 40 ps
-# input, 4 fF settles in it, 40 fF needs one doubling and 300 fF is still
+# With no expected output slew the window is the 0.1 ns floor. At a 40 ps
+# input, 4 fF settles in it, 7 fF needs one doubling and 40 fF is still
 # short after three (measured on this machine).
 INV_1 = "sky130_fd_sc_hd__inv_1"
 FF = 1e-15
@@ -118,29 +119,32 @@ def inv_1_job(folder, points) -> benches.LumpedJob:
 
 
 def test_short_window_settles_on_a_retry(tmp_path):
-    job = inv_1_job(tmp_path, [Point("quick", 40e-12, 4 * FF), Point("slow", 40e-12, 40 * FF)])
+    job = inv_1_job(tmp_path, [Point("quick", 40e-12, 4 * FF), Point("slow", 40e-12, 7 * FF)])
     run = benches.run_settled([job], None, 1)[0]
     assert run.decks["quick"] == tmp_path / "run" / "deck.sp"
     assert run.decks["slow"] == tmp_path / "run.retry1" / "deck.sp"
     assert run.keys["quick"] != run.keys["slow"]
     assert not (tmp_path / "run.retry2").exists()
-    # the retry's source waits twice as long between its two edges
-    alter = re.search(r"^alter @vrel\[pwl\] = \[ (.*) \]$", run.decks["slow"].read_text(), re.M).group(1)
-    times = [float(word) for word in alter.split()[0::2]]
-    middle = len(times) // 2
-    doubled = benches.settle_wait(Point("slow", 40e-12, 40 * FF, window=2.0), job.conventions, job.out_slew,
+    # each transient of the retry runs twice as long after its input edge
+    text = run.decks["slow"].read_text()
+    stops = [float(word) for word in re.findall(r"^tran \S+ (\S+) 0 \S+$", text, re.M)]
+    doubled = benches.settle_wait(Point("slow", 40e-12, 7 * FF, window=2.0), job.conventions, job.out_slew,
                                   job.settle_factor)
-    assert times[middle + 1] - times[middle] == approx(doubled, rel=1e-6)
-    assert "point quick" not in run.decks["slow"].read_text()
-    got = benches.lumped_values(run.values, Point("slow", 40e-12, 40 * FF), "negative_unate", 1, VOUT,
+    assert doubled == approx(2 * benches.SETTLE_FLOOR)
+    assert len(stops) == 2
+    for stop, edge in zip(stops, ("rise", "fall")):
+        end = benches.START + 40e-12 * benches.edge_length(job.conventions, edge)
+        assert stop - 5e-12 - end == approx(doubled, rel=1e-5)
+    assert "point quick" not in text
+    got = benches.lumped_values(run.values, Point("slow", 40e-12, 7 * FF), "negative_unate", 1, VOUT,
                                 job.conventions, "case")
     assert got["fall"][0] < got["rise"][0]
 
 
 def test_window_that_never_suffices_fails_after_three_doublings(tmp_path):
-    point = Point("never", 40e-12, 300 * FF)
+    point = Point("never", 40e-12, 40 * FF)
     job = inv_1_job(tmp_path, [point])
-    last = benches.settle_wait(Point("never", 40e-12, 300 * FF, window=8.0), job.conventions, job.out_slew,
+    last = benches.settle_wait(Point("never", 40e-12, 40 * FF, window=8.0), job.conventions, job.out_slew,
                                job.settle_factor)
     with pytest.raises(BenchError) as error:
         benches.run_settled([job], None, 1)
@@ -209,32 +213,35 @@ def test_edge_offsets_by_hand(conventions):
     assert [offset for offset, _ in fall] == [approx(t / 3) for t in (0.0, 1.0, 2.0, 4.0, 6.0)]
 
 
-def test_source_values_cross_the_thresholds_one_slew_apart(conventions):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_values_cross_the_thresholds_one_slew_apart(conventions, edge):
     # the PWL of the committed shape at a 40 ps slew, read back by hand
-    slew, wait = 40e-12, 1e-9
-    words = [float(word) for word in benches.source_values(conventions, VOUT, 50e-12, slew, wait).split()]
+    slew = 40e-12
+    words = [float(word) for word in benches.edge_values(conventions, VOUT, 50e-12, slew, edge).split()]
     points = list(zip(words[0::2], words[1::2]))
-    assert points[0] == (0.0, 0.0)
-    points = points[1:]
-    rise = [(t, v) for t, v in points[:len(points) // 2]]
-    fall = [(t, v) for t, v in points[len(points) // 2:]]
+    rest, top = (0.0, VOUT) if edge == "rise" else (VOUT, 0.0)
+    assert points[0] == (0.0, rest) and points[1] == (approx(50e-12), rest)
+    assert points[-1][1] == top
 
-    def crossing(edge, level):
-        for (t0, v0), (t1, v1) in zip(edge, edge[1:]):
+    def crossing(level):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
             if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
                 return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
         raise AssertionError(f"no crossing of {level}")
 
-    assert crossing(rise, 0.8 * VOUT) - crossing(rise, 0.2 * VOUT) == approx(slew, rel=1e-4)
-    assert crossing(fall, 0.2 * VOUT) - crossing(fall, 0.8 * VOUT) == approx(slew, rel=1e-4)
-    assert rise[0] == (approx(50e-12), 0.0) and rise[-1][1] == VOUT
-    assert fall[0][1] == VOUT and fall[-1][1] == 0.0
-    assert fall[0][0] - rise[-1][0] == approx(wait, rel=1e-6)
+    low, high = crossing(0.2 * VOUT), crossing(0.8 * VOUT)
+    assert (high - low if edge == "rise" else low - high) == approx(slew, rel=1e-4)
+    assert points[-1][0] - 50e-12 == approx(slew * benches.edge_length(conventions, edge), rel=1e-6)
 
 
-def test_source_values_refuse_a_zero_slew(conventions):
-    with pytest.raises(benches.BenchError, match="do not rise in time"):
-        benches.source_values(conventions, VOUT, 50e-12, 0.0, 1e-9)
+def test_edge_values_refuse_a_zero_slew(conventions):
+    with pytest.raises(benches.BenchError, match="does not rise in time"):
+        benches.edge_values(conventions, VOUT, 50e-12, 0.0, "rise")
+
+
+def test_edge_values_refuse_an_unknown_edge(conventions):
+    with pytest.raises(benches.BenchError, match="not 'up'"):
+        benches.edge_values(conventions, VOUT, 50e-12, 40e-12, "up")
 
 
 # ----------------------------------------------------------------------
@@ -340,3 +347,105 @@ def test_unsettled_point_in_an_aborted_deck_doubles_its_window(tmp_path, monkeyp
     assert (retried["p0"].halvings, retried["p0"].window) == (1, 1.0)
     assert (retried["p1"].halvings, retried["p1"].window) == (0, 2.0)
     assert retried["p1"].step == 1e-12
+
+
+# ----------------------------------------------------------------------
+# Model section in place of .lib FILE SECTION
+# ----------------------------------------------------------------------
+def write_library(folder, body: str):
+    (folder / "models").mkdir(exist_ok=True)
+    (folder / "models" / "fet_tt.spice").write_text("* fet\n")
+    (folder / "models" / "fet_ss.spice").write_text("* fet\n")
+    path = folder / "models.lib.spice"
+    path.write_text(body)
+    return path
+
+
+LIBRARY = """* two sections
+.lib tt
+.param corner_factor=1
+* a comment
+.include models/fet_tt.spice
+.endl tt
+.LIB ss
+.param corner_factor=2
+.include "models/fet_ss.spice"
+.ENDL ss
+"""
+
+
+def test_model_section_keeps_its_own_lines_with_absolute_includes(tmp_path):
+    path = write_library(tmp_path, LIBRARY)
+    got = benches.model_section(path, "ss").splitlines()
+    assert got[1:] == [".param corner_factor=2", f'.include "{(tmp_path / "models" / "fet_ss.spice").resolve()}"']
+    assert "fet_tt" not in benches.model_section(path, "ss")
+    assert "corner_factor=1" in benches.model_section(path, "tt")
+
+
+@pytest.mark.parametrize("body, problem", [
+    (LIBRARY, "no section ff"),
+    (".lib ff\n.param a=1\n", "has no .endl"),
+    (".lib ff\n.lib other.spice tt\n.endl ff\n", "neither .param nor .include"),
+    (".lib ff\n.include models/missing.spice\n.endl ff\n", "missing.spice is missing"),
+])
+def test_garbled_model_section_fails(tmp_path, body, problem):
+    path = write_library(tmp_path, body)
+    with pytest.raises(BenchError, match=problem):
+        benches.model_section(path, "ff")
+
+
+def test_missing_model_library_fails(tmp_path):
+    with pytest.raises(BenchError, match="is missing"):
+        benches.model_section(tmp_path / "nokit.lib.spice", "tt")
+
+
+def test_model_section_gives_the_results_of_the_lib_line(tmp_path):
+    """One inverter point, once under `.lib FILE tt` and once under the section's own lines."""
+    netlist = kit.copy_netlist("sky130_fd_sc_hd__inv_1", tmp_path / "build").path
+    logs = []
+    for label, models in (("lib", f'.lib "{kit.model_lib_path()}" tt'),
+                          ("section", benches.model_section(kit.model_lib_path(), "tt"))):
+        folder = tmp_path / label
+        spice.prepare_folder(folder)
+        (folder / "deck.sp").write_text(
+            f"* inverter\n{models}\n.temp 25\n.include \"{netlist}\"\n"
+            "vpwr VPWR 0 1.8\nvgnd VGND 0 0\nvin a 0 pwl(0 0 50p 0 90p 1.8)\n"
+            "x1 a VGND VGND VPWR VPWR y sky130_fd_sc_hd__inv_1\nc1 y 0 5f\n"
+            ".control\ntran 1p 400p\nmeas tran d trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n"
+            'echo "iffy p0 d $&d"\nquit\n.endc\n.end\n')
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        logs.append(re.findall(r"^iffy p0 d (\S+)$", run.stdout, re.MULTILINE))
+    assert logs[0] and logs[0] == logs[1]
+
+
+# ----------------------------------------------------------------------
+# Each edge from its operating point
+# ----------------------------------------------------------------------
+# lpflow_isobufsrc_4 SLEEP to X rises later the longer the cell has rested
+# since SLEEP rose: 57.65, 58.68, 59.54, 60.25, 60.76 and 61.14 ps after
+# 0.1, 0.5, 2, 8, 30 and 100 ns at tt with a 14.1 ps input on its C-only
+# extraction, and 62.21 ps from the operating point with SLEEP high (runs
+# on this machine). So each edge starts from its own operating point, and
+# the window after it must not move the result.
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+
+
+def test_edge_does_not_depend_on_the_window_before_it(tmp_path):
+    conventions = kit.read_conventions("tt")
+    view = kit.read_cells("tt", [ISOBUF])[ISOBUF]
+    copy = kit.copy_netlist(ISOBUF, tmp_path / "build")
+    subckt = kit.subckt(ISOBUF, path=copy.path)
+    header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+              + f'\n.include "{copy.path.resolve()}"')
+    arc = benches.ArcSpec(ISOBUF, "SLEEP", "X", "negative_unate", [{"A": 1}])
+    got = {}
+    for window in (1.0, 4.0):
+        job = benches.LumpedJob(f"window{window}", tmp_path / f"w{window}", "tt", conventions, view, subckt, arc,
+                                [Point("p0", 14.142e-12, 0.2 * FF, window=window)], header,
+                                lambda slew, load: 30e-12)
+        run = benches.run_settled([job], None, 1)[0]
+        got[window] = benches.lumped_values(run.values, Point("p0", 14.142e-12, 0.2 * FF), arc.sense, 1, VOUT,
+                                            conventions, "case")
+    for edge in ("rise", "fall"):
+        short, long = got[1.0][edge][0], got[4.0][edge][0]
+        assert abs(short - long) < 0.01 * max(0.05 * long, 2e-12), (edge, short, long)

@@ -164,7 +164,10 @@ def test_legacy_found_through_kit(tmp_path, monkeypatch):
 def test_legacy_header():
     conventions = kit.read_conventions("ss")
     text = cause.header("legacy", "ss", conventions)
-    assert text.splitlines()[0] == f'.lib "{kit.kit_dir() / "libs.tech/ngspice/sky130.lib.spice"}" ss'
+    lines = text.splitlines()
+    assert lines[0] == f'* section ss of {kit.kit_dir() / "libs.tech/ngspice/sky130.lib.spice"}'
+    assert f'.include "{(kit.kit_dir() / "libs.tech/ngspice/corners/ss.spice").resolve()}"' in lines
+    assert "combined" not in text
     assert ".temp 100" in text
 
 
@@ -244,6 +247,9 @@ def test_inv_1_tt_ss(tmp_path):
         for source in cause.SOURCES:
             assert row.ratio(source, "ss") > 1.0
         legacy = Path(row.decks["legacy"]["ss"]).read_text()
-        assert "libs.tech/ngspice/sky130.lib.spice\" ss" in legacy
-        assert "libs.tech/combined/sky130.lib.spice\" ss" in Path(row.decks["combined"]["ss"]).read_text()
+        assert "* section ss of " in legacy and "libs.tech/ngspice/corners/ss.spice" in legacy
+        assert "libs.tech/combined/" not in legacy
+        combined = Path(row.decks["combined"]["ss"]).read_text()
+        assert "libs.tech/combined/continuous/parameters_fet_ss.spice" in combined
+        assert "libs.tech/ngspice/" not in combined
     assert time.monotonic() - start < 60

@@ -267,13 +267,13 @@ def test_chain_deck_takes_its_models_from_the_header(clkinv_tt, tt, tmp_path):
                             [Point("t0", SLEW, 0.0)], header, lambda point: 1e-9)
 
     lines = deck.text.splitlines()
-    model = model_line("tt")
-    assert model.startswith('.lib "') and model.endswith('sky130.lib.spice" tt')
-    assert lines.count(model) == 1
-    assert lines.index(model) < lines.index("* chain inputs: one rising and one falling edge of the driver waveform, "
-                                            "set per point")
+    # the header's own model lines, ahead of the chains and before the netlist, and not sta's model.spice
+    section = benches.model_section(kit.model_lib_path(), "tt").splitlines()
+    start = lines.index(section[0])
+    assert lines[start:start + len(section)] == section
+    assert start < lines.index("* chain inputs: one edge of the driver waveform per transient, set per point and edge")
     includes = [line for line in lines if re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE)]
-    assert includes == [model, netlist]
+    assert includes == [line for line in section if line.startswith(".include")] + [netlist]
     assert not re.search(r"model\.spice|stubs\.spice|path_f\d", deck.text)
 
 
@@ -650,5 +650,5 @@ def test_chain_step_grows_with_fanout(tt):
 
 def test_window_share_of_fanouts():
     assert chain.window_share(8) == 1.0
-    assert chain.window_share(1) == approx(2 / 9)
+    assert chain.window_share(1) == approx(9 / 16)
     assert chain.window_share(4) < chain.window_share(5)

@@ -7,7 +7,7 @@ from collections import defaultdict
 import pytest
 from liberty.parser import parse_liberty
 
-from iffy_effort import benches, emit, fit, flow, kit, liberty, measure, spice, wholechain
+from iffy_effort import benches, chain, emit, fit, flow, kit, liberty, measure, spice, wholechain
 from iffy_effort.benches import ArcSpec, Point
 from iffy_effort.fit import Model
 from iffy_effort.flow import FlowError
@@ -251,7 +251,7 @@ def second(fitted, tmp_path_factory):
     # from one temporary folder to the next.
     header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
               + f'\n.include "{netlist.resolve()}"')
-    window = flow.CHAIN_WINDOW * wholechain.STAGES * entry["steady_slew"]
+    window = flow.chain_window(arc, wholechain.STAGES)
     simulated = wholechain.simulate(f"{INV_1}/second", folder / "chain", "tt", conventions, view, subckt, spec,
                                     wholechain.FANOUT, wholechain.STAGES, [fitted.model["t_ref"]], header,
                                     window, fitted.build / "cache", 1)
@@ -391,3 +391,35 @@ def test_dcalc_table_missing_or_garbled_fails(fitted, tmp_path):
     garbled.write_text(lines[0] + ",".join(fields) + "".join(lines[2:]))
     with pytest.raises(MeasureError, match="t_in"):
         measure.read_rows(garbled, measure.DCALC_COLUMNS, measure.DCALC_NUMERIC)
+
+
+# ----------------------------------------------------------------------
+# Held-out chains measure their first stage alone, in one stage's window
+# ----------------------------------------------------------------------
+def test_first_stage_alone_gives_the_first_stage_of_the_whole_chain(fitted, tmp_path):
+    # the later stages still load the first, and a transient that ends sooner
+    # cannot change what happened before its end
+    conventions = kit.read_conventions("tt")
+    view = kit.read_cells("tt", [CLKINV])[CLKINV]
+    netlist = fitted.build / "netlists" / f"{CLKINV}.spice"
+    subckt = kit.subckt(CLKINV, path=netlist)
+    arc = fitted.model["cells"][CLKINV]["arcs"][0]
+    spec = wholechain.arc_spec(CLKINV, arc)
+    header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+              + f'\n.include "{netlist.resolve()}"')
+    slews = {fanout: [arc["knots"][1]] for fanout in (1, 8)}
+    model = chain.model_line(kit.CORNERS["tt"][1], kit.model_lib_path())
+    got = {}
+    for label, measured in (("whole", None), ("first", 1)):
+        chains = chain.prepare(f"{CLKINV}/{label}", tmp_path / label, kit.liberty_path("tt"), conventions,
+                                    view, subckt, spec, [1, 8], flow.CHAIN_FIT_STAGES, slews, header,
+                                    flow.chain_window(arc, measured or flow.CHAIN_FIT_STAGES), model,
+                                    steady=arc["arc_steady_slew"], measured=measured)
+        runs = benches.run_settled(chains.jobs, None, 2)
+        got[label] = {(r["fanout"], r["stage"], r["source"]): r for r in chain.measured_stages(chains, runs)}
+    assert sorted(got["first"]) == sorted(key for key in got["whole"] if key[1] == 0)
+    assert any(key[1] == 2 for key in got["whole"])
+    for key, row in got["first"].items():
+        for quantity in ("delay", "slew"):
+            whole = got["whole"][key][quantity]
+            assert abs(row[quantity] - whole) < 0.01 * fit.bound(whole), (key, quantity, row[quantity], whole)

@@ -9,6 +9,7 @@ import pytest
 from iffy_effort import emit, fit, flow, kit
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
+from conftest import approx
 
 PS = 1e-12
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -244,6 +245,17 @@ def test_corner_status_signed_and_left_out(tmp_path, configuration):
     assert "kit median 12.4 % against 10 %" in ss
 
 
+def test_corner_status_names_the_reason_on_the_list(tmp_path, configuration):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nproject:corner:ss    ss is written, but its kit median is 12.40 %\n")
+    report = tmp_path / "absent.json"
+    ss = emit.corner_status("ss", configuration, report, pending)
+    ff = emit.corner_status("ff", configuration, report, pending)
+    assert ss.endswith(f"{pending}: ss is written, but its kit median is 12.40 %")
+    assert ff.endswith(f"{pending} has no project:corner:ff row")
+    assert "pending" not in emit.corner_status("tt", configuration, report, pending)
+
+
 def test_corner_status_without_the_corners_run(tmp_path, configuration):
     status = emit.corner_status("ss", configuration, tmp_path / "absent.json")
     assert "kit median not measured yet" in status
@@ -264,3 +276,19 @@ def test_corner_status_garbled_inputs_fail(tmp_path, configuration):
     configuration.write_text("[[corner]\n")
     with pytest.raises(EmitError, match="iffy_effort.toml"):
         emit.corner_status("ss", configuration, tmp_path / "absent.json")
+
+
+# ----------------------------------------------------------------------
+# Chain window from the probe's stage delay and slew
+# ----------------------------------------------------------------------
+def test_chain_window_by_hand():
+    arc = {"related": "A", "output": "Y", "arc_steady_slew": 200e-12, "arc_steady_delay": 100e-12}
+    assert flow.chain_window(arc, 3) == approx(flow.CHAIN_MARGIN * (3 * 100e-12 + flow.CHAIN_TAIL * 200e-12))
+    # delay and slew enter with their own weights, so exchanging them moves the window
+    swapped = {**arc, "arc_steady_slew": 100e-12, "arc_steady_delay": 200e-12}
+    assert flow.chain_window(swapped, 3) > flow.chain_window(arc, 3)
+
+
+def test_chain_window_of_an_older_fit_fails():
+    with pytest.raises(FlowError, match="A-Y has no arc_steady_delay; fit it again"):
+        flow.chain_window({"related": "A", "output": "Y", "arc_steady_slew": 200e-12})

@@ -337,3 +337,39 @@ def test_extracted_pin_capacitance_by_hand(fitted, tmp_path):
     extracted = fitted.model["cells"][INV_1]["cin"]["A"]
     assert extracted - plain == approx(added, rel=0.10), (
         f"extraction adds {(extracted - plain) / FF:.3f} fF to A against a hand sum of {added / FF:.3f} fF")
+
+
+# ----------------------------------------------------------------------
+# Corner unit tau at ss and ff from two direct inv_1 runs at the corner
+# ----------------------------------------------------------------------
+TAU_SLEW = 5 * PS       # the first knot, where the slew term of the slope is smallest
+TAU_SHARE = 0.10        # textbook slope over all knots against the slope at the first one
+
+
+def direct_tau(fitted, corner: str, folder: Path) -> float:
+    conventions = kit.read_conventions(corner)
+    netlist = fitted.build / "netlists" / f"{INV_1}.spice"
+    vdd = conventions.voltage_map["VPWR"]
+    cin = fitted.corners[corner]["cells"][INV_1]["arcs"][0]["cin"]
+    text = benches.render((CASES / "tb_inv_1_tau.sp").read_text(), {
+        "HEADER": benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(), conventions.temperature),
+        "NETLIST": benches.include(netlist, folder), "VDD": vdd, "STEP": STEP, "STOP": STOP,
+        "SOURCE": driver_pwl(TAU_SLEW, vdd, conventions), "LOAD_1": cin, "LOAD_8": 8 * cin,
+        "VIN_RISE": vdd * conventions.input_threshold_pct_rise / 100,
+        "VIN_FALL": vdd * conventions.input_threshold_pct_fall / 100,
+        "VOUT_RISE": vdd * conventions.output_threshold_pct_rise / 100,
+        "VOUT_FALL": vdd * conventions.output_threshold_pct_fall / 100})
+    measures = {point: ["delay_rise", "delay_fall"] for point in ("h1", "h8")}
+    got = spice.run_all([Deck(f"tau_{corner}", text, measures, folder)], None, 1)[0].values
+    return sum((got["h8"][f"delay_{edge}"] - got["h1"][f"delay_{edge}"]) / 7 for edge in EDGES) / 2
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_tau_at_the_corner_by_hand(fitted, corner, tmp_path):
+    hand = direct_tau(fitted, corner, tmp_path / corner)
+    reported = fitted.corners[corner]["tau"]
+    assert reported == approx(hand, rel=TAU_SHARE), (
+        f"tau at {corner} {reported / PS:.3g} ps disagrees with the hand calculation {hand / PS:.3g} ps")
+    # the corners lie further apart than the tolerance, so a tau taken from another corner misses
+    others = [fitted.corners[other]["tau"] for other in fitted.corners if other != corner]
+    assert all(abs(other - hand) > TAU_SHARE * hand for other in others)

@@ -15,7 +15,7 @@ from .kit import CellView, Conventions, Subckt
 from .spice import Deck
 
 START = 50e-12          # first ramp starts after the operating point
-SETTLE_FLOOR = 0.5e-9
+SETTLE_FLOOR = 0.1e-9    # least window after an input edge (s)
 STEP_FLOOR = 0.25e-12
 STEP_CEILING = 2e-12
 SETTLE_TOLERANCE = 0.02  # share of the rail an output must reach before the next edge
@@ -121,17 +121,17 @@ def edge_length(conventions: Conventions, edge: str) -> float:
     return edge_offsets(conventions, edge)[-1][0]
 
 
-def source_values(conventions: Conventions, vin: float, start: float, slew: float, wait: float) -> str:
-    """Time and value pairs of one rising and one falling edge, for a pwl source or its alter."""
-    rise = edge_offsets(conventions, "rise")
-    fall = edge_offsets(conventions, "fall")
-    turn = start + slew * rise[-1][0] + wait
-    pairs = [(0.0, 0.0)]
-    pairs += [(start + slew * offset, share * vin) for offset, share in rise]
-    pairs += [(turn + slew * offset, (1 - share) * vin) for offset, share in fall]
+def edge_values(conventions: Conventions, vin: float, start: float, slew: float, edge: str) -> str:
+    """Time and value pairs of one input edge from its resting level, for a pwl source or its alter."""
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"an input edge is rise or fall, not {edge!r}")
+    offsets = edge_offsets(conventions, edge)
+    level = (lambda share: share * vin) if edge == "rise" else (lambda share: (1 - share) * vin)
+    pairs = [(0.0, level(0.0))]
+    pairs += [(start + slew * offset, level(share)) for offset, share in offsets]
     for (t0, _), (t1, _) in zip(pairs, pairs[1:]):
         if not t1 > t0:
-            raise BenchError(f"driver edges of slew {slew:g} s do not rise in time ({t0:g} then {t1:g} s)")
+            raise BenchError(f"driver edge of slew {slew:g} s does not rise in time ({t0:g} then {t1:g} s)")
     return " ".join(f"{time:.9g} {spice_number(value)}" for time, value in pairs)
 
 
@@ -187,9 +187,55 @@ def connections(subckt: Subckt, view: CellView, nets: dict[str, str], side: dict
 
 
 def header_own(corner_section: str, model_lib: Path, temperature: float) -> str:
-    return (f'.lib "{model_lib}" {corner_section}\n'
+    return (model_section(model_lib, corner_section) + "\n"
             f".temp {spice_number(temperature)}\n"
             ".option seed=1")
+
+
+# ngspice reads every file that any section of a .lib file includes before it
+# picks the section: `.lib sky130.lib.spice tt` took 5.4 s of the 5.5 s that a
+# one-resistor deck ran, against 0.14 s for the tt section's own lines. So
+# decks hold the section's lines, with its includes made absolute, as
+# signoff's header does.
+_SECTION_LINE = re.compile(r"^\.(lib|endl|include|param)\b[ \t]*(.*)$", re.IGNORECASE)
+
+
+def model_section(model_lib: Path, section: str) -> str:
+    """The lines of one section of a .lib file, includes made absolute."""
+    if not model_lib.is_file():
+        raise BenchError(f"device model library {model_lib} is missing")
+    lines = [f"* section {section} of {model_lib}"]
+    inside = found = False
+    for number, line in enumerate(model_lib.read_text(errors="replace").splitlines(), 1):
+        stripped = line.strip()
+        match = _SECTION_LINE.match(stripped)
+        keyword = match.group(1).lower() if match else None
+        argument = match.group(2).strip() if match else ""
+        if not inside:
+            if keyword == "lib" and argument.lower() == section.lower():
+                inside = found = True
+            continue
+        if keyword == "endl":
+            inside = False
+            break
+        if not stripped or stripped.startswith("*"):
+            continue
+        if keyword == "param":
+            lines.append(stripped)
+        elif keyword == "include":
+            name = argument.strip("\"'")
+            path = Path(name) if Path(name).is_absolute() else model_lib.parent / name
+            if not path.is_file():
+                raise BenchError(f"{model_lib} line {number}: included file {path} is missing")
+            lines.append(f'.include "{path.resolve()}"')
+        else:
+            raise BenchError(f"{model_lib} line {number}: section {section} holds {stripped!r}, "
+                             "which is neither .param nor .include")
+    if not found:
+        raise BenchError(f"{model_lib} has no section {section}")
+    if inside:
+        raise BenchError(f"{model_lib}: section {section} has no .endl")
+    return "\n".join(lines)
 
 
 def header_signoff(header: Path, netlist: Path) -> str:
@@ -247,17 +293,11 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     parts = template("lumped.sp")
     vin = swing(view, conventions, arc.related)
     vout = swing(view, conventions, arc.output)
-    edge1, edge2 = output_edges(arc.sense)
-    length_rise = edge_length(conventions, "rise")
-    length_fall = edge_length(conventions, "fall")
+    edges = output_edges(arc.sense)
     states = arc.side_states or [{}]
 
     if not points:
         raise BenchError(f"{name}: a lumped deck needs at least one point")
-
-    def pwl(point: Point) -> str:
-        return source_values(conventions, vin, START, point.slew,
-                             settle_wait(point, conventions, out_slew, settle_factor))
 
     # cells
     duts = []
@@ -267,43 +307,37 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
             "STATE": index, "CELL": view.name, "LOAD": points[0].load,
             "CONNECTIONS": connections(subckt, view, nets, side, f"open{index}")}))
 
-    # points
+    # points: one transient per input edge, each from the operating point
+    # before that edge
     blocks = []
     measures: dict[str, list[str]] = {}
     for point in points:
-        ramp_rise = point.slew * length_rise
-        ramp_fall = point.slew * length_fall
         wait = settle_wait(point, conventions, out_slew, settle_factor)
-        fall_start = START + ramp_rise + wait
-        settle = fall_start + ramp_fall + wait
-        stop = settle + 5e-12
         step = point.step or step_for(point.slew, conventions)
-        lines = []
         names = []
-        for index in range(len(states)):
-            lines.append(render(parts["measure"], {
-                "STATE": index, "POINT": point.id, "EDGE1": edge1, "EDGE2": edge2,
-                "VIN_RISE": vin * conventions.input_threshold_pct_rise / 100,
-                "VIN_FALL": vin * conventions.input_threshold_pct_fall / 100,
-                "VOUT1": vout * getattr(conventions, f"output_threshold_pct_{edge1}") / 100,
-                "VOUT2": vout * getattr(conventions, f"output_threshold_pct_{edge2}") / 100,
-                "SLEW1_FROM": slew_from(conventions, edge1, vout),
-                "SLEW1_TO": slew_to(conventions, edge1, vout),
-                "SLEW2_FROM": slew_from(conventions, edge2, vout),
-                "SLEW2_TO": slew_to(conventions, edge2, vout),
-                "SETTLE1": fall_start, "SETTLE2": settle}).rstrip("\n"))
-            names += [f"d{index}_{edge1}", f"s{index}_{edge1}", f"v{index}_1",
-                      f"d{index}_{edge2}", f"s{index}_{edge2}", f"v{index}_2"]
-        measures[point.id] = names
         loads = [render(parts["load"], {"STATE": index, "LOAD": point.load}).rstrip("\n")
                  for index in range(len(states))]
-        blocks.append(render(parts["point"], {
-            "SOURCE": pwl(point), "LOADS": "\n".join(loads), "STEP": step, "STOP": stop,
-            "MEASURES": "\n".join(lines)}).rstrip("\n"))
+        blocks.append("\n".join(loads))
+        for order, (edge_in, edge_out) in enumerate(zip(("rise", "fall"), edges), start=1):
+            settle = START + point.slew * edge_length(conventions, edge_in) + wait
+            lines = []
+            for index in range(len(states)):
+                lines.append(render(parts["measure"], {
+                    "STATE": index, "POINT": point.id, "ORDER": order, "EDGE_IN": edge_in, "EDGE_OUT": edge_out,
+                    "VIN": vin * getattr(conventions, f"input_threshold_pct_{edge_in}") / 100,
+                    "VOUT": vout * getattr(conventions, f"output_threshold_pct_{edge_out}") / 100,
+                    "SLEW_FROM": slew_from(conventions, edge_out, vout),
+                    "SLEW_TO": slew_to(conventions, edge_out, vout),
+                    "SETTLE": settle}).rstrip("\n"))
+                names += [f"d{index}_{edge_out}", f"s{index}_{edge_out}", f"v{index}_{order}"]
+            blocks.append(render(parts["edge"], {
+                "SOURCE": edge_values(conventions, vin, START, point.slew, edge_in), "STEP": step,
+                "STOP": settle + 5e-12, "MEASURES": "\n".join(lines)}).rstrip("\n"))
+        measures[point.id] = names
 
     text = render(parts["deck"], {
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner,
-        "HEADER": header, "SOURCE": pwl(points[0]),
+        "HEADER": header, "SOURCE": edge_values(conventions, vin, START, points[0].slew, "rise"),
         "RAILS": rails(view, conventions),
         "DUTS": "\n".join(d.rstrip("\n") for d in duts), "POINTS": "\n".join(blocks)})
     return Deck(name=name, text=text, measures=measures, folder=folder)
@@ -311,9 +345,10 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
 
 def settle_wait(point: Point, conventions: Conventions, out_slew: Callable[[float, float], float],
                 settle_factor: float) -> float:
-    """Time from the start of an input ramp to the next edge."""
-    ramp = point.slew * edge_length(conventions, "rise")
-    return point.window * (ramp + max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load)))
+    """Time from the end of an input edge to the end of its transient."""
+    # Each edge starts from its own operating point, so the window only has
+    # to hold the output edge; run_settled doubles it where it does not.
+    return point.window * max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load))
 
 
 def slew_from(conventions: Conventions, edge: str, vout: float) -> float:
@@ -360,7 +395,7 @@ def unsettled(got: dict[str, float], point: Point, sense: str, states: int, vout
         for index in range(max(states, 1)):
             level = got[f"v{index}_{settle}"]
             if abs(level - rail) > SETTLE_TOLERANCE * vout:
-                return f"point {point.id} state {index} output sits at {level:.3f} V before the next edge"
+                return f"point {point.id} state {index} output sits at {level:.3f} V at the end of its window"
     return None
 
 
@@ -534,6 +569,10 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
             "FROM2": fall_start - 10e-12, "TO2": stop - 10e-12}).rstrip("\n"))
         measures[f"cin_{pin}"] = ["q_rise", "q_fall"]
 
+    def vin_of(arc: ArcSpec) -> float:
+        # a stage's input is the output of the stage before it
+        return swing(view, conventions, arc.output)
+
     # chains of like cells, every stage loaded by real inputs
     for chain in chains:
         arc = chain.arc
@@ -545,6 +584,19 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
             for copy in range(extra):
                 instance(f"{chain.id}_l{stage}_{copy}", {arc.related: node(stage + 1)}, chain.side)
         vout = swing(view, conventions, arc.output)
+        # delay of the last stage for both edges at its input, which sets the chain benches' windows
+        into = {"rise": "fall", "fall": "rise"} if arc.sense == "negative_unate" else {"rise": "rise", "fall": "fall"}
+        if arc.sense not in ("negative_unate", "positive_unate"):
+            raise BenchError(f"{view.name} {arc.name}: a probe chain of {arc.sense} stages has no defined edge")
+        ident = f"{chain.id}_delay"
+        lines.append(render(parts["chain_delay"], {
+            "ID": ident, "IN": node(CHAIN_STAGES - 1), "OUT": node(CHAIN_STAGES),
+            "VIN_RISE": vin_of(arc) * conventions.input_threshold_pct_rise / 100,
+            "VIN_FALL": vin_of(arc) * conventions.input_threshold_pct_fall / 100,
+            "OUT_RISE": into["rise"], "OUT_FALL": into["fall"],
+            "VOUT_RISE": vout * getattr(conventions, f"output_threshold_pct_{into['rise']}") / 100,
+            "VOUT_FALL": vout * getattr(conventions, f"output_threshold_pct_{into['fall']}") / 100}).rstrip("\n"))
+        measures[ident] = ["delay_rise", "delay_fall"]
         for stage in range(CHAIN_STAGES - 1, CHAIN_STAGES + 1):
             ident = f"{chain.id}_{stage}"
             lines.append(render(parts["chain_measure"], {

@@ -42,6 +42,12 @@ class ChainSpec:
     stages: int
     side: dict[str, int]
     state: int = 0              # index of the side state
+    measured: int | None = None  # first stages that are measured and must settle (default: all)
+
+    def measured_edges(self, first: str) -> list[tuple[str, str]]:
+        """Input and output edge of every measured stage when the chain input makes edge first."""
+        edges = stage_edges(self.arc.sense, self.stages, first)
+        return edges if self.measured is None else edges[:self.measured]
 
     @property
     def port_in(self) -> str:
@@ -383,25 +389,23 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
     vin = benches.swing(view, conventions, arc.related)
     vout = benches.swing(view, conventions, arc.output)
 
-    def pwl(point: Point) -> str:
-        return benches.source_values(conventions, vin, benches.START, point.slew, wait_of(point))
+    def pwl(point: Point, edge: str) -> str:
+        return benches.edge_values(conventions, vin, benches.START, point.slew, edge)
 
-    sources = [benches.render(parts["source"], {"PORT": chain.port_in, "VALUES": pwl(points[0])}).rstrip("\n")
+    sources = [benches.render(parts["source"], {"PORT": chain.port_in, "VALUES": pwl(points[0], "rise")}).rstrip("\n")
                for chain in chains]
 
+    # one transient per input edge, each from the operating point before it
     blocks = []
     measures: dict[str, list[str]] = {}
     for point in points:
-        ramp_rise = point.slew * benches.edge_length(conventions, "rise")
-        ramp_fall = point.slew * benches.edge_length(conventions, "fall")
-        wait = wait_of(point)
-        fall_start = benches.START + ramp_rise + wait
-        settle = fall_start + ramp_fall + wait
-        lines = []
+        step = point.step or benches.step_for(point.slew, conventions)
         names = []
-        for chain in chains:
-            for order, first in (("1", "rise"), ("2", "fall")):
-                for stage, (edge_in, edge_out) in enumerate(stage_edges(arc.sense, chain.stages, first)):
+        for order, first in (("1", "rise"), ("2", "fall")):
+            settle = benches.START + point.slew * benches.edge_length(conventions, first) + wait_of(point)
+            lines = []
+            for chain in chains:
+                for stage, (edge_in, edge_out) in enumerate(chain.measured_edges(first)):
                     ident = f"{chain.prefix}_{stage}"
                     lines.append(benches.render(parts["measure"], {
                         "ID": ident, "ORDER": order, "POINT": point.id,
@@ -413,15 +417,14 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
                         "IN_TO": benches.slew_to(conventions, edge_in, vin),
                         "OUT_FROM": benches.slew_from(conventions, edge_out, vout),
                         "OUT_TO": benches.slew_to(conventions, edge_out, vout),
-                        "SETTLE": fall_start if order == "1" else settle}).rstrip("\n"))
+                        "SETTLE": settle}).rstrip("\n"))
                     names += [f"{kind}{ident}_{order}" for kind in "diov"]
+            alters = [benches.render(parts["alter"], {"PORT": chain.port_in, "VALUES": pwl(point, first)}).rstrip("\n")
+                      for chain in chains]
+            blocks.append(benches.render(parts["edge"], {
+                "ALTERS": "\n".join(alters), "STEP": step, "STOP": settle + 5e-12,
+                "MEASURES": "\n".join(lines)}).rstrip("\n"))
         measures[point.id] = names
-        step = point.step or benches.step_for(point.slew, conventions)
-        alters = [benches.render(parts["alter"], {"PORT": chain.port_in, "VALUES": pwl(point)}).rstrip("\n")
-                  for chain in chains]
-        blocks.append(benches.render(parts["point"], {
-            "ALTERS": "\n".join(alters), "STEP": step, "STOP": settle + 5e-12,
-            "MEASURES": "\n".join(lines)}).rstrip("\n"))
 
     text = benches.render(parts["deck"], {
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": conventions.corner,
@@ -435,18 +438,18 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
 def unsettled(got: dict[str, float], point: Point, chains: list[ChainSpec], vout: float) -> str | None:
     for chain in chains:
         for order, first in (("1", "rise"), ("2", "fall")):
-            for stage, (_, edge_out) in enumerate(stage_edges(chain.arc.sense, chain.stages, first)):
+            for stage, (_, edge_out) in enumerate(chain.measured_edges(first)):
                 level = got[f"v{chain.prefix}_{stage}_{order}"]
                 rail = vout if edge_out == "rise" else 0.0
                 if abs(level - rail) > benches.SETTLE_TOLERANCE * vout:
                     return (f"point {point.id} chain {chain.prefix} stage {stage} output sits at {level:.3f} V "
-                            f"before the next edge")
+                            f"at the end of its window")
     return None
 
 
 def level_names(chains: list[ChainSpec]) -> list[str]:
     return [f"v{chain.prefix}_{stage}_{order}" for chain in chains for order in "12"
-            for stage in range(chain.stages)]
+            for stage in range(len(chain.measured_edges("rise")))]
 
 
 @dataclass
@@ -477,8 +480,8 @@ class ChainJob:
         return unsettled(got, point, self.chains, vout)
 
     def wait(self, point: Point) -> float:
-        ramp = point.slew * benches.edge_length(self.conventions, "rise")
-        return point.window * (ramp + max(benches.SETTLE_FLOOR, self.window))
+        # from the end of the input edge; each edge starts from its own operating point
+        return point.window * max(benches.SETTLE_FLOOR, self.window)
 
 
 def stage_values(values: dict[str, dict[str, float]], point: Point, chain: ChainSpec,
@@ -487,7 +490,7 @@ def stage_values(values: dict[str, dict[str, float]], point: Point, chain: Chain
     rows = []
     got = values[point.id]
     for order, first in (("1", "rise"), ("2", "fall")):
-        for stage, (edge_in, edge_out) in enumerate(stage_edges(chain.arc.sense, chain.stages, first)):
+        for stage, (edge_in, edge_out) in enumerate(chain.measured_edges(first)):
             ident = f"{chain.prefix}_{stage}_{order}"
             rows.append({
                 "chain": chain.prefix, "fanout": chain.fanout, "stage": stage, "source": first,
@@ -514,7 +517,10 @@ IMPOSED_SHARE = 0.01    # the first stage's measured input slew against the ramp
 # 5 ps. At 10 ps the first stage slew of lpflow_isobufsrc_4 SLEEP to X at
 # fanout 8 moved 0.48 ps at a quarter step on the kit's plain netlist, past a
 # tenth of the bound. The quarter-step points of the first and last fanout
-# check both ends.
+# check both ends. A limit taken per point from the slower of the imposed
+# edge and the stage edges, up to 20 ps, made the chain decks of the CI sample
+# at tt slower, not faster (981 s of runs against 775 s on this machine), so
+# the limit stays one per fanout.
 CHAIN_STEP = 2e-12
 CHAIN_STEP_CEILING = 5e-12
 FASTEST_SHARE = 0.3     # fastest stage edge at a fanout, against steady slew x fanout / 8
@@ -529,7 +535,9 @@ def chain_step(steady: float, fanout: int, conventions: Conventions) -> float:
 
 def window_share(fanout: int) -> float:
     """Settling window of a fanout against that of fanout 8."""
-    return (fanout + 1) / 9
+    # A buffer's stage delay falls far less than its load below fanout 8,
+    # so the window keeps half of its fanout-8 length at fanout 0.
+    return (fanout + 8) / 16
 
 
 @dataclass
@@ -554,9 +562,10 @@ class ArcChains:
 def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, view: CellView,
             subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int,
             slews: list[float] | dict[int, list[float]], header: str, window: float, model: str,
-            step_check: bool = False, steady: float = 0.0) -> ArcChains:
+            step_check: bool = False, steady: float = 0.0, measured: int | None = None) -> ArcChains:
     """Chains of one arc; slews is one list for every fanout or a list per fanout. window is the
-    settling window of a fanout-8 chain, and steady the cell's steady fanout-8 slew."""
+    settling window of a fanout-8 chain, and steady the cell's steady fanout-8 slew. With measured,
+    only the first stages are measured and their window suffices: the later stages still load them."""
     per_fanout = slews if isinstance(slews, dict) else {fanout: list(slews) for fanout in fanouts}
     if sorted(per_fanout) != sorted(fanouts) or not all(per_fanout.values()):
         raise ChainError(f"{name}: slews are given for fanouts {sorted(per_fanout)}, not {sorted(fanouts)}")
@@ -564,6 +573,11 @@ def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, vi
     ident = {slew: f"t{index}" for index, slew in enumerate(every)}
 
     specs = chain_specs(arc, fanouts, stages)
+    if measured is not None:
+        if not 1 <= measured <= stages:
+            raise ChainError(f"{name}: {measured} measured stages of a {stages}-stage chain")
+        for spec in specs:
+            spec.measured = measured
     own = view.latch is not None
     sta = run_sta(folder / "sta", liberty, view, subckt, specs, every, conventions, model, paths=not own)
     if own:

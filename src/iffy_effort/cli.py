@@ -10,11 +10,11 @@ import time
 from pathlib import Path
 
 from . import (benches, cause, chain, coefficients, emit, extract, fit, flow, heldout, kit, liberty, logic, measure,
-               spice, wholechain)
+               medians, spice, wholechain)
 
 ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, kit.KitError,
-          liberty.LibertyError, logic.LogicError, measure.MeasureError, spice.SpiceError,
+          liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError, spice.SpiceError,
           wholechain.WholeChainError)
 NOT_BUILT = ("compare", "findings")
 
@@ -67,6 +67,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("-o", "--out", type=Path, default=Path("reports/kit_corners.md"))
 
+    command = commands.add_parser("medians", help="kit median of every written corner, from the corners run")
+    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners")
+    command.add_argument("--report", type=Path, default=emit.CORNERS_REPORT,
+                         help=f"report.json of signoff's corners run (default {emit.CORNERS_REPORT})")
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
         command.add_argument("rest", nargs=argparse.REMAINDER)
@@ -106,6 +111,10 @@ def main(argv: list[str] | None = None) -> int:
             for line in left_out:
                 print(f"left out {line}")
             print(f"corner {args.corner}: {status}")
+            return 0
+        if args.command == "medians":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            print(medians.table(medians.judge(corners, args.report)), end="")
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)

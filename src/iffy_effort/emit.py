@@ -30,6 +30,7 @@ class EmitError(Exception):
 # measured by the corners configuration, whose report gives the figure.
 CONFIGURATION = Path("signoff/iffy_effort.toml")
 CORNERS_REPORT = Path("build/signoff/iffy_effort_corners/report.json")
+PENDING = Path("signoff/pending")
 MEDIAN_BOUND = 10.0     # % for extracted netlists, signoff's reference check
 
 
@@ -55,13 +56,27 @@ def measured_median(corner: str, report: Path = CORNERS_REPORT) -> float | None:
     return None if value is None else float(value)
 
 
-def corner_status(corner: str, configuration: Path = CONFIGURATION, report: Path = CORNERS_REPORT) -> str:
+def pending_reason(corner: str, pending: Path = PENDING) -> str | None:
+    """The reason of the corner's row on the open-items list, or None."""
+    if not pending.is_file():
+        return None
+    for line in pending.read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key == f"project:corner:{corner}":
+            return reason.strip()
+    return None
+
+
+def corner_status(corner: str, configuration: Path = CONFIGURATION, report: Path = CORNERS_REPORT,
+                  pending: Path = PENDING) -> str:
     median = measured_median(corner, report)
     measured = (f"kit median {median:.1f} % against {MEDIAN_BOUND:g} % ({report})" if median is not None
                 else f"kit median not measured yet ({report} is missing)")
     if corner in signed_corners(configuration):
         return f"signed: {configuration} names this library; {measured}"
-    return f"left out of the signed configuration ({configuration} names no {corner} library); {measured}"
+    reason = pending_reason(corner, pending)
+    why = f"; {pending}: {reason}" if reason else f"; {pending} has no project:corner:{corner} row"
+    return f"left out of the signed configuration ({configuration} names no {corner} library); {measured}{why}"
 
 
 def load_fit(build: Path, corner: str) -> dict:
@@ -173,8 +188,9 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         f"({data['ngspice']}, kit Liberty {conventions.library} for the header)",
         f"on {basis}.",
         "Every input edge had the driver waveform of src/iffy_effort/templates/driver_waveform.txt,",
-        "which signoff/iffy_effort.toml gives under [models] waveform. rise_capacitance and",
-        "fall_capacitance are delay-equivalent loads from chains of like cells.",
+        "which signoff/iffy_effort.toml gives under [models] waveform, and started from the",
+        "operating point before it. rise_capacitance and fall_capacitance are delay-equivalent",
+        "loads from chains of like cells.",
     ]
     if status is not None:
         comment.append(f"Corner {corner}: {status}.")

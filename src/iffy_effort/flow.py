@@ -106,7 +106,7 @@ def largest(values: list[float]) -> float:
 
 
 def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
-          build: Path, jobs: int | None) -> tuple[dict, dict, float | None, dict]:
+          build: Path, jobs: int | None) -> tuple[dict, dict, float | None, dict, dict]:
     decks = []
     chains_of: dict[str, list[ChainSpec]] = {}
     for name, setup in setups.items():
@@ -126,6 +126,7 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
     cin: dict[str, dict[str, float]] = {}
     steady: dict[str, float] = {}
     arc_steady: dict[str, dict[str, float]] = {}
+    arc_delay: dict[str, dict[str, float]] = {}
     t_ref = None
     for (name, setup), result in zip(setups.items(), results):
         where = str(result.deck.folder / "deck.sp")
@@ -137,7 +138,12 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
             cin[name][pin.name] = 0.5 * (abs(charge["q_rise"]) + abs(charge["q_fall"])) / vin
         slews = []
         arc_steady[name] = {}
+        arc_delay[name] = {}
         for probe_chain in chains_of[name]:
+            if probe_chain.fanout == 8:
+                got = values[f"{probe_chain.id}_delay"]
+                arc_delay[name][probe_chain.arc.name] = largest(
+                    [arc_delay[name].get(probe_chain.arc.name, 0.0), got["delay_rise"], got["delay_fall"]])
             vout = benches.swing(setup.view, conventions, probe_chain.arc.output)
             for stage in CHAIN_NODES:
                 got = values[f"{probe_chain.id}_{stage}"]
@@ -153,7 +159,7 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
         if name == REFERENCE_CELL:
             inner = values[f"fo4_{benches.CHAIN_STAGES - 1}"]
             t_ref = 0.5 * (inner["slew_rise"] + inner["slew_fall"]) / conventions.slew_derate
-    return cin, steady, t_ref, arc_steady
+    return cin, steady, t_ref, arc_steady, arc_delay
 
 
 # ----------------------------------------------------------------------
@@ -262,7 +268,14 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
 # slews.
 CHAIN_FANOUTS = list(range(1, 9))
 CHAIN_FIT_STAGES = 3
-CHAIN_WINDOW = 2.0          # settling window per stage, in steady fanout-8 slews
+# The settling window of a chain after its input edge is the time its
+# stages take at fanout 8 (the probe's stage delay), and the tail of the last
+# output to within SETTLE_TOLERANCE of its rail (about 1.5 slews), with a
+# margin. Stage delay alone, not slew, sets a buffer's time: the A to X
+# chains of lpflow_isobufsrc_4 at tt needed their window doubled on 11 of 15
+# points when it was 1.5 steady slews a stage.
+CHAIN_MARGIN = 1.25
+CHAIN_TAIL = 1.5            # steady fanout-8 slews after the last stage's delay
 
 
 @dataclass
@@ -271,6 +284,15 @@ class ChainPlan:
     arc: ArcSpec
     chains: chain.ArcChains
     knots: list[float]
+
+
+def chain_window(arc: dict, stages: int = CHAIN_FIT_STAGES) -> float:
+    """Settling window of a fanout-8 chain of the arc after its input edge."""
+    missing = [key for key in ("arc_steady_slew", "arc_steady_delay") if key not in arc]
+    if missing:
+        raise FlowError(f"the fit of arc {arc.get('related')}-{arc.get('output')} has no {', '.join(missing)}; "
+                        "fit it again")
+    return CHAIN_MARGIN * (stages * arc["arc_steady_delay"] + CHAIN_TAIL * arc["arc_steady_slew"])
 
 
 def chain_slews(knots: list[float]) -> list[float]:
@@ -296,7 +318,7 @@ def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cell
             netlist = benches.include(setup.copy.path, folder / "run")
             chains = chain.prepare(f"{name}/{arc.name}.chain", folder, liberty, conventions, setup.view,
                                    setup.subckt, arc, CHAIN_FANOUTS, CHAIN_FIT_STAGES, chain_slews(knots),
-                                   header + "\n" + netlist, CHAIN_WINDOW * CHAIN_FIT_STAGES * steady[name], model,
+                                   header + "\n" + netlist, chain_window(domains[name][arc.name]), model,
                                    step_check=True, steady=domains[name][arc.name]["arc_steady_slew"])
             plans.append(ChainPlan(name, arc, chains, knots))
     return plans
@@ -642,13 +664,14 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
         conventions = kit.read_conventions(corner, kit_name)
         setups = setup_cells(corner, cells, build, kit_name, netlists)
         header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
-        cin, steady, t_ref, arc_steady = probe(corner, conventions, setups, header, build, jobs)
+        cin, steady, t_ref, arc_steady, arc_delay = probe(corner, conventions, setups, header, build, jobs)
 
         # lumped and chain decks share one pool of runs
         lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, build)
         for name, arcs in domains.items():
             for arc_name, domain in arcs.items():
                 domain["arc_steady_slew"] = arc_steady[name][arc_name]
+                domain["arc_steady_delay"] = arc_delay[name][arc_name]
         chains = chain_jobs(corner, conventions, setups, header, steady, domains, build, kit_name)
         chain_decks = [job for plan in chains for job in plan.chains.jobs]
         results = benches.run_settled(lumped + chain_decks, build / "cache", jobs)

@@ -11,8 +11,8 @@ from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
 
-HELDOUT_SETTLE_FACTOR = 10.0
-HELDOUT_CHAIN_WINDOW = 2.0
+
+HELDOUT_STAGES = 1      # measured stages of the held-out chains
 
 
 class HeldoutError(Exception):
@@ -63,24 +63,26 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
         def estimate(slew: float, load: float, models=models, cin=cin) -> float:
             return max(models[(edge, "slew")](slew, load / cin) for edge in EDGES)
 
-        # The netlist under test may be slower than the fitted one, so its
-        # outputs get a longer window before the settle check.
+        # A netlist under test that is slower than the fitted one runs its
+        # points again with longer windows (benches.run_settled).
         points = arc_points(arc)
         lumped_jobs.append(benches.LumpedJob(
             f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
-            points, text, estimate, settle_factor=HELDOUT_SETTLE_FACTOR))
+            points, text, estimate))
         plans.append((arc, spec, models, points))
 
     # chains of every fanout, for the held-out points of the chain context
     liberty = kit.liberty_path(corner, kit_name)
     model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
-    window = HELDOUT_CHAIN_WINDOW * flow.CHAIN_WINDOW * flow.CHAIN_FIT_STAGES * entry["steady_slew"]
+    # Held-out points of the chain context lie on the first stage, so only it
+    # is measured, in the window of one stage; the later stages still load it
+    # as in the fit.
     chain_plans = []
     for arc, spec, _, _ in plans:
         chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
                                view, subckt, spec, flow.CHAIN_FANOUTS, flow.CHAIN_FIT_STAGES,
-                               chain_heldout_slews(arc["knots"]), text, window, model,
-                               steady=arc["arc_steady_slew"])
+                               chain_heldout_slews(arc["knots"]), text, flow.chain_window(arc, HELDOUT_STAGES),
+                               model, steady=arc["arc_steady_slew"], measured=HELDOUT_STAGES)
         chain_plans.append((arc, spec, chains))
     chain_decks = [job for _, _, chains in chain_plans for job in chains.jobs]
     results = benches.run_settled(lumped_jobs + chain_decks, None, jobs)

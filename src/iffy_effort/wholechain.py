@@ -188,7 +188,7 @@ def bench(cell: str, corner: str, sources: list[str], build: Path, header: Path,
     subckt = kit.subckt(name, path=netlist)
     spec = arc_spec(name, arc)
     slews = list(arc["knots"])
-    window = flow.CHAIN_WINDOW * STAGES * data["cells"][name]["steady_slew"]
+    window = flow.chain_window(arc, STAGES)
     simulated = simulate(f"{name}/whole", folder / "chain", corner, conventions, view, subckt, spec, FANOUT,
                          STAGES, slews, benches.header_signoff(header, netlist), window, None, workers, kit_name)
 
@@ -277,7 +277,7 @@ def session(cell: str, stages: int, fanout: int, corner: str, slew: float, build
     folder = build / "runs" / corner / name / f"{spec.name}.chain{stages}x{fanout}"
     header = (benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
               + "\n" + benches.include(copy.path, folder / "run"))
-    window = flow.CHAIN_WINDOW * stages * data["cells"][name]["steady_slew"]
+    window = flow.chain_window(arc, stages)
     simulated = simulate(f"{name}/{spec.name}.chain", folder, corner, conventions, view, subckt, spec, fanout,
                          stages, [slew], header, window, build / "cache", workers, kit_name)
 

@@ -2,7 +2,7 @@
 *@section deck
 @HEADER@
 
-* chain inputs: one rising and one falling edge of the driver waveform, set per point
+* chain inputs: one edge of the driver waveform per transient, set per point and edge
 @SOURCES@
 
 * chains from write_path_spice, pins joined by 1 Ohm
@@ -18,7 +18,7 @@ quit
 v@PORT@ @PORT@ 0 pwl(@VALUES@)
 *@section alter
 alter @v@PORT@[pwl] = [ @VALUES@ ]
-*@section point
+*@section edge
 @ALTERS@
 tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@

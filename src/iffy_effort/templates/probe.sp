@@ -32,3 +32,8 @@ echo "iffy @ID@ slew_rise $&sr@ID@"
 echo "iffy @ID@ slew_fall $&sf@ID@"
 echo "iffy @ID@ v_1 $&v@ID@_1"
 echo "iffy @ID@ v_2 $&v@ID@_2"
+*@section chain_delay
+meas tran dr@ID@ trig v(@IN@) val=@VIN_RISE@ rise=1 targ v(@OUT@) val=@VOUT_RISE@ @OUT_RISE@=1
+meas tran df@ID@ trig v(@IN@) val=@VIN_FALL@ fall=1 targ v(@OUT@) val=@VOUT_FALL@ @OUT_FALL@=1
+echo "iffy @ID@ delay_rise $&dr@ID@"
+echo "iffy @ID@ delay_fall $&df@ID@"

@@ -2,16 +2,16 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at the tt corner in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does. lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. The fit also runs at ss and ff, where every cell passes its held-out bound, but the median error of those libraries against the kit's tables (10.5 % and 14.7 %, `signoff/pending`) misses the 10 % bound, so they are written and left out of the sign-off. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. At ss and ff every cell is fitted and its held-out rows and whole chains are judged by the sign-off, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
-The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, corner tt) and writes `build/lib/tt/iffy_effort_tt.lib`: it characterises the cells of `tests/cases/ci_sample.txt` afresh and writes those of `tests/cases/committed.txt` from their committed fits. The second passes the tests.
+The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, corners tt, ss and ff) and writes `build/lib/CORNER/iffy_effort_CORNER.lib` for each: it characterises the cells of `tests/cases/ci_sample.txt` afresh and writes those of `tests/cases/committed.txt` from their committed fits. The second passes the tests.
 
     make main
     make test
 
-Both install the package and its Python dependencies with pip first. `.ci/run` runs them in this order, prints `signoff/pending` and then runs the sign-off.
+Both install the package and its Python dependencies with pip first. `.ci/run` runs them in this order, prints `signoff/pending`, measures the kit median of every written corner (`make medians`) and then runs the sign-off.
 
 The tools below must be on the machine. None of them is installed by pip.
 
@@ -31,21 +31,22 @@ The Python dependencies (numpy, scipy, pandas, lmfit, liberty-parser, matplotlib
 
 The session below runs the flow on the default inputs.
 
-    iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt
-    iffy-effort emit-lib --corner tt -o build/
+    iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff
+    iffy-effort emit-lib --corner tt -o build/      # and likewise for ss and ff
 
 | command | reads | writes |
 |---|---|---|
-| `fit --cells FILE [--committed FILE] --corners tt` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/tt/CELL.csv`, `build/fit/tt/{model.json,heldout.csv,summary.txt}` |
-| `coefficients --cells FILE --corners tt` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/tt/CELL.json` |
+| `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt}` for each corner |
+| `coefficients --cells FILE --corners tt,ss,ff` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/CORNER/CELL.json` |
 | `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured it |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
 | `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure of both load contexts that signoff judges |
 | `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
 | `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
+| `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
 | `compare`, `findings` | | not built yet (exit status 2) |
 
-`fit` also writes `build/measure/tt/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
+`fit` also writes `build/measure/CORNER/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
 
 The cells of `tests/cases/committed.txt` are written from their committed fits, which one command regenerates after any change to the benches, the fit or the netlists:
 
@@ -59,7 +60,7 @@ The project is signed off by the `signoff` command, which the machine provides a
 
     signoff run signoff/iffy_effort.toml
 
-It extracts each cell's layout itself (`parasitics = "c"`), simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables (median error at most 10 % for extracted netlists), reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+It extracts each cell's layout itself (`parasitics = "c"`), simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables (median error at most 10 % for extracted netlists), reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. The held-out rows and the chain model's rows stand at tt, ss and ff; sta's rows stand at the signed corner only, because only a signed library is read. A second configuration, `signoff/iffy_effort_corners.toml`, names the library of every written corner and is run with `--only reference` (`make medians`): its failing median is a figure for `signoff/pending`, not a failure, while a crash or a missing figure fails CI. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
 ## 4. Layout
 
@@ -67,7 +68,7 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 |---|---|
 | `src/iffy_effort/` | the package and its deck templates |
 | `tests/` | pytest suites; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `signoff/` | `iffy_effort.toml` and `pending` |
+| `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, and `heldout_report.py`, which writes `reports/heldout_tt.md` from a fit |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, and `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner |
