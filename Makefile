@@ -4,6 +4,9 @@
 PYTHON  ?= python3
 CELLS     ?= tests/cases/ci_sample.txt
 COMMITTED ?= tests/cases/committed.txt
+# at ss and ff only inv_1 (tau) is fitted afresh; the other cells come from their committed fits
+CORNER_CELLS     ?= tests/cases/ci_corners.txt
+CORNER_COMMITTED ?= tests/cases/committed_corners.txt
 CORNERS   ?= tt,ss,ff
 
 .PHONY: install main test signoff medians coefficients
@@ -12,7 +15,8 @@ install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 main: install
-	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners $(CORNERS)
+	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners tt
+	$(PYTHON) -m iffy_effort fit --cells $(CORNER_CELLS) --committed $(CORNER_COMMITTED) --corners ss,ff
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	    $(PYTHON) -m iffy_effort emit-lib --corner $$corner -o build/ || exit 1; \
 	done
@@ -30,4 +34,5 @@ medians:
 	$(PYTHON) -m iffy_effort medians --corners $(CORNERS)
 
 coefficients: install
-	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners $(CORNERS)
+	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners tt
+	$(PYTHON) -m iffy_effort coefficients --cells $(CORNER_COMMITTED) --corners ss,ff

@@ -83,7 +83,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R14
      - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
      - serious
-     - Fixed. ``make main`` fits the CI sample at tt, ss and ff and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
+     - Fixed. ``make main`` fits every corner (the CI sample afresh at tt, inv_1 afresh and the other cells from committed fits at ss and ff) and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
      - ``tests/test_medians.py`` (the bound at 10.0, 10.0001 and 9.9999 %, a row with another median in both corners, a signed miss, an unlisted hold, missing and garbled report, check, item and figure, a crashed check), ``tests/test_flow.py`` (corner status with its reason). ``make medians`` in ``.ci/run``. ``project:corner:ss`` and ``project:corner:ff`` on ``signoff/pending``.
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
@@ -132,9 +132,9 @@ The cases below were raised against the plan by reading it. Each was checked wit
      - ``tests/test_coefficients.py``. Rows ``heldout_CELL`` and ``chain_model_CELL`` of the committed cells in ``signoff/iffy_effort.toml``.
    * - S5
      - The planned chain decks alone exceed the CI time limit at ss.
-     - not built yet, listed
-     - CI will run only the fanout-4 chains that the pin capacitances need and the whole-chain rows, and the CPU time is added up before the sample is fixed.
-     - ``project:ci:chain-budget`` on ``signoff/pending``.
+     - still open, listed
+     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt and inv_1 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone.
+     - ``project:ci:three-corners`` on ``signoff/pending``. ``reports/ci_time.md``.
 
 3. Review of the first release
 ------------------------------
@@ -285,7 +285,7 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - fix
      - test or run
    * - G1
-     - The lumped and chain benches ran the falling input edge of a point after a wait behind its rising edge, so each second edge started from whatever state the first left. lpflow_isobufsrc_4 SLEEP to X at tt, 14.1 ps input, rose in 57.65, 58.68, 59.54, 60.25, 60.76 and 61.14 ps after 0.1, 0.5, 2, 8, 30 and 100 ns of rest, and in 62.21 ps from the operating point with SLEEP high. The fit's windows (0.5 ns or more) left that arc's rise about 1 ps short, a third of the bound, and the figure moved with any change of window.
+     - The lumped and chain benches ran the falling input edge of a point after a wait behind its rising edge, so each second edge started from whatever state the first left. lpflow_isobufsrc_4 SLEEP to X at tt, 14.1 ps input, rose in 57.65, 58.68, 59.54, 60.25, 60.76 and 61.14 ps after 0.1, 0.5, 2, 8, 30 and 100 ns of rest, and in 62.21 ps from the operating point with SLEEP high. The fit's windows (0.5 ns or more) left that arc's rise about 1 ps short, a third of the bound, and the figure moved with any change of window. At the cause bench's point (32 ps, 4 fF, tt) the rise came out 78.6 ps before the fix and 82.4 ps after it, against 90.4 ps in the kit's table (``reports/kit_corners.md``).
      - Each input edge runs in a transient of its own that starts from the operating point before it (``templates/lumped.sp``, ``templates/chain.sp``). The window after an edge then only has to hold the output edge: its floor went from 0.5 ns to 0.1 ns, and a point that has not settled runs again with its window doubled.
      - ``tests/test_benches.py::test_edge_does_not_depend_on_the_window_before_it`` (the same arc at one and four windows), the retry tests at 4, 7 and 40 fF.
    * - G2
@@ -305,3 +305,7 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - tau at each corner is compared with two direct inv_1 runs at fanouts 1 and 8 and a 5 ps input at that corner (``tests/cases/tb_inv_1_tau.sp``): 17.89 ps by hand against 17.60 ps fitted at ss, 11.25 ps against 10.78 ps at ff, within the 10 % of the test, and every other corner's tau lies outside it.
      - ``tests/test_hand.py::test_tau_at_the_corner_by_hand``.
 
+   * - G6
+     - The held-out bench under signoff ran its three-stage chains for the window of all three stages, though its held-out points lie on the first stage alone.
+     - Only the first stage of a held-out chain is measured and must settle, in the window of one stage; the later stages are still in the deck and load it as in the fit. ``signoff sim signoff/iffy_effort.toml heldout_lpflow_clkinvkapwr_8 --corner tt`` then took 152 s on one core and gave the fit's worst, 0.6788 of the bound.
+     - ``tests/test_chain_fit.py::test_first_stage_alone_gives_the_first_stage_of_the_whole_chain`` (fanouts 1 and 8 of lpflow_clkinvkapwr_2, first stage within a hundredth of the bound of the whole chain's).

@@ -38,7 +38,7 @@ The ratios of the delay at each corner to the delay at tt are listed below.
 | lpflow_inputiso0n_1 | SLEEP_B-X | fall | 2.04 | 2.04 | 1.59 | legacy models | 0.66 | 0.66 | 0.72 | legacy models |
 | lpflow_isobufsrc_4 | A-X | rise | 1.83 | 1.83 | 1.49 | legacy models | 0.67 | 0.67 | 0.75 | legacy models |
 | lpflow_isobufsrc_4 | A-X | fall | 1.75 | 1.82 | 1.42 | legacy models | 0.68 | 0.67 | 0.83 | legacy models |
-| lpflow_isobufsrc_4 | SLEEP-X | rise | 1.66 | 1.69 | 1.43 | legacy models | 0.71 | 0.71 | 0.81 | legacy models |
+| lpflow_isobufsrc_4 | SLEEP-X | rise | 1.66 | 1.71 | 1.45 | legacy models | 0.71 | 0.70 | 0.80 | legacy models |
 | lpflow_isobufsrc_4 | SLEEP-X | fall | 1.60 | 1.68 | 1.39 | legacy models | 0.69 | 0.64 | 0.72 | none |
 
 The legacy models are named for 34 of 40 arc, edge and corner pairs.
@@ -63,14 +63,14 @@ The delays behind the ratios are listed below, in ps.
 | lpflow_inputiso1p_1 | A-X | rise | 91.0 | 92.6 | 98.5 | 153.8 | 160.5 | 146.8 | 64.1 | 63.7 | 78.2 |
 | lpflow_inputiso1p_1 | A-X | fall | 205.8 | 215.3 | 234.8 | 462.4 | 486.4 | 399.7 | 124.8 | 129.5 | 159.8 |
 | lpflow_inputiso1p_1 | SLEEP-X | rise | 92.8 | 96.5 | 102.4 | 157.3 | 167.2 | 153.0 | 65.3 | 66.6 | 81.0 |
-| lpflow_inputiso1p_1 | SLEEP-X | fall | 223.8 | 230.0 | 250.0 | 494.9 | 515.2 | 424.8 | 136.7 | 138.6 | 169.9 |
+| lpflow_inputiso1p_1 | SLEEP-X | fall | 223.8 | 232.4 | 252.5 | 494.9 | 521.4 | 430.3 | 136.7 | 140.0 | 171.4 |
 | lpflow_inputiso0n_1 | A-X | rise | 114.1 | 114.1 | 122.4 | 214.1 | 217.1 | 195.4 | 74.8 | 73.5 | 92.2 |
 | lpflow_inputiso0n_1 | A-X | fall | 132.7 | 133.0 | 144.8 | 269.1 | 273.5 | 230.1 | 87.8 | 87.5 | 104.1 |
 | lpflow_inputiso0n_1 | SLEEP_B-X | rise | 119.5 | 117.6 | 125.9 | 226.1 | 226.5 | 204.4 | 78.3 | 76.4 | 93.6 |
 | lpflow_inputiso0n_1 | SLEEP_B-X | fall | 150.7 | 148.5 | 162.3 | 307.3 | 303.2 | 257.2 | 99.9 | 98.3 | 116.7 |
 | lpflow_isobufsrc_4 | A-X | rise | 117.2 | 106.7 | 115.2 | 214.7 | 195.6 | 171.5 | 78.8 | 71.4 | 86.1 |
 | lpflow_isobufsrc_4 | A-X | fall | 114.6 | 132.4 | 141.4 | 201.0 | 240.6 | 201.3 | 78.4 | 88.3 | 116.9 |
-| lpflow_isobufsrc_4 | SLEEP-X | rise | 90.4 | 78.6 | 83.4 | 150.2 | 132.5 | 119.1 | 64.3 | 55.5 | 67.6 |
+| lpflow_isobufsrc_4 | SLEEP-X | rise | 90.4 | 82.4 | 87.0 | 150.2 | 140.5 | 126.0 | 64.3 | 57.8 | 69.8 |
 | lpflow_isobufsrc_4 | SLEEP-X | fall | 27.6 | 27.3 | 29.3 | 44.2 | 45.8 | 40.9 | 19.1 | 17.6 | 21.0 |
 
 ## 5. Run
