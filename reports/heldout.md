@@ -58,7 +58,7 @@ The chain context (first stages of chains of like cells, whole fanouts) gives th
 | lpflow_isobufsrc_4 | SLEEP to X | rise | 0.20 | 453 ps, 1 | 0.07 | 113 ps, 3 |
 | lpflow_isobufsrc_4 | SLEEP to X | fall | 0.57 | 453 ps, 1 | 0.34 | 453 ps, 1 |
 
-Run: iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff (make main) on the tree of the commit that adds this report, the committed fits written by iffy-effort coefficients --cells tests/cases/committed.txt --corners tt,ss,ff on the same tree (`build/fit/tt/model.json`).
+Run: make main on the tree of commit 87a3cbe: the CI sample fitted afresh at tt, inv_1 afresh at ss and ff, and the other cells from their committed fits (at ss and ff written by iffy-effort coefficients from the cache of iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff, run on the tree of commit 2436e91, whose benches and fit are those of 87a3cbe) (`build/fit/tt/model.json`).
 
 The rows of lpflow_clkbufkapwr_2, lpflow_inputiso0n_1, lpflow_inputiso1p_1 come from their committed fits in `src/iffy_effort/coefficients/tt/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.
 
@@ -116,9 +116,9 @@ The chain context (first stages of chains of like cells, whole fanouts) gives th
 | lpflow_isobufsrc_4 | SLEEP to X | rise | 0.24 | 905 ps, 1 | 0.13 | 905 ps, 1 |
 | lpflow_isobufsrc_4 | SLEEP to X | fall | 0.52 | 905 ps, 1 | 0.26 | 905 ps, 1 |
 
-Run: iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff (make main) on the tree of the commit that adds this report, the committed fits written by iffy-effort coefficients --cells tests/cases/committed.txt --corners tt,ss,ff on the same tree (`build/fit/ss/model.json`).
+Run: make main on the tree of commit 87a3cbe: the CI sample fitted afresh at tt, inv_1 afresh at ss and ff, and the other cells from their committed fits (at ss and ff written by iffy-effort coefficients from the cache of iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff, run on the tree of commit 2436e91, whose benches and fit are those of 87a3cbe) (`build/fit/ss/model.json`).
 
-The rows of lpflow_clkbufkapwr_2, lpflow_inputiso0n_1, lpflow_inputiso1p_1 come from their committed fits in `src/iffy_effort/coefficients/ss/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.
+The rows of lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_4 come from their committed fits in `src/iffy_effort/coefficients/ss/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.
 
 ## ff
 
@@ -174,6 +174,22 @@ The chain context (first stages of chains of like cells, whole fanouts) gives th
 | lpflow_isobufsrc_4 | SLEEP to X | rise | 0.16 | 453 ps, 1 | 0.09 | 57 ps, 1 |
 | lpflow_isobufsrc_4 | SLEEP to X | fall | 0.72 | 453 ps, 1 | 0.38 | 226 ps, 1 |
 
-Run: iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff (make main) on the tree of the commit that adds this report, the committed fits written by iffy-effort coefficients --cells tests/cases/committed.txt --corners tt,ss,ff on the same tree (`build/fit/ff/model.json`).
+Run: make main on the tree of commit 87a3cbe: the CI sample fitted afresh at tt, inv_1 afresh at ss and ff, and the other cells from their committed fits (at ss and ff written by iffy-effort coefficients from the cache of iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff, run on the tree of commit 2436e91, whose benches and fit are those of 87a3cbe) (`build/fit/ff/model.json`).
 
-The rows of lpflow_clkbufkapwr_2, lpflow_inputiso0n_1, lpflow_inputiso1p_1 come from their committed fits in `src/iffy_effort/coefficients/ff/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.
+The rows of lpflow_clkbufkapwr_2, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_inputiso0n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_4 come from their committed fits in `src/iffy_effort/coefficients/ff/`, written by `iffy-effort coefficients`; signoff simulates their held-out points afresh in every run.
+
+## Afresh under signoff
+
+The same held-out points simulated afresh by signoff on its own extraction of each layout give the figures below (worst of both contexts).
+
+| row | status | figure |
+|---|---|---|
+| inv_1 | pass | 0.6775 of the bound (at most 1) at ff; 3 values from 0.5454 to 0.6775 |
+| lpflow_clkinvkapwr_2 | pass | 0.676 of the bound (at most 1) at ff; 3 values from 0.4847 to 0.676 |
+| lpflow_clkinvkapwr_8 | pass | 0.7972 of the bound (at most 1) at ff; 3 values from 0.5764 to 0.7972 |
+| lpflow_clkbufkapwr_2 | pass | 0.2506 of the bound (at most 1) at ff; 3 values from 0.1923 to 0.2506 |
+| lpflow_inputiso1p_1 | pass | 0.4437 of the bound (at most 1) at ff; 3 values from 0.1938 to 0.4437 |
+| lpflow_inputiso0n_1 | pass | 0.4443 of the bound (at most 1) at ff; 3 values from 0.1643 to 0.4443 |
+| lpflow_isobufsrc_4 | pass | 0.8581 of the bound (at most 1) at ff; 3 values from 0.5908 to 0.8581 |
+
+Run: signoff run signoff/iffy_effort.toml on the tree of commit 87a3cbe, after make main; each row's figure is its worst corner, and build/signoff/iffy_effort/spec/values.csv gives every corner.
