@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CELLS     ?= tests/cases/ci_sample.txt
 COMMITTED ?= tests/cases/committed.txt
-# at ss and ff only inv_1 (tau) is fitted afresh; the other cells come from their committed fits
+# at ss and ff inv_1 (tau) and lpflow_clkinvkapwr_2 are fitted afresh; the other cells come from their committed fits
 CORNER_CELLS     ?= tests/cases/ci_corners.txt
 CORNER_COMMITTED ?= tests/cases/committed_corners.txt
 CORNERS   ?= tt,ss,ff

@@ -83,7 +83,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R14
      - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
      - serious
-     - Fixed. ``make main`` fits every corner (the CI sample afresh at tt, inv_1 afresh and the other cells from committed fits at ss and ff) and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
+     - Fixed. ``make main`` fits every corner (the CI sample afresh at tt, inv_1 and lpflow_clkinvkapwr_2 afresh and the other cells from committed fits at ss and ff) and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
      - ``tests/test_medians.py`` (the bound at 10.0, 10.0001 and 9.9999 %, a row with another median in both corners, a signed miss, an unlisted hold, missing and garbled report, check, item and figure, a crashed check), ``tests/test_flow.py`` (corner status with its reason). ``make medians`` in ``.ci/run``. ``project:corner:ss`` and ``project:corner:ff`` on ``signoff/pending``.
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
@@ -133,7 +133,7 @@ The cases below were raised against the plan by reading it. Each was checked wit
    * - S5
      - The planned chain decks alone exceed the CI time limit at ss.
      - still open, listed
-     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt and inv_1 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone.
+     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt, and inv_1 and lpflow_clkinvkapwr_2 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone, two stages long (G6, G7). A fit of the whole sample at tt, ss and ff on the tree of commit 3754c3c took 7040 s of CPU (31 min 22 s with six runs at once on this machine, beside other jobs), 1895, 3070 and 2179 s of ngspice runs at tt, ss and ff, of which lpflow_isobufsrc_4 took 1289, 2127 and 1451 s and lpflow_clkinvkapwr_8 460, 727 and 549 s: the two cells at ss and ff alone are 4854 s, 81 minutes of one core or about 40 on two, which is why they stay committed there.
      - ``project:ci:three-corners`` on ``signoff/pending``. ``reports/ci_time.md``.
 
 3. Review of the first release
@@ -309,3 +309,15 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - The held-out bench under signoff ran its three-stage chains for the window of all three stages, though its held-out points lie on the first stage alone.
      - Only the first stage of a held-out chain is measured and must settle, in the window of one stage; the later stages are still in the deck and load it as in the fit. ``signoff sim signoff/iffy_effort.toml heldout_lpflow_clkinvkapwr_8 --corner tt`` then took 152 s on one core and gave the fit's worst, 0.6788 of the bound.
      - ``tests/test_chain_fit.py::test_first_stage_alone_gives_the_first_stage_of_the_whole_chain`` (fanouts 1 and 8 of lpflow_clkinvkapwr_2, first stage within a hundredth of the bound of the whole chain's).
+   * - G7
+     - The fit ran the chains of fanouts 3, 5, 6 and 7, which hold held-out points on their first stage only, as three-stage chains measured for the window of all three stages, and the held-out bench under signoff ran three-stage chains at every fanout. These decks were about half of the chain cost of a fit and most of the held-out rows' cost.
+     - At those fanouts the fit measures the first stage alone in the window of one stage, and every held-out chain is two stages long: the second stage drives its own fanout of terminal copies and loads the first as the second stage of a fitted chain does. Measured at tt on lpflow_clkinvkapwr_8 (fanouts 3 and 6) and lpflow_isobufsrc_4 (both arcs, fanout 7) at the first, middle and last knot, the first stage's delay and slew stayed within 0.0018 of the bound of the three-stage chain's, and the decks took 11.5 s against 16 to 23 s. Stage rows and the check that every stage lies inside the slew axis now come from the fitted fanouts, whose fanout-8 chain runs the slowest stages.
+     - ``tests/test_chain_fit.py::test_first_stage_alone_gives_the_first_stage_of_the_whole_chain`` (first stage alone on three and on two stages, and the fit's mix of lengths, against the whole chain), ``tests/test_flow.py::test_fit_measures_every_stage_at_fitted_fanouts_and_the_first_elsewhere``, ``tests/test_chain.py::test_chain_lengths_per_fanout``, ``test_per_fanout_values_must_name_exactly_the_fanouts``, ``test_measured_stages_past_the_chain_fail``.
+   * - G8
+     - The chain fit holds fanouts 1, 2, 4 and 8 at every knot for the written model's four terms, so it meets its points exactly, and lmfit scaled the covariance by a residual of rounding size: the chain context's tangent errors in ``model.json`` came out near 1e-26 s (inv_1 A to Y fall at tt, tau·g: 1.7e-26 s, against 6.6e-14 s in the lumped context, from a fit of the CI sample at tt, ss and ff on the tree of commit 3754c3c). A corner ratio judged with them would never have been "not resolved". The textbook fit likewise reported 0.0 for a standard error it could not estimate.
+     - A fit in which any knot has only as many points as terms keeps no covariance and says why; ``model.json`` then gives no standard error for the tangent and an ``error_reason`` beside it, and the textbook fit writes no error (``null``) where lmfit has none. Where a later step needs the error, the figure is left out with that reason, never judged as exact.
+     - ``tests/test_fit.py::test_a_knot_with_one_point_per_term_leaves_no_standard_error``, ``test_textbook_fit_without_spare_point_has_no_error``.
+   * - G9
+     - KLU as ngspice's linear solver was tried on the chain decks to cut their cost. On one transient of a fanout-8 chain of inv_1 at tt, ngspice's own count gave a matrix factor time of 0.96 s with KLU against 0.74 s without, and most of the analysis (3.9 to 4.8 s of 6.2 to 7.4 s) is device evaluation, which the solver does not touch; whole-deck times moved by less than the spread between runs on a loaded machine.
+     - Not adopted: the decks keep ngspice's default solver.
+     - None; measured with ``rusage all`` on copies of the chain decks of that fit.

@@ -648,6 +648,33 @@ def test_chain_step_grows_with_fanout(tt):
     assert chain.chain_step(steady, 8, tt) == approx(4e-12)
 
 
+def test_per_fanout_values_must_name_exactly_the_fanouts():
+    assert chain.per_fanout_values("x", "windows", 2.0, [1, 3]) == {1: 2.0, 3: 2.0}
+    assert chain.per_fanout_values("x", "windows", {3: 1.0, 1: 2.0}, [1, 3]) == {1: 2.0, 3: 1.0}
+    with pytest.raises(chain.ChainError, match="windows are given for fanouts \\[1\\], not \\[1, 3\\]"):
+        chain.per_fanout_values("x", "windows", {1: 2.0}, [1, 3])
+    with pytest.raises(chain.ChainError, match="not \\[1, 3\\]"):
+        chain.per_fanout_values("x", "measured stages", {1: 1, 3: 1, 4: 1}, [1, 3])
+
+
+def test_chain_lengths_per_fanout():
+    specs = chain.chain_specs(INV_ARC, [1, 3], {1: 3, 3: 2})
+    assert {spec.fanout: spec.stages for spec in specs} == {1: 3, 3: 2}
+    with pytest.raises(ChainError, match="at least one stage, not 0"):
+        chain.chain_specs(INV_ARC, [1, 3], {1: 3, 3: 0})
+    with pytest.raises(ChainError, match="stages are given for fanouts"):
+        chain.chain_specs(INV_ARC, [1, 3], {1: 3})
+
+
+def test_measured_stages_past_the_chain_fail():
+    arc = ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
+    view = view_of("tt", INV_1)
+    for lengths, measured in ((2, {1: 0, 2: 1}), (2, {1: 1, 2: 3}), ({1: 3, 2: 2}, {1: 3, 2: 3})):
+        with pytest.raises(chain.ChainError, match="measured stages of a 2-stage chain at fanout"):
+            chain.prepare("x", Path("/nonexistent"), Path("/nonexistent.lib"), None, view, kit.subckt(INV_1),
+                          arc, [1, 2], lengths, [SLEW], "", 1e-9, "", measured=measured)
+
+
 def test_window_share_of_fanouts():
     assert chain.window_share(8) == 1.0
     assert chain.window_share(1) == approx(9 / 16)

@@ -324,7 +324,9 @@ def test_dcalc_table_is_complete(fitted, dcalc, cell):
         seen.add((row["fanout"], row["stage"], row["edge_in"], index[0]))
         assert row["edge_out"] == FLIP[row["edge_in"]]
         assert row["instance"] == f"f{row['fanout']}_s{row['stage']}"
-    expected = {(fanout, stage, edge, k) for fanout in FANOUTS for stage in range(flow.CHAIN_FIT_STAGES)
+    # every stage of every chain, three at the fitted fanouts and two at the others
+    lengths = flow.chain_lengths()
+    expected = {(fanout, stage, edge, k) for fanout in FANOUTS for stage in range(lengths[fanout])
                 for edge in EDGES for k in range(len(slews))}
     assert seen == expected
     assert len(rows) == len(expected)
@@ -394,7 +396,7 @@ def test_dcalc_table_missing_or_garbled_fails(fitted, tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Held-out chains measure their first stage alone, in one stage's window
+# Held-out chains measure their first stage alone, in one stage's window, on two stages
 # ----------------------------------------------------------------------
 def test_first_stage_alone_gives_the_first_stage_of_the_whole_chain(fitted, tmp_path):
     # the later stages still load the first, and a transient that ends sooner
@@ -410,16 +412,25 @@ def test_first_stage_alone_gives_the_first_stage_of_the_whole_chain(fitted, tmp_
     slews = {fanout: [arc["knots"][1]] for fanout in (1, 8)}
     model = chain.model_line(kit.CORNERS["tt"][1], kit.model_lib_path())
     got = {}
-    for label, measured in (("whole", None), ("first", 1)):
+    # whole chains; first stages alone, on chains of three and of two stages (the held-out chains);
+    # and the fit's way: every stage at a fitted fanout, the first alone on two stages elsewhere
+    fit_way = ({1: flow.CHAIN_FIT_STAGES, 8: flow.HELDOUT_CHAIN_LENGTH}, {1: flow.CHAIN_FIT_STAGES, 8: 1})
+    for label, lengths, measured in (("whole", flow.CHAIN_FIT_STAGES, None), ("first", flow.CHAIN_FIT_STAGES, 1),
+                                     ("short", flow.HELDOUT_CHAIN_LENGTH, 1), ("mixed", *fit_way)):
+        counts = measured if isinstance(measured, dict) else {f: measured or flow.CHAIN_FIT_STAGES for f in (1, 8)}
         chains = chain.prepare(f"{CLKINV}/{label}", tmp_path / label, kit.liberty_path("tt"), conventions,
-                                    view, subckt, spec, [1, 8], flow.CHAIN_FIT_STAGES, slews, header,
-                                    flow.chain_window(arc, measured or flow.CHAIN_FIT_STAGES), model,
+                                    view, subckt, spec, [1, 8], lengths, slews, header,
+                                    {f: flow.chain_window(arc, n) for f, n in counts.items()}, model,
                                     steady=arc["arc_steady_slew"], measured=measured)
         runs = benches.run_settled(chains.jobs, None, 2)
         got[label] = {(r["fanout"], r["stage"], r["source"]): r for r in chain.measured_stages(chains, runs)}
     assert sorted(got["first"]) == sorted(key for key in got["whole"] if key[1] == 0)
+    assert sorted(got["short"]) == sorted(got["first"])
+    assert sorted(got["mixed"]) == sorted(key for key in got["whole"] if key[0] == 1 or key[1] == 0)
     assert any(key[1] == 2 for key in got["whole"])
-    for key, row in got["first"].items():
-        for quantity in ("delay", "slew"):
-            whole = got["whole"][key][quantity]
-            assert abs(row[quantity] - whole) < 0.01 * fit.bound(whole), (key, quantity, row[quantity], whole)
+    for label in ("first", "short", "mixed"):
+        for key, row in got[label].items():
+            for quantity in ("delay", "slew"):
+                whole = got["whole"][key][quantity]
+                assert abs(row[quantity] - whole) < 0.01 * fit.bound(whole), (label, key, quantity, row[quantity],
+                                                                             whole)

@@ -360,3 +360,36 @@ def test_tangent_errors_of_a_fit_against_resampling():
         slopes.append(fit_model(noisy, knots).tangent(10e-12, 4.0)[0])
     model = fit_model([(t, h, v * (1 + noise * rng.standard_normal())) for t, h, v in clean], knots)
     assert model.tangent_errors(10e-12, 4.0)[0] == approx(float(np.std(slopes)), rel=0.5)
+
+
+# ----------------------------------------------------------------------
+# A fit with no spare point has no standard error
+# ----------------------------------------------------------------------
+def noisy_points(fanouts: list[float], knots: list[float]) -> list[tuple[float, float, float]]:
+    # a curve that the four terms cannot meet exactly, with a little noise
+    return [(t, h, 10 * PS + 3 * PS * h + 2 * PS * math.log(1 + h) + 0.05 * PS * ((i * 7) % 5 - 2) + t * 0.2)
+            for i, (t, h) in enumerate((t, h) for t in knots for h in fanouts)]
+
+
+def test_a_knot_with_one_point_per_term_leaves_no_standard_error():
+    knots = [10 * PS, 20 * PS]
+    exact = fit_model(noisy_points([1.0, 2.0, 4.0, 8.0], knots), knots)
+    assert exact.covariance is None and "have as many fit points as the 4 terms" in exact.no_error
+    with pytest.raises(FitError, match="as many fit points as the 4 terms"):
+        exact.tangent_errors(15 * PS, 4.0)
+    # one point more at every knot gives a residual, and so an error
+    spare = fit_model(noisy_points([1.0, 2.0, 4.0, 6.0, 8.0], knots), knots)
+    assert spare.no_error is None
+    slope, intercept = spare.tangent_errors(15 * PS, 4.0)
+    assert slope > 1e-16 and intercept > 1e-16
+
+
+def test_textbook_fit_without_spare_point_has_no_error():
+    # four points for the four parameters leave lmfit nothing to estimate the error from
+    points = [(10 * PS, h, 10 * PS + 3 * PS * h) for h in (1.0, 2.0)] + \
+             [(40 * PS, h, 14 * PS + 3.5 * PS * h) for h in (1.0, 4.0)]
+    effort = fit.fit_effort(points)
+    assert effort.slope_error is None and effort.intercept_error is None
+    # a fifth point gives both
+    effort = fit.fit_effort(points + [(20 * PS, 3.0, 12.5 * PS + 3.2 * PS * 3.0)])
+    assert effort.slope_error > 0 and effort.intercept_error > 0

@@ -289,6 +289,17 @@ def test_chain_window_by_hand():
     assert flow.chain_window(swapped, 3) > flow.chain_window(arc, 3)
 
 
+def test_fit_measures_every_stage_at_fitted_fanouts_and_the_first_elsewhere():
+    measured = flow.chain_stages_measured()
+    assert sorted(measured) == flow.CHAIN_FANOUTS
+    assert {f for f, n in measured.items() if n == flow.CHAIN_FIT_STAGES} == {1, 2, 4, 8}
+    assert {f for f, n in measured.items() if n == 1} == {3, 5, 6, 7}
+    lengths = flow.chain_lengths()
+    assert {f for f, n in lengths.items() if n == flow.CHAIN_FIT_STAGES} == {1, 2, 4, 8}
+    assert {f for f, n in lengths.items() if n == flow.HELDOUT_CHAIN_LENGTH} == {3, 5, 6, 7}
+    assert all(measured[f] <= lengths[f] for f in flow.CHAIN_FANOUTS)
+
+
 def test_chain_window_of_an_older_fit_fails():
     with pytest.raises(FlowError, match="A-Y has no arc_steady_delay; fit it again"):
         flow.chain_window({"related": "A", "output": "Y", "arc_steady_slew": 200e-12})

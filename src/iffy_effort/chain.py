@@ -67,9 +67,12 @@ class ChainSpec:
         return f"{self.stage(index)}/{self.arc.output}"
 
 
-def chain_specs(arc: ArcSpec, fanouts: list[int], stages: int) -> list[ChainSpec]:
-    if stages < 1:
-        raise ChainError(f"a chain needs at least one stage, not {stages}")
+def chain_specs(arc: ArcSpec, fanouts: list[int], stages: int | dict[int, int]) -> list[ChainSpec]:
+    """Chains of every side state and fanout; stages is one length, or one per fanout."""
+    lengths = per_fanout_values(arc.name, "stages", stages, fanouts)
+    for length in lengths.values():
+        if length < 1:
+            raise ChainError(f"a chain needs at least one stage, not {length}")
     states = arc.side_states or [{}]
     specs = []
     for state, side in enumerate(states):
@@ -77,7 +80,7 @@ def chain_specs(arc: ArcSpec, fanouts: list[int], stages: int) -> list[ChainSpec
             if fanout < 1 or int(fanout) != fanout:
                 raise ChainError(f"fanout {fanout} is not a whole number of gate loads")
             prefix = f"f{int(fanout)}" if len(states) == 1 else f"s{state}f{int(fanout)}"
-            specs.append(ChainSpec(prefix, arc, int(fanout), stages, side, state))
+            specs.append(ChainSpec(prefix, arc, int(fanout), lengths[fanout], side, state))
     return specs
 
 
@@ -560,24 +563,30 @@ class ArcChains:
 # for the fanout-1 chain and 15.6 s for the fanout-8 chain on their own, so
 # every fanout has a deck of its own.
 def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, view: CellView,
-            subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int,
-            slews: list[float] | dict[int, list[float]], header: str, window: float, model: str,
-            step_check: bool = False, steady: float = 0.0, measured: int | None = None) -> ArcChains:
-    """Chains of one arc; slews is one list for every fanout or a list per fanout. window is the
-    settling window of a fanout-8 chain, and steady the cell's steady fanout-8 slew. With measured,
-    only the first stages are measured and their window suffices: the later stages still load them."""
-    per_fanout = slews if isinstance(slews, dict) else {fanout: list(slews) for fanout in fanouts}
-    if sorted(per_fanout) != sorted(fanouts) or not all(per_fanout.values()):
-        raise ChainError(f"{name}: slews are given for fanouts {sorted(per_fanout)}, not {sorted(fanouts)}")
+            subckt: kit.Subckt, arc: ArcSpec, fanouts: list[int], stages: int | dict[int, int],
+            slews: list[float] | dict[int, list[float]], header: str, window: float | dict[int, float],
+            model: str, step_check: bool = False, steady: float = 0.0,
+            measured: int | dict[int, int] | None = None) -> ArcChains:
+    """Chains of one arc; stages is one length for every fanout or one per fanout, and so is
+    slews a list. window is the settling window of a fanout-8 chain, one for every fanout or one
+    per fanout, and steady the cell's steady fanout-8 slew. With measured (one count, or one per
+    fanout), only the first stages are measured and their window suffices: the later stages still
+    load them."""
+    per_fanout = per_fanout_values(name, "slews", slews, fanouts)
+    if not all(per_fanout.values()):
+        raise ChainError(f"{name}: a fanout has no slew")
     every = sorted({slew for values in per_fanout.values() for slew in values})
     ident = {slew: f"t{index}" for index, slew in enumerate(every)}
+    windows = per_fanout_values(name, "windows", window, fanouts)
 
     specs = chain_specs(arc, fanouts, stages)
     if measured is not None:
-        if not 1 <= measured <= stages:
-            raise ChainError(f"{name}: {measured} measured stages of a {stages}-stage chain")
+        counts = per_fanout_values(name, "measured stages", measured, fanouts)
         for spec in specs:
-            spec.measured = measured
+            if not 1 <= counts[spec.fanout] <= spec.stages:
+                raise ChainError(f"{name}: {counts[spec.fanout]} measured stages of a {spec.stages}-stage chain "
+                                 f"at fanout {spec.fanout}")
+            spec.measured = counts[spec.fanout]
     own = view.latch is not None
     sta = run_sta(folder / "sta", liberty, view, subckt, specs, every, conventions, model, paths=not own)
     if own:
@@ -594,8 +603,17 @@ def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, vi
             points.append(Point(STEP_CHECK, points[0].slew, 0.0, step / 4))
         jobs.append(ChainJob(f"{name}/f{fanout}", folder / f"run_f{fanout}", conventions, view, mine,
                              {spec.prefix: bodies[spec.prefix] for spec in mine}, points, header,
-                             window * window_share(fanout)))
+                             windows[fanout] * window_share(fanout)))
     return ArcChains(jobs, sta)
+
+
+def per_fanout_values(name: str, what: str, given, fanouts: list[int]) -> dict:
+    """One value for every fanout, or a dict that must name exactly the fanouts."""
+    if not isinstance(given, dict):
+        return {fanout: given for fanout in fanouts}
+    if sorted(given) != sorted(fanouts):
+        raise ChainError(f"{name}: {what} are given for fanouts {sorted(given)}, not {sorted(fanouts)}")
+    return dict(given)
 
 
 def measured_stages(chains: ArcChains, runs: list, check: bool = False) -> list[dict]:

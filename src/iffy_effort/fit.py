@@ -139,6 +139,7 @@ class Model:
     errors: list[list[float]] = field(default_factory=list)   # standard errors, same shape
     powers: tuple[float, ...] = POWERS
     covariance: np.ndarray | None = None    # of the coefficients, knot by knot; kept by the fit only
+    no_error: str | None = None             # why a fit has no covariance
 
     def terms(self, slew: float) -> np.ndarray:
         self.check(slew, None)
@@ -165,7 +166,7 @@ class Model:
     def tangent_errors(self, slew: float, h: float) -> tuple[float, float]:
         """Standard errors of the tangent's slope and intercept, from the fit's covariance."""
         if self.covariance is None:
-            raise FitError("the model holds no covariance, so its tangent has no standard error")
+            raise FitError(self.no_error or "the model holds no covariance, so its tangent has no standard error")
         self.check(slew, h)
         unit = np.eye(len(self.knots))
         weights = np.array([np.interp(slew, self.knots, unit[k]) for k in range(len(self.knots))])
@@ -204,9 +205,13 @@ def fit_model(points: list[tuple[float, float, float]], knots: list[float],
     weights = _hat_weights(slews, knots)
     if not np.all(weights.sum(axis=1) > 0):
         raise FitError("a fit point lies outside the knots")
+    exact = []
     for k in range(len(knots)):
-        if np.count_nonzero(weights[:, k] > 0.5) < len(powers):
+        count = np.count_nonzero(weights[:, k] > 0.5)
+        if count < len(powers):
             raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {len(powers)} fit points")
+        if count == len(powers):
+            exact.append(knots[k])
 
     def residual(p: lmfit.Parameters) -> np.ndarray:
         table = np.array([[p[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))])
@@ -216,14 +221,21 @@ def fit_model(points: list[tuple[float, float, float]], knots: list[float],
     result = lmfit.minimize(residual, params, method="leastsq")
     table = [[result.params[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))]
     errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(powers))] for k in range(len(knots))]
+    h_range = (float(hs.min()), float(hs.max()))
+    if exact:
+        # A knot with as many points as terms is met exactly, so the residual
+        # gives its coefficients no error: lmfit scales their covariance by a
+        # residual of rounding size (1e-26 s on the chain fits of inv_1 at tt).
+        reason = (f"{len(exact)} knots ({', '.join(f'{k * 1e12:g}' for k in exact)} ps) have as many fit points "
+                  f"as the {len(powers)} terms, so the fit has no residual to give its figures a standard error")
+        return Model(list(knots), table, h_range, [], tuple(powers), None, reason)
     if result.covar is None:
         raise FitError("the fit gave no covariance, so its figures would have no standard error")
     # lmfit orders the covariance as the parameters were added, knot by knot
     order = [f"c{k}_{j}" for k in range(len(knots)) for j in range(len(powers))]
     if list(result.var_names) != order:
         raise FitError(f"fit parameters came back as {result.var_names[:3]}..., not knot by knot")
-    return Model(list(knots), table, (float(hs.min()), float(hs.max())), errors, tuple(powers),
-                 np.asarray(result.covar))
+    return Model(list(knots), table, h_range, errors, tuple(powers), np.asarray(result.covar))
 
 
 def _hat_weights(slews: np.ndarray, knots: list[float]) -> np.ndarray:
@@ -252,8 +264,8 @@ class Effort:
     intercept: float    # tau * p (s)
     k: float            # slew term, dimensionless
     m: float            # slew term per unit fanout
-    slope_error: float = 0.0
-    intercept_error: float = 0.0
+    slope_error: float | None = None
+    intercept_error: float | None = None
 
     def __call__(self, slew: float, h: float) -> float:
         return self.slope * h + self.intercept + (self.k + self.m * h) * slew
@@ -281,8 +293,14 @@ def fit_effort(points: list[tuple[float, float, float]]) -> Effort:
 
     result = lmfit.minimize(residual, params, method="leastsq")
     p = result.params
+    # A standard error that lmfit could not estimate stays None, never zero:
+    # with no spare point it reports 0.0 for a fit that meets every point.
+    def error(value) -> float | None:
+        spare = len(points) > len(params)
+        return float(value) if spare and value is not None and math.isfinite(value) and value > 0 else None
+
     return Effort(p["slope"].value, p["intercept"].value, p["k"].value, p["m"].value,
-                  p["slope"].stderr or 0.0, p["intercept"].stderr or 0.0)
+                  error(p["slope"].stderr), error(p["intercept"].stderr))
 
 
 def effort_fails_above(effort: Effort, points: list[tuple[float, float, float]]) -> float | None:

@@ -268,6 +268,18 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
 # slews.
 CHAIN_FANOUTS = list(range(1, 9))
 CHAIN_FIT_STAGES = 3
+# The fanouts that the fit never sees hold held-out points on their first
+# stage only, so only that stage is measured there, in the window of one
+# stage. Its chain is two stages long: the second, which drives its own
+# fanout of terminal copies, loads the first as the second stage of a
+# fitted chain does. Measured at tt on lpflow_clkinvkapwr_8 (fanouts 3 and
+# 6) and lpflow_isobufsrc_4 (both arcs, fanout 7) at the first, middle and
+# last knot, the first stage of the two-stage chain kept its delay and slew
+# within 0.0018 of the bound of the three-stage one, and the decks ran in
+# 11.5 s against 16 to 23 s. Stage rows are left to the fitted fanouts,
+# whose fanout-8 chain runs the slowest stages.
+HELDOUT_CHAIN_STAGES = 1
+HELDOUT_CHAIN_LENGTH = 2
 # The settling window of a chain after its input edge is the time its
 # stages take at fanout 8 (the probe's stage delay), and the tail of the last
 # output to within SETTLE_TOLERANCE of its rail (about 1.5 slews), with a
@@ -295,6 +307,18 @@ def chain_window(arc: dict, stages: int = CHAIN_FIT_STAGES) -> float:
     return CHAIN_MARGIN * (stages * arc["arc_steady_delay"] + CHAIN_TAIL * arc["arc_steady_slew"])
 
 
+def chain_stages_measured() -> dict[int, int]:
+    """Measured stages of the fit's chains per fanout: every stage where the fit reads one."""
+    return {fanout: CHAIN_FIT_STAGES if fanout in fit.FIT_FANOUTS else HELDOUT_CHAIN_STAGES
+            for fanout in CHAIN_FANOUTS}
+
+
+def chain_lengths() -> dict[int, int]:
+    """Stages of the fit's chains per fanout."""
+    return {fanout: CHAIN_FIT_STAGES if fanout in fit.FIT_FANOUTS else HELDOUT_CHAIN_LENGTH
+            for fanout in CHAIN_FANOUTS}
+
+
 def chain_slews(knots: list[float]) -> list[float]:
     return sorted(knots + fit.geometric_midpoints(knots))
 
@@ -311,15 +335,18 @@ def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cell
     plans = []
     liberty = kit.liberty_path(corner, kit_name)
     model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
+    measured = chain_stages_measured()
     for name, setup in setups.items():
         for index, arc in enumerate(setup.arcs):
             knots = domains[name][arc.name]["knots"]
             folder = build / "runs" / corner / name / f"{arc.name}.chain"
             netlist = benches.include(setup.copy.path, folder / "run")
             chains = chain.prepare(f"{name}/{arc.name}.chain", folder, liberty, conventions, setup.view,
-                                   setup.subckt, arc, CHAIN_FANOUTS, CHAIN_FIT_STAGES, chain_slews(knots),
-                                   header + "\n" + netlist, chain_window(domains[name][arc.name]), model,
-                                   step_check=True, steady=domains[name][arc.name]["arc_steady_slew"])
+                                   setup.subckt, arc, CHAIN_FANOUTS, chain_lengths(), chain_slews(knots),
+                                   header + "\n" + netlist,
+                                   {f: chain_window(domains[name][arc.name], n) for f, n in measured.items()},
+                                   model, step_check=True, steady=domains[name][arc.name]["arc_steady_slew"],
+                                   measured=measured)
             plans.append(ChainPlan(name, arc, chains, knots))
     return plans
 
@@ -408,9 +435,15 @@ def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], c
                 "effort_fails_above": fit.effort_fails_above(
                     effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
             if t_ref is not None:
-                slope_error, intercept_error = model.tangent_errors(t_ref, EQUIVALENT_FANOUT)
-                edges[edge][quantity]["local_error"] = {
-                    "tau_g": slope_error, "tau_p": intercept_error, "slew": t_ref, "h": EQUIVALENT_FANOUT}
+                where = {"slew": t_ref, "h": EQUIVALENT_FANOUT}
+                if model.covariance is None:
+                    # the chain fit holds one point per term at every knot (fanouts 1, 2, 4 and 8)
+                    edges[edge][quantity]["local_error"] = {"tau_g": None, "tau_p": None, **where,
+                                                            "reason": model.no_error}
+                else:
+                    slope_error, intercept_error = model.tangent_errors(t_ref, EQUIVALENT_FANOUT)
+                    edges[edge][quantity]["local_error"] = {"tau_g": slope_error, "tau_p": intercept_error,
+                                                            **where}
     return edges
 
 
@@ -454,6 +487,10 @@ def add_figures(edges: dict, tau: float, t_ref: float | None) -> None:
                     raise FlowError(f"the tangent at t_ref = {t_ref * 1e12:.2f} ps has no standard error "
                                     "from its fit; the fit was made at another t_ref")
                 entry["local"].update(tau_g_error=errors["tau_g"], tau_p_error=errors["tau_p"])
+                if errors["tau_g"] is None or errors["tau_p"] is None:
+                    if not errors.get("reason"):
+                        raise FlowError("the tangent at t_ref has no standard error and its fit gives no reason")
+                    entry["local"]["error_reason"] = errors["reason"]
 
 
 def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[dict]], domains: dict,

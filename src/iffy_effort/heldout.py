@@ -11,8 +11,7 @@ from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
 
-
-HELDOUT_STAGES = 1      # measured stages of the held-out chains
+HELDOUT_STAGES = flow.HELDOUT_CHAIN_STAGES    # measured stages of the held-out chains
 
 
 class HeldoutError(Exception):
@@ -75,12 +74,12 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     liberty = kit.liberty_path(corner, kit_name)
     model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
     # Held-out points of the chain context lie on the first stage, so only it
-    # is measured, in the window of one stage; the later stages still load it
-    # as in the fit.
+    # is measured, in the window of one stage, on a chain of two stages whose
+    # second loads it as in the fit (flow.HELDOUT_CHAIN_LENGTH).
     chain_plans = []
     for arc, spec, _, _ in plans:
         chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
-                               view, subckt, spec, flow.CHAIN_FANOUTS, flow.CHAIN_FIT_STAGES,
+                               view, subckt, spec, flow.CHAIN_FANOUTS, flow.HELDOUT_CHAIN_LENGTH,
                                chain_heldout_slews(arc["knots"]), text, flow.chain_window(arc, HELDOUT_STAGES),
                                model, steady=arc["arc_steady_slew"], measured=HELDOUT_STAGES)
         chain_plans.append((arc, spec, chains))
