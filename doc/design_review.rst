@@ -38,8 +38,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R5
      - One library median of the ss/tt ratio over both edges flags 16 of 22 arc-edges.
      - serious
-     - Not built yet. The median will be taken per output edge and corner pair, with standard errors from the fit covariance (the fits already keep them in ``model.json``).
-     - ``project:rule:corner-sensitivity`` and ``project:fault:band-minmax`` on ``signoff/pending``.
+     - Fixed. ``iffy-effort compare`` takes the library median of each ratio per output edge, corner pair, figure (tau·g, tau·p), source (textbook fit, tangent of the written model at fanout 4 and t_ref) and context, and flags a ratio outside 0.95 to 1.05 of it; each ratio carries its standard error from the two fits, and a flag within two standard errors of the median says "not resolved". On the brief's fit of the tree of commit e9a1949 the ss/tt medians of tangent tau·g are 1.366 for rises and 1.506 for falls, and the ff/tt medians 0.923 and 0.739 (``reports/corner_sensitivity.md``). The chain context's tangent ratios are left out because that fit has no standard error (G8).
+     - ``tests/test_compare.py::test_band_verdict_of_every_arc`` (rise and fall groups of different medians, whose pooled median judges them otherwise), the band at 1.0499, 1.0501, 0.9499 and 0.9501 of the median, both signs of the median, the fault ``band_minmax`` of the sign-off, and one ratio against four direct runs.
    * - R6
      - ngspice ignores OMP_NUM_THREADS and runs two threads.
      - serious
@@ -315,7 +315,7 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - ``tests/test_chain_fit.py::test_first_stage_alone_gives_the_first_stage_of_the_whole_chain`` (first stage alone on three and on two stages, and the fit's mix of lengths, against the whole chain), ``tests/test_flow.py::test_fit_measures_every_stage_at_fitted_fanouts_and_the_first_elsewhere``, ``tests/test_chain.py::test_chain_lengths_per_fanout``, ``test_per_fanout_values_must_name_exactly_the_fanouts``, ``test_measured_stages_past_the_chain_fail``.
    * - G8
      - The chain fit holds fanouts 1, 2, 4 and 8 at every knot for the written model's four terms, so it meets its points exactly, and lmfit scaled the covariance by a residual of rounding size: the chain context's tangent errors in ``model.json`` came out near 1e-26 s (inv_1 A to Y fall at tt, tau·g: 1.7e-26 s, against 6.6e-14 s in the lumped context, from a fit of the CI sample at tt, ss and ff on the tree of commit 3754c3c). A corner ratio judged with them would never have been "not resolved". The textbook fit likewise reported 0.0 for a standard error it could not estimate.
-     - A fit in which any knot has only as many points as terms keeps no covariance and says why; ``model.json`` then gives no standard error for the tangent and an ``error_reason`` beside it, and the textbook fit writes no error (``null``) where lmfit has none. Where a later step needs the error, the figure is left out with that reason, never judged as exact.
+     - A fit in which any knot has only as many points as terms keeps no covariance and says why; ``model.json`` then gives no standard error for the tangent and an ``error_reason`` beside it, and the textbook fit writes no error (``null``) where lmfit has none. Where a later step needs the error, the figure is left out with that reason, never judged as exact: ``iffy-effort compare`` leaves out the chain context's tangent ratios and prints why, and ``project:compare:chain-tangent`` stands on ``signoff/pending``.
      - ``tests/test_fit.py::test_a_knot_with_one_point_per_term_leaves_no_standard_error``, ``test_textbook_fit_without_spare_point_has_no_error``.
    * - G9
      - KLU as ngspice's linear solver was tried on the chain decks to cut their cost. On one transient of a fanout-8 chain of inv_1 at tt, ngspice's own count gave a matrix factor time of 0.96 s with KLU against 0.74 s without, and most of the analysis (3.9 to 4.8 s of 6.2 to 7.4 s) is device evaluation, which the solver does not touch; whole-deck times moved by less than the spread between runs on a loaded machine.

@@ -25,11 +25,13 @@ def quiet_environment() -> dict:
 # ----------------------------------------------------------------------
 # Commands and exit codes
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("args", [("compare",), ("findings",)])
-def test_not_built_yet(args):
-    run = iffy(*args)
-    assert run.returncode == 2
-    assert "not built yet" in run.stdout + run.stderr
+@pytest.mark.parametrize("args, says", [
+    (("compare", "--corners", "tt,ss"), "there is no fit at tt"),
+    (("findings",), "run iffy-effort compare first")])
+def test_compare_and_findings_without_their_inputs_fail(tmp_path, args, says):
+    run = iffy("--build", str(tmp_path / "build"), *args)
+    assert run.returncode == 1
+    assert says in run.stderr
 
 
 def test_fit_unknown_corner(tmp_path):

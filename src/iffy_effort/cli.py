@@ -4,19 +4,21 @@
 from __future__ import annotations
 
 import argparse
+import json
 import shlex
 import sys
 import time
 from pathlib import Path
 
-from . import (benches, cause, chain, coefficients, emit, extract, fit, flow, heldout, kit, liberty, logic, measure,
-               medians, spice, wholechain)
+from . import (benches, cause, chain, coefficients, compare, emit, extract, fit, flow, heldout, kit, liberty, logic,
+               measure, medians, spice, wholechain)
 
-ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError, emit.EmitError,
+ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
+          compare.CompareError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, kit.KitError,
           liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError, spice.SpiceError,
           wholechain.WholeChainError)
-NOT_BUILT = ("compare", "findings")
+NOT_BUILT: tuple[str, ...] = ()
 
 
 def parser() -> argparse.ArgumentParser:
@@ -72,6 +74,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--report", type=Path, default=emit.CORNERS_REPORT,
                          help=f"report.json of signoff's corners run (default {emit.CORNERS_REPORT})")
 
+    command = commands.add_parser("compare", help="corner ratios of tau·g and tau·p against their library medians")
+    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners, tt among them")
+
+    command = commands.add_parser("findings", help="every flagged corner ratio as a finding")
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
         command.add_argument("rest", nargs=argparse.REMAINDER)
@@ -115,6 +122,26 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "medians":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]
             print(medians.table(medians.judge(corners, args.report)), end="")
+            return 0
+        if args.command == "compare":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            rows, left_out = compare.ratios(compare.load_fits(args.build, corners), corners, args.kit)
+            folder = args.build / "compare"
+            compare.write_csv(rows, folder / "sensitivity.csv")
+            (folder / "left_out.json").write_text(json.dumps(
+                [{"source": source, "context": context, "reason": reason}
+                 for (source, context), reason in left_out.items()], indent=1) + "\n")
+            compare.plot(rows, folder / "sensitivity.png")
+            print(compare.table(rows, left_out), end="")
+            print(f"wrote {folder / 'sensitivity.csv'} and {folder / 'sensitivity.png'}")
+            return 0
+        if args.command == "findings":
+            items = compare.findings(compare.read_csv(args.build / "compare" / "sensitivity.csv"))
+            path = args.build / "findings.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(items, indent=1) + "\n")
+            print(compare.findings_table(items), end="")
+            print(f"wrote {path}")
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)

@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. At ss and ff every cell has a fit (in CI inv_1 and lpflow_clkinvkapwr_2 afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. At ss and ff every cell has a fit (in CI inv_1 and lpflow_clkinvkapwr_2 afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
@@ -39,6 +39,11 @@ The brief's session characterises every cell afresh at every corner:
 
     iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff
 
+The corner study reads the fits of every corner:
+
+    iffy-effort compare --corners tt,ss,ff
+    iffy-effort findings
+
 | command | reads | writes |
 |---|---|---|
 | `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt}` for each corner |
@@ -49,7 +54,8 @@ The brief's session characterises every cell afresh at every corner:
 | `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
 | `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
 | `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
-| `compare`, `findings` | | not built yet (exit status 2) |
+| `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite |
+| `findings` | `build/compare/sensitivity.csv` | `build/findings.json`: every cell-specific or unresolved ratio as a finding (cell, arc, edge, corner pair, figure and value, library median, source, measurement and action); prints them |
 
 `fit` also writes `build/measure/CORNER/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
 
@@ -76,4 +82,4 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 | `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, and `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, and `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section |
