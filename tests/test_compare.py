@@ -195,6 +195,10 @@ def test_csv_round_trip_and_a_garbled_file(tmp_path):
         compare.read_csv(path)
     with pytest.raises(CompareError, match="run iffy-effort compare first"):
         compare.read_csv(tmp_path / "missing.csv")
+    compare.write_csv(rows, path)
+    path.write_text(path.read_text().replace(f"{rows[0].value:.6g}", "nan", 1))
+    with pytest.raises(CompareError, match="value is not finite"):
+        compare.read_csv(path)
 
 
 # ----------------------------------------------------------------------

@@ -18,7 +18,7 @@ import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from . import kit
+from . import kit, measure
 from .flow import EDGES, REFERENCE_CELL
 
 # Per-cell-type delay impact of variations (Statistical Analysis and Design,
@@ -252,20 +252,16 @@ def write_csv(rows: list[Ratio], path: Path) -> None:
 def read_csv(path: Path) -> list[Ratio]:
     if not path.is_file():
         raise CompareError(f"{path} is missing; run iffy-effort compare first")
+    numeric = {f.name: float for f in fields(Ratio) if f.type in ("float", float)}
+    try:
+        raw = measure.read_rows(path, COLUMNS, numeric)
+    except measure.MeasureError as error:
+        raise CompareError(str(error))
     rows = []
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            raise CompareError(f"{path} has the columns {reader.fieldnames}, not {COLUMNS}")
-        for number, raw in enumerate(reader, 2):
-            try:
-                row = Ratio(**{k: (float(v) if f.type in ("float", float) else v)
-                               for f in fields(Ratio) for k, v in [(f.name, raw[f.name])]})
-            except (TypeError, ValueError) as error:
-                raise CompareError(f"{path} line {number}: {error}")
-            if row.verdict not in (SHARED, FLAGGED, UNRESOLVED):
-                raise CompareError(f"{path} line {number}: verdict {row.verdict!r}")
-            rows.append(row)
+    for number, row in enumerate(raw, 2):
+        if row["verdict"] not in (SHARED, FLAGGED, UNRESOLVED):
+            raise CompareError(f"{path} line {number}: verdict {row['verdict']!r}")
+        rows.append(Ratio(**row))
     if not rows:
         raise CompareError(f"{path} holds no ratio")
     return rows
