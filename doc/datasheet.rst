@@ -251,7 +251,7 @@ The written library is judged by ``signoff run signoff/iffy_effort.toml``, which
 check                                    where
 =======================================  =================================================================================================================================================================
 held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the seven cells, lumped and chain context
-whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL`` (chain model) and ``chain_sta_CELL`` (sta with the written Liberty) of one bench ``chain_CELL``, 5 stages at fanout 4, both input edges
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
 time step                                quarter-step reruns of section 2.1 in every fit

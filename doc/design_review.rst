@@ -321,3 +321,37 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - KLU as ngspice's linear solver was tried on the chain decks to cut their cost. On one transient of a fanout-8 chain of inv_1 at tt, ngspice's own count gave a matrix factor time of 0.96 s with KLU against 0.74 s without, and most of the analysis (3.9 to 4.8 s of 6.2 to 7.4 s) is device evaluation, which the solver does not touch; whole-deck times moved by less than the spread between runs on a loaded machine.
      - Not adopted: the decks keep ngspice's default solver.
      - None; measured with ``rusage all`` on copies of the chain decks of that fit.
+
+7. Review of the third release
+------------------------------
+
+The cases below were found by reading or running the third release on a clean clone of commit 40e020f. Each was fixed at its cause with a test that fails without the fix, and no bound was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 30 33
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - T1
+     - ``iffy-effort medians`` compared the median quoted in a ``project:corner:CORNER`` row with the run's only where the corner missed. With ss at 9.20 % in report.json and its row still quoting 12.40 %, the command printed "holds; left out, on signoff/pending" and exited 0.
+     - A row that quotes a kit median says that its corner misses. Where the corner holds, such a row fails with the instruction to name the corner's library in ``signoff/iffy_effort.toml`` and remove the row, whatever figure it quotes. Where the corner misses, the quoted figure must equal the run's at two decimals. A row that gives another reason and quotes no median may still stand beside a corner that holds.
+     - ``tests/test_medians.py::test_corner_that_holds_while_its_row_says_it_misses_fails`` (row at 9.20 and at 12.40 %), ``test_signed_corner_with_a_row_that_says_it_misses_fails``, ``test_corner_that_holds_with_another_reason_on_the_list_passes``, ``test_row_at_two_decimals_passes``, ``test_row_just_past_its_rounding_fails`` (12.394 and 12.406 % against 12.40).
+   * - T2
+     - Neither ``medians`` nor emit-lib compared the input hashes of the corners report with the libraries in ``build/lib``. A copy of the report with every hash set to 64 zeros passed ``medians.judge``, and in a kept build folder emit-lib quoted the median of the previous libraries in every header.
+     - ``medians`` fails where the report gives no SHA-256 for ``build/lib/CORNER/iffy_effort_CORNER.lib``, where that file is gone, or where its hash differs from the report's, and asks for ``make medians`` again. emit-lib quotes a median only where the report's hash is that of the file it replaces and the new library, below its comment block, has the same text as that file. Otherwise it writes "kit median not measured yet" with the reason.
+     - ``tests/test_medians.py::test_report_of_other_libraries_fails`` (hashes of 64 zeros), ``test_library_rewritten_after_the_report_fails``, ``test_report_without_the_hash_of_a_library_fails``, ``test_report_of_a_library_that_is_gone_fails``. ``tests/test_flow.py::test_corner_status_of_a_report_of_other_libraries``, ``test_corner_status_of_new_tables_in_a_kept_build``, ``test_library_body_without_its_comment_fails``.
+   * - T3
+     - Every inv_1 tau·g row of ``build/compare/sensitivity.csv`` said that it was the ratio of tau itself (1.413 at ss/tt), also the rise row of the lumped textbook fit, whose own value is 1.351, and the tangent and chain rows. Only the mean of the rise and fall textbook tau·g of the lumped context is tau.
+     - The note stands only on the two rows whose mean is tau (inv_1, textbook, lumped, tau·g) and says so, with tau's own ratio beside the row's value. ``reports/corner_sensitivity.md`` says the same in its hand-written section.
+     - ``tests/test_compare.py::test_reference_note_stands_only_where_it_is_true`` (on the fits of the CI run: the noted rows are exactly those two, and the mean of their figures is each corner's tau), ``test_ratios_by_hand_and_the_reference_note``.
+   * - T4
+     - ``wholechain`` built the chain of a cell's first arc only, so lpflow_isobufsrc_4 SLEEP to X (the arc of the swap fault), lpflow_inputiso1p_1 SLEEP to X and lpflow_inputiso0n_1 SLEEP_B to X had no whole-chain row, and ``signoff/pending`` did not name them.
+     - The bench of each cell runs one chain through every input pin, the other pins at their sensitising state, in one pool of runs, and prints one figure per arc and source (``model_SLEEP_X``, ``sta_SLEEP_X``). ``signoff/iffy_effort.toml`` has the rows ``chain_model_CELL_ARC`` and ``chain_sta_CELL_ARC`` for every arc. ``signoff sim`` of lpflow_isobufsrc_4 gave 1.86 % (model) and 3.13 % (sta) on SLEEP to X at tt, 2.61 % and 1.98 % (model) at ss and ff.
+     - ``tests/test_wholechain.py::test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows`` (every arc of every cell in the fits of all three corners, and no row without an arc), ``test_figure_lines_of_two_arcs``, ``test_whole_chain_extracted_netlist``. The rows themselves run in every ``signoff run``.
+   * - T5
+     - ``heldout`` printed ``worst = {worst:.4f}`` and ``wholechain`` its percentages to four decimals, and signoff judges the printed figure, so a held-out worst of 1.00004 printed as 1.0000 and passed ``max = 1``.
+     - Every figure that signoff reads is printed by one function at full precision (the shortest text that reads back as the same double), and a figure that is not finite is an error.
+     - ``tests/test_measure.py::test_figure_keeps_the_side_of_its_bound`` (1.00004, 0.99996 and 10.00004), ``test_figure_that_is_not_a_number_fails``. ``tests/test_cli.py::test_heldout_figure_just_past_the_bound_prints_past_it``. ``tests/test_wholechain.py::test_figure_lines_of_two_arcs`` (10.000004 % against 10 %).

@@ -132,7 +132,7 @@ def test_every_fanout_has_a_deck_of_its_own(fitted, cell):
 @pytest.fixture(scope="module")
 def library(fitted):
     # Written with the command of make main, so the committed sample still matches.
-    path, left_out = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
+    path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
     assert left_out == []
     return parse_liberty(path.read_text())
 

@@ -182,3 +182,17 @@ def test_chain_heldout_slews():
         assert slews[fanout] == middle
     for fanout in (3, 5, 6, 7):
         assert len(slews[fanout]) == 5 and slews[fanout][0] == 5e-12 and slews[fanout][-1] == 20e-12
+
+
+# ----------------------------------------------------------------------
+# A figure just past its bound, as signoff reads it
+# ----------------------------------------------------------------------
+def test_heldout_figure_just_past_the_bound_prints_past_it(monkeypatch, capsys, tmp_path):
+    for name in SIGNOFF:
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(heldout, "run", lambda *args, **kwargs: (1.00004, ["# A-Y rise delay: worst 1.000"]))
+    assert heldout.from_environment(INV_1, ROOT / "build", 1) == 0
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last == "worst = 1.00004"
+    assert float(last.split(" = ")[1]) > 1

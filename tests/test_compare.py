@@ -120,9 +120,29 @@ def test_ratios_by_hand_and_the_reference_note():
     sleep = next(r for r in rows if r.arc == "SLEEP-X" and r.edge == "rise" and r.source == "textbook"
                  and r.quantity == "tau_g" and r.context == "lumped")
     assert sleep.value == approx(1.6) and sleep.verdict == compare.SHARED
-    notes = {r.note for r in rows if r.cell == INV_1 and r.quantity == "tau_g"}
-    assert notes == {compare.reference_note(small_fits(), "ss")} and "1.600" in notes.pop()
-    assert all(not r.note for r in rows if not (r.cell == INV_1 and r.quantity == "tau_g"))
+    noted = [r for r in rows if r.note]
+    assert sorted((r.cell, r.edge, r.quantity, r.source, r.context) for r in noted) == [
+        (INV_1, "fall", "tau_g", "textbook", "lumped"), (INV_1, "rise", "tau_g", "textbook", "lumped")]
+    assert {r.note for r in noted} == {compare.reference_note(small_fits(), "ss")}
+    assert "tau's own ratio is 1.600" in noted[0].note
+
+
+def test_reference_note_stands_only_where_it_is_true(fitted):
+    # tau is the mean of inv_1's lumped textbook rise and fall tau·g, so the
+    # note's ratio must be the ratio of the means of its two rows
+    corners = list(fitted.corners)
+    rows, _ = compare.ratios(fitted.corners, corners)
+    for corner in corners[1:]:
+        pair = f"{corner}/tt"
+        noted = [r for r in rows if r.note and r.pair == pair]
+        assert sorted((r.cell, r.edge, r.source, r.context, r.quantity) for r in noted) == [
+            (INV_1, edge, "textbook", "lumped", "tau_g") for edge in ("fall", "rise")]
+        means = [sum(getattr(r, side) for r in noted) / 2 for side in ("top", "bottom")]
+        assert means[0] == approx(fitted.corners[corner]["tau"], rel=1e-9)
+        assert means[1] == approx(fitted.corners["tt"]["tau"], rel=1e-9)
+        assert f"tau's own ratio is {means[0] / means[1]:.3f}" in noted[0].note
+        # the tangent and chain rows of inv_1 carry no note
+        assert all(not r.note for r in rows if r.cell == INV_1 and r.pair == pair and r not in noted)
 
 
 def test_a_cell_that_leaves_the_band_is_flagged_by_name():

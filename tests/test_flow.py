@@ -102,7 +102,7 @@ def test_emit_load_floor_not_below_cin_fails(tmp_path, fitted, monkeypatch, shar
 
 def test_emit_load_floor_just_below_cin(tmp_path, fitted, monkeypatch):
     monkeypatch.setattr(fit, "LOAD_FLOOR", smallest_cin(fitted.model) * (1 - 1e-9))
-    path, left_out = emit.emit(fitted.build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    path, left_out, _ = emit.emit(fitted.build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
     assert path == tmp_path / "lib" / "tt" / "iffy_effort_tt.lib"
     text = path.read_text()
     for name, cell in fitted.model["cells"].items():
@@ -159,7 +159,7 @@ def test_emit_leaves_the_latch_out(tmp_path, fitted):
     build = tmp_path / "build"
     (build / "fit" / "tt").mkdir(parents=True)
     (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
-    path, left_out = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
     text = path.read_text()
     assert f'cell ("{LATCH}")' not in text
     assert f'cell ("{INV_1}")' in text
@@ -229,17 +229,33 @@ def configuration(tmp_path):
     return path
 
 
-def corners_report(tmp_path, figures) -> Path:
+LIBRARY_TEXT = "/*\n * iffy_effort_{corner}\n */\nlibrary (iffy_effort_{corner}) {{\n}}\n"
+
+
+def corners_report(tmp_path, figures, hashes: dict[str, str] | None = None) -> Path:
+    """A corners report that measured the libraries now in tmp_path/build/lib, or the hashes given."""
+    inputs = {}
+    for corner in ("tt", "ss", "ff"):
+        library = emit.library_path(tmp_path / "build", corner)
+        library.parent.mkdir(parents=True, exist_ok=True)
+        if not library.exists():
+            library.write_text(LIBRARY_TEXT.format(corner=corner))
+        inputs[str(library)] = (hashes or {}).get(corner, emit.file_hash(library))
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": figures}))
+    path.write_text(json.dumps({"figures": figures, "inputs": inputs}))
     return path
+
+
+def status(tmp_path, configuration, corner, report, pending=None, body=None):
+    library = emit.library_path(tmp_path / "build", corner)
+    return emit.corner_status(corner, configuration, report, pending or tmp_path / "absent", library, body)
 
 
 def test_corner_status_signed_and_left_out(tmp_path, configuration):
     report = corners_report(tmp_path, {"kit_median_error_tt_extracted_pct": 6.97,
                                        "kit_median_error_ss_extracted_pct": 12.4})
-    tt = emit.corner_status("tt", configuration, report)
-    ss = emit.corner_status("ss", configuration, report)
+    tt = status(tmp_path, configuration, "tt", report)
+    ss = status(tmp_path, configuration, "ss", report)
     assert tt.startswith("signed:") and "kit median 7.0 % against 10 %" in tt
     assert ss.startswith("left out of the signed configuration") and "names no ss library" in ss
     assert "kit median 12.4 % against 10 %" in ss
@@ -249,21 +265,40 @@ def test_corner_status_names_the_reason_on_the_list(tmp_path, configuration):
     pending = tmp_path / "pending"
     pending.write_text("# open items\nproject:corner:ss    ss is written, but its kit median is 12.40 %\n")
     report = tmp_path / "absent.json"
-    ss = emit.corner_status("ss", configuration, report, pending)
-    ff = emit.corner_status("ff", configuration, report, pending)
+    ss = status(tmp_path, configuration, "ss", report, pending)
+    ff = status(tmp_path, configuration, "ff", report, pending)
     assert ss.endswith(f"{pending}: ss is written, but its kit median is 12.40 %")
     assert ff.endswith(f"{pending} has no project:corner:ff row")
-    assert "pending" not in emit.corner_status("tt", configuration, report, pending)
+    assert "pending" not in status(tmp_path, configuration, "tt", report, pending)
 
 
 def test_corner_status_without_the_corners_run(tmp_path, configuration):
-    status = emit.corner_status("ss", configuration, tmp_path / "absent.json")
-    assert "kit median not measured yet" in status
+    assert "kit median not measured yet" in status(tmp_path, configuration, "ss", tmp_path / "absent.json")
 
 
 def test_corner_status_without_its_figure(tmp_path, configuration):
     report = corners_report(tmp_path, {"kit_median_error_tt_extracted_pct": 6.97})
-    assert "not measured yet" in emit.corner_status("ff", configuration, report)
+    assert "not measured yet" in status(tmp_path, configuration, "ff", report)
+
+
+def test_corner_status_of_a_report_of_other_libraries(tmp_path, configuration):
+    figures = {f"kit_median_error_{c}_extracted_pct": 12.4 for c in ("tt", "ss", "ff")}
+    report = corners_report(tmp_path, figures, {corner: "0" * 64 for corner in ("tt", "ss", "ff")})
+    for corner in ("tt", "ss", "ff"):
+        text = status(tmp_path, configuration, corner, report)
+        assert "kit median not measured yet" in text and "kit median 12.4" not in text
+        assert "measured another" in text
+
+
+def test_corner_status_of_new_tables_in_a_kept_build(tmp_path, configuration):
+    # The report measured the file that stands now, but emit-lib is about to
+    # replace it with other tables, so the old median does not hold for them.
+    report = corners_report(tmp_path, {"kit_median_error_ss_extracted_pct": 12.4})
+    library = emit.library_path(tmp_path / "build", "ss")
+    same = emit.library_body(library.read_text())
+    assert "kit median 12.4 %" in status(tmp_path, configuration, "ss", report, body=same)
+    other = status(tmp_path, configuration, "ss", report, body=same.replace("}", "  cell (x) { }\n}"))
+    assert "kit median not measured yet" in other and "other tables" in other
 
 
 def test_corner_status_garbled_inputs_fail(tmp_path, configuration):
@@ -276,6 +311,11 @@ def test_corner_status_garbled_inputs_fail(tmp_path, configuration):
     configuration.write_text("[[corner]\n")
     with pytest.raises(EmitError, match="iffy_effort.toml"):
         emit.corner_status("ss", configuration, tmp_path / "absent.json")
+
+
+def test_library_body_without_its_comment_fails():
+    with pytest.raises(EmitError, match="starts with its comment block"):
+        emit.library_body("library (x) {\n}\n")
 
 
 # ----------------------------------------------------------------------

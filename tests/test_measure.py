@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_measure.py  Measurement tables, written and read back
 # ----------------------------------------------------------------------
+import numpy
 import pytest
 
 from iffy_effort import measure
@@ -82,3 +83,28 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError):
         measure.read_rows(path)
+
+
+# ----------------------------------------------------------------------
+# Figures printed for signoff
+# ----------------------------------------------------------------------
+def printed(line: str) -> float:
+    name, _, value = line.partition(" = ")
+    assert name == "worst"
+    return float(value)
+
+
+@pytest.mark.parametrize("value", [1.00004, 1.0000000001, 0.99996, 10.00004])
+def test_figure_keeps_the_side_of_its_bound(value):
+    # rounded to four decimals, 1.00004 printed as 1.0000 and passed max = 1
+    assert printed(measure.figure_line("worst", value)) == value
+
+
+def test_figure_of_a_numpy_value_is_a_plain_number():
+    assert measure.figure_line("worst", numpy.float64(1.00004)) == "worst = 1.00004"
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_figure_that_is_not_a_number_fails(value):
+    with pytest.raises(MeasureError, match="figure worst is"):
+        measure.figure_line("worst", value)

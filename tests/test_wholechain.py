@@ -31,7 +31,7 @@ def conventions():
 @pytest.fixture(scope="module")
 def library(fitted) -> Path:
     # Written with the command of make main, so the committed sample still matches.
-    path, left_out = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
+    path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
     assert left_out == []
     return path
 
@@ -298,7 +298,7 @@ def test_chain_command_unknown_corner():
 # Whole-chain bench under the signoff interface
 # ----------------------------------------------------------------------
 AGAINST = ("model", "sta")
-BENCH_ROW = re.compile(r"^# (model|sta) (rise|fall) input at ([0-9.]+) ps: ([0-9.]+) ps against ngspice "
+BENCH_ROW = re.compile(r"^# (model|sta) A-Y (rise|fall) input at ([0-9.]+) ps: ([0-9.]+) ps against ngspice "
                        r"([0-9.]+) ps \(([+-][0-9.]+) %\)$")
 
 
@@ -320,7 +320,8 @@ def whole_runs(fitted, library, tmp_path_factory):
     run = iffy("wholechain", "--cell", INV_1, "--against", "both", env=env)
     lines = run.stdout.strip().splitlines()
     figures = [line for line in lines if not line.startswith("#")]
-    assert [line.split(" = ")[0] for line in figures] == list(AGAINST), run.stdout[-500:] + run.stderr
+    assert [line.split(" = ")[0] for line in figures] == [f"{against}_A_Y" for against in AGAINST], \
+        run.stdout[-500:] + run.stderr
     results = {}
     for against, figure in zip(AGAINST, figures):
         mine = [line for line in lines if line.startswith(f"# {against} ")]
@@ -375,3 +376,57 @@ def test_whole_chain_runs_agree_on_ngspice(whole_runs):
     assert measured[0] == measured[1]
     # the falling input meets three rising outputs of inv_1, so its path is the slower
     assert all(measured[0][(slew, "fall")] > measured[0][(slew, "rise")] for slew, _ in measured[0])
+
+
+# ----------------------------------------------------------------------
+# Whole chains of every arc
+# ----------------------------------------------------------------------
+def configuration() -> dict:
+    import tomllib
+    return tomllib.loads((ROOT / "signoff" / "iffy_effort.toml").read_text())
+
+
+def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
+    config = configuration()
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    rows = {spec["name"]: spec for spec in config["spec"] if spec["name"].startswith("chain_")}
+    expected = set()
+    for corner, model in fitted.corners.items():
+        for name, cell in model["cells"].items():
+            short = name.removeprefix("sky130_fd_sc_hd__")
+            bench = benches.get(f"chain_{short}")
+            assert bench is not None, f"{name} at {corner} has no whole-chain bench"
+            assert bench["cell"] == name and "--against both" in bench["command"]
+            for arc in cell["arcs"]:
+                for source in ("model", "sta"):
+                    figure = wholechain.figure_name(source, arc)
+                    row = f"chain_{source}_{short}_{figure.removeprefix(source + '_')}"
+                    expected.add(row)
+                    assert row in rows, f"{name} {arc['related']} to {arc['output']} at {corner}: no row {row}"
+                    assert rows[row]["figure"] == f"chain_{short}.{figure}"
+                    assert rows[row]["max"] == 100 * wholechain.BOUND
+                    assert rows[row].get("corners") == (["tt"] if source == "sta" else None)
+    # no row for an arc that no fit has
+    assert set(rows) == expected
+
+
+def test_figure_lines_of_two_arcs():
+    arcs = [{"related": "A", "output": "X"}, {"related": "SLEEP", "output": "X"}]
+    results = [(arcs[0], {"model": (0.0212, ["# model A-X point"]), "sta": (0.10000004, ["# sta A-X point"])}),
+               (arcs[1], {"model": (0.0311, ["# model SLEEP-X point"]), "sta": (0.05, ["# sta SLEEP-X point"])})]
+    lines = wholechain.figure_lines(results, ["model", "sta"])
+    assert lines[:4] == ["# model A-X point", "# sta A-X point", "# model SLEEP-X point", "# sta SLEEP-X point"]
+    figures = dict(line.split(" = ") for line in lines[4:])
+    assert list(figures) == ["model_A_X", "sta_A_X", "model_SLEEP_X", "sta_SLEEP_X"]
+    # just past the 10 % bound stays past it when printed
+    assert float(figures["sta_A_X"]) > 100 * wholechain.BOUND
+    assert float(figures["model_SLEEP_X"]) == approx(3.11, rel=1e-12)
+    only_model = wholechain.figure_lines(results, ["model"])
+    assert [line.split(" = ")[0] for line in only_model if not line.startswith("#")] == ["model_A_X", "model_SLEEP_X"]
+
+
+def test_cell_without_arcs_has_no_whole_chain():
+    with pytest.raises(WholeChainError, match="no characterised arc"):
+        wholechain.arc_entries({"cells": {INV_1: {"arcs": []}}}, INV_1, "tt")
+    with pytest.raises(WholeChainError, match="has no fit at tt"):
+        wholechain.arc_entries({"cells": {}}, INV_1, "tt")

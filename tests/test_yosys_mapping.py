@@ -216,7 +216,8 @@ def test_run_nonzero_exit(small, tmp_path):
 # ----------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def library(fitted) -> tuple[Path, list[str]]:
-    return emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
+    path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
+    return path, left_out
 
 
 def test_yosys_maps_and_proves(library, tmp_path):

@@ -3,7 +3,7 @@
 # whole_chain_report.py  Whole-chain table from a signoff run
 # ----------------------------------------------------------------------
 """Writes reports/whole_chain_CORNER.md from the logs of the chain_CELL benches
-of one signoff run, which give the rows chain_model_CELL and chain_sta_CELL.
+of one signoff run, which give the rows chain_model_CELL_ARC and chain_sta_CELL_ARC.
 
     python3 tools/whole_chain_report.py --corner tt --run "signoff run ... on the tree of commit X"
 """
@@ -13,30 +13,40 @@ import argparse
 import re
 from pathlib import Path
 
-ROW = re.compile(r"^# (model|sta) (rise|fall) input at ([0-9.]+) ps: ([0-9.]+) ps against ngspice "
+ROW = re.compile(r"^# (model|sta) (\S+) (rise|fall) input at ([0-9.]+) ps: ([0-9.]+) ps against ngspice "
                  r"([0-9.]+) ps \(([+-][0-9.]+) %\)$")
-FIGURE = re.compile(r"^(model|sta) = ([0-9.eE+-]+)$")
+FIGURE = re.compile(r"^(model|sta)_(\S+) = ([0-9.eE+-]+)$")
+NOT_SIGNED = re.compile(r"^# sta: corner \S+ is not signed")
 
 
-def read_log(path: Path) -> dict[str, tuple[dict, float]]:
-    """Points and worst error of each source in one bench log."""
+def read_log(path: Path) -> dict[str, dict[str, tuple[dict, float]]]:
+    """Points and worst error of each arc and source in one bench log."""
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
-    rows: dict[str, dict] = {"model": {}, "sta": {}}
-    worst = {}
+    rows: dict[tuple[str, str], dict] = {}
+    worst: dict[tuple[str, str], float] = {}
     for line in path.read_text().splitlines():
         found = ROW.match(line)
         if found:
-            source, edge, slew, predicted, measured, error = found.groups()
-            rows[source][(float(slew), edge)] = (float(measured), float(predicted), float(error))
+            source, arc, edge, slew, predicted, measured, error = found.groups()
+            rows.setdefault((arc.replace("-", "_"), source), {})[(float(slew), edge)] = (
+                float(measured), float(predicted), float(error))
         elif FIGURE.match(line):
-            source, value = FIGURE.match(line).groups()
-            worst[source] = float(value)
-        elif line.strip():
+            source, arc, value = FIGURE.match(line).groups()
+            worst[(arc, source)] = float(value)
+        elif line.strip() and not NOT_SIGNED.match(line):
             raise SystemExit(f"{path}: unparsed line {line!r}")
-    if set(worst) != {"model", "sta"} or not rows["model"] or set(rows["model"]) != set(rows["sta"]):
-        raise SystemExit(f"{path}: the model and sta figures or points are incomplete")
-    return {source: (rows[source], worst[source]) for source in worst}
+    arcs = sorted({arc for arc, _ in worst})
+    if not arcs or set(worst) != set(rows):
+        raise SystemExit(f"{path}: the figures and the points of the arcs do not match")
+    out = {}
+    for arc in arcs:
+        if {source for a, source in worst if a == arc} != {"model", "sta"}:
+            raise SystemExit(f"{path}: arc {arc} lacks the model or the sta figure")
+        if set(rows[(arc, "model")]) != set(rows[(arc, "sta")]):
+            raise SystemExit(f"{path}: arc {arc} has other points for the model than for sta")
+        out[arc] = {source: (rows[(arc, source)], worst[(arc, source)]) for source in ("model", "sta")}
+    return out
 
 
 def report(folder: Path, corner: str, run: str) -> str:
@@ -47,41 +57,43 @@ def report(folder: Path, corner: str, run: str) -> str:
     worst_lines = []
     point_lines = []
     for cell in cells:
-        logged = read_log(folder / f"chain_{cell}" / corner / "command.log")
-        (model, model_worst), (sta, sta_worst) = logged["model"], logged["sta"]
-        worst_lines.append(f"| {cell} | {model_worst:.2f} % | {sta_worst:.2f} % |")
-        for key in sorted(model):
-            slew, edge = key
-            measured, predicted, error = model[key]
-            _, sta_predicted, sta_error = sta[key]
-            point_lines.append(f"| {cell} | {edge} | {slew:.1f} | {measured:.2f} | {predicted:.2f} | {error:+.2f} % "
-                               f"| {sta_predicted:.2f} | {sta_error:+.2f} % |")
+        for arc, logged in read_log(folder / f"chain_{cell}" / corner / "command.log").items():
+            (model, model_worst), (sta, sta_worst) = logged["model"], logged["sta"]
+            name = arc.replace("_", " to ", 1) if arc.count("_") == 1 else arc
+            worst_lines.append(f"| {cell} | {name} | {model_worst:.2f} % | {sta_worst:.2f} % |")
+            for key in sorted(model):
+                slew, edge = key
+                measured, predicted, error = model[key]
+                _, sta_predicted, sta_error = sta[key]
+                point_lines.append(f"| {cell} | {name} | {edge} | {slew:.1f} | {measured:.2f} | {predicted:.2f} "
+                                   f"| {error:+.2f} % | {sta_predicted:.2f} | {sta_error:+.2f} % |")
     lines = [
         f"# Whole chains at {corner}",
         "",
         "<!-- generated by tools/whole_chain_report.py from the logs of a signoff run; do not edit -->",
         "",
-        "A whole chain is a 5-stage fanout-4 chain of like cells, built through sta and write_path_spice, "
-        "simulated afresh in ngspice on the netlist that signoff supplies (its own C-only extraction of the "
-        "kit's layout), and driven at every slew knot of the cell with both input edges. Its path delay is "
-        "compared with two predictions. The chain model predicts each stage from the input slew that it "
+        "A whole chain is a 5-stage fanout-4 chain of like cells through one input pin, the other pins held at "
+        "their sensitising state, built through sta and write_path_spice, simulated afresh in ngspice on the "
+        "netlist that signoff supplies (its own C-only extraction of the kit's layout), and driven at every "
+        "slew knot of the arc with both input edges. Every arc of every cell has its own chain. Its path delay "
+        "is compared with two predictions. The chain model predicts each stage from the input slew that it "
         "predicted for the stage before. sta reads the written Liberty, with its delay-equivalent "
         "rise_capacitance and fall_capacitance, and reports the arrival at the chain output. The bound is "
         "10 % of the ngspice path delay, and the worst error of each row is judged.",
         "",
         "The worst errors were as follows.",
         "",
-        "| cell | chain model | sta with the written Liberty |",
-        "|---|---|---|",
+        "| cell | arc | chain model | sta with the written Liberty |",
+        "|---|---|---|---|",
         *worst_lines,
         "",
         "Every point is listed below (delays in ps).",
         "",
-        "| cell | input edge | input slew (ps) | ngspice | chain model | error | sta | error |",
-        "|---|---|---|---|---|---|---|---|",
+        "| cell | arc | input edge | input slew (ps) | ngspice | chain model | error | sta | error |",
+        "|---|---|---|---|---|---|---|---|---|",
         *point_lines,
         "",
-        f"Run: {run} (benches chain_CELL, rows chain_model_CELL and chain_sta_CELL, "
+        f"Run: {run} (benches chain_CELL, rows chain_model_CELL_ARC and chain_sta_CELL_ARC, "
         f"build/signoff/iffy_effort/spec/chain_*/{corner}/command.log).",
     ]
     return "\n".join(lines) + "\n"

@@ -112,8 +112,9 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "emit-lib":
             command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)
-            status = emit.corner_status(args.corner)
-            path, left_out = emit.emit(args.build, args.corner, args.out, command, args.kit, status)
+            def status_of(library: Path, body: str) -> str:
+                return emit.corner_status(args.corner, library=library, body=body)
+            path, left_out, status = emit.emit(args.build, args.corner, args.out, command, args.kit, status_of)
             print(f"wrote {path}")
             for line in left_out:
                 print(f"left out {line}")
@@ -121,7 +122,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "medians":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-            print(medians.table(medians.judge(corners, args.report)), end="")
+            print(medians.table(medians.judge(corners, args.report, build=args.build)), end="")
             return 0
         if args.command == "compare":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]

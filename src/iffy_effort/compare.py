@@ -206,7 +206,7 @@ def ratios(fits: dict[str, dict], corners: list[str], kit_name: str | None = Non
                                 value, error = ratio_of(top[:2], bottom[:2], where)
                                 ratio = Ratio(cell, name, edge, f"{corner}/{BASE}", quantity, source, context,
                                               value, error, top[0], bottom[0])
-                                if cell == REFERENCE_CELL and quantity == "tau_g":
+                                if defines_tau(ratio):
                                     ratio.note = reference_note(fits, corner)
                                 out.append(ratio)
     if not out:
@@ -214,12 +214,20 @@ def ratios(fits: dict[str, dict], corners: list[str], kit_name: str | None = Non
     return judge(out), left_out
 
 
+def defines_tau(ratio: Ratio) -> bool:
+    """tau is the mean of inv_1's rise and fall textbook tau·g in the lumped context,
+    so these two rows, and no other, are the parts of it."""
+    return (ratio.cell == REFERENCE_CELL and ratio.quantity == "tau_g" and ratio.source == "textbook"
+            and ratio.context == "lumped")
+
+
 def reference_note(fits: dict[str, dict], corner: str) -> str:
     taus = [fits[c].get("tau") for c in (corner, BASE)]
     if not all(isinstance(t, (int, float)) and t > 0 for t in taus):
         raise CompareError(f"the fit at {corner} or {BASE} has no tau")
-    return (f"inv_1 defines tau (the mean of its rise and fall textbook tau·g), so this is the ratio of tau "
-            f"itself: {taus[0] / taus[1]:.3f}")
+    # Each edge's own ratio differs from tau's wherever rise and fall move apart.
+    return (f"tau is the mean of this arc's rise and fall textbook tau·g in the lumped context; "
+            f"tau's own ratio is {taus[0] / taus[1]:.3f}")
 
 
 # ----------------------------------------------------------------------

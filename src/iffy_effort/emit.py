@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import hashlib
 import json
 import tomllib
 from pathlib import Path
+from typing import Callable
 
 from . import fit, kit, liberty, logic
 
@@ -44,16 +46,63 @@ def signed_corners(configuration: Path = CONFIGURATION) -> set[str]:
     return {corner["name"] for corner in data.get("corner", []) if corner.get("lib")}
 
 
-def measured_median(corner: str, report: Path = CORNERS_REPORT) -> float | None:
-    """Kit median of a corner from the corners run, or None where that run has not been made."""
-    if not report.is_file():
-        return None
+def library_path(build: Path, corner: str) -> Path:
+    return build / "lib" / corner / f"iffy_effort_{corner}.lib"
+
+
+def file_hash(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def library_body(text: str) -> str:
+    """A written library without its leading comment, which holds the corner's status."""
+    if not text.startswith("/*\n") or "\n */\n" not in text:
+        raise EmitError("a written library starts with its comment block")
+    return text.split("\n */\n", 1)[1]
+
+
+def read_corners_report(report: Path) -> dict:
     try:
-        figures = json.loads(report.read_text()).get("figures", {})
+        data = json.loads(report.read_text())
     except json.JSONDecodeError as error:
         raise EmitError(f"{report} is not JSON: {error}")
-    value = figures.get(f"kit_median_error_{corner}_extracted_pct")
-    return None if value is None else float(value)
+    if not isinstance(data, dict):
+        raise EmitError(f"{report} holds no report")
+    return data
+
+
+def recorded_hash(data: dict, library: Path) -> str | None:
+    """The hash that signoff recorded for a library among the inputs of its run."""
+    inputs = data.get("inputs")
+    if not isinstance(inputs, dict):
+        return None
+    for name, value in inputs.items():
+        if Path(name).resolve() == library.resolve():
+            return value
+    return None
+
+
+def measured_median(corner: str, report: Path = CORNERS_REPORT, library: Path | None = None,
+                    body: str | None = None) -> tuple[float | None, str]:
+    """Kit median of a corner from the corners run, or None and the reason where that run
+    did not measure these very tables."""
+    if not report.is_file():
+        return None, f"{report} is missing"
+    data = read_corners_report(report)
+    value = data.get("figures", {}).get(f"kit_median_error_{corner}_extracted_pct")
+    if value is None:
+        return None, f"{report} gives no median at {corner}"
+    library = library_path(Path("build"), corner) if library is None else library
+    recorded = recorded_hash(data, library)
+    if recorded is None:
+        return None, f"{report} gives no hash of {library}"
+    # The median holds for the tables that signoff read. A library written
+    # since then, or about to be written with other tables, has none yet.
+    if not library.is_file() or file_hash(library) != recorded:
+        return None, f"{report} measured another {library}"
+    if body is not None and library_body(library.read_text()) != body:
+        return None, f"{report} measured other tables than the ones written now"
+    return float(value), ""
 
 
 def pending_reason(corner: str, pending: Path = PENDING) -> str | None:
@@ -68,10 +117,10 @@ def pending_reason(corner: str, pending: Path = PENDING) -> str | None:
 
 
 def corner_status(corner: str, configuration: Path = CONFIGURATION, report: Path = CORNERS_REPORT,
-                  pending: Path = PENDING) -> str:
-    median = measured_median(corner, report)
+                  pending: Path = PENDING, library: Path | None = None, body: str | None = None) -> str:
+    median, why_not = measured_median(corner, report, library, body)
     measured = (f"kit median {median:.1f} % against {MEDIAN_BOUND:g} % ({report})" if median is not None
-                else f"kit median not measured yet ({report} is missing)")
+                else f"kit median not measured yet ({why_not})")
     if corner in signed_corners(configuration):
         return f"signed: {configuration} names this library; {measured}"
     reason = pending_reason(corner, pending)
@@ -148,7 +197,9 @@ def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
 
 
 def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None = None,
-         status: str | None = None) -> tuple[Path, list[str]]:
+         status_of: Callable[[Path, str], str] | None = None) -> tuple[Path, list[str], str | None]:
+    """Writes the corner's library. status_of gives the corner's status from the path of the
+    library and its text below the comment, before the file is replaced."""
     data = load_fit(build, corner)
     conventions = kit.read_conventions(corner, kit_name)
     names = list(data["cells"])
@@ -179,7 +230,7 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
     committed = [name for name, cell in data["cells"].items() if cell.get("committed")]
 
     library = f"iffy_effort_{corner}"
-    path = out / "lib" / corner / f"{library}.lib"
+    path = library_path(out, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     comment = [
         f"{library}: written by iffy-effort emit-lib from build/fit/{corner}/model.json",
@@ -192,10 +243,12 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         "operating point before it. rise_capacitance and fall_capacitance are delay-equivalent",
         "loads from chains of like cells.",
     ]
-    if status is not None:
-        comment.append(f"Corner {corner}: {status}.")
     if committed:
         comment.append("Written from committed fits (src/iffy_effort/coefficients/): " + ", ".join(committed) + ".")
-    liberty.write_library(path, library, conventions, cells, comment)
+    status = None
+    if status_of is not None:
+        status = status_of(path, library_body(liberty.library_text(library, conventions, cells, comment)))
+        comment.append(f"Corner {corner}: {status}.")
+    path.write_text(liberty.library_text(library, conventions, cells, comment))
     (path.parent / "left_out.txt").write_text("".join(line + "\n" for line in left_out))
-    return path, left_out
+    return path, left_out, status

@@ -6,7 +6,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from . import benches, chain, emit, fit, flow, kit
+from . import benches, chain, emit, fit, flow, kit, measure
 from .benches import ArcSpec, Point
 from .flow import EDGES, QUANTITIES
 
@@ -140,5 +140,5 @@ def from_environment(cell: str, build: Path, jobs: int | None) -> int:
                        Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / "heldout", jobs)
     for line in lines:
         print(line)
-    print(f"worst = {worst:.4f}")
+    print(measure.figure_line("worst", worst))
     return 0

@@ -409,6 +409,11 @@ def _write_cell(text: _Text, cell: LibCell, conventions: kit.Conventions) -> Non
 
 def write_library(path: str | Path, name: str, conventions: kit.Conventions,
                   cells: list[LibCell], comment_lines: list[str]) -> None:
+    Path(path).write_text(library_text(name, conventions, cells, comment_lines))
+
+
+def library_text(name: str, conventions: kit.Conventions, cells: list[LibCell],
+                 comment_lines: list[str]) -> str:
     tables = _tables(cells)
     for table in tables:
         _check_values(_check_axis(table.index_1, "index_1"),
@@ -429,5 +434,4 @@ def write_library(path: str | Path, name: str, conventions: kit.Conventions,
         text.line("")
         _write_cell(text, cell, conventions)
     text.close()
-
-    Path(path).write_text("\n".join(text.lines) + "\n")
+    return "\n".join(text.lines) + "\n"

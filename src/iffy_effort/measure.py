@@ -65,3 +65,15 @@ def _text(value: object) -> str:
     if isinstance(value, float):
         return repr(value)
     return str(value)
+
+
+# ----------------------------------------------------------------------
+# Figures that signoff judges
+# ----------------------------------------------------------------------
+def figure_line(name: str, value: float) -> str:
+    """A figure for signoff as 'name = number', at full precision: rounded to a
+    few decimals, 1.00004 would print as 1.0000 and pass a bound of 1."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {name} is {value}, not a number that can be judged")
+    return f"{name} = {value!r}"

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from . import benches, chain, emit, fit, flow, kit
+from . import benches, chain, emit, fit, flow, kit, measure
 from .benches import ArcSpec
 
 FANOUT = 4
@@ -31,17 +31,26 @@ class Simulated:
     dcalc: list[dict]       # report_dcalc of the kit Liberty
 
 
-def arc_entry(data: dict, name: str, corner: str) -> dict:
+def arc_entries(data: dict, name: str, corner: str) -> list[dict]:
     if name not in data["cells"]:
         raise WholeChainError(f"{name} has no fit at {corner}")
     arcs = data["cells"][name]["arcs"]
     if not arcs:
         raise WholeChainError(f"{name} has no characterised arc at {corner}")
-    return arcs[0]
+    return arcs
+
+
+def arc_entry(data: dict, name: str, corner: str) -> dict:
+    return arc_entries(data, name, corner)[0]
 
 
 def arc_spec(name: str, arc: dict) -> ArcSpec:
     return ArcSpec(name, arc["related"], arc["output"], arc["sense"], arc["side_states"])
+
+
+def figure_name(source: str, arc: dict) -> str:
+    """Name of an arc's whole-chain figure, as signoff/iffy_effort.toml reads it."""
+    return f"{source}_{arc['related']}_{arc['output']}"
 
 
 # ----------------------------------------------------------------------
@@ -57,6 +66,23 @@ def simulate(name: str, folder: Path, corner: str, conventions: kit.Conventions,
                            [fanout], stages, slews, header, window, model, steady=steady)
     runs = benches.run_settled(chains.jobs, cache, workers)
     return Simulated(chains.specs[0], chain.measured_stages(chains, runs), chain.dcalc_rows(chains))
+
+
+def simulate_arcs(name: str, folder: Path, corner: str, conventions: kit.Conventions, view: kit.CellView,
+                  subckt: kit.Subckt, arcs: list[dict], header: str, workers: int | None,
+                  kit_name: str | None = None) -> list[Simulated]:
+    """One chain through each arc's related pin, the other pins at their sensitising
+    state, at every knot of that arc; the decks of every arc share one pool."""
+    model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
+    prepared = []
+    for arc in arcs:
+        spec = arc_spec(name, arc)
+        prepared.append(chain.prepare(f"{name}/{spec.name}.whole", folder / spec.name,
+                                      kit.liberty_path(corner, kit_name), conventions, view, subckt, spec, [FANOUT],
+                                      STAGES, list(arc["knots"]), header, flow.chain_window(arc, STAGES), model))
+    runs = benches.run_settled([job for chains in prepared for job in chains.jobs], None, workers)
+    return [Simulated(chains.specs[0], chain.measured_stages(chains, result), chain.dcalc_rows(chains))
+            for chains, result in zip(prepared, flow.split_runs(prepared, runs))]
 
 
 def path_delay(rows: list[dict], point: str, source: str) -> float:
@@ -173,44 +199,47 @@ SOURCES = ("model", "sta")
 
 
 def bench(cell: str, corner: str, sources: list[str], build: Path, header: Path, netlist: Path, folder: Path,
-          workers: int | None, kit_name: str | None = None) -> dict[str, tuple[float, list[str]]]:
-    """Worst error and point lines of each source against one simulation of the chain."""
+          workers: int | None, kit_name: str | None = None) -> list[tuple[dict, dict[str, tuple[float, list[str]]]]]:
+    """Every arc of the cell, with the worst error and point lines of each source
+    against one simulation of that arc's chain."""
     unknown = [source for source in sources if source not in SOURCES]
     if unknown or not sources:
         raise WholeChainError(f"no whole-chain source {', '.join(unknown) or '(none)'} ({', '.join(SOURCES)})")
     data = emit.load_fit(build, corner)
     name = kit.full_name(cell)
-    arc = arc_entry(data, name, corner)
+    arcs = arc_entries(data, name, corner)
     if not data["cells"][name]["passed"]:
         raise WholeChainError(f"{name} was left out of the {corner} library")
     conventions = kit.read_conventions(corner, kit_name)
     view = kit.read_cells(corner, [name], kit_name)[name]
     subckt = kit.subckt(name, path=netlist)
-    spec = arc_spec(name, arc)
-    slews = list(arc["knots"])
-    window = flow.chain_window(arc, STAGES)
-    simulated = simulate(f"{name}/whole", folder / "chain", corner, conventions, view, subckt, spec, FANOUT,
-                         STAGES, slews, benches.header_signoff(header, netlist), window, None, workers, kit_name)
+    simulated = simulate_arcs(f"{name}/whole", folder / "chain", corner, conventions, view, subckt, arcs,
+                              benches.header_signoff(header, netlist), workers, kit_name)
 
-    out = {}
-    for source in sources:
-        if source == "model":
-            def predict(slew, edge):
-                return sum(r["delay"] for r in model_stages(arc, FANOUT, STAGES, slew, edge))
-        else:
-            lib = build / "lib" / corner / f"iffy_effort_{corner}.lib"
-            arrivals = sta_paths(folder / "sta", lib, view, simulated.spec, slews, conventions)
+    out = []
+    for arc, run in zip(arcs, simulated):
+        slews = list(arc["knots"])
+        arc_name = f"{arc['related']}-{arc['output']}"
+        results = {}
+        for source in sources:
+            if source == "model":
+                def predict(slew, edge, arc=arc):
+                    return sum(r["delay"] for r in model_stages(arc, FANOUT, STAGES, slew, edge))
+            else:
+                lib = emit.library_path(build, corner)
+                arrivals = sta_paths(folder / "sta" / arc_name, lib, view, run.spec, slews, conventions)
 
-            def predict(slew, edge, arrivals=arrivals):
-                for (imposed, path_edge), value in arrivals.items():
-                    if path_edge == edge and abs(imposed - slew) <= 1e-6 * slew:
-                        return value
-                raise WholeChainError(f"sta gives no {edge} path at {slew * 1e12:.2f} ps")
-        rows = compare(simulated, slews, predict)
-        lines = [f"# {source} {row['source']} input at {row['slew'] * 1e12:.1f} ps: "
-                 f"{row['predicted'] * 1e12:.2f} ps against ngspice {row['measured'] * 1e12:.2f} ps "
-                 f"({row['error'] * 100:+.2f} %)" for row in rows]
-        out[source] = (abs(worst(rows)["error"]), lines)
+                def predict(slew, edge, arrivals=arrivals):
+                    for (imposed, path_edge), value in arrivals.items():
+                        if path_edge == edge and abs(imposed - slew) <= 1e-6 * slew:
+                            return value
+                    raise WholeChainError(f"sta gives no {edge} path at {slew * 1e12:.2f} ps")
+            rows = compare(run, slews, predict)
+            lines = [f"# {source} {arc_name} {row['source']} input at {row['slew'] * 1e12:.1f} ps: "
+                     f"{row['predicted'] * 1e12:.2f} ps against ngspice {row['measured'] * 1e12:.2f} ps "
+                     f"({row['error'] * 100:+.2f} %)" for row in rows]
+            results[source] = (abs(worst(rows)["error"]), lines)
+        out.append((arc, results))
     return out
 
 
@@ -229,17 +258,19 @@ def from_environment(cell: str, against: str, build: Path, workers: int | None) 
         sources = [against]
     results = bench(cell, corner, sources, build, Path(os.environ["SIGNOFF_HEADER"]),
                     Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
-    for source in sources:
-        for line in results[source][1]:
-            print(line)
-    if against == "both":
-        if "sta" not in sources:
-            print(f"# sta: corner {corner} is not signed, so sta has no written Liberty to read")
-        for source in sources:
-            print(f"{source} = {results[source][0] * 100:.4f}")
-    else:
-        print(f"worst = {results[against][0] * 100:.4f}")
+    for line in figure_lines(results, sources):
+        print(line)
+    if "sta" not in sources:
+        print(f"# sta: corner {corner} is not signed, so sta has no written Liberty to read")
     return 0
+
+
+def figure_lines(results: list[tuple[dict, dict[str, tuple[float, list[str]]]]], sources: list[str]) -> list[str]:
+    """Point lines of every arc and source, then one figure per arc and source in %."""
+    lines = [line for _, by_source in results for source in sources for line in by_source[source][1]]
+    lines += [measure.figure_line(figure_name(source, arc), by_source[source][0] * 100)
+              for arc, by_source in results for source in sources]
+    return lines
 
 
 # ----------------------------------------------------------------------

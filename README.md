@@ -48,12 +48,12 @@ The corner study reads the fits of every corner:
 |---|---|---|
 | `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt}` for each corner |
 | `coefficients --cells FILE --corners tt,ss,ff` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/CORNER/CELL.json` |
-| `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured it |
+| `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured these very tables (the report's hash of the library it replaces, and the same text below the comment) and "not measured yet" otherwise |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
 | `heldout --cell NAME` | `build/fit/CORNER/model.json`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the held-out figure of both load contexts that signoff judges |
-| `wholechain --cell NAME --against model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error that signoff judges |
+| `wholechain --cell NAME --against both\|model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error of every arc of the cell (one chain through each input pin), one figure per arc and source, that signoff judges |
 | `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
-| `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
+| `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where it measured another library than the one in `build/lib` now (its input hash), where a row quotes another median than the run's, where a corner that holds still has a row quoting a median (sign it and remove the row), where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
 | `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite |
 | `findings` | `build/compare/sensitivity.csv` | `build/findings.json`: every cell-specific or unresolved ratio as a finding (cell, arc, edge, corner pair, figure and value, library median, source, measurement and action); prints them |
 
@@ -71,7 +71,7 @@ The project is signed off by the `signoff` command, which the machine provides a
 
     signoff run signoff/iffy_effort.toml
 
-It extracts each cell's layout itself (`parasitics = "c"`), simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables (median error at most 10 % for extracted netlists), reruns the held-out bench of every cell and its whole-chain benches (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. The held-out rows and the chain model's rows stand at tt, ss and ff; sta's rows stand at the signed corner only, because only a signed library is read. A second configuration, `signoff/iffy_effort_corners.toml`, names the library of every written corner and is run with `--only reference` (`make medians`): its failing median is a figure for `signoff/pending`, not a failure, while a crash or a missing figure fails CI. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+It extracts each cell's layout itself (`parasitics = "c"`), simulates the written Liberty again in ngspice (logic, pins, senses, tables on and between grid points, pin capacitance), compares it with the kit's tables (median error at most 10 % for extracted netlists), reruns the held-out bench of every cell and its whole-chain benches through every input pin (the chain model, and sta with the written Liberty, each within 10 % of ngspice on a 5-stage fanout-4 chain), and plants the faults of `tests/faults/`. The held-out rows and the chain model's rows stand at tt, ss and ff; sta's rows stand at the signed corner only, because only a signed library is read. A second configuration, `signoff/iffy_effort_corners.toml`, names the library of every written corner and is run with `--only reference` (`make medians`): its failing median is a figure for `signoff/pending`, not a failure, while a crash or a missing figure fails CI. It drives its own simulations with the project's driver waveform, given under `[models]` in the configuration. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
 
 ## 4. Layout
 

@@ -133,4 +133,4 @@ Left out: the tangent ratios of the chain context, because their fit gives no st
 
 ## The claim
 
-From Blind Certainty to Informed Uncertainty (section 2.3) holds that the assumption that "all cells and blocks, behave statistically similarly (i.e. in a correlated manner) in response to parameter variations" no longer holds, because "different cells have different sensitivities to process variations". For these seven cells and the corners ss (1.60 V, 100 C) and ff (1.95 V, -40 C) against tt, the run above answers it in two parts. The delay per unit effort moves together: of the 20 arc-edges, the tangent tau·g at fanout 4 and t_ref leaves the 5 % band around its edge's library median for 2 at ss/tt (lpflow_clkinvkapwr_2 A to Y fall, 1.582 against 1.506; lpflow_isobufsrc_4 A to X fall, 1.408) and for 4 at ff/tt (inv_1 A to Y fall, 0.778 against 0.739; lpflow_isobufsrc_4 A to X rise and fall and SLEEP to X rise, 0.818 to 0.844 against 0.923 and 0.739), and the textbook tau·g is cell-specific beyond two standard errors for none at ss/tt and for three at ff/tt, all of lpflow_isobufsrc_4 (A to X rise and SLEEP to X rise in the lumped context, SLEEP to X rise in the chain context). The parasitic delay does not: the tangent tau·p is cell-specific for 8 of the 20 arc-edges at each corner pair, led by the isolation gates lpflow_inputiso0n_1 and lpflow_inputiso1p_1, whose ss/tt tau·p runs 1.65 to 1.77 against medians of 1.52 to 1.64, and whose ff/tt textbook tau·p runs 0.66 to 0.70 against medians of 0.74 to 0.83. The shared part itself differs by edge, as design review R5 expected: tangent tau·g scales by 1.366 for rises and 1.506 for falls at ss, and by 0.923 and 0.739 at ff, so one factor per corner halfway between the edges would sit about 5 % from each edge's median at ss and about 11 % at ff, as far as the band itself or twice as far. inv_1 defines tau, so its textbook tau·g ratio follows tau itself (17.60 over 12.45 ps, 1.414, at ss; 10.78 over 12.45 ps, 0.866, at ff). A flag that is "not resolved" (17 at ss/tt, 23 at ff/tt, nearly all on the textbook fits, whose standard errors reach 0.1 to 0.3) asks for more points and is not counted as cell-specific. The chain context's tangent ratios are left out for want of a standard error (design review G8). The paper's figure for single-input switching, "In many estimates the conservatism is as high as 50%", is about simultaneous switching, which these benches do not run; it is quoted here and not measured or gated.
+From Blind Certainty to Informed Uncertainty (section 2.3) holds that the assumption that "all cells and blocks, behave statistically similarly (i.e. in a correlated manner) in response to parameter variations" no longer holds, because "different cells have different sensitivities to process variations". For these seven cells and the corners ss (1.60 V, 100 C) and ff (1.95 V, -40 C) against tt, the run above answers it in two parts. The delay per unit effort moves together: of the 20 arc-edges, the tangent tau·g at fanout 4 and t_ref leaves the 5 % band around its edge's library median for 2 at ss/tt (lpflow_clkinvkapwr_2 A to Y fall, 1.582 against 1.506; lpflow_isobufsrc_4 A to X fall, 1.408) and for 4 at ff/tt (inv_1 A to Y fall, 0.778 against 0.739; lpflow_isobufsrc_4 A to X rise and fall and SLEEP to X rise, 0.818 to 0.844 against 0.923 and 0.739), and the textbook tau·g is cell-specific beyond two standard errors for none at ss/tt and for three at ff/tt, all of lpflow_isobufsrc_4 (A to X rise and SLEEP to X rise in the lumped context, SLEEP to X rise in the chain context). The parasitic delay does not: the tangent tau·p is cell-specific for 8 of the 20 arc-edges at each corner pair, led by the isolation gates lpflow_inputiso0n_1 and lpflow_inputiso1p_1, whose ss/tt tau·p runs 1.65 to 1.77 against medians of 1.52 to 1.64, and whose ff/tt textbook tau·p runs 0.66 to 0.70 against medians of 0.74 to 0.83. The shared part itself differs by edge, as design review R5 expected: tangent tau·g scales by 1.366 for rises and 1.506 for falls at ss, and by 0.923 and 0.739 at ff, so one factor per corner halfway between the edges would sit about 5 % from each edge's median at ss and about 11 % at ff, as far as the band itself or twice as far. tau is the mean of inv_1's rise and fall textbook tau·g in the lumped context, so only that mean follows tau (17.60 over 12.45 ps, 1.413, at ss; 10.78 over 12.45 ps, 0.866, at ff). Each edge moves by a ratio of its own: rise 1.351 and fall 1.567 at ss/tt, rise 0.939 and fall 0.684 at ff/tt (`iffy-effort compare` after `make main` on the tree of commit 40e020f, whose inv_1 fits are fresh at every corner; the fall at ff/tt is the 0.684 of the table above). A flag that is "not resolved" (17 at ss/tt, 23 at ff/tt, nearly all on the textbook fits, whose standard errors reach 0.1 to 0.3) asks for more points and is not counted as cell-specific. The chain context's tangent ratios are left out for want of a standard error (design review G8). The paper's figure for single-input switching, "In many estimates the conservatism is as high as 50%", is about simultaneous switching, which these benches do not run; it is quoted here and not measured or gated.
