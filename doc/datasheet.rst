@@ -262,7 +262,7 @@ committed fits                           kit cell, corner, arcs and netlist hash
 unit tests and hand calculations         ``make test``
 =======================================  =================================================================================================================================================================
 
-The four planted faults are listed below.
+The five planted faults are listed below.
 
 ===========================  ===================================================================================  ===============================================
 fault                        planted                                                                              caught by
@@ -271,18 +271,22 @@ clkinvkapwr_2_pullup_length  channel length of the three pull-up transistors dou
 tau_in_ns                    tau printed in ns under a ps label                                                   ``tests/test_hand.py``, hand calculation of tau
 clkinvkapwr_8_sense          timing_sense positive_unate on every arc of lpflow_clkinvkapwr_8                     liberty, senses of lpflow_clkinvkapwr_8
 isobufsrc_4_swap             rise and fall tables of lpflow_isobufsrc_4 SLEEP to X exchanged                      arcs, lpflow_isobufsrc_4 SLEEP-X rise delay
+band_minmax                  lower and upper edge of the corner-sensitivity band exchanged                        ``tests/test_compare.py``, band verdict of every arc
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` on the tree of commit 87a3cbe, run whole on 6 cores after ``make main`` (last line SIGNOFF OPEN: only lpflow_inputisolatch_1/tt/present fails, and it stands on ``signoff/pending``). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.86 % over 2268 entries, against a bound of 10 %; ``make medians`` measured 10.35 % at ss and 14.53 % at ff in the same tree, so those libraries are written and left out. All 90 items of check arcs pass at tt, and check faults caught all four faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per corner (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has.
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 753289d, restricted to two cores (last line SIGNOFF OPEN: only lpflow_inputisolatch_1/tt/present fails, and it stands on ``signoff/pending``). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.86 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2384 entries and 14.53 % at ff over 2612, so those libraries are written and left out. All 90 items of check arcs pass at tt, and check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin.
 
-====================  ======  ======  ======  ======  ======  ======  =======
-cell                  ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt
-====================  ======  ======  ======  ======  ======  ======  =======
-inv_1                 0.5454  0.5510  0.6775    2.25    2.80    2.66     5.70
-lpflow_clkinvkapwr_2  0.5703  0.4847  0.6760    1.86    2.45    2.90     7.23
-lpflow_clkinvkapwr_8  0.6788  0.5764  0.7972    1.71    2.04    2.55     7.55
-lpflow_clkbufkapwr_2  0.1923  0.1947  0.2506    1.61    1.94    0.97     2.13
-lpflow_inputiso1p_1   0.4293  0.1938  0.4437    2.42    2.25    2.65     3.90
-lpflow_inputiso0n_1   0.2267  0.1643  0.4443    1.71    1.16    2.23     1.30
-lpflow_isobufsrc_4    0.6844  0.5908  0.8581    2.00    1.55    2.24     1.48
-====================  ======  ======  ======  ======  ======  ======  =======
+====================  ============  ======  ======  ======  ======  ======  ======  =======
+cell                  arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt
+====================  ============  ======  ======  ======  ======  ======  ======  =======
+inv_1                 A to Y        0.5454  0.5510  0.6775    2.25    2.80    2.66     5.70
+lpflow_clkinvkapwr_2  A to Y        0.5703  0.4848  0.6760    1.86    2.45    2.90     7.23
+lpflow_clkinvkapwr_8  A to Y        0.6788  0.5764  0.7972    1.71    2.04    2.55     7.55
+lpflow_clkbufkapwr_2  A to X        0.1923  0.1947  0.2506    1.61    1.94    0.97     2.13
+lpflow_inputiso1p_1   A to X        0.4293  0.1938  0.4437    2.42    2.25    2.65     3.90
+lpflow_inputiso1p_1   SLEEP to X                              1.72    2.65    1.70     3.98
+lpflow_inputiso0n_1   A to X        0.2267  0.1643  0.4443    1.71    1.16    2.23     1.30
+lpflow_inputiso0n_1   SLEEP_B to X                            1.49    0.93    2.04     2.34
+lpflow_isobufsrc_4    A to X        0.6844  0.5908  0.8581    2.00    1.55    2.24     1.48
+lpflow_isobufsrc_4    SLEEP to X                              1.86    2.61    1.98     3.13
+====================  ============  ======  ======  ======  ======  ======  ======  =======

@@ -29,23 +29,24 @@ def read_log(path: Path) -> dict[str, dict[str, tuple[dict, float]]]:
         found = ROW.match(line)
         if found:
             source, arc, edge, slew, predicted, measured, error = found.groups()
-            rows.setdefault((arc.replace("-", "_"), source), {})[(float(slew), edge)] = (
+            rows.setdefault((arc, source), {})[(float(slew), edge)] = (
                 float(measured), float(predicted), float(error))
         elif FIGURE.match(line):
             source, arc, value = FIGURE.match(line).groups()
             worst[(arc, source)] = float(value)
         elif line.strip() and not NOT_SIGNED.match(line):
             raise SystemExit(f"{path}: unparsed line {line!r}")
-    arcs = sorted({arc for arc, _ in worst})
-    if not arcs or set(worst) != set(rows):
+    # points name an arc as RELATED-OUTPUT, figures as RELATED_OUTPUT
+    arcs = sorted({arc for arc, _ in rows})
+    if not arcs or set(worst) != {(arc.replace("-", "_"), source) for arc, source in rows}:
         raise SystemExit(f"{path}: the figures and the points of the arcs do not match")
     out = {}
     for arc in arcs:
-        if {source for a, source in worst if a == arc} != {"model", "sta"}:
+        if {source for a, source in rows if a == arc} != {"model", "sta"}:
             raise SystemExit(f"{path}: arc {arc} lacks the model or the sta figure")
         if set(rows[(arc, "model")]) != set(rows[(arc, "sta")]):
             raise SystemExit(f"{path}: arc {arc} has other points for the model than for sta")
-        out[arc] = {source: (rows[(arc, source)], worst[(arc, source)]) for source in ("model", "sta")}
+        out[arc] = {source: (rows[(arc, source)], worst[(arc.replace("-", "_"), source)]) for source in ("model", "sta")}
     return out
 
 
@@ -59,7 +60,7 @@ def report(folder: Path, corner: str, run: str) -> str:
     for cell in cells:
         for arc, logged in read_log(folder / f"chain_{cell}" / corner / "command.log").items():
             (model, model_worst), (sta, sta_worst) = logged["model"], logged["sta"]
-            name = arc.replace("_", " to ", 1) if arc.count("_") == 1 else arc
+            name = arc.replace("-", " to ")
             worst_lines.append(f"| {cell} | {name} | {model_worst:.2f} % | {sta_worst:.2f} % |")
             for key in sorted(model):
                 slew, edge = key
