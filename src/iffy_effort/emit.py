@@ -245,10 +245,11 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
     ]
     if committed:
         comment.append("Written from committed fits (src/iffy_effort/coefficients/): " + ", ".join(committed) + ".")
+    body = liberty.library_text(library, conventions, cells)
     status = None
     if status_of is not None:
-        status = status_of(path, library_body(liberty.library_text(library, conventions, cells, comment)))
+        status = status_of(path, body)
         comment.append(f"Corner {corner}: {status}.")
-    path.write_text(liberty.library_text(library, conventions, cells, comment))
+    path.write_text(liberty.comment_text(comment) + body)
     (path.parent / "left_out.txt").write_text("".join(line + "\n" for line in left_out))
     return path, left_out, status

@@ -409,16 +409,11 @@ def _write_cell(text: _Text, cell: LibCell, conventions: kit.Conventions) -> Non
 
 def write_library(path: str | Path, name: str, conventions: kit.Conventions,
                   cells: list[LibCell], comment_lines: list[str]) -> None:
-    Path(path).write_text(library_text(name, conventions, cells, comment_lines))
+    Path(path).write_text(comment_text(comment_lines) + library_text(name, conventions, cells))
 
 
-def library_text(name: str, conventions: kit.Conventions, cells: list[LibCell],
-                 comment_lines: list[str]) -> str:
-    tables = _tables(cells)
-    for table in tables:
-        _check_values(_check_axis(table.index_1, "index_1"),
-                      _check_axis(table.index_2, "index_2"), table.values)
-
+def comment_text(comment_lines: list[str]) -> str:
+    """The comment block that heads a written library."""
     text = _Text()
 
     # A stray terminator in a command line would end the comment early
@@ -426,7 +421,17 @@ def library_text(name: str, conventions: kit.Conventions, cells: list[LibCell],
     for line in comment_lines:
         text.line((" * " + line.replace("*/", "* /")).rstrip())
     text.line(" */")
+    return "\n".join(text.lines) + "\n"
 
+
+def library_text(name: str, conventions: kit.Conventions, cells: list[LibCell]) -> str:
+    """The library group, below its comment block."""
+    tables = _tables(cells)
+    for table in tables:
+        _check_values(_check_axis(table.index_1, "index_1"),
+                      _check_axis(table.index_2, "index_2"), table.values)
+
+    text = _Text()
     text.open("library", name)
     _write_header(text, conventions)
     _write_templates(text, tables)

@@ -64,8 +64,14 @@ def simulate(name: str, folder: Path, corner: str, conventions: kit.Conventions,
     model = chain.model_line(kit.CORNERS[corner][1], kit.model_lib_path(kit_name))
     chains = chain.prepare(name, folder, kit.liberty_path(corner, kit_name), conventions, view, subckt, spec,
                            [fanout], stages, slews, header, window, model, steady=steady)
-    runs = benches.run_settled(chains.jobs, cache, workers)
-    return Simulated(chains.specs[0], chain.measured_stages(chains, runs), chain.dcalc_rows(chains))
+    return run_chains([chains], cache, workers)[0]
+
+
+def run_chains(prepared: list[chain.ArcChains], cache: Path | None, workers: int | None) -> list[Simulated]:
+    """The decks of every prepared chain in one pool, measured chain by chain."""
+    runs = benches.run_settled([job for chains in prepared for job in chains.jobs], cache, workers)
+    return [Simulated(chains.specs[0], chain.measured_stages(chains, result), chain.dcalc_rows(chains))
+            for chains, result in zip(prepared, flow.split_runs(prepared, runs))]
 
 
 def simulate_arcs(name: str, folder: Path, corner: str, conventions: kit.Conventions, view: kit.CellView,
@@ -80,9 +86,7 @@ def simulate_arcs(name: str, folder: Path, corner: str, conventions: kit.Convent
         prepared.append(chain.prepare(f"{name}/{spec.name}.whole", folder / spec.name,
                                       kit.liberty_path(corner, kit_name), conventions, view, subckt, spec, [FANOUT],
                                       STAGES, list(arc["knots"]), header, flow.chain_window(arc, STAGES), model))
-    runs = benches.run_settled([job for chains in prepared for job in chains.jobs], None, workers)
-    return [Simulated(chains.specs[0], chain.measured_stages(chains, result), chain.dcalc_rows(chains))
-            for chains, result in zip(prepared, flow.split_runs(prepared, runs))]
+    return run_chains(prepared, None, workers)
 
 
 def path_delay(rows: list[dict], point: str, source: str) -> float:
@@ -219,7 +223,7 @@ def bench(cell: str, corner: str, sources: list[str], build: Path, header: Path,
     out = []
     for arc, run in zip(arcs, simulated):
         slews = list(arc["knots"])
-        arc_name = f"{arc['related']}-{arc['output']}"
+        arc_name = arc_spec(name, arc).name
         results = {}
         for source in sources:
             if source == "model":
