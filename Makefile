@@ -4,19 +4,16 @@
 PYTHON  ?= python3
 CELLS     ?= tests/cases/ci_sample.txt
 COMMITTED ?= tests/cases/committed.txt
-# at ss and ff inv_1 (tau) and lpflow_clkinvkapwr_2 are fitted afresh; the other cells come from their committed fits
-CORNER_CELLS     ?= tests/cases/ci_corners.txt
-CORNER_COMMITTED ?= tests/cases/committed_corners.txt
 CORNERS   ?= tt,ss,ff
+BENCH_JOBS ?= 5
 
-.PHONY: install main test signoff medians coefficients
+.PHONY: install main test signoff medians coefficients bench
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 main: install
-	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners tt
-	$(PYTHON) -m iffy_effort fit --cells $(CORNER_CELLS) --committed $(CORNER_COMMITTED) --corners ss,ff
+	$(PYTHON) -m iffy_effort fit --cells $(CELLS) --committed $(COMMITTED) --corners $(CORNERS)
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	    $(PYTHON) -m iffy_effort emit-lib --corner $$corner -o build/ || exit 1; \
 	done
@@ -34,5 +31,9 @@ medians:
 	$(PYTHON) -m iffy_effort medians --corners $(CORNERS)
 
 coefficients: install
-	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners tt
-	$(PYTHON) -m iffy_effort coefficients --cells $(CORNER_COMMITTED) --corners ss,ff
+	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners $(CORNERS)
+
+# full fit of the eight cells from an empty cache, then the same decks bare: a benchmark, not a test
+bench: install
+	$(PYTHON) tools/bench.py run --jobs $(BENCH_JOBS) --build build/bench --record build/bench.json
+	$(PYTHON) tools/bench.py report build/bench.json -o reports/bench.md

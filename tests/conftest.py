@@ -35,8 +35,6 @@ def approx(expected, rel: float = 1e-6, abs: float = 0.0):
     return pytest.approx(expected, rel=rel, abs=abs)
 SAMPLE = "tests/cases/ci_sample.txt"
 COMMITTED = "tests/cases/committed.txt"
-CORNER_CELLS = "tests/cases/ci_corners.txt"
-CORNER_COMMITTED = "tests/cases/committed_corners.txt"
 TOLERANCE = 1e-9
 
 
@@ -65,11 +63,10 @@ def fitted() -> FitRun:
     # The fit is cached in build/cache, so after make main it costs a few seconds.
     # the package of this tree, also in a copy that signoff plants a fault in
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
-    # the two fits of make main: the sample at tt, and inv_1 with the committed cells at ss and ff
-    for cells, committed, corners in ((SAMPLE, COMMITTED, "tt"), (CORNER_CELLS, CORNER_COMMITTED, "ss,ff")):
-        run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", cells, "--committed", committed,
-                              "--corners", corners], cwd=ROOT, capture_output=True, text=True, env=environment)
-        assert run.returncode == 0, f"fit of {cells} at {corners} failed:\n{run.stdout}\n{run.stderr}"
+    # the fit of make main
+    run = subprocess.run([sys.executable, "-m", "iffy_effort", "fit", "--cells", SAMPLE, "--committed", COMMITTED,
+                          "--corners", ",".join(CORNERS)], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, f"fit of {SAMPLE} failed:\n{run.stdout}\n{run.stderr}"
 
     build = ROOT / "build"
     folder = build / "fit" / CORNER

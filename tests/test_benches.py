@@ -98,9 +98,9 @@ def test_render_needs_every_token():
 # ----------------------------------------------------------------------
 # Settling retries on inv_1 at tt
 # ----------------------------------------------------------------------
-# With no expected output slew the window is the 0.1 ns floor. At a 40 ps
-# input, 4 fF settles in it, 7 fF needs one doubling and 40 fF is still
-# short after three (measured on this machine).
+# With a negligible expected output the window is the 0.1 ns floor. At a
+# 40 ps input, 4 fF settles in it, 7 fF needs one doubling and 40 fF is
+# still short after three (measured on this machine).
 INV_1 = "sky130_fd_sc_hd__inv_1"
 FF = 1e-15
 
@@ -115,7 +115,7 @@ def inv_1_job(folder, points) -> benches.LumpedJob:
               + "\n" + benches.include(folder / "cells.spice", folder / "run"))
     arc = benches.ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
     return benches.LumpedJob("retry", folder / "run", "tt", conventions, view, subckt, arc, points, header,
-                             lambda slew, load: 0.0)
+                             lambda slew, load: (0.0, 1e-12))
 
 
 def test_short_window_settles_on_a_retry(tmp_path):
@@ -128,8 +128,7 @@ def test_short_window_settles_on_a_retry(tmp_path):
     # each transient of the retry runs twice as long after its input edge
     text = run.decks["slow"].read_text()
     stops = [float(word) for word in re.findall(r"^tran \S+ (\S+) 0 \S+$", text, re.M)]
-    doubled = benches.settle_wait(Point("slow", 40e-12, 7 * FF, window=2.0), job.conventions, job.out_slew,
-                                  job.settle_factor)
+    doubled = benches.settle_wait(Point("slow", 40e-12, 7 * FF, window=2.0), job.conventions, job.expect)
     assert doubled == approx(2 * benches.SETTLE_FLOOR)
     assert len(stops) == 2
     for stop, edge in zip(stops, ("rise", "fall")):
@@ -144,8 +143,7 @@ def test_short_window_settles_on_a_retry(tmp_path):
 def test_window_that_never_suffices_fails_after_three_doublings(tmp_path):
     point = Point("never", 40e-12, 40 * FF)
     job = inv_1_job(tmp_path, [point])
-    last = benches.settle_wait(Point("never", 40e-12, 40 * FF, window=8.0), job.conventions, job.out_slew,
-                               job.settle_factor)
+    last = benches.settle_wait(Point("never", 40e-12, 40 * FF, window=8.0), job.conventions, job.expect)
     with pytest.raises(BenchError) as error:
         benches.run_settled([job], None, 1)
     message = str(error.value)
@@ -270,6 +268,9 @@ class FakeJob:
     def wait(self, point):
         return 1e-9
 
+    def step(self, point):
+        return point.step or benches.output_step(30e-12)
+
 
 def fake_runs(monkeypatch, outcomes):
     """outcomes[attempt] maps a point id to 'ok', 'short' (not settled) or 'aborted'."""
@@ -310,7 +311,7 @@ def test_aborted_point_without_its_own_step_halves_the_bench_step(tmp_path, monk
     job = FakeJob(tmp_path, conventions)
     fake_runs(monkeypatch, [{"p0": "aborted", "p1": "ok"}, {"p0": "ok"}])
     benches.run_settled([job], None, 1)
-    assert job.decks[1][0].step == approx(benches.step_for(40e-12, conventions) / 2)
+    assert job.decks[1][0].step == approx(benches.output_step(30e-12) / 2)
 
 
 def test_aborted_point_fails_after_its_last_halving(tmp_path, monkeypatch, conventions):
@@ -442,10 +443,93 @@ def test_edge_does_not_depend_on_the_window_before_it(tmp_path):
     for window in (1.0, 4.0):
         job = benches.LumpedJob(f"window{window}", tmp_path / f"w{window}", "tt", conventions, view, subckt, arc,
                                 [Point("p0", 14.142e-12, 0.2 * FF, window=window)], header,
-                                lambda slew, load: 30e-12)
+                                lambda slew, load: (0.0, 30e-12))
         run = benches.run_settled([job], None, 1)[0]
         got[window] = benches.lumped_values(run.values, Point("p0", 14.142e-12, 0.2 * FF), arc.sense, 1, VOUT,
                                             conventions, "case")
     for edge in ("rise", "fall"):
         short, long = got[1.0][edge][0], got[4.0][edge][0]
         assert abs(short - long) < 0.01 * max(0.05 * long, 2e-12), (edge, short, long)
+
+
+# ----------------------------------------------------------------------
+# Window and step from the expected output
+# ----------------------------------------------------------------------
+def test_input_tail_by_hand(conventions):
+    # the committed driver edge runs 2.8159 slews and crosses 50 % at 0.9464
+    assert benches.input_tail(conventions) == approx(2.8159 - 0.9464, rel=1e-4)
+
+
+def test_settle_wait_by_hand(conventions):
+    point = Point("p0", 40e-12, 8 * FF)
+    tail = benches.input_tail(conventions)
+    want = benches.SETTLE_MARGIN * (150e-12 + benches.SETTLE_TAIL * 120e-12) - 40e-12 * tail
+    assert benches.settle_wait(point, conventions, lambda slew, load: (150e-12, 120e-12)) == approx(want)
+    doubled = Point("p0", 40e-12, 8 * FF, window=2.0)
+    assert benches.settle_wait(doubled, conventions, lambda slew, load: (150e-12, 120e-12)) == approx(2 * want)
+
+
+def test_settle_wait_floor_just_past(conventions):
+    # an expected output whose window lands just either side of the floor
+    point = Point("p0", 40e-12, 8 * FF)
+    tail = benches.input_tail(conventions)
+    slew = (benches.SETTLE_FLOOR + 40e-12 * tail) / (benches.SETTLE_MARGIN * benches.SETTLE_TAIL)
+    above = benches.settle_wait(point, conventions, lambda s, l: (0.0, slew * 1.001))
+    below = benches.settle_wait(point, conventions, lambda s, l: (0.0, slew * 0.999))
+    assert above > benches.SETTLE_FLOOR
+    assert below == benches.SETTLE_FLOOR
+
+
+@pytest.mark.parametrize("expected", [(float("nan"), 1e-11), (0.0, 0.0), (0.0, float("inf")), (1e-11, -1e-12)])
+def test_settle_wait_refuses_a_garbled_expectation(conventions, expected):
+    with pytest.raises(BenchError, match="give no window"):
+        benches.settle_wait(Point("p0", 40e-12, 8 * FF), conventions, lambda s, l: expected)
+
+
+def test_output_step_floor_just_past():
+    edge = benches.STEP_FLOOR * benches.STEPS_PER_EDGE
+    assert benches.output_step(edge * 1.001) == approx(edge * 1.001 / benches.STEPS_PER_EDGE)
+    assert benches.output_step(edge * 1.001) > benches.STEP_FLOOR
+    assert benches.output_step(edge * 0.999) == benches.STEP_FLOOR
+    assert benches.output_step(600e-12) == approx(10e-12)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12, float("nan")])
+def test_output_step_refuses_a_garbled_slew(slew):
+    with pytest.raises(BenchError, match="not positive"):
+        benches.output_step(slew)
+
+
+def test_point_step_keeps_its_own():
+    expect = lambda s, l: (1e-10, 600e-12)
+    assert benches.point_step(Point("p0", 40e-12, 8 * FF), expect) == approx(10e-12)
+    assert benches.point_step(Point("p0", 40e-12, 8 * FF, step=1e-12), expect) == 1e-12
+
+
+# inv_1 at tt, 40 ps into 9.69 fF, reaches 2 % of its rail 227.7 ps after its
+# input edge ends (first full fit of the eight cells). With the probe figures
+# of that fit the window is 506 ps; with 0.4 of them it is 170 ps, short once.
+INV_1_PROBE = (2.29367e-10, 2.42618e-10, 2.42144e-15)
+
+
+@pytest.mark.parametrize("scale, attempts", [(1.0, 0), (0.4, 1)])
+def test_probe_window_settles_or_retries_once(tmp_path, scale, attempts):
+    from iffy_effort import flow
+    delay8, slew8, cin = INV_1_PROBE
+    expect = flow.expected_output(scale * delay8, scale * slew8, cin)
+    job = inv_1_job(tmp_path, [Point("p0", 40e-12, 9.69 * FF)])
+    job.expect = expect
+    run = benches.run_settled([job], None, 1)[0]
+    assert run.decks["p0"] == benches.retry_folder(tmp_path / "run", attempts) / "deck.sp"
+    assert not benches.retry_folder(tmp_path / "run", attempts + 1).exists()
+
+
+def test_save_line_keeps_the_measured_nodes_once():
+    measures = ("meas tran d0 trig v(rel) val=0.9 rise=1 targ v(out0) val=0.9 fall=1\n"
+                "meas tran v0 find v(out0) at=1e-9\nmeas tran d1 trig v(rel) val=0.9 rise=1 targ v(x1/Y) val=0.9 fall=1")
+    assert benches.save_line(measures) == "save v(rel) v(out0) v(x1/Y)"
+
+
+def test_save_line_without_a_node_fails():
+    with pytest.raises(BenchError, match="read no node"):
+        benches.save_line("echo nothing\n")

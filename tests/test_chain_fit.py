@@ -265,7 +265,8 @@ def second(fitted, tmp_path_factory):
                 f"{kind}_{row['source']}_{row['stage']}", row["t_in"], load(caps, row["edge"]))
     deck = benches.lumped_deck(f"{INV_1}/second", folder / "lumped", "tt", conventions, view, subckt, spec,
                                list(points.values()), header,
-                               flow.slew_estimate(entry["steady_slew"], entry["cin"]["A"]), 5.0)
+                               flow.expected_output(entry["arcs"][0]["arc_steady_delay"],
+                                                    entry["arcs"][0]["arc_steady_slew"], entry["cin"]["A"]))
     result = spice.run_deck(deck, fitted.build / "cache")
     vout = benches.swing(view, conventions, spec.output)
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import emit, fit, flow, kit
+from iffy_effort import benches, emit, fit, flow, kit
+from iffy_effort.benches import Point
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
 from conftest import approx
@@ -343,3 +344,68 @@ def test_fit_measures_every_stage_at_fitted_fanouts_and_the_first_elsewhere():
 def test_chain_window_of_an_older_fit_fails():
     with pytest.raises(FlowError, match="A-Y has no arc_steady_delay; fit it again"):
         flow.chain_window({"related": "A", "output": "Y", "arc_steady_slew": 200e-12})
+
+
+# ----------------------------------------------------------------------
+# Expected output of a lumped point and the step check point
+# ----------------------------------------------------------------------
+def test_expected_output_by_hand():
+    expect = flow.expected_output(200 * PS, 300 * PS, 2e-15)
+    delay, slew = expect(50 * PS, 16e-15)       # fanout 8: the probe's own figures plus the slew term
+    assert delay == approx(200 * PS + flow.EXPECT_DELAY_SLEW * 50 * PS)
+    assert slew == approx(300 * PS)
+    delay, slew = expect(0.0, 0.0)
+    assert delay == approx(flow.EXPECT_DELAY_SHARE * 200 * PS)
+    assert slew == approx(flow.EXPECT_SLEW_SHARE * 300 * PS)
+
+
+@pytest.mark.parametrize("figures", [(0.0, 300 * PS, 2e-15), (200 * PS, -1.0, 2e-15), (200 * PS, 300 * PS, 0.0),
+                                     (float("nan"), 300 * PS, 2e-15)])
+def test_expected_output_refuses_garbled_probe_figures(figures):
+    with pytest.raises(FlowError, match="must be positive"):
+        flow.expected_output(*figures)
+
+
+def test_step_check_point_is_the_fastest_input_into_the_largest_load():
+    expect = flow.expected_output(200 * PS, 300 * PS, 2e-15)
+    points = [Point("a", 40 * PS, 16e-15), Point("b", 10 * PS, 4e-15), Point("c", 10 * PS, 16e-15),
+              Point("d", 80 * PS, 30e-15)]
+    for order in (points, points[::-1]):
+        worst, quarter = flow.step_check_point(order, expect)
+        assert worst.id == "c"
+        assert (quarter.slew, quarter.load) == (worst.slew, worst.load)
+        assert quarter.step == approx(benches.output_step(300 * PS) / 4)
+
+
+def test_step_check_point_needs_a_point():
+    with pytest.raises(FlowError, match="no lumped point"):
+        flow.step_check_point([], flow.expected_output(200 * PS, 300 * PS, 2e-15))
+
+
+def check_run(moved: float):
+    """A one-point plan whose quarter-step copy moved its fall delay by moved of the allowed share."""
+    from types import SimpleNamespace
+    view = kit.read_cells("tt", [INV_1])[INV_1]
+    arc = benches.ArcSpec(INV_1, "A", "Y", "negative_unate", [{}])
+    point = Point("p0", 10 * PS, 16e-15)
+    quarter = Point("step_quarter", 10 * PS, 16e-15, 0.1 * PS)
+    delay = 100 * PS
+    levels = {"v0_1": 0.0, "v0_2": 1.8}
+    values = {"p0": {"d0_fall": delay, "s0_fall": 80 * PS, "d0_rise": 120 * PS, "s0_rise": 90 * PS, **levels},
+              "step_quarter": {"d0_fall": delay + moved * flow.STEP_CHECK_SHARE * fit.bound(delay),
+                               "s0_fall": 80 * PS, "d0_rise": 120 * PS, "s0_rise": 90 * PS, **levels}}
+    run = benches.SettledRun(values, {"p0": "k", "step_quarter": "k"},
+                             {"p0": Path("deck.sp"), "step_quarter": Path("deck.sp")})
+    plan = flow.LumpedPlan(INV_1, SimpleNamespace(view=view), arc, {"cin": 2e-15}, [(point, "fit")], (point, quarter))
+    rows = {INV_1: []}
+    flow.lumped_rows("tt", kit.read_conventions("tt"), [plan], [run], rows)
+    return rows
+
+
+def test_lumped_step_check_passes_just_inside():
+    assert len(check_run(0.99)[INV_1]) == 2
+
+
+def test_lumped_step_check_fails_just_past():
+    with pytest.raises(FlowError, match="delay fall of point p0 moved .* at a quarter of the time step"):
+        check_run(1.01)

@@ -151,7 +151,7 @@ def inv_1_deck(folder: Path) -> str:
     points = [Point(f"p{index}", 40e-12, load * 1e-15) for index, load in enumerate(range(2, 26, 2))]
     deck = benches.lumped_deck("threads", folder, "tt", conventions, view, subckt, arc, points,
                                header + "\n" + benches.include(folder / "cells.spice", folder),
-                               lambda slew, load: 0.0)
+                               lambda slew, load: (0.0, 30e-12))
     return deck.text
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -17,8 +18,17 @@ from .spice import Deck
 START = 50e-12          # first ramp starts after the operating point
 SETTLE_FLOOR = 0.1e-9    # least window after an input edge (s)
 STEP_FLOOR = 0.25e-12
-STEP_CEILING = 2e-12
+STEP_CEILING = 2e-12     # input-edge rule of the probe and cause decks
 SETTLE_TOLERANCE = 0.02  # share of the rail an output must reach before the next edge
+
+# Window and step of a lumped point, from its expected output delay and slew.
+# An output edge reaches SETTLE_TOLERANCE of its rail about two slews after
+# its threshold crossing: in the first full fit of the eight cells at tt and
+# ss (4208 points) the measured time was at most the delay plus 2.0 slews
+# (worst 1.04 times that sum). The margin covers the estimate.
+SETTLE_MARGIN = 1.25
+SETTLE_TAIL = 2.0        # output slews after the delay
+STEPS_PER_EDGE = 60      # step limit is the expected output slew over this
 
 _TOKEN = re.compile(r"@([A-Z0-9_]+)@")
 
@@ -53,6 +63,19 @@ def render(text: str, values: dict[str, object]) -> str:
 
 def spice_number(value: float) -> str:
     return f"{value:.6g}"
+
+
+_MEASURED = re.compile(r"\bv\(([^)\s]+)\)")
+
+
+def save_line(measures: str) -> str:
+    """A save line of the nodes that the measures read, so ngspice keeps no other vector."""
+    # Keeping every node of an extracted chain took 754 MB and 10 % more
+    # time on the fanout-8 chain deck of lpflow_isobufsrc_4 at ss.
+    nodes = list(dict.fromkeys(_MEASURED.findall(measures)))
+    if not nodes:
+        raise BenchError("the measures read no node voltage")
+    return "save " + " ".join(f"v({node})" for node in nodes)
 
 
 # ----------------------------------------------------------------------
@@ -247,8 +270,30 @@ def include(path: Path, folder: Path) -> str:
 
 
 def step_for(slew: float, conventions: Conventions) -> float:
+    """Step limit set by the input edge alone (probe and cause decks)."""
     ramp = slew * min(ramp_scale(conventions, "rise"), ramp_scale(conventions, "fall"))
     return min(STEP_CEILING, max(STEP_FLOOR, ramp / 40.0))
+
+
+def output_step(slew: float) -> float:
+    """Step limit of a lumped transient from its expected output slew."""
+    # The corners of the driver waveform are breakpoints, which ngspice
+    # steps on whatever the limit, so the limit only has to resolve the
+    # output edge that the measures interpolate.
+    if not (math.isfinite(slew) and slew > 0):
+        raise BenchError(f"expected output slew {slew!r} is not positive")
+    return max(STEP_FLOOR, slew / STEPS_PER_EDGE)
+
+
+def input_tail(conventions: Conventions) -> float:
+    """Time from an input edge's threshold crossing to its end, in slews (the shorter edge)."""
+    tails = []
+    for edge in ("rise", "fall"):
+        offsets = edge_offsets(conventions, edge)
+        share = getattr(conventions, f"input_threshold_pct_{edge}") / 100
+        share = share if edge == "rise" else 1 - share
+        tails.append(offsets[-1][0] - _time_at(offsets, share))
+    return min(tails)
 
 
 # ----------------------------------------------------------------------
@@ -287,9 +332,12 @@ def output_edges(sense: str) -> tuple[str, str]:
     raise BenchError(f"the lumped bench has no input edge for a {sense} arc")
 
 
+# expected output delay and slew of a point, from its input slew and load
+Expect = Callable[[float, float], tuple[float, float]]
+
+
 def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, view: CellView,
-                subckt: Subckt, arc: ArcSpec, points: list[Point], header: str,
-                out_slew: Callable[[float, float], float], settle_factor: float = 3.0) -> Deck:
+                subckt: Subckt, arc: ArcSpec, points: list[Point], header: str, expect: Expect) -> Deck:
     parts = template("lumped.sp")
     vin = swing(view, conventions, arc.related)
     vout = swing(view, conventions, arc.output)
@@ -312,8 +360,8 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
     blocks = []
     measures: dict[str, list[str]] = {}
     for point in points:
-        wait = settle_wait(point, conventions, out_slew, settle_factor)
-        step = point.step or step_for(point.slew, conventions)
+        wait = settle_wait(point, conventions, expect)
+        step = point_step(point, expect)
         names = []
         loads = [render(parts["load"], {"STATE": index, "LOAD": point.load}).rstrip("\n")
                  for index in range(len(states))]
@@ -339,16 +387,26 @@ def lumped_deck(name: str, folder: Path, corner: str, conventions: Conventions, 
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner,
         "HEADER": header, "SOURCE": edge_values(conventions, vin, START, points[0].slew, "rise"),
         "RAILS": rails(view, conventions),
-        "DUTS": "\n".join(d.rstrip("\n") for d in duts), "POINTS": "\n".join(blocks)})
+        "DUTS": "\n".join(d.rstrip("\n") for d in duts), "SAVES": save_line("\n".join(blocks)),
+        "POINTS": "\n".join(blocks)})
     return Deck(name=name, text=text, measures=measures, folder=folder)
 
 
-def settle_wait(point: Point, conventions: Conventions, out_slew: Callable[[float, float], float],
-                settle_factor: float) -> float:
+def settle_wait(point: Point, conventions: Conventions, expect: Expect) -> float:
     """Time from the end of an input edge to the end of its transient."""
     # Each edge starts from its own operating point, so the window only has
-    # to hold the output edge; run_settled doubles it where it does not.
-    return point.window * max(SETTLE_FLOOR, settle_factor * out_slew(point.slew, point.load))
+    # to hold the output edge; run_settled doubles it where it does not. The
+    # output's delay counts from the input threshold, which the input edge
+    # passes input_tail slews before its end.
+    delay, slew = expect(point.slew, point.load)
+    if not (math.isfinite(delay) and math.isfinite(slew) and slew > 0):
+        raise BenchError(f"point {point.id}: expected delay {delay!r} and slew {slew!r} give no window")
+    need = SETTLE_MARGIN * (delay + SETTLE_TAIL * slew) - point.slew * input_tail(conventions)
+    return point.window * max(SETTLE_FLOOR, need)
+
+
+def point_step(point: Point, expect: Expect) -> float:
+    return point.step or output_step(expect(point.slew, point.load)[1])
 
 
 def slew_from(conventions: Conventions, edge: str, vout: float) -> float:
@@ -425,14 +483,13 @@ class LumpedJob:
     arc: ArcSpec
     points: list[Point]
     header: str
-    out_slew: Callable[[float, float], float]
-    settle_factor: float = 3.0
+    expect: Expect
 
     def deck(self, points: list[Point], attempt: int) -> Deck:
         folder = retry_folder(self.folder, attempt)
         name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
         deck = lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
-                           points, self.header, self.out_slew, self.settle_factor)
+                           points, self.header, self.expect)
         deck.may_fail = True
         return deck
 
@@ -444,7 +501,10 @@ class LumpedJob:
         return unsettled(got, point, self.arc.sense, len(self.arc.side_states), vout)
 
     def wait(self, point: Point) -> float:
-        return settle_wait(point, self.conventions, self.out_slew, self.settle_factor)
+        return settle_wait(point, self.conventions, self.expect)
+
+    def step(self, point: Point) -> float:
+        return point_step(point, self.expect)
 
 
 @dataclass
@@ -488,7 +548,7 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                     if point.halvings == STEP_RETRIES:
                         raise BenchError(f"{where}: ngspice stopped a transient: {result.aborted} "
                                          f"(point {point.id}, after {STEP_RETRIES} halvings of its step)")
-                    step = point.step or step_for(point.slew, job.conventions)
+                    step = job.step(point)
                     again.append(Point(point.id, point.slew, point.load, step / 2, point.window,
                                        point.halvings + 1))
                     continue

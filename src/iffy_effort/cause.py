@@ -29,6 +29,8 @@ POINT = "p0"
 
 # The window only has to outlast the output edge. run_settled doubles it
 # wherever an output has not reached its rail, so a rough guess will do.
+# The step limit stays the input edge's, which at this one fast point is
+# the finer one.
 OUTPUT_SLEW_GUESS = 0.2e-9
 
 
@@ -215,8 +217,8 @@ def run(cells: list[str], corners: list[str], build: Path, jobs: int | None = No
                     netlist = benches.include(setup.copy.path, folder)
                     lumped.append(LumpedJob(
                         f"cause/{models}/{corner}/{name}/{arc.name}", folder, corner, conventions, setup.view,
-                        setup.subckt, arc, [Point(POINT, SLEW, LOAD)], text + "\n" + netlist,
-                        lambda slew, load: OUTPUT_SLEW_GUESS))
+                        setup.subckt, arc, [Point(POINT, SLEW, LOAD, benches.step_for(SLEW, conventions))],
+                        text + "\n" + netlist, lambda slew, load: (0.0, OUTPUT_SLEW_GUESS)))
                     plans.append((models, corner, conventions, setup, arc))
 
         # kit tables of the same arcs

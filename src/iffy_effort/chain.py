@@ -434,7 +434,7 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
         "FANOUTS": " ".join(dict.fromkeys(str(chain.fanout) for chain in chains)), "STAGES": chains[0].stages,
         "HEADER": header, "SOURCES": "\n".join(sources),
         "CHAINS": "\n".join(bodies[chain.prefix].rstrip("\n") for chain in chains),
-        "POINTS": "\n".join(blocks)})
+        "SAVES": benches.save_line("\n".join(blocks)), "POINTS": "\n".join(blocks)})
     return Deck(name=name, text=text, measures=measures, folder=folder)
 
 
@@ -485,6 +485,11 @@ class ChainJob:
     def wait(self, point: Point) -> float:
         # from the end of the input edge; each edge starts from its own operating point
         return point.window * max(benches.SETTLE_FLOOR, self.window)
+
+    def step(self, point: Point) -> float:
+        if point.step is None:
+            raise ChainError(f"{self.name}: point {point.id} has no step limit")
+        return point.step
 
 
 def stage_values(values: dict[str, dict[str, float]], point: Point, chain: ChainSpec,

@@ -178,8 +178,29 @@ def arc_domain(arc: ArcSpec, knots: list[float], cin: float, load_top: float) ->
     return {"knots": knots, "cin": cin, "fitted_h": fitted, "heldout_h": held, "load_top": load_top}
 
 
-def slew_estimate(steady_slew: float, cin: float):
-    return lambda slew, load: steady_slew * load / (8 * cin) + 0.3 * slew
+# Expected output of a lumped point, from the probe's fanout-8 chain of its
+# arc: delay and slew fall linearly with the load to a share of their
+# fanout-8 values, and the delay grows with the input slew. Against the
+# first full fit of the eight cells at tt and ss (4208 points) the delay
+# share keeps the window above the measured settling time, and the slew
+# share keeps the expected slew within 1.22 times the measured one, so the
+# step limit is never much coarser than STEPS_PER_EDGE asks.
+EXPECT_DELAY_SHARE = 0.7    # of the fanout-8 stage delay, left at no load
+EXPECT_DELAY_SLEW = 0.4     # delay per unit of input slew
+EXPECT_SLEW_SHARE = 0.05    # of the fanout-8 output slew, left at no load
+
+
+def expected_output(delay8: float, slew8: float, cin: float) -> benches.Expect:
+    if not (delay8 > 0 and slew8 > 0 and cin > 0):
+        raise FlowError(f"probe figures delay {delay8!r}, slew {slew8!r} and input capacitance {cin!r} "
+                        "must be positive")
+    top = fit.FIT_FANOUTS[-1] * cin
+
+    def expect(slew: float, load: float) -> tuple[float, float]:
+        share = load / top
+        return (delay8 * (EXPECT_DELAY_SHARE + (1 - EXPECT_DELAY_SHARE) * share) + EXPECT_DELAY_SLEW * slew,
+                slew8 * (EXPECT_SLEW_SHARE + (1 - EXPECT_SLEW_SHARE) * share))
+    return expect
 
 
 def domain_points(domain: dict) -> list[tuple[Point, str]]:
@@ -189,11 +210,18 @@ def domain_points(domain: dict) -> list[tuple[Point, str]]:
     return out
 
 
-def step_check_point(domain: dict, conventions: kit.Conventions) -> tuple[Point, Point]:
-    slew = domain["knots"][-1]
-    load = domain["fitted_h"][0] * domain["cin"]
-    step = benches.step_for(slew, conventions)
-    return Point("step_full", slew, load, step), Point("step_quarter", slew, load, step / 4)
+def step_check_point(points: list[Point], expect: benches.Expect) -> tuple[Point, Point]:
+    """The point whose step is coarsest against its input edge, and its quarter-step copy."""
+    # The fastest input into the largest load: its step follows a slow
+    # output edge while its input edge is short (design review R20).
+    if not points:
+        raise FlowError("no lumped point to check the step on")
+    worst = points[0]
+    for point in points[1:]:
+        if (point.slew, -point.load) < (worst.slew, -worst.load):
+            worst = point
+    step = benches.point_step(worst, expect)
+    return worst, Point(chain.STEP_CHECK, worst.slew, worst.load, step / 4)
 
 
 @dataclass
@@ -203,11 +231,12 @@ class LumpedPlan:
     arc: ArcSpec
     domain: dict
     points: list[tuple[Point, str]]
-    extra: list[Point]
+    check: tuple[Point, Point]      # a point of the arc and its quarter-step copy
 
 
 def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
-                cin: dict, steady: dict, build: Path) -> tuple[list, list[LumpedPlan], dict]:
+                cin: dict, steady: dict, arc_steady: dict, arc_delay: dict,
+                build: Path) -> tuple[list, list[LumpedPlan], dict]:
     jobs = []
     plans = []
     domains: dict[str, dict[str, dict]] = {}
@@ -215,18 +244,18 @@ def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cel
         knots = fit.slew_knots(steady[name])
         tops = output_tops(setup, cin[name])
         domains[name] = {}
-        for index, arc in enumerate(setup.arcs):
+        for arc in setup.arcs:
             domain = arc_domain(arc, knots, cin[name][arc.related], tops[arc.output])
             domains[name][arc.name] = domain
             points = domain_points(domain)
-            extra = list(step_check_point(domain, conventions)) if index == 0 else []
+            expect = expected_output(arc_delay[name][arc.name], arc_steady[name][arc.name], domain["cin"])
+            check = step_check_point([p for p, _ in points], expect)
             folder = build / "runs" / corner / name / arc.name
             netlist = benches.include(setup.copy.path, folder)
             jobs.append(benches.LumpedJob(
                 f"{name}/{arc.name}", folder, corner, conventions, setup.view, setup.subckt, arc,
-                [p for p, _ in points] + extra, header + "\n" + netlist,
-                slew_estimate(steady[name], domain["cin"])))
-            plans.append(LumpedPlan(name, setup, arc, domain, points, extra))
+                [p for p, _ in points] + [check[1]], header + "\n" + netlist, expect))
+            plans.append(LumpedPlan(name, setup, arc, domain, points, check))
     return jobs, plans, domains
 
 
@@ -245,18 +274,18 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
                     "stage": 0, "h": point.load / plan.domain["cin"], "t_in": point.slew, "delay": delay,
                     "slew": slew, "load": point.load, "role": role, "state": state,
                     "deck": result.keys[point.id]})
-        if plan.extra:
-            extra = plan.extra
-            where = str(result.decks[extra[0].id])
-            full = benches.lumped_values(result.values, extra[0], arc.sense, states, vout, conventions, where)
-            quarter = benches.lumped_values(result.values, extra[1], arc.sense, states, vout, conventions, where)
-            for edge in EDGES:
-                for column in (0, 1):
-                    a, b = full[edge][column], quarter[edge][column]
-                    if not step_agrees(a, b):
-                        raise FlowError(
-                            f"{where}: {QUANTITIES[column]} {edge} moved {abs(a - b) * 1e12:.3f} ps at a quarter "
-                            f"of the time step, more than a tenth of the bound")
+        point, quarter_point = plan.check
+        full = benches.lumped_values(result.values, point, arc.sense, states, vout, conventions,
+                                     str(result.decks[point.id]))
+        where = str(result.decks[quarter_point.id])
+        quarter = benches.lumped_values(result.values, quarter_point, arc.sense, states, vout, conventions, where)
+        for edge in EDGES:
+            for column in (0, 1):
+                a, b = full[edge][column], quarter[edge][column]
+                if not step_agrees(a, b):
+                    raise FlowError(
+                        f"{where}: {QUANTITIES[column]} {edge} of point {point.id} moved {abs(a - b) * 1e12:.3f} ps "
+                        f"at a quarter of the time step, more than a tenth of the bound")
 
 
 # ----------------------------------------------------------------------
@@ -704,7 +733,8 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
         cin, steady, t_ref, arc_steady, arc_delay = probe(corner, conventions, setups, header, build, jobs)
 
         # lumped and chain decks share one pool of runs
-        lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, build)
+        lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, arc_steady, arc_delay,
+                                             build)
         for name, arcs in domains.items():
             for arc_name, domain in arcs.items():
                 domain["arc_steady_slew"] = arc_steady[name][arc_name]

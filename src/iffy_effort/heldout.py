@@ -59,15 +59,15 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
                   for edge in EDGES for quantity in QUANTITIES}
         cin = arc["cin"]
 
-        def estimate(slew: float, load: float, models=models, cin=cin) -> float:
-            return max(models[(edge, "slew")](slew, load / cin) for edge in EDGES)
+        def expect(slew: float, load: float, models=models, cin=cin) -> tuple[float, float]:
+            return tuple(max(models[(edge, quantity)](slew, load / cin) for edge in EDGES) for quantity in QUANTITIES)
 
         # A netlist under test that is slower than the fitted one runs its
         # points again with longer windows (benches.run_settled).
         points = arc_points(arc)
         lumped_jobs.append(benches.LumpedJob(
             f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
-            points, text, estimate))
+            points, text, expect))
         plans.append((arc, spec, models, points))
 
     # chains of every fanout, for the held-out points of the chain context

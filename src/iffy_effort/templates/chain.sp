@@ -1,6 +1,8 @@
 * iffy-effort chain bench: @CELL@ @RELATED@ to @OUTPUT@ at @CORNER@, fanouts @FANOUTS@, @STAGES@ stages
 *@section deck
 @HEADER@
+* sparse solver: the same measures in less time on chain decks of large fanout
+.option klu
 
 * chain inputs: one edge of the driver waveform per transient, set per point and edge
 @SOURCES@
@@ -9,6 +11,7 @@
 @CHAINS@
 
 .control
+@SAVES@
 @POINTS@
 echo "iffy done"
 quit

@@ -12,6 +12,7 @@ vrel rel 0 pwl(@SOURCE@)
 @DUTS@
 
 .control
+@SAVES@
 @POINTS@
 echo "iffy done"
 quit
