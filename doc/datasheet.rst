@@ -59,7 +59,9 @@ no path through the transparent latch (error 1931)            the latch chains a
 pg pins and side pins tied by sta                             every tie checked against voltage_map and the side state
 ============================================================  =================================================================================
 
-Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 1)/9 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps.
+Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 8)/16 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps. Chain decks use ngspice's KLU solver, which gives the same measures in less time on the larger chains.
+
+The window and step of each lumped point follow its expected output. The probe's fanout-8 chain of the arc gives a stage delay d8 and an output slew s8 at the load 8 Cin. At an input slew t and a load C the expected delay is d8 (0.7 + 0.3 C / 8 Cin) + 0.4 t and the expected output slew is s8 (0.05 + 0.95 C / 8 Cin). The window after the input edge is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing (1.87 t), and never below 0.1 ns. The step limit is the expected output slew over 60, never below 0.25 ps. The corners of the driver waveform are breakpoints, which ngspice steps on whatever the limit, so a fast input edge is resolved by its own corners. The constants were chosen on the settling times and measures of the first full fit of the eight cells (reports/bench.md), and every deck keeps only the node voltages that its measures read.
 
 Both benches apply the rules below to every point.
 
@@ -68,7 +70,7 @@ rule              action
 ================  ============================================================================================================================================
 settling          every output within 2 % of its rail before the next edge, else the point runs again with its window doubled, at most three times
 step halving      a point whose transient ngspice stops ("Timestep too small") runs again at half its step, at most twice, then fails with ngspice's own words
-lumped time step  the top knot of the first arc of each cell, at its smallest fitted load, runs again at a quarter of the step
+lumped time step  on every arc, the fastest input into the largest load runs again at a quarter of its step
 chain time step   the first and last fanout decks of every arc run their smallest slew again at a quarter of the step
 ================  ============================================================================================================================================
 

@@ -398,12 +398,28 @@ def check_run(moved: float):
                              {"p0": Path("deck.sp"), "step_quarter": Path("deck.sp")})
     plan = flow.LumpedPlan(INV_1, SimpleNamespace(view=view), arc, {"cin": 2e-15}, [(point, "fit")], (point, quarter))
     rows = {INV_1: []}
-    flow.lumped_rows("tt", kit.read_conventions("tt"), [plan], [run], rows)
-    return rows
+    checks = []
+    flow.lumped_rows("tt", kit.read_conventions("tt"), [plan], [run], rows, checks)
+    return rows, checks
 
 
 def test_lumped_step_check_passes_just_inside():
-    assert len(check_run(0.99)[INV_1]) == 2
+    rows, checks = check_run(0.99)
+    assert len(rows[INV_1]) == 2
+    assert len(checks) == 4
+    worst = max(checks, key=lambda row: row["share"])
+    assert (worst["edge"], worst["quantity"], worst["point"]) == ("fall", "delay", "p0")
+    assert worst["share"] == approx(0.99 * fit.bound(100 * PS) / fit.bound(worst["quarter"]))
+
+
+def test_step_checks_are_written_and_an_empty_list_fails(tmp_path):
+    row = flow.check_row(INV_1, "A-Y", "lumped", Point("p0", 10 * PS, 16e-15), 0, "fall", "delay",
+                         100 * PS, 100.2 * PS)
+    assert row["share"] == approx(0.2 * PS / (flow.STEP_CHECK_SHARE * fit.bound(100.2 * PS)))
+    flow.write_checks(tmp_path / "step_check.csv", [row])
+    assert (tmp_path / "step_check.csv").read_text().splitlines()[0] == ",".join(flow.CHECK_COLUMNS)
+    with pytest.raises(FlowError, match="no step check"):
+        flow.write_checks(tmp_path / "none.csv", [])
 
 
 def test_lumped_step_check_fails_just_past():

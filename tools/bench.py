@@ -219,6 +219,10 @@ def read_heldout(build: Path, corner: str) -> list[dict]:
         return list(csv.DictReader(handle))
 
 
+def same(before: str, after: str, share: float = 1e-3) -> bool:
+    return abs(float(after) - float(before)) <= share * abs(float(before))
+
+
 def heldout_change(before: Path, after: Path) -> tuple[float, str]:
     """Largest change of a held-out measured figure as a share of its bound, and where."""
     worst, where = -1.0, ""
@@ -228,8 +232,8 @@ def heldout_change(before: Path, after: Path) -> tuple[float, str]:
         if len(old) != len(new):
             raise BenchError(f"held-out rows at {corner}: {len(old)} before, {len(new)} after")
         for number, (a, b) in enumerate(zip(old, new), start=2):
-            if any(a[k] != b[k] for k in keys) or abs(float(a["t_in"]) - float(b["t_in"])) > 1e-15 \
-                    or abs(float(a["load"]) - float(b["load"])) > 1e-19:
+            # later chain stages run at the chain's own measured slew, which moves with the run
+            if any(a[k] != b[k] for k in keys) or not same(a["t_in"], b["t_in"]) or not same(a["load"], b["load"]):
                 raise BenchError(f"held-out row {number} at {corner} is not the same point before and after")
             share = abs(float(b["measured"]) - float(a["measured"])) / bound(float(a["measured"]))
             if share > worst:
@@ -252,7 +256,7 @@ def library_tables(path: Path) -> dict[tuple, list[float]]:
                 related = str(timing["related_pin"]).strip('"')
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     for table in timing.get_groups(kind):
-                        axes = tuple(tuple(float(v) for v in str(table[name]).strip('"').replace('"', "").split(","))
+                        axes = tuple(tuple(float(v) for v in table.get_array(name).flatten())
                                      for name in ("index_1", "index_2") if table[name] is not None)
                         values = [float(v) for row in table.get_array("values") for v in row]
                         tables[str(cell.args[0]), str(pin.args[0]), related, kind, axes] = values

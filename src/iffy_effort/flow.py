@@ -260,7 +260,7 @@ def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cel
 
 
 def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPlan], results: list,
-                rows: dict[str, list[dict]]) -> None:
+                rows: dict[str, list[dict]], checks: list[dict] | None = None) -> None:
     for plan, result in zip(plans, results):
         arc = plan.arc
         vout = benches.swing(plan.setup.view, conventions, arc.output)
@@ -286,6 +286,8 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
                     raise FlowError(
                         f"{where}: {QUANTITIES[column]} {edge} of point {point.id} moved {abs(a - b) * 1e12:.3f} ps "
                         f"at a quarter of the time step, more than a tenth of the bound")
+                if checks is not None:
+                    checks.append(check_row(plan.name, arc.name, "lumped", point, 0, edge, QUANTITIES[column], a, b))
 
 
 # ----------------------------------------------------------------------
@@ -381,7 +383,7 @@ def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cell
 
 
 def chain_rows(corner: str, plans: list[ChainPlan], results: list, cin: dict,
-               rows: dict[str, list[dict]], dcalc: dict[str, list[dict]]) -> None:
+               rows: dict[str, list[dict]], dcalc: dict[str, list[dict]], checks: list[dict] | None = None) -> None:
     for plan, result in zip(plans, results):
         arc = plan.arc
         for row in chain.measured_stages(plan.chains, result):
@@ -393,7 +395,7 @@ def chain_rows(corner: str, plans: list[ChainPlan], results: list, cin: dict,
         for row in chain.dcalc_rows(plan.chains):
             dcalc.setdefault(plan.name, []).append({"cell": plan.name, "arc": arc.name, "corner": corner, **row})
         if plan.chains.step_check:
-            chain_step_check(plan, result)
+            chain_step_check(plan, result, checks)
 
 
 def split_runs(arcs: list[chain.ArcChains], runs: list) -> list[list]:
@@ -410,7 +412,7 @@ def split_runs(arcs: list[chain.ArcChains], runs: list) -> list[list]:
     return out
 
 
-def chain_step_check(plan: ChainPlan, result) -> None:
+def chain_step_check(plan: ChainPlan, result, checks: list[dict] | None = None) -> None:
     rows = chain.measured_stages(plan.chains, result, check=True)
     full = {(r["fanout"], r["stage"], r["source"]): r for r in rows if r["point"] != chain.STEP_CHECK}
     for row in rows:
@@ -423,10 +425,22 @@ def chain_step_check(plan: ChainPlan, result) -> None:
                     f"{row['where']}: chain f{row['fanout']} stage {row['stage']} {quantity} moved "
                     f"{abs(other[quantity] - row[quantity]) * 1e12:.3f} ps at a quarter of the time step, "
                     f"more than a tenth of the bound")
+            if checks is not None:
+                point = Point(other["point"], other["imposed"], 0.0)
+                checks.append(check_row(plan.name, plan.arc.name, f"chain f{row['fanout']}", point, row["stage"],
+                                        row["edge"], quantity, other[quantity], row[quantity]))
 
 
 def step_agrees(full: float, quarter: float) -> bool:
     return abs(full - quarter) <= STEP_CHECK_SHARE * fit.bound(quarter)
+
+
+def check_row(cell: str, arc: str, kind: str, point: Point, stage: int, edge: str, quantity: str,
+              full: float, quarter: float) -> dict:
+    """One quarter-step comparison, its change as a share of what the check allows."""
+    return {"cell": cell, "arc": arc, "kind": kind, "point": point.id, "t_in": point.slew, "load": point.load,
+            "stage": stage, "edge": edge, "quantity": quantity, "full": full, "quarter": quarter,
+            "share": abs(full - quarter) / (STEP_CHECK_SHARE * fit.bound(quarter))}
 
 
 # ----------------------------------------------------------------------
@@ -642,6 +656,21 @@ def write_outputs(build: Path, corner: str, rows: dict, result: dict, heldout_ro
     (folder / "summary.txt").write_text(summary(result))
 
 
+CHECK_COLUMNS = ["cell", "arc", "kind", "point", "t_in", "load", "stage", "edge", "quantity", "full", "quarter",
+                 "share"]
+
+
+def write_checks(path: Path, checks: list[dict]) -> None:
+    """Every quarter-step comparison of the corner, share 1 being what the check allows."""
+    if not checks:
+        raise FlowError(f"no step check was run for {path}")
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CHECK_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for row in checks:
+            writer.writerow({k: repr(v) if isinstance(v, float) else v for k, v in row.items()})
+
+
 def summary(result: dict) -> str:
     ps = 1e12
     lines = [f"corner {result['corner']}: tau = {result['tau'] * ps:.2f} ps"
@@ -744,12 +773,14 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
         results = benches.run_settled(lumped + chain_decks, build / "cache", jobs)
         rows: dict[str, list[dict]] = {name: [] for name in setups}
         dcalc: dict[str, list[dict]] = {}
-        lumped_rows(corner, conventions, plans, results[:len(lumped)], rows)
+        checks: list[dict] = []
+        lumped_rows(corner, conventions, plans, results[:len(lumped)], rows, checks)
         chain_rows(corner, chains, split_runs([plan.chains for plan in chains], results[len(lumped):]), cin,
-                   rows, dcalc)
+                   rows, dcalc, checks)
 
         result, heldout_rows = fit_corner(corner, setups, rows, domains, cin, steady, t_ref)
         add_committed(result, list(committed), build, kit_name)
         write_outputs(build, corner, rows, result, heldout_rows, dcalc)
+        write_checks(build / "fit" / corner / "step_check.csv", checks)
         out[corner] = result
     return out

@@ -2,11 +2,11 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. At ss and ff every cell has a fit (in CI inv_1 and lpflow_clkinvkapwr_2 afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q arc and left out of the library. At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
-The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, corners tt, ss and ff) and writes `build/lib/CORNER/iffy_effort_CORNER.lib` for each: at tt it characterises the cells of `tests/cases/ci_sample.txt` afresh and writes those of `tests/cases/committed.txt` from their committed fits, and at ss and ff it characterises the cells of `tests/cases/ci_corners.txt` afresh (inv_1, which sets each corner's tau, and lpflow_clkinvkapwr_2) and writes those of `tests/cases/committed_corners.txt` from their committed fits, because the whole sample at three corners does not fit the CI budget (`project:ci:three-corners` on `signoff/pending`). The second passes the tests.
+The two commands below set up a fresh machine from a clone. The first runs the main job on the default inputs (the kit under `$PDK_ROOT`, corners tt, ss and ff) and writes `build/lib/CORNER/iffy_effort_CORNER.lib` for each: at every corner it characterises the cells of `tests/cases/ci_sample.txt` afresh and writes those of `tests/cases/committed.txt` from their committed fits. The second passes the tests.
 
     make main
     make test
@@ -31,13 +31,13 @@ The Python dependencies (numpy, scipy, pandas, lmfit, liberty-parser, matplotlib
 
 The session below runs the flow on the default inputs.
 
-    iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt
-    iffy-effort fit --cells tests/cases/ci_corners.txt --committed tests/cases/committed_corners.txt --corners ss,ff
+    iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff
     iffy-effort emit-lib --corner tt -o build/      # and likewise for ss and ff
 
-The brief's session characterises every cell afresh at every corner:
+The full characterisation of every cell afresh at every corner is a benchmark with its own report. `make bench` runs it from an empty cache in `build/bench`, runs the same decks again with ngspice alone, and writes `reports/bench.md` (wall time, CPU, transients run and retried per corner and deck kind, ngspice CPU per deck kind):
 
     iffy-effort fit --cells tests/cases/lpflow.txt --corners tt,ss,ff
+    make bench
 
 The corner study reads the fits of every corner:
 
@@ -46,7 +46,7 @@ The corner study reads the fits of every corner:
 
 | command | reads | writes |
 |---|---|---|
-| `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt}` for each corner |
+| `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt,step_check.csv}` for each corner (`step_check.csv`: every quarter-step rerun against its point, as a share of the tenth of the bound that it may move) |
 | `coefficients --cells FILE --corners tt,ss,ff` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/CORNER/CELL.json` |
 | `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured these very tables (the report's hash of the library it replaces, and the same text below the comment) and "not measured yet" otherwise |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
@@ -59,7 +59,7 @@ The corner study reads the fits of every corner:
 
 `fit` also writes `build/measure/CORNER/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
 
-The cells of `tests/cases/committed.txt` (at tt) and of `tests/cases/committed_corners.txt` (at ss and ff) are written from their committed fits, which one command regenerates after any change to the benches, the fit or the netlists:
+The cells of `tests/cases/committed.txt` are written from their committed fits at every corner, which one command regenerates after any change to the benches, the fit or the netlists:
 
     make coefficients
 
@@ -82,4 +82,4 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 | `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, and `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, and `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window |
