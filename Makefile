@@ -36,4 +36,4 @@ coefficients: install
 # full fit of the eight cells from an empty cache, then the same decks bare: a benchmark, not a test
 bench: install
 	$(PYTHON) tools/bench.py run --jobs $(BENCH_JOBS) --build build/bench --record build/bench.json
-	$(PYTHON) tools/bench.py report build/bench.json -o reports/bench.md
+	$(PYTHON) tools/bench.py report reports/bench/*.json build/bench.json --checks build/bench -o reports/bench.md

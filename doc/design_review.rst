@@ -83,7 +83,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R14
      - If emit-lib refuses ss and no configuration names an ss library, the ss kit median is never measured again, and ``emit-lib --corner ss`` fails on every run.
      - serious
-     - Fixed. ``make main`` fits every corner (the CI sample afresh at tt, inv_1 and lpflow_clkinvkapwr_2 afresh and the other cells from committed fits at ss and ff) and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
+     - Fixed. ``make main`` fits every corner (the CI sample afresh and the other cells from committed fits) and emit-lib writes the library of every corner; its header and terminal line say whether the corner is signed (``signoff/iffy_effort.toml`` names its library) or left out, with the reason from the corner's row on ``signoff/pending``. ``signoff/iffy_effort_corners.toml`` names every written corner, and CI runs it with ``--only reference`` (``make medians``). ``iffy-effort medians`` then fails on a missing report, check, item or figure, on a corner that misses and is signed, on a missed corner without a ``project:corner:CORNER`` row that quotes this run's median to two decimals, and on a corner that holds and is neither signed nor listed. The run on the tree of the commit that adds this text gave 6.86 % at tt, 10.35 % at ss and 14.53 % at ff.
      - ``tests/test_medians.py`` (the bound at 10.0, 10.0001 and 9.9999 %, a row with another median in both corners, a signed miss, an unlisted hold, missing and garbled report, check, item and figure, a crashed check), ``tests/test_flow.py`` (corner status with its reason). ``make medians`` in ``.ci/run``. ``project:corner:ss`` and ``project:corner:ff`` on ``signoff/pending``.
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
@@ -95,6 +95,11 @@ Each finding of the design review is listed below with its failing case, its sev
      - serious
      - Fixed. ``iffy-effort cause`` runs one point of every arc and edge of the seven cells at tt, ss and ff with the combined and the legacy models on the extracted netlists, and interpolates the kit's table at the same point. The legacy models are named only where the kit's ratio lies within 5 % of the legacy ratio and more than 5 % from the combined one. They are named for 18 of 20 arc edges at ss and 16 of 20 at ff, and not for inv_1 rise at ss, where neither model set comes within 5 %.
      - ``tests/test_cause.py`` (rule at its limits and in both orders, bilinear interpolation off the grid and in the last interval, missing inputs). ``reports/kit_corners.md``.
+   * - R20
+     - A step limit set by the faster of the input edge and the output transition is never coarser than the input-edge rule, so the 127 s ss lumped deck of lpflow_isobufsrc_4 A to X could not get cheaper under it, and the 29 s of the probe came from a window-tied limit that moved a slew by 1.3 %. Fast inputs into large loads still need a fine step. The 36 min CI run left out the costliest decks at ss and ff, and the budget counted 88 and 104 lumped points an arc at tt and ss.
+     - serious
+     - Fixed. The step limit of a lumped transient is its expected output slew over 60, never below 0.25 ps, and the corners of the driver waveform are breakpoints that ngspice steps on. Every arc runs its fastest input into its largest load again at a quarter of the step, and the fit fails where a delay or slew moves by more than a tenth of the bound. In the full fit at commit 139b024 the largest such move was 0.48 of that tenth (ff, lpflow_isobufsrc_4 A to X, 5 ps input, fall slew). The ss lumped deck of lpflow_isobufsrc_4 A to X took 64.4 s of ngspice CPU against 123.5 s and two retry decks of 9.8 s before (bare runs of ``reports/bench.md``). No saving was counted until CI was timed with the whole sample fitted at three corners (``reports/ci_time.md``). The full fit counts 132 to 240 lumped points an arc at tt and ff and 156 to 272 at ss, each with both input edges.
+     - ``tests/test_flow.py`` (the check point in both orders of the points, the lumped step check just inside and just past its tenth, the check rows as written), ``tests/test_benches.py`` (the step limit just either side of its floor, a garbled slew). ``reports/bench.md`` sections 3 and 4, ``reports/ci_time.md``.
 
 2. Cases of the second review
 -----------------------------
@@ -132,9 +137,9 @@ The cases below were raised against the plan by reading it. Each was checked wit
      - ``tests/test_coefficients.py``. Rows ``heldout_CELL`` and ``chain_model_CELL`` of the committed cells in ``signoff/iffy_effort.toml``.
    * - S5
      - The planned chain decks alone exceed the CI time limit at ss.
-     - still open, listed
-     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt, and inv_1 and lpflow_clkinvkapwr_2 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone, two stages long (G6, G7). A fit of the whole sample at tt, ss and ff on the tree of commit 3754c3c took 7040 s of CPU (31 min 22 s with six runs at once on this machine, beside other jobs), 1895, 3070 and 2179 s of ngspice runs at tt, ss and ff, of which lpflow_isobufsrc_4 took 1289, 2127 and 1451 s and lpflow_clkinvkapwr_8 460, 727 and 549 s: the two cells at ss and ff alone are 4854 s, 81 minutes of one core or about 40 on two, which is why they stay committed there.
-     - ``project:ci:three-corners`` on ``signoff/pending``. ``reports/ci_time.md``.
+     - fixed in part, listed
+     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt, and inv_1 and lpflow_clkinvkapwr_2 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone, two stages long (G6, G7). A fit of the whole sample at tt, ss and ff on the tree of commit 3754c3c took 7040 s of CPU (31 min 22 s with six runs at once on this machine, beside other jobs), 1895, 3070 and 2179 s of ngspice runs at tt, ss and ff, of which lpflow_isobufsrc_4 took 1289, 2127 and 1451 s and lpflow_clkinvkapwr_8 460, 727 and 549 s: the two cells at ss and ff alone are 4854 s, 81 minutes of one core or about 40 on two, which is why they stayed committed there. Since the window and step repair (T6) CI fits the whole sample afresh at tt, ss and ff, and the 45 minute budget stands open.
+     - ``project:ci:budget`` on ``signoff/pending``. ``reports/ci_time.md``.
 
 3. Review of the first release
 ------------------------------
@@ -325,7 +330,7 @@ The cases below were found while the fit was brought to three corners in CI. Eac
 7. Review of the third release
 ------------------------------
 
-The cases below were found by reading or running the third release on a clean clone of commit 40e020f. Each was fixed at its cause with a test that fails without the fix, and no bound was eased.
+The cases below were found by reading or running the third release on a clean clone of commit 40e020f. T1 to T5 were fixed at their cause with a test that fails without the fix. T6, the simulation cost, is fixed for the retries and the CI sample, and its cost goals that were not met stand on ``signoff/pending`` with their measured figures. No bound was eased.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +360,7 @@ The cases below were found by reading or running the third release on a clean cl
      - ``heldout`` printed ``worst = {worst:.4f}`` and ``wholechain`` its percentages to four decimals, and signoff judges the printed figure, so a held-out worst of 1.00004 printed as 1.0000 and passed ``max = 1``.
      - Every figure that signoff reads is printed by one function at full precision (the shortest text that reads back as the same double), and a figure that is not finite is an error.
      - ``tests/test_measure.py::test_figure_keeps_the_side_of_its_bound`` (1.00004, 0.99996 and 10.00004), ``test_figure_that_is_not_a_number_fails``. ``tests/test_cli.py::test_heldout_figure_just_past_the_bound_prints_past_it``. ``tests/test_wholechain.py::test_figure_lines_of_two_arcs`` (10.000004 % against 10 %).
+   * - T6
+     - The windows of the lumped points followed the cell's steady slew alone, and their step limit the input edge alone. In the full fit at commit d6bec7c the retry decks held 1062, 2058 and 516 transients against 4064, 4416 and 4064 in the first decks at tt, ss and ff (26, 47 and 13 %), the fit took 5064 s of CPU, and CI fitted the sample afresh at tt only (``project:ci:three-corners``).
+     - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: the same chain deck of lpflow_isobufsrc_4 A to X at ss with its step doubled moved an output slew by 0.17 of the bound, past the tenth that the chain step check allows. The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget (``project:ci:budget``, ``reports/ci_time.md``).
+     - ``tests/test_benches.py::test_probe_window_settles_or_retries_once`` (inv_1 at 40 ps into 9.69 fF settles at its first window with the probe's figures and needs exactly one retry with 0.4 of them), ``test_settle_wait_by_hand``, ``test_settle_wait_floor_just_past``, ``test_settle_wait_refuses_a_garbled_expectation``, ``test_output_step_floor_just_past``, ``test_save_line_keeps_the_measured_nodes_once``. ``tests/test_flow.py::test_expected_output_by_hand``, ``test_step_check_point_is_the_fastest_input_into_the_largest_load``, ``test_lumped_step_check_passes_just_inside``, ``test_lumped_step_check_fails_just_past``. ``tests/test_bench_tool.py``. ``make bench`` (``reports/bench.md``), ``tools/settle_times.py``.

@@ -108,3 +108,27 @@ def test_stretched_deck_adds_a_band_entry_after_each_slew():
 def test_stretched_deck_without_a_driver_edge_fails():
     with pytest.raises(settle_times.SettleError, match="before any driver edge"):
         settle_times.stretched("tran 1e-12 3e-10 0 1e-12\n", 1.8)
+
+
+def test_settle_time_lies_between_the_windows_that_fail_and_pass(tmp_path):
+    # tests/test_benches.py runs inv_1 at tt, 40 ps into 9.69 fF, with windows
+    # of 170 ps (short once) and 340 ps (settled); the band entry measured by
+    # the stretched deck must fall between them
+    from iffy_effort import benches, flow, kit
+    from iffy_effort.benches import Point
+    conventions = kit.read_conventions("tt")
+    view = kit.read_cells("tt", ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"]
+    subckt = kit.subckt("sky130_fd_sc_hd__inv_1")
+    (tmp_path / "cells.spice").write_text(subckt.text)
+    header = (benches.header_own(kit.CORNERS["tt"][1], kit.model_lib_path(), conventions.temperature)
+              + "\n" + benches.include(tmp_path / "cells.spice", tmp_path / "run"))
+    arc = benches.ArcSpec("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate", [{}])
+    expect = flow.expected_output(0.4 * 2.29367e-10, 0.4 * 2.42618e-10, 2.42144e-15)
+    point = Point("p0", 40e-12, 9.69e-15)
+    deck = benches.lumped_deck("settle", tmp_path / "run", "tt", conventions, view, subckt, arc, [point], header,
+                               expect)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "deck.sp").write_text(deck.text)
+    short = benches.settle_wait(point, conventions, expect)
+    measured = settle_times.settle_times(tmp_path / "run" / "deck.sp", tmp_path / "stretched", 1.8)["p0"]
+    assert short < measured < 2 * short

@@ -148,7 +148,7 @@ def main(argv: list[str] | None = None) -> int:
             f = corner_figures(args.build, corner, args.jobs)
             print(f"| {corner} | {f['points']} | {f['retries']} | {f['worst_window']:.2f} | {f['worst_tail']:.2f} | "
                   f"{f['least_slew']:.2f} |")
-    except (SettleError, OSError, benches.BenchError, flow.FlowError) as error:
+    except (SettleError, OSError, benches.BenchError, flow.FlowError, kit.KitError, measure.MeasureError) as error:
         print(f"settle_times: {error}", file=sys.stderr)
         return 1
     return 0
