@@ -29,11 +29,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from iffy_effort import fit, flow  # noqa: E402
+
 CELLS = ROOT / "tests" / "cases" / "lpflow.txt"
 CORNERS = ("tt", "ss", "ff")
 KINDS = ("probe", "lumped", "chain")
-BOUND_SHARE = 0.05
-BOUND_FLOOR = 2e-12
 
 _TRAN = re.compile(r"^\s*tran\s", re.MULTILINE)
 _RETRY = re.compile(r"\.retry(\d+)$")
@@ -127,8 +129,6 @@ def bare_runs(decks: list[dict], jobs: int) -> float:
 
 def lumped_points(build: Path) -> dict[str, dict[str, int]]:
     """Fitted and held-out lumped points of every arc, per corner, by the fit's own rule."""
-    sys.path.insert(0, str(ROOT / "src"))
-    from iffy_effort import flow
     out = {}
     for corner in CORNERS:
         path = build / "fit" / corner / "model.json"
@@ -278,10 +278,6 @@ def checks(build: Path) -> str:
 # Change of held-out figures and tt tables between two builds
 # ----------------------------------------------------------------------
 
-def bound(value: float) -> float:
-    return max(BOUND_SHARE * abs(value), BOUND_FLOOR)
-
-
 def read_heldout(build: Path, corner: str) -> list[dict]:
     path = build / "fit" / corner / "heldout.csv"
     if not path.is_file():
@@ -306,7 +302,7 @@ def heldout_change(before: Path, after: Path) -> tuple[float, str]:
             # later chain stages run at the chain's own measured slew, which moves with the run
             if any(a[k] != b[k] for k in keys) or not same(a["t_in"], b["t_in"]) or not same(a["load"], b["load"]):
                 raise BenchError(f"held-out row {number} at {corner} is not the same point before and after")
-            share = abs(float(b["measured"]) - float(a["measured"])) / bound(float(a["measured"]))
+            share = abs(float(b["measured"]) - float(a["measured"])) / fit.bound(float(a["measured"]))
             if share > worst:
                 worst = share
                 where = (f"{corner} {a['cell']} {a['arc']} {a['edge']} {a['quantity']} {a['context']} "
@@ -347,7 +343,7 @@ def table_change(before: Path, after: Path) -> tuple[float, str, int]:
             continue
         for index, (a, b) in enumerate(zip(values, new[key])):
             # written in ns
-            share = abs(b - a) * 1e-9 / bound(a * 1e-9)
+            share = abs(b - a) * 1e-9 / fit.bound(a * 1e-9)
             if share > worst:
                 worst, where = share, f"{key[0]} {key[2]} to {key[1]} {key[3]} entry {index}: {a} to {b} ns"
     return worst, where, moved
