@@ -7,7 +7,7 @@ COMMITTED ?= tests/cases/committed.txt
 CORNERS   ?= tt,ss,ff
 BENCH_JOBS ?= 5
 
-.PHONY: install main test signoff medians coefficients bench
+.PHONY: install main test signoff medians histograms coefficients bench
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -29,6 +29,10 @@ medians:
 	signoff run signoff/iffy_effort_corners.toml --only reference; status=$$?; \
 	    if [ $$status -gt 1 ]; then echo "signoff stopped with status $$status"; exit 1; fi
 	$(PYTHON) -m iffy_effort medians --corners $(CORNERS)
+
+# error histograms of every corner, after make medians and the sign-off's held-out and whole-chain rows
+histograms:
+	$(PYTHON) -m iffy_effort histograms --corners $(CORNERS)
 
 coefficients: install
 	$(PYTHON) -m iffy_effort coefficients --cells $(COMMITTED) --corners $(CORNERS)

@@ -262,7 +262,10 @@ planted faults                           ``[[fault]]`` rows, listed in the fault
 Yosys mapping                            ``tests/test_yosys_mapping.py``, a small design mapped with abc onto the written library and proved equal to its source
 committed fits                           kit cell, corner, arcs and netlist hash checked on every read, ``tests/test_coefficients.py``
 unit tests and hand calculations         ``make test``
+error histograms                         ``make histograms`` after the sign-off: held-out, whole-chain and kit errors of every corner, each checked against the figure it comes from
 =======================================  =================================================================================================================================================================
+
+The error histograms (``iffy-effort histograms``, pictures and CSVs in ``build/plots/``) draw the signed held-out error of both load contexts as a share of the bound, the whole-chain error of the chain model and of sta in %, and the signed error of every delay and slew entry of each written library against the kit's table, per corner and table kind. The held-out errors come from the fit's own rows, and the largest of each cell must equal the held-out worst of its fit. The whole-chain errors come from the point lines of the sign-off's whole-chain benches, whose worst must equal the figure that signoff judged. The kit errors come from signoff's entry tables of the corners run, whose median must match signoff's kit median within 0.01 percentage points. ``reports/kit_errors.md`` gives the median absolute and signed error per cell and table kind of one CI run. It is a figure for the designer and gates nothing.
 
 The five planted faults are listed below.
 

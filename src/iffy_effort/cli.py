@@ -10,12 +10,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, cause, chain, coefficients, compare, emit, extract, fit, flow, heldout, kit, liberty, logic,
-               measure, medians, spice, wholechain)
+from . import (benches, cause, chain, coefficients, compare, emit, extract, fit, flow, heldout, histograms, kit,
+               liberty, logic, measure, medians, spice, wholechain)
 
 ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
           compare.CompareError, emit.EmitError,
-          extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, kit.KitError,
+          extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, histograms.HistogramError,
+          kit.KitError,
           liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError, spice.SpiceError,
           wholechain.WholeChainError)
 NOT_BUILT: tuple[str, ...] = ()
@@ -74,6 +75,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--report", type=Path, default=emit.CORNERS_REPORT,
                          help=f"report.json of signoff's corners run (default {emit.CORNERS_REPORT})")
 
+    command = commands.add_parser("histograms", help="error histograms of held-out points, whole chains and kit tables")
+    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners")
+    command.add_argument("-o", "--out", type=Path, default=Path("build/plots"), help="folder of the pictures and CSVs")
+    command.add_argument("--report", type=Path, default=None,
+                         help="also write the per-cell kit errors here (reports/kit_errors.md)")
+    command.add_argument("--corners-report", type=Path, default=emit.CORNERS_REPORT,
+                         help=f"report.json of signoff's corners run (default {emit.CORNERS_REPORT})")
+
     command = commands.add_parser("compare", help="corner ratios of tau·g and tau·p against their library medians")
     command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners, tt among them")
 
@@ -123,6 +132,17 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "medians":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]
             print(medians.table(medians.judge(corners, args.report, build=args.build)), end="")
+            return 0
+        if args.command == "histograms":
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            text, written = histograms.run(corners, args.build, args.out, report=args.corners_report)
+            print(text, end="")
+            if args.report is not None:
+                args.report.parent.mkdir(parents=True, exist_ok=True)
+                args.report.write_text(text)
+                written.append(args.report)
+            for path in written:
+                print(f"wrote {path}")
             return 0
         if args.command == "compare":
             corners = [c.strip() for c in args.corners.split(",") if c.strip()]

@@ -11,7 +11,7 @@ The two commands below set up a fresh machine from a clone. The first runs the m
     make main
     make test
 
-Both install the package and its Python dependencies with pip first. `.ci/run` runs them in this order, prints `signoff/pending`, measures the kit median of every written corner (`make medians`) and then runs the sign-off.
+Both install the package and its Python dependencies with pip first. `.ci/run` runs them in this order, prints `signoff/pending`, measures the kit median of every written corner (`make medians`), runs the sign-off and then draws the error histograms of every corner (`make histograms`).
 
 The tools below must be on the machine. None of them is installed by pip.
 
@@ -44,6 +44,10 @@ The corner study reads the fits of every corner:
     iffy-effort compare --corners tt,ss,ff
     iffy-effort findings
 
+The error histograms of every corner read the fit, the whole-chain logs of the sign-off and the entry tables of the corners run, so they are drawn after both (`make histograms`). `reports/kit_errors.md` holds the per-cell errors against the kit's tables of one CI run:
+
+    iffy-effort histograms --corners tt,ss,ff --report reports/kit_errors.md
+
 | command | reads | writes |
 |---|---|---|
 | `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt,step_check.csv}` for each corner (`step_check.csv`: every quarter-step rerun against its point, as a share of the tenth of the bound that it may move) |
@@ -55,6 +59,7 @@ The corner study reads the fits of every corner:
 | `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
 | `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where it measured another library than the one in `build/lib` now (its input hash), where a row quotes another median than the run's, where a corner that holds still has a row quoting a median (sign it and remove the row), where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
 | `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite |
+| `histograms [--corners tt,ss,ff] [-o build/plots] [--report reports/kit_errors.md]` | `build/fit/CORNER/{heldout.csv,model.json}`, the whole-chain logs of the sign-off (`build/signoff/iffy_effort/spec/chain_*/CORNER/command.log`), signoff's entry tables of the corners run (`build/signoff/iffy_effort_corners/models/reference.CORNER.csv`) and its report | `build/plots/{heldout,whole_chain,kit_errors}.{png,csv}` (signed held-out error of both contexts as a share of max(5 %, 2 ps), whole-chain error of the chain model and of sta in %, and the signed error of every delay and slew entry of each written library against the kit's table, one panel per corner and table kind; each CSV gives the bins and counts) and `build/plots/kit_errors.md`, the median absolute and signed error per cell and table kind, which it prints. It fails, naming the file and line, on a missing input, an unparsed or non-finite line, a held-out row whose ratio does not follow from its values or whose largest figure per cell is not the fit's held-out worst, a whole-chain figure that is not the worst of its points, and a library median that differs from the report's by more than 0.01 percentage points |
 | `findings` | `build/compare/sensitivity.csv` | `build/findings.json`: every cell-specific or unresolved ratio as a finding (cell, arc, edge, corner pair, figure and value, library median, source, measurement and action); prints them |
 
 `fit` also writes `build/measure/CORNER/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
@@ -82,4 +87,4 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 | `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, and `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window, and `chain_step.py`, which reruns chain-deck points of a full fit at coarser steps and under ngspice's own error control against a quarter step and writes `reports/chain_step.md` |
