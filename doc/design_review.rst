@@ -58,7 +58,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R9
      - report_dcalc through the latch with a constant enable uses a zero input slew.
      - minor
-     - Fixed in the bench. report_dcalc of the kit Liberty is logged for every stage at every imposed slew with the input slew it used, in ``build/measure/CORNER/CELL.dcalc.csv``, ready for the comparison, which is not built yet. Through lpflow_inputisolatch_1 at tt it used the imposed 40 ps at the first stage and 0 ps at every later stage, as the review found (a 3-stage chain at fanouts 1 and 4, run once while the bench was built).
+     - Fixed in the bench. report_dcalc of the kit Liberty is logged for every stage at every imposed slew with the input slew it used, in ``build/measure/CORNER/CELL.dcalc.csv``, ready for the comparison, which is not built yet. The zero input slew at the later stages of lpflow_inputisolatch_1 came from the enable tied to 1, not from sta (R18), and the finding is dropped: with the enable clocked from a port, every stage sees the slew of the stage before it.
      - ``tests/test_chain.py`` (report_dcalc parser), ``tests/test_chain_fit.py`` (the logged table). ``project:command:compare`` on ``signoff/pending``.
    * - R10
      - lpflow_isobufsrc_4 X: one max_capacitance of 69.4 fF lets STA read the A to X tables 3.6 times past their fitted range.
@@ -95,6 +95,16 @@ Each finding of the design review is listed below with its failing case, its sev
      - serious
      - Fixed. ``iffy-effort cause`` runs one point of every arc and edge of the seven cells at tt, ss and ff with the combined and the legacy models on the extracted netlists, and interpolates the kit's table at the same point. The legacy models are named only where the kit's ratio lies within 5 % of the legacy ratio and more than 5 % from the combined one. They are named for 18 of 20 arc edges at ss and 16 of 20 at ff, and not for inv_1 rise at ss, where neither model set comes within 5 %.
      - ``tests/test_cause.py`` (rule at its limits and in both orders, bilinear interpolation off the grid and in the last interval, missing inputs). ``reports/kit_corners.md``.
+   * - R17
+     - lpflow_inputisolatch_1 at tt, 10 ps slews, 2 fF, D falling a separation before SLEEP_B falls: D to Q is flat at 233.3 ps from 240 ps of separation, +2.8 % at 180 ps, and Q keeps its old value at 160 ps, so setup lies between 160 and 180 ps. The time from SLEEP_B's fall to Q crosses zero while D to Q is still flat, so a 10 % push-out on it puts setup at 923 ps with a 1 ns bracket top. Hold has no Q edge at all.
+     - serious
+     - Not built yet. The setup and hold benches will take setup as the least separation at which D to Q, measured from D's threshold crossing, is at most 1.1 times its flat value while Q still holds the new level after SLEEP_B is low, and hold as the least separation at which Q stays within 10 % of the swing of its old level and ends there. No constraint is written until they are built.
+     - ``project:arc:lpflow_inputisolatch_1/D-setup-hold`` on ``signoff/pending``. The latch stays out of every written library (``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present``).
+   * - R18
+     - A 3-stage fanout-4 chain of lpflow_inputisolatch_1 with SLEEP_B tied to 1, kit tt Liberty, 20 ps input: ``report_checks -unconstrained`` ends at the first latch, and report_dcalc gives stage 2 a zero input slew and 174.7 ps (D rising) against 88.6 ps and 202.2 ps with SLEEP_B clocked.
+     - serious
+     - Fixed. Every sta script of a latch chain connects the enable of every latch to one port and clocks it (``create_clock``, a 1 us period whose open phase outlasts any chain), so report_dcalc gives each later stage the slew of the stage before it. A whole latch chain in sta is the arrival at its output less the input delay of 10 ns (``report_checks -path_delay max`` to the output). The ngspice decks of the latch still tie SLEEP_B high, which is its transparent state. The SLEEP_B to Q arc, which a chain moves one way only, will have lumped rows only; it is not built yet (``project:arc:lpflow_inputisolatch_1/SLEEP_B-Q``).
+     - ``tests/test_chain.py::test_latch_chain_carries_the_real_slew_to_its_second_stage`` (88.6 ps and 202.2 ps at stage 2), ``test_latch_chain_reaches_its_output_in_sta`` (the arrival less the input delay equals the sum of the three stages' report_dcalc delays), ``test_latch_enable_is_a_clock_port_and_other_cells_have_none``.
    * - R20
      - A step limit set by the faster of the input edge and the output transition is never coarser than the input-edge rule, so the 127 s ss lumped deck of lpflow_isobufsrc_4 A to X could not get cheaper under it, and the 29 s of the probe came from a window-tied limit that moved a slew by 1.3 %. Fast inputs into large loads still need a fine step. The 36 min CI run left out the costliest decks at ss and ff, and the budget counted 88 and 104 lumped points an arc at tt and ss.
      - serious
@@ -362,5 +372,5 @@ The cases below were found by reading or running the third release on a clean cl
      - ``tests/test_measure.py::test_figure_keeps_the_side_of_its_bound`` (1.00004, 0.99996 and 10.00004), ``test_figure_that_is_not_a_number_fails``. ``tests/test_cli.py::test_heldout_figure_just_past_the_bound_prints_past_it``. ``tests/test_wholechain.py::test_figure_lines_of_two_arcs`` (10.000004 % against 10 %).
    * - T6
      - The windows of the lumped points followed the cell's steady slew alone, and their step limit the input edge alone. In the full fit at commit d6bec7c the retry decks held 1062, 2058 and 516 transients against 4064, 4416 and 4064 in the first decks at tt, ss and ff (26, 47 and 13 %), the fit took 5064 s of CPU, and CI fitted the sample afresh at tt only (``project:ci:three-corners``).
-     - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: the same chain deck of lpflow_isobufsrc_4 A to X at ss with its step doubled moved an output slew by 0.17 of the bound, past the tenth that the chain step check allows. The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget: the whole CI run took 45 min 2 s on two cores at commit 4356ac8, 2 s past it (``project:ci:budget``, ``reports/ci_time.md``).
-     - ``tests/test_benches.py::test_probe_window_settles_or_retries_once`` (inv_1 at 40 ps into 9.69 fF settles at its first window with the probe's figures and needs exactly one retry with 0.4 of them), ``test_settle_wait_by_hand``, ``test_settle_wait_floor_just_past``, ``test_settle_wait_refuses_a_garbled_expectation``, ``test_output_step_floor_just_past``, ``test_save_line_keeps_the_measured_nodes_once``. ``tests/test_flow.py::test_expected_output_by_hand``, ``test_step_check_point_is_the_fastest_input_into_the_largest_load``, ``test_lumped_step_check_passes_just_inside``, ``test_lumped_step_check_fails_just_past``. ``tests/test_bench_tool.py``. ``make bench`` (``reports/bench.md``), ``tools/settle_times.py``.
+     - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: twice the step on the fanout-8 chain deck of lpflow_isobufsrc_4 A to X at ss moved a stage output slew by 1.85 tenths of the bound, past the tenth that the chain step check allows, and the step left to ngspice's own error control was never cheaper (``reports/chain_step.md``, made by ``tools/chain_step.py``). The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget: the whole CI run took 45 min 2 s on two cores at commit 4356ac8, 2 s past it (``project:ci:budget``, ``reports/ci_time.md``).
+     - ``tests/test_benches.py::test_probe_window_settles_or_retries_once`` (inv_1 at 40 ps into 9.69 fF settles at its first window with the probe's figures and needs exactly one retry with 0.4 of them), ``test_settle_wait_by_hand``, ``test_settle_wait_floor_just_past``, ``test_settle_wait_refuses_a_garbled_expectation``, ``test_output_step_floor_just_past``, ``test_save_line_keeps_the_measured_nodes_once``. ``tests/test_flow.py::test_expected_output_by_hand``, ``test_step_check_point_is_the_fastest_input_into_the_largest_load``, ``test_lumped_step_check_passes_just_inside``, ``test_lumped_step_check_fails_just_past``. ``tests/test_bench_tool.py``. ``make bench`` (``reports/bench.md``), ``tools/settle_times.py``, ``tools/chain_step.py`` with ``tests/test_chain_step_tool.py`` (``reports/chain_step.md``).

@@ -551,6 +551,60 @@ def test_latch_chain_is_written_without_sta_paths(tmp_path, tt):
     assert len(prepared.sta.dcalc) == 4
 
 
+def test_latch_enable_is_a_clock_port_and_other_cells_have_none(tt):
+    latch_view = view_of("tt", LATCH)
+    spec = chain.chain_specs(LATCH_ARC, [2], 2)[0]
+    text = chain.verilog(latch_view, [spec])
+    assert f"input {chain.ENABLE_PORT};" in text
+    assert text.count(f".SLEEP_B({chain.ENABLE_PORT})") == 2 * 2 + 1
+    assert "1'b1" not in text
+    assert chain.clock_lines(latch_view, tt) == (f"create_clock -name enable -period 1000 -waveform {{0 500}} "
+                                                 f"[get_ports {chain.ENABLE_PORT}]")
+    inverter = view_of("tt", INV_1)
+    assert chain.clock_lines(inverter, tt) == ""
+    assert chain.ENABLE_PORT not in chain.verilog(inverter, chain.chain_specs(INV_ARC, [2], 2))
+
+
+LATCH_TT_20PS = {  # report_dcalc of the kit's tt Liberty, 3 stages at fanout 4, 20 ps into the first
+    ("f4_s0", "rise"): (20.00, 181.434), ("f4_s0", "fall"): (20.00, 323.570),
+    ("f4_s1", "rise"): (88.586, 202.201), ("f4_s1", "fall"): (86.348, 346.635),
+}
+
+
+def test_latch_chain_carries_the_real_slew_to_its_second_stage(tmp_path, tt):
+    # With the enable tied to 1 the second stage saw 0 ps and 174.7 ps (design-review R18).
+    spec = chain.chain_specs(LATCH_ARC, [4], 3)[0]
+    run = chain.run_sta(tmp_path, kit.liberty_path("tt"), view_of("tt", LATCH), kit.subckt(LATCH), [spec],
+                        [20e-12], tt, model_line("tt"), paths=False)
+    got = {(row["instance"], row["edge_in"]): (row["t_in"] * 1e12, row["delay"] * 1e12) for row in run.dcalc}
+    for key, value in LATCH_TT_20PS.items():
+        assert got[key] == approx(value, rel=1e-4)
+    stage_0 = {row["edge_out"]: row["slew"] for row in run.dcalc if row["instance"] == "f4_s0"}
+    # sta gives the net the larger slew of the D and enable arcs of its driver
+    for row in run.dcalc:
+        if row["instance"] != "f4_s0":
+            assert row["t_in"] > 0 and row["t_in"] == approx(stage_0[row["edge_in"]], rel=0.01)
+
+
+def test_latch_chain_reaches_its_output_in_sta(tmp_path, tt):
+    from iffy_effort import wholechain
+    spec = chain.chain_specs(LATCH_ARC, [4], 3)[0]
+    view = view_of("tt", LATCH)
+    arrivals = wholechain.sta_paths(tmp_path / "path", kit.liberty_path("tt"), view, spec, [20e-12], tt)
+    run = chain.run_sta(tmp_path / "dcalc", kit.liberty_path("tt"), view, kit.subckt(LATCH), [spec], [20e-12], tt,
+                        model_line("tt"), paths=False)
+    by_edge = {edge: value for (_, edge), value in arrivals.items()}
+    assert len(arrivals) == 2
+    for edge in ("rise", "fall"):
+        stages = [row["delay"] for row in run.dcalc if row["edge_in"] == edge]
+        assert len(stages) == 3
+        # the output arrival less the input delay is the sum of the three stages
+        assert by_edge[edge] == approx(sum(stages), rel=1e-5)
+    assert by_edge["rise"] == approx((181.434 + 2 * 202.201) * 1e-12, rel=1e-5)
+    script = (tmp_path / "path" / "path.tcl").read_text()
+    assert "set_input_delay 10 -clock enable" in script and "-unconstrained" not in script
+
+
 # ----------------------------------------------------------------------
 # Settling of every stage
 # ----------------------------------------------------------------------

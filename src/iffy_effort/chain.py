@@ -21,6 +21,12 @@ STA_DONE = "iffy-sta done"
 JOIN_OHMS = 1.0
 STA_JOIN_OHMS = 1e-4
 TOP = "iffy_chain"
+# With a latch's enable tied to 1, sta stops every path at the first latch
+# and gives the next stage a zero input slew, so the enable is a clock port
+# whose open phase outlasts any chain.
+ENABLE_PORT = "iffy_enable"
+CLOCK_NAME = "enable"
+CLOCK_PERIOD = 1e-6     # s
 
 
 class ChainError(Exception):
@@ -107,6 +113,8 @@ def _pins(view: CellView, chain: ChainSpec, net_in: str, net_out: str | None) ->
     for pin in view.pins:
         if pin.name == chain.arc.related:
             pins.append(f".{pin.name}({net_in})")
+        elif clocked(view) and pin.name == view.latch.enable:
+            pins.append(f".{pin.name}({ENABLE_PORT})")
         elif pin.direction == "input":
             if pin.name not in chain.side:
                 raise ChainError(f"{view.name} input {pin.name} has no level in the side state {chain.side}")
@@ -118,10 +126,27 @@ def _pins(view: CellView, chain: ChainSpec, net_in: str, net_out: str | None) ->
     return ", ".join(pins)
 
 
+def clocked(view: CellView) -> bool:
+    """A latch whose enable sta sees as a clock port (design-review R18)."""
+    return view.latch is not None
+
+
+def clock_lines(view: CellView, conventions: Conventions) -> str:
+    """Enable of a latch chain clocked from a port, open for far longer than the chain."""
+    if not clocked(view):
+        return ""
+    period = _library_time(CLOCK_PERIOD, conventions)
+    half = _library_time(CLOCK_PERIOD / 2, conventions)
+    return f"create_clock -name {CLOCK_NAME} -period {period} -waveform {{0 {half}}} [get_ports {ENABLE_PORT}]"
+
+
 def verilog(view: CellView, chains: list[ChainSpec]) -> str:
     ports = [port for chain in chains for port in (chain.port_in, chain.port_out)]
+    ports += [ENABLE_PORT] if clocked(view) else []
     lines = [f"// iffy-effort chain bench: {view.name}, written by iffy-effort",
              f"module {TOP} ({', '.join(ports)});"]
+    if clocked(view):
+        lines.append(f"  input {ENABLE_PORT};")
     for chain in chains:
         lines.append(f"  input {chain.port_in};")
         lines.append(f"  output {chain.port_out};")
@@ -186,7 +211,7 @@ def run_sta(folder: Path, liberty: Path, view: CellView, subckt: kit.Subckt, cha
         "LIBERTY": liberty, "VERILOG": "chain.v", "TOP": TOP,
         "SLEWS": " ".join(_library_time(slew, conventions) for slew in slews),
         "STAGES": stages, "PATHS": path_list, "STUBS": "stubs.spice", "MODEL": "model.spice",
-        "POWER": power, "GROUND": ground})
+        "POWER": power, "GROUND": ground, "CLOCK": clock_lines(view, conventions)})
     (folder / "chain.tcl").write_text(script)
 
     run = subprocess.run([STA, "-no_init", "-no_splash", "-exit", "chain.tcl"], cwd=folder,

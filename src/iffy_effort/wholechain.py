@@ -17,6 +17,7 @@ from .benches import ArcSpec
 FANOUT = 4
 STAGES = 5
 BOUND = 0.10                # share of the ngspice path delay
+INPUT_DELAY = 10e-9         # s, data into a latch chain, inside its enable's open phase
 EDGES = ("rise", "fall")
 
 
@@ -118,7 +119,8 @@ def model_stages(arc: dict, fanout: int, stages: int, slew: float, first: str) -
 # sta with a written Liberty on the same chain
 # ----------------------------------------------------------------------
 _PATH = re.compile(r"^iffy-path (\S+) (rise|fall)$", re.MULTILINE)
-_ARRIVAL = re.compile(r"^\s*(\S+)\s+data arrival time$", re.MULTILINE)
+# A constrained report repeats the arrival, negated, in its slack sum.
+_ARRIVAL = re.compile(r"^\s*([^-\s]\S*)\s+data arrival time$", re.MULTILINE)
 
 
 def sta_paths(folder: Path, liberty: Path, view: kit.CellView, spec: chain.ChainSpec, slews: list[float],
@@ -130,21 +132,37 @@ def sta_paths(folder: Path, liberty: Path, view: kit.CellView, spec: chain.Chain
         raise WholeChainError(f"{liberty} is missing; run iffy-effort emit-lib first")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "chain.v").write_text(chain.verilog(view, [spec]))
+    ends = {first: chain.stage_edges(spec.arc.sense, spec.stages, first)[-1][1] for first in EDGES}
+    if chain.clocked(view):
+        # sta splits a latch chain at every latch and lends each the time it
+        # needs, so the chain is the output arrival less the input delay.
+        delay = INPUT_DELAY / conventions.time_scale
+        clock = "\n".join([chain.clock_lines(view, conventions),
+                           f"set_input_delay {delay:.9g} -clock {chain.CLOCK_NAME} [get_ports {spec.port_in}]",
+                           f"set_output_delay 0 -clock {chain.CLOCK_NAME} [get_ports {spec.port_out}]"])
+        report = f"report_checks -$out_edge($edge)_to [get_ports {spec.port_out}] -path_delay max -digits 6"
+        offset = INPUT_DELAY
+    else:
+        clock = ""
+        report = (f"report_checks -${{edge}}_from [get_ports {spec.port_in}] -to [get_ports {spec.port_out}] "
+                  "-unconstrained -digits 6")
+        offset = 0.0
     script = benches.render(resources.files("iffy_effort").joinpath("templates", "path.tcl").read_text(), {
         "CELL": view.name, "RELATED": spec.arc.related, "OUTPUT": spec.arc.output, "CORNER": conventions.corner,
         "LIBERTY": os.path.abspath(liberty), "VERILOG": "chain.v", "TOP": chain.TOP,
         "SLEWS": " ".join(f"{slew / conventions.time_scale:.9g}" for slew in slews),
-        "FROM": spec.port_in, "TO": spec.port_out})
+        "CLOCK": clock, "EDGES": " ".join(f"{first} {ends[first]}" for first in EDGES), "REPORT": report})
     (folder / "path.tcl").write_text(script)
     run = subprocess.run([chain.STA, "-no_init", "-no_splash", "-exit", "path.tcl"], cwd=folder,
                          capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "sta.out").write_text(log)
-    return parse_paths(log, conventions, str(folder / "sta.out"), run.returncode, len(slews))
+    return parse_paths(log, conventions, str(folder / "sta.out"), run.returncode, len(slews), offset)
 
 
 def parse_paths(log: str, conventions: kit.Conventions, where: str, code: int = 0,
-                expected: int | None = None) -> dict[tuple[float, str], float]:
+                expected: int | None = None, offset: float = 0.0) -> dict[tuple[float, str], float]:
+    """Arrival per imposed slew and input edge, less offset (s)."""
     problems = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
     if code != 0 or problems:
         raise WholeChainError(f"{where}: sta exited with {code}: {'; '.join(problems) or log[-300:]}")
@@ -161,7 +179,7 @@ def parse_paths(log: str, conventions: kit.Conventions, where: str, code: int = 
             raise WholeChainError(f"{where}: path at {marker.group(1)} {marker.group(2)} gives "
                                   f"{len(arrivals)} arrival times")
         try:
-            value = float(arrivals[0]) * conventions.time_scale
+            value = float(arrivals[0]) * conventions.time_scale - offset
         except ValueError:
             raise WholeChainError(f"{where}: arrival {arrivals[0]!r} is not a number")
         key = (float(marker.group(1)) * conventions.time_scale, marker.group(2))

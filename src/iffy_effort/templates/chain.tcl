@@ -2,6 +2,7 @@
 read_liberty @LIBERTY@
 read_verilog @VERILOG@
 link_design @TOP@
+@CLOCK@
 
 # delay calculation of every stage arc at every imposed input slew
 foreach slew {@SLEWS@} {
