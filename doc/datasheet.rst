@@ -20,7 +20,7 @@ sky130_fd_sc_hd__lpflow_inputiso0n_1   tt      A to X, SLEEP_B to X  committed
 sky130_fd_sc_hd__lpflow_isobufsrc_4    tt      A to X, SLEEP to X    CI         rise and fall swap fault
 =====================================  ======  ====================  =========  ========================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised as far as its D to Q arc and is left out of the library, because its SLEEP_B to Q arc (rising_edge), the setup_falling and hold_falling checks of D and the min_pulse_width of SLEEP_B are not built.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised as far as its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) and is left out of the library, because the setup_falling and hold_falling checks of D and the min_pulse_width of SLEEP_B are not built. It is fitted in the full characterisation only, not in CI.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -63,7 +63,9 @@ Every fanout of an arc has a chain deck of its own, and its points set the chain
 
 The window and step of each lumped point follow its expected output. The probe's fanout-8 chain of the arc gives a stage delay d8 and an output slew s8 at the load 8 Cin. At an input slew t and a load C the expected delay is d8 (0.7 + 0.3 C / 8 Cin) + 0.4 t and the expected output slew is s8 (0.05 + 0.95 C / 8 Cin). The window after the input edge is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing (1.87 t), and never below 0.1 ns. The step limit is the expected output slew over 60, never below 0.25 ps. The corners of the driver waveform are breakpoints, which ngspice steps on whatever the limit, so a fast input edge is resolved by its own corners. The constants were chosen on the settling times and measures of the first full fit of the eight cells (reports/bench.md), and every deck keeps only the node voltages that its measures read.
 
-Both benches apply the rules below to every point.
+The enable arc of lpflow_inputisolatch_1 (SLEEP_B to Q, rising_edge) has a bench of its own (``src/iffy_effort/templates/enable.sp``), because a latch that is open at the operating point follows D, and a closed one has two stable states. Each transient starts with SLEEP_B high and D at the old level, closes SLEEP_B with a 20 ps edge, moves D to the new level 400 ps later with a 20 ps edge, and opens SLEEP_B 800 ps after that with the point's edge of the driver waveform. One latch takes D to 1 and gives the rising output, the other takes it to 0 and gives the falling one, each into the point's load. At ss the opening delay still moved by 1.4 ps between 200 and 400 ps of wait after the D edge and by 0.4 ps between 800 ps and 3.2 ns, which set the 800 ps. A point fails, naming it, where Q is not within 2 % of its old level when SLEEP_B begins to rise. The arc takes the slew axis of the cell, the load axis of Q and the windows of the D to Q arc's probe figures, and it has lumped rows only, because a chain through SLEEP_B moves Q one way only (design-review R18). ``tests/test_enable.py`` compares one point with a deck written apart from the bench.
+
+Every bench applies the rules below to every point.
 
 ================  ============================================================================================================================================
 rule              action

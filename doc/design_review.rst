@@ -103,8 +103,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R18
      - A 3-stage fanout-4 chain of lpflow_inputisolatch_1 with SLEEP_B tied to 1, kit tt Liberty, 20 ps input: ``report_checks -unconstrained`` ends at the first latch, and report_dcalc gives stage 2 a zero input slew and 174.7 ps (D rising) against 88.6 ps and 202.2 ps with SLEEP_B clocked.
      - serious
-     - Fixed. Every sta script of a latch chain connects the enable of every latch to one port and clocks it (``create_clock``, a 1 us period whose open phase outlasts any chain), so report_dcalc gives each later stage the slew of the stage before it. A whole latch chain in sta is the arrival at its output less the input delay of 10 ns (``report_checks -path_delay max`` to the output). The ngspice decks of the latch still tie SLEEP_B high, which is its transparent state. The SLEEP_B to Q arc, which a chain moves one way only, will have lumped rows only; it is not built yet (``project:arc:lpflow_inputisolatch_1/SLEEP_B-Q``).
-     - ``tests/test_chain.py::test_latch_chain_carries_the_real_slew_to_its_second_stage`` (88.6 ps and 202.2 ps at stage 2), ``test_latch_chain_reaches_its_output_in_sta`` (the arrival less the input delay equals the sum of the three stages' report_dcalc delays), ``test_latch_enable_is_a_clock_port_and_other_cells_have_none``.
+     - Fixed. Every sta script of a latch chain connects the enable of every latch to one port and clocks it (``create_clock``, a 1 us period whose open phase outlasts any chain), so report_dcalc gives each later stage the slew of the stage before it. A whole latch chain in sta is the arrival at its output less the input delay of 10 ns (``report_checks -path_delay max`` to the output). The ngspice decks of the latch still tie SLEEP_B high, which is its transparent state. The SLEEP_B to Q arc, which a chain moves one way only, has lumped rows only, from a bench of its own that closes the latch, moves D and opens it with the point's edge (``src/iffy_effort/templates/enable.sp``). A fit of inv_1 and the latch at tt, ss and ff (``iffy-effort fit`` on the tree of the commit that adds the bench) put its held-out worst at 0.19, 0.19 and 0.22 of the bound, with no retried point and its quarter-step checks at 0.04 of their allowance.
+     - ``tests/test_chain.py::test_latch_chain_carries_the_real_slew_to_its_second_stage`` (88.6 ps and 202.2 ps at stage 2), ``test_latch_chain_reaches_its_output_in_sta`` (the arrival less the input delay equals the sum of the three stages' report_dcalc delays), ``test_latch_enable_is_a_clock_port_and_other_cells_have_none``. ``tests/test_enable.py`` (one opening delay of each edge against a deck written apart from the bench, a latch that does not hold its old level or does not move, the side states in both orders), ``tests/test_flow.py::test_latch_setup_and_jobs_hold_its_enable_arc``.
    * - R20
      - A step limit set by the faster of the input edge and the output transition is never coarser than the input-edge rule, so the 127 s ss lumped deck of lpflow_isobufsrc_4 A to X could not get cheaper under it, and the 29 s of the probe came from a window-tied limit that moved a slew by 1.3 %. Fast inputs into large loads still need a fine step. The 36 min CI run left out the costliest decks at ss and ff, and the budget counted 88 and 104 lumped points an arc at tt and ss.
      - serious

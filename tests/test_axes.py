@@ -13,7 +13,7 @@ from conftest import approx
 def two_arc_setup():
     arcs = [ArcSpec("isobufsrc", "A", "X", "positive_unate", [{"SLEEP": 0}]),
             ArcSpec("isobufsrc", "SLEEP", "X", "negative_unate", [{"A": 1}])]
-    return SimpleNamespace(arcs=arcs)
+    return SimpleNamespace(arcs=arcs, enable_arcs=[])
 
 
 @pytest.mark.parametrize("cin", [{"A": 2.375e-15, "SLEEP": 8.68e-15}, {"A": 8.68e-15, "SLEEP": 2.375e-15}])

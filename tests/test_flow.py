@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import benches, emit, fit, flow, kit
+from iffy_effort import benches, chain, emit, fit, flow, kit
 from iffy_effort.benches import Point
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
@@ -147,6 +147,47 @@ def test_missing_groups_of_the_latch(fitted):
     views = kit.read_cells("tt", [LATCH, INV_1])
     assert emit.missing_groups(views[LATCH], latch_entry(fitted)) == LATCH_MISSING
     assert emit.missing_groups(views[INV_1], fitted.model["cells"][INV_1]) == []
+
+
+def test_missing_groups_of_the_latch_with_its_enable_arc(fitted):
+    view = kit.read_cells("tt", [LATCH])[LATCH]
+    entry = latch_entry(fitted)
+    enable = json.loads(json.dumps(entry["arcs"][0]))
+    enable.update(related="SLEEP_B", sense="non_unate", timing_type="rising_edge",
+                  side_states=[{"D": 1}, {"D": 0}], lumped_only=flow.LUMPED_ONLY)
+    del enable["chain"]
+    entry["arcs"].append(enable)
+    assert emit.missing_groups(view, entry) == [g for g in LATCH_MISSING if g != "SLEEP_B to Q rising_edge"]
+
+
+def test_latch_setup_and_jobs_hold_its_enable_arc(tmp_path):
+    tt = kit.read_conventions("tt")
+    setups = flow.setup_cells("tt", [LATCH], tmp_path, None, "plain")
+    setup = setups[LATCH]
+    assert [a.name for a in setup.arcs] == ["D-Q"]
+    assert [(a.name, a.sense, a.side_states) for a in setup.enable_arcs] == [
+        ("SLEEP_B-Q", "non_unate", [{"D": 1}, {"D": 0}])]
+    assert setup.timing_types == {"D-Q": "combinational", "SLEEP_B-Q": "rising_edge"}
+
+    # probe figures by hand, SLEEP_B the larger pin so that it sets the load axis of Q
+    cin = {LATCH: {"D": 1.7e-15, "SLEEP_B": 1.9e-15}}
+    jobs, plans, domains = flow.lumped_jobs("tt", tt, setups, "* header", cin, {LATCH: 100e-12},
+                                            {LATCH: {"D-Q": 100e-12}}, {LATCH: {"D-Q": 250e-12}}, tmp_path)
+    assert [type(job).__name__ for job in jobs] == ["LumpedJob", "EnableJob"]
+    assert [plan.enable for plan in plans] == [False, True]
+    assert jobs[1].opening == "rise" and jobs[1].points[-1].id == chain.STEP_CHECK
+    for arc in ("D-Q", "SLEEP_B-Q"):
+        assert domains[LATCH][arc]["load_top"] == approx(8 * 1.9e-15)
+    assert domains[LATCH]["SLEEP_B-Q"]["cin"] == approx(1.9e-15)
+    deck = jobs[1].deck(jobs[1].points[:2], 0)
+    assert "vdata0 data0 0 pwl(" in deck.text and "alter @vrel[pwl]" in deck.text
+
+
+def test_opening_edge_of_an_enable_arc():
+    assert flow.opening_edge("rising_edge") == "rise"
+    assert flow.opening_edge("falling_edge") == "fall"
+    with pytest.raises(flow.FlowError, match="combinational"):
+        flow.opening_edge("combinational")
 
 
 def test_missing_groups_without_arcs(fitted):

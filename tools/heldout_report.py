@@ -21,6 +21,8 @@ def rows(model: dict, context: str) -> list[str]:
     out = []
     for name, cell in model["cells"].items():
         for arc in cell["arcs"]:
+            if context == "chain" and "chain" not in arc:
+                continue
             table = arc["heldout"] if context == "lumped" else arc["chain"]["heldout"]
             for edge in EDGES:
                 delay, slew = table[edge]["delay"], table[edge]["slew"]

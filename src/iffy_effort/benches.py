@@ -507,6 +507,184 @@ class LumpedJob:
         return point_step(point, self.expect)
 
 
+# ----------------------------------------------------------------------
+# Enable bench of a latch
+# ----------------------------------------------------------------------
+# Each transient starts with the enable open and the data at the old level,
+# closes the enable, moves the data to the new level and then opens the
+# enable with the point's edge, so the output moves from the old level to
+# the new one. At ss the opening delay of lpflow_inputisolatch_1 still moved
+# by 1.4 ps between 200 and 400 ps of wait after the data edge, and by 0.4 ps
+# between 800 ps and 3.2 ns, so the data settles for 800 ps.
+ENABLE_CLOSE_SLEW = 20e-12   # closing edge and data edge
+ENABLE_HOLD = 400e-12        # closed enable before the data edge
+ENABLE_SETTLE = 800e-12      # data edge before the opening edge
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+@dataclass
+class EnableTimes:
+    opening: str        # edge of the enable that opens the latch
+    data: float         # start of the data edge (s)
+    open: float         # start of the opening edge (s)
+
+
+def enable_times(conventions: Conventions, opening: str) -> EnableTimes:
+    if opening not in OPPOSITE:
+        raise BenchError(f"an enable opens on rise or fall, not {opening!r}")
+    closed = START + ENABLE_CLOSE_SLEW * edge_length(conventions, OPPOSITE[opening])
+    data = closed + ENABLE_HOLD
+    data_end = data + ENABLE_CLOSE_SLEW * max(edge_length(conventions, "rise"), edge_length(conventions, "fall"))
+    return EnableTimes(opening, data, data_end + ENABLE_SETTLE)
+
+
+def enable_source(conventions: Conventions, vin: float, times: EnableTimes, slew: float) -> str:
+    """Closing edge, then the opening edge of the point, as one pwl."""
+    closing = edge_values(conventions, vin, START, ENABLE_CLOSE_SLEW, OPPOSITE[times.opening])
+    opening = edge_values(conventions, vin, times.open, slew, times.opening).split()[2:]
+    return closing + " " + " ".join(opening)
+
+
+def enable_edges(arc: ArcSpec, data_pin: str) -> list[tuple[str, int]]:
+    """Output edge and final data level of every side state."""
+    if arc.sense != "non_unate" or len(arc.side_states) != 2:
+        raise BenchError(f"{arc.cell} {arc.name}: an enable arc has two side states and no unate sense")
+    levels = [state.get(data_pin) for state in arc.side_states]
+    if sorted(levels, key=str) != [0, 1]:
+        raise BenchError(f"{arc.cell} {arc.name}: side states {arc.side_states} do not set {data_pin} to 0 and 1")
+    # the output follows the data through the open latch
+    return [("rise" if level else "fall", level) for level in levels]
+
+
+def enable_deck(name: str, folder: Path, corner: str, conventions: Conventions, view: CellView,
+                subckt: Subckt, arc: ArcSpec, points: list[Point], header: str, expect: Expect,
+                opening: str = "rise") -> Deck:
+    if view.latch is None or arc.related != view.latch.enable:
+        raise BenchError(f"{name}: {view.name} has no latch enabled by {arc.related}")
+    if not points:
+        raise BenchError(f"{name}: an enable deck needs at least one point")
+    parts = template("enable.sp")
+    data_pin = view.latch.data_in
+    vin = swing(view, conventions, arc.related)
+    vdata = swing(view, conventions, data_pin)
+    vout = swing(view, conventions, arc.output)
+    edges = enable_edges(arc, data_pin)
+    times = enable_times(conventions, opening)
+
+    duts = []
+    for index, (_, level) in enumerate(edges):
+        nets = {arc.related: "rel", data_pin: f"data{index}", arc.output: f"out{index}"}
+        duts.append(render(parts["dut"], {
+            "STATE": index, "CELL": view.name, "LOAD": points[0].load,
+            "DATA": edge_values(conventions, vdata, times.data, ENABLE_CLOSE_SLEW, "rise" if level else "fall"),
+            "CONNECTIONS": connections(subckt, view, nets, {}, f"open{index}")}))
+
+    blocks = []
+    measures: dict[str, list[str]] = {}
+    for point in points:
+        settle = times.open + point.slew * edge_length(conventions, times.opening) + settle_wait(point, conventions,
+                                                                                                  expect)
+        blocks.append("\n".join(render(parts["load"], {"STATE": index, "LOAD": point.load}).rstrip("\n")
+                                 for index in range(len(edges))))
+        lines = []
+        names = []
+        for index, (edge_out, _) in enumerate(edges):
+            lines.append(render(parts["measure"], {
+                "STATE": index, "POINT": point.id, "EDGE_IN": times.opening, "EDGE_OUT": edge_out,
+                "OPEN": times.open, "SETTLE": settle,
+                "VIN": vin * getattr(conventions, f"input_threshold_pct_{times.opening}") / 100,
+                "VOUT": vout * getattr(conventions, f"output_threshold_pct_{edge_out}") / 100,
+                "SLEW_FROM": slew_from(conventions, edge_out, vout),
+                "SLEW_TO": slew_to(conventions, edge_out, vout)}).rstrip("\n"))
+            names += [f"h{index}", f"d{index}_{edge_out}", f"s{index}_{edge_out}", f"v{index}_1"]
+        blocks.append(render(parts["edge"], {
+            "SOURCE": enable_source(conventions, vin, times, point.slew), "STEP": point_step(point, expect),
+            "STOP": settle + 5e-12, "MEASURES": "\n".join(lines)}).rstrip("\n"))
+        measures[point.id] = names
+
+    text = render(parts["deck"], {
+        "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": corner, "HEADER": header,
+        "SOURCE": enable_source(conventions, vin, times, points[0].slew), "RAILS": rails(view, conventions),
+        "DUTS": "\n".join(d.rstrip("\n") for d in duts), "SAVES": save_line("\n".join(blocks)),
+        "POINTS": "\n".join(blocks)})
+    return Deck(name=name, text=text, measures=measures, folder=folder)
+
+
+def enable_held(got: dict[str, float], point: Point, edges: list[tuple[str, int]], vout: float) -> str | None:
+    """Why an output was not at its old level when the enable began to open, or None."""
+    for index, (edge_out, _) in enumerate(edges):
+        old = vout if edge_out == "fall" else 0.0
+        level = got[f"h{index}"]
+        if abs(level - old) > SETTLE_TOLERANCE * vout:
+            return (f"point {point.id} state {index} output sits at {level:.3f} V, not at its old level "
+                    f"{old:.3f} V, when the enable begins to open")
+    return None
+
+
+def enable_unsettled(got: dict[str, float], point: Point, edges: list[tuple[str, int]], vout: float) -> str | None:
+    for index, (edge_out, _) in enumerate(edges):
+        rail = vout if edge_out == "rise" else 0.0
+        level = got[f"v{index}_1"]
+        if abs(level - rail) > SETTLE_TOLERANCE * vout:
+            return f"point {point.id} state {index} output sits at {level:.3f} V at the end of its window"
+    return None
+
+
+def enable_values(values: dict[str, dict[str, float]], point: Point, edges: list[tuple[str, int]], vout: float,
+                  conventions: Conventions, where: str) -> dict[str, tuple[float, float, int]]:
+    """Delay and slew per output edge, each from the latch whose data makes it."""
+    got = values[point.id]
+    problem = enable_held(got, point, edges, vout) or enable_unsettled(got, point, edges, vout)
+    if problem:
+        raise BenchError(f"{where}: {problem}")
+    return {edge_out: (got[f"d{index}_{edge_out}"], got[f"s{index}_{edge_out}"] / conventions.slew_derate, index)
+            for index, (edge_out, _) in enumerate(edges)}
+
+
+@dataclass
+class EnableJob:
+    name: str
+    folder: Path
+    corner: str
+    conventions: Conventions
+    view: CellView
+    subckt: Subckt
+    arc: ArcSpec
+    points: list[Point]
+    header: str
+    expect: Expect
+    opening: str = "rise"       # edge of the enable that opens the latch
+
+    @property
+    def edges(self) -> list[tuple[str, int]]:
+        return enable_edges(self.arc, self.view.latch.data_in)
+
+    def deck(self, points: list[Point], attempt: int) -> Deck:
+        folder = retry_folder(self.folder, attempt)
+        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
+        deck = enable_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
+                           points, self.header, self.expect, self.opening)
+        deck.may_fail = True
+        return deck
+
+    def levels(self, point: Point) -> list[str]:
+        return [f"{kind}{index}{suffix}" for index in range(2) for kind, suffix in (("h", ""), ("v", "_1"))]
+
+    def unsettled(self, got: dict[str, float], point: Point) -> str | None:
+        vout = swing(self.view, self.conventions, self.arc.output)
+        # a latch that did not hold its old level has a bench fault, not a short window
+        held = enable_held(got, point, self.edges, vout)
+        if held:
+            raise BenchError(f"{self.name}: {held}")
+        return enable_unsettled(got, point, self.edges, vout)
+
+    def wait(self, point: Point) -> float:
+        return settle_wait(point, self.conventions, self.expect)
+
+    def step(self, point: Point) -> float:
+        return point_step(point, self.expect)
+
+
 @dataclass
 class SettledRun:
     values: dict[str, dict[str, float]]   # point id -> measures

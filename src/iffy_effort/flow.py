@@ -6,7 +6,7 @@ from __future__ import annotations
 import csv
 import hashlib
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import benches, chain, coefficients, extract, fit, kit, logic, measure, spice
@@ -30,6 +30,7 @@ class CellSetup:
     arcs: list[ArcSpec]
     timing_types: dict[str, str]
     netlist_kind: str = "extracted"
+    enable_arcs: list[ArcSpec] = field(default_factory=list)   # latch enable to output, lumped only
 
 
 def read_cell_list(path: Path) -> list[str]:
@@ -63,11 +64,14 @@ def setup_cells(corner: str, names: list[str], build: Path, kit_name: str | None
         arcs = logic.cell_arcs(view)
         if not arcs:
             raise FlowError(f"{name} has no timing arc to characterise")
+        enables = logic.enable_arcs(view)
         copy = netlist(name, build, kit_name, netlists)
         setups[name] = CellSetup(
             view=view, subckt=kit.subckt(name, path=copy.path), copy=copy,
             arcs=[ArcSpec(name, a.related_pin, a.output, a.timing_sense, a.side_states or [{}]) for a in arcs],
-            timing_types={f"{a.related_pin}-{a.output}": a.timing_type for a in arcs}, netlist_kind=netlists)
+            timing_types={f"{a.related_pin}-{a.output}": a.timing_type for a in arcs + enables},
+            netlist_kind=netlists,
+            enable_arcs=[ArcSpec(name, a.related_pin, a.output, a.timing_sense, a.side_states) for a in enables])
     return setups
 
 
@@ -168,7 +172,7 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
 
 def output_tops(setup: CellSetup, cin: dict[str, float]) -> dict[str, float]:
     tops: dict[str, float] = {}
-    for arc in setup.arcs:
+    for arc in setup.arcs + setup.enable_arcs:
         tops[arc.output] = max(tops.get(arc.output, 0.0), fit.FIT_FANOUTS[-1] * cin[arc.related])
     return tops
 
@@ -232,6 +236,18 @@ class LumpedPlan:
     domain: dict
     points: list[tuple[Point, str]]
     check: tuple[Point, Point]      # a point of the arc and its quarter-step copy
+    enable: bool = False            # latch enable arc, on the enable bench
+
+
+# A chain through a latch's enable moves the output one way only, so the
+# enable arc has lumped rows only (design-review R18).
+LUMPED_ONLY = "a chain through the latch enable moves the output one way only"
+
+
+def opening_edge(timing_type: str) -> str:
+    if timing_type not in logic.EDGE_TIMING:
+        raise FlowError(f"an enable arc of timing type {timing_type!r} has no opening edge")
+    return "rise" if timing_type == "rising_edge" else "fall"
 
 
 def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
@@ -256,18 +272,47 @@ def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cel
                 f"{name}/{arc.name}", folder, corner, conventions, setup.view, setup.subckt, arc,
                 [p for p, _ in points] + [check[1]], header + "\n" + netlist, expect))
             plans.append(LumpedPlan(name, setup, arc, domain, points, check))
+
+        # The enable arc drives the output stage of the data arc, so its
+        # windows start from the data arc's probe figures.
+        for arc in setup.enable_arcs:
+            source = [a for a in setup.arcs if a.output == arc.output]
+            if not source:
+                raise FlowError(f"{name} {arc.name}: no data arc drives {arc.output}, so no probe figure "
+                                "sets its windows")
+            domain = arc_domain(arc, knots, cin[name][arc.related], tops[arc.output])
+            domains[name][arc.name] = domain
+            points = domain_points(domain)
+            expect = expected_output(arc_delay[name][source[0].name], arc_steady[name][source[0].name],
+                                     domain["cin"])
+            check = step_check_point([p for p, _ in points], expect)
+            folder = build / "runs" / corner / name / arc.name
+            netlist = benches.include(setup.copy.path, folder)
+            jobs.append(benches.EnableJob(
+                f"{name}/{arc.name}", folder, corner, conventions, setup.view, setup.subckt, arc,
+                [p for p, _ in points] + [check[1]], header + "\n" + netlist, expect,
+                opening_edge(setup.timing_types[arc.name])))
+            plans.append(LumpedPlan(name, setup, arc, domain, points, check, enable=True))
     return jobs, plans, domains
+
+
+def plan_values(plan: LumpedPlan, values: dict, point: Point, conventions: kit.Conventions,
+                where: str) -> dict[str, tuple[float, float, int]]:
+    vout = benches.swing(plan.setup.view, conventions, plan.arc.output)
+    if plan.enable:
+        edges = benches.enable_edges(plan.arc, plan.setup.view.latch.data_in)
+        return benches.enable_values(values, point, edges, vout, conventions, where)
+    return benches.lumped_values(values, point, plan.arc.sense, len(plan.arc.side_states), vout, conventions,
+                                 where)
 
 
 def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPlan], results: list,
                 rows: dict[str, list[dict]], checks: list[dict] | None = None) -> None:
     for plan, result in zip(plans, results):
         arc = plan.arc
-        vout = benches.swing(plan.setup.view, conventions, arc.output)
-        states = len(arc.side_states)
         for point, role in plan.points:
             where = str(result.decks[point.id])
-            got = benches.lumped_values(result.values, point, arc.sense, states, vout, conventions, where)
+            got = plan_values(plan, result.values, point, conventions, where)
             for edge, (delay, slew, state) in got.items():
                 rows[plan.name].append({
                     "cell": plan.name, "arc": arc.name, "edge": edge, "corner": corner, "context": "lumped",
@@ -275,10 +320,9 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
                     "slew": slew, "load": point.load, "role": role, "state": state,
                     "deck": result.keys[point.id]})
         point, quarter_point = plan.check
-        full = benches.lumped_values(result.values, point, arc.sense, states, vout, conventions,
-                                     str(result.decks[point.id]))
+        full = plan_values(plan, result.values, point, conventions, str(result.decks[point.id]))
         where = str(result.decks[quarter_point.id])
-        quarter = benches.lumped_values(result.values, quarter_point, arc.sense, states, vout, conventions, where)
+        quarter = plan_values(plan, result.values, quarter_point, conventions, where)
         for edge in EDGES:
             for column in (0, 1):
                 a, b = full[edge][column], quarter[edge][column]
@@ -543,12 +587,16 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
     heldout_rows: list[dict] = []
     for name, setup in setups.items():
         arcs_out = []
-        for arc in setup.arcs:
+        for arc in setup.arcs + setup.enable_arcs:
             domain = domains[name][arc.name]
             entry = {
                 "related": arc.related, "output": arc.output, "sense": arc.sense,
                 "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states, **domain,
                 "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows, t_ref)}
+            if arc in setup.enable_arcs:
+                entry["lumped_only"] = LUMPED_ONLY
+                arcs_out.append(entry)
+                continue
             if not any(r["context"] == "chain" and r["arc"] == arc.name for r in rows[name]):
                 raise FlowError(f"{name} {arc.name} has no chain point at {corner}")
             entry["chain"] = {
@@ -568,11 +616,14 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
         tops = []
         for arc in cell["arcs"]:
             arc["heldout"] = worst_of(name, arc, "lumped", heldout_rows, "heldout")
-            arc["chain"]["heldout"] = worst_of(name, arc, "chain", heldout_rows, "heldout")
-            arc["chain"]["stages_worst"] = worst_of(name, arc, "chain", heldout_rows, "stage")
             add_figures(arc["edges"], tau, t_ref)
-            add_figures(arc["chain"]["edges"], tau, t_ref)
-            for table in (arc["heldout"], arc["chain"]["heldout"]):
+            tables = [arc["heldout"]]
+            if "chain" in arc:
+                arc["chain"]["heldout"] = worst_of(name, arc, "chain", heldout_rows, "heldout")
+                arc["chain"]["stages_worst"] = worst_of(name, arc, "chain", heldout_rows, "stage")
+                add_figures(arc["chain"]["edges"], tau, t_ref)
+                tables.append(arc["chain"]["heldout"])
+            for table in tables:
                 tops += [{"ratio": table[edge][quantity]["worst"], "arc": f"{arc['related']}-{arc['output']}",
                           "edge": edge, "quantity": quantity} for edge in EDGES for quantity in QUANTITIES]
         if not tops:
@@ -619,7 +670,7 @@ def pin_capacitances(cell: dict, t_ref: float) -> dict[str, dict]:
     out: dict[str, dict] = {}
     for arc in cell["arcs"]:
         pin = arc["related"]
-        if pin in out:
+        if pin in out or "chain" not in arc:
             continue
         charge = cell["cin"][pin]
         out[pin] = {}
@@ -695,7 +746,7 @@ def summary(result: dict) -> str:
               f"{'cell':40s} {'arc':6s} {'edge':4s} {'qty':5s} {'g':>6s} {'p':>6s} {'g4':>6s} {'p4':>6s} "
               f"{'held-out':>8s} {'stages':>8s} {'vs lumped':>9s}"]
     for name, cell in result["cells"].items():
-        for arc in cell["arcs"]:
+        for arc in (arc for arc in cell["arcs"] if "chain" in arc):
             for edge in EDGES:
                 for quantity in QUANTITIES:
                     entry = arc["chain"]["edges"][edge][quantity]
@@ -739,7 +790,8 @@ def add_committed(result: dict, committed: list[str], build: Path, kit_name: str
         cell = coefficients.read(corner, name, extract.extract(name, build, kit_name).path, kit_name)
         for arc in cell["arcs"]:
             add_figures(arc["edges"], result["tau"], result["t_ref"])
-            add_figures(arc["chain"]["edges"], result["tau"], result["t_ref"])
+            if "chain" in arc:
+                add_figures(arc["chain"]["edges"], result["tau"], result["t_ref"])
         if result["t_ref"] is not None:
             cell["pin_capacitance"] = pin_capacitances(cell, result["t_ref"])
         result["cells"][name] = cell
@@ -766,8 +818,9 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
                                              build)
         for name, arcs in domains.items():
             for arc_name, domain in arcs.items():
-                domain["arc_steady_slew"] = arc_steady[name][arc_name]
-                domain["arc_steady_delay"] = arc_delay[name][arc_name]
+                if arc_name in arc_steady[name]:
+                    domain["arc_steady_slew"] = arc_steady[name][arc_name]
+                    domain["arc_steady_delay"] = arc_delay[name][arc_name]
         chains = chain_jobs(corner, conventions, setups, header, steady, domains, build, kit_name)
         chain_decks = [job for plan in chains for job in plan.chains.jobs]
         results = benches.run_settled(lumped + chain_decks, build / "cache", jobs)

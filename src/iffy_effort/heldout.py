@@ -65,9 +65,14 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
         # A netlist under test that is slower than the fitted one runs its
         # points again with longer windows (benches.run_settled).
         points = arc_points(arc)
-        lumped_jobs.append(benches.LumpedJob(
-            f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
-            points, text, expect))
+        if "chain" in arc:
+            lumped_jobs.append(benches.LumpedJob(
+                f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
+                points, text, expect))
+        else:
+            lumped_jobs.append(benches.EnableJob(
+                f"{name}/{spec.name}", folder / spec.name, corner, conventions, view, subckt, spec,
+                points, text, expect, flow.opening_edge(arc["timing_type"])))
         plans.append((arc, spec, models, points))
 
     # chains of every fanout, for the held-out points of the chain context
@@ -78,6 +83,8 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     # second loads it as in the fit (flow.HELDOUT_CHAIN_LENGTH).
     chain_plans = []
     for arc, spec, _, _ in plans:
+        if "chain" not in arc:
+            continue
         chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
                                view, subckt, spec, flow.CHAIN_FANOUTS, flow.HELDOUT_CHAIN_LENGTH,
                                chain_heldout_slews(arc["knots"]), text, flow.chain_window(arc, HELDOUT_STAGES),
@@ -112,8 +119,12 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
         compared: dict[tuple[str, str], list[dict]] = {}
         for point in points:
             where = str(result.decks[point.id])
-            got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states), vout,
-                                        conventions, where)
+            if "chain" in arc:
+                got = benches.lumped_values(result.values, point, spec.sense, len(spec.side_states), vout,
+                                            conventions, where)
+            else:
+                edges = benches.enable_edges(spec, view.latch.data_in)
+                got = benches.enable_values(result.values, point, edges, vout, conventions, where)
             h = point.load / arc["cin"]
             for edge in EDGES:
                 for column, quantity in enumerate(QUANTITIES):

@@ -284,6 +284,37 @@ def cell_arcs(view: CellView) -> list[Arc]:
     return arcs
 
 
+EDGE_TIMING = ("rising_edge", "falling_edge")
+
+
+def enable_arcs(view: CellView) -> list[Arc]:
+    """Arcs from a latch's enable to every output that follows its state."""
+    latch = view.latch
+    if latch is None:
+        return []
+    inputs = {pin.name for pin in view.pins if pin.direction in ("input", "inout")}
+    if inputs != {latch.data_in, latch.enable}:
+        raise LogicError(f"{view.name}: an enable arc is built for a latch with inputs {latch.data_in} and "
+                         f"{latch.enable} only, not {', '.join(sorted(inputs))}")
+    arcs = []
+    for output in view.pins:
+        groups = [t for t in output.timing if t.related_pin == latch.enable and not is_check(t.timing_type)]
+        if not groups:
+            continue
+        if len(groups) != 1 or groups[0].timing_type not in EDGE_TIMING:
+            raise LogicError(f"{view.name}: {latch.enable} to {output.name} has timing types "
+                             f"{[g.timing_type for g in groups]}, not one of {', '.join(EDGE_TIMING)}")
+        expr, _ = _function(view, output.function)
+        # one side state per output edge: the data level that makes the output rise, then fall
+        levels = {evaluate(expr, {latch.data_in: level}): level for level in (0, 1)}
+        if set(levels) != {0, 1}:
+            raise LogicError(f"{view.name}: {output.name} does not follow {latch.data_in}")
+        arcs.append(Arc(cell=view.name, related_pin=latch.enable, output=output.name, timing_sense="non_unate",
+                        timing_type=groups[0].timing_type,
+                        side_states=[{latch.data_in: levels[1]}, {latch.data_in: levels[0]}]))
+    return arcs
+
+
 def unbuilt_kit_timing(view: CellView, built: set[tuple[str, str, str]] | None = None) -> list[KitArc]:
     """Kit timing groups outside built, by default outside what cell_arcs finds."""
     if built is None:

@@ -33,9 +33,10 @@ class Simulated:
 
 
 def arc_entries(data: dict, name: str, corner: str) -> list[dict]:
+    """Arcs of the cell that have a chain context; a latch's enable arc has lumped rows only."""
     if name not in data["cells"]:
         raise WholeChainError(f"{name} has no fit at {corner}")
-    arcs = data["cells"][name]["arcs"]
+    arcs = [arc for arc in data["cells"][name]["arcs"] if "chain" in arc]
     if not arcs:
         raise WholeChainError(f"{name} has no characterised arc at {corner}")
     return arcs
