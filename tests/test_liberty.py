@@ -11,10 +11,12 @@ from liberty.parser import parse_liberty
 
 from iffy_effort import kit
 from iffy_effort.liberty import (
+    ConstraintGroup,
     InputPin,
     LibCell,
     LibertyError,
     OutputPin,
+    PulseWidth,
     Table,
     TimingGroup,
     bilinear,
@@ -327,6 +329,91 @@ def test_writer_latch_and_when(tmp_path):
     assert latch.args == ["IQ", "IQ_N"]
     assert (latch["enable"], latch["data_in"]) == ("SLEEP_B", "D")
     assert read.get_group("pin", "Q").get_group("timing")["when"] == "D"
+
+
+SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
+SETUP_RISE = Table(SLEWS, SLEWS, [[0.10e-9, 0.12e-9, 0.22e-9], [-0.17e-9, -0.06e-9, 0.03e-9],
+                                  [-0.34e-9, -0.25e-9, -0.17e-9]])
+SETUP_FALL = Table(SLEWS, SLEWS, [[0.30e-9, 0.44e-9, 0.61e-9], [0.22e-9, 0.36e-9, 0.58e-9],
+                                  [0.15e-9, 0.29e-9, 0.51e-9]])
+
+
+def latch_cell() -> LibCell:
+    data_q = TimingGroup("D", "positive_unate", "combinational", RISE, RISE, RISE, RISE)
+    enable_q = TimingGroup("SLEEP_B", "non_unate", "rising_edge", RISE, RISE, RISE, RISE)
+    hold = ConstraintGroup("SLEEP_B", "hold_falling",
+                           Table(SLEWS, SLEWS, [[-v for v in row] for row in SETUP_RISE.values]),
+                           Table(SLEWS, SLEWS, [[-v for v in row] for row in SETUP_FALL.values]))
+    return LibCell(
+        name="sky130_fd_sc_hd__lpflow_inputisolatch_1",
+        area=13.7632,
+        pg_pins=[*bias_pins(), kit.PgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB")],
+        inputs=[InputPin("D", 1.62e-15, "VPWR", "VGND", max_transition=1.5e-9, clock=False,
+                         attributes={"isolation_cell_data_pin": "true"},
+                         constraints=[ConstraintGroup("SLEEP_B", "setup_falling", SETUP_RISE, SETUP_FALL), hold]),
+                InputPin("SLEEP_B", 1.65e-15, "VPWR", "VGND", max_transition=1.5e-9, clock=True,
+                         attributes={"isolation_cell_enable_pin": "true"},
+                         pulse_width=PulseWidth(SLEWS, [0.31e-9, 0.52e-9, 0.90e-9], "Q"))],
+        outputs=[OutputPin("Q", "IQ", "VPWR", "VGND", 0.16e-12, 1.5e-9, [data_q, enable_q])],
+        latch=kit.Latch(state="IQ", state_n="IQ_N", data_in="D", enable="SLEEP_B"),
+        attributes={"is_isolation_cell": "true"},
+    )
+
+
+def test_writer_latch_constraints_read_back(tmp_path):
+    path = tmp_path / "latch.lib"
+    write_library(path, "iffy_latch", conventions(), [latch_cell()], COMMENT)
+    library = parse_liberty(path.read_text())
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert templates["vio_3_3"]["variable_1"] == "related_pin_transition"
+    assert templates["vio_3_3"]["variable_2"] == "constrained_pin_transition"
+    assert templates["constraint_3"]["variable_1"] == "related_pin_transition"
+
+    cell = library.get_group("cell", "sky130_fd_sc_hd__lpflow_inputisolatch_1")
+    data = cell.get_group("pin", "D")
+    groups = {str(group["timing_type"]).strip('"'): group for group in data.get_groups("timing")}
+    assert sorted(groups) == ["hold_falling", "setup_falling"]
+    setup = groups["setup_falling"]
+    assert setup["related_pin"] == "SLEEP_B"
+    # rows run over the related pin's slew and columns over D's own
+    assert np.allclose(setup.get_group("rise_constraint").get_array("values") * 1e-9, SETUP_RISE.values,
+                       rtol=1e-7, atol=0)
+    assert np.allclose(setup.get_group("fall_constraint").get_array("values") * 1e-9, SETUP_FALL.values,
+                       rtol=1e-7, atol=0)
+    assert np.allclose(setup.get_group("rise_constraint").get_array("index_2") * 1e-9, SLEWS, rtol=1e-7, atol=0)
+
+    enable = cell.get_group("pin", "SLEEP_B")
+    assert enable["clock"] == "true" and data["clock"] == "false"
+    assert enable["isolation_cell_enable_pin"] == "true" and data["isolation_cell_data_pin"] == "true"
+    width = enable.get_group("timing")
+    assert tuple(str(width[key]).strip('"') for key in ("timing_type", "related_pin", "related_output_pin")) == (
+        "min_pulse_width", "SLEEP_B", "Q")
+    assert np.allclose(width.get_group("rise_constraint").get_array("values") * 1e-9, [0.31e-9, 0.52e-9, 0.90e-9],
+                       rtol=1e-7, atol=0)
+
+
+def test_opensta_and_yosys_read_the_latch(tmp_path):
+    path = tmp_path / "latch.lib"
+    write_library(path, "iffy_latch", conventions(), [latch_cell()], COMMENT)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      "puts \"cells [llength [get_lib_cells iffy_latch/*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 1" in output, output
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_writer_rejects_a_pulse_width_of_another_length(tmp_path):
+    cell = latch_cell()
+    cell.inputs[1].pulse_width = PulseWidth(SLEWS, [0.31e-9, 0.52e-9])
+    with pytest.raises(LibertyError, match="2 values for 3 slews"):
+        write_library(tmp_path / "bad.lib", "iffy_latch", conventions(), [cell], COMMENT)
 
 
 def test_writer_rejects_bad_table(tmp_path):

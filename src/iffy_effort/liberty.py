@@ -39,6 +39,21 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintGroup:
+    related_pin: str
+    timing_type: str                # setup_falling, hold_falling, ...
+    rise_constraint: Table          # related pin transition by constrained pin transition, s
+    fall_constraint: Table
+
+
+@dataclass
+class PulseWidth:
+    index_1: list[float]            # the pin's own transition, s
+    values: list[float]             # least high pulse, s
+    related_output_pin: str | None = None
+
+
+@dataclass
 class InputPin:
     name: str
     capacitance: float              # F
@@ -47,6 +62,10 @@ class InputPin:
     max_transition: float | None = None        # s
     rise_capacitance: float | None = None      # F
     fall_capacitance: float | None = None      # F
+    clock: bool | None = None
+    attributes: dict[str, str] = field(default_factory=dict)
+    constraints: list[ConstraintGroup] = field(default_factory=list)
+    pulse_width: PulseWidth | None = None
 
 
 @dataclass
@@ -280,6 +299,26 @@ def _tables(cells: list[LibCell]) -> list[Table]:
             for name in TABLES]
 
 
+def _constraint_tables(cells: list[LibCell]) -> list[Table]:
+    return [getattr(group, name)
+            for cell in cells
+            for pin in cell.inputs
+            for group in pin.constraints
+            for name in ("rise_constraint", "fall_constraint")]
+
+
+def _pulse_widths(cells: list[LibCell]) -> list[PulseWidth]:
+    return [pin.pulse_width for cell in cells for pin in cell.inputs if pin.pulse_width is not None]
+
+
+def _constraint_template(table: Table) -> str:
+    return f"vio_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def _pulse_template(width: PulseWidth) -> str:
+    return f"constraint_{len(width.index_1)}"
+
+
 def _write_header(text: _Text, conventions: kit.Conventions) -> None:
     volt = conventions.voltage_scale
     text.string("delay_model", "table_lookup")
@@ -316,23 +355,39 @@ def _write_header(text: _Text, conventions: kit.Conventions) -> None:
         text.line(f'voltage_map ("{name}", {_number(voltage / volt)});')
 
 
-def _write_templates(text: _Text, tables: list[Table]) -> None:
+def _write_templates(text: _Text, tables: list[Table], constraints: list[Table] = (),
+                     widths: list[PulseWidth] = ()) -> None:
+    def ordinals(count: int) -> str:
+        return ", ".join(str(n + 1) for n in range(count))
+
     shapes = sorted({(len(table.index_1), len(table.index_2)) for table in tables})
     for rows, columns in shapes:
         text.open("lu_table_template", _template_name(rows, columns))
         text.string("variable_1", "input_net_transition")
         text.string("variable_2", "total_output_net_capacitance")
-        text.line(f'index_1 ("{", ".join(str(n + 1) for n in range(rows))}");')
-        text.line(f'index_2 ("{", ".join(str(n + 1) for n in range(columns))}");')
+        text.line(f'index_1 ("{ordinals(rows)}");')
+        text.line(f'index_2 ("{ordinals(columns)}");')
+        text.close()
+    for name, table in sorted({_constraint_template(table): table for table in constraints}.items()):
+        text.open("lu_table_template", name)
+        text.string("variable_1", "related_pin_transition")
+        text.string("variable_2", "constrained_pin_transition")
+        text.line(f'index_1 ("{ordinals(len(table.index_1))}");')
+        text.line(f'index_2 ("{ordinals(len(table.index_2))}");')
+        text.close()
+    for name, width in sorted({_pulse_template(width): width for width in widths}.items()):
+        text.open("lu_table_template", name)
+        text.string("variable_1", "related_pin_transition")
+        text.line(f'index_1 ("{ordinals(len(width.index_1))}");')
         text.close()
 
 
 def _write_table(text: _Text, name: str, table: Table,
-                 conventions: kit.Conventions) -> None:
+                 conventions: kit.Conventions, template: str | None = None) -> None:
     time, cap = conventions.time_scale, conventions.cap_scale
-    text.open(name, _template(table))
+    text.open(name, template or _template(table))
     text.line(f'index_1 ("{_numbers(table.index_1, time)}");')
-    text.line(f'index_2 ("{_numbers(table.index_2, cap)}");')
+    text.line(f'index_2 ("{_numbers(table.index_2, time if template else cap)}");')
     rows = [f'"{_numbers(row, time)}"' for row in table.values]
     lead = "values ("
     for number, row in enumerate(rows):
@@ -377,8 +432,32 @@ def _write_cell(text: _Text, cell: LibCell, conventions: kit.Conventions) -> Non
             text.number("fall_capacitance", pin.fall_capacitance / cap)
         if pin.max_transition is not None:
             text.number("max_transition", pin.max_transition / time)
+        if pin.clock is not None:
+            text.string("clock", "true" if pin.clock else "false")
+        for name, value in pin.attributes.items():
+            text.string(name, value)
         text.string("related_power_pin", pin.related_power_pin)
         text.string("related_ground_pin", pin.related_ground_pin)
+        for group in pin.constraints:
+            text.open("timing")
+            text.string("related_pin", group.related_pin)
+            text.string("timing_type", group.timing_type)
+            for name in ("rise_constraint", "fall_constraint"):
+                table = getattr(group, name)
+                _write_table(text, name, table, conventions, _constraint_template(table))
+            text.close()
+        if pin.pulse_width is not None:
+            width = pin.pulse_width
+            text.open("timing")
+            text.string("related_pin", pin.name)
+            if width.related_output_pin is not None:
+                text.string("related_output_pin", width.related_output_pin)
+            text.string("timing_type", "min_pulse_width")
+            text.open("rise_constraint", _pulse_template(width))
+            text.line(f'index_1 ("{_numbers(width.index_1, time)}");')
+            text.line(f'values ("{_numbers(width.values, time)}");')
+            text.close()
+            text.close()
         text.close()
 
     for pin in cell.outputs:
@@ -427,14 +506,19 @@ def comment_text(comment_lines: list[str]) -> str:
 def library_text(name: str, conventions: kit.Conventions, cells: list[LibCell]) -> str:
     """The library group, below its comment block."""
     tables = _tables(cells)
-    for table in tables:
+    constraints = _constraint_tables(cells)
+    widths = _pulse_widths(cells)
+    for table in tables + constraints:
         _check_values(_check_axis(table.index_1, "index_1"),
                       _check_axis(table.index_2, "index_2"), table.values)
+    for width in widths:
+        if len(width.values) != len(_check_axis(width.index_1, "index_1")):
+            raise LibertyError(f"a pulse width has {len(width.values)} values for {len(width.index_1)} slews")
 
     text = _Text()
     text.open("library", name)
     _write_header(text, conventions)
-    _write_templates(text, tables)
+    _write_templates(text, tables, constraints, widths)
     for cell in cells:
         text.line("")
         _write_cell(text, cell, conventions)
