@@ -1,0 +1,437 @@
+# ----------------------------------------------------------------------
+# test_constraints.py  Setup, hold and pulse-width benches of the latch
+# ----------------------------------------------------------------------
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from iffy_effort import constraints, kit, spice
+from iffy_effort.constraints import Bisection, ConstraintError, Figure, Point
+
+CASES = Path(__file__).parent / "cases"
+LATCH = constraints.LATCH_CELL
+INV_1 = "sky130_fd_sc_hd__inv_1"
+VDD = 1.8
+PS = 1e-12
+FLAT = 300 * PS
+
+
+@pytest.fixture(scope="module")
+def conventions():
+    return kit.read_conventions("tt")
+
+
+@pytest.fixture(scope="module")
+def view():
+    return kit.read_cells("tt", [LATCH])[LATCH]
+
+
+def paper_bench(tmp_path, conventions, view, run=spice.run_all) -> constraints.Bench:
+    """The latch's bench with no netlist behind it, for decks that a stand-in runs."""
+    return constraints.Bench("tt", conventions, view, kit.subckt(LATCH), tmp_path / "latch.spice", "* models",
+                             tmp_path / "runs", run=run)
+
+
+# ----------------------------------------------------------------------
+# Stand-in latch
+# ----------------------------------------------------------------------
+# Reads the sources of every transient back from the deck text and answers
+# as an ideal latch: D reaches Q when it crosses at least `setup` before
+# SLEEP_B, Q is left alone when D crosses at least `hold` after it, and in
+# between Q glitches but keeps its old level. A pulse passes D to Q when it
+# is at least `width` wide between its threshold crossings.
+_ALTER = re.compile(r"^alter @v(data|sleep)\[pwl\] = \[ (.*) \]$", re.MULTILINE)
+_ECHO = re.compile(r'^echo "iffy (\S+) q0 ', re.MULTILINE)
+
+
+def pairs(text: str) -> list[tuple[float, float]]:
+    words = [float(word) for word in text.split()]
+    return list(zip(words[::2], words[1::2]))
+
+
+def crossings(pwl: list[tuple[float, float]], level: float) -> list[float]:
+    out = []
+    for (t0, v0), (t1, v1) in zip(pwl, pwl[1:]):
+        if (v0 - level) * (v1 - level) < 0 or (v1 == level and v0 != level):
+            out.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return out
+
+
+class StandIn:
+    def __init__(self, setup=100 * PS, hold=-50 * PS, width=150 * PS, q0_shift=0.0, aborted=None, drop=(),
+                 slow=0.0):
+        self.setup, self.hold, self.width, self.slow = setup, hold, width, slow
+        self.q0_shift, self.aborted, self.drop = q0_shift, aborted, drop
+        self.decks = []
+
+    def answer(self, ident: str, data, sleep) -> dict:
+        rises = data[-1][1] > data[0][1]
+        old, new = (0.0, VDD) if rises else (VDD, 0.0)
+        edges = crossings(sleep, VDD / 2)
+        ahead = edges[0] - crossings(data, VDD / 2)[0]
+        if ident.startswith("pulse."):
+            # a pulse that only touches the threshold has no width
+            width = edges[2] - edges[1] if len(edges) == 3 else 0.0
+            taken, quiet = width >= self.width, False
+        else:
+            taken, quiet = ahead >= self.setup, -ahead >= self.hold
+        got = {"q0": old + self.q0_shift, "qend": new if taken else old}
+        got["qmax"], got["qmin"] = (max(old, new), min(old, new)) if taken else \
+            (old, old) if quiet else (max(old, VDD / 2), min(old, VDD / 2))
+        if taken:
+            # a slow stand-in adds slow times the D slew to its delay
+            low, high = sorted((crossings(data, 0.2 * VDD)[0], crossings(data, 0.8 * VDD)[0]))
+            got["dq"] = FLAT + self.slow * (high - low)
+        return got
+
+    def __call__(self, decks, cache, jobs):
+        results = []
+        for deck in decks:
+            self.decks.append(deck)
+            alters = _ALTER.findall(deck.text)
+            idents = _ECHO.findall(deck.text)
+            values, failed = {}, {}
+            for ident, (_, data), (_, sleep) in zip(idents, alters[::2], alters[1::2]):
+                got = self.answer(ident, pairs(data), pairs(sleep))
+                for name in deck.measures[ident]:
+                    if name in got and name not in self.drop:
+                        values.setdefault(ident, {})[name] = got[name]
+                    else:
+                        failed.setdefault(ident, {})[name] = ""
+            results.append(spice.Result(deck, "stand-in", "", False, values, failed, self.aborted))
+        return results
+
+
+def test_stand_in_reads_every_transient_of_a_deck(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn())
+    point = Point(40 * PS, 40 * PS, "rise")
+    made = [constraints.setup_transient(bench, f"t{i}", point, value, FLAT) for i, value in enumerate((0, 1e-10))]
+    deck = constraints.deck(bench, "case", tmp_path / "case", "setup", made)
+    assert len(_ALTER.findall(deck.text)) == 4
+    assert _ECHO.findall(deck.text) == ["t0", "t1"]
+    assert deck.text.count("\ntran ") == 2
+
+
+# ----------------------------------------------------------------------
+# Verdicts just past each limit
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("push, passes", [(1.099, True), (1.101, False)])
+def test_setup_push_out_limit(push, passes):
+    assert constraints.setup_passes(push * FLAT, FLAT, 0.0, 0.0, VDD) is passes
+
+
+@pytest.mark.parametrize("end, passes", [(VDD * 0.981, True), (VDD * 0.979, False), (0.0, False)])
+def test_setup_needs_the_new_level_at_the_end(end, passes):
+    assert constraints.setup_passes(FLAT, FLAT, end, VDD, VDD) is passes
+
+
+def test_setup_without_a_delay_fails():
+    assert constraints.setup_passes(None, FLAT, VDD, VDD, VDD) is False
+
+
+@pytest.mark.parametrize("old, highest, lowest, passes", [
+    (0.0, 0.099 * VDD, 0.0, True),
+    (0.0, 0.101 * VDD, 0.0, False),
+    (VDD, VDD, 0.901 * VDD, True),
+    (VDD, VDD, 0.899 * VDD, False),
+    (VDD, 1.099 * VDD, VDD, True),
+    (VDD, 1.101 * VDD, VDD, False),
+])
+def test_hold_stray_limit(old, highest, lowest, passes):
+    assert constraints.hold_passes(highest, lowest, old, old, VDD) is passes
+
+
+@pytest.mark.parametrize("shift, passes", [(0.019, True), (0.021, False)])
+def test_hold_end_limit(shift, passes):
+    assert constraints.hold_passes(shift * VDD, 0.0, shift * VDD, 0.0, VDD) is passes
+
+
+@pytest.mark.parametrize("end, passes", [(VDD * 0.981, True), (VDD * 0.979, False)])
+def test_pulse_end_limit(end, passes):
+    assert constraints.pulse_passes(end, VDD, VDD) is passes
+
+
+# ----------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------
+def run_bisection(bisection: Bisection, limit: float) -> float:
+    while bisection.open:
+        value = bisection.probe()
+        bisection.record(value, value >= limit)
+    return bisection.result()
+
+
+def test_step_count_is_the_least_that_resolves():
+    width = 100 * PS
+    steps = constraints.steps_for(0.0, width)
+    finest = constraints.resolution(0.0)
+    assert width / 2 ** steps < finest <= width / 2 ** (steps - 1)
+
+
+def test_bisection_one_step_short_fails():
+    steps = constraints.steps_for(0.0, 100 * PS)
+    with pytest.raises(ConstraintError, match=r"case: point setup\.x, bracket \[0\.000, 100\.000\] ps: after"):
+        run_bisection(Bisection("setup.x", 0.0, 100 * PS, steps - 1, where="case"), 1 * PS)
+    got = run_bisection(Bisection("setup.x", 0.0, 100 * PS, steps, where="case"), 1 * PS)
+    assert 1 * PS <= got < 1 * PS + constraints.resolution(got)
+
+
+def test_unfinished_bisection_gives_no_result():
+    bisection = Bisection("setup.x", 0.0, 100 * PS, 3, where="case")
+    bisection.record(bisection.probe(), True)
+    with pytest.raises(ConstraintError, match="1 of 3 steps"):
+        bisection.result()
+
+
+@pytest.mark.parametrize("lower_passes, upper_passes, problem", [
+    (True, True, "lower end passes"),
+    (False, False, "upper end fails"),
+])
+def test_bracket_check(lower_passes, upper_passes, problem):
+    bisection = Bisection("hold.rise.s5.d5", -20 * PS, 30 * PS, 8, where="deck.sp")
+    with pytest.raises(ConstraintError, match=rf"deck\.sp: point hold\.rise\.s5\.d5, bracket \[-20\.000, 30\.000\] "
+                                              rf"ps: the {problem}"):
+        bisection.check(lower_passes, upper_passes)
+
+
+# ----------------------------------------------------------------------
+# Least and greatest picks, in both orders
+# ----------------------------------------------------------------------
+def figure(value: float) -> Figure:
+    return Figure("pulse", f"pulse.x.{value}", 40 * PS, None, "rise", value, value - PS, value, (0.0, 1e-9), 12, FLAT)
+
+
+@pytest.mark.parametrize("first, second", [(120 * PS, 180 * PS), (180 * PS, 120 * PS)])
+def test_pulse_width_takes_the_larger_level(first, second):
+    assert constraints.larger(figure(first), figure(second)).value == 180 * PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_window_takes_the_slowest_flat_delay_of_its_row(tmp_path, conventions, view, order):
+    points = [Point(40 * PS, 5 * PS, "rise"), Point(40 * PS, 320 * PS, "rise")][::order]
+    bench = paper_bench(tmp_path, conventions, view, StandIn(slow=1.0))
+    outcome = constraints.characterise(bench, points, ("pulse",))
+    assert outcome.flats[Point(40 * PS, 320 * PS, "rise")] == pytest.approx(FLAT + 320 * PS, abs=1e-15)
+    assert {figure.flat for figure in outcome.figures} == {outcome.flats[Point(40 * PS, 320 * PS, "rise")]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_first_passing_in_both_orders(order):
+    verdicts = {-40 * PS: False, -20 * PS: False, 0.0: True, 20 * PS: True}
+    assert constraints.first_passing(dict(sorted(verdicts.items())[::order]), "case") == 0.0
+
+
+@pytest.mark.parametrize("verdicts, problem", [
+    ({0.0: False, 20 * PS: False}, "no separation"),
+    ({0.0: False, 20 * PS: True, 40 * PS: False}, "fails again at 40.000 ps"),
+    ({0.0: True, 20 * PS: True}, "from its first separation"),
+])
+def test_sweep_that_settles_nothing_fails(verdicts, problem):
+    with pytest.raises(ConstraintError, match=problem):
+        constraints.first_passing(verdicts, "case")
+
+
+@pytest.mark.parametrize("lower, upper, agrees", [
+    (59.9 * PS, 60.1 * PS, True),
+    (79.8 * PS, 80.0 * PS, True),
+    (80.0 * PS, 80.2 * PS, False),
+    (39.9 * PS, 40.0 * PS, False),
+])
+def test_sweep_agreement_within_one_step(lower, upper, agrees):
+    verdicts = {value * PS: value >= 80 for value in (0, 20, 40, 60, 80, 100)}
+    if agrees:
+        assert constraints.sweep_agrees(lower, upper, verdicts, 20 * PS, "case") == 80 * PS
+    else:
+        with pytest.raises(ConstraintError, match="the sweep first passes at 80.000 ps"):
+            constraints.sweep_agrees(lower, upper, verdicts, 20 * PS, "case")
+
+
+# ----------------------------------------------------------------------
+# Separations between threshold crossings
+# ----------------------------------------------------------------------
+def threshold(conventions, edge: str) -> float:
+    return VDD * getattr(conventions, f"input_threshold_pct_{edge}") / 100
+
+
+@pytest.mark.parametrize("sleep_slew, data_slew, edge, separation", [
+    (40 * PS, 320 * PS, "fall", 123 * PS),
+    (320 * PS, 5 * PS, "rise", -456 * PS),
+])
+def test_setup_separation_by_hand(tmp_path, conventions, view, sleep_slew, data_slew, edge, separation):
+    bench = paper_bench(tmp_path, conventions, view)
+    made = constraints.setup_transient(bench, "t", Point(sleep_slew, data_slew, edge), separation, FLAT)
+    data = pairs(constraints.pwl_text(made.data))
+    sleep = pairs(constraints.pwl_text(made.sleep))
+    (data_cross,) = crossings(data, threshold(conventions, edge))
+    (sleep_cross,) = crossings(sleep, threshold(conventions, "fall"))
+    assert sleep_cross - data_cross == pytest.approx(separation, abs=1e-16)
+    assert data[0][1] == (0.0 if edge == "rise" else VDD)
+    assert min(data[1][0], sleep[1][0]) == pytest.approx(constraints.benches.START, abs=1e-16)
+
+
+def test_hold_separation_by_hand(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view)
+    made = constraints.hold_transient(bench, "t", Point(40 * PS, 5 * PS, "rise"), -37 * PS, FLAT)
+    (data_cross,) = crossings(made.data, VDD / 2)
+    (sleep_cross,) = crossings(made.sleep, VDD / 2)
+    assert data_cross - sleep_cross == pytest.approx(-37 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("width", [20 * PS, 1000 * PS])
+def test_pulse_width_by_hand(tmp_path, conventions, view, width):
+    bench = paper_bench(tmp_path, conventions, view)
+    made = constraints.pulse_transient(bench, "t", 320 * PS, "fall", width, FLAT)
+    sleep = pairs(constraints.pwl_text(made.sleep))
+    close, opened, closed = crossings(sleep, VDD / 2)
+    assert closed - opened == pytest.approx(width, abs=1e-16)
+    (data_cross,) = crossings(made.data, VDD / 2)
+    assert close < data_cross < made.before < opened
+    assert sleep[0][1] == VDD and sleep[-1][1] == 0.0
+
+    # a pulse narrower than its two edges is cut off below the rail
+    top = max(value for time, value in sleep if time > made.before)
+    assert (top == VDD) is (width == 1000 * PS)
+
+
+def test_pulse_of_no_width_touches_the_threshold(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view)
+    made = constraints.pulse_transient(bench, "t", 320 * PS, "rise", 0.0, FLAT)
+    sleep = pairs(constraints.pwl_text(made.sleep))
+    top = max(sleep[1:-1], key=lambda pair: pair[1] if pair[0] > made.before else -1)
+    opened = made.before + 320 * PS * constraints.crossing(conventions, "rise")
+    assert top[1] == pytest.approx(VDD / 2, abs=1e-6)
+    assert top[0] == pytest.approx(opened, abs=1e-16)
+
+
+# ----------------------------------------------------------------------
+# Rounds against the stand-in
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rounds_find_the_stand_in_limits(tmp_path, conventions, view, edge):
+    stand_in = StandIn(setup=123.4 * PS, hold=-56.7 * PS, width=150 * PS)
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    outcome = constraints.characterise(bench, [Point(40 * PS, 5 * PS, edge)])
+    got = {figure.bench: figure for figure in outcome.figures if figure.edge == edge}
+    for bench_name, limit in (("setup", 123.4 * PS), ("hold", -56.7 * PS), ("pulse", 150 * PS)):
+        found = got[bench_name]
+        assert found.lower < limit <= found.upper == found.value
+        assert found.upper - found.lower < constraints.resolution(found.value)
+    assert outcome.flats[Point(40 * PS, 5 * PS, edge)] == FLAT
+    assert outcome.pulse[40 * PS].value == got["pulse"].value
+    assert outcome.tally.rounds == 2 + max(figure.steps for figure in outcome.figures)
+    assert outcome.tally.decks == len(stand_in.decks)
+    assert {deck.name.rsplit(".", 1)[1] for deck in stand_in.decks} <= {"0", "1", "2", "3"}
+
+
+# The stand-in's flat delay is 300 ps, so the upper end of the bracket lies
+# near 426 ps and the flat transient near 1126 ps.
+@pytest.mark.parametrize("setup, problem", [(-2e-9, "the lower end passes"), (600 * PS, "the upper end fails")])
+def test_bracket_that_does_not_straddle_fails(tmp_path, conventions, view, setup, problem):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(setup=setup))
+    with pytest.raises(ConstraintError) as error:
+        constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")], ("setup",))
+    text = str(error.value)
+    assert "runs/bisect.r01." in text and "/deck.sp" in text
+    assert "point setup.rise.s40.d5, bracket [" in text and problem in text
+
+
+def test_aborted_transient_fails(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(aborted="Timestep too small"))
+    with pytest.raises(ConstraintError, match="flat.r00.0/deck.sp: ngspice stopped a transient: Timestep too small"):
+        constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")])
+
+
+def test_missing_final_level_fails_with_the_point(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(drop=("qend",)))
+    with pytest.raises(ConstraintError, match=r"measure qend of point setup\.rise\.s40\.d5\.flat0 failed"):
+        constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")])
+
+
+def test_q_away_from_its_old_level_fails(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(q0_shift=0.5))
+    with pytest.raises(ConstraintError, match=r"point setup\.rise\.s40\.d5\.flat0: Q sits at 0\.500 V"):
+        constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")])
+
+
+def test_unknown_bench_fails(tmp_path, conventions, view):
+    with pytest.raises(ConstraintError, match="bench recovery"):
+        constraints.characterise(paper_bench(tmp_path, conventions, view, StandIn()), [Point(5 * PS, 5 * PS, "rise")],
+                                 ("setup", "recovery"))
+
+
+def test_view_without_a_latch_fails():
+    inverter = kit.read_cells("tt", [INV_1])[INV_1]
+    with pytest.raises(ConstraintError, match=f"{INV_1} has no latch group"):
+        constraints.latch_pins(inverter)
+
+
+def test_latch_pins_from_the_kit(view):
+    assert constraints.latch_pins(view) == constraints.LatchPins("D", "SLEEP_B", "Q")
+
+
+# ----------------------------------------------------------------------
+# ngspice at tt
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("edge, problem", [
+    ("rise", r"point setup\.rise\.s10\.d10\.flat0: Q never follows D"),
+    ("fall", r"point setup\.fall\.s10\.d10\.flat0: Q sits at 0\.000 V before the edges"),
+])
+def test_latch_whose_q_never_moves_fails(tmp_path, edge, problem):
+    bench = constraints.prepare("tt", tmp_path, netlist=CASES / "latch_stuck.spice")
+    with pytest.raises(ConstraintError, match=problem):
+        constraints.characterise(bench, [Point(10 * PS, 10 * PS, edge)], ("setup",))
+
+
+def test_sweep_agrees_with_the_bisection(tmp_path):
+    bench = constraints.prepare("tt", tmp_path / "build")
+    check = constraints.cross_check(bench, Point(10 * PS, 10 * PS, "fall"))
+    found = check.figure
+    assert check.first - check.step < found.upper and found.lower < check.first
+    assert found.upper - found.lower < constraints.resolution(found.value)
+    assert sum(check.verdicts.values()) >= 1 and not all(check.verdicts.values())
+
+
+# ----------------------------------------------------------------------
+# Cost record and report
+# ----------------------------------------------------------------------
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import constraint_cost  # noqa: E402
+
+
+def stand_in_record(tmp_path, conventions, view) -> dict:
+    bench = paper_bench(tmp_path, conventions, view, StandIn(setup=123.4 * PS, hold=-56.7 * PS))
+    outcome = constraints.characterise(bench, constraints.grid())
+    check = constraints.cross_check(bench, constraint_cost.CHECK_POINT)
+    entry = {"command": "case", "commit": "case", "date": "case", "machine": "case", "cores": "2-5",
+             "ngspice": "case", "jobs": 4, "note": "", "netlist": "latch.spice",
+             **constraint_cost.figures(bench, outcome, outcome, check, 1.0, 1.0)}
+    return json.loads(json.dumps(entry))
+
+
+def test_report_of_a_stand_in_run(tmp_path, conventions, view):
+    entry = stand_in_record(tmp_path, conventions, view)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(entry))
+    text = constraint_cost.report([constraint_cost.load(path)], "case")
+    assert re.search(r"^\| 5 \| 40 \| 300\.0 \| 300\.0 \| 123\.\d\d \(0\.\d\d\) \|", text, re.MULTILINE)
+    assert re.search(r"^\| 320 \| 150\.\d\d \(0\.\d\d\) \|", text, re.MULTILINE)
+    assert "| 1 | tt | setup.fall.s10.d10 | 20 |" in text
+    assert "Corners ss and ff were not run." in text
+
+
+@pytest.mark.parametrize("garble, problem", [
+    (lambda entry: entry.pop("sweep"), "the record has no sweep"),
+    (lambda entry: entry["figures"][0].pop("interval"), "has no interval"),
+    (lambda entry: entry["figures"][0].update(value=float("nan")), "is not finite"),
+    (lambda entry: entry["pulse"].pop("4e-11"), "picked no pulse width for SLEEP_B 40 ps"),
+])
+def test_garbled_record_fails(tmp_path, conventions, view, garble, problem):
+    entry = stand_in_record(tmp_path, conventions, view)
+    garble(entry)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(entry))
+    with pytest.raises(constraint_cost.CostError, match=problem):
+        constraint_cost.report([constraint_cost.load(path)], "case")
