@@ -8,19 +8,20 @@ The iffy_effort libraries are NLDM Liberty files made from a fitted model of the
 
 The release contents are given in the table below. Every other cell and corner of the study stands on ``signoff/pending``.
 
-=====================================  ======  ====================  =========  ========================
-cell                                   corner  arcs                  fit        role
-=====================================  ======  ====================  =========  ========================
-sky130_fd_sc_hd__inv_1                 tt      A to Y                CI         reference for tau
-sky130_fd_sc_hd__lpflow_clkinvkapwr_2  tt      A to Y                CI         netlist fault
-sky130_fd_sc_hd__lpflow_clkinvkapwr_8  tt      A to Y                CI         sense fault
-sky130_fd_sc_hd__lpflow_clkbufkapwr_2  tt      A to X                committed
-sky130_fd_sc_hd__lpflow_inputiso1p_1   tt      A to X, SLEEP to X    committed
-sky130_fd_sc_hd__lpflow_inputiso0n_1   tt      A to X, SLEEP_B to X  committed
-sky130_fd_sc_hd__lpflow_isobufsrc_4    tt      A to X, SLEEP to X    CI         rise and fall swap fault
-=====================================  ======  ====================  =========  ========================
+=======================================  ======  ====================  =========  ===============================
+cell                                     corner  arcs                  fit        role
+=======================================  ======  ====================  =========  ===============================
+sky130_fd_sc_hd__inv_1                   tt      A to Y                CI         reference for tau
+sky130_fd_sc_hd__lpflow_clkinvkapwr_2    tt      A to Y                CI         netlist fault
+sky130_fd_sc_hd__lpflow_clkinvkapwr_8    tt      A to Y                CI         sense fault
+sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt      A to X                committed
+sky130_fd_sc_hd__lpflow_inputiso1p_1     tt      A to X, SLEEP to X    committed
+sky130_fd_sc_hd__lpflow_inputiso0n_1     tt      A to X, SLEEP_B to X  committed
+sky130_fd_sc_hd__lpflow_isobufsrc_4      tt      A to X, SLEEP to X    CI         rise and fall swap fault
+sky130_fd_sc_hd__lpflow_inputisolatch_1  tt      D to Q, SLEEP_B to Q  committed  latch: setup, hold, pulse width
+=======================================  ======  ====================  =========  ===============================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised as far as its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) and is left out of the library, because the setup_falling and hold_falling checks of D and the min_pulse_width of SLEEP_B are not built. It is fitted in the full characterisation only, not in CI.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 has its D to Q arc in both load contexts, its SLEEP_B to Q arc (rising_edge) in the lumped context only, and setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B from the benches of section 2.4. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, is written with its charge over swing as its rise and fall capacitance. The check grid is 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, at every corner, so STA extrapolates the checks past 320 ps.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -101,6 +102,11 @@ Every fit is made with lmfit, with each residual divided by its bound, max(5 % o
 The chain context is fitted in the same form on the first stages of the chains, on fanouts 1, 2, 4 and 8 at the knots, and the same held-out rule applies with fanouts 3, 5, 6 and 7. The pin capacitance per input edge (rise_capacitance, fall_capacitance) is the load per pin at which the lumped model gives the delay of the chain model at fanout 4 and t_ref, kept within a factor of 1.35 of charge over swing.
 
 A cell is written into the library only if every held-out point of every arc, edge, delay and slew is within the bound in both contexts, and only if every timing group that the kit's Liberty gives the cell (arcs, setup, hold, pulse width) is characterised at that corner. Each table of a timing group gains grid points until the bilinear interpolation of the model itself is within a tenth of the bound. A committed fit is read only if it names a cell and corner of the kit, holds every arc of the cell, and was fitted on the current extraction (sha256 of the netlist), and ``fit`` fails with its file named otherwise.
+
+2.4 Latch checks
+~~~~~~~~~~~~~~~~
+
+The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, is at most 1.1 times its flat value (the kit's violation_delay_degrade_pct) and Q holds the new level at the end. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI writes the latch from its committed fit, so it runs none of them, and signoff's arcs check simulates each check of the tt library once. signoff's reference check, in ``make medians`` on the tree of the commit that adds the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models.
 
 3. Figures at tt
 ----------------
@@ -254,7 +260,7 @@ The written library is judged by ``signoff run signoff/iffy_effort.toml``, which
 =======================================  =================================================================================================================================================================
 check                                    where
 =======================================  =================================================================================================================================================================
-held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the seven cells, lumped and chain context
+held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the eight cells, lumped and chain context (the latch enable arc lumped only)
 whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``

@@ -98,8 +98,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R17
      - lpflow_inputisolatch_1 at tt, 10 ps slews, 2 fF, D falling a separation before SLEEP_B falls: D to Q is flat at 233.3 ps from 240 ps of separation, +2.8 % at 180 ps, and Q keeps its old value at 160 ps, so setup lies between 160 and 180 ps. The time from SLEEP_B's fall to Q crosses zero while D to Q is still flat, so a 10 % push-out on it puts setup at 923 ps with a 1 ns bracket top. Hold has no Q edge at all.
      - serious
-     - Not built yet. The setup and hold benches will take setup as the least separation at which D to Q, measured from D's threshold crossing, is at most 1.1 times its flat value while Q still holds the new level after SLEEP_B is low, and hold as the least separation at which Q stays within 10 % of the swing of its old level and ends there. No constraint is written until they are built.
-     - ``project:arc:lpflow_inputisolatch_1/D-setup-hold`` on ``signoff/pending``. The latch stays out of every written library (``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present``).
+     - Fixed. Setup is the least separation at which D to Q, measured from D's threshold crossing, is at most 1.1 times its flat value (taken at a separation of the flat delay plus both whole input edges) while Q holds the new level at the end, and hold the least separation at which Q stays within 10 % of the swing of its old level and ends there (``src/iffy_effort/constraints.py``). Each is found by a bisection of a fixed count from a bracket whose ends are checked first, in rounds that advance every grid point at once. On the C-only extraction at tt, 10 ps slews and 2 fF, a scratch run put the flat D to Q delay of D falling at 299.7 ps and setup at 218.2 ps, against 234.8 ps and 176.3 ps on the kit's plain netlist, which agree with the failing case. A coarse sweep of separations at one grid point brackets the bisection within one 20 ps step at tt and ss (``reports/constraint_cost.md``).
+     - ``tests/test_constraints.py`` (``test_setup_push_out_limit`` at 10.1 % and 9.9 %, ``test_hold_stray_limit``, ``test_bisection_one_step_short_fails``, ``test_bracket_check``, ``test_bracket_that_does_not_straddle_fails``, ``test_latch_whose_q_never_moves_fails``, ``test_setup_separation_by_hand``, ``test_sweep_agrees_with_the_bisection``), ``tests/test_flow.py::test_check_tables_run_over_enable_slew_then_data_slew`` (both orders), ``test_emit_writes_the_latch_with_its_checks``. signoff's arcs check simulates each setup and hold of the written tt library at one grid point.
    * - R18
      - A 3-stage fanout-4 chain of lpflow_inputisolatch_1 with SLEEP_B tied to 1, kit tt Liberty, 20 ps input: ``report_checks -unconstrained`` ends at the first latch, and report_dcalc gives stage 2 a zero input slew and 174.7 ps (D rising) against 88.6 ps and 202.2 ps with SLEEP_B clocked.
      - serious

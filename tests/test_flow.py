@@ -2,11 +2,12 @@
 # test_flow.py  Cell lists, flow limits and Liberty emission
 # ----------------------------------------------------------------------
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from iffy_effort import benches, chain, emit, fit, flow, kit
+from iffy_effort import benches, chain, constraints, emit, fit, flow, kit
 from iffy_effort.benches import Point
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
@@ -181,6 +182,104 @@ def test_latch_setup_and_jobs_hold_its_enable_arc(tmp_path):
     assert domains[LATCH]["SLEEP_B-Q"]["cin"] == approx(1.9e-15)
     deck = jobs[1].deck(jobs[1].points[:2], 0)
     assert "vdata0 data0 0 pwl(" in deck.text and "alter @vrel[pwl]" in deck.text
+
+
+CHECK_SLEWS = [5e-12, 40e-12, 320e-12]
+
+
+def check_outcome(order: str = "given") -> constraints.Outcome:
+    # every figure differs: 100 ps per enable slew step, 10 ps per data slew step, 1 ps for the hold
+    figures = []
+    for i, sleep in enumerate(CHECK_SLEWS):
+        for j, data in enumerate(CHECK_SLEWS):
+            for edge, base in (("rise", 0.0), ("fall", 500e-12)):
+                for bench, sign in (("setup", 1.0), ("hold", -1.0)):
+                    value = sign * (base + 100e-12 * i + 10e-12 * j + (1e-12 if bench == "hold" else 0.0))
+                    figures.append(constraints.Figure(bench, "x", sleep, data, edge, value, value, value,
+                                                      (-1e-9, 1e-9), 12, 250e-12))
+    pulse = {}
+    for i, sleep in enumerate(CHECK_SLEWS):
+        for level, extra in (("rise", 0.0), ("fall", 7e-12)):
+            figure = constraints.Figure("pulse", "x", sleep, None, level, 200e-12 + 50e-12 * i + extra, 0, 0,
+                                        (0, 1e-9), 12, 250e-12)
+            figures.append(figure)
+            pulse[sleep] = constraints.larger(pulse[sleep], figure) if sleep in pulse else figure
+    if order == "reversed":
+        figures.reverse()
+    points = [constraints.Point(s, d, e) for s in CHECK_SLEWS for d in CHECK_SLEWS for e in ("rise", "fall")]
+    return constraints.Outcome("tt", points, {}, figures, constraints.Tally(), 0, pulse)
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_check_tables_run_over_enable_slew_then_data_slew(order):
+    entry = flow.constraint_entry(check_outcome(order), constraints.LatchPins("D", "SLEEP_B", "Q"))
+    assert entry["slews"] == CHECK_SLEWS
+    assert entry["setup_falling"]["rise"][2][1] == approx(210e-12)
+    assert entry["setup_falling"]["fall"][0][2] == approx(520e-12)
+    assert entry["hold_falling"]["rise"][1][0] == approx(-101e-12)
+    assert entry["min_pulse_width"] == approx([207e-12, 257e-12, 307e-12])
+
+
+def test_check_tables_with_a_missing_figure_fail():
+    outcome = check_outcome()
+    outcome.figures = [f for f in outcome.figures if not (f.bench == "hold" and f.edge == "fall"
+                                                          and f.sleep_slew == 40e-12 and f.data_slew == 5e-12)]
+    with pytest.raises(FlowError, match="hold fall has no figure"):
+        flow.constraint_entry(outcome, constraints.LatchPins("D", "SLEEP_B", "Q"))
+    outcome = check_outcome()
+    del outcome.pulse[320e-12]
+    with pytest.raises(FlowError, match="pulse width has no figure"):
+        flow.constraint_entry(outcome, constraints.LatchPins("D", "SLEEP_B", "Q"))
+
+
+def whole_latch_entry(fitted) -> dict:
+    entry = latch_entry(fitted)
+    enable = json.loads(json.dumps(entry["arcs"][0]))
+    enable.update(related="SLEEP_B", sense="non_unate", timing_type="rising_edge",
+                  side_states=[{"D": 1}, {"D": 0}], lumped_only=flow.LUMPED_ONLY)
+    del enable["chain"]
+    entry["arcs"].append(enable)
+    entry["pin_capacitance"] = flow.pin_capacitances(entry, fitted.model["t_ref"])
+    entry["constraints"] = flow.constraint_entry(check_outcome(), constraints.LatchPins("D", "SLEEP_B", "Q"))
+    return entry
+
+
+def test_emit_writes_the_latch_with_its_checks(tmp_path, fitted):
+    entry = whole_latch_entry(fitted)
+    view = kit.read_cells("tt", [LATCH])[LATCH]
+    assert emit.missing_groups(view, entry) == []
+    # SLEEP_B has no chain context, so it keeps its charge over swing
+    assert entry["pin_capacitance"]["SLEEP_B"]["rise"]["written"] == entry["cin"]["SLEEP_B"]
+
+    model = json.loads(json.dumps(fitted.model))
+    model["cells"][LATCH] = entry
+    build = tmp_path / "build"
+    (build / "fit" / "tt").mkdir(parents=True)
+    (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
+    path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    assert not any(item.startswith(LATCH) for item in left_out)
+    text = path.read_text()
+    cell = text[text.index(f'cell ("{LATCH}")'):]
+    for words in ('timing_type : "setup_falling"', 'timing_type : "hold_falling"', 'timing_type : "min_pulse_width"',
+                  'timing_type : "rising_edge"', 'clock : "true"', 'isolation_cell_enable_pin : "true"',
+                  'related_output_pin : "Q"'):
+        assert words in cell, words
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells iffy_effort_tt/*]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
+
+
+def test_emit_refuses_a_latch_without_checks(tmp_path, fitted):
+    entry = whole_latch_entry(fitted)
+    view = kit.read_cells("tt", [LATCH])[LATCH]
+    del entry["constraints"]
+    assert emit.missing_groups(view, entry) == [g for g in LATCH_MISSING if g != "SLEEP_B to Q rising_edge"]
+    with pytest.raises(EmitError, match="no setup, hold or pulse width"):
+        emit.lib_cell(LATCH, entry, view)
 
 
 def test_opening_edge_of_an_enable_arc():

@@ -397,7 +397,8 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
             bench = benches.get(f"chain_{short}")
             assert bench is not None, f"{name} at {corner} has no whole-chain bench"
             assert bench["cell"] == name and "--against both" in bench["command"]
-            for arc in cell["arcs"]:
+            # a latch enable arc has lumped rows only, and so no whole chain
+            for arc in wholechain.arc_entries(model, name, corner):
                 for source in ("model", "sta"):
                     figure = wholechain.figure_name(source, arc)
                     row = f"chain_{source}_{short}_{figure.removeprefix(source + '_')}"
@@ -408,6 +409,9 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
                     assert rows[row].get("corners") == (["tt"] if source == "sta" else None)
     # no row for an arc that no fit has
     assert set(rows) == expected
+    lumped_only = [(name, arc["related"]) for model in fitted.corners.values() for name, cell in model["cells"].items()
+                   for arc in cell["arcs"] if "chain" not in arc]
+    assert lumped_only and all(arc == "SLEEP_B" for _, arc in lumped_only)
 
 
 def test_figure_lines_of_two_arcs():

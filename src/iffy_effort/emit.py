@@ -12,6 +12,8 @@ from typing import Callable
 from . import fit, kit, liberty, logic
 
 CELL_ATTRIBUTES = ("always_on", "cell_footprint")
+# Written on the pins of a latch, whose enable sta must see as a clock
+LATCH_PIN_ATTRIBUTES = ("isolation_cell_data_pin", "isolation_cell_enable_pin")
 TABLE_MODELS = {
     "cell_rise": ("rise", "delay"),
     "cell_fall": ("fall", "delay"),
@@ -144,6 +146,11 @@ def load_fit(build: Path, corner: str) -> dict:
 def missing_groups(view: kit.CellView, cell: dict) -> list[str]:
     """Kit timing groups of a cell that its fit does not characterise."""
     built = {(arc["output"], arc["related"], arc["timing_type"]) for arc in cell.get("arcs", [])}
+    checks = cell.get("constraints")
+    if checks:
+        data, enable = checks["constrained_pin"], checks["related_pin"]
+        built |= {(data, enable, "setup_falling"), (data, enable, "hold_falling"),
+                  (enable, enable, "min_pulse_width")}
     missing = []
     for item in logic.unbuilt_kit_timing(view, built):
         pin, related, kind = item.pin, item.timing.related_pin, item.timing.timing_type
@@ -167,6 +174,23 @@ def arc_tables(arc: dict) -> liberty.TimingGroup:
                                timing_type=arc["timing_type"], **tables)
 
 
+def latch_pin(written: liberty.InputPin, pin: kit.Pin, cell: dict, view: kit.CellView) -> None:
+    """Clock and isolation flags of a latch pin, its setup and hold or its pulse width."""
+    checks = cell.get("constraints")
+    if not checks:
+        raise EmitError(f"{view.name} has no setup, hold or pulse width in its fit")
+    written.clock = pin.attributes.get("clock") == "true"
+    written.attributes = {k: pin.attributes[k] for k in LATCH_PIN_ATTRIBUTES if k in pin.attributes}
+    slews = checks["slews"]
+    if pin.name == checks["constrained_pin"]:
+        for timing_type in ("setup_falling", "hold_falling"):
+            tables = {edge: liberty.Table(slews, slews, checks[timing_type][edge]) for edge in ("rise", "fall")}
+            written.constraints.append(liberty.ConstraintGroup(checks["related_pin"], timing_type, tables["rise"],
+                                                               tables["fall"]))
+    if pin.name == checks["related_pin"]:
+        written.pulse_width = liberty.PulseWidth(slews, checks["min_pulse_width"], checks["output"])
+
+
 def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
     top_slew = max(arc["knots"][-1] for arc in cell["arcs"])
     inputs = []
@@ -176,10 +200,13 @@ def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
             raise EmitError(f"{name} pin {pin.name} has no measured capacitance")
         if pin.name not in equivalent:
             raise EmitError(f"{name} pin {pin.name} has no delay-equivalent capacitance")
-        inputs.append(liberty.InputPin(pin.name, cell["cin"][pin.name], pin.related_power_pin,
-                                       pin.related_ground_pin, max_transition=top_slew,
-                                       rise_capacitance=equivalent[pin.name]["rise"]["written"],
-                                       fall_capacitance=equivalent[pin.name]["fall"]["written"]))
+        written = liberty.InputPin(pin.name, cell["cin"][pin.name], pin.related_power_pin,
+                                   pin.related_ground_pin, max_transition=top_slew,
+                                   rise_capacitance=equivalent[pin.name]["rise"]["written"],
+                                   fall_capacitance=equivalent[pin.name]["fall"]["written"])
+        if view.latch is not None:
+            latch_pin(written, pin, cell, view)
+        inputs.append(written)
     outputs = []
     for pin in view.outputs:
         arcs = [arc for arc in cell["arcs"] if arc["output"] == pin.name]

@@ -9,7 +9,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, chain, coefficients, extract, fit, kit, logic, measure, spice
+from . import benches, chain, coefficients, constraints, extract, fit, kit, logic, measure, spice
 from .benches import ArcSpec, ChainSpec, Point
 
 REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
@@ -683,7 +683,57 @@ def pin_capacitances(cell: dict, t_ref: float) -> dict[str, dict]:
             equivalent = h * charge / EQUIVALENT_FANOUT
             out[pin][edge] = {"equivalent": equivalent, "written": within_factor(equivalent, charge),
                               "arc": f"{arc['related']}-{arc['output']}", "chain_delay": target, "h": h}
+
+    # A pin whose arcs have no chain context (a latch enable) keeps its charge over swing.
+    for arc in cell["arcs"]:
+        pin = arc["related"]
+        if pin not in out:
+            charge = cell["cin"][pin]
+            out[pin] = {edge: {"equivalent": charge, "written": charge, "arc": f"{arc['related']}-{arc['output']}",
+                               "basis": "charge over swing: the arc has no chain context"} for edge in EDGES}
     return out
+
+
+# ----------------------------------------------------------------------
+# Latch checks
+# ----------------------------------------------------------------------
+
+def constraint_entry(outcome: constraints.Outcome, pins: constraints.LatchPins) -> dict:
+    """Setup and hold tables by enable slew (rows) and data slew (columns), and the pulse width per enable slew."""
+    slews = sorted({point.sleep_slew for point in outcome.points})
+    data_slews = sorted({point.data_slew for point in outcome.points})
+    if slews != data_slews:
+        raise FlowError(f"the check grid has enable slews {slews} and data slews {data_slews}")
+    values: dict[tuple[str, str, float, float], float] = {}
+    for figure in outcome.figures:
+        if figure.bench in ("setup", "hold"):
+            values[(figure.bench, figure.edge, figure.sleep_slew, figure.data_slew)] = figure.value
+    entry = {"related_pin": pins.enable, "constrained_pin": pins.data, "output": pins.output,
+             "slews": slews, "load": constraints.LOAD}
+    for bench, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        entry[timing_type] = {}
+        for edge in EDGES:
+            missing = [(s, d) for s in slews for d in slews if (bench, edge, s, d) not in values]
+            if missing:
+                raise FlowError(f"{bench} {edge} has no figure at enable and data slews {missing[0]}")
+            entry[timing_type][edge] = [[values[(bench, edge, s, d)] for d in slews] for s in slews]
+    missing = [s for s in slews if s not in outcome.pulse]
+    if missing:
+        raise FlowError(f"the pulse width has no figure at enable slew {missing[0]}")
+    entry["min_pulse_width"] = [outcome.pulse[s].value for s in slews]
+    entry["figures"] = [figure.record() for figure in outcome.figures]
+    return entry
+
+
+def latch_checks(corner: str, setups: dict[str, CellSetup], result: dict, build: Path, jobs: int | None,
+                 kit_name: str | None) -> None:
+    for name, setup in setups.items():
+        if setup.view.latch is None:
+            continue
+        bench = constraints.prepare(corner, build, kit_name, setup.copy.path, build / "cache", jobs)
+        bench.folder = build / "runs" / corner / name / "checks"
+        outcome = constraints.characterise(bench, constraints.grid())
+        result["cells"][name]["constraints"] = constraint_entry(outcome, bench.pins)
 
 
 HELDOUT_COLUMNS = ["cell", "arc", "edge", "quantity", "context", "stage", "role", "h", "t_in", "load",
@@ -763,6 +813,19 @@ def summary(result: dict) -> str:
                      for edge in EDGES if edges[edge]["written"] != edges[edge]["equivalent"]]
             lines.append(f"{name:40s} {pin:7s} {cell['cin'][pin] * 1e15:7.3f} {edges['rise']['written'] * 1e15:7.3f} "
                          f"{edges['fall']['written'] * 1e15:7.3f}" + (f"   ({'; '.join(marks)})" if marks else ""))
+    for name, cell in result["cells"].items():
+        checks = cell.get("constraints")
+        if not checks:
+            continue
+        slews = " ".join(f"{s * ps:g}" for s in checks["slews"])
+        lines += ["", f"{name}: {checks['constrained_pin']} against {checks['related_pin']} falling (ps), rows "
+                      f"{checks['related_pin']} slew and columns {checks['constrained_pin']} slew of {slews} ps, "
+                      f"{checks['load'] * 1e15:g} fF on {checks['output']}"]
+        for timing_type in ("setup_falling", "hold_falling"):
+            for edge in EDGES:
+                rows = "; ".join(" ".join(f"{v * ps:8.2f}" for v in row) for row in checks[timing_type][edge])
+                lines.append(f"  {timing_type:13s} {edge:4s} {rows}")
+        lines.append(f"  {'min_pulse_width':13s} high " + " ".join(f"{v * ps:8.2f}" for v in checks["min_pulse_width"]))
     lines += ["",
               "g, p: textbook fit, tau (g h + p) + (k + m h) t, on fanouts 1 to 8",
               "g4, p4: tangent of the written model at fanout 4 and t_ref, in units of tau",
@@ -832,6 +895,7 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
                    rows, dcalc, checks)
 
         result, heldout_rows = fit_corner(corner, setups, rows, domains, cin, steady, t_ref)
+        latch_checks(corner, setups, result, build, jobs, kit_name)
         add_committed(result, list(committed), build, kit_name)
         write_outputs(build, corner, rows, result, heldout_rows, dcalc)
         write_checks(build / "fit" / corner / "step_check.csv", checks)

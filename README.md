@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises the seven combinational cells (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 is characterised as far as its D to Q and SLEEP_B to Q arcs and left out of the library until its setup, hold and pulse-width checks are built. At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
@@ -50,7 +50,7 @@ The error histograms of every corner read the fit, the whole-chain logs of the s
 
 | command | reads | writes |
 |---|---|---|
-| `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt,step_check.csv}` for each corner (`step_check.csv`: every quarter-step rerun against its point, as a share of the tenth of the bound that it may move) |
+| `fit --cells FILE [--committed FILE] --corners tt,ss,ff` | kit layouts, Liberty header, committed fits | `build/netlists/`, `build/runs/`, `build/cache/`, `build/measure/CORNER/CELL.csv`, `build/fit/CORNER/{model.json,heldout.csv,summary.txt,step_check.csv}` for each corner, with the setup, hold and pulse width of a latch in its model.json and summary (`step_check.csv`: every quarter-step rerun against its point, as a share of the tenth of the bound that it may move) |
 | `coefficients --cells FILE --corners tt,ss,ff` | as `fit` | a fresh fit of the cells (and inv_1), committed as `src/iffy_effort/coefficients/CORNER/CELL.json` |
 | `emit-lib --corner C -o build/` | `build/fit/C/model.json`, `signoff/iffy_effort.toml` | `build/lib/C/iffy_effort_C.lib`, whose header and terminal line say whether the corner is signed or left out, with its kit median where `signoff/iffy_effort_corners.toml` has measured these very tables (the report's hash of the library it replaces, and the same text below the comment) and "not measured yet" otherwise |
 | `chain CELL --stages N --fanout H --corner tt [--slew PS]` | the corner's fit (made first where it lacks the cell) | one chain, stage by stage: ngspice, the chain model and report_dcalc of the kit Liberty |
