@@ -97,7 +97,8 @@ def test_cell_and_signed_medians_by_hand_in_both_orders(tmp_path, order):
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,110", "line 3: 6 fields"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,110,0", "line 3: own 110.0 ps against kit 0.0"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,nan,100", "line 3: own nan"),
-    ("sky130_fd_sc_hd__inv_1,A-Y,setup_falling,rise_constraint,0 0,50,60", "line 3: table kind 'rise_constraint'"),
+    ("sky130_fd_sc_hd__inv_1,A-Y,combinational,rise_constraint,0 0,50,60", "line 3: table kind 'rise_constraint'"),
+    ("sky130_fd_sc_hd__inv_1,A-Y,setup_falling,cell_rise,0 0,50,60", "line 3: check setup_falling has table kind"),
 ])
 def test_a_garbled_entry_fails_naming_its_line(tmp_path, line, words):
     lines = SMALL.read_text().splitlines()
@@ -106,6 +107,21 @@ def test_a_garbled_entry_fails_naming_its_line(tmp_path, line, words):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(HistogramError, match=words):
         histograms.read_kit(path, "tt")
+
+
+def test_checks_stay_out_of_the_kit_panels_and_the_median(tmp_path):
+    lines = SMALL.read_text().splitlines()
+    lines += ["sky130_fd_sc_hd__inv_1,D-SLEEP_B,setup_falling,rise_constraint,0 0,150,100",
+              "sky130_fd_sc_hd__inv_1,SLEEP_B-SLEEP_B,min_pulse_width,rise_constraint,0,90,100"]
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("\n".join(lines) + "\n")
+    kit = histograms.read_kit(path, "tt")
+    checks = histograms.read_checks(path, "tt")
+    assert len(kit) == 9 and {e.panel for e in kit} == set(histograms.TABLES)
+    assert [(e.panel, e.value) for e in checks] == [("setup_falling rise_constraint", approx(50.0)),
+                                                     ("min_pulse_width rise_constraint", approx(-10.0))]
+    table = histograms.check_table(checks)
+    assert "| inv_1 | setup_falling rise_constraint | 1 | 50.00 (+50.00) |" in table
 
 
 def test_a_missing_or_empty_entry_table_fails(tmp_path):

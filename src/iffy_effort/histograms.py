@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from . import emit, fit, wholechain
+from . import emit, fit, logic, wholechain
 from . import medians as medians_module
 
 CONFIGURATION = emit.CONFIGURATION
@@ -249,7 +249,18 @@ def read_chains(configuration: Path, signoff: Path, corner: str) -> list[Error]:
 # ----------------------------------------------------------------------
 
 def read_kit(path: Path, corner: str) -> list[Error]:
-    """Signed error in % of every entry of signoff's entry table of a corner."""
+    """Signed error in % of every delay and slew entry of signoff's entry table of a corner."""
+    return [e for e in read_entries(path, corner) if e.panel in TABLES]
+
+
+def read_checks(path: Path, corner: str) -> list[Error]:
+    """Setup, hold and pulse-width entries, which signoff compares but does not judge."""
+    return [e for e in read_entries(path, corner) if e.panel not in TABLES]
+
+
+def read_entries(path: Path, corner: str) -> list[Error]:
+    """Signed error in % of every entry of signoff's entry table of a corner; a check's panel is
+    its timing type and table."""
     if not path.is_file():
         raise HistogramError(f"{path} is missing; `make medians` (signoff run signoff/iffy_effort_corners.toml "
                              "--only reference) writes it")
@@ -262,8 +273,12 @@ def read_kit(path: Path, corner: str) -> list[Error]:
         if len(row) != len(KIT_COLUMNS):
             raise HistogramError(f"{path} line {line}: {len(row)} fields, not {len(KIT_COLUMNS)}")
         entry = dict(zip(KIT_COLUMNS, row))
-        if entry["table"] not in TABLES:
+        check = logic.is_check(entry["timing_type"])
+        if check and entry["table"] not in ("rise_constraint", "fall_constraint"):
+            raise HistogramError(f"{path} line {line}: check {entry['timing_type']} has table kind {entry['table']!r}")
+        if not check and entry["table"] not in TABLES:
             raise HistogramError(f"{path} line {line}: table kind {entry['table']!r} has no panel")
+        panel = f"{entry['timing_type']} {entry['table']}" if check else entry["table"]
         try:
             own, kit = float(entry["own_ps"]), float(entry["kit_ps"])
         except ValueError:
@@ -271,7 +286,7 @@ def read_kit(path: Path, corner: str) -> list[Error]:
                                  "is not a number")
         if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
             raise HistogramError(f"{path} line {line}: own {own} ps against kit {kit} ps gives no error")
-        errors.append(Error(corner, entry["cell"], entry["arc"], entry["table"], (own - kit) / abs(kit) * 100,
+        errors.append(Error(corner, entry["cell"], entry["arc"], panel, (own - kit) / abs(kit) * 100,
                             f"{path} line {line}"))
     if not errors:
         raise HistogramError(f"{path} holds no entry")
@@ -342,6 +357,14 @@ def cell_table(corner: str, errors: list[Error]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def check_table(errors: list[Error]) -> str:
+    lines = ["| cell | check | entries | median (signed) |", "|---|---|---|---|"]
+    for cell, panel in sorted({(e.cell, e.panel) for e in errors}):
+        m = medians([e.value for e in errors if e.cell == cell and e.panel == panel])
+        lines.append(f"| {short(cell)} | {panel} | {m.entries} | {m.absolute:.2f} ({m.signed:+.2f}) |")
+    return "\n".join(lines) + "\n"
+
+
 def plot(errors: list[Error], corners: list[str], edges: list[float], panels: list[str], bound: float, unit: str,
          title: str, path: Path, median: bool = False) -> None:
     import matplotlib
@@ -395,15 +418,17 @@ def run(corners: list[str], build: Path, out: Path, configuration: Path = CONFIG
     if not corners:
         raise HistogramError("no corner given")
     signoff = build / "signoff" / configuration.stem
-    heldout, chains, kit = [], [], []
+    heldout, chains, kit, checks = [], [], [], []
     afresh, committed, library_medians = {}, {}, {}
     for corner in corners:
         heldout += read_heldout(build, corner)
         afresh[corner], committed[corner] = fitted_cells(build, corner)
         chains += read_chains(configuration, signoff, corner)
-        entries = read_kit(report.parent / "models" / f"reference.{corner}.csv", corner)
+        table = report.parent / "models" / f"reference.{corner}.csv"
+        entries = read_kit(table, corner)
         library_medians[corner] = check_median(entries, report, corner, build)
         kit += entries
+        checks += read_checks(table, corner)
 
     written = []
     groups = [
@@ -436,6 +461,11 @@ def run(corners: list[str], build: Path, out: Path, configuration: Path = CONFIG
                   f"Characterised in this run: {fresh}. Written from committed fits: {kept}.", "",
                   "The table lists the median errors per cell and table kind.", "",
                   cell_table(corner, [e for e in kit if e.corner == corner])]
+        mine = [e for e in checks if e.corner == corner]
+        if mine:
+            lines += ["The written checks against the kit's are listed below. signoff compares them but does not "
+                      "judge them, because their definitions vary, and they are not in the library median.", "",
+                      check_table(mine)]
     text = "\n".join(lines)
     (out / "kit_errors.md").write_text(text)
     written.append(out / "kit_errors.md")
