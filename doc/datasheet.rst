@@ -43,7 +43,7 @@ rails             every pg_pin at its voltage_map value (KAPWR, VPWR, VPB 1.80 V
 
 Every bench simulates a C-only extraction of the kit's layout. Magic 8.3 runs headless on the cell's layout in ``libs.ref/sky130_fd_sc_hd/mag`` with the kit's magicrc and the template ``src/iffy_effort/templates/extract.tcl``, which sets ``extract no resistance`` and ``ext2spice cthresh 0``. The threshold must be set because the kit's magicrc leaves it at 2 fF, which drops every wiring capacitor of a small cell. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the magicrc or the Magic version changes (``src/iffy_effort/extract.py``). lpflow_clkinvkapwr_2, for example, extracts with 21 capacitors, 0.816 fF on Y and 0.775 fF on A. signoff simulates its own extraction of the same layout (``parasitics = "c"`` in ``signoff/iffy_effort.toml``).
 
-A probe deck per cell measures the input capacitance of every pin as charge over swing and, for every arc, the steady output slew of a 4-stage chain of the cell at fanout 8, each stage loaded by real copies of its own input pin. inv_1 also gets a fanout-4 chain, whose steady slew is the reference slew t_ref. The lumped-load bench then drives the related pin with the driver waveform and loads the output with a capacitor, and measures both output edges in one transient per point. One ngspice process runs every point of an arc, each process in its own folder with ``set num_threads=1``. Each point sets the driver with ``alter @vrel[pwl] = [...]`` and the load with ``alter cload0 = value`` before its ``tran``, so the circuit is set up once per deck and not ``reset``.
+A probe deck per cell measures the input capacitance of every pin as charge over swing and, for every arc, the steady output slew of a 4-stage chain of the cell at fanout 8, each stage loaded by real copies of its own input pin. inv_1 also gets a fanout-4 chain, whose steady slew is the reference slew t_ref. The lumped-load bench then drives the related pin with the driver waveform and loads the output with a capacitor, and measures both output edges in one transient per point. One ngspice process runs every point of an arc, each process in its own folder with ``set num_threads=1``. Each point sets the driver with ``alter @vrel[pwl] = [...]`` and the load with ``alter cload0 = value`` before its ``tran``, so the circuit is set up once per deck and not ``reset``. A pool of decks starts its costliest decks first, by an estimate of their instances times the time points that their step limits allow, so that no worker is left alone with a long deck at the end of the pool.
 
 The driver waveform is the shape of a real gate output. It was measured at the third stage input of a 5-stage fanout-4 chain of inv_1 at tt, normalised to its own 20 % to 80 % time, and rise and fall were averaged (``tools/driver_waveform.py``, which writes ``src/iffy_effort/templates/driver_waveform.txt``). Each imposed edge is that shape scaled so that its time between the slew thresholds is the Liberty slew, and the falling edge is its mirror. A straight ramp of the same slew drives a gate faster than the gate before it does, and with straight ramps the whole-chain rows missed their bound (Design review table, section 4). The same shape is given to the sign-off under ``[models] waveform``. It is used at every corner.
 

@@ -150,14 +150,19 @@ def test_missing_groups_of_the_latch(fitted):
     assert emit.missing_groups(views[INV_1], fitted.model["cells"][INV_1]) == []
 
 
-def test_missing_groups_of_the_latch_with_its_enable_arc(fitted):
-    view = kit.read_cells("tt", [LATCH])[LATCH]
-    entry = latch_entry(fitted)
+def with_enable_arc(entry: dict) -> dict:
+    # SLEEP_B to Q in the lumped context only, with the D to Q tables
     enable = json.loads(json.dumps(entry["arcs"][0]))
     enable.update(related="SLEEP_B", sense="non_unate", timing_type="rising_edge",
                   side_states=[{"D": 1}, {"D": 0}], lumped_only=flow.LUMPED_ONLY)
     del enable["chain"]
     entry["arcs"].append(enable)
+    return entry
+
+
+def test_missing_groups_of_the_latch_with_its_enable_arc(fitted):
+    view = kit.read_cells("tt", [LATCH])[LATCH]
+    entry = with_enable_arc(latch_entry(fitted))
     assert emit.missing_groups(view, entry) == [g for g in LATCH_MISSING if g != "SLEEP_B to Q rising_edge"]
 
 
@@ -233,12 +238,7 @@ def test_check_tables_with_a_missing_figure_fail():
 
 
 def whole_latch_entry(fitted) -> dict:
-    entry = latch_entry(fitted)
-    enable = json.loads(json.dumps(entry["arcs"][0]))
-    enable.update(related="SLEEP_B", sense="non_unate", timing_type="rising_edge",
-                  side_states=[{"D": 1}, {"D": 0}], lumped_only=flow.LUMPED_ONLY)
-    del enable["chain"]
-    entry["arcs"].append(enable)
+    entry = with_enable_arc(latch_entry(fitted))
     entry["pin_capacitance"] = flow.pin_capacitances(entry, fitted.model["t_ref"])
     entry["constraints"] = flow.constraint_entry(check_outcome(), constraints.LatchPins("D", "SLEEP_B", "Q"))
     return entry

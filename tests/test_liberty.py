@@ -289,16 +289,21 @@ def test_writer_is_deterministic(library, tmp_path):
     assert "*/" not in library.read_text().split(" */\n", 1)[0]
 
 
-def test_opensta_reads(library, tmp_path):
-    script = tmp_path / "read.tcl"
+def sta_reads(library: Path, name: str, folder: Path) -> str:
+    """sta's output of reading a library, which must hold no warning or error."""
+    script = folder / "read.tcl"
     script.write_text(f"read_liberty {library}\n"
-                      "puts \"cells [llength [get_lib_cells iffy_tt/*]]\"\n")
+                      f"puts \"cells [llength [get_lib_cells {name}/*]]\"\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
-    assert "cells 2" in output, output
+    return output
+
+
+def test_opensta_reads(library, tmp_path):
+    assert "cells 2" in sta_reads(library, "iffy_tt", tmp_path)
 
 
 def test_yosys_reads(library):
@@ -395,15 +400,7 @@ def test_writer_latch_constraints_read_back(tmp_path):
 def test_opensta_and_yosys_read_the_latch(tmp_path):
     path = tmp_path / "latch.lib"
     write_library(path, "iffy_latch", conventions(), [latch_cell()], COMMENT)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n"
-                      "puts \"cells [llength [get_lib_cells iffy_latch/*]]\"\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert "cells 1" in output, output
+    assert "cells 1" in sta_reads(path, "iffy_latch", tmp_path)
     run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
                          timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr

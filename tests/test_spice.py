@@ -262,3 +262,37 @@ def test_worker_count_follows_the_cores_allowed():
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == "1"
+
+
+# ----------------------------------------------------------------------
+# Order of the runs
+# ----------------------------------------------------------------------
+
+def cost_deck(name: str, instances: int, stop: str, limit: str, tran: str = "tran") -> Deck:
+    lines = [f"x{index} a b cell" for index in range(instances)] + [f"{tran} 1p {stop} 0 {limit}"]
+    return Deck(name, "\n".join(lines) + "\n", {})
+
+
+def test_deck_cost_counts_instances_and_steps():
+    assert spice.deck_cost(cost_deck("a", 3, "1n", "1p")) == pytest.approx(3000)
+    # two transients add up, and a limit twice as coarse halves the points
+    two = Deck("b", "x1 a b c\ntran 1p 1n 0 2p\ntran 1p 2n 0 2p\n", {})
+    assert spice.deck_cost(two) == pytest.approx(1500)
+    assert spice.deck_cost(Deck("c", "* nothing\n", {})) == 1
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_costliest_decks_start_first_and_results_keep_their_order(monkeypatch, order):
+    decks = [cost_deck("small", 1, "1n", "10p"), cost_deck("large", 20, "4n", "1p"),
+             cost_deck("middle", 5, "2n", "2p")]
+    decks = decks if order == "given" else decks[::-1]
+    started = []
+
+    def fake_run(deck, cache):
+        started.append(deck.name)
+        return deck.name
+
+    monkeypatch.setattr(spice, "run_deck", fake_run)
+    got = spice.run_all(decks, None, 1 + 1)
+    assert got == [deck.name for deck in decks]
+    assert started[0] == "large" and set(started) == {"small", "large", "middle"}

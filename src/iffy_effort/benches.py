@@ -488,10 +488,13 @@ class LumpedJob:
     def deck(self, points: list[Point], attempt: int) -> Deck:
         folder = retry_folder(self.folder, attempt)
         name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
-        deck = lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
-                           points, self.header, self.expect)
+        deck = self.build(name, folder, points)
         deck.may_fail = True
         return deck
+
+    def build(self, name: str, folder: Path, points: list[Point]) -> Deck:
+        return lumped_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
+                           points, self.header, self.expect)
 
     def levels(self, point: Point) -> list[str]:
         return level_names(len(self.arc.side_states))
@@ -642,30 +645,16 @@ def enable_values(values: dict[str, dict[str, float]], point: Point, edges: list
 
 
 @dataclass
-class EnableJob:
-    name: str
-    folder: Path
-    corner: str
-    conventions: Conventions
-    view: CellView
-    subckt: Subckt
-    arc: ArcSpec
-    points: list[Point]
-    header: str
-    expect: Expect
+class EnableJob(LumpedJob):
     opening: str = "rise"       # edge of the enable that opens the latch
 
     @property
     def edges(self) -> list[tuple[str, int]]:
         return enable_edges(self.arc, self.view.latch.data_in)
 
-    def deck(self, points: list[Point], attempt: int) -> Deck:
-        folder = retry_folder(self.folder, attempt)
-        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
-        deck = enable_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
+    def build(self, name: str, folder: Path, points: list[Point]) -> Deck:
+        return enable_deck(name, folder, self.corner, self.conventions, self.view, self.subckt, self.arc,
                            points, self.header, self.expect, self.opening)
-        deck.may_fail = True
-        return deck
 
     def levels(self, point: Point) -> list[str]:
         return [f"{kind}{index}{suffix}" for index in range(2) for kind, suffix in (("h", ""), ("v", "_1"))]
@@ -677,12 +666,6 @@ class EnableJob:
         if held:
             raise BenchError(f"{self.name}: {held}")
         return enable_unsettled(got, point, self.edges, vout)
-
-    def wait(self, point: Point) -> float:
-        return settle_wait(point, self.conventions, self.expect)
-
-    def step(self, point: Point) -> float:
-        return point_step(point, self.expect)
 
 
 @dataclass

@@ -196,9 +196,39 @@ def cores() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
+_TRAN = re.compile(r"^tran\s+\S+\s+(\S+)(?:\s+\S+\s+(\S+))?", re.MULTILINE | re.IGNORECASE)
+_INSTANCE = re.compile(r"^x\S*\s", re.MULTILINE | re.IGNORECASE)
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(text: str) -> float:
+    """A SPICE time, with or without its scale letter."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)s?", text.strip().lower())
+    if match is None:
+        raise ValueError(text)
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+
+
+def deck_cost(deck: Deck) -> float:
+    """Rough cost of a deck: its top-level instances times the time points its step limits allow."""
+    points = 0.0
+    for stop, limit in _TRAN.findall(deck.text):
+        try:
+            points += _seconds(stop) / _seconds(limit) if limit else 1.0
+        except (ValueError, ZeroDivisionError):
+            points += 1.0
+    return max(1, len(_INSTANCE.findall(deck.text))) * max(points, 1.0)
+
+
 def run_all(decks: list[Deck], cache: Path | None, jobs: int | None = None) -> list[Result]:
+    """Results in the order of the decks. The costliest decks start first, so that
+    no worker is left alone with a long deck at the end of the pool."""
     jobs = jobs or cores()
     if jobs == 1 or len(decks) <= 1:
         return [run_deck(deck, cache) for deck in decks]
+    order = sorted(range(len(decks)), key=lambda index: -deck_cost(decks[index]))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda deck: run_deck(deck, cache), decks))
+        futures = {index: pool.submit(run_deck, decks[index], cache) for index in order}
+        return [futures[index].result() for index in range(len(decks))]
