@@ -84,6 +84,10 @@ def test_deck_kinds_and_attempts():
     assert bench.deck_kind(Path("runs/tt/inv_1/A-Y.chain/run_f4.retry1")) == "chain"
     assert bench.deck_kind(Path("runs/tt/inv_1/A-Y.retry2")) == "lumped"
     assert bench.attempt_of(Path("runs/tt/inv_1/A-Y.retry2")) == 2
+    # a deck split into parts for an idle worker keeps its kind and attempt
+    assert bench.attempt_of(Path("runs/tt/inv_1/A-Y.retry2.part1")) == 2
+    assert bench.attempt_of(Path("runs/tt/inv_1/A-Y.part2")) == 0
+    assert bench.deck_kind(Path("runs/tt/inv_1/A-Y.chain/run_f4.retry1.part2")) == "chain"
     assert bench.attempt_of(Path("runs/tt/inv_1/A-Y")) == 0
 
 

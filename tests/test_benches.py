@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -533,3 +534,64 @@ def test_save_line_keeps_the_measured_nodes_once():
 def test_save_line_without_a_node_fails():
     with pytest.raises(BenchError, match="read no node"):
         benches.save_line("echo nothing\n")
+
+
+# ----------------------------------------------------------------------
+# Decks split into parts for an idle worker
+# ----------------------------------------------------------------------
+def test_lone_deck_splits_for_two_workers():
+    assert benches.split_counts([10.0], [9], 2) == [2]
+    assert benches.split_counts([10.0], [9], 1) == [1]
+
+
+def test_deck_at_its_share_stays_whole_and_one_just_past_splits():
+    # share = (6 + 6) / 2 = 6: a deck at its share is whole
+    assert benches.split_counts([6.0, 6.0], [4, 4], 2) == [1, 1]
+    # share = (6.01 + 5.99) / 2 = 6: the dearer deck is just past it
+    assert benches.split_counts([6.01, 5.99], [4, 4], 2) == [2, 1]
+    assert benches.split_counts([5.99, 6.01], [4, 4], 2) == [1, 2]
+
+
+def test_parts_never_exceed_the_points_or_the_workers():
+    assert benches.split_counts([100.0, 1.0], [1, 3], 4) == [1, 1]
+    assert benches.split_counts([100.0, 1.0], [50, 3], 4) == [4, 1]
+
+
+@pytest.mark.parametrize("costs, points, problem", [
+    ([1.0, 2.0], [3], "2 deck costs for 1 decks"),
+    ([float("nan")], [3], "not a positive number"),
+    ([0.0], [3], "not a positive number"),
+])
+def test_garbled_deck_costs_fail(costs, points, problem):
+    with pytest.raises(BenchError, match=problem):
+        benches.split_counts(costs, points, 2)
+
+
+def test_points_are_dealt_in_turn():
+    assert benches.split_points(list("abcde"), 2) == [list("ace"), list("bd")]
+    with pytest.raises(BenchError, match="cannot make 3 parts"):
+        benches.split_points(list("ab"), 3)
+
+
+def test_part_folders_sit_beside_the_first():
+    folder = benches.retry_folder(Path("runs/tt/inv_1/A-Y"), 0, 2)
+    assert folder == Path("runs/tt/inv_1/A-Y.part2")
+    assert benches.retry_folder(Path("runs/tt/inv_1/A-Y"), 1, 1) == Path("runs/tt/inv_1/A-Y.retry1.part1")
+    assert benches.run_name("inv_1/A-Y", 1, 1) == "inv_1/A-Y.retry1.part1"
+
+
+def test_split_deck_gives_the_values_of_the_whole_one(tmp_path):
+    """A second simulation: the same points run whole on one worker and in parts on two."""
+    points = [Point(f"p{n}", slew, load * FF)
+              for n, (slew, load) in enumerate([(10e-12, 2), (40e-12, 4), (80e-12, 3), (20e-12, 6)])]
+    runs = {}
+    for workers in (1, 2):
+        (tmp_path / f"w{workers}").mkdir()
+        job = inv_1_job(tmp_path / f"w{workers}", points)
+        job.expect = lambda slew, load: (30e-12, 60e-12)
+        runs[workers] = benches.run_settled([job], None, workers)[0]
+    assert {path.parent.name for path in runs[1].decks.values()} == {"run"}
+    assert {path.parent.name for path in runs[2].decks.values()} == {"run.part1", "run.part2"}
+    assert runs[2].decks["p0"].parent.name == "run.part1"
+    assert runs[2].decks["p1"].parent.name == "run.part2"
+    assert runs[2].values == runs[1].values

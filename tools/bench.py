@@ -38,7 +38,7 @@ CORNERS = ("tt", "ss", "ff")
 KINDS = ("probe", "lumped", "chain")
 
 _TRAN = re.compile(r"^\s*tran\s", re.MULTILINE)
-_RETRY = re.compile(r"\.retry(\d+)$")
+_RETRY = re.compile(r"\.retry(\d+)(?:\.part\d+)?$")
 
 
 class BenchError(Exception):

@@ -467,9 +467,38 @@ SETTLE_RETRIES = 3
 STEP_RETRIES = 2
 
 
-def retry_folder(folder: Path, attempt: int) -> Path:
-    # Retry folders sit beside the first one, so relative includes still hold.
-    return folder if attempt == 0 else folder.with_name(f"{folder.name}.retry{attempt}")
+def retry_folder(folder: Path, attempt: int, part: int = 0) -> Path:
+    # Retry and part folders sit beside the first one, so relative includes still hold.
+    name = folder.name if attempt == 0 else f"{folder.name}.retry{attempt}"
+    return folder.with_name(name if part == 0 else f"{name}.part{part}")
+
+
+def run_name(name: str, attempt: int, part: int = 0) -> str:
+    name = name if attempt == 0 else f"{name}.retry{attempt}"
+    return name if part == 0 else f"{name}.part{part}"
+
+
+# A deck that costs more than its share of the pool (the pool's cost over
+# its workers) leaves the other workers idle while it runs, as the one
+# chain deck of a whole-chain row did on two cores. It runs as parts, each
+# with some of its points, every transient as it would be in the whole deck.
+def split_counts(costs: list[float], points: list[int], workers: int) -> list[int]:
+    """Parts of each deck: enough that none is dearer than the pool's share of a worker."""
+    if len(costs) != len(points):
+        raise BenchError(f"{len(costs)} deck costs for {len(points)} decks")
+    if any(not math.isfinite(cost) or cost <= 0 for cost in costs):
+        raise BenchError(f"a deck cost is not a positive number: {costs}")
+    if workers <= 1:
+        return [1] * len(costs)
+    share = sum(costs) / workers
+    return [max(1, min(count, workers, math.ceil(cost / share - 1e-9))) for cost, count in zip(costs, points)]
+
+
+def split_points(points: list, parts: int) -> list[list]:
+    """Points dealt in turn, so that each part holds slow and fast points alike."""
+    if parts < 1 or parts > len(points):
+        raise BenchError(f"{len(points)} points cannot make {parts} parts")
+    return [points[part::parts] for part in range(parts)]
 
 
 @dataclass
@@ -485,10 +514,9 @@ class LumpedJob:
     header: str
     expect: Expect
 
-    def deck(self, points: list[Point], attempt: int) -> Deck:
-        folder = retry_folder(self.folder, attempt)
-        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
-        deck = self.build(name, folder, points)
+    def deck(self, points: list[Point], attempt: int, part: int = 0) -> Deck:
+        folder = retry_folder(self.folder, attempt, part)
+        deck = self.build(run_name(self.name, attempt, part), folder, points)
         deck.may_fail = True
         return deck
 
@@ -686,19 +714,28 @@ def stopped(result: spice.Result, job, point: Point) -> bool:
 def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[SettledRun]:
     runs = [SettledRun({}, {}, {}) for _ in jobs]
     waiting = [list(job.points) for job in jobs]
+    workers = workers or spice.cores()
     for attempt in range(SETTLE_RETRIES + STEP_RETRIES + 1):
         active = [index for index, points in enumerate(waiting) if points]
         if not active:
             break
-        decks = [jobs[index].deck(waiting[index], attempt) for index in active]
-        for index, deck, result in zip(active, decks, spice.run_all(decks, cache, workers)):
+        whole = [jobs[index].deck(waiting[index], attempt) for index in active]
+        counts = split_counts([spice.deck_cost(deck) for deck in whole], [len(waiting[i]) for i in active], workers)
+        units = []      # (job index, its points in this deck, deck)
+        for index, deck, count in zip(active, whole, counts):
+            if count == 1:
+                units.append((index, waiting[index], deck))
+                continue
+            for part, points in enumerate(split_points(waiting[index], count), start=1):
+                units.append((index, points, jobs[index].deck(points, attempt, part)))
+        again: dict[int, list[Point]] = {index: [] for index in active}
+        for (index, points, deck), result in zip(units, spice.run_all([u[2] for u in units], cache, workers)):
             job = jobs[index]
             where = deck.folder / "deck.sp"
-            if result.aborted and not any(stopped(result, job, point) for point in waiting[index]):
+            if result.aborted and not any(stopped(result, job, point) for point in points):
                 raise BenchError(f"{where}: ngspice stopped a transient, and no point's level measures show which: "
                                  f"{result.aborted}")
-            again = []
-            for point in waiting[index]:
+            for point in points:
                 got = result.values.get(point.id, {})
                 failed = result.failed.get(point.id, {})
 
@@ -710,8 +747,8 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                         raise BenchError(f"{where}: ngspice stopped a transient: {result.aborted} "
                                          f"(point {point.id}, after {STEP_RETRIES} halvings of its step)")
                     step = job.step(point)
-                    again.append(Point(point.id, point.slew, point.load, step / 2, point.window,
-                                       point.halvings + 1))
+                    again[index].append(Point(point.id, point.slew, point.load, step / 2, point.window,
+                                              point.halvings + 1))
                     continue
                 for name in job.levels(point):
                     if name in failed:
@@ -731,9 +768,12 @@ def run_settled(jobs: list, cache: Path | None, workers: int | None) -> list[Set
                     raise BenchError(f"{where}: {problem} after {SETTLE_RETRIES} doublings of its window "
                                      f"(last window {job.wait(point) * 1e9:.3f} ns)")
                 else:
-                    again.append(Point(point.id, point.slew, point.load, point.step, point.window * 2,
-                                       point.halvings))
-            waiting[index] = again
+                    again[index].append(Point(point.id, point.slew, point.load, point.step, point.window * 2,
+                                              point.halvings))
+        for index in active:
+            # in the job's own order, whichever part a point ran in
+            order = {point.id: n for n, point in enumerate(waiting[index])}
+            waiting[index] = sorted(again[index], key=lambda point: order[point.id])
     if any(waiting):
         raise BenchError("points still wait after every retry")
     return runs

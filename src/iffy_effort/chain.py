@@ -492,10 +492,10 @@ class ChainJob:
     header: str
     window: float               # estimated settling window of one edge (s)
 
-    def deck(self, points: list[Point], attempt: int) -> Deck:
-        folder = benches.retry_folder(self.folder, attempt)
-        name = self.name if attempt == 0 else f"{self.name}.retry{attempt}"
-        deck = chain_deck(name, folder, self.conventions, self.view, self.chains, self.bodies, points,
+    def deck(self, points: list[Point], attempt: int, part: int = 0) -> Deck:
+        folder = benches.retry_folder(self.folder, attempt, part)
+        deck = chain_deck(benches.run_name(self.name, attempt, part), folder, self.conventions, self.view,
+                          self.chains, self.bodies, points,
                           self.header, self.wait)
         deck.may_fail = True
         return deck

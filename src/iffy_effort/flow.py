@@ -111,6 +111,13 @@ def largest(values: list[float]) -> float:
 
 def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
           build: Path, jobs: int | None) -> tuple[dict, dict, float | None, dict, dict]:
+    decks, chains_of = probe_decks(corner, conventions, setups, header, build)
+    return probe_values(conventions, setups, chains_of, spice.run_all(decks, build / "cache", jobs))
+
+
+def probe_decks(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
+                build: Path) -> tuple[list, dict[str, list[ChainSpec]]]:
+    """One probe deck a cell, and the chains that each deck holds."""
     decks = []
     chains_of: dict[str, list[ChainSpec]] = {}
     for name, setup in setups.items():
@@ -125,8 +132,14 @@ def probe(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup
         decks.append(benches.probe_deck(
             f"{name}/probe", folder, corner, conventions, setup.view, setup.subckt,
             cin_side_states(setup), chains, header + "\n" + netlist, PROBE_WINDOW[corner]))
-    results = spice.run_all(decks, build / "cache", jobs)
+    return decks, chains_of
 
+
+def probe_values(conventions: kit.Conventions, setups: dict[str, CellSetup], chains_of: dict[str, list[ChainSpec]],
+                 results: list) -> tuple[dict, dict, float | None, dict, dict]:
+    """Input capacitance, steady slews and t_ref from the probe runs, one a cell in the order of setups."""
+    if len(results) != len(setups):
+        raise FlowError(f"{len(results)} probe runs for {len(setups)} cells")
     cin: dict[str, dict[str, float]] = {}
     steady: dict[str, float] = {}
     arc_steady: dict[str, dict[str, float]] = {}
@@ -869,32 +882,51 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
     require_reference(cells)
     if committed and netlists != "extracted":
         raise FlowError("committed fits are of the extracted netlists, so they cannot join a fit of plain ones")
-    out = {}
+    # Every corner's probes share one pool, and then every corner's lumped and
+    # chain decks share another, so that no worker waits at the end of a
+    # corner's pool while the next corner's decks are still unwritten.
+    plans = {}
     for corner in corners:
         conventions = kit.read_conventions(corner, kit_name)
         setups = setup_cells(corner, cells, build, kit_name, netlists)
         header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
-        cin, steady, t_ref, arc_steady, arc_delay = probe(corner, conventions, setups, header, build, jobs)
+        decks, chains_of = probe_decks(corner, conventions, setups, header, build)
+        plans[corner] = {"conventions": conventions, "setups": setups, "header": header, "probe": decks,
+                         "chains_of": chains_of}
+    probes = spice.run_all([deck for plan in plans.values() for deck in plan["probe"]], build / "cache", jobs)
 
-        # lumped and chain decks share one pool of runs
-        lumped, plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, arc_steady, arc_delay,
-                                             build)
+    pool = []
+    for corner, plan in plans.items():
+        conventions, setups, header = plan["conventions"], plan["setups"], plan["header"]
+        mine, probes = probes[:len(plan["probe"])], probes[len(plan["probe"]):]
+        cin, steady, t_ref, arc_steady, arc_delay = probe_values(conventions, setups, plan["chains_of"], mine)
+        lumped, lumped_plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, arc_steady,
+                                                    arc_delay, build)
         for name, arcs in domains.items():
             for arc_name, domain in arcs.items():
                 if arc_name in arc_steady[name]:
                     domain["arc_steady_slew"] = arc_steady[name][arc_name]
                     domain["arc_steady_delay"] = arc_delay[name][arc_name]
         chains = chain_jobs(corner, conventions, setups, header, steady, domains, build, kit_name)
-        chain_decks = [job for plan in chains for job in plan.chains.jobs]
-        results = benches.run_settled(lumped + chain_decks, build / "cache", jobs)
+        chain_decks = [job for chain_plan in chains for job in chain_plan.chains.jobs]
+        plan.update(cin=cin, steady=steady, t_ref=t_ref, domains=domains, lumped=lumped_plans, chains=chains,
+                    jobs=len(lumped) + len(chain_decks), lumped_jobs=len(lumped))
+        pool += lumped + chain_decks
+    results = benches.run_settled(pool, build / "cache", jobs)
+
+    out = {}
+    for corner, plan in plans.items():
+        conventions, setups = plan["conventions"], plan["setups"]
+        mine, results = results[:plan["jobs"]], results[plan["jobs"]:]
         rows: dict[str, list[dict]] = {name: [] for name in setups}
         dcalc: dict[str, list[dict]] = {}
         checks: list[dict] = []
-        lumped_rows(corner, conventions, plans, results[:len(lumped)], rows, checks)
-        chain_rows(corner, chains, split_runs([plan.chains for plan in chains], results[len(lumped):]), cin,
-                   rows, dcalc, checks)
+        lumped_rows(corner, conventions, plan["lumped"], mine[:plan["lumped_jobs"]], rows, checks)
+        chain_rows(corner, plan["chains"], split_runs([p.chains for p in plan["chains"]], mine[plan["lumped_jobs"]:]),
+                   plan["cin"], rows, dcalc, checks)
 
-        result, heldout_rows = fit_corner(corner, setups, rows, domains, cin, steady, t_ref)
+        result, heldout_rows = fit_corner(corner, setups, rows, plan["domains"], plan["cin"], plan["steady"],
+                                          plan["t_ref"])
         latch_checks(corner, setups, result, build, jobs, kit_name)
         add_committed(result, list(committed), build, kit_name)
         write_outputs(build, corner, rows, result, heldout_rows, dcalc)
