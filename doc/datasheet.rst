@@ -108,6 +108,11 @@ A cell is written into the library only if every held-out point of every arc, ed
 
 The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, is at most 1.1 times its flat value (the kit's violation_delay_degrade_pct) and Q holds the new level at the end. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI writes the latch from its committed fit, so it runs none of them, and signoff's arcs check simulates each check of the tt library once. signoff's reference check, in ``make medians`` on the tree of the commit that adds the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models.
 
+2.5 Four sources of a chain stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``iffy-effort compare`` lines up every chain stage that the fit ran with five other figures of the same stage: the chain model at the stage's own input slew and fanout, report_dcalc with the kit's Liberty and with the written one, each at the input slew and load that sta used, and the kit's and the written tables at ngspice's input slew and the stage's delay-equivalent load (``build/compare/sources.csv``, ``reports/sources.md``). report_dcalc minus ngspice is split into three parts that add up to it: the slew that sta propagates, the kit's pin capacitance against the delay-equivalent load, and the kit's table against ngspice. The tables are evaluated as OpenSTA evaluates them, bilinear and extrapolated linearly outside their index, which reproduces report_dcalc's own figure on every logged stage within the digits that sta prints. On the 5-stage fanout-4 chain of inv_1 at tt and 20 ps (``iffy-effort chain sky130_fd_sc_hd__inv_1 --stages 5 --fanout 4 --corner tt --slew 20`` after ``make main`` on the tree of the commit that adds the comparison), report_dcalc gives 367.6 ps against ngspice's 449.1 ps with a rising input: of the -81.4 ps, the slew part is -32.9 ps, the load part +20.3 ps and the table part -68.8 ps. With a falling input it gives 400.9 ps against 509.8 ps: -39.8 ps, +19.3 ps and -88.5 ps. The kit's table is short of ngspice, sta's propagated slews are faster than the chain's own and make it shorter still, and the kit's pin capacitance, larger than the delay-equivalent load, gives some of it back.
+
 3. Figures at tt
 ----------------
 

@@ -58,8 +58,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R9
      - report_dcalc through the latch with a constant enable uses a zero input slew.
      - minor
-     - Fixed in the bench. report_dcalc of the kit Liberty is logged for every stage at every imposed slew with the input slew it used, in ``build/measure/CORNER/CELL.dcalc.csv``, ready for the comparison, which is not built yet. The zero input slew at the later stages of lpflow_inputisolatch_1 came from the enable tied to 1, not from sta (R18), and the finding is dropped: with the enable clocked from a port, every stage sees the slew of the stage before it.
-     - ``tests/test_chain.py`` (report_dcalc parser), ``tests/test_chain_fit.py`` (the logged table). ``project:command:compare`` on ``signoff/pending``.
+     - Fixed in the bench. report_dcalc of the kit Liberty is logged for every stage at every imposed slew with the input slew it used, in ``build/measure/CORNER/CELL.dcalc.csv``, and ``iffy-effort compare`` lines it up with ngspice, the model and both tables on every stage (R19). The zero input slew at the later stages of lpflow_inputisolatch_1 came from the enable tied to 1, not from sta (R18), and the finding is dropped: with the enable clocked from a port, every stage sees the slew of the stage before it.
+     - ``tests/test_chain.py`` (report_dcalc parser), ``tests/test_chain_fit.py`` (the logged table). ``tests/test_sources.py`` (R19).
    * - R10
      - lpflow_isobufsrc_4 X: one max_capacitance of 69.4 fF lets STA read the A to X tables 3.6 times past their fitted range.
      - minor
@@ -105,6 +105,11 @@ Each finding of the design review is listed below with its failing case, its sev
      - serious
      - Fixed. Every sta script of a latch chain connects the enable of every latch to one port and clocks it (``create_clock``, a 1 us period whose open phase outlasts any chain), so report_dcalc gives each later stage the slew of the stage before it. A whole latch chain in sta is the arrival at its output less the input delay of 10 ns (``report_checks -path_delay max`` to the output). The ngspice decks of the latch still tie SLEEP_B high, which is its transparent state. The SLEEP_B to Q arc, which a chain moves one way only, has lumped rows only, from a bench of its own that closes the latch, moves D and opens it with the point's edge (``src/iffy_effort/templates/enable.sp``). A fit of inv_1 and the latch at tt, ss and ff (``iffy-effort fit`` on the tree of the commit that adds the bench) put its held-out worst at 0.19, 0.19 and 0.22 of the bound, with no retried point and its quarter-step checks at 0.04 of their allowance.
      - ``tests/test_chain.py::test_latch_chain_carries_the_real_slew_to_its_second_stage`` (88.6 ps and 202.2 ps at stage 2), ``test_latch_chain_reaches_its_output_in_sta`` (the arrival less the input delay equals the sum of the three stages' report_dcalc delays), ``test_latch_enable_is_a_clock_port_and_other_cells_have_none``. ``tests/test_enable.py`` (one opening delay of each edge against a deck written apart from the bench, a latch that does not hold its old level or does not move, the side states in both orders), ``tests/test_flow.py::test_latch_setup_and_jobs_hold_its_enable_arc``.
+   * - R19
+     - OpenSTA's report_dcalc is the kit's table at its own slew and load, K(s_sta, C_sta), so the slew, load and table parts sum to report_dcalc minus ngspice at the chain's own slew, not at the slew that report_dcalc logged: on stage 2 of the inv_1 fanout-4 chain at tt every 10 ps between the two slews moves that whole by 3.6 ps, 5 %. At a stage below the table's first slew index OpenSTA extrapolates (174.7 ps at the latch's zero-slew stage) where a clamped lookup gives 178.1 ps.
+     - serious
+     - Fixed. ``iffy-effort compare`` writes ``build/compare/sources.csv``, one row a chain stage and quantity of every arc and corner that the fit ran: ngspice at the stage's own slew and real loads, the chain model there, report_dcalc with the kit's Liberty and with the written one (a second sta run on the same chains), and both tables at ngspice's slew and the delay-equivalent load (fanout times the pin's delay-equivalent capacitance of the fit, for the loads' input edge). The whole is report_dcalc minus ngspice on the same stage, split into the slew part K(s_sta, C_sta) - K(s_ngspice, C_sta), the load part K(s_ngspice, C_sta) - K(s_ngspice, C_eq) and the table part K(s_ngspice, C_eq) - ngspice, with K bilinear and extrapolated linearly as OpenSTA does (``src/iffy_effort/sources.py``). A stage whose parts miss the whole by more than sta's printed digits allow (half a step of the figure, and of the slew and load times the table's slope there) fails naming the stage. On the 5-stage fanout-4 inv_1 chain at tt and 20 ps, report_dcalc's 81.4 ps shortfall with a rising input is the slew part -32.9 ps, the load part +20.3 ps and the table part -68.8 ps (``iffy-effort chain``, ``reports/sources.md``).
+     - ``tests/test_sources.py`` (the parts add up on every row of the tt table; K at report_dcalc's logged slew and load reproduces its figure on every logged stage of the sample, stages below the first slew index among them; one report_dcalc figure by hand from the kit's file, with a swapped edge and a load in the wrong unit missing; the table off the grid in both axes in the last interval and extrapolated below and above its index, on a table whose corners all differ; the split by hand; parts just inside and just past the printed digits; a NaN, a missing column, a stage that report_dcalc lacks and a missing measurement, each failing with the file and stage named; the worst in both orders). ``tests/test_wholechain.py::test_chain_command_rows`` (the parts of each printed stage add up to report_dcalc minus ngspice). ``tests/test_compare.py::test_compare_and_findings_commands``.
    * - R20
      - A step limit set by the faster of the input edge and the output transition is never coarser than the input-edge rule, so the 127 s ss lumped deck of lpflow_isobufsrc_4 A to X could not get cheaper under it, and the 29 s of the probe came from a window-tied limit that moved a slew by 1.3 %. Fast inputs into large loads still need a fine step. The 36 min CI run left out the costliest decks at ss and ff, and the budget counted 88 and 104 lumped points an arc at tt and ss.
      - serious

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import benches, compare, kit, spice
+from iffy_effort import benches, compare, kit, sources, spice
 from iffy_effort.compare import CompareError, Ratio
 from iffy_effort.spice import Deck
 from conftest import approx, iffy
@@ -231,6 +231,16 @@ def test_compare_and_findings_commands(fitted):
     assert (fitted.build / "compare" / "sensitivity.png").stat().st_size > 10000
     rows = compare.read_csv(fitted.build / "compare" / "sensitivity.csv")
     assert {r.pair for r in rows} == {"ss/tt", "ff/tt"}
+    # every chain stage of every corner from four sources, with its summary and histograms
+    stages = sources.read_csv(fitted.build / "compare" / "sources.csv")
+    assert {row["corner"] for row in stages} == {"tt", "ss", "ff"}
+    assert "median share of each part of report_dcalc's error" in run.stdout
+    for quantity in ("delay", "slew"):
+        assert (fitted.build / "compare" / f"sources_{quantity}.png").stat().st_size > 10000
+        with (fitted.build / "compare" / f"sources_{quantity}.csv").open() as handle:
+            counts = [int(row["count"]) for row in csv.DictReader(handle)]
+        assert sum(counts) == sum(1 for row in stages if row["quantity"] == quantity
+                                  for column in sources.SOURCE_COLUMNS.values() if row[column] != "")
     run = iffy("findings")
     assert run.returncode == 0, run.stderr
     found = json.loads((fitted.build / "findings.json").read_text())

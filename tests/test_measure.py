@@ -9,7 +9,8 @@ from iffy_effort.measure import COLUMNS, MeasureError
 
 ROW = {"cell": "sky130_fd_sc_hd__inv_1", "arc": "A-Y", "edge": "rise", "corner": "tt",
        "context": "lumped", "stage": 0, "h": 4.0, "t_in": 4e-11, "delay": 8.96117e-11,
-       "slew": 1.1e-10, "load": 8.22501e-15, "role": "fit", "state": 0, "deck": "0" * 64}
+       "slew": 1.1e-10, "load": 8.22501e-15, "role": "fit", "state": 0, "deck": "0" * 64,
+       "imposed": 4e-11}
 
 
 def header() -> str:

@@ -219,8 +219,8 @@ def test_model_stages_leaving_the_knots_fails():
 # ----------------------------------------------------------------------
 # iffy-effort chain on the fitted build
 # ----------------------------------------------------------------------
-STAGE_ROW = re.compile(r"^(rise|fall)\s+(\d+)\s+(rise|fall)" + r"\s+([0-9.]+)" * 5 + r"$")
-SUM_ROW = re.compile(r"^(rise|fall)\s+sum" + r"\s+([0-9.]+)" * 3 + r"$")
+STAGE_ROW = re.compile(r"^(rise|fall)\s+(\d+)\s+(rise|fall)" + r"\s+([0-9.]+)" * 5 + r"\s+(-?[0-9.]+)" * 3 + r"$")
+SUM_ROW = re.compile(r"^(rise|fall)\s+sum" + r"\s+([0-9.]+)" * 3 + r"\s+(-?[0-9.]+)" * 3 + r"$")
 CHAIN_STAGES = 5
 STAGE_SHARE = 0.10      # a stage of the chain model against ngspice
 
@@ -233,7 +233,7 @@ def chain_session(fitted):
 
 
 def stage_rows(stdout: str) -> dict[str, list[dict]]:
-    columns = ("t_in", "ngspice", "model", "t_in_sta", "dcalc")
+    columns = ("t_in", "ngspice", "model", "t_in_sta", "dcalc", "slew", "load", "table")
     out: dict[str, list[dict]] = {edge: [] for edge in EDGES}
     for line in stdout.splitlines():
         found = STAGE_ROW.match(line)
@@ -250,7 +250,8 @@ def sum_rows(stdout: str) -> dict[str, dict]:
         found = SUM_ROW.match(line)
         if found:
             assert found.group(1) not in out, f"two sum rows for a {found.group(1)} input"
-            out[found.group(1)] = dict(zip(("ngspice", "model", "dcalc"), map(float, found.groups()[1:])))
+            out[found.group(1)] = dict(zip(("ngspice", "model", "dcalc", "slew", "load", "table"),
+                                           map(float, found.groups()[1:])))
     return out
 
 
@@ -280,9 +281,15 @@ def test_chain_command_rows(fitted, chain_session, source):
         assert row["model"] == approx(guess["delay"] / PS, rel=0, abs=ROUNDING)
         assert row["ngspice"] == approx(row["model"], rel=STAGE_SHARE)
 
+    # report_dcalc's parts add up to its error on every stage, to the printed digits
+    for row in rows:
+        assert row["slew"] + row["load"] + row["table"] == approx(row["dcalc"] - row["ngspice"], rel=0,
+                                                                  abs=5 * ROUNDING)
+    assert rows[0]["slew"] == approx(0.0, rel=0, abs=ROUNDING)
+
     # sum rows
     assert source in totals
-    for column in ("ngspice", "model", "dcalc"):
+    for column in ("ngspice", "model", "dcalc", "slew", "load", "table"):
         assert totals[source][column] == approx(sum(row[column] for row in rows), rel=0,
                                                 abs=ROUNDING * (CHAIN_STAGES + 1))
 

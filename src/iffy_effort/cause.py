@@ -85,22 +85,16 @@ class KitValue:
 
 def _axis(table, name: str, where: str) -> list[float]:
     try:
-        array = table.get_array(name)
-    except Exception as error:
-        raise CauseError(f"{where}: cannot read {name} ({type(error).__name__})") from None
-    if array.ndim != 2 or array.shape[0] != 1:
-        raise CauseError(f"{where}: {name} is not one row")
-    return [float(value) for value in array[0]]
+        return kit.table_axis(table, name, where)
+    except kit.KitError as error:
+        raise CauseError(str(error)) from None
 
 
 def _values(table, rows: int, columns: int, where: str) -> list[list[float]]:
     try:
-        array = table.get_array("values")
-    except Exception as error:
-        raise CauseError(f"{where}: cannot read values ({type(error).__name__})") from None
-    if array.shape != (rows, columns):
-        raise CauseError(f"{where}: values are {array.shape[0]} x {array.shape[1]}, not {rows} x {columns}")
-    return [[float(value) for value in row] for row in array]
+        return kit.table_values(table, rows, columns, where)
+    except kit.KitError as error:
+        raise CauseError(str(error)) from None
 
 
 def kit_delay(corner: str, cell: str, related: str, output: str, edge: str, conventions: kit.Conventions,

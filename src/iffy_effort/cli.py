@@ -11,14 +11,14 @@ import time
 from pathlib import Path
 
 from . import (benches, cause, chain, coefficients, compare, emit, extract, fit, flow, heldout, histograms, kit,
-               liberty, logic, measure, medians, spice, wholechain)
+               liberty, logic, measure, medians, predict, sources, spice, wholechain)
 
 ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
           compare.CompareError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, histograms.HistogramError,
           kit.KitError,
-          liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError, spice.SpiceError,
-          wholechain.WholeChainError)
+          liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError,
+          predict.PredictError, sources.SourcesError, spice.SpiceError, wholechain.WholeChainError)
 NOT_BUILT: tuple[str, ...] = ()
 
 
@@ -83,8 +83,12 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--corners-report", type=Path, default=emit.CORNERS_REPORT,
                          help=f"report.json of signoff's corners run (default {emit.CORNERS_REPORT})")
 
-    command = commands.add_parser("compare", help="corner ratios of tau·g and tau·p against their library medians")
+    command = commands.add_parser("compare", help="corner ratios of tau·g and tau·p against their library medians, "
+                                                  "and every chain stage from four sources")
     command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners, tt among them")
+    command.add_argument("--report", type=Path, default=None,
+                         help="also write this report, with the whole-chain view of every cell at tt (runs ngspice)")
+    command.add_argument("--jobs", type=int, default=None)
 
     command = commands.add_parser("findings", help="every flagged corner ratio as a finding")
 
@@ -155,6 +159,27 @@ def main(argv: list[str] | None = None) -> int:
             compare.plot(rows, folder / "sensitivity.png")
             print(compare.table(rows, left_out), end="")
             print(f"wrote {folder / 'sensitivity.csv'} and {folder / 'sensitivity.png'}")
+
+            stages, stages_left_out = sources.table_rows(args.build, corners, args.kit)
+            sources.write_csv(stages, folder / "sources.csv")
+            (folder / "sources_left_out.json").write_text(json.dumps(stages_left_out, indent=1) + "\n")
+            written = sources.draw(stages, corners, folder)
+            print()
+            for quantity in sources.QUANTITIES:
+                print(sources.summary_table(sources.summarise(stages, quantity)))
+            for key, reason in sorted(stages_left_out.items()):
+                print(f"left out: {key}: {reason}")
+            print(f"wrote {folder / 'sources.csv'}, " + ", ".join(str(path) for path in written))
+            if args.report is not None:
+                chains = {}
+                for name in sorted({row["cell"] for row in stages if row["corner"] == "tt"}):
+                    chains[name] = wholechain.session(name, wholechain.STAGES, wholechain.FANOUT, "tt", 20e-12,
+                                                      args.build, args.jobs, args.kit)
+                command = "iffy-effort compare --corners " + ",".join(corners) + f" --report {args.report}"
+                args.report.parent.mkdir(parents=True, exist_ok=True)
+                args.report.write_text(sources.report(corners, stages, stages_left_out, chains, command,
+                                                      histograms.commit()))
+                print(f"wrote {args.report}")
             return 0
         if args.command == "findings":
             items = compare.findings(compare.read_csv(args.build / "compare" / "sensitivity.csv"))
@@ -167,7 +192,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)
         if args.command == "chain":
-            lines = wholechain.session(args.cell, args.stages, args.fanout, args.corner, args.slew * 1e-12,
+            lines, _ = wholechain.session(args.cell, args.stages, args.fanout, args.corner, args.slew * 1e-12,
                                        args.build, args.jobs, args.kit)
             print("\n".join(lines))
             return 0

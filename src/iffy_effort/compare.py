@@ -19,7 +19,8 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from . import kit, measure
-from .flow import EDGES, REFERENCE_CELL
+from .kit import REFERENCE_CELL
+from .predict import EDGES
 
 # Per-cell-type delay impact of variations (Statistical Analysis and Design,
 # "Delay impact of variations")

@@ -11,11 +11,10 @@ from pathlib import Path
 
 from . import benches, chain, coefficients, constraints, extract, fit, kit, logic, measure, spice
 from .benches import ArcSpec, ChainSpec, Point
+from .predict import EDGES, QUANTITIES
 
-REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
+REFERENCE_CELL = kit.REFERENCE_CELL
 STEP_CHECK_SHARE = 0.1
-QUANTITIES = ("delay", "slew")
-EDGES = ("rise", "fall")
 
 
 class FlowError(Exception):
@@ -331,7 +330,7 @@ def lumped_rows(corner: str, conventions: kit.Conventions, plans: list[LumpedPla
                     "cell": plan.name, "arc": arc.name, "edge": edge, "corner": corner, "context": "lumped",
                     "stage": 0, "h": point.load / plan.domain["cin"], "t_in": point.slew, "delay": delay,
                     "slew": slew, "load": point.load, "role": role, "state": state,
-                    "deck": result.keys[point.id]})
+                    "deck": result.keys[point.id], "imposed": point.slew})
         point, quarter_point = plan.check
         full = plan_values(plan, result.values, point, conventions, str(result.decks[point.id]))
         where = str(result.decks[quarter_point.id])
@@ -448,7 +447,8 @@ def chain_rows(corner: str, plans: list[ChainPlan], results: list, cin: dict,
                 "cell": plan.name, "arc": arc.name, "edge": row["edge"], "corner": corner, "context": "chain",
                 "stage": row["stage"], "h": float(row["fanout"]), "t_in": row["t_in"], "delay": row["delay"],
                 "slew": row["slew"], "load": row["fanout"] * cin[plan.name][arc.related],
-                "role": chain_role(row, plan.knots), "state": row["state"], "deck": row["deck"]})
+                "role": chain_role(row, plan.knots), "state": row["state"], "deck": row["deck"],
+                "imposed": row["imposed"]})
         for row in chain.dcalc_rows(plan.chains):
             dcalc.setdefault(plan.name, []).append({"cell": plan.name, "arc": arc.name, "corner": corner, **row})
         if plan.chains.step_check:

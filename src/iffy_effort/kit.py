@@ -136,6 +136,8 @@ class NetlistCopy:
 # Kit folders
 # ----------------------------------------------------------------------
 LIBRARY = "sky130_fd_sc_hd"
+# the cell whose lumped fit defines the corner's tau
+REFERENCE_CELL = "sky130_fd_sc_hd__inv_1"
 CELL_PREFIX = LIBRARY + "__"
 
 
@@ -393,6 +395,28 @@ def _names(group: Group) -> list[str]:
 def _optional(group: Group, name: str) -> str | None:
     values = group.get_attributes(name)
     return str(_plain(values[0])) if values else None
+
+
+def table_axis(table: Group, name: str, where: str) -> list[float]:
+    """index_1 or index_2 of a Liberty table, in the library's units."""
+    try:
+        array = table.get_array(name)
+    except Exception as error:
+        raise KitError(f"{where}: cannot read {name} ({type(error).__name__})") from None
+    if array.ndim != 2 or array.shape[0] != 1:
+        raise KitError(f"{where}: {name} is not one row")
+    return [float(value) for value in array[0]]
+
+
+def table_values(table: Group, rows: int, columns: int, where: str) -> list[list[float]]:
+    """values of a Liberty table, rows by index_1, in the library's units."""
+    try:
+        array = table.get_array("values")
+    except Exception as error:
+        raise KitError(f"{where}: cannot read values ({type(error).__name__})") from None
+    if array.shape != (rows, columns):
+        raise KitError(f"{where}: values are {array.shape[0]} x {array.shape[1]}, not {rows} x {columns}")
+    return [[float(value) for value in row] for row in array]
 
 
 def _metadata(group: Group, skip: set[str]) -> dict[str, str]:

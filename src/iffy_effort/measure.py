@@ -7,10 +7,12 @@ import csv
 import math
 from pathlib import Path
 
+# imposed is the slew of the point's driver waveform: t_in itself on a first
+# stage, and the chain's input on a later one, which report_dcalc's rows name too
 COLUMNS = ["cell", "arc", "edge", "corner", "context", "stage", "h", "t_in", "delay", "slew",
-           "load", "role", "state", "deck"]
+           "load", "role", "state", "deck", "imposed"]
 NUMERIC = {"stage": int, "h": float, "t_in": float, "delay": float, "slew": float, "load": float,
-           "state": int}
+           "state": int, "imposed": float}
 
 # report_dcalc of the kit Liberty on the chains, with the input slew it used
 DCALC_COLUMNS = ["cell", "arc", "corner", "state", "fanout", "stage", "instance", "edge_in", "edge_out",

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from . import benches, chain, emit, fit, flow, kit, measure
+from . import benches, chain, emit, fit, flow, kit, measure, predict, sources
 from .benches import ArcSpec
 
 FANOUT = 4
@@ -317,7 +317,9 @@ def ensure_fit(name: str, corner: str, build: Path, workers: int | None, kit_nam
 
 
 def session(cell: str, stages: int, fanout: int, corner: str, slew: float, build: Path, workers: int | None,
-            kit_name: str | None = None) -> list[str]:
+            kit_name: str | None = None) -> tuple[list[str], dict[str, dict[str, float]]]:
+    """The lines of the chain view, and per input edge the chain's ngspice and report_dcalc
+    sums with the sums of report_dcalc's parts (s)."""
     name = kit.full_name(cell)
     if corner not in kit.CORNERS:
         raise WholeChainError(f"corner {corner}: not one of {', '.join(kit.CORNERS)}")
@@ -336,27 +338,46 @@ def session(cell: str, stages: int, fanout: int, corner: str, slew: float, build
                          stages, [slew], header, window, build / "cache", workers, kit_name)
 
     ps = 1e12
+    # report_dcalc minus ngspice in its parts (sources.split): the slew that sta
+    # propagates, the kit's pin capacitance, and the kit's table itself
+    entry = data["cells"][name]
+    tables = sources.arc_tables(kit.liberty_path(corner, kit_name), corner, name, arc["related"], arc["output"],
+                                kit_name)
     lines = [f"{name} {spec.name}, {stages} stages at fanout {fanout}, {slew * ps:.1f} ps input, {corner}",
              "  ngspice: the project's run; model: chain fit, stage by stage with its own slews; "
              "report_dcalc: sta with the kit Liberty",
+             "  report_dcalc - ngspice = slew + load + table: the kit's table at sta's slew against ngspice's, "
+             "at sta's load against the delay-equivalent load, and against ngspice",
              "",
              f"{'input':5s} {'stage':>5s} {'edge':4s} {'t_in':>8s} {'ngspice':>8s} {'model':>8s} "
-             f"{'t_in sta':>8s} {'dcalc':>8s}   (ps)"]
+             f"{'t_in sta':>8s} {'dcalc':>8s} {'slew':>7s} {'load':>7s} {'table':>7s}   (ps)"]
+    totals = {}
     for source in EDGES:
         predicted = model_stages(arc, fanout, stages, slew, source)
         measured = sorted((r for r in simulated.stages if r["source"] == source), key=lambda r: r["stage"])
         calculated = []
+        parts = []
         for row, guess in zip(measured, predicted):
             found = [d for d in simulated.dcalc if d["stage"] == row["stage"] and d["edge_in"] == row["edge_in"]]
             if len(found) != 1:
                 raise WholeChainError(f"report_dcalc gives {len(found)} rows for stage {row['stage']} "
                                       f"with a {row['edge_in']} input")
             calculated.append(found[0])
+            load_eq = predict.equivalent_load(entry, arc["related"], row["edge"], fanout)
+            part = sources.split(tables[(row["edge"], "delay")], row["delay"], row["t_in"], load_eq,
+                                 {"t_in": found[0]["t_in"], "load": found[0]["load"], "value": found[0]["delay"]},
+                                 f"{name} {spec.name} {source} input, stage {row['stage']}")
+            parts.append(part)
             lines.append(f"{source:5s} {row['stage']:5d} {row['edge']:4s} {row['t_in'] * ps:8.2f} "
                          f"{row['delay'] * ps:8.2f} {guess['delay'] * ps:8.2f} {found[0]['t_in'] * ps:8.2f} "
-                         f"{found[0]['delay'] * ps:8.2f}")
+                         f"{found[0]['delay'] * ps:8.2f} {part.slew * ps:7.2f} {part.load * ps:7.2f} "
+                         f"{part.table * ps:7.2f}")
         lines.append(f"{source:5s} {'sum':>5s} {'':4s} {'':8s} {path_delay(simulated.stages, 't0', source) * ps:8.2f} "
                      f"{sum(g['delay'] for g in predicted) * ps:8.2f} {'':8s} "
-                     f"{sum(d['delay'] for d in calculated) * ps:8.2f}")
+                     f"{sum(d['delay'] for d in calculated) * ps:8.2f} {sum(p.slew for p in parts) * ps:7.2f} "
+                     f"{sum(p.load for p in parts) * ps:7.2f} {sum(p.table for p in parts) * ps:7.2f}")
         lines.append("")
-    return lines
+        totals[source] = {"ngspice": path_delay(simulated.stages, "t0", source),
+                          "dcalc": sum(d["delay"] for d in calculated),
+                          **{part: sum(getattr(p, part) for p in parts) for part in sources.PARTS}}
+    return lines, totals

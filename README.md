@@ -58,7 +58,7 @@ The error histograms of every corner read the fit, the whole-chain logs of the s
 | `wholechain --cell NAME --against both\|model\|sta` | the fit, the written Liberty, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` | the whole-chain error of every arc of the cell (one chain through each input pin), one figure per arc and source, that signoff judges |
 | `cause --corners tt,ss,ff` | the kit Liberty tables, the extracted netlists | `reports/kit_corners.md`: one point of every arc at each corner with the combined and the legacy device models, against the kit's tables (a report only; no library figure comes from the legacy models) |
 | `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where it measured another library than the one in `build/lib` now (its input hash), where a row quotes another median than the run's, where a corner that holds still has a row quoting a median (sign it and remove the row), where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
-| `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite |
+| `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite. Beside it, `build/compare/sources.csv`: every chain stage of the fit (`build/measure/CORNER/CELL.csv` and `.dcalc.csv`) with ngspice, the chain model, report_dcalc with the kit's Liberty and with the written one (`build/lib/CORNER/`, a second sta run), and both tables at ngspice's slew and the delay-equivalent load, with report_dcalc minus ngspice split into its slew, load and table parts; `build/compare/sources_delay.png` and `sources_slew.png` with the CSVs of their bins; prints the median and worst error of each source and the median share of each part per cell, arc, edge and corner. With `--report FILE` it also runs the 5-stage fanout-4 chain of each cell at tt and 20 ps and writes the report (`reports/sources.md`). A stage that report_dcalc lacks, a NaN or a stage whose parts miss report_dcalc by more than sta's printed digits fails, naming the file and the stage |
 | `histograms [--corners tt,ss,ff] [-o build/plots] [--report reports/kit_errors.md]` | `build/fit/CORNER/{heldout.csv,model.json}`, the whole-chain logs of the sign-off (`build/signoff/iffy_effort/spec/chain_*/CORNER/command.log`), signoff's entry tables of the corners run (`build/signoff/iffy_effort_corners/models/reference.CORNER.csv`) and its report | `build/plots/{heldout,whole_chain,kit_errors}.{png,csv}` (signed held-out error of both contexts as a share of max(5 %, 2 ps), whole-chain error of the chain model and of sta in %, and the signed error of every delay and slew entry of each written library against the kit's table, one panel per corner and table kind; each CSV gives the bins and counts) and `build/plots/kit_errors.md`, the median absolute and signed error per cell and table kind, which it prints. It fails, naming the file and line, on a missing input, an unparsed or non-finite line, a held-out row whose ratio does not follow from its values or whose largest figure per cell is not the fit's held-out worst, a whole-chain figure that is not the worst of its points, and a library median that differs from the report's by more than 0.01 percentage points |
 | `findings` | `build/compare/sensitivity.csv` | `build/findings.json`: every cell-specific or unresolved ratio as a finding (cell, arc, edge, corner pair, figure and value, library median, source, measurement and action); prints them |
 
