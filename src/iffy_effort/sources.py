@@ -504,7 +504,10 @@ def report(corners: list[str], rows: list[dict], left_out: dict[str, str],
              "delay-equivalent load (fanout times the pin's delay-equivalent capacitance of the fit, for the load's "
              "input edge), and as report_dcalc gave it with the written Liberty on the same chains. Errors are "
              "signed, (source - ngspice) / ngspice, median and worst over the stages of each cell, arc, output edge "
-             "and corner, in %. The chain stages include later stages, whose input slew is the chain's own.", "",
+             "and corner, in %. The chain stages include later stages, whose input slew is the chain's own. "
+             "Cells with chain stages in this fit: "
+             + ", ".join(sorted({row["cell"].replace("sky130_fd_sc_hd__", "") for row in rows}))
+             + f", at {', '.join(corners)}; the cells left out are listed below with the reason.", "",
              "report_dcalc minus ngspice is split into three parts that add up to it: **slew**, the kit's table at "
              "sta's input slew minus at ngspice's, at sta's load; **load**, the table at sta's load minus at the "
              "delay-equivalent load, at ngspice's slew; **table**, the table there minus ngspice. The table is "
