@@ -243,8 +243,8 @@ def test_compare_and_findings_commands(fitted):
                                   for column in sources.SOURCE_COLUMNS.values() if row[column] != "")
     run = iffy("findings")
     assert run.returncode == 0, run.stderr
-    found = json.loads((fitted.build / "findings.json").read_text())
-    assert len(found) == sum(r.verdict != compare.SHARED for r in rows)
+    found = json.loads((fitted.build / "findings.json").read_text())["findings"]
+    assert sum(item["kind"] == "sensitivity" for item in found) == sum(r.verdict != compare.SHARED for r in rows)
 
 
 # ----------------------------------------------------------------------

@@ -10,7 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, cause, chain, coefficients, compare, emit, extract, fit, flow, heldout, histograms, kit,
+from . import (benches, cause, chain, coefficients, compare, emit, extract, findings, fit, flow, heldout,
+               histograms, kit,
                liberty, logic, measure, medians, predict, sources, spice, wholechain)
 
 ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
@@ -18,7 +19,8 @@ ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.C
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, histograms.HistogramError,
           kit.KitError,
           liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError,
-          predict.PredictError, sources.SourcesError, spice.SpiceError, wholechain.WholeChainError)
+          predict.PredictError, sources.SourcesError, spice.SpiceError, wholechain.WholeChainError,
+          findings.FindingError)
 NOT_BUILT: tuple[str, ...] = ()
 
 
@@ -90,7 +92,14 @@ def parser() -> argparse.ArgumentParser:
                          help="also write this report, with the whole-chain view of every cell at tt (runs ngspice)")
     command.add_argument("--jobs", type=int, default=None)
 
-    command = commands.add_parser("findings", help="every flagged corner ratio as a finding")
+    command = commands.add_parser("findings", help="every disagreement as a finding, ranked worst first")
+    command.add_argument("--corners", default="tt,ss,ff", help="comma-separated corners of the fit's findings")
+    command.add_argument("--kind", choices=findings.KINDS, default=None,
+                         help="one kind only; its inputs must then be there")
+    command.add_argument("--cell", default=None, help="cells whose name holds this")
+    command.add_argument("--corner", default=None, help="one corner, alone or in a corner pair")
+    command.add_argument("--all", action="store_true", help="list the findings that are not resolved too")
+    command.add_argument("--report", type=Path, default=None, help="also write the report here (reports/findings.md)")
 
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
@@ -182,12 +191,19 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"wrote {args.report}")
             return 0
         if args.command == "findings":
-            items = compare.findings(compare.read_csv(args.build / "compare" / "sensitivity.csv"))
+            corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+            kinds = [args.kind] if args.kind else list(findings.KINDS)
+            items, not_run = findings.gather(args.build, corners, kinds, args.build / "cause" / "kit_corners.json",
+                                             strict=args.kind is not None)
             path = args.build / "findings.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(items, indent=1) + "\n")
-            print(compare.findings_table(items), end="")
+            findings.write_json(items, not_run, path)
+            print(findings.table(findings.select(items, None, args.cell, args.corner), not_run, args.all), end="")
             print(f"wrote {path}")
+            if args.report is not None:
+                command = "iffy-effort " + " ".join(shlex.quote(a) for a in argv)
+                args.report.parent.mkdir(parents=True, exist_ok=True)
+                args.report.write_text(findings.report(items, not_run, command, histograms.commit()))
+                print(f"wrote {args.report}")
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)
@@ -207,7 +223,11 @@ def main(argv: list[str] | None = None) -> int:
             seconds = time.monotonic() - start
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text(cause.report(rows, cause.check_corners(corners), command))
-            print(f"wrote {args.out} ({seconds:.0f} s)")
+            record = args.build / "cause" / "kit_corners.json"
+            record.parent.mkdir(parents=True, exist_ok=True)
+            record.write_text(json.dumps([{"cell": row.cell, "arc": row.arc, "edge": row.edge, "delays": row.delays}
+                                          for row in rows], indent=1) + "\n")
+            print(f"wrote {args.out} and {record} ({seconds:.0f} s)")
             return 0
     except ERRORS as error:
         print(f"iffy-effort {args.command}: {error}", file=sys.stderr)
