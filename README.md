@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). `reports/sources.md` lines up every chain stage of the fit from ngspice, the chain model, report_dcalc and the kit's and written tables, and splits report_dcalc's error into the slew that sta propagates, the kit's pin capacitance and the kit's table, and `reports/findings.md` ranks every disagreement of five kinds with its cause and an action. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
@@ -60,7 +60,7 @@ The error histograms of every corner read the fit, the whole-chain logs of the s
 | `medians [--corners tt,ss,ff] [--report PATH]` | `build/signoff/iffy_effort_corners/report.json`, `signoff/iffy_effort.toml`, `signoff/pending` | the kit median of every written corner; fails where the report lacks a corner's figure, where it measured another library than the one in `build/lib` now (its input hash), where a row quotes another median than the run's, where a corner that holds still has a row quoting a median (sign it and remove the row), where a corner that misses is signed or has no `project:corner:CORNER` row quoting that median, or where a corner that holds is neither signed nor listed |
 | `compare [--corners tt,ss,ff]` | `build/fit/CORNER/model.json` of every corner | `build/compare/sensitivity.csv` (every ss/tt and ff/tt ratio of tau·g and tau·p of the combinational cells, from the textbook fit and the written model's tangent at fanout 4 and t_ref, in both load contexts, with its standard error, the library median of its edge, corner pair, figure, source and context, the band of 0.95 to 1.05 of that median and the verdict), `build/compare/left_out.json` (sources left out, with the fit's reason), `build/compare/sensitivity.png`; prints the table. It fails, naming the cell and arc, on a missing corner, a figure without a standard error and a ratio that is not finite. Beside it, `build/compare/sources.csv`: every chain stage of the fit (`build/measure/CORNER/CELL.csv` and `.dcalc.csv`) with ngspice, the chain model, report_dcalc with the kit's Liberty and with the written one (`build/lib/CORNER/`, a second sta run), and both tables at ngspice's slew and the delay-equivalent load, with report_dcalc minus ngspice split into its slew, load and table parts; `build/compare/sources_delay.png` and `sources_slew.png` with the CSVs of their bins; prints the median and worst error of each source and the median share of each part per cell, arc, edge and corner. With `--report FILE` it also runs the 5-stage fanout-4 chain of each cell at tt and 20 ps and writes the report (`reports/sources.md`). A stage that report_dcalc lacks, a NaN or a stage whose parts miss report_dcalc by more than sta's printed digits fails, naming the file and the stage |
 | `histograms [--corners tt,ss,ff] [-o build/plots] [--report reports/kit_errors.md]` | `build/fit/CORNER/{heldout.csv,model.json}`, the whole-chain logs of the sign-off (`build/signoff/iffy_effort/spec/chain_*/CORNER/command.log`), signoff's entry tables of the corners run (`build/signoff/iffy_effort_corners/models/reference.CORNER.csv`) and its report | `build/plots/{heldout,whole_chain,kit_errors}.{png,csv}` (signed held-out error of both contexts as a share of max(5 %, 2 ps), whole-chain error of the chain model and of sta in %, and the signed error of every delay and slew entry of each written library against the kit's table, one panel per corner and table kind; each CSV gives the bins and counts) and `build/plots/kit_errors.md`, the median absolute and signed error per cell and table kind, which it prints. It fails, naming the file and line, on a missing input, an unparsed or non-finite line, a held-out row whose ratio does not follow from its values or whose largest figure per cell is not the fit's held-out worst, a whole-chain figure that is not the worst of its points, and a library median that differs from the report's by more than 0.01 percentage points |
-| `findings` | `build/compare/sensitivity.csv` | `build/findings.json`: every cell-specific or unresolved ratio as a finding (cell, arc, edge, corner pair, figure and value, library median, source, measurement and action); prints them |
+| `findings [--corners tt,ss,ff] [--kind KIND] [--cell NAME] [--corner C] [--all] [--report FILE]` | `build/compare/sensitivity.csv` and `sources.csv` (compare), `build/fit/CORNER/model.json` and `heldout.csv` (fit), and `build/cause/kit_corners.json` (`iffy-effort cause`) where it was run | `build/findings.json`: one record a finding, of five kinds: *sensitivity* (a corner ratio of tau·g or tau·p outside its band), *sources* (a source of a chain stage off ngspice by more than max(5 %, 2 ps), grouped per cell, arc, edge, corner, quantity and source, with the dominant part of report_dcalc's error as its cause), *textbook* (the textbook fit off its points by more than the bound, with the input slew above which it misses), *contexts* (the lumped and chain fits apart by more than the bound at fanout 4 and t_ref) and *kit-corners* (the kit's corner ratio more than 5 % from the project's, naming the legacy models where they explain it). Each holds the figure, its two values and their sources, the cause where one was measured, an action, a severity (the disagreement as a share of its bound) and the input that made it. Prints them ranked worst first; the ones not resolved are counted and listed with `--all`. A missing input fails naming it, except the cause record, which is named as not run unless `--kind kit-corners` asks for it |
 
 `fit` also writes `build/measure/CORNER/CELL.dcalc.csv`, the delay, slew and input slew that report_dcalc of the kit Liberty gives every chain stage. It characterises each cell from its C-only extraction in `build/netlists/CELL.spice`, which Magic writes from the kit's layout with `src/iffy_effort/templates/extract.tcl`. A cell is extracted again only when its layout, the template, the kit's magicrc or the Magic version changes, so a netlist can be studied by editing its extraction in place. `fit --netlists plain` characterises the kit's plain netlists instead, for comparison only.
 
