@@ -436,6 +436,8 @@ def report(items: list[Finding], not_run: dict[str, str], command: str, commit: 
         lines.append(f"| {kind} | " + " | ".join(str(sum(1 for i in mine if i.corner == c)) for c in corners)
                      + f" | {len(mine)} |")
     lines.append("")
+    lines += ["## Inputs", "", "The findings were read from these files, each made by the command named:", ""]
+    lines += [f"- {run}" for run in sorted({item.run for item in items})] + [""]
     if not_run:
         lines += ["## Not run", ""] + [f"- {key}: {reason}" for key, reason in not_run.items()] + [""]
     for kind in KINDS:
