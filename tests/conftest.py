@@ -76,3 +76,15 @@ def fitted() -> FitRun:
     rows = {cell: measure.read_rows(build / "measure" / CORNER / f"{cell}.csv") for cell in cells}
     corners = {corner: json.loads((build / "fit" / corner / "model.json").read_text()) for corner in CORNERS}
     return FitRun(build, model, summary, rows, corners)
+
+
+@pytest.fixture(scope="session")
+def compared(fitted) -> subprocess.CompletedProcess:
+    """iffy-effort compare on the fit of make main, once a session (it runs sta on every chain of
+    the written libraries)."""
+    emitted = [iffy("emit-lib", "--corner", corner, "-o", "build/") for corner in CORNERS]
+    for run in emitted:
+        assert run.returncode == 0, run.stderr
+    run = iffy("compare", "--corners", ",".join(CORNERS))
+    assert run.returncode == 0, run.stderr
+    return run

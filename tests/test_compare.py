@@ -224,9 +224,8 @@ def test_csv_round_trip_and_a_garbled_file(tmp_path):
 # ----------------------------------------------------------------------
 # Commands on the CI fit
 # ----------------------------------------------------------------------
-def test_compare_and_findings_commands(fitted):
-    run = iffy("compare", "--corners", "tt,ss,ff")
-    assert run.returncode == 0, run.stderr
+def test_compare_and_findings_commands(fitted, compared):
+    run = compared
     assert "ratios:" in run.stdout
     assert (fitted.build / "compare" / "sensitivity.png").stat().st_size > 10000
     rows = compare.read_csv(fitted.build / "compare" / "sensitivity.csv")

@@ -4,6 +4,7 @@
 import csv
 import json
 import math
+import shutil
 
 import pytest
 
@@ -124,9 +125,7 @@ def test_nan_in_the_sources_table_fails_naming_cell_and_arc(tmp_path):
         findings.from_sources(path)
 
 
-def test_sources_finding_against_the_row_it_summarises(fitted):
-    run = iffy("compare", "--corners", "tt,ss,ff")
-    assert run.returncode == 0, run.stderr
+def test_sources_finding_against_the_row_it_summarises(fitted, compared):
     path = fitted.build / "compare" / "sources.csv"
     rows = sources.read_csv(path)
     found = [item for item in findings.from_sources(path) if item.source == "report_dcalc with the kit's Liberty"
@@ -310,12 +309,19 @@ def test_unknown_kind_fails(tmp_path):
         findings.gather(tmp_path, ["tt"], ["sizes"])
 
 
-def test_findings_command_prints_the_ranked_table(fitted):
-    run = iffy("compare", "--corners", "tt,ss,ff")
+def test_findings_command_prints_the_ranked_table(fitted, compared, tmp_path):
+    # the session of fit, compare and findings, on a build without a cause run
+    build = tmp_path / "build"
+    for name in ("compare/sensitivity.csv", "compare/sources.csv"):
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(fitted.build / name, build / name)
+    for corner in ("tt", "ss", "ff"):
+        (build / "fit" / corner).mkdir(parents=True)
+        for name in ("model.json", "heldout.csv"):
+            shutil.copy(fitted.build / "fit" / corner / name, build / "fit" / corner / name)
+    run = iffy("--build", str(build), "findings")
     assert run.returncode == 0, run.stderr
-    run = iffy("findings")
-    assert run.returncode == 0, run.stderr
-    saved = json.loads((fitted.build / "findings.json").read_text())
+    saved = json.loads((build / "findings.json").read_text())
     severities = [item["severity"] for item in saved["findings"]]
     assert severities == sorted(severities, reverse=True)
     assert {item["kind"] for item in saved["findings"]} >= {"sensitivity", "sources", "textbook", "contexts"}
@@ -323,6 +329,6 @@ def test_findings_command_prints_the_ranked_table(fitted):
     lines = run.stdout.splitlines()
     assert lines[0].startswith("severity")
     assert float(lines[1].split()[0]) == approx(severities[0], rel=0, abs=0.006)
-    run = iffy("findings", "--kind", "kit-corners")
+    run = iffy("--build", str(build), "findings", "--kind", "kit-corners")
     assert run.returncode == 1
     assert "kit_corners.json is missing; run iffy-effort cause first" in run.stderr
