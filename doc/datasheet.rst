@@ -292,19 +292,20 @@ isobufsrc_4_swap             rise and fall tables of lpflow_isobufsrc_4 SLEEP to
 band_minmax                  lower and upper edge of the corner-sensitivity band exchanged                        ``tests/test_compare.py``, band verdict of every arc
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 753289d, restricted to two cores (last line SIGNOFF OPEN: only lpflow_inputisolatch_1/tt/present fails, and it stands on ``signoff/pending``). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.86 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2384 entries and 14.53 % at ff over 2612, so those libraries are written and left out. All 90 items of check arcs pass at tt, and check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin.
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 4f5f180, restricted to two cores (last line SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 113 of 113, spec 30 of 30 and faults 5 of 5 items). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.57 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2840 entries and 15.44 % at ff over 3068, so those libraries are written and left out. check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin; the latch's SLEEP_B to Q arc has lumped held-out rows only.
 
-====================  ============  ======  ======  ======  ======  ======  ======  =======
-cell                  arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt
-====================  ============  ======  ======  ======  ======  ======  ======  =======
-inv_1                 A to Y        0.5454  0.5510  0.6775    2.25    2.80    2.66     5.70
-lpflow_clkinvkapwr_2  A to Y        0.5703  0.4848  0.6760    1.86    2.45    2.90     7.23
-lpflow_clkinvkapwr_8  A to Y        0.6788  0.5764  0.7972    1.71    2.04    2.55     7.55
-lpflow_clkbufkapwr_2  A to X        0.1923  0.1947  0.2506    1.61    1.94    0.97     2.13
-lpflow_inputiso1p_1   A to X        0.4293  0.1938  0.4437    2.42    2.25    2.65     3.90
-lpflow_inputiso1p_1   SLEEP to X                              1.72    2.65    1.70     3.98
-lpflow_inputiso0n_1   A to X        0.2267  0.1643  0.4443    1.71    1.16    2.23     1.30
-lpflow_inputiso0n_1   SLEEP_B to X                            1.49    0.93    2.04     2.34
-lpflow_isobufsrc_4    A to X        0.6844  0.5908  0.8581    2.00    1.55    2.24     1.48
-lpflow_isobufsrc_4    SLEEP to X                              1.86    2.61    1.98     3.13
-====================  ============  ======  ======  ======  ======  ======  ======  =======
+======================  ============  ======  ======  ======  ======  ======  ======  =======
+cell                    arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt
+======================  ============  ======  ======  ======  ======  ======  ======  =======
+inv_1                   A to Y        0.5454  0.5491  0.6759    2.25    2.80    2.66     5.70
+lpflow_clkinvkapwr_2    A to Y        0.5717  0.4848  0.6750    1.86    2.45    2.90     7.23
+lpflow_clkinvkapwr_8    A to Y        0.6761  0.5751  0.7975    1.71    2.04    2.55     7.55
+lpflow_clkbufkapwr_2    A to X        0.1929  0.1953  0.2505    1.61    1.94    0.97     2.12
+lpflow_inputiso1p_1     A to X        0.4293  0.1939  0.4437    2.42    2.25    2.65     3.90
+lpflow_inputiso1p_1     SLEEP to X                              1.72    2.65    1.70     3.98
+lpflow_inputiso0n_1     A to X        0.2273  0.1616  0.4443    1.71    1.16    2.23     1.30
+lpflow_inputiso0n_1     SLEEP_B to X                            1.49    0.93    2.04     2.34
+lpflow_isobufsrc_4      A to X        0.6841  0.5881  0.8554    2.00    1.55    2.24     1.48
+lpflow_isobufsrc_4      SLEEP to X                              1.86    2.61    1.98     3.12
+lpflow_inputisolatch_1  D to Q        0.2333  0.2049  0.2608    1.94    1.96    1.77     1.40
+======================  ============  ======  ======  ======  ======  ======  ======  =======

@@ -377,5 +377,5 @@ The cases below were found by reading or running the third release on a clean cl
      - ``tests/test_measure.py::test_figure_keeps_the_side_of_its_bound`` (1.00004, 0.99996 and 10.00004), ``test_figure_that_is_not_a_number_fails``. ``tests/test_cli.py::test_heldout_figure_just_past_the_bound_prints_past_it``. ``tests/test_wholechain.py::test_figure_lines_of_two_arcs`` (10.000004 % against 10 %).
    * - T6
      - The windows of the lumped points followed the cell's steady slew alone, and their step limit the input edge alone. In the full fit at commit d6bec7c the retry decks held 1062, 2058 and 516 transients against 4064, 4416 and 4064 in the first decks at tt, ss and ff (26, 47 and 13 %), the fit took 5064 s of CPU, and CI fitted the sample afresh at tt only (``project:ci:three-corners``).
-     - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: twice the step on the fanout-8 chain deck of lpflow_isobufsrc_4 A to X at ss moved a stage output slew by 1.85 tenths of the bound, past the tenth that the chain step check allows, and the step left to ngspice's own error control was never cheaper (``reports/chain_step.md``, made by ``tools/chain_step.py``). The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget: the whole CI run took 45 min 2 s on two cores at commit 4356ac8, 2 s past it (``project:ci:budget``, ``reports/ci_time.md``). With the latch in the library and its rows in the sign-off, the run at commit 1a3d63f took 62 min 44 s on a slower session of the same machine, and the pools now start their costliest decks first, which is not yet timed.
+     - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: twice the step on the fanout-8 chain deck of lpflow_isobufsrc_4 A to X at ss moved a stage output slew by 1.85 tenths of the bound, past the tenth that the chain step check allows, and the step left to ngspice's own error control was never cheaper (``reports/chain_step.md``, made by ``tools/chain_step.py``). The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget: the whole CI run took 45 min 2 s on two cores at commit 4356ac8, 2 s past it (``project:ci:budget``, ``reports/ci_time.md``). With the latch in the library and its rows in the sign-off, the run at commit 1a3d63f took 62 min 44 s on a slower session of the same machine. Since then the pools start their costliest decks first, a deck dearer than its share of the pool runs as parts with its points dealt in turn (the lone chain deck of a whole-chain row no longer leaves a core idle), and the probes and the lumped and chain decks of all three corners share one pool each; the run at commit 4f5f180 took 52 min 0 s, inside the 60 minute limit and still past the 45 minute budget.
      - ``tests/test_benches.py::test_probe_window_settles_or_retries_once`` (inv_1 at 40 ps into 9.69 fF settles at its first window with the probe's figures and needs exactly one retry with 0.4 of them), ``test_settle_wait_by_hand``, ``test_settle_wait_floor_just_past``, ``test_settle_wait_refuses_a_garbled_expectation``, ``test_output_step_floor_just_past``, ``test_save_line_keeps_the_measured_nodes_once``. ``tests/test_flow.py::test_expected_output_by_hand``, ``test_step_check_point_is_the_fastest_input_into_the_largest_load``, ``test_lumped_step_check_passes_just_inside``, ``test_lumped_step_check_fails_just_past``. ``tests/test_bench_tool.py``. ``make bench`` (``reports/bench.md``), ``tools/settle_times.py``, ``tools/chain_step.py`` with ``tests/test_chain_step_tool.py`` (``reports/chain_step.md``).
