@@ -106,7 +106,7 @@ A cell is written into the library only if every held-out point of every arc, ed
 2.4 Latch checks
 ~~~~~~~~~~~~~~~~
 
-The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, is at most 1.1 times its flat value (the kit's violation_delay_degrade_pct) and Q holds the new level at the end. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI writes the latch from its committed fit, so it runs none of them, and signoff's arcs check simulates each check of the tt library once. signoff's reference check, in ``make medians`` on the tree of the commit that adds the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models.
+The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, is at most 1.1 times its flat value (the kit's violation_delay_degrade_pct) and Q holds the new level at the end. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI writes the latch from its committed fit, so it runs none of them, and signoff's arcs check simulates each check of the tt library once. signoff's reference check, in ``make medians`` on the tree of the commit that adds the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models. Between the grid points the tables do not hold the bound: with the geometric midpoints of the slews added, the 3 x 3 tables miss the measured checks by up to 3.42 of max(5 %, 2 ps) at tt and 2.32 at ss (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), and the grid stands on ``signoff/pending``.
 
 2.5 Four sources of a chain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

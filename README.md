@@ -87,4 +87,4 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 | `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window, and `chain_step.py`, which reruns chain-deck points of a full fit at coarser steps and under ngspice's own error control against a quarter step and writes `reports/chain_step.md` |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window, `chain_step.py`, which reruns chain-deck points of a full fit at coarser steps and under ngspice's own error control against a quarter step and writes `reports/chain_step.md`, and `constraint_grid.py`, which measures the latch's checks between the points of their grid and writes `reports/constraint_grid.md` |
