@@ -18,10 +18,9 @@ sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt      A to X                committed
 sky130_fd_sc_hd__lpflow_inputiso1p_1     tt      A to X, SLEEP to X    committed
 sky130_fd_sc_hd__lpflow_inputiso0n_1     tt      A to X, SLEEP_B to X  committed
 sky130_fd_sc_hd__lpflow_isobufsrc_4      tt      A to X, SLEEP to X    CI         rise and fall swap fault
-sky130_fd_sc_hd__lpflow_inputisolatch_1  tt      D to Q, SLEEP_B to Q  committed  latch: setup, hold, pulse width
 =======================================  ======  ====================  =========  ===============================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 has its D to Q arc in both load contexts, its SLEEP_B to Q arc (rising_edge) in the lumped context only, and setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B from the benches of section 2.4. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, is written with its charge over swing as its rise and fall capacitance. The check grid is 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, at every corner, so STA extrapolates the checks past 320 ps.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner but is left out of every library. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chain of its chain model. Its setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B (section 2.4) are fitted on a grid of 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, and those tables miss the checks measured between their points by up to 3.42 (tt), 2.32 (ss) and 3.60 (ff) of the bound (``reports/constraint_grid.md``). A cell whose timing groups are not all characterised within the bound is not written, so the latch stands on ``signoff/pending`` with those figures until its grids are refined. When it is written, its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -60,7 +59,7 @@ no path through the transparent latch (error 1931)            the latch chains a
 pg pins and side pins tied by sta                             every tie checked against voltage_map and the side state
 ============================================================  =================================================================================
 
-Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 8)/16 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps. Chain decks use ngspice's KLU solver, which gives the same measures in less time on the larger chains.
+Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 8)/16 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps. Chain decks use ngspice's KLU solver, which took 0.84 to 0.94 of the default solver's median CPU time on the fanout-8 chain decks of lpflow_isobufsrc_4 SLEEP to X at tt, ss and ff and gave the same measures. Lumped decks keep the default solver, because KLU took 1.02 to 1.03 of its median CPU time on the lumped decks of the same arc (KLU solver check, sections 3 and 4, at commit 3e29616 with working-tree changes).
 
 The window and step of each lumped point follow its expected output. The probe's fanout-8 chain of the arc gives a stage delay d8 and an output slew s8 at the load 8 Cin. At an input slew t and a load C the expected delay is d8 (0.7 + 0.3 C / 8 Cin) + 0.4 t and the expected output slew is s8 (0.05 + 0.95 C / 8 Cin). The window after the input edge is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing (1.87 t), and never below 0.1 ns. The step limit is the expected output slew over 60, never below 0.25 ps. The corners of the driver waveform are breakpoints, which ngspice steps on whatever the limit, so a fast input edge is resolved by its own corners. The constants were chosen on the settling times and measures of the first full fit of the eight cells (reports/bench.md), and every deck keeps only the node voltages that its measures read.
 
@@ -106,7 +105,7 @@ A cell is written into the library only if every held-out point of every arc, ed
 2.4 Latch checks
 ~~~~~~~~~~~~~~~~
 
-The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, is at most 1.1 times its flat value (the kit's violation_delay_degrade_pct) and Q holds the new level at the end. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI writes the latch from its committed fit, so it runs none of them, and signoff's arcs check simulates each check of the tt library once. signoff's reference check, in ``make medians`` on the tree of the commit that adds the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models. Between the grid points the tables do not hold the bound: with the geometric midpoints of the slews added, the 3 x 3 tables miss the measured checks by up to 3.42 of max(5 %, 2 ps) at tt and 2.32 at ss (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), and the grid stands on ``signoff/pending``.
+The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, exceeds its flat value by at most the push-out that the corner's kit Liberty gives as violation_delay_degrade_pct in the latch's setup and hold groups (10 % at tt, ss and ff), and Q holds the new level at the end. A missing, garbled or inconsistent value stops the run with the Liberty file named. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI takes the latch from its committed fit, so it runs none of them. While the latch was in the tt library, signoff's arcs check simulated each of its checks once, and signoff's reference check, in ``make medians`` on the tree of the commit that added the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models. Between the grid points the tables do not hold the bound: with the geometric midpoints of the slews added, the 3 x 3 tables miss the measured checks by up to 3.42 of max(5 %, 2 ps) at tt, 2.32 at ss and 3.60 at ff (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), so emit-lib leaves the latch out of the library of every corner.
 
 2.5 Four sources of a chain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,7 +252,28 @@ lpflow_isobufsrc_4    A         2.509   2.268   2.027
 lpflow_isobufsrc_4    SLEEP     9.335   8.807   7.356
 ====================  =======  ======  ======  ======  =================
 
-The textbook form misses the bound on the delay of most arcs. The lowest input slew at which it misses is 5 ps, the first knot, on both edges of lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4 A to X, and on inv_1 fall, lpflow_isobufsrc_4 SLEEP to X fall and lpflow_inputiso1p_1 A to X rise. It is 56.6 ps on inv_1 rise and lpflow_inputiso1p_1 SLEEP to X rise, 113 ps on lpflow_inputiso0n_1 A to X rise and 640 ps on lpflow_isobufsrc_4 SLEEP to X rise (effort_fails_above in ``build/fit/tt/model.json``). The delay holds on every edge of lpflow_clkbufkapwr_2, on lpflow_inputiso0n_1 SLEEP_B to X and on the fall delays of both inputiso cells. On the output slew the form holds the bound everywhere except lpflow_isobufsrc_4 SLEEP to X fall at 640 ps. The worst miss is 5.41 of the bound, on lpflow_isobufsrc_4 SLEEP to X fall delay. Effort-based sizing should use the written model (g4, p4) on these cells.
+The textbook form misses the bound on the delay of most arcs, but not at every slew above its first miss. Its misses fall in separate ranges of input slew, and between them are measured slews at which every point of fanouts 1 to 8 lies inside the bound. Each range is written into ``build/fit/CORNER/model.json`` as effort_misses, its lowest and highest missing slew. The ranges at tt are listed below in ps, read from ``build/fit/tt/model.json`` of ``make main`` (``iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff``) on the tree of commit COMMIT: the CI cells as fitted in that run, the committed cells from their committed fits, which ``make coefficients`` regenerated on the same tree. The slews were measured from 5 to 320 ps, and to 640 ps on lpflow_isobufsrc_4. An arc edge that is not listed holds the bound on delay and slew at every measured slew: both edges of lpflow_clkbufkapwr_2 A to X, lpflow_inputiso0n_1 SLEEP_B to X and lpflow_inputisolatch_1 SLEEP_B to Q, the fall of lpflow_inputiso0n_1 A to X and of lpflow_inputiso1p_1 A to X and SLEEP to X, and the rise of lpflow_inputisolatch_1 D to Q.
+
+======================  =======  ====  =============================  ===========
+cell                    arc      edge  delay misses                   slew misses
+======================  =======  ====  =============================  ===========
+inv_1                   A-Y      rise  56.6 to 160, 320
+inv_1                   A-Y      fall  5.0 to 10.0, 40.0 to 320
+lpflow_clkinvkapwr_2    A-Y      rise  5.0 to 7.1, 40.0 to 160, 320
+lpflow_clkinvkapwr_2    A-Y      fall  5.0 to 10.0, 40.0 to 320
+lpflow_clkinvkapwr_8    A-Y      rise  5.0 to 7.1, 40.0 to 160, 320
+lpflow_clkinvkapwr_8    A-Y      fall  5.0 to 10.0, 40.0 to 320
+lpflow_inputiso0n_1     A-X      rise  113
+lpflow_inputiso1p_1     A-X      rise  5.0, 56.6 to 160, 320
+lpflow_inputiso1p_1     SLEEP-X  rise  56.6 to 113, 320
+lpflow_inputisolatch_1  D-Q      fall                                 5.0 to 320
+lpflow_isobufsrc_4      A-X      rise  5.0 to 10.0, 80.0 to 320, 640
+lpflow_isobufsrc_4      A-X      fall  5.0, 113 to 226, 640
+lpflow_isobufsrc_4      SLEEP-X  rise  640
+lpflow_isobufsrc_4      SLEEP-X  fall  5.0 to 14.1, 40.0 to 320, 640  80.0, 640
+======================  =======  ====  =============================  ===========
+
+The worst miss is 5.41 of the bound, on lpflow_isobufsrc_4 SLEEP to X fall delay. Effort-based sizing should use the written model (g4, p4) on these cells.
 
 The slew p of inv_1 and lpflow_clkinvkapwr_2 is checked against the intercept of the line through the measured slews at fanouts 1 and 8 (10 ps input). All four lie within 7 % of it (inv_1 rise -1.6 %, fall +6.8 %, lpflow_clkinvkapwr_2 rise +2.0 %, fall -2.8 %), so the miss of inv_1 fall that stood on ``signoff/pending`` is closed.
 
@@ -266,7 +286,7 @@ The written library is judged by ``signoff run signoff/iffy_effort.toml``, which
 check                                    where
 =======================================  =================================================================================================================================================================
 held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the eight cells, lumped and chain context (the latch enable arc lumped only)
-whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty, for cells in the library) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
 time step                                quarter-step reruns of section 2.1 in every fit
@@ -292,7 +312,7 @@ isobufsrc_4_swap             rise and fall tables of lpflow_isobufsrc_4 SLEEP to
 band_minmax                  lower and upper edge of the corner-sensitivity band exchanged                        ``tests/test_compare.py``, band verdict of every arc
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 4f5f180, restricted to two cores (last line SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 113 of 113, spec 30 of 30 and faults 5 of 5 items). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.57 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2840 entries and 15.44 % at ff over 3068, so those libraries are written and left out. check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin; the latch's SLEEP_B to Q arc has lumped held-out rows only.
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 4f5f180, restricted to two cores (last line SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 113 of 113, spec 30 of 30 and faults 5 of 5 items). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.57 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2840 entries and 15.44 % at ff over 3068, so those libraries are written and left out. check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin; the latch's SLEEP_B to Q arc has lumped held-out rows only. The latch was in the tt library of that run. It is left out of every library since, so its sta row is no longer run, and its held-out and chain-model rows still are.
 
 ======================  ============  ======  ======  ======  ======  ======  ======  =======
 cell                    arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt

@@ -99,7 +99,7 @@ Each finding of the design review is listed below with its failing case, its sev
      - lpflow_inputisolatch_1 at tt, 10 ps slews, 2 fF, D falling a separation before SLEEP_B falls: D to Q is flat at 233.3 ps from 240 ps of separation, +2.8 % at 180 ps, and Q keeps its old value at 160 ps, so setup lies between 160 and 180 ps. The time from SLEEP_B's fall to Q crosses zero while D to Q is still flat, so a 10 % push-out on it puts setup at 923 ps with a 1 ns bracket top. Hold has no Q edge at all.
      - serious
      - Fixed. Setup is the least separation at which D to Q, measured from D's threshold crossing, is at most 1.1 times its flat value (taken at a separation of the flat delay plus both whole input edges) while Q holds the new level at the end, and hold the least separation at which Q stays within 10 % of the swing of its old level and ends there (``src/iffy_effort/constraints.py``). Each is found by a bisection of a fixed count from a bracket whose ends are checked first, in rounds that advance every grid point at once. On the C-only extraction at tt, 10 ps slews and 2 fF, a scratch run put the flat D to Q delay of D falling at 299.7 ps and setup at 218.2 ps, against 234.8 ps and 176.3 ps on the kit's plain netlist, which agree with the failing case. A coarse sweep of separations at one grid point brackets the bisection within one 20 ps step at tt and ss (``reports/constraint_cost.md``).
-     - ``tests/test_constraints.py`` (``test_setup_push_out_limit`` at 10.1 % and 9.9 %, ``test_hold_stray_limit``, ``test_bisection_one_step_short_fails``, ``test_bracket_check``, ``test_bracket_that_does_not_straddle_fails``, ``test_latch_whose_q_never_moves_fails``, ``test_setup_separation_by_hand``, ``test_sweep_agrees_with_the_bisection``), ``tests/test_flow.py::test_check_tables_run_over_enable_slew_then_data_slew`` (both orders), ``test_emit_writes_the_latch_with_its_checks``. signoff's arcs check simulates each setup and hold of the written tt library at one grid point.
+     - ``tests/test_constraints.py`` (``test_setup_push_out_limit`` at 10.1 % and 9.9 %, ``test_hold_stray_limit``, ``test_bisection_one_step_short_fails``, ``test_bracket_check``, ``test_bracket_that_does_not_straddle_fails``, ``test_latch_whose_q_never_moves_fails``, ``test_setup_separation_by_hand``, ``test_sweep_agrees_with_the_bisection``), ``tests/test_flow.py::test_check_tables_run_over_enable_slew_then_data_slew`` (both orders), ``test_latch_cell_is_written_with_its_checks``. The latch is left out of every library while its check tables miss between their points (U1), so no signoff check simulates its setup and hold now.
    * - R18
      - A 3-stage fanout-4 chain of lpflow_inputisolatch_1 with SLEEP_B tied to 1, kit tt Liberty, 20 ps input: ``report_checks -unconstrained`` ends at the first latch, and report_dcalc gives stage 2 a zero input slew and 174.7 ps (D rising) against 88.6 ps and 202.2 ps with SLEEP_B clocked.
      - serious
@@ -115,6 +115,31 @@ Each finding of the design review is listed below with its failing case, its sev
      - serious
      - Fixed. The step limit of a lumped transient is its expected output slew over 60, never below 0.25 ps, and the corners of the driver waveform are breakpoints that ngspice steps on. Every arc runs its fastest input into its largest load again at a quarter of the step, and the fit fails where a delay or slew moves by more than a tenth of the bound. In the full fit at commit 139b024 the largest such move was 0.48 of that tenth (ff, lpflow_isobufsrc_4 A to X, 5 ps input, fall slew). The ss lumped deck of lpflow_isobufsrc_4 A to X took 64.4 s of ngspice CPU against 123.5 s and two retry decks of 9.8 s before (bare runs of ``reports/bench.md``). No saving was counted until CI was timed with the whole sample fitted at three corners (``reports/ci_time.md``). The full fit counts 132 to 240 lumped points an arc at tt and ff and 156 to 272 at ss, each with both input edges.
      - ``tests/test_flow.py`` (the check point in both orders of the points, the lumped step check just inside and just past its tenth, the check rows as written), ``tests/test_benches.py`` (the step limit just either side of its floor, a garbled slew). ``reports/bench.md`` sections 3 and 4, ``reports/ci_time.md``.
+   * - R21
+     - Extended to the kit's loads (fanout 75 at tt, 173 at ss) and 1.5 ns, a textbook fit over every lumped point moves inv_1's tau from 12.45, 17.60 and 10.78 ps to 12.75, 17.89 and 11.11 ps, its fall tau·p at tt from 15.5 to 23.9 ps and the ss/tt ratio of that tau·p from 1.315 to 0.931.
+     - serious
+     - Not built yet. The written domain still stops at fanout 8 and the cell's own slew axis, so the textbook fit, tau and the corner ratios are on fanouts 1 to 8 today. The extension to the kit's limits, with the textbook fit kept on fanouts 1 to 8 and the knots of today's axis, is the next step of the method after the simulation cost.
+     - ``project:liberty:written-domain`` on ``signoff/pending``.
+   * - R22
+     - inv_1 A to Y fall delay at tt, 905 ps input, 0.5 fF: 17.09 ps measured against 14.05 ps from the form of section 6.1 fitted with knots to 1.5 ns and loads to 181 fF, 1.52 of the bound.
+     - serious
+     - Not built yet, with R21. The written model is not fitted past fanout 8 or 640 ps, so it has no such miss today.
+     - ``project:liberty:written-domain`` on ``signoff/pending``.
+   * - R23
+     - The ss_100C_1v60 Liberty indexes slews to 5.0 ns and loads to about 3.5 times max_capacitance (inv_1 409.7 fF against 115.4 fF), so axes taken to the index tops would allow output slews of three times max_transition.
+     - serious
+     - Not built yet, with R21. The axes will be read from each pin's max_capacitance and max_transition at that corner.
+     - ``project:liberty:written-domain`` on ``signoff/pending``.
+   * - R24
+     - A between-points gate on the midpoints that the refinement of a check grid stops on repeats a deterministic verdict, so no check point that the fit never saw is judged.
+     - serious
+     - Not built yet. The check grids are not refined, so the latch is left out of every library (U1), and the gate on the geometric quarter points of the final grid comes with the refinement.
+     - ``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present`` and the ss and ff rows of ``signoff/pending``.
+   * - R25
+     - The check decks use a fixed 0.5 ps step: a setup transient at tt cost about 0.8 s with 320 ps edges and 2.0 to 3.9 s with 1.5 ns edges, so a refined grid to 1.5 ns costs several times the 3 x 3 grid, and CI took 52 and 59 minutes against its 45 minute budget.
+     - serious
+     - Not built yet. The check transients keep their fixed step, and none runs in CI, because the latch comes from its committed fit. The step rule, the refined grid measured at tt first and the gate at the signed corners come with the refinement; the CI budget stands open.
+     - ``project:ci:budget`` and the latch rows of ``signoff/pending``; ``reports/ci_time.md``.
 
 2. Cases of the second review
 -----------------------------
@@ -196,7 +221,7 @@ The cases below were found by reading or running the first release on a clean cl
    * - F7
      - The domain tolerance of 1e-6 was tested only 2.5 % to 20 % out, ``effort_fails_above`` in one order, and a wrong corner used a made-up name.
      - Tests at 2e-6 outside and 0.5e-6 inside each end of both axes and of the fanout-8 floor, both orders of the failing slews, and the kit's own ss_n40C_1v28 as a corner the project does not build.
-     - ``tests/test_fit.py::test_model_domain_just_outside_fails``, ``test_model_domain_just_inside_passes``, ``test_fanouts_top_below_eight_fails``, ``test_effort_fails_above_lowest_miss``. ``tests/test_kit.py::test_unknown_corner_fails``.
+     - ``tests/test_fit.py::test_model_domain_just_outside_fails``, ``test_model_domain_just_inside_passes``, ``test_fanouts_top_below_eight_fails``, ``test_effort_misses_apart_in_every_order`` (``effort_fails_above`` became ``effort_misses`` with U2). ``tests/test_kit.py::test_unknown_corner_fails``.
    * - F8
      - The cache key did not hold the run folder's ``.spiceinit``, so a changed init line reused an old result.
      - The key holds the ``.spiceinit`` text, and a missing ``.spiceinit`` is an error.
@@ -339,8 +364,8 @@ The cases below were found while the fit was brought to three corners in CI. Eac
      - ``tests/test_fit.py::test_a_knot_with_one_point_per_term_leaves_no_standard_error``, ``test_textbook_fit_without_spare_point_has_no_error``.
    * - G9
      - KLU as ngspice's linear solver was tried on the chain decks to cut their cost. On one transient of a fanout-8 chain of inv_1 at tt, ngspice's own count gave a matrix factor time of 0.96 s with KLU against 0.74 s without, and most of the analysis (3.9 to 4.8 s of 6.2 to 7.4 s) is device evaluation, which the solver does not touch; whole-deck times moved by less than the spread between runs on a loaded machine.
-     - Not adopted: the decks keep ngspice's default solver.
-     - None; measured with ``rusage all`` on copies of the chain decks of that fit.
+     - First not adopted. The chain decks took KLU later without a run that isolated it, and U3 measured it: with whole ngspice processes on the fanout-8 chain deck of lpflow_isobufsrc_4 SLEEP to X, KLU took 0.895 (tt), 0.944 (ss) and 0.840 (ff) of the default solver's median CPU time with every measure unchanged, so the chain decks keep it. On that arc's lumped decks it took 1.021 to 1.032 of it, so they keep the default solver. The factor-time count above did not carry over to whole runs of the costlier decks.
+     - ``rusage all`` on copies of the chain decks of that fit; ``tools/solver_check.py`` and ``reports/solver.md`` (U3).
 
 7. Review of the third release
 ------------------------------
@@ -379,3 +404,41 @@ The cases below were found by reading or running the third release on a clean cl
      - The windows of the lumped points followed the cell's steady slew alone, and their step limit the input edge alone. In the full fit at commit d6bec7c the retry decks held 1062, 2058 and 516 transients against 4064, 4416 and 4064 in the first decks at tt, ss and ff (26, 47 and 13 %), the fit took 5064 s of CPU, and CI fitted the sample afresh at tt only (``project:ci:three-corners``).
      - Each lumped point's window and step follow its expected output, estimated from the probe's fanout-8 stage delay and slew of its arc, scaled by the point's load and input slew (datasheet section 2.1). The window is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing. Against the settling times of all 6224 lumped points of the first full fit it sends none to a retry (worst 0.83 of its window), and the full fit at commit 139b024 retried no transient. Every deck keeps only the nodes its measures read, and chain decks use the KLU solver, which gave the same measures. CI now fits the whole sample afresh at tt, ss and ff. The full fit took 4267 s of CPU, 16 % less, because the chain decks (2955 s of 4162 s of ngspice CPU) keep their step: twice the step on the fanout-8 chain deck of lpflow_isobufsrc_4 A to X at ss moved a stage output slew by 1.85 tenths of the bound, past the tenth that the chain step check allows, and the step left to ngspice's own error control was never cheaper (``reports/chain_step.md``, made by ``tools/chain_step.py``). The half of 4917 s that the goal asks for stands on ``signoff/pending`` (``project:bench:full-fit-cpu``), and so does the CI budget: the whole CI run took 45 min 2 s on two cores at commit 4356ac8, 2 s past it (``project:ci:budget``, ``reports/ci_time.md``). With the latch in the library and its rows in the sign-off, the run at commit 1a3d63f took 62 min 44 s on a slower session of the same machine. Since then the pools start their costliest decks first, a deck dearer than its share of the pool runs as parts with its points dealt in turn (the lone chain deck of a whole-chain row no longer leaves a core idle), and the probes and the lumped and chain decks of all three corners share one pool each; the run at commit 4f5f180 took 52 min 0 s, inside the 60 minute limit and still past the 45 minute budget.
      - ``tests/test_benches.py::test_probe_window_settles_or_retries_once`` (inv_1 at 40 ps into 9.69 fF settles at its first window with the probe's figures and needs exactly one retry with 0.4 of them), ``test_settle_wait_by_hand``, ``test_settle_wait_floor_just_past``, ``test_settle_wait_refuses_a_garbled_expectation``, ``test_output_step_floor_just_past``, ``test_save_line_keeps_the_measured_nodes_once``. ``tests/test_flow.py::test_expected_output_by_hand``, ``test_step_check_point_is_the_fastest_input_into_the_largest_load``, ``test_lumped_step_check_passes_just_inside``, ``test_lumped_step_check_fails_just_past``. ``tests/test_bench_tool.py``. ``make bench`` (``reports/bench.md``), ``tools/settle_times.py``, ``tools/chain_step.py`` with ``tests/test_chain_step_tool.py`` (``reports/chain_step.md``).
+
+8. Review of the fourth release
+-------------------------------
+
+The cases below were found by reading or running the fourth release on a clean clone of commit 3e29616. Each was fixed at its cause with a test that fails without the fix, or stands on ``signoff/pending`` with its reason. No bound was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 30 33
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - U1
+     - The 3 x 3 setup, hold and pulse-width tables of lpflow_inputisolatch_1 missed the checks measured at their geometric midpoints by up to 3.42 of max(5 %, 2 ps) at tt and 2.32 at ss (``reports/constraint_grid.md``), yet ``build/lib/tt/iffy_effort_tt.lib`` held them in the signed library, and ``signoff/pending`` carried the miss of an accuracy gate as ``project:arc:lpflow_inputisolatch_1/check-grid``.
+     - emit-lib leaves out a cell with setup, hold or pulse width while no figure judges its check tables between their grid points, so the latch is out of the library of every corner. ff was measured too: up to 3.60 of the bound, 19 of 66 figures past it (``tools/constraint_grid.py run --corner ff``, twice with the same figures). ``signoff/pending`` lists the latch as ``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present`` with the tt figure, and with project rows at ss and ff, where signoff raises no present item because no lib is named (``project:tool:corner-present``). The sta whole-chain row of the latch left with it and is listed (``project:gate:lpflow_inputisolatch_1/chain-sta``); its held-out and chain-model rows stay. The check-grid row is gone.
+     - ``tests/test_flow.py::test_emit_leaves_out_a_latch_whose_checks_are_not_judged_between_points`` (a latch with every kit group and its held-out bound met stays out), ``test_emit_names_a_latch_that_misses_its_held_out_bound_by_that``, ``test_latch_cell_is_written_with_its_checks`` (the writer still gives the groups that sta reads), ``test_emit_load_floor_just_below_cin``. ``tests/test_wholechain.py::test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows`` (sta rows only for cells in the signed library). signoff's liberty check fails the tt present item, which the pending row holds open.
+   * - U2
+     - ``findings.fails_above`` returned the least input slew at which any point missed, and the textbook finding said "from X ps of input slew up". inv_1 A to Y lumped fall delay at tt read "from 5.0 ps up", while every point of fanouts 1 to 8 was inside the bound at 14.1, 20.0 and 28.3 ps; 28 of the 29 tt textbook findings had such a slew. ``fit.effort_fails_above`` in ``model.json`` had the same flaw.
+     - One function, ``fit.effort_misses``, gives the runs of neighbouring measured slews at which a point misses, with whether each reaches the lowest or highest measured slew. The finding names them ("misses the bound at input slews of 5.0 to 10.0 ps (the lowest measured) and 40.0 to 320 ps (the highest measured), and holds it at the other measured slews"), its detail holds the same ranges in ps, and ``model.json`` holds ``effort_misses`` in place of ``effort_fails_above``.
+     - ``tests/test_fit.py::test_effort_misses_apart_in_every_order`` (ascending, descending and shuffled), ``test_effort_misses_in_one_run`` (bottom, top, middle), ``test_effort_misses_just_past_the_bound_and_on_it`` (1.0000001 and 1.0), ``test_effort_misses_leave_fanouts_below_one_out``, ``test_effort_misses_of_empty_or_garbled_points_fail``. ``tests/test_findings.py::test_textbook_misses_apart_in_every_order``, ``test_textbook_slew_ranges_in_words``.
+   * - U3
+     - ``templates/chain.sp`` turned on ``.option klu`` with the comment that it gave the same measures in less time, while G9 said the decks kept the default solver because KLU was slower (0.96 s against 0.74 s of factor time). Runs 1 and 2 of ``reports/bench.md`` changed windows, steps, saved nodes and solver at once, so no run isolated the solver.
+     - ``tools/solver_check.py`` runs the fanout-8 chain deck and the lumped deck of the costliest chain arc of the build at tt (lpflow_isobufsrc_4 SLEEP to X) at tt, ss and ff, with and without the option, three pairs each from one build of the CI sample at commit 3e29616 with these changes, and keeps KLU on a deck kind only where its median CPU time is lower at every corner and no delay or slew moves by more than a hundredth of the bound. On the chain decks KLU took 0.895 (tt), 0.944 (ss) and 0.840 (ff) of the default solver's median CPU time (77.1 against 86.1 s, 118.1 against 125.2 s, 76.5 against 91.1 s) with every measure unchanged, so it stays, and the comment of ``chain.sp`` gives these figures. On the lumped decks it took 1.026, 1.021 and 1.032 of it, with the largest change 4.2e-05 of the bound, so they keep the default solver (``reports/solver.md``). G9 is mended to match.
+     - ``tests/test_solver_check_tool.py`` (the option toggled in both directions, a deck without its header fails, the largest change with unequal values in both orders, a change just past and just inside a hundredth of the bound, a missing or non-finite measure failing, the decision per kind). The run itself is ``reports/solver.md``.
+   * - U4
+     - ``constraints.DEGRADE = 0.10`` was written in the code, while the kit's Liberty gives ``violation_delay_degrade_pct : 10`` in the setup_falling and hold_falling groups of the latch at every corner.
+     - ``kit.read_degrade_pct`` reads the figure from every setup and hold group of the cell in that corner's Liberty and fails, naming the file, the cell and the attribute, where one lacks it, gives it twice, the groups differ or the value is not a positive finite number. The bench takes its share from there, and the fit records it beside the check tables. It reads 10 % at tt, ss and ff. At tt a setup with 5 ps slews and D rising moved from [-15.34, -15.18] ps to [-18.54, -18.38] ps with 20 %; with D falling the figure did not move the setup at the points tried, which the end level of Q sets.
+     - ``tests/test_kit.py::test_latch_degrade_from_the_kit`` (tt, ss, ff), ``test_degrade_missing_from_one_check_fails`` (setup and hold), ``test_degrade_that_differs_between_checks_fails`` (both orders), ``test_garbled_degrade_fails``, ``test_degrade_given_twice_fails``, ``test_degrade_of_a_cell_without_checks_fails``, ``test_degrade_of_an_unknown_kit_or_file_fails``. ``tests/test_constraints.py::test_larger_push_out_gives_a_smaller_setup`` (one bisection at the kit's 10 % and at a copy giving 20 %), ``test_setup_push_out_limit`` (just either side of 10 % and 20 %), ``test_bench_takes_the_push_out_from_the_kit``, ``test_fit_records_the_push_out_beside_the_checks``.
+   * - U5
+     - histograms imported wholechain, wholechain imported sources, and sources imported histograms for ``plot``, ``histogram_rows`` and ``write_histogram_csv``. The notes on earlier issues found the lookup of an arc's timing groups written twice (``sources.arc_tables``, ``cause.kit_delay``), ``sources.write_csv`` repeating ``measure.write_rows``, a dead ``compare.findings_table``, the cause record written by cli.py, and ``findings.from_sensitivity`` pairing two filtered lists by zip.
+     - The drawing and binning helpers moved to ``src/iffy_effort/plots.py``, which imports nothing of the package, so data flows plots, sources, wholechain, histograms. ``kit.arc_timings`` serves both lookups, ``sources.write_csv`` calls ``measure.write_rows``, ``compare.findings_table`` is removed, ``cause.write_record`` writes the cause record, and each sensitivity finding is built from its own row by ``compare.finding``.
+     - ``tests/test_findings.py::test_each_sensitivity_finding_follows_its_own_row`` (both orders; the zip pairing fails it), ``tests/test_sources.py::test_sources_table_is_written_as_before`` (byte for byte against ``tests/cases/sources_small.csv``, written by the old writer), ``test_sources_table_without_a_column_fails``, ``tests/test_cause.py::test_arc_timings_leave_the_checks_out`` (both orders), ``test_arc_timings_of_an_unknown_cell_fail``, ``test_record_is_read_back_by_findings``. ``tests/test_histograms.py`` (binning, on ``plots``).
+   * - U6
+     - ``.ci/run`` with only PATH, HOME, PDK_ROOT and TMPDIR set hung in the three Yosys mapping tests until their 300 s limit. Yosys 0.69 waits on yosys-abc after its YOSYS_ABC_DONE line when ABC's readline redraws a command line scrolled sideways, which it does with TERM unset or dumb once the echo of ``source $TMPDIR/yosys-abc-XXXXXX/abc.script`` passes 80 columns: a TMPDIR of 25 characters passed, 45 and 81 hung, and TERM=xterm passed at any length.
+     - ``mapping.run`` gives Yosys TERM=dumb and COLUMNS=4096, so the run does not depend on the caller's terminal or on the length of its folder. The cause is in Yosys and ABC, and ``project:tool:yosys-abc-terminal`` on ``signoff/pending`` says what was seen.
+     - ``tests/test_yosys_mapping.py::test_run_without_a_terminal`` (``mapping.run`` in a process whose environment holds only PATH, HOME, PDK_ROOT and TMPDIR, in a folder deep enough to pass 80 columns; without the fix it stops at its 60 s limit).

@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
 # test_cause.py  Corner cause bench, kit tables and cause rule
 # ----------------------------------------------------------------------
+import json
 import time
 from pathlib import Path
 
 import pytest
 
-from iffy_effort import cause, kit
+from iffy_effort import cause, findings, kit, logic
 from iffy_effort.cause import CauseError, Row, interpolate, kit_delay, legacy_named
 from conftest import approx, iffy
 
@@ -117,6 +118,18 @@ def test_row_ratios():
     assert row.near("ff") == ["combined"]
 
 
+def test_record_is_read_back_by_findings(tmp_path):
+    row = Row(INV_1, "A-Y", "rise", delays={"kit": {"tt": 100e-12, "ss": 160e-12},
+                                            "legacy": {"tt": 100e-12, "ss": 158e-12},
+                                            "combined": {"tt": 100e-12, "ss": 143.6e-12}})
+    path = tmp_path / "cause" / "kit_corners.json"
+    cause.write_record([row], path)
+    assert json.loads(path.read_text()) == [{"cell": INV_1, "arc": "A-Y", "edge": "rise", "delays": row.delays}]
+    found = findings.from_kit_corners(path)
+    assert [(item.cell, item.corner) for item in found] == [(INV_1, "ss/tt")]
+    assert found[0].value == approx(1.6)
+
+
 # ----------------------------------------------------------------------
 # Kit tables and model sets
 # ----------------------------------------------------------------------
@@ -224,6 +237,42 @@ def test_kit_table_garbled(tmp_path):
 
     with pytest.raises(CauseError, match="Liberty not found"):
         kit_delay("tt", INV_1, "A", "Y", "rise", conventions, path=tmp_path / "none.lib")
+
+
+ARC = """    timing () {
+      related_pin : "A";
+      timing_sense : "negative_unate";
+""" + TABLE + """    }
+"""
+CHECK = """    timing () {
+      related_pin : "A";
+      timing_type : "setup_rising";
+      rise_constraint ("del_1_7_7") {
+        index_1 ("0.01, 0.05, 0.2");
+        index_2 ("0.01, 0.05, 0.2");
+        values ("0.1, 0.1, 0.1", "0.1, 0.1, 0.1", "0.1, 0.1, 0.1");
+      }
+    }
+"""
+
+
+@pytest.mark.parametrize("groups", [ARC + CHECK, CHECK + ARC])
+def test_arc_timings_leave_the_checks_out(tmp_path, groups):
+    path = tmp_path / "check.lib"
+    path.write_text(f'library (small) {{\ncell ("{INV_1}") {{\n  pin ("Y") {{\n    direction : "output";\n'
+                    f"{groups}  }}\n}}\n}}\n")
+    timings = kit.arc_timings(path, INV_1, "A", "Y", logic.is_check)
+    assert len(timings) == 1
+    assert timings[0].get_groups("cell_rise") and not timings[0].get_groups("rise_constraint")
+    assert len(kit.arc_timings(path, INV_1, "A", "Y", lambda timing_type: False)) == 2
+    assert kit.arc_timings(path, INV_1, "B", "Y", logic.is_check) == []
+    assert kit.arc_timings(path, INV_1, "A", "A", logic.is_check) == []
+
+
+def test_arc_timings_of_an_unknown_cell_fail(tmp_path):
+    path = small_liberty(tmp_path / "small.lib")
+    with pytest.raises(kit.KitError, match="cell sky130_fd_sc_hd__nocell_1 not found"):
+        kit.arc_timings(path, "sky130_fd_sc_hd__nocell_1", "A", "Y", logic.is_check)
 
 
 # ----------------------------------------------------------------------

@@ -1,14 +1,16 @@
 # ----------------------------------------------------------------------
 # test_constraints.py  Setup, hold and pulse-width benches of the latch
 # ----------------------------------------------------------------------
+import dataclasses
 import json
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from iffy_effort import constraints, kit, spice
+from iffy_effort import constraints, flow, kit, spice
 from iffy_effort.constraints import Bisection, ConstraintError, Figure, Point
 
 CASES = Path(__file__).parent / "cases"
@@ -32,7 +34,7 @@ def view():
 def paper_bench(tmp_path, conventions, view, run=spice.run_all) -> constraints.Bench:
     """The latch's bench with no netlist behind it, for decks that a stand-in runs."""
     return constraints.Bench("tt", conventions, view, kit.subckt(LATCH), tmp_path / "latch.spice", "* models",
-                             tmp_path / "runs", run=run)
+                             tmp_path / "runs", kit.read_degrade_pct("tt", LATCH) / 100, run=run)
 
 
 # ----------------------------------------------------------------------
@@ -118,18 +120,27 @@ def test_stand_in_reads_every_transient_of_a_deck(tmp_path, conventions, view):
 # ----------------------------------------------------------------------
 # Verdicts just past each limit
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("push, passes", [(1.099, True), (1.101, False)])
-def test_setup_push_out_limit(push, passes):
-    assert constraints.setup_passes(push * FLAT, FLAT, 0.0, 0.0, VDD) is passes
+@pytest.mark.parametrize("degrade, push, passes", [
+    (0.10, 1.099, True),
+    (0.10, 1.101, False),
+    (0.20, 1.199, True),
+    (0.20, 1.201, False),
+])
+def test_setup_push_out_limit(degrade, push, passes):
+    assert constraints.setup_passes(push * FLAT, FLAT, 0.0, 0.0, VDD, degrade) is passes
+
+
+def test_bench_takes_the_push_out_from_the_kit():
+    assert constraints.prepare("tt", Path("/nonexistent"), netlist=CASES / "latch_stuck.spice").degrade == 0.10
 
 
 @pytest.mark.parametrize("end, passes", [(VDD * 0.981, True), (VDD * 0.979, False), (0.0, False)])
 def test_setup_needs_the_new_level_at_the_end(end, passes):
-    assert constraints.setup_passes(FLAT, FLAT, end, VDD, VDD) is passes
+    assert constraints.setup_passes(FLAT, FLAT, end, VDD, VDD, 0.10) is passes
 
 
 def test_setup_without_a_delay_fails():
-    assert constraints.setup_passes(None, FLAT, VDD, VDD, VDD) is False
+    assert constraints.setup_passes(None, FLAT, VDD, VDD, VDD, 0.10) is False
 
 
 @pytest.mark.parametrize("old, highest, lowest, passes", [
@@ -372,6 +383,17 @@ def test_latch_pins_from_the_kit(view):
     assert constraints.latch_pins(view) == constraints.LatchPins("D", "SLEEP_B", "Q")
 
 
+def test_fit_records_the_push_out_beside_the_checks(tmp_path, conventions, view, monkeypatch):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(setup=123.4 * PS, hold=-56.7 * PS))
+    monkeypatch.setattr(constraints, "prepare", lambda *args: bench)
+    setup = SimpleNamespace(view=view, copy=SimpleNamespace(path=tmp_path / "latch.spice"))
+    result = {"cells": {LATCH: {}}}
+    flow.latch_checks("tt", {LATCH: setup}, result, tmp_path, None, None)
+    entry = result["cells"][LATCH]["constraints"]
+    assert entry["degrade"] == 0.10
+    assert len(entry["setup_falling"]["rise"]) == len(constraints.SLEWS)
+
+
 # ----------------------------------------------------------------------
 # ngspice at tt
 # ----------------------------------------------------------------------
@@ -383,6 +405,39 @@ def test_latch_whose_q_never_moves_fails(tmp_path, edge, problem):
     bench = constraints.prepare("tt", tmp_path, netlist=CASES / "latch_stuck.spice")
     with pytest.raises(ConstraintError, match=problem):
         constraints.characterise(bench, [Point(10 * PS, 10 * PS, edge)], ("setup",))
+
+
+def degrade_copy(tmp_path, pct: str) -> Path:
+    """The kit's tt Liberty with the latch's setup and hold push-out set to pct."""
+    text = kit.liberty_path("tt").read_text()
+    start = text.index(f'cell ("{LATCH}")')
+    end = text.index("\n    cell (", start)
+    cell, count = re.subn(r'(timing_type : "(?:setup|hold)_falling";\s*violation_delay_degrade_pct : )[^;]*',
+                          rf"\g<1>{pct}", text[start:end])
+    assert count == 2
+    path = tmp_path / "degrade.lib"
+    path.write_text(text[:start] + cell + text[end:])
+    return path
+
+
+# D rises here. With D falling at tt (5 and 40 ps slews) setup is set where
+# Q stops reaching its new level, and 10 and 20 % gave the same interval.
+def test_larger_push_out_gives_a_smaller_setup(tmp_path):
+    point = Point(5 * PS, 5 * PS, "rise")
+    kit_bench = constraints.prepare("tt", tmp_path / "build")
+    kit_bench.folder = tmp_path / "pct10"
+    wide = kit.read_degrade_pct("tt", LATCH, path=degrade_copy(tmp_path, "20")) / 100
+    wide_bench = dataclasses.replace(kit_bench, degrade=wide, folder=tmp_path / "pct20")
+    assert (kit_bench.degrade, wide_bench.degrade) == (0.10, 0.20)
+
+    (narrow_setup,) = constraints.characterise(kit_bench, [point], ("setup",)).figures
+    (wide_setup,) = constraints.characterise(wide_bench, [point], ("setup",)).figures
+    assert wide_setup.flat == narrow_setup.flat
+    assert wide_setup.bracket == narrow_setup.bracket
+
+    # both walk the same probes, so a resolved move ends below the other's failing end
+    assert wide_setup.upper <= narrow_setup.lower
+    assert wide_setup.value < narrow_setup.value
 
 
 def test_sweep_agrees_with_the_bisection(tmp_path):

@@ -150,17 +150,19 @@ HELDOUT = ["cell", "arc", "edge", "quantity", "context", "stage", "role", "h", "
            "ratio", "effort", "effort_ratio"]
 
 
-def textbook_build(tmp_path, worst: float, first: float = 0.5):
+def textbook_build(tmp_path, worst: float, first: float = 0.5, ratios: list[tuple[float, float]] | None = None):
+    """A fit of one arc whose rise points have the ratios given, (slew, ratio) in the order written."""
     folder = tmp_path / "build" / "fit" / "tt"
     folder.mkdir(parents=True)
     (folder / "model.json").write_text(json.dumps({"corner": "tt", "cells": {CELL: {"arcs": [
         {"related": "A", "output": "Y"}]}}}))
+    ratios = ratios or [(10e-12, first), (40e-12, worst), (80e-12, 0.2)]
     with (folder / "heldout.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=HELDOUT, lineterminator="\n")
         writer.writeheader()
         for edge in ("rise", "fall"):
             for quantity in ("delay", "slew"):
-                for slew, ratio in ((10e-12, first), (40e-12, worst), (80e-12, 0.2)):
+                for slew, ratio in ratios:
                     writer.writerow({"cell": CELL, "arc": "A-Y", "edge": edge, "quantity": quantity,
                                      "context": "lumped", "stage": 0, "role": "fit", "h": 2.0, "t_in": slew,
                                      "load": 4e-15, "measured": 5e-11, "model": 5e-11, "ratio": 0.1,
@@ -172,17 +174,53 @@ def test_textbook_just_past_the_bound_is_a_finding_and_just_inside_is_not(tmp_pa
     found, absent = findings.from_textbook(textbook_build(tmp_path / "past", 1.001), "tt")
     assert [(item.edge, item.figure) for item in found] == [("rise", "lumped delay, textbook fit"),
                                                            ("rise", "lumped slew, textbook fit")]
-    assert found[0].detail["fails_above_ps"] == approx(40.0)
+    assert found[0].detail["misses_ps"] == [approx([40.0, 40.0])]
+    assert found[0].action.startswith("logical effort misses the bound at input slews of 40.0 ps, and holds it "
+                                      "at the other measured slews")
     assert not absent
     assert findings.from_textbook(textbook_build(tmp_path / "inside", 0.999), "tt")[0] == []
 
 
-def test_textbook_limit_is_the_least_missing_slew_in_both_orders():
-    rows = [{"h": 1.0, "t_in": 80e-12, "effort_ratio": 1.5}, {"h": 1.0, "t_in": 20e-12, "effort_ratio": 1.1}]
-    assert findings.fails_above(rows) == 20e-12
-    assert findings.fails_above(rows[::-1]) == 20e-12
-    # below fanout 1 the textbook form is not judged
-    assert findings.fails_above([{"h": 0.5, "t_in": 5e-12, "effort_ratio": 3.0}]) is None
+SLEWS = [5e-12, 7.07e-12, 10e-12, 14.1e-12, 20e-12, 28.3e-12, 40e-12, 56.6e-12, 80e-12]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
+def test_textbook_misses_apart_in_every_order(tmp_path, order):
+    # inv_1 fall at tt missed at 5 ps and held at 14.1, 20 and 28.3 ps, so one least slew said too much
+    missing = {5e-12: 1.3, 7.07e-12: 1.1, 40e-12: 1.02, 80e-12: 2.0}
+    ratios = [(slew, missing.get(slew, 0.96)) for slew in SLEWS]
+    if order == "descending":
+        ratios.reverse()
+    elif order == "shuffled":
+        ratios = [ratios[(4 * k) % len(ratios)] for k in range(len(ratios))]
+    found, _ = findings.from_textbook(textbook_build(tmp_path, 0.0, ratios=ratios), "tt")
+    assert [item.figure for item in found] == ["lumped delay, textbook fit", "lumped slew, textbook fit"]
+    item = found[0]
+    assert item.detail["misses_ps"] == [approx([5.0, 7.07]), approx([40.0, 40.0]), approx([80.0, 80.0])]
+    assert item.detail["measured_ps"] == approx([5.0, 80.0])
+    assert item.detail["worst_t_in_ps"] == approx(80.0) and item.severity == 2.0
+    assert item.action == ("logical effort misses the bound at input slews of 5.0 to 7.1 ps (the lowest measured), "
+                           "40.0 ps and 80.0 ps (the highest measured), and holds it at the other measured slews; "
+                           "size with the written model where it misses")
+
+
+def ranges(points: list[tuple[float, float]]) -> str:
+    rows = [(slew, 2.0, ratio) for slew, ratio in points]
+    return findings.slew_ranges(fit.effort_misses(rows), [slew for slew, _ in points])
+
+
+def test_textbook_slew_ranges_in_words():
+    at = [(slew, 0.5) for slew in SLEWS]
+    miss = lambda *slews: [(slew, 1.5 if slew in slews else ratio) for slew, ratio in at]
+    assert ranges(miss(5e-12, 7.07e-12)) == ("at input slews of 5.0 to 7.1 ps (the lowest measured), and holds it "
+                                             "at the other measured slews")
+    assert ranges(miss(5e-12)) == "at input slews of 5.0 ps (the lowest measured), and holds it at the other " \
+                                  "measured slews"
+    assert ranges(miss(56.6e-12, 80e-12)) == ("at input slews of 56.6 to 80.0 ps (the highest measured), and holds "
+                                              "it at the other measured slews")
+    assert ranges(miss(14.1e-12, 28.3e-12, 20e-12)) == ("at input slews of 14.1 to 28.3 ps, and holds it at the "
+                                                        "other measured slews")
+    assert ranges(miss(*SLEWS)) == "at every measured input slew, 5.0 to 80.0 ps"
 
 
 def test_textbook_limit_by_hand_from_the_fit(fitted):
@@ -190,9 +228,22 @@ def test_textbook_limit_by_hand_from_the_fit(fitted):
     arc = fitted.arc(INV_1)
     for edge in ("rise", "fall"):
         points = [row for row in rows if row["cell"] == INV_1 and row["context"] == "lumped" and row["edge"] == edge
-                  and row["quantity"] == "delay"]
-        hand = min((row["t_in"] for row in points if row["h"] >= 1.0 and row["effort_ratio"] > 1.0), default=None)
-        assert hand == arc["edges"][edge]["delay"]["effort_fails_above"]
+                  and row["quantity"] == "delay" and row["h"] >= 1.0]
+        slews = sorted({row["t_in"] for row in points})
+        missing = [any(row["effort_ratio"] > 1.0 for row in points if row["t_in"] == slew) for slew in slews]
+        hand = []
+        for index, slew in enumerate(slews):
+            if missing[index] and (index == 0 or not missing[index - 1]):
+                hand.append([slew, slew])
+            elif missing[index]:
+                hand[-1][1] = slew
+        assert hand == arc["edges"][edge]["delay"]["effort_misses"]
+
+
+def test_textbook_point_of_a_negative_slew_fails(tmp_path):
+    build = textbook_build(tmp_path, 1.5, ratios=[(10e-12, 0.5), (-40e-12, 1.5), (80e-12, 0.2)])
+    with pytest.raises(FindingError, match=f"{CELL} A-Y lumped rise delay: textbook point .* not positive"):
+        findings.from_textbook(build, "tt")
 
 
 def test_nan_in_the_heldout_table_fails_naming_cell_and_arc(tmp_path):
@@ -280,6 +331,38 @@ def test_sensitivity_severity_by_hand(tmp_path):
     found = findings.from_sensitivity(path)
     assert len(found) == 1 and found[0].edge == "rise"
     assert found[0].severity == approx((1.60 / 1.50 - 1) / 0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_sensitivity_finding_follows_its_own_row(tmp_path, monkeypatch, order):
+    rows = [Ratio(CELL, "A-Y", "rise", "ss/tt", "tau_g", "textbook", "lumped", 1.60, 0.01, 2.0, 1.25,
+                  1.50, 1.425, 1.575, compare.FLAGGED),
+            Ratio(CELL, "A-Y", "fall", "ss/tt", "tau_g", "textbook", "lumped", 1.52, 0.01, 2.0, 1.3,
+                  1.50, 1.425, 1.575, compare.SHARED),
+            Ratio(CELL, "A-Y", "fall", "ss/tt", "tau_p", "tangent", "chain", 1.20, 0.01, 1.2, 1.0,
+                  1.40, 1.33, 1.47, compare.FLAGGED)][::order]
+    path = tmp_path / "sensitivity.csv"
+    compare.write_csv(rows, path)
+    # a list of findings in another order than the rows must not change the pairing
+    listed = compare.findings
+    monkeypatch.setattr(compare, "findings", lambda ratios: listed(ratios)[::-1])
+    found = {item.edge: item for item in findings.from_sensitivity(path)}
+    assert sorted(found) == ["fall", "rise"]
+    assert found["rise"].figure == "tau·g ratio" and found["rise"].source == "lumped textbook fit"
+    assert found["rise"].detail["band"] == approx([1.425, 1.575])
+    assert "its own tau at ss" in found["rise"].action
+    assert found["fall"].figure == "tau·p ratio"
+    assert found["fall"].source == "chain written model's tangent at fanout 4 and t_ref"
+    assert found["fall"].detail["band"] == approx([1.33, 1.47])
+    assert found["fall"].severity == approx((1 - 1.20 / 1.40) / 0.05, rel=1e-9)
+    assert "its own parasitic delay at ss" in found["fall"].action
+
+
+def test_a_ratio_inside_its_band_makes_no_finding():
+    row = Ratio(CELL, "A-Y", "fall", "ss/tt", "tau_g", "textbook", "lumped", 1.52, 0.01, 2.0, 1.3,
+                1.50, 1.425, 1.575, compare.SHARED)
+    with pytest.raises(compare.CompareError, match="inside its band"):
+        compare.finding(row)
 
 
 # ----------------------------------------------------------------------

@@ -287,20 +287,79 @@ def test_fit_effort_needs_four_points():
         fit.fit_effort(EFFORT_POINTS[:3])
 
 
-@pytest.mark.parametrize("order", ["low first", "high first"])
-def test_effort_fails_above_lowest_miss(order):
-    # misses at 40 and 80 ps only
-    points = []
-    for slew, h, value in EFFORT_POINTS:
-        points.append((slew, h, value * 1.2 if slew >= 40 * PS and h == 8 else value))
-    if order == "high first":
+SLEWS = [5 * PS, 10 * PS, 20 * PS, 40 * PS, 80 * PS, 160 * PS]
+
+
+def grid(missing: list[float], share: float = 1.2) -> list[tuple[float, float, float]]:
+    """(slew, h, ratio) points on fanouts 1 to 8, one of them missing at each slew given."""
+    return [(slew, h, share if slew in missing and h == 8 else 0.5) for slew in SLEWS for h in (1, 2, 4, 8)]
+
+
+def runs(points) -> list[tuple]:
+    return [(run.low, run.high, run.bottom, run.top) for run in fit.effort_misses(points)]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
+def test_effort_misses_apart_in_every_order(order):
+    points = grid([5 * PS, 10 * PS, 40 * PS, 160 * PS])
+    if order == "descending":
         points.reverse()
-    assert fit.effort_fails_above(TRUE_EFFORT, points) == 40 * PS
+    elif order == "shuffled":
+        points = [points[(7 * k) % len(points)] for k in range(len(points))]
+        assert sorted(points) == sorted(grid([5 * PS, 10 * PS, 40 * PS, 160 * PS]))
+    assert runs(points) == [(5 * PS, 10 * PS, True, False), (40 * PS, 40 * PS, False, False),
+                            (160 * PS, 160 * PS, False, True)]
 
 
-def test_effort_fails_above_none_when_all_pass():
-    points = [(slew, h, value * 1.04) for slew, h, value in EFFORT_POINTS]
-    assert fit.effort_fails_above(TRUE_EFFORT, points) is None
+@pytest.mark.parametrize("missing, expected", [
+    ([5 * PS, 10 * PS], [(5 * PS, 10 * PS, True, False)]),
+    ([80 * PS, 160 * PS], [(80 * PS, 160 * PS, False, True)]),
+    ([20 * PS, 40 * PS], [(20 * PS, 40 * PS, False, False)]),
+    (SLEWS, [(5 * PS, 160 * PS, True, True)]),
+    ([], []),
+])
+def test_effort_misses_in_one_run(missing, expected):
+    assert runs(grid(missing)) == expected
+    assert runs(grid(missing)[::-1]) == expected
+
+
+def test_effort_misses_just_past_the_bound_and_on_it():
+    assert runs(grid([40 * PS], share=1.0000001)) == [(40 * PS, 40 * PS, False, False)]
+    assert runs(grid([40 * PS], share=1.0)) == []
+
+
+def test_effort_misses_leave_fanouts_below_one_out():
+    below = [(20 * PS, 0.5, 3.0), (40 * PS, 0.5, 3.0)]
+    assert runs(grid([]) + below) == []
+    # a slew held only below fanout 1 is no measured slew of the form, so the runs either side join
+    assert runs(grid([5 * PS, 10 * PS]) + [(7 * PS, 0.5, 0.1)]) == [(5 * PS, 10 * PS, True, False)]
+    # fanout 1 within the domain tolerance is judged
+    assert runs(grid([]) + [(40 * PS, 1.0 - 1e-7, 1.5)]) == [(40 * PS, 40 * PS, False, False)]
+
+
+@pytest.mark.parametrize("points, says", [
+    ([], "no textbook point at fanout 1"),
+    ([(20 * PS, 0.5, 3.0)], "no textbook point at fanout 1"),
+    ([(20 * PS, 2.0, math.nan)], "not a finite number"),
+    (grid([40 * PS]) + [(20 * PS, 2.0, math.nan)], "not a finite number"),
+    ([(math.inf, 2.0, 0.5)], "not a finite number"),
+    ([(20 * PS, 2.0, "0.5")], "not a finite number"),
+    ([(20 * PS, 2.0)], "not an input slew, fanout and ratio"),
+    ([None], "not an input slew, fanout and ratio"),
+    ([(-20 * PS, 2.0, 0.5)], "not positive"),
+    ([(20 * PS, 2.0, -0.5)], "negative ratio"),
+])
+def test_effort_misses_of_empty_or_garbled_points_fail(points, says):
+    with pytest.raises(FitError, match=says):
+        fit.effort_misses(points)
+
+
+def test_effort_misses_of_a_textbook_fit():
+    # the form is 20 % slow at fanout 8 from 40 ps up, so the run reaches the top
+    points = [(slew, h, fit.ratio(TRUE_EFFORT(slew, h), value * 1.2 if slew >= 40 * PS and h == 8 else value))
+              for slew, h, value in EFFORT_POINTS]
+    assert runs(points) == [(40 * PS, 80 * PS, False, True)]
+    assert runs(points[::-1]) == [(40 * PS, 80 * PS, False, True)]
 
 
 def test_tau_is_the_mean_slope():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import benches, chain, constraints, emit, fit, flow, kit
+from iffy_effort import benches, chain, constraints, emit, fit, flow, kit, liberty
 from iffy_effort.benches import Point
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
@@ -108,8 +108,9 @@ def test_emit_load_floor_just_below_cin(tmp_path, fitted, monkeypatch):
     assert path == tmp_path / "lib" / "tt" / "iffy_effort_tt.lib"
     text = path.read_text()
     for name, cell in fitted.model["cells"].items():
-        assert (f'cell ("{name}")' in text) is cell["passed"]
-        assert any(line.startswith(f"{name}/tt:") for line in left_out) is not cell["passed"]
+        written = cell["passed"] and not cell.get("constraints")
+        assert (f'cell ("{name}")' in text) is written
+        assert any(line.startswith(f"{name}/tt:") for line in left_out) is not written
 
 
 @pytest.mark.parametrize("values", [[1.55e-10, 1.98e-10], [1.98e-10, 1.55e-10]])
@@ -244,20 +245,27 @@ def whole_latch_entry(fitted) -> dict:
     return entry
 
 
-def test_emit_writes_the_latch_with_its_checks(tmp_path, fitted):
+def build_with_latch(tmp_path: Path, fitted, entry: dict) -> Path:
+    """A build folder whose tt fit is the CI fit with the latch entry added."""
+    model = json.loads(json.dumps(fitted.model))
+    model["cells"][LATCH] = entry
+    build = tmp_path / "build"
+    (build / "fit" / "tt").mkdir(parents=True)
+    (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
+    return build
+
+
+def test_latch_cell_is_written_with_its_checks(tmp_path, fitted):
     entry = whole_latch_entry(fitted)
     view = kit.read_cells("tt", [LATCH])[LATCH]
     assert emit.missing_groups(view, entry) == []
     # SLEEP_B has no chain context, so it keeps its charge over swing
     assert entry["pin_capacitance"]["SLEEP_B"]["rise"]["written"] == entry["cin"]["SLEEP_B"]
 
-    model = json.loads(json.dumps(fitted.model))
-    model["cells"][LATCH] = entry
-    build = tmp_path / "build"
-    (build / "fit" / "tt").mkdir(parents=True)
-    (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
-    path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
-    assert not any(item.startswith(LATCH) for item in left_out)
+    cells = [emit.lib_cell(name, cell, view_) for name, cell, view_ in
+             ((INV_1, fitted.model["cells"][INV_1], kit.read_cells("tt", [INV_1])[INV_1]), (LATCH, entry, view))]
+    path = tmp_path / "iffy_effort_tt.lib"
+    path.write_text(liberty.library_text("iffy_effort_tt", kit.read_conventions("tt"), cells))
     text = path.read_text()
     cell = text[text.index(f'cell ("{LATCH}")'):]
     for words in ('timing_type : "setup_falling"', 'timing_type : "hold_falling"', 'timing_type : "min_pulse_width"',
@@ -271,6 +279,31 @@ def test_emit_writes_the_latch_with_its_checks(tmp_path, fitted):
                          timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    assert "cells 2" in output
+
+
+def test_emit_leaves_out_a_latch_whose_checks_are_not_judged_between_points(tmp_path, fitted):
+    # every kit group characterised and the held-out bound met, but nothing has
+    # judged the check tables between their grid points
+    entry = whole_latch_entry(fitted)
+    entry.update(passed=True, committed=f"tt/{LATCH}.json")
+    build = build_with_latch(tmp_path, fitted, entry)
+    path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    text = path.read_text()
+    # neither a cell nor a committed fit of the library's comment
+    assert LATCH not in text
+    assert f'cell ("{INV_1}")' in text
+    assert [item for item in left_out if item.startswith(f"{LATCH}/")] == [f"{LATCH}/tt: {emit.CHECKS_NOT_JUDGED}"]
+    assert (tmp_path / "lib" / "tt" / "left_out.txt").read_text().count(LATCH) == 1
+
+
+def test_emit_names_a_latch_that_misses_its_held_out_bound_by_that(tmp_path, fitted):
+    entry = whole_latch_entry(fitted)
+    entry.update(passed=False, heldout_worst=1.37)
+    build = build_with_latch(tmp_path, fitted, entry)
+    _, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    assert [item for item in left_out if item.startswith(f"{LATCH}/")] == [
+        f"{LATCH}/tt: held-out worst 1.37 of the bound"]
 
 
 def test_emit_refuses_a_latch_without_checks(tmp_path, fitted):
@@ -295,11 +328,7 @@ def test_missing_groups_without_arcs(fitted):
 
 
 def test_emit_leaves_the_latch_out(tmp_path, fitted):
-    model = json.loads(json.dumps(fitted.model))
-    model["cells"][LATCH] = latch_entry(fitted)
-    build = tmp_path / "build"
-    (build / "fit" / "tt").mkdir(parents=True)
-    (build / "fit" / "tt" / "model.json").write_text(json.dumps(model))
+    build = build_with_latch(tmp_path, fitted, latch_entry(fitted))
     path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
     text = path.read_text()
     assert f'cell ("{LATCH}")' not in text

@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from conftest import CORNERS, approx
-from iffy_effort import histograms
+from iffy_effort import histograms, plots
 from iffy_effort.histograms import HistogramError
+from iffy_effort.plots import PlotError
 from test_medians import write as write_report
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -26,8 +27,8 @@ CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 # ----------------------------------------------------------------------
 
 def bin_of(value: float, edges=histograms.HELDOUT_EDGES) -> tuple[float, float]:
-    counts = histograms.histogram([value], edges, "test")
-    return histograms.bins(edges)[counts.index(1)]
+    counts = plots.histogram([value], edges, "test")
+    return plots.bins(edges)[counts.index(1)]
 
 
 def test_a_value_on_the_bound_counts_inside_it_and_one_past_it_outside():
@@ -46,17 +47,17 @@ def test_kit_and_chain_bounds_lie_on_bin_edges():
 
 def test_counts_add_up_to_the_figures_given_with_the_outer_bins():
     values = [-9.0, -1.0, -0.05, 0.0, 0.05, 0.3, 1.0, 1.7, 42.0]
-    counts = histograms.histogram(values, histograms.HELDOUT_EDGES, "test")
+    counts = plots.histogram(values, histograms.HELDOUT_EDGES, "test")
     assert sum(counts) == len(values)
     assert counts[0] == 1 and counts[-1] == 1
     assert bin_of(0.0) == approx((0.0, 0.1))
 
 
 def test_a_nan_or_no_figure_fails_naming_the_input():
-    with pytest.raises(HistogramError, match="heldout.csv tt.*not a finite"):
-        histograms.histogram([0.2, math.nan], histograms.HELDOUT_EDGES, "heldout.csv tt")
-    with pytest.raises(HistogramError, match="heldout.csv tt: no figures"):
-        histograms.histogram([], histograms.HELDOUT_EDGES, "heldout.csv tt")
+    with pytest.raises(PlotError, match="heldout.csv tt.*not a finite"):
+        plots.histogram([0.2, math.nan], histograms.HELDOUT_EDGES, "heldout.csv tt")
+    with pytest.raises(PlotError, match="heldout.csv tt: no figures"):
+        plots.histogram([], histograms.HELDOUT_EDGES, "heldout.csv tt")
 
 
 # ----------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_kit.py  Kit Liberty, LEF and netlist readers
 # ----------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -223,3 +224,103 @@ def test_kit_pin_capacitance_is_read_in_farads():
     assert pin.kit_capacitance["capacitance"] == approx(5.187e-15)
     assert pin.kit_capacitance["rise_capacitance"] > pin.kit_capacitance["fall_capacitance"]
     assert "capacitance" not in pin.attributes
+
+
+# ----------------------------------------------------------------------
+# Check push-out
+# ----------------------------------------------------------------------
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+DEGRADE_LINE = re.compile(r'(timing_type : "(setup|hold)_falling";\s*)violation_delay_degrade_pct : ([^;]*);')
+
+
+@pytest.fixture(scope="module")
+def latch_liberty() -> str:
+    """The kit's tt header and the latch's cell group, closed as one library."""
+    text = kit.liberty_path("tt").read_text()
+    header = text[:text.index("\n    cell (")]
+    start = text.index(f'\n    cell ("{LATCH}")')
+    end = text.index("\n    cell (", start + 1)
+    return header + text[start:end] + "\n}\n"
+
+
+def degrade_case(tmp_path, text: str, values: dict[str, str | None]) -> Path:
+    """A copy whose setup and hold groups carry the given values, None dropping the attribute."""
+    def edit(match):
+        value = values.get(match.group(2), match.group(3))
+        return match.group(1) + (f"violation_delay_degrade_pct : {value};" if value is not None else "")
+
+    edited, count = DEGRADE_LINE.subn(edit, text)
+    assert count == 2
+    path = tmp_path / "latch_case.lib"
+    path.write_text(edited)
+    return path
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_latch_degrade_from_the_kit(corner):
+    assert kit.read_degrade_pct(corner, LATCH) == 10.0
+
+
+def test_trimmed_copy_reads_like_the_kit(tmp_path, latch_liberty):
+    path = degrade_case(tmp_path, latch_liberty, {})
+    assert kit.read_degrade_pct("tt", LATCH, path=path) == 10.0
+    assert kit.read_cells("tt", [LATCH], path=path)[LATCH].latch == kit.Latch("IQ", "IQ_N", "D", "SLEEP_B")
+
+
+@pytest.mark.parametrize("values, got", [
+    ({"setup": "20", "hold": "20"}, 20.0),
+    ({"setup": "0.001", "hold": "0.001"}, 0.001),
+])
+def test_degrade_of_a_copy(tmp_path, latch_liberty, values, got):
+    assert kit.read_degrade_pct("tt", LATCH, path=degrade_case(tmp_path, latch_liberty, values)) == got
+
+
+@pytest.mark.parametrize("kind, timing_type", [("setup", "setup_falling"), ("hold", "hold_falling")])
+def test_degrade_missing_from_one_check_fails(tmp_path, latch_liberty, kind, timing_type):
+    path = degrade_case(tmp_path, latch_liberty, {kind: None})
+    with pytest.raises(KitError) as error:
+        kit.read_degrade_pct("tt", LATCH, path=path)
+    text = str(error.value)
+    assert text.startswith(f"{path}: cell {LATCH} pin D {timing_type} against SLEEP_B")
+    assert "missing attribute violation_delay_degrade_pct" in text
+
+
+@pytest.mark.parametrize("setup, hold", [("10", "20"), ("20", "10")])
+def test_degrade_that_differs_between_checks_fails(tmp_path, latch_liberty, setup, hold):
+    path = degrade_case(tmp_path, latch_liberty, {"setup": setup, "hold": hold})
+    with pytest.raises(KitError) as error:
+        kit.read_degrade_pct("tt", LATCH, path=path)
+    text = str(error.value)
+    assert text.startswith(f"{path}: cell {LATCH}: attribute violation_delay_degrade_pct differs")
+    assert f"setup_falling against SLEEP_B gives {setup}" in text
+    assert f"hold_falling against SLEEP_B gives {hold}" in text
+
+
+@pytest.mark.parametrize("value", ["ten", '"10"', "nan", "1e400", "10ns", "0", "-10"])
+def test_garbled_degrade_fails(tmp_path, latch_liberty, value):
+    path = degrade_case(tmp_path, latch_liberty, {"hold": value})
+    with pytest.raises(KitError) as error:
+        kit.read_degrade_pct("tt", LATCH, path=path)
+    text = str(error.value)
+    assert text.startswith(f"{path}: cell {LATCH} pin D hold_falling against SLEEP_B")
+    assert "violation_delay_degrade_pct is not a finite positive number" in text
+
+
+def test_degrade_given_twice_fails(tmp_path, latch_liberty):
+    path = degrade_case(tmp_path, latch_liberty, {"setup": "10; violation_delay_degrade_pct : 10"})
+    with pytest.raises(KitError, match="pin D setup_falling against SLEEP_B: attribute "
+                                       "violation_delay_degrade_pct given 2 times"):
+        kit.read_degrade_pct("tt", LATCH, path=path)
+
+
+def test_degrade_of_a_cell_without_checks_fails():
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__inv_1 has no setup or hold group to give "
+                                       "violation_delay_degrade_pct"):
+        kit.read_degrade_pct("tt", "inv_1")
+
+
+def test_degrade_of_an_unknown_kit_or_file_fails(tmp_path):
+    with pytest.raises(KitError, match="kit nokit not found"):
+        kit.read_degrade_pct("tt", LATCH, kit="nokit")
+    with pytest.raises(KitError, match=f"Liberty not found: {tmp_path / 'none.lib'}"):
+        kit.read_degrade_pct("tt", LATCH, path=tmp_path / "none.lib")

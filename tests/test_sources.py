@@ -4,6 +4,7 @@
 import csv
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -15,6 +16,7 @@ PS = 1e-12
 FF = 1e-15
 INV_1 = "sky130_fd_sc_hd__inv_1"
 ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+CASES = Path(__file__).resolve().parent / "cases"
 ADD_UP = 0.01       # ps: report_dcalc's printed 1 fs steps, and the CSV's own rounding of nothing
 
 
@@ -297,6 +299,31 @@ def test_sources_table_read_back_fails_on_a_garbled_row(table, tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SourcesError, match="sources.csv:3: kit_dcalc_ps is '12ps'"):
         sources.read_csv(path)
+
+
+def small_rows() -> list[dict]:
+    rows = []
+    for number, (edge, ngspice) in enumerate((("rise", 0.1 + 0.2), ("fall", 1e-05))):
+        row = {column: "" for column in sources.COLUMNS}
+        row.update({"cell": INV_1, "arc": "A-Y", "corner": "tt", "state": 0, "fanout": 4, "stage": number,
+                    "edge": edge, "quantity": "delay", "role": "stage", "imposed_ps": 20.0, "t_in_ps": 41.25,
+                    "load_eq_ff": 7.0 / 3.0, "ngspice_ps": ngspice, "model_ps": -2.5e-17, "kit_slew_share": 1 / 7})
+        rows.append(row)
+    return rows
+
+
+def test_sources_table_is_written_as_before(tmp_path):
+    # the case was written from these rows by the writer that measure.write_rows replaced
+    written = tmp_path / "sources.csv"
+    sources.write_csv(small_rows(), written)
+    assert written.read_bytes() == (CASES / "sources_small.csv").read_bytes()
+
+
+def test_sources_table_without_a_column_fails(tmp_path):
+    rows = small_rows()
+    del rows[1]["kit_slew_share"]
+    with pytest.raises(SourcesError, match="sources.csv: row lacks kit_slew_share"):
+        sources.write_csv(rows, tmp_path / "sources.csv")
 
 
 def test_kit_view_without_the_arc_fails():

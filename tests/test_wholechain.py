@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 INV_1 = "sky130_fd_sc_hd__inv_1"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
 EMIT_COMMAND = "iffy-effort emit-lib --corner tt -o build/"
 EDGES = ("rise", "fall")
@@ -32,7 +33,8 @@ def conventions():
 def library(fitted) -> Path:
     # Written with the command of make main, so the committed sample still matches.
     path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
-    assert left_out == []
+    # the latch alone stays out, while its check tables are not judged between their points
+    assert left_out == [f"{LATCH}/tt: {emit.CHECKS_NOT_JUDGED}"]
     return path
 
 
@@ -397,16 +399,21 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
     config = configuration()
     benches = {bench["name"]: bench for bench in config["bench"]}
     rows = {spec["name"]: spec for spec in config["spec"] if spec["name"].startswith("chain_")}
+    # sta reads the signed library, so a cell left out of it has model rows only
+    _, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, "iffy-effort emit-lib --corner tt -o build/")
+    written = {name for name in fitted.model["cells"] if not any(item.startswith(f"{name}/") for item in left_out)}
+    assert written and written != set(fitted.model["cells"])
     expected = set()
     for corner, model in fitted.corners.items():
         for name, cell in model["cells"].items():
             short = name.removeprefix("sky130_fd_sc_hd__")
             bench = benches.get(f"chain_{short}")
             assert bench is not None, f"{name} at {corner} has no whole-chain bench"
-            assert bench["cell"] == name and "--against both" in bench["command"]
+            against = "both" if name in written else "model"
+            assert bench["cell"] == name and f"--against {against}" in bench["command"]
             # a latch enable arc has lumped rows only, and so no whole chain
             for arc in wholechain.arc_entries(model, name, corner):
-                for source in ("model", "sta"):
+                for source in ("model", "sta") if name in written else ("model",):
                     figure = wholechain.figure_name(source, arc)
                     row = f"chain_{source}_{short}_{figure.removeprefix(source + '_')}"
                     expected.add(row)

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------
 # test_yosys_mapping.py  Yosys mapping onto the written library
 # ----------------------------------------------------------------------
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -167,6 +170,27 @@ def test_run_small_library(small, tmp_path):
     result = mapping.run(library, design, "small", tmp_path / "yosys")
     assert {"and2", "inv", "buf_small"} <= set(result.cells) <= {"and2", "inv", "buf_small", "buf_large"}
     assert result.netlist.is_file()
+
+
+def test_run_without_a_terminal(small, tmp_path):
+    # A cron job or a CI system names no terminal. The folder is deep enough that
+    # abc's echo of its script line passes 80 columns, which hung Yosys before.
+    library, design = small
+    folder = tmp_path / ("deep_" * 12) / "yosys"
+    environment = {name: os.environ[name] for name in ("PATH", "HOME", "PDK_ROOT") if name in os.environ}
+    environment["TMPDIR"] = str(tmp_path)
+    environment["PYTHONPATH"] = str(ROOT / "src")
+    program = ("import sys; from pathlib import Path; from iffy_effort import mapping; "
+               "result = mapping.run(Path(sys.argv[1]), Path(sys.argv[2]), 'small', Path(sys.argv[3])); "
+               "print(sorted(result.cells))")
+    try:
+        done = subprocess.run([sys.executable, "-c", program, str(library), str(design), str(folder)],
+                              env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=60)
+    except subprocess.TimeoutExpired:
+        pytest.fail("mapping.run did not finish within 60 s with TERM unset")
+    assert done.returncode == 0, done.stderr
+    assert "inv" in done.stdout
 
 
 def test_run_models_differ(small, tmp_path):

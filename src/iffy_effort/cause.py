@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -105,18 +106,7 @@ def kit_delay(corner: str, cell: str, related: str, output: str, edge: str, conv
         raise CauseError(f"Liberty not found: {path}")
     name = kit.full_name(cell)
     table_name = KIT_TABLES[edge]
-    group = kit._cell_group(kit._stamp(path), name)
-
-    # timing groups of the arc
-    timings = []
-    for pin in group.get_groups("pin"):
-        if output not in kit._names(pin):
-            continue
-        for timing in pin.get_groups("timing"):
-            related_pins = (kit._optional(timing, "related_pin") or "").split()
-            timing_type = kit._optional(timing, "timing_type") or "combinational"
-            if related in related_pins and not logic.is_check(timing_type):
-                timings.append(timing)
+    timings = kit.arc_timings(path, name, related, output, logic.is_check)
     if not timings:
         raise CauseError(f"{path}: {name} has no timing group from {related} to {output}")
 
@@ -345,3 +335,10 @@ def report(rows: list[Row], corners: list[str], command: str) -> str:
               f"Every figure above was made by `{command}`, run in the root of the tree of the commit that "
               "adds this report. Its decks are under build/cause/<models>/<corner>/<cell>/<arc>/deck.sp."]
     return "\n".join(lines) + "\n"
+
+
+def write_record(rows: list[Row], path: Path) -> None:
+    """The delays of every arc, edge, source and corner, which findings reads."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([{"cell": row.cell, "arc": row.arc, "edge": row.edge, "delays": row.delays}
+                                for row in rows], indent=1) + "\n")

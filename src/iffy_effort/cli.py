@@ -12,14 +12,14 @@ from pathlib import Path
 
 from . import (benches, cause, chain, coefficients, compare, emit, extract, findings, fit, flow, heldout,
                histograms, kit,
-               liberty, logic, measure, medians, predict, sources, spice, wholechain)
+               liberty, logic, measure, medians, plots, predict, sources, spice, wholechain)
 
 ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
           compare.CompareError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, histograms.HistogramError,
           kit.KitError,
           liberty.LibertyError, logic.LogicError, measure.MeasureError, medians.MedianError,
-          predict.PredictError, sources.SourcesError, spice.SpiceError, wholechain.WholeChainError,
+          plots.PlotError, predict.PredictError, sources.SourcesError, spice.SpiceError, wholechain.WholeChainError,
           findings.FindingError)
 NOT_BUILT: tuple[str, ...] = ()
 
@@ -224,9 +224,7 @@ def main(argv: list[str] | None = None) -> int:
             args.out.parent.mkdir(parents=True, exist_ok=True)
             args.out.write_text(cause.report(rows, cause.check_corners(corners), command))
             record = args.build / "cause" / "kit_corners.json"
-            record.parent.mkdir(parents=True, exist_ok=True)
-            record.write_text(json.dumps([{"cell": row.cell, "arc": row.arc, "edge": row.edge, "delays": row.delays}
-                                          for row in rows], indent=1) + "\n")
+            cause.write_record(rows, record)
             print(f"wrote {args.out} and {record} ({seconds:.0f} s)")
             return 0
     except ERRORS as error:

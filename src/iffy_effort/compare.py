@@ -347,25 +347,22 @@ def action(row: Ratio) -> str:
     return f"give this cell its own parasitic delay at {corner} before effort-based sizing is trusted"
 
 
+def finding(r: Ratio) -> dict:
+    """The finding of one ratio outside its band."""
+    if r.verdict == SHARED:
+        raise CompareError(f"{short(r.cell)} {r.arc} {r.edge} {r.pair} {NAMES[r.quantity]} lies inside its band, "
+                           "so it makes no finding")
+    corner = r.pair.split("/")[0]
+    measurement = "ngspice lumped runs" if r.context == "lumped" else "ngspice chain runs"
+    fit_name = "textbook fit" if r.source == "textbook" else "written model's tangent at fanout 4 and t_ref"
+    text = (f"{short(r.cell)} {r.arc} {r.edge} at {corner}: {NAMES[r.quantity]} is {r.value:.3f} "
+            f"(± {r.error:.3f}) of {BASE} where the library median of {r.edge} is {r.median:.3f} "
+            f"({measurement}, {r.context} {fit_name}). Action: {action(r)}.")
+    return {"cell": r.cell, "arc": r.arc, "edge": r.edge, "corner_pair": r.pair,
+            "figure": NAMES[r.quantity], "value": r.value, "error": r.error, "median": r.median,
+            "band": [r.low, r.high], "verdict": r.verdict, "source": f"{r.context} {fit_name}",
+            "measurement": measurement, "action": action(r), "text": text}
+
+
 def findings(rows: list[Ratio]) -> list[dict]:
-    out = []
-    for r in rows:
-        if r.verdict == SHARED:
-            continue
-        corner = r.pair.split("/")[0]
-        measurement = "ngspice lumped runs" if r.context == "lumped" else "ngspice chain runs"
-        fit_name = "textbook fit" if r.source == "textbook" else "written model's tangent at fanout 4 and t_ref"
-        text = (f"{short(r.cell)} {r.arc} {r.edge} at {corner}: {NAMES[r.quantity]} is {r.value:.3f} "
-                f"(± {r.error:.3f}) of {BASE} where the library median of {r.edge} is {r.median:.3f} "
-                f"({measurement}, {r.context} {fit_name}). Action: {action(r)}.")
-        out.append({"cell": r.cell, "arc": r.arc, "edge": r.edge, "corner_pair": r.pair,
-                    "figure": NAMES[r.quantity], "value": r.value, "error": r.error, "median": r.median,
-                    "band": [r.low, r.high], "verdict": r.verdict, "source": f"{r.context} {fit_name}",
-                    "measurement": measurement, "action": action(r), "text": text})
-    return out
-
-
-def findings_table(items: list[dict]) -> str:
-    if not items:
-        return "no finding: every ratio lies inside its band\n"
-    return "".join(item["text"] + "\n" for item in items) + f"{len(items)} findings\n"
+    return [finding(r) for r in rows if r.verdict != SHARED]

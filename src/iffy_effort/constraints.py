@@ -20,7 +20,6 @@ EDGES = ("rise", "fall")
 SLEWS = (5e-12, 40e-12, 320e-12)   # SLEEP_B and D slews (s)
 LOAD = 2e-15                       # on Q (F)
 
-DEGRADE = 0.10          # violation_delay_degrade_pct of the kit Liberty
 HOLD_SHARE = 0.10       # share of the swing Q may stray from its old level
 RESOLUTION_SHARE = 0.1  # final interval against fit.bound of the result
 WINDOW_DELAYS = 2.0     # flat D to Q delays after the last input edge
@@ -74,6 +73,7 @@ class Bench:
     netlist: Path
     header: str             # model lines, without the netlist
     folder: Path            # run folders of the corner go below it
+    degrade: float          # share of the flat D to Q delay that setup may add
     cache: Path | None = None
     jobs: int | None = None
     run: Runner = spice.run_all
@@ -95,9 +95,10 @@ def prepare(corner: str, build: Path, kit_name: str | None = None, netlist: Path
     view = kit.read_cells(corner, [LATCH_CELL], kit_name)[LATCH_CELL]
     latch_pins(view)
     path = netlist if netlist is not None else extract.extract(LATCH_CELL, build, kit_name).path
+    degrade = kit.read_degrade_pct(corner, LATCH_CELL, kit_name) / 100
     header = benches.header_own(kit.CORNERS[corner][1], kit.model_lib_path(kit_name), conventions.temperature)
     return Bench(corner, conventions, view, kit.subckt(LATCH_CELL, path=path), path, header,
-                 Path(build) / "runs" / corner, cache, jobs)
+                 Path(build) / "runs" / corner, degrade, cache, jobs)
 
 
 # ----------------------------------------------------------------------
@@ -262,10 +263,10 @@ def settled(level: float, rail: float, swing: float) -> bool:
     return abs(level - rail) <= benches.SETTLE_TOLERANCE * swing
 
 
-def setup_passes(delay: float | None, flat: float, end: float, new: float, swing: float) -> bool:
+def setup_passes(delay: float | None, flat: float, end: float, new: float, swing: float, degrade: float) -> bool:
     if delay is None:
         return False
-    return delay <= (1 + DEGRADE) * flat and settled(end, new, swing)
+    return delay <= (1 + degrade) * flat and settled(end, new, swing)
 
 
 def hold_passes(highest: float, lowest: float, end: float, old: float, swing: float) -> bool:
@@ -536,7 +537,7 @@ def setup_job(bench: Bench, point: Point, flat: float) -> Job:
     def judge(transient: Transient, got: Measured) -> bool:
         start_level(bench, transient, got, old)
         delay = got.values.get("dq")
-        return setup_passes(delay, flat, got.level(transient.id, "qend"), new, swing)
+        return setup_passes(delay, flat, got.level(transient.id, "qend"), new, swing, bench.degrade)
 
     lower, upper = brackets(bench, point, flat)
     return Job("setup", ident, flat, Bisection(ident, lower, upper, steps_for(lower, upper)),
@@ -719,7 +720,8 @@ def sweep(bench: Bench, point: Point, flat: float, separations: list[float], tal
     for ident, (value, transient) in made.items():
         got = Measured(result.values.get(ident, {}), result.failed.get(ident, {}), where)
         start_level(bench, transient, got, old)
-        verdicts[value] = setup_passes(got.values.get("dq"), flat, got.level(ident, "qend"), new, swing)
+        verdicts[value] = setup_passes(got.values.get("dq"), flat, got.level(ident, "qend"), new, swing,
+                                       bench.degrade)
     return verdicts
 
 

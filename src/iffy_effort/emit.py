@@ -22,6 +22,12 @@ TABLE_MODELS = {
 }
 
 
+# STA interpolates a check table between its points, and the fit has no
+# figure there yet, so a cell with setup, hold or pulse width stays out.
+CHECKS_NOT_JUDGED = ("setup, hold and pulse-width tables are not judged between their grid points, "
+                     "so the cell is not characterised within the bound")
+
+
 class EmitError(Exception):
     pass
 
@@ -242,10 +248,12 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         missing = missing_groups(views[name], cell)
         if missing:
             left_out.append(f"{name}/{corner}: kit timing groups not characterised: {', '.join(missing)}")
-        elif cell["passed"]:
-            cells.append(lib_cell(name, cell, views[name]))
-        else:
+        elif not cell["passed"]:
             left_out.append(f"{name}/{corner}: held-out worst {cell['heldout_worst']:.2f} of the bound")
+        elif cell.get("constraints"):
+            left_out.append(f"{name}/{corner}: {CHECKS_NOT_JUDGED}")
+        else:
+            cells.append(lib_cell(name, cell, views[name]))
     if not cells:
         raise EmitError(f"no cell at {corner} passed its held-out bound")
 
@@ -254,7 +262,8 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
         raise EmitError(f"the fit at {corner} mixes netlist kinds ({', '.join(sorted(kinds))})")
     basis = ("C-only extractions of the kit's layout" if kinds == {"extracted"}
              else "the kit's plain netlists, not the extracted ones that signoff simulates")
-    committed = [name for name, cell in data["cells"].items() if cell.get("committed")]
+    written = {cell.name for cell in cells}
+    committed = [name for name, cell in data["cells"].items() if cell.get("committed") and name in written]
 
     library = f"iffy_effort_{corner}"
     path = library_path(out, corner)

@@ -79,7 +79,10 @@ def from_sensitivity(path: Path) -> list[Finding]:
     except compare.CompareError as error:
         raise FindingError(str(error)) from None
     out = []
-    for row, item in zip([r for r in rows if r.verdict != compare.SHARED], compare.findings(rows)):
+    for row in rows:
+        if row.verdict == compare.SHARED:
+            continue
+        item = compare.finding(row)
         where = f"{path}: {row.cell} {row.arc} {row.edge} {row.pair}"
         value = finite(row.value, f"{where} ratio")
         median = finite(row.median, f"{where} library median")
@@ -213,10 +216,24 @@ def read_heldout(path: Path) -> list[dict]:
     return rows
 
 
-def fails_above(rows: list[dict]) -> float | None:
-    """The lowest input slew at which the textbook fit misses the bound, fanout 1 and up."""
-    misses = [row["t_in"] for row in rows if row["h"] >= 1.0 - fit.DOMAIN_TOLERANCE and row["effort_ratio"] > 1.0]
-    return min(misses) if misses else None
+def picoseconds(slew: float) -> str:
+    return f"{slew * 1e12:.1f}" if slew < 100e-12 else f"{slew * 1e12:.0f}"
+
+
+def slew_ranges(runs: list[fit.Misses], slews: list[float]) -> str:
+    """Where the textbook fit misses, in words, each end a measured input slew."""
+    if len(runs) == 1 and runs[0].bottom and runs[0].top:
+        return f"at every measured input slew, {picoseconds(min(slews))} to {picoseconds(max(slews))} ps"
+    phrases = []
+    for run in runs:
+        span = picoseconds(run.low) + ("" if run.low == run.high else f" to {picoseconds(run.high)}") + " ps"
+        if run.bottom:
+            span += " (the lowest measured)"
+        elif run.top:
+            span += " (the highest measured)"
+        phrases.append(span)
+    listed = phrases[0] if len(phrases) == 1 else ", ".join(phrases[:-1]) + " and " + phrases[-1]
+    return f"at input slews of {listed}, and holds it at the other measured slews"
 
 
 def from_textbook(build: Path, corner: str) -> tuple[list[Finding], list[str]]:
@@ -248,15 +265,21 @@ def from_textbook(build: Path, corner: str) -> tuple[list[Finding], list[str]]:
                                 top = row
                         if top["effort_ratio"] <= 1.0:
                             continue
-                        slew = fails_above(points)
+                        try:
+                            runs = fit.effort_misses([(row["t_in"], row["h"], row["effort_ratio"])
+                                                      for row in points])
+                        except fit.FitError as error:
+                            raise FindingError(f"{path}: {cell} {name} {context} {edge} {quantity}: {error}") from None
+                        slews = [row["t_in"] for row in points]
                         out.append(Finding(
                             "textbook", cell, name, edge, corner, f"{context} {quantity}, textbook fit",
                             float(top["effort"]) / PS, float(top["measured"]) / PS, "textbook logical-effort fit",
                             f"ngspice ({top['role']} point)", top["effort_ratio"],
-                            f"logical effort misses the bound from {slew * 1e12:.1f} ps of input slew up; size "
-                            f"with the written model there", detail={
-                                "unit": "ps", "fails_above_ps": slew * 1e12, "worst_t_in_ps": top["t_in"] * 1e12,
-                                "worst_h": top["h"]},
+                            f"logical effort misses the bound {slew_ranges(runs, slews)}; size with the written "
+                            f"model where it misses", detail={
+                                "unit": "ps", "misses_ps": [[run.low * 1e12, run.high * 1e12] for run in runs],
+                                "measured_ps": [min(slews) * 1e12, max(slews) * 1e12],
+                                "worst_t_in_ps": top["t_in"] * 1e12, "worst_h": top["h"]},
                             run=f"{path} (iffy-effort fit)"))
     return out, absent
 

@@ -303,10 +303,45 @@ def fit_effort(points: list[tuple[float, float, float]]) -> Effort:
                   error(p["slope"].stderr), error(p["intercept"].stderr))
 
 
-def effort_fails_above(effort: Effort, points: list[tuple[float, float, float]]) -> float | None:
-    """Lowest input slew at which the textbook fit misses the bound, or None."""
-    misses = [slew for slew, h, value in points if ratio(effort(slew, h), value) > 1.0]
-    return min(misses) if misses else None
+@dataclass
+class Misses:
+    low: float          # lowest and highest missing slew of the run (s)
+    high: float
+    bottom: bool        # the run starts at the lowest measured slew
+    top: bool           # the run ends at the highest measured slew
+
+
+def effort_misses(points: list[tuple[float, float, float]]) -> list[Misses]:
+    """Runs of neighbouring measured input slews at which a (slew, h, ratio) point of the
+    textbook fit misses the bound, lowest first. Fanouts below 1 are not judged."""
+    judged = []
+    for point in points:
+        try:
+            slew, h, share = point
+        except (TypeError, ValueError):
+            raise FitError(f"textbook point {point!r} is not an input slew, fanout and ratio") from None
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (slew, h, share)):
+            raise FitError(f"textbook point {point!r} holds a value that is not a finite number")
+        if slew <= 0 or h <= 0 or share < 0:
+            raise FitError(f"textbook point {point!r} has a slew or fanout that is not positive, or a negative ratio")
+        if h >= 1.0 - DOMAIN_TOLERANCE:
+            judged.append((slew, share))
+    if not judged:
+        raise FitError("no textbook point at fanout 1 or above to judge")
+
+    slews = sorted({slew for slew, _ in judged})
+    missing = {slew for slew, share in judged if share > 1.0}
+    runs: list[Misses] = []
+    for index, slew in enumerate(slews):
+        if slew not in missing:
+            continue
+        if index > 0 and slews[index - 1] in missing:
+            runs[-1].high = slew
+        else:
+            runs.append(Misses(slew, slew, index == 0, False))
+    for run in runs:
+        run.top = run.high == slews[-1]
+    return runs
 
 
 def tau_from(reference_rise: Effort, reference_fall: Effort) -> float:

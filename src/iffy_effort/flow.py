@@ -530,10 +530,11 @@ def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], c
                     "effort": effort(r["t_in"], r["h"]),
                     "effort_ratio": fit.ratio(effort(r["t_in"], r["h"]), r[quantity])})
             # the textbook form is judged where it was fitted, fanout 1 and up
+            misses = fit.effort_misses([(r["t_in"], r["h"], fit.ratio(effort(r["t_in"], r["h"]), r[quantity]))
+                                        for r in mine if effort_domain(r)])
             edges[edge][quantity] = {
                 "model": model.to_json(), "effort": effort.to_json(),
-                "effort_fails_above": fit.effort_fails_above(
-                    effort, [(r["t_in"], r["h"], r[quantity]) for r in mine if effort_domain(r)])}
+                "effort_misses": [[run.low, run.high] for run in misses]}
             if t_ref is not None:
                 where = {"slew": t_ref, "h": EQUIVALENT_FANOUT}
                 if model.covariance is None:
@@ -746,7 +747,9 @@ def latch_checks(corner: str, setups: dict[str, CellSetup], result: dict, build:
         bench = constraints.prepare(corner, build, kit_name, setup.copy.path, build / "cache", jobs)
         bench.folder = build / "runs" / corner / name / "checks"
         outcome = constraints.characterise(bench, constraints.grid())
-        result["cells"][name]["constraints"] = constraint_entry(outcome, bench.pins)
+        entry = constraint_entry(outcome, bench.pins)
+        entry["degrade"] = bench.degrade
+        result["cells"][name]["constraints"] = entry
 
 
 HELDOUT_COLUMNS = ["cell", "arc", "edge", "quantity", "context", "stage", "role", "h", "t_in", "load",

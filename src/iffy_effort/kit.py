@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -515,6 +516,68 @@ def read_cells(corner: str, names, kit: str | None = None,
         name = full_name(cell)
         views[cell] = _cell_view(_cell_group(stamp, name), name, lef_area(name, kit), cap_scale)
     return views
+
+
+def arc_timings(path: Path, cell: str, related: str, output: str, is_check) -> list[Group]:
+    """Timing groups of a cell's arc from related to output, checks left out."""
+    # logic imports this module, so its test for a check comes in as is_check
+    group = _cell_group(_stamp(Path(path)), cell)
+    timings = []
+    for pin in group.get_groups("pin"):
+        if output not in _names(pin):
+            continue
+        for timing in pin.get_groups("timing"):
+            related_pins = (_optional(timing, "related_pin") or "").split()
+            timing_type = _optional(timing, "timing_type") or "combinational"
+            if related in related_pins and not is_check(timing_type):
+                timings.append(timing)
+    return timings
+
+
+# ----------------------------------------------------------------------
+# Check push-out
+# ----------------------------------------------------------------------
+DEGRADE_ATTRIBUTE = "violation_delay_degrade_pct"
+CHECK_KINDS = ("setup", "hold")
+
+
+def read_degrade_pct(corner: str, cell: str, kit: str | None = None, path: Path | None = None) -> float:
+    """violation_delay_degrade_pct of the cell's setup and hold groups, which must all agree."""
+    path = Path(path) if path is not None else liberty_path(corner, kit)
+    if not path.is_file():
+        raise KitError(f"Liberty not found: {path}")
+    name = full_name(cell)
+    group = _cell_group(_stamp(path), name)
+
+    found: list[tuple[str, float]] = []
+    kinds = set()
+    for pin_group in group.get_groups("pin"):
+        pins = " ".join(_names(pin_group))
+        for timing in pin_group.get_groups("timing"):
+            timing_type = _optional(timing, "timing_type") or ""
+            kind = timing_type.split("_")[0]
+            if kind not in CHECK_KINDS:
+                continue
+            kinds.add(kind)
+            check = f"pin {pins} {timing_type} against {_optional(timing, 'related_pin') or '(no pin)'}"
+            where = f"{path}: cell {name} {check}"
+            values = [_plain(value) for value in timing.get_attributes(DEGRADE_ATTRIBUTE)]
+            if not values:
+                raise KitError(f"{where}: missing attribute {DEGRADE_ATTRIBUTE}")
+            if len(values) > 1:
+                raise KitError(f"{where}: attribute {DEGRADE_ATTRIBUTE} given {len(values)} times")
+            value = values[0]
+            if not (_is_number(value) and math.isfinite(value) and value > 0):
+                raise KitError(f"{where}: attribute {DEGRADE_ATTRIBUTE} is not a finite positive number: {value!r}")
+            found.append((check, float(value)))
+
+    missing = [kind for kind in CHECK_KINDS if kind not in kinds]
+    if missing:
+        raise KitError(f"{path}: cell {name} has no {' or '.join(missing)} group to give {DEGRADE_ATTRIBUTE}")
+    if len({value for _, value in found}) > 1:
+        listed = "; ".join(f"{check} gives {value:g}" for check, value in found)
+        raise KitError(f"{path}: cell {name}: attribute {DEGRADE_ATTRIBUTE} differs between its checks ({listed})")
+    return found[0][1]
 
 
 # ----------------------------------------------------------------------

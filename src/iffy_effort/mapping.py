@@ -18,6 +18,12 @@ from . import benches
 
 YOSYS = "yosys"
 TIMEOUT = 300               # s
+# yosys-abc echoes each command through readline. On a terminal type without
+# automatic margins (TERM unset or dumb) a line past COLUMNS, such as the
+# source line of a long $TMPDIR, is redrawn scrolled sideways, and Yosys 0.69
+# then waits on abc after its YOSYS_ABC_DONE while abc waits on its input.
+# Both are fixed here so that the run does not depend on the caller's terminal.
+ABC_TERMINAL = {"TERM": "dumb", "COLUMNS": "4096"}
 TEMPLATE = "mapping.ys"
 CELLS_MARK = "iffy-mapping cells"
 PROOF_MARK = "iffy-mapping proof"
@@ -134,7 +140,7 @@ def run(library: Path, design: Path, top: str, folder: Path, models: Path | None
     # abc caches its Liberty conversion under $TMPDIR, keyed on the path and
     # checked against whole-second times, so a library rewritten within the
     # second of an earlier run would be mapped from the stale conversion.
-    environment = {**os.environ, "TMPDIR": str(folder.resolve())}
+    environment = {**os.environ, "TMPDIR": str(folder.resolve()), **ABC_TERMINAL}
     try:
         done = subprocess.run([YOSYS, "-q", "-l", log.name, "-s", "mapping.ys"], cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=TIMEOUT)

@@ -24,7 +24,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import chain, emit, kit, liberty, logic, measure, predict
+from . import chain, emit, kit, liberty, logic, measure, plots, predict
 from .benches import ArcSpec
 from .predict import EDGES, QUANTITIES
 
@@ -84,18 +84,9 @@ def arc_tables(path: Path, corner: str, cell: str, related: str, output: str,
         raise SourcesError(f"Liberty not found: {path}")
     try:
         conventions = kit.read_conventions(corner, kit_name, path)
-        group = kit._cell_group(kit._stamp(path), cell)
+        timings = kit.arc_timings(path, cell, related, output, logic.is_check)
     except kit.KitError as error:
         raise SourcesError(str(error)) from None
-    timings = []
-    for pin in group.get_groups("pin"):
-        if output not in kit._names(pin):
-            continue
-        for timing in pin.get_groups("timing"):
-            related_pins = (kit._optional(timing, "related_pin") or "").split()
-            timing_type = kit._optional(timing, "timing_type") or "combinational"
-            if related in related_pins and not logic.is_check(timing_type):
-                timings.append(timing)
     if len(timings) != 1:
         raise SourcesError(f"{path}: {cell} has {len(timings)} timing groups from {related} to {output}, not 1")
     tables = {}
@@ -334,15 +325,10 @@ def table_rows(build: Path, corners: list[str], kit_name: str | None = None) -> 
 
 
 def write_csv(rows: list[dict], path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            missing = [c for c in COLUMNS if c not in row]
-            if missing:
-                raise SourcesError(f"{path}: a row lacks {', '.join(missing)}")
-            writer.writerow({c: (repr(row[c]) if isinstance(row[c], float) else row[c]) for c in COLUMNS})
+    try:
+        measure.write_rows(path, rows, COLUMNS)
+    except measure.MeasureError as error:
+        raise SourcesError(str(error)) from None
 
 
 # ----------------------------------------------------------------------
@@ -464,9 +450,8 @@ ERROR_EDGES = [2.5 * k for k in range(-20, 21)]     # %, the held-out 5 % on an 
 ERROR_BOUND = 5.0
 
 
-def errors(rows: list[dict], quantity: str = "delay") -> list:
+def errors(rows: list[dict], quantity: str = "delay") -> list[plots.Error]:
     """Each source's signed stage error against ngspice in %, as histogram figures."""
-    from .histograms import Error
     out = []
     for row in rows:
         if row["quantity"] != quantity:
@@ -474,22 +459,21 @@ def errors(rows: list[dict], quantity: str = "delay") -> list:
         for source, column in SOURCE_COLUMNS.items():
             value = error(row, column)
             if value is not None:
-                out.append(Error(row["corner"], row["cell"], row["arc"], source, value * 100,
-                                 stage_where(row["cell"], {**row, "h": row["fanout"],
-                                                           "imposed": row["imposed_ps"] / PS}, row["corner"])))
+                where = stage_where(row["cell"], {**row, "h": row["fanout"], "imposed": row["imposed_ps"] / PS},
+                                    row["corner"])
+                out.append(plots.Error(row["corner"], row["cell"], row["arc"], source, value * 100, where))
     return out
 
 
 def draw(rows: list[dict], corners: list[str], folder: Path) -> list[Path]:
-    from . import histograms
     written = []
     for quantity in QUANTITIES:
         figures = errors(rows, quantity)
         table = folder / f"sources_{quantity}.csv"
         picture = folder / f"sources_{quantity}.png"
-        histograms.write_histogram_csv(histograms.histogram_rows(figures, ERROR_EDGES, f"sources {quantity}"), table)
-        histograms.plot(figures, corners, ERROR_EDGES, list(SOURCE_COLUMNS), ERROR_BOUND, "%",
-                        f"chain stage {quantity} against ngspice (source - ngspice)", picture, median=True)
+        plots.write_histogram_csv(plots.histogram_rows(figures, ERROR_EDGES, f"sources {quantity}"), table)
+        plots.plot(figures, corners, ERROR_EDGES, list(SOURCE_COLUMNS), ERROR_BOUND, "%",
+                   f"chain stage {quantity} against ngspice (source - ngspice)", picture, median=True)
         written += [table, picture]
     return written
 

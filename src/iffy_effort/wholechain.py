@@ -283,7 +283,7 @@ def from_environment(cell: str, against: str, build: Path, workers: int | None) 
                     Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
     for line in figure_lines(results, sources):
         print(line)
-    if "sta" not in sources:
+    if against == "both" and "sta" not in sources:
         print(f"# sta: corner {corner} is not signed, so sta has no written Liberty to read")
     return 0
 

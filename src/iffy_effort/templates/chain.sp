@@ -1,7 +1,9 @@
 * iffy-effort chain bench: @CELL@ @RELATED@ to @OUTPUT@ at @CORNER@, fanouts @FANOUTS@, @STAGES@ stages
 *@section deck
 @HEADER@
-* sparse solver: the same measures in less time on chain decks of large fanout
+* KLU solver: 0.84 to 0.94 of the default solver's median CPU time, with the same measures, on the
+* fanout-8 chain decks of lpflow_isobufsrc_4 SLEEP to X at tt, ss and ff (tools/solver_check.py,
+* reports/solver.md)
 .option klu
 
 * chain inputs: one edge of the driver waveform per transient, set per point and edge

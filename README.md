@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). `reports/sources.md` lines up every chain stage of the fit from ngspice, the chain model, report_dcalc and the kit's and written tables, and splits report_dcalc's error into the slew that sta propagates, the kit's pin capacitance and the kit's table, and `reports/findings.md` ranks every disagreement of five kinds with its cause and an action. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). Those check tables miss the checks measured between their grid points (`reports/constraint_grid.md`), so the latch is left out of the library of every corner, and its held-out and chain-model rows still run in the sign-off. At ss and ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of those libraries against the kit's tables misses the 10 % bound (the figures of the last run stand on `signoff/pending`), so they are written and left out of the signed configuration, and CI measures their medians in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). `reports/sources.md` lines up every chain stage of the fit from ngspice, the chain model, report_dcalc and the kit's and written tables, and splits report_dcalc's error into the slew that sta propagates, the kit's pin capacitance and the kit's table, and `reports/findings.md` ranks every disagreement of five kinds with its cause and an action. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
@@ -21,7 +21,7 @@ The tools below must be on the machine. None of them is installed by pip.
 | Magic 8.3 | C-only extraction of each cell's layout, headless |
 | the sky130A kit under `$PDK_ROOT` | layouts and magicrc, netlists (port order), device models, Liberty headers, LEF |
 | OpenSTA (`sta`) | chain decks through write_path_spice, report_dcalc, whole chains with the written Liberty |
-| Yosys | reading the written Liberty, and mapping a small design onto it with a proof of equivalence (tests and sign-off) |
+| Yosys | reading the written Liberty, and mapping a small design onto it with a proof of equivalence (tests and sign-off); the mapping runs Yosys with TERM=dumb and COLUMNS=4096, because its abc pass hangs on a long $TMPDIR under a terminal type without automatic margins (`signoff/pending`, `project:tool:yosys-abc-terminal`) |
 | signoff | the project's sign-off (section 3) |
 | patch | planting faults during sign-off |
 
@@ -87,4 +87,4 @@ It extracts each cell's layout itself (`parasitics = "c"`), simulates the writte
 | `signoff/` | `iffy_effort.toml`, `iffy_effort_corners.toml` and `pending` |
 | `doc/` | the datasheet, the design review table and the committed sample of the tt library |
 | `reports/` | short reports, each naming the run that made it |
-| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window, `chain_step.py`, which reruns chain-deck points of a full fit at coarser steps and under ngspice's own error control against a quarter step and writes `reports/chain_step.md`, and `constraint_grid.py`, which measures the latch's checks between the points of their grid and writes `reports/constraint_grid.md` |
+| `tools/` | `model_forms.py`, which refits the measured points with other model forms for `reports/model_form.md`, `driver_waveform.py`, which writes `src/iffy_effort/templates/driver_waveform.txt`, `heldout_report.py`, which writes `reports/heldout.md` from the fits of every corner, `sensitivity_report.py`, which writes the tables of `reports/corner_sensitivity.md` from `build/compare/sensitivity.csv` and keeps its hand-written section, `bench.py`, which runs `make bench`, `settle_times.py`, which measures the settling time of every lumped point of a full fit against its window, `chain_step.py`, which reruns chain-deck points of a full fit at coarser steps and under ngspice's own error control against a quarter step and writes `reports/chain_step.md`, `solver_check.py`, which runs a fanout-8 chain deck and a lumped deck of a full fit at each corner with and without ngspice's KLU solver and writes `reports/solver.md`, and `constraint_grid.py`, which measures the latch's checks between the points of their grid and writes `reports/constraint_grid.md` |

@@ -75,4 +75,4 @@ The delays behind the ratios are listed below, in ps.
 
 ## 5. Run
 
-Every figure above was made by `iffy-effort cause --corners tt,ss,ff --jobs 4`, run in the root of the tree of the commit that adds this report. Its decks are under build/cause/<models>/<corner>/<cell>/<arc>/deck.sp.
+Every figure above was made by `iffy-effort cause --corners tt,ss,ff --jobs 6`, run in the root of the tree of the commit that adds this report. Its decks are under build/cause/<models>/<corner>/<cell>/<arc>/deck.sp.
