@@ -252,7 +252,7 @@ lpflow_isobufsrc_4    A         2.509   2.268   2.027
 lpflow_isobufsrc_4    SLEEP     9.335   8.807   7.356
 ====================  =======  ======  ======  ======  =================
 
-The textbook form misses the bound on the delay of most arcs, but not at every slew above its first miss. Its misses fall in separate ranges of input slew, and between them are measured slews at which every point of fanouts 1 to 8 lies inside the bound. Each range is written into ``build/fit/CORNER/model.json`` as effort_misses, its lowest and highest missing slew. The ranges at tt are listed below in ps, read from ``build/fit/tt/model.json`` of ``make main`` (``iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff``) on the tree of commit COMMIT: the CI cells as fitted in that run, the committed cells from their committed fits, which ``make coefficients`` regenerated on the same tree. The slews were measured from 5 to 320 ps, and to 640 ps on lpflow_isobufsrc_4. An arc edge that is not listed holds the bound on delay and slew at every measured slew: both edges of lpflow_clkbufkapwr_2 A to X, lpflow_inputiso0n_1 SLEEP_B to X and lpflow_inputisolatch_1 SLEEP_B to Q, the fall of lpflow_inputiso0n_1 A to X and of lpflow_inputiso1p_1 A to X and SLEEP to X, and the rise of lpflow_inputisolatch_1 D to Q.
+The textbook form misses the bound on the delay of most arcs, but not at every slew above its first miss. Its misses fall in separate ranges of input slew, and between them are measured slews at which every point of fanouts 1 to 8 lies inside the bound. Each range is written into ``build/fit/CORNER/model.json`` as effort_misses, its lowest and highest missing slew. The ranges at tt are listed below in ps, read from ``build/fit/tt/model.json`` of ``make main`` (``iffy-effort fit --cells tests/cases/ci_sample.txt --committed tests/cases/committed.txt --corners tt,ss,ff``) on the tree of commit 611b353: the CI cells as fitted in that run, the committed cells from their committed fits, which ``make coefficients`` regenerated on the same tree. The slews were measured from 5 to 320 ps, and to 640 ps on lpflow_isobufsrc_4. An arc edge that is not listed holds the bound on delay and slew at every measured slew: both edges of lpflow_clkbufkapwr_2 A to X, lpflow_inputiso0n_1 SLEEP_B to X and lpflow_inputisolatch_1 SLEEP_B to Q, the fall of lpflow_inputiso0n_1 A to X and of lpflow_inputiso1p_1 A to X and SLEEP to X, and the rise of lpflow_inputisolatch_1 D to Q.
 
 ======================  =======  ====  =============================  ===========
 cell                    arc      edge  delay misses                   slew misses
