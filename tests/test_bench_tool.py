@@ -91,6 +91,27 @@ def test_deck_kinds_and_attempts():
     assert bench.attempt_of(Path("runs/tt/inv_1/A-Y")) == 0
 
 
+def test_latch_check_decks_are_a_kind_of_their_own_with_their_round():
+    folder = Path("runs/tt/lpflow_inputisolatch_1/checks/bisect.r07.2")
+    assert bench.deck_kind(folder) == "constraint"
+    assert bench.round_of(folder) == 7
+    assert bench.round_of(Path("runs/tt/lpflow_inputisolatch_1/checks/flat.r00.1")) == 0
+    with pytest.raises(bench.BenchError, match="no round"):
+        bench.round_of(Path("runs/tt/lpflow_inputisolatch_1/checks/bisect"))
+
+
+def test_bare_runs_take_check_rounds_in_order_after_the_timing_decks(tmp_path, monkeypatch):
+    order = []
+    monkeypatch.setattr(bench, "timed", lambda command, folder, log=None: (order.append(Path(folder).name), (0.0, 0.0))[1])
+    decks = [{"corner": "tt", "kind": "constraint", "attempt": 0, "round": 2, "folder": "bisect.r02.0"},
+             {"corner": "tt", "kind": "constraint", "attempt": 0, "round": 1, "folder": "bisect.r01.0"},
+             {"corner": "tt", "kind": "lumped", "attempt": 1, "round": None, "folder": "A-Y.retry1"},
+             {"corner": "tt", "kind": "chain", "attempt": 0, "round": None, "folder": "run_f8"},
+             {"corner": "tt", "kind": "probe", "attempt": 0, "round": None, "folder": "probe"}]
+    bench.bare_runs(decks, 1)
+    assert order == ["probe", "run_f8", "A-Y.retry1", "bisect.r01.0", "bisect.r02.0"]
+
+
 def test_census_of_a_missing_corner_fails(tmp_path):
     (tmp_path / "runs" / "tt").mkdir(parents=True)
     with pytest.raises(bench.BenchError, match="did not run at ss"):

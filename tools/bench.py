@@ -35,10 +35,11 @@ from iffy_effort import fit, flow  # noqa: E402
 
 CELLS = ROOT / "tests" / "cases" / "lpflow.txt"
 CORNERS = ("tt", "ss", "ff")
-KINDS = ("probe", "lumped", "chain")
+KINDS = ("probe", "lumped", "chain", "constraint")
 
 _TRAN = re.compile(r"^\s*tran\s", re.MULTILINE)
 _RETRY = re.compile(r"\.retry(\d+)(?:\.part\d+)?$")
+_ROUND = re.compile(r"\.r(\d+)\.\d+$")
 
 
 class BenchError(Exception):
@@ -74,6 +75,8 @@ def timed(command: list[str], cwd: Path, log: Path | None = None) -> tuple[float
 def deck_kind(folder: Path) -> str:
     if folder.name == "probe":
         return "probe"
+    if folder.parent.name == "checks":
+        return "constraint"
     if folder.parent.name.endswith(".chain") or folder.name.endswith(".chain"):
         return "chain"
     return "lumped"
@@ -82,6 +85,14 @@ def deck_kind(folder: Path) -> str:
 def attempt_of(folder: Path) -> int:
     match = _RETRY.search(folder.name)
     return int(match.group(1)) if match else 0
+
+
+def round_of(folder: Path) -> int:
+    """Bisection round of a latch check deck (flat.r00.1, bisect.r07.2)."""
+    match = _ROUND.search(folder.name)
+    if match is None:
+        raise BenchError(f"{folder} is a check deck with no round in its name")
+    return int(match.group(1))
 
 
 def census(build: Path) -> list[dict]:
@@ -95,7 +106,9 @@ def census(build: Path) -> list[dict]:
             transients = len(_TRAN.findall(path.read_text()))
             if transients == 0:
                 raise BenchError(f"{path} holds no tran line")
-            decks.append({"corner": corner, "kind": deck_kind(path.parent), "attempt": attempt_of(path.parent),
+            kind = deck_kind(path.parent)
+            decks.append({"corner": corner, "kind": kind, "attempt": attempt_of(path.parent),
+                          "round": round_of(path.parent) if kind == "constraint" else None,
                           "transients": transients, "folder": str(path.parent)})
     if not decks:
         raise BenchError(f"no deck under {build / 'runs'}")
@@ -106,6 +119,7 @@ def bare_runs(decks: list[dict], jobs: int) -> float:
     """Run every deck again with ngspice alone, in the fit's order and phases; total wall time."""
     # The fit runs a corner's probe decks, then its first lumped and chain
     # decks, then each round of retries, each phase in a pool of its own.
+    # The latch's check decks follow, one phase per bisection round.
     lock = threading.Lock()
 
     def one(deck: dict) -> None:
@@ -115,10 +129,12 @@ def bare_runs(decks: list[dict], jobs: int) -> float:
 
     total = 0.0
     for corner in CORNERS:
-        phases = [[d for d in decks if d["corner"] == corner and d["kind"] == "probe"]]
-        attempts = sorted({d["attempt"] for d in decks if d["corner"] == corner and d["kind"] != "probe"})
-        phases += [[d for d in decks if d["corner"] == corner and d["kind"] != "probe" and d["attempt"] == a]
-                   for a in attempts]
+        mine = [d for d in decks if d["corner"] == corner]
+        timing = [d for d in mine if d["kind"] in ("lumped", "chain")]
+        checks = [d for d in mine if d["kind"] == "constraint"]
+        phases = [[d for d in mine if d["kind"] == "probe"]]
+        phases += [[d for d in timing if d["attempt"] == a] for a in sorted({d["attempt"] for d in timing})]
+        phases += [[d for d in checks if d["round"] == r] for r in sorted({d["round"] for d in checks})]
         for phase in phases:
             start = time.monotonic()
             with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -216,6 +232,8 @@ def report(records: list[dict], change_text: str | None, checks_text: str | None
                   "|---|---|---|---|---|---|---|"]
         totals = tally(figures)
         for (corner, kind), row in totals.items():
+            if not row["decks"] and not row["retried"]:
+                continue
             share = f"{100 * row['retried'] / row['transients']:.0f} %" if row["transients"] else "-"
             lines.append(f"| {corner} | {kind} | {row['decks']} | {row['transients']} | {row['retried']} | "
                          f"{share} | {row['cpu']:.0f} |")
