@@ -61,6 +61,8 @@ pg pins and side pins tied by sta                             every tie checked 
 
 Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 8)/16 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps. Chain decks use ngspice's KLU solver, which took 0.84 to 0.94 of the default solver's median CPU time on the fanout-8 chain decks of lpflow_isobufsrc_4 SLEEP to X at tt, ss and ff and gave the same measures. Lumped decks keep the default solver, because KLU took 1.02 to 1.03 of its median CPU time on the lumped decks of the same arc (KLU solver check, sections 3 and 4, at commit 3e29616 with working-tree changes).
 
+A stage's loads besides the next stage, its fanout − 1 side loads and the last stage's fanout terminal loads, are identical cells on one net with open outputs and the same ties, so they carry identical currents. Each group of k ≥ 2 such loads is written as one instance of a scaled copy of the cell, in which every instance of a kit device (sky130_fd_pr__*) carries m = k, every capacitor is k times its value and every resistor a k-th of it, and the group's join resistor is 1/k Ohm. The copy is generated beside the deck as CELL_mK.spice. A group is merged only when every member has the same cell, the same net on the related pin, the same rail and side ties and the same open pins, and any other group stops the run with the stage named. The fit's chains, the probe chains, the held-out chains and the whole chains of ``chain`` and of the sign-off's rows all merge their loads. The multiplier is never placed on the cell's own instance, because ngspice 45 drops it there for the cell's transistors. ``tests/test_loads.py`` runs the fanout-8 chain decks of inv_1 A to Y and lpflow_isobufsrc_4 SLEEP to X (3 stages, one point at 40 ps) with the loads repeated and merged at tt, ss and ff, and fails if any of the 18 delays and slews of a deck moves by more than 0.01 ps. In one run of those decks at commit MERGECOMMIT every figure was equal to the printed precision (0.1 fs), and the merged decks took 0.4 to 0.6 s of ngspice CPU against 1.5 to 2.2 s for inv_1 and 2.7 to 3.4 s against 13.1 to 14.6 s for lpflow_isobufsrc_4. The same test shows that a copy without the first device on the related pin, and a group written as the cell itself with m = 8, both move the figures past 0.01 ps.
+
 The window and step of each lumped point follow its expected output. The probe's fanout-8 chain of the arc gives a stage delay d8 and an output slew s8 at the load 8 Cin. At an input slew t and a load C the expected delay is d8 (0.7 + 0.3 C / 8 Cin) + 0.4 t and the expected output slew is s8 (0.05 + 0.95 C / 8 Cin). The window after the input edge is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing (1.87 t), and never below 0.1 ns. The step limit is the expected output slew over 60, never below 0.25 ps. The corners of the driver waveform are breakpoints, which ngspice steps on whatever the limit, so a fast input edge is resolved by its own corners. The constants were chosen on the settling times and measures of the first full fit of the eight cells (reports/bench.md), and every deck keeps only the node voltages that its measures read.
 
 The enable arc of lpflow_inputisolatch_1 (SLEEP_B to Q, rising_edge) has a bench of its own (``src/iffy_effort/templates/enable.sp``), because a latch that is open at the operating point follows D, and a closed one has two stable states. Each transient starts with SLEEP_B high and D at the old level, closes SLEEP_B with a 20 ps edge, moves D to the new level 400 ps later with a 20 ps edge, and opens SLEEP_B 800 ps after that with the point's edge of the driver waveform. One latch takes D to 1 and gives the rising output, the other takes it to 0 and gives the falling one, each into the point's load. At ss the opening delay still moved by 1.4 ps between 200 and 400 ps of wait after the D edge and by 0.4 ps between 800 ps and 3.2 ns, which set the 800 ps. A point fails, naming it, where Q is not within 2 % of its old level when SLEEP_B begins to rise. The arc takes the slew axis of the cell, the load axis of Q and the windows of the D to Q arc's probe figures, and it has lumped rows only, because a chain through SLEEP_B moves Q one way only (design-review R18). ``tests/test_enable.py`` compares one point with a deck written apart from the bench.
@@ -300,7 +302,7 @@ error histograms                         ``make histograms`` after the sign-off:
 
 The error histograms (``iffy-effort histograms``, pictures and CSVs in ``build/plots/``) draw the signed held-out error of both load contexts as a share of the bound, the whole-chain error of the chain model and of sta in %, and the signed error of every delay and slew entry of each written library against the kit's table, per corner and table kind. The held-out errors come from the fit's own rows, and the largest of each cell must equal the held-out worst of its fit. The whole-chain errors come from the point lines of the sign-off's whole-chain benches, whose worst must equal the figure that signoff judged. The kit errors come from signoff's entry tables of the corners run, whose median must match signoff's kit median within 0.01 percentage points. ``reports/kit_errors.md`` gives the median absolute and signed error per cell and table kind of one CI run. It is a figure for the designer and gates nothing.
 
-The five planted faults are listed below.
+The six planted faults are listed below.
 
 ===========================  ===================================================================================  ===============================================
 fault                        planted                                                                              caught by
@@ -310,6 +312,7 @@ tau_in_ns                    tau printed in ns under a ps label                 
 clkinvkapwr_8_sense          timing_sense positive_unate on every arc of lpflow_clkinvkapwr_8                     liberty, senses of lpflow_clkinvkapwr_8
 isobufsrc_4_swap             rise and fall tables of lpflow_isobufsrc_4 SLEEP to X exchanged                      arcs, lpflow_isobufsrc_4 SLEEP-X rise delay
 band_minmax                  lower and upper edge of the corner-sensitivity band exchanged                        ``tests/test_compare.py``, band verdict of every arc
+merged_loads_multiplier      kit devices of the scaled copy of a merged load group written without m              ``tests/test_loads.py``, inv_1 A-Y at tt, merged against repeated loads
 ===========================  ===================================================================================  ===============================================
 
 The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 4f5f180, restricted to two cores (last line SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 113 of 113, spec 30 of 30 and faults 5 of 5 items). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.57 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2840 entries and 15.44 % at ff over 3068, so those libraries are written and left out. check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin; the latch's SLEEP_B to Q arc has lumped held-out rows only. The latch was in the tt library of that run. It is left out of every library since, so its sta row is no longer run, and its held-out and chain-model rows still are.

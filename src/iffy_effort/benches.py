@@ -11,7 +11,7 @@ from importlib import resources
 from pathlib import Path
 from typing import Callable
 
-from . import spice
+from . import loads, spice
 from .kit import CellView, Conventions, Subckt
 from .spice import Deck
 
@@ -815,10 +815,25 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
             "NODE": node, "START": START, "RISE_END": rise_end, "FALL_START": fall_start,
             "FALL_END": fall_end, "VIN": vin}).rstrip("\n"))
 
-    def instance(label: str, nets: dict[str, str], side: dict[str, int]) -> None:
+    def instance(label: str, nets: dict[str, str], side: dict[str, int], cell: str | None = None) -> None:
         blocks.append(render(parts["instance"], {
-            "NAME": label, "CELL": view.name,
+            "NAME": label, "CELL": cell or view.name,
             "CONNECTIONS": connections(subckt, view, nets, side, f"open_{label}")}).rstrip("\n"))
+
+    copies: dict[str, str] = {}
+
+    def load_group(label: str, net: str, arc: ArcSpec, side: dict[str, int], count: int) -> None:
+        # identical loads on one net, written as one scaled copy of the cell
+        if count == 1:
+            instance(f"{label}_0", {arc.related: net}, side)
+            return
+        members = [load_member(subckt, view, f"{label}_{copy}", net, arc.related, side) for copy in range(count)]
+        try:
+            loads.check_group(f"{name} stage {label}", members)
+        except loads.LoadError as error:
+            raise BenchError(str(error)) from None
+        copies[loads.copy_file(view.name, count)] = loads.scaled_copy(subckt, count)
+        instance(f"{label}_0", {arc.related: net}, side, loads.copy_name(view.name, count))
 
     # input capacitance, one cell per input pin
     for pin, side in cin_pins.items():
@@ -842,8 +857,8 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
         for stage in range(CHAIN_STAGES):
             instance(f"{chain.id}_s{stage}", {arc.related: node(stage), arc.output: node(stage + 1)}, chain.side)
             extra = chain.fanout if stage == CHAIN_STAGES - 1 else chain.fanout - 1
-            for copy in range(extra):
-                instance(f"{chain.id}_l{stage}_{copy}", {arc.related: node(stage + 1)}, chain.side)
+            if extra:
+                load_group(f"{chain.id}_l{stage}", node(stage + 1), arc, chain.side, extra)
         vout = swing(view, conventions, arc.output)
         # delay of the last stage for both edges at its input, which sets the chain benches' windows
         into = {"rise": "fall", "fall": "rise"} if arc.sense == "negative_unate" else {"rise": "rise", "fall": "fall"}
@@ -871,9 +886,19 @@ def probe_deck(name: str, folder: Path, corner: str, conventions: Conventions, v
 
     text = render(parts["deck"], {
         "CELL": view.name, "CORNER": corner, "HEADER": header, "RAILS": rails(view, conventions),
+        "COPIES": "\n".join(f'.include "{file}"' for file in sorted(copies)) or "* none",
         "BLOCKS": "\n".join(blocks), "STEP": step_for(PROBE_SLEW, conventions), "STOP": stop,
         "MEASURES": "\n".join(lines)})
-    return Deck(name=name, text=text, measures=measures, folder=folder)
+    return Deck(name=name, text=text, measures=measures, folder=folder, files=copies)
+
+
+def load_member(subckt: Subckt, view: CellView, label: str, net: str, related: str,
+                side: dict[str, int]) -> loads.Member:
+    """One load of a probe chain as its connections describe it."""
+    nodes = connections(subckt, view, {related: net}, side, f"open_{label}").split()
+    ties = {port: node for port, node in zip(subckt.ports, nodes) if port != related and not node.startswith("open_")}
+    opened = [port for port, node in zip(subckt.ports, nodes) if node.startswith("open_")]
+    return loads.Member(label, view.name, net, related, None, ties, opened)
 
 
 def chain_settled(level: float, vout: float) -> bool:

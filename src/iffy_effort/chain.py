@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
-from . import benches, kit
+from . import benches, kit, loads
 from .benches import ArcSpec, Point
 from .kit import CellView, Conventions
 from .spice import Deck
@@ -404,12 +404,33 @@ def own_body(chain: ChainSpec, view: CellView, subckt: kit.Subckt, conventions: 
     return body
 
 
+def load_groups(chain: ChainSpec) -> dict[str, list[str]]:
+    """The side loads of every stage and the terminal loads of the last, by stage."""
+    groups = {}
+    for k in range(chain.stages):
+        copies = chain.fanout if k == chain.stages - 1 else chain.fanout - 1
+        groups[chain.stage(k)] = [f"{chain.prefix}_l{k}_{copy}" for copy in range(copies)]
+    return groups
+
+
+def merge_loads(body: str, chain: ChainSpec, subckt: kit.Subckt, where: str) -> tuple[str, set[int]]:
+    # Identical loads on one net carry identical currents, so each group runs
+    # as one scaled copy. ngspice drops m on the cell's own instance for the
+    # cell's transistors, so the multiplier sits on the kit devices inside.
+    try:
+        return loads.merge_body(body, load_groups(chain), subckt, chain.arc.related, where)
+    except loads.LoadError as error:
+        raise ChainError(str(error)) from None
+
+
 # ----------------------------------------------------------------------
 # Chain deck for ngspice
 # ----------------------------------------------------------------------
 
 def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView, chains: list[ChainSpec],
-               bodies: dict[str, str], points: list[Point], header: str, wait_of) -> Deck:
+               bodies: dict[str, str], points: list[Point], header: str, wait_of,
+               copies: dict[str, str] | None = None) -> Deck:
+    """copies maps the file name of each scaled copy that the bodies use to its text."""
     if not points:
         raise ChainError(f"{name}: a chain deck needs at least one point")
     parts = benches.template("chain.sp")
@@ -458,9 +479,10 @@ def chain_deck(name: str, folder: Path, conventions: Conventions, view: CellView
         "CELL": view.name, "RELATED": arc.related, "OUTPUT": arc.output, "CORNER": conventions.corner,
         "FANOUTS": " ".join(dict.fromkeys(str(chain.fanout) for chain in chains)), "STAGES": chains[0].stages,
         "HEADER": header, "SOURCES": "\n".join(sources),
+        "COPIES": "\n".join(f'.include "{file}"' for file in sorted(copies or {})) or "* none",
         "CHAINS": "\n".join(bodies[chain.prefix].rstrip("\n") for chain in chains),
         "SAVES": benches.save_line("\n".join(blocks)), "POINTS": "\n".join(blocks)})
-    return Deck(name=name, text=text, measures=measures, folder=folder)
+    return Deck(name=name, text=text, measures=measures, folder=folder, files=dict(copies or {}))
 
 
 def unsettled(got: dict[str, float], point: Point, chains: list[ChainSpec], vout: float) -> str | None:
@@ -491,12 +513,12 @@ class ChainJob:
     points: list[Point]
     header: str
     window: float               # estimated settling window of one edge (s)
+    copies: dict[str, str] = field(default_factory=dict)    # scaled copies the bodies use, by file name
 
     def deck(self, points: list[Point], attempt: int, part: int = 0) -> Deck:
         folder = benches.retry_folder(self.folder, attempt, part)
         deck = chain_deck(benches.run_name(self.name, attempt, part), folder, self.conventions, self.view,
-                          self.chains, self.bodies, points,
-                          self.header, self.wait)
+                          self.chains, self.bodies, points, self.header, self.wait, self.copies)
         deck.may_fail = True
         return deck
 
@@ -624,6 +646,10 @@ def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, vi
     else:
         bodies = {spec.prefix: finish(sta.decks[spec.prefix], spec, view, conventions,
                                       str(folder / "sta" / f"path_{spec.prefix}_1.sp")) for spec in specs}
+    counts = {}
+    for spec in specs:
+        bodies[spec.prefix], counts[spec.prefix] = merge_loads(bodies[spec.prefix], spec, subckt,
+                                                               f"{name} chain {spec.prefix}")
     jobs = []
     for fanout in fanouts:
         mine = [spec for spec in specs if spec.fanout == fanout]
@@ -631,9 +657,11 @@ def prepare(name: str, folder: Path, liberty: Path, conventions: Conventions, vi
         points = [Point(ident[slew], slew, 0.0, step) for slew in sorted(per_fanout[fanout])]
         if step_check and fanout in (fanouts[0], fanouts[-1]):
             points.append(Point(STEP_CHECK, points[0].slew, 0.0, step / 4))
+        used = {count for spec in mine for count in counts[spec.prefix]}
+        copies = {loads.copy_file(view.name, count): loads.scaled_copy(subckt, count) for count in sorted(used)}
         jobs.append(ChainJob(f"{name}/f{fanout}", folder / f"run_f{fanout}", conventions, view, mine,
                              {spec.prefix: bodies[spec.prefix] for spec in mine}, points, header,
-                             windows[fanout] * window_share(fanout)))
+                             windows[fanout] * window_share(fanout), copies))
     return ArcChains(jobs, sta)
 
 

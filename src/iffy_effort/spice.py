@@ -36,6 +36,7 @@ class Deck:
     measures: dict[str, list[str]]  # point id -> measure names every run must return
     folder: Path | None = None
     may_fail: bool = False          # failed measures go to Result.failed for the caller to judge
+    files: dict[str, str] = field(default_factory=dict)    # written beside the deck before it runs
 
 
 @dataclass
@@ -165,6 +166,8 @@ def run_deck(deck: Deck, cache: Path | None) -> Result:
     if folder is None:
         raise SpiceError(f"deck {deck.name} has no run folder")
     prepare_folder(folder)
+    for name, text in deck.files.items():
+        (folder / name).write_text(text)
     deck_path = folder / "deck.sp"
     deck_path.write_text(deck.text)
     key = cache_key(deck.text, folder)

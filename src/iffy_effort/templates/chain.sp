@@ -6,6 +6,9 @@
 * reports/solver.md)
 .option klu
 
+* scaled copies of the cell for merged load groups, generated beside the deck
+@COPIES@
+
 * chain inputs: one edge of the driver waveform per transient, set per point and edge
 @SOURCES@
 

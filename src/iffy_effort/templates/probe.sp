@@ -5,6 +5,9 @@
 * supplies and bias, from voltage_map
 @RAILS@
 
+* scaled copies of the cell for merged load groups, generated beside the deck
+@COPIES@
+
 @BLOCKS@
 
 .control
