@@ -61,7 +61,7 @@ pg pins and side pins tied by sta                             every tie checked 
 
 Every fanout of an arc has a chain deck of its own, and its points set the chain inputs by ``alter`` of their ``pwl`` sources as in the lumped bench. On lpflow_clkinvkapwr_8 one deck with the chains of all fanouts took 192 s for one point, against 5.1 s to 15.6 s for each fanout deck. Fit chains are 3 stages long. The first stage of each chain, driven at a knot or a knot midpoint, gives the points of the chain context, and the later stages run at the chain's own slews. The settling window of a fanout-h deck is (h + 8)/16 of the fanout-8 window. The step limit of a chain deck is a twentieth of the ramp of the fastest expected stage edge, taken as 0.3 times the arc's steady fanout-8 slew times h/8, but never below 2 ps or above 5 ps. Chain decks use ngspice's KLU solver, which took 0.84 to 0.94 of the default solver's median CPU time on the fanout-8 chain decks of lpflow_isobufsrc_4 SLEEP to X at tt, ss and ff and gave the same measures. Lumped decks keep the default solver, because KLU took 1.02 to 1.03 of its median CPU time on the lumped decks of the same arc (KLU solver check, sections 3 and 4, at commit 3e29616 with working-tree changes).
 
-A stage's loads besides the next stage, its fanout − 1 side loads and the last stage's fanout terminal loads, are identical cells on one net with open outputs and the same ties, so they carry identical currents. Each group of k ≥ 2 such loads is written as one instance of a scaled copy of the cell, in which every instance of a kit device (sky130_fd_pr__*) carries m = k, every capacitor is k times its value and every resistor a k-th of it, and the group's join resistor is 1/k Ohm. The copy is generated beside the deck as CELL_mK.spice. A group is merged only when every member has the same cell, the same net on the related pin, the same rail and side ties and the same open pins, and any other group stops the run with the stage named. The fit's chains, the probe chains, the held-out chains and the whole chains of ``chain`` and of the sign-off's rows all merge their loads. The multiplier is never placed on the cell's own instance, because ngspice 45 drops it there for the cell's transistors. ``tests/test_loads.py`` runs the fanout-8 chain decks of inv_1 A to Y and lpflow_isobufsrc_4 SLEEP to X (3 stages, one point at 40 ps) with the loads repeated and merged at tt, ss and ff, and fails if any of the 18 delays and slews of a deck moves by more than 0.01 ps. In one run of those decks at commit MERGECOMMIT every figure was equal to the printed precision (0.1 fs), and the merged decks took 0.4 to 0.6 s of ngspice CPU against 1.5 to 2.2 s for inv_1 and 2.7 to 3.4 s against 13.1 to 14.6 s for lpflow_isobufsrc_4. The same test shows that a copy without the first device on the related pin, and a group written as the cell itself with m = 8, both move the figures past 0.01 ps.
+A stage's loads besides the next stage, its fanout − 1 side loads and the last stage's fanout terminal loads, are identical cells on one net with open outputs and the same ties, so they carry identical currents. Each group of k ≥ 2 such loads is written as one instance of a scaled copy of the cell, in which every instance of a kit device (sky130_fd_pr__*) carries m = k, every capacitor is k times its value and every resistor a k-th of it, and the group's join resistor is 1/k Ohm. The copy is generated beside the deck as CELL_mK.spice. A group is merged only when every member has the same cell, the same net on the related pin, the same rail and side ties and the same open pins, and any other group stops the run with the stage named. The fit's chains, the probe chains, the held-out chains and the whole chains of ``chain`` and of the sign-off's rows all merge their loads. The multiplier is never placed on the cell's own instance, because ngspice 45 drops it there for the cell's transistors. ``tests/test_loads.py`` runs the fanout-8 chain decks of inv_1 A to Y and lpflow_isobufsrc_4 SLEEP to X (3 stages, one point at 40 ps) with the loads repeated and merged at tt, ss and ff, and fails if any of the 18 delays and slews of a deck moves by more than 0.01 ps. In one run of those decks at commit fa5159d every figure was equal to the printed precision (0.1 fs), and the merged decks took 0.4 to 0.6 s of ngspice CPU against 1.5 to 2.2 s for inv_1 and 2.7 to 3.4 s against 13.1 to 14.6 s for lpflow_isobufsrc_4. The same test shows that a copy without the first device on the related pin, and a group written as the cell itself with m = 8, both move the figures past 0.01 ps.
 
 The window and step of each lumped point follow its expected output. The probe's fanout-8 chain of the arc gives a stage delay d8 and an output slew s8 at the load 8 Cin. At an input slew t and a load C the expected delay is d8 (0.7 + 0.3 C / 8 Cin) + 0.4 t and the expected output slew is s8 (0.05 + 0.95 C / 8 Cin). The window after the input edge is 1.25 times the expected delay plus two expected slews, less the part of the input edge after its threshold crossing (1.87 t), and never below 0.1 ns. The step limit is the expected output slew over 60, never below 0.25 ps. The corners of the driver waveform are breakpoints, which ngspice steps on whatever the limit, so a fast input edge is resolved by its own corners. The constants were chosen on the settling times and measures of the first full fit of the eight cells (reports/bench.md), and every deck keeps only the node voltages that its measures read.
 
