@@ -392,7 +392,8 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--note", default="", help="what else ran on the machine during the run")
     command = commands.add_parser("report", help="reports/bench.md from records")
     command.add_argument("records", type=Path, nargs="+")
-    command.add_argument("--change", type=Path, nargs=2, metavar=("BEFORE", "AFTER"))
+    command.add_argument("--change", type=Path, nargs=2, metavar=("BEFORE", "AFTER"),
+                         help="build folders of the last two runs")
     command.add_argument("--checks", type=Path, metavar="BUILD", help="build folder whose step checks to give")
     command.add_argument("--settle", type=Path, metavar="FILE", help="table printed by tools/settle_times.py")
     command.add_argument("-o", "--out", type=Path, default=ROOT / "reports" / "bench.md")
@@ -416,7 +417,8 @@ def main(argv: list[str] | None = None) -> int:
                 if not args.settle.is_file():
                     raise BenchError(f"{args.settle} is missing; make it with tools/settle_times.py")
                 settle = args.settle.read_text().strip()
-            first, last = 1, len(records)
+            # the two builds compared are those of the last two runs
+            first, last = len(records) - 1, len(records)
             text = report(records, change(*args.change, label=f"run {first} and run {last}") if args.change else None,
                           checks(args.checks) if args.checks else None, settle)
             args.out.write_text(text)

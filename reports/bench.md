@@ -14,9 +14,13 @@ The runs below were made on one machine.
 |---|---|---|---|---|---|---|---|---|
 | 1 | d6bec7c | 2026-12-23 | x86_64, 8 cores | 5 | 1348 | 5064 | 1395 | 0.97 |
 | 2 | 139b024 | 2026-12-23 | x86_64, 8 cores | 5 | 1100 | 4267 | 1098 | 1.00 |
+| 3 | f721387 | 2026-12-24 | x86_64, 8 cores | 5 | 1249 | 5628 | 1509 | 0.83 |
+| 4 | 93b28b1 | 2026-12-24 | x86_64, 8 cores | 5 | 896 | 3769 | 807 | 1.11 |
 
 Run 1: three other single-thread ngspice jobs (calibration runs of settling times and step limits) shared the 8-core machine during most of the run.
 Run 2: a fit of the CI sample on two cores and a settling-time run on one core shared the 8-core machine during the fit, and the decks of this run were pinned to five cores.
+Run 3: before merged side loads, with a CI run on two other cores
+Run 4: after merged side loads, with a CI run on two other cores
 
 ## 2. Transients and ngspice CPU per corner and deck kind
 
@@ -54,10 +58,50 @@ Run 2 (139b024):
 
 Lumped points an arc, fitted and held-out, each run with both input edges: tt 132 to 240 (mean 183), ss 156 to 272 (mean 199), ff 132 to 240 (mean 183).
 
+Run 3 (f721387):
+
+| corner | deck kind | decks | transients | retried | retried share | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | probe | 8 | 8 | 0 | 0 % | 177 |
+| tt | lumped | 12 | 4263 | 0 | 0 % | 382 |
+| tt | chain | 88 | 2364 | 0 | 0 % | 1031 |
+| tt | constraint | 68 | 656 | 0 | 0 % | 229 |
+| ss | probe | 8 | 8 | 0 | 0 % | 278 |
+| ss | lumped | 12 | 4615 | 0 | 0 % | 373 |
+| ss | chain | 88 | 2556 | 0 | 0 % | 1182 |
+| ss | constraint | 68 | 664 | 0 | 0 % | 276 |
+| ff | probe | 8 | 8 | 0 | 0 % | 145 |
+| ff | lumped | 12 | 4263 | 0 | 0 % | 373 |
+| ff | chain | 88 | 2364 | 0 | 0 % | 938 |
+| ff | constraint | 68 | 650 | 0 | 0 % | 175 |
+| all | all | 528 | 22419 | 0 | | 5560 |
+
+Lumped points an arc, fitted and held-out, each run with both input edges: tt 132 to 240 (mean 183), ss 156 to 272 (mean 198), ff 132 to 240 (mean 183).
+
+Run 4 (93b28b1):
+
+| corner | deck kind | decks | transients | retried | retried share | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | probe | 8 | 8 | 0 | 0 % | 34 |
+| tt | lumped | 12 | 4263 | 0 | 0 % | 377 |
+| tt | chain | 88 | 2364 | 0 | 0 % | 457 |
+| tt | constraint | 68 | 656 | 0 | 0 % | 201 |
+| ss | probe | 8 | 8 | 0 | 0 % | 44 |
+| ss | lumped | 12 | 4615 | 0 | 0 % | 411 |
+| ss | chain | 88 | 2556 | 0 | 0 % | 577 |
+| ss | constraint | 68 | 664 | 0 | 0 % | 258 |
+| ff | probe | 8 | 8 | 0 | 0 % | 24 |
+| ff | lumped | 12 | 4263 | 0 | 0 % | 351 |
+| ff | chain | 88 | 2364 | 0 | 0 % | 400 |
+| ff | constraint | 68 | 650 | 0 | 0 % | 175 |
+| all | all | 528 | 22419 | 0 | | 3308 |
+
+Lumped points an arc, fitted and held-out, each run with both input edges: tt 132 to 240 (mean 183), ss 156 to 272 (mean 198), ff 132 to 240 (mean 183).
+
 ## 3. Change of the figures between the runs
 
-The largest change of a held-out measured figure between run 1 and run 2 is 0.063 of its bound (ff sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y rise slew lumped t_in 56.6 ps, load 0.84 fF: 17.459 to 17.332 ps).
-The largest change of a written tt table entry is 0.057 of its bound ("sky130_fd_sc_hd__lpflow_isobufsrc_4" A to "X" fall_transition entry 26: 0.1014439262 to 0.1017337448 ns).
+The largest change of a held-out measured figure between run 3 and run 4 is 0.001 of its bound (tt sky130_fd_sc_hd__lpflow_inputisolatch_1 D-Q rise slew chain t_in 10.0 ps, load 8.46 fF: 114.735 to 114.738 ps).
+The largest change of a written tt table entry is 0.000 of its bound ("sky130_fd_sc_hd__inv_1" A to "Y" cell_rise entry 0: 0.02406380199 to 0.02406380199 ns).
 
 ## 4. Quarter-step checks of the last run
 
@@ -65,11 +109,11 @@ Each row gives the largest change of a quarter-step rerun against its point, as 
 
 | corner | deck kind | comparisons | largest share | where |
 |---|---|---|---|---|
-| tt | lumped | 44 | 0.41 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| tt | lumped | 48 | 0.41 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
 | tt | chain | 264 | 0.44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X chain f8, 5 ps input, fall slew |
-| ss | lumped | 44 | 0.44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| ss | lumped | 48 | 0.44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
 | ss | chain | 264 | 0.40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X chain f8, 5 ps input, fall slew |
-| ff | lumped | 44 | 0.48 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| ff | lumped | 48 | 0.48 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
 | ff | chain | 264 | 0.52 | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP-X chain f8, 5 ps input, fall slew |
 
 ## 5. Settling times against the lumped windows
