@@ -315,7 +315,7 @@ band_minmax                  lower and upper edge of the corner-sensitivity band
 merged_loads_multiplier      kit devices of the scaled copy of a merged load group written without m              ``tests/test_loads.py``, inv_1 A-Y at tt, merged against repeated loads
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 4f5f180, restricted to two cores (last line SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 113 of 113, spec 30 of 30 and faults 5 of 5 items). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.57 %, against a bound of 10 %; ``make medians`` in the same run measured 10.35 % at ss over 2840 entries and 15.44 % at ff over 3068, so those libraries are written and left out. check faults caught all five faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``): ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin; the latch's SLEEP_B to Q arc has lumped held-out rows only. The latch was in the tt library of that run. It is left out of every library since, so its sta row is no longer run, and its held-out and chain-model rows still are.
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 841b93d, restricted to two cores. Its last line was SIGNOFF OPEN, so the library is not signed off: rebuilt 1 of 1, liberty 25 of 26, reference 1 of 1, logic 7 of 7, arcs 90 of 90, spec 29 of 29 and faults 6 of 6 items passed, and the item that failed, lpflow_inputisolatch_1 present at tt, stands on ``signoff/pending`` because the latch is left out (section 2.4). The kit median at tt on the extracted netlists (check reference, item tt/extracted) is 6.84 % over 2268 entries, against a bound of 10 %. ``make medians`` in the same run measured 10.35 % at ss over 2384 entries and 14.54 % at ff over 2612, so those libraries are written and left out. check faults caught all six faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``). ho is the held-out figure of the cell as a share of the bound, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corner has. Each arc has a chain of its own through its input pin, and the latch's SLEEP_B to Q arc has lumped held-out rows only. The latch has no sta row, because no library holds it. Every figure equals that of the run at 4f5f180, made with repeated loads and the latch in the tt library, to the digits shown.
 
 ======================  ============  ======  ======  ======  ======  ======  ======  =======
 cell                    arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt
@@ -330,5 +330,5 @@ lpflow_inputiso0n_1     A to X        0.2273  0.1616  0.4443    1.71    1.16    
 lpflow_inputiso0n_1     SLEEP_B to X                            1.49    0.93    2.04     2.34
 lpflow_isobufsrc_4      A to X        0.6841  0.5881  0.8554    2.00    1.55    2.24     1.48
 lpflow_isobufsrc_4      SLEEP to X                              1.86    2.61    1.98     3.12
-lpflow_inputisolatch_1  D to Q        0.2333  0.2049  0.2608    1.94    1.96    1.77     1.40
+lpflow_inputisolatch_1  D to Q        0.2333  0.2049  0.2608    1.94    1.96    1.77        -
 ======================  ============  ======  ======  ======  ======  ======  ======  =======

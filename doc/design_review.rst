@@ -138,8 +138,8 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R25
      - The check decks use a fixed 0.5 ps step: a setup transient at tt cost about 0.8 s with 320 ps edges and 2.0 to 3.9 s with 1.5 ns edges, so a refined grid to 1.5 ns costs several times the 3 x 3 grid, and CI took 52 and 59 minutes against its 45 minute budget.
      - serious
-     - Not built yet. The check transients keep their fixed step, and none runs in CI, because the latch comes from its committed fit. The step rule, the refined grid measured at tt first and the gate at the signed corners come with the refinement; the CI budget stands open.
-     - ``project:ci:budget`` and the latch rows of ``signoff/pending``; ``reports/ci_time.md``.
+     - Not built yet. The check transients keep their fixed step, and none runs in CI, because the latch comes from its committed fit. The step rule, the refined grid measured at tt first and the gate at the signed corners come with the refinement. With merged side loads the whole CI run took 35 min 8 s at commit 841b93d, inside the 45 minute budget, which leaves about 10 minutes for the latch's gate.
+     - The latch rows of ``signoff/pending``; ``reports/ci_time.md``.
 
 2. Cases of the second review
 -----------------------------
@@ -177,9 +177,9 @@ The cases below were raised against the plan by reading it. Each was checked wit
      - ``tests/test_coefficients.py``. Rows ``heldout_CELL`` and ``chain_model_CELL`` of the committed cells in ``signoff/iffy_effort.toml``.
    * - S5
      - The planned chain decks alone exceed the CI time limit at ss.
-     - fixed in part, listed
-     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt, and inv_1 and lpflow_clkinvkapwr_2 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone, two stages long (G6, G7). A fit of the whole sample at tt, ss and ff on the tree of commit 3754c3c took 7040 s of CPU (31 min 22 s with six runs at once on this machine, beside other jobs), 1895, 3070 and 2179 s of ngspice runs at tt, ss and ff, of which lpflow_isobufsrc_4 took 1289, 2127 and 1451 s and lpflow_clkinvkapwr_8 460, 727 and 549 s: the two cells at ss and ff alone are 4854 s, 81 minutes of one core or about 40 on two, which is why they stayed committed there. Since the window and step repair (T6) CI fits the whole sample afresh at tt, ss and ff, and the 45 minute budget stands open.
-     - ``project:ci:budget`` on ``signoff/pending``. ``reports/ci_time.md``.
+     - fixed
+     - Measured: in the CI run of commit 2436e91 on 2 cores, the fit of the four-cell sample took 12.5 min at tt and more than 12 min at ss, about three quarters of it in the chain decks, so the sample at three corners and the held-out rows at three corners do not fit 45 minutes together. CI fits the sample afresh at tt, and inv_1 and lpflow_clkinvkapwr_2 afresh at ss and ff, and writes the other cells of ss and ff from committed fits; the sign-off still simulates the held-out points and whole chains of every cell afresh at every corner. The chain decks were made cheaper first: model sections in place of ``.lib`` (G2), windows after each edge only (G1, G3), and held-out chains measured on their first stage alone, two stages long (G6, G7). A fit of the whole sample at tt, ss and ff on the tree of commit 3754c3c took 7040 s of CPU (31 min 22 s with six runs at once on this machine, beside other jobs), 1895, 3070 and 2179 s of ngspice runs at tt, ss and ff, of which lpflow_isobufsrc_4 took 1289, 2127 and 1451 s and lpflow_clkinvkapwr_8 460, 727 and 549 s: the two cells at ss and ff alone are 4854 s, 81 minutes of one core or about 40 on two, which is why they stayed committed there. Since the window and step repair (T6) CI fits the whole sample afresh at tt, ss and ff. With merged side loads the whole CI run took 35 min 8 s at commit 841b93d, its fit 729 s, inside the 45 minute budget.
+     - ``reports/ci_time.md``.
 
 3. Review of the first release
 ------------------------------
