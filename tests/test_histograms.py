@@ -256,8 +256,16 @@ def test_command_writes_pictures_csvs_and_the_cell_table(tmp_path):
     (report.parent / "models").mkdir()
     shutil.copy(SMALL, report.parent / "models" / "reference.tt.csv")
 
+    # a committed cell that the library leaves out is named as such, not as written
+    model = build / "fit" / "tt" / "model.json"
+    fit_data = json.loads(model.read_text())
+    fit_data["cells"]["sky130_fd_sc_hd__lpflow_inputisolatch_1"] = {"heldout_worst": 0.2, "committed": True}
+    model.write_text(json.dumps(fit_data))
+
     text, written = histograms.run(["tt"], build, tmp_path / "plots", configuration, report)
     assert "Library median 20.00 %" in text and "| library | 9 |" in text
+    assert ("Fitted afresh in this run: inv_1. Taken from committed fits: none. "
+            "Fitted but not in the written library: lpflow_inputisolatch_1.") in text
     assert {p.name for p in written} == {"heldout.png", "heldout.csv", "whole_chain.png", "whole_chain.csv",
                                          "kit_errors.png", "kit_errors.csv", "kit_errors.md"}
     assert all(p.is_file() and p.stat().st_size > 0 for p in written)

@@ -362,11 +362,15 @@ def run(corners: list[str], build: Path, out: Path, configuration: Path = CONFIG
              "the designer and gate nothing. The library median of each corner is the gate, and it matches the "
              "figure of signoff's report.", ""]
     for corner in corners:
-        fresh = ", ".join(short(c) for c in afresh[corner]) or "none"
-        kept = ", ".join(short(c) for c in committed[corner]) or "none"
+        # a fitted cell that emit-lib left out has no entry in signoff's table
+        listed = {e.cell for e in kit if e.corner == corner}
+        fresh = ", ".join(short(c) for c in afresh[corner] if c in listed) or "none"
+        kept = ", ".join(short(c) for c in committed[corner] if c in listed) or "none"
+        left = [short(c) for c in afresh[corner] + committed[corner] if c not in listed]
         lines += [f"## {corner}", "",
                   f"Library median {library_medians[corner]:.2f} % against the bound of {KIT_BOUND:g} %. "
-                  f"Fitted afresh in this run: {fresh}. Taken from committed fits: {kept}.", "",
+                  f"Fitted afresh in this run: {fresh}. Taken from committed fits: {kept}."
+                  + (f" Fitted but not in the written library: {', '.join(left)}." if left else ""), "",
                   "The table lists the median errors per cell and table kind.", "",
                   cell_table(corner, [e for e in kit if e.corner == corner])]
         mine = [e for e in checks if e.corner == corner]

@@ -2,7 +2,7 @@
 
 One whole CI run took 2108 s of wall time (35 min 8 s) on a fresh clone of main at commit 841b93d with an empty HOME, restricted to two cores (`taskset -c 0,1`) of an 8-core machine. Its last line was SIGNOFF OPEN: the one item that failed, lpflow_inputisolatch_1 present in the tt library, stands on `signoff/pending`, because the latch is left out of every library until its check grids are refined. The run held the fit of the whole CI sample (inv_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4) from an empty cache at tt, ss and ff, with the other four cells of every corner read from their committed fits, emit-lib at all three corners, the test suite (995 tests), the kit medians of all three corners (`make medians`), `signoff run` whole with its six faults, held-out rows of the eight cells at tt, ss and ff, chain-model rows of every chain arc at tt, ss and ff (eleven arcs), sta rows of the ten chain arcs of the written tt library, and the error histograms (`make histograms`). Every chain, probe, held-out and whole-chain deck of the run wrote its side and terminal loads as merged groups.
 
-The run is inside the 45 minute budget of the design. No other simulation ran on the machine during it.
+The run is inside the 45 minute budget of the design. No other simulation ran on the machine during it. A second run in the same way, on a fresh clone of commit 7bd3d09 (which changed only documents and `signoff/pending`), took 2163 s (36 min 3 s): `make main` 745 s, `make test` 338 s, `make medians` 9 s, `signoff run` 1063 s (held-out and whole-chain rows 974 s, faults 88 s) and `make histograms` 8 s, with the same last line.
 
 Command:
 
