@@ -11,16 +11,16 @@ The release contents are given in the table below. Every other cell and corner o
 =======================================  ======  ====================  =========  ===============================
 cell                                     corner  arcs                  fit        role
 =======================================  ======  ====================  =========  ===============================
-sky130_fd_sc_hd__inv_1                   tt      A to Y                CI         reference for tau
-sky130_fd_sc_hd__lpflow_clkinvkapwr_2    tt      A to Y                CI         netlist fault
-sky130_fd_sc_hd__lpflow_clkinvkapwr_8    tt      A to Y                CI         sense fault
-sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt      A to X                committed
-sky130_fd_sc_hd__lpflow_inputiso1p_1     tt      A to X, SLEEP to X    committed
-sky130_fd_sc_hd__lpflow_inputiso0n_1     tt      A to X, SLEEP_B to X  committed
-sky130_fd_sc_hd__lpflow_isobufsrc_4      tt      A to X, SLEEP to X    CI         rise and fall swap fault
+sky130_fd_sc_hd__inv_1                   tt, ss  A to Y                CI         reference for tau
+sky130_fd_sc_hd__lpflow_clkinvkapwr_2    tt, ss  A to Y                CI         netlist fault
+sky130_fd_sc_hd__lpflow_clkinvkapwr_8    tt, ss  A to Y                CI         sense fault
+sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt, ss  A to X                committed
+sky130_fd_sc_hd__lpflow_inputiso1p_1     tt, ss  A to X, SLEEP to X    committed
+sky130_fd_sc_hd__lpflow_inputiso0n_1     tt, ss  A to X, SLEEP_B to X  committed
+sky130_fd_sc_hd__lpflow_isobufsrc_4      tt, ss  A to X, SLEEP to X    CI         rise and fall swap fault
 =======================================  ======  ====================  =========  ===============================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/tt/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner but is left out of every library. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chain of its chain model. Its setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B (section 2.4) are fitted on a grid of 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, and those tables miss the checks measured between their points by up to 3.42 (tt), 2.32 (ss) and 3.60 (ff) of the bound (``reports/constraint_grid.md``). A cell whose timing groups are not all characterised within the bound is not written, so the latch stands on ``signoff/pending`` with those figures until its grids are refined. When it is written, its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner but is left out of every library. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chain of its chain model. Its setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B (section 2.4) are fitted on a grid of 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, and those tables miss the checks measured between their points by up to 3.42 (tt), 2.32 (ss) and 3.60 (ff) of the bound (``reports/constraint_grid.md``). A cell whose timing groups are not all characterised within the bound is not written, so the latch stands on ``signoff/pending`` with those figures until its grids are refined. When it is written, its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -83,7 +83,9 @@ A quarter-step rerun must agree with its point within a tenth of the bound of se
 2.2 Domain
 ~~~~~~~~~~
 
-The input-slew axis of a cell runs from 5 ps to the first power-of-two multiple of 5 ps that reaches 1.2 times the cell's largest steady fanout-8 slew, and its knots are that series. Every chain stage must lie inside the axis, or the fit fails. The load axis of an output runs from 0.5 fF, below the smallest input capacitance of the library, to 8 times the largest input capacitance of the arcs on that output.
+The written domain of every arc is the kit's own. Its slew axis runs from 5 ps to the max_transition of the related input pin and its load axis from 0.5 fF, below the smallest input capacitance of the library, to the max_capacitance of the output pin, both read from the corner's kit Liberty (1.5 ns at every corner, and for example 181.3 fF on inv_1 Y at tt, 115.4 fF at ss and 237.1 fF at ff). The index tops of the kit's tables are not used, because at ss they run to 5.0 ns and to about 3.5 times max_capacitance. A pin without the attribute, or with a value that is not a positive number, stops the fit with the file, cell and pin named. The slew knots double from 5 ps to 640 ps, step by sqrt(2) from there, and end at the top. Every arc of an output shares its load axis.
+
+The textbook fit, tau, the corner ratios and the chain context keep the effort axis of the earlier releases: knots from 5 ps to the first power-of-two multiple of 5 ps that reaches 1.2 times the cell's largest steady fanout-8 slew, and fanouts 1 to 8. Every chain stage must lie inside that axis, or the fit fails.
 
 The points of each arc are fixed by the rules below before any fit is made.
 
@@ -95,10 +97,12 @@ held out  every knot                                geometric midpoints of neigh
 held out  geometric midpoint of each pair of knots  every fitted and held-out h
 ========  ========================================  =============================================================================================================================
 
+The written range of each cell and corner against the kit's limits, with the held-out worst inside the range of the earlier releases and in the extension, is given in ``reports/domain.md``. Every arc of the eight cells holds its bound over the whole domain at every corner, so max_transition and max_capacitance of every written pin equal the kit's. An arc that missed in part of the extension would be written to the rectangle of a knot and a fitted load that holds the most held-out points, shared by the arcs of the cell for the slew and by the arcs of an output for the load, and would stand on ``signoff/pending`` with its range and error.
+
 2.3 Fits
 ~~~~~~~~
 
-Every fit is made with lmfit, with each residual divided by its bound, max(5 % of the measured value, 2 ps). The textbook fit is tau (g h + p) + (k + m h) t on fanouts 1 to 8, and tau is the mean of inv_1's delay slopes tau g of rise and fall. The written model is a cubic in sqrt(h) at each slew knot, A + E sqrt(h) + B h + F h^1.5, with the coefficients linear in t between knots. The h^1.5 term was added when the load axis was taken below fanout 1 (``reports/model_form.md``).
+Every fit is made with lmfit, with each residual divided by its bound, max(5 % of the measured value, 2 ps). The textbook fit is tau (g h + p) + (k + m h) t on fanouts 1 to 8, and tau is the mean of inv_1's delay slopes tau g of rise and fall. The written model is a cubic in sqrt(h) at each slew knot, A + E sqrt(h) + B h + F h^1.5, with the coefficients linear in t between knots. The h^1.5 term was added when the load axis was taken below fanout 1 (``reports/model_form.md``). Beyond fanout 8 the cubic is held at its fanout-8 value and two hinge terms, H (h - 8) + J (sqrt(h) - sqrt(8)), carry the rest, so the model is continuous at fanout 8 and the far loads do not bend the curve below it. On inv_1 and lpflow_isobufsrc_4, one segment with knots of ratio 2 missed the held-out bound by up to 1.52 (tt), 0.83 (ss) and 1.62 (ff), and the segment and the denser knots above 640 ps together held 0.71, 0.55 and 0.86 (``tools/domain_forms.py``, ``reports/domain.md``).
 
 The chain context is fitted in the same form on the first stages of the chains, on fanouts 1, 2, 4 and 8 at the knots, and the same held-out rule applies with fanouts 3, 5, 6 and 7. The pin capacitance per input edge (rise_capacitance, fall_capacitance) is the load per pin at which the lumped model gives the delay of the chain model at fanout 4 and t_ref, kept within a factor of 1.35 of charge over swing.
 

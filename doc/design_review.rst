@@ -88,7 +88,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R15
      - A whole-chain row that holds both the model and sta fails at a corner with no signed library, or hides the model's gate there.
      - serious
-     - Fixed. Each cell has one whole-chain bench, ``chain_CELL``, whose single simulation gives two rows: ``chain_model_CELL`` at every corner, and ``chain_sta_CELL`` at the signed corner tt, with that reason. At an unsigned corner the bench prints the model's figure alone and says why sta has no figure. The held-out rows ``heldout_CELL`` stand at every corner too.
+     - Fixed. Each cell has one whole-chain bench, ``chain_CELL``, whose single simulation gives two rows: ``chain_model_CELL`` at every corner, and ``chain_sta_CELL`` at the signed corners, tt and ss since the written domain reached the kit's limits (tt alone before), with that reason. At an unsigned corner the bench prints the model's figure alone and says why sta has no figure. The held-out rows ``heldout_CELL`` stand at every corner too.
      - ``tests/test_wholechain.py`` (both figures from one run). Rows of ``signoff/iffy_effort.toml``, run whole in CI.
    * - R16
      - The legacy-model explanation rests on one fall point of inv_1, and its rise at ss does not fit it.
@@ -118,18 +118,18 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R21
      - Extended to the kit's loads (fanout 75 at tt, 173 at ss) and 1.5 ns, a textbook fit over every lumped point moves inv_1's tau from 12.45, 17.60 and 10.78 ps to 12.75, 17.89 and 11.11 ps, its fall tau·p at tt from 15.5 to 23.9 ps and the ss/tt ratio of that tau·p from 1.315 to 0.931.
      - serious
-     - Not built yet. The written domain still stops at fanout 8 and the cell's own slew axis, so the textbook fit, tau and the corner ratios are on fanouts 1 to 8 today. The extension to the kit's limits, with the textbook fit kept on fanouts 1 to 8 and the knots of today's axis, is the next step of the method after the simulation cost.
-     - ``project:liberty:written-domain`` on ``signoff/pending``.
+     - Fixed. Every arc's domain keeps the effort axis of the earlier releases (knots from 5 ps to 1.2 times the steady fanout-8 slew) beside its written knots, and the textbook fit, its findings and the chain context take only the points on that axis at fanouts 1 to 8 (``flow.effort_domain``). The extension feeds the written model only. In the full fit of the eight cells with the extension (``reports/domain.md``), tau is 12.45, 17.60 and 10.78 ps at tt, ss and ff, the figures of the fit before it, and at tt inv_1's lumped rise and fall delay slopes and intercepts were compared with that fit's and are equal to every digit of ``model.json``.
+     - ``tests/test_domain.py::test_textbook_fit_and_tau_are_unchanged_by_the_extension`` (on a cell that is concave in h, the textbook figures and tau of the extended fit equal those of the effort points alone, while the same form over the whole domain moves tau by more than 5 %), ``test_effort_domain_edges`` (fanout 1 and 8, just outside each, a slew just past the effort axis). ``tests/test_flow.py::test_effort_domain_starts_at_fanout_one``.
    * - R22
      - inv_1 A to Y fall delay at tt, 905 ps input, 0.5 fF: 17.09 ps measured against 14.05 ps from the form of section 6.1 fitted with knots to 1.5 ns and loads to 181 fF, 1.52 of the bound.
      - serious
-     - Not built yet, with R21. The written model is not fitted past fanout 8 or 640 ps, so it has no such miss today.
-     - ``project:liberty:written-domain`` on ``signoff/pending``.
+     - Fixed. The written model gains a segment beyond fanout 8: the cubic in sqrt(h) is held at its fanout-8 value there and two hinge terms, (h - 8) and (sqrt(h) - sqrt(8)), carry the rest, so the model is continuous in h and fanout 8 is a grid point of every table. The knots step by sqrt(2) from 640 ps to the top. Both were proven on inv_1 and lpflow_isobufsrc_4 at tt, ss and ff before the other cells followed (``tools/domain_forms.py``, ``reports/domain.md`` section 1): one segment with knots of ratio 2 missed by 1.52 (tt, this case, 17.10 ps against 14.06 ps), 0.83 (ss) and 1.62 (ff), the segment alone by 0.99, 0.60 and 1.19, the denser knots alone by 1.12, 0.70 and 1.32, and both together held 0.71, 0.55 and 0.86. In the full fit every arc of the eight cells holds its held-out bound over the whole domain at every corner, so no arc is written to a smaller rectangle. An arc that misses would be written to the rectangle of a knot and a fitted load that holds the most held-out points (``fit.written_rectangle``, shared by the cell's arcs for the slew and by an output's arcs for the load), and would stand on ``signoff/pending`` with its range and error.
+     - ``tests/test_domain.py`` (the segment recovered and continuous at fanout 8, hinge terms only as far as the fanouts beyond 8 allow, tangents on both sides by finite differences, a model without its segment or with a garbled one failing; the knots, an effort knot off the series and a top below the effort axis; the rectangle with the whole domain, a point at the bound and one just past it, misses placed to favour either axis, a miss on the effort domain, garbled points; the shared tops of a cell and a pin; tables off the grid in both axes in the last interval with all four corners different, a load or slew just past the top refused, tables cut at the rectangle). The signoff held-out rows simulate the held-out points of the whole written range afresh at every corner.
    * - R23
      - The ss_100C_1v60 Liberty indexes slews to 5.0 ns and loads to about 3.5 times max_capacitance (inv_1 409.7 fF against 115.4 fF), so axes taken to the index tops would allow output slews of three times max_transition.
      - serious
-     - Not built yet, with R21. The axes will be read from each pin's max_capacitance and max_transition at that corner.
-     - ``project:liberty:written-domain`` on ``signoff/pending``.
+     - Fixed. The load axis of every arc reaches the max_capacitance of its output pin, and its slew axis the max_transition of its related input pin, both read from the corner's kit Liberty (``kit.pin_limit``), never the index tops. A missing or garbled limit stops the fit with the file, cell and pin named, and a max_capacitance below fanout 8 of an arc stops it too. The written max_transition and max_capacitance are the tops of the written axes, so they equal the kit's where every arc holds (inv_1 at ss: 1.5 ns and 115.4 fF).
+     - ``tests/test_axes.py`` (the tops at tt, ss and ff, inv_1 at ss below its index top, a copy of the kit Liberty with another max_capacitance followed, a pin without max_capacitance failing with the file named, a garbled max_transition, fanouts doubling past 8 to the top as a point, max_capacitance just below fanout 8 failing).
    * - R24
      - A between-points gate on the midpoints that the refinement of a check grid stops on repeats a deterministic verdict, so no check point that the fit never saw is judged.
      - serious

@@ -318,7 +318,8 @@ def dcalc(fitted):
 @pytest.mark.parametrize("cell", CELLS)
 def test_dcalc_table_is_complete(fitted, dcalc, cell):
     rows = dcalc[cell]
-    slews = flow.chain_slews(fitted.arc(cell)["knots"])
+    # the chain context stays on the effort knots (fanouts 1 to 8)
+    slews = flow.chain_slews(fitted.arc(cell)["effort_knots"])
     seen = set()
     for row in rows:
         index = [k for k, slew in enumerate(slews) if abs(slew - row["imposed"]) <= TOLERANCE * slew]

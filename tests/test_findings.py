@@ -228,7 +228,7 @@ def test_textbook_limit_by_hand_from_the_fit(fitted):
     arc = fitted.arc(INV_1)
     for edge in ("rise", "fall"):
         points = [row for row in rows if row["cell"] == INV_1 and row["context"] == "lumped" and row["edge"] == edge
-                  and row["quantity"] == "delay" and row["h"] >= 1.0]
+                  and row["quantity"] == "delay" and flow.effort_domain(row, arc["effort_knots"])]
         slews = sorted({row["t_in"] for row in points})
         missing = [any(row["effort_ratio"] > 1.0 for row in points if row["t_in"] == slew) for slew in slews]
         hand = []

@@ -55,9 +55,10 @@ def test_quarter_step_limit(quarter, limit):
 
 
 def test_effort_domain_starts_at_fanout_one():
-    assert flow.effort_domain({"h": 1.0})
-    assert flow.effort_domain({"h": 1.0 - 1e-7})
-    assert not flow.effort_domain({"h": 1.0 - 1e-5})
+    knots = [5 * PS, 10 * PS]
+    assert flow.effort_domain({"h": 1.0, "t_in": 5 * PS}, knots)
+    assert flow.effort_domain({"h": 1.0 - 1e-7, "t_in": 5 * PS}, knots)
+    assert not flow.effort_domain({"h": 1.0 - 1e-5, "t_in": 5 * PS}, knots)
 
 
 def test_fit_corner_needs_the_reference_inverter():
@@ -184,7 +185,8 @@ def test_latch_setup_and_jobs_hold_its_enable_arc(tmp_path):
     assert [plan.enable for plan in plans] == [False, True]
     assert jobs[1].opening == "rise" and jobs[1].points[-1].id == chain.STEP_CHECK
     for arc in ("D-Q", "SLEEP_B-Q"):
-        assert domains[LATCH][arc]["load_top"] == approx(8 * 1.9e-15)
+        assert domains[LATCH][arc]["load_top"] == approx(162.058e-15)
+        assert domains[LATCH][arc]["slew_top"] == approx(1.5e-9)
     assert domains[LATCH]["SLEEP_B-Q"]["cin"] == approx(1.9e-15)
     deck = jobs[1].deck(jobs[1].points[:2], 0)
     assert "vdata0 data0 0 pwl(" in deck.text and "alter @vrel[pwl]" in deck.text

@@ -122,8 +122,11 @@ def test_slew_parasitic_by_hand(fitted, cell, edge):
 
 def textbook_by_algebra(fitted, cell: str, edge: str, quantity: str) -> np.ndarray:
     """tau g, tau p (ps), k and m of the weighted textbook fit, solved directly."""
+    # the textbook fit is made on fanouts 1 to 8 and the effort knots only
+    effort_knots = fitted.arc(cell)["effort_knots"]
     rows = [r for r in fitted.rows[cell]
-            if r["context"] == "lumped" and r["edge"] == edge and r["role"] == "fit" and r["h"] >= 1 - 1e-9]
+            if r["context"] == "lumped" and r["edge"] == edge and r["role"] == "fit"
+            and flow.effort_domain(r, effort_knots)]
     h = np.array([r["h"] for r in rows])
     t = np.array([r["t_in"] / PS for r in rows])
     value = np.array([r[quantity] / PS for r in rows])

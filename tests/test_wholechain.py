@@ -361,7 +361,8 @@ def test_whole_chain_extracted_netlist(fitted, whole_runs, against):
     code, stdout, stderr = whole_runs[against]
     assert code == 0, stderr
     rows = bench_rows(stdout, against)
-    knots = fitted.arc(INV_1)["knots"]
+    # whole chains run at the effort knots, where the chain context was fitted
+    knots = fitted.arc(INV_1)["effort_knots"]
     assert sorted((row["slew"], row["source"]) for row in rows) == sorted(
         (round(knot / PS, 1), source) for knot in knots for source in EDGES)
 
@@ -403,6 +404,9 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
     _, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, "iffy-effort emit-lib --corner tt -o build/")
     written = {name for name in fitted.model["cells"] if not any(item.startswith(f"{name}/") for item in left_out)}
     assert written and written != set(fitted.model["cells"])
+    # sta's rows stand at the corners whose library is signed, that is named in the configuration
+    signed = [corner["name"] for corner in config["corner"] if corner.get("lib")]
+    assert signed and signed[0] == "tt"
     expected = set()
     for corner, model in fitted.corners.items():
         for name, cell in model["cells"].items():
@@ -420,7 +424,7 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
                     assert row in rows, f"{name} {arc['related']} to {arc['output']} at {corner}: no row {row}"
                     assert rows[row]["figure"] == f"chain_{short}.{figure}"
                     assert rows[row]["max"] == 100 * wholechain.BOUND
-                    assert rows[row].get("corners") == (["tt"] if source == "sta" else None)
+                    assert rows[row].get("corners") == (signed if source == "sta" else None)
     # no row for an arc that no fit has
     assert set(rows) == expected
     lumped_only = [(name, arc["related"]) for model in fitted.corners.values() for name, cell in model["cells"].items()

@@ -155,7 +155,8 @@ def lumped_points(build: Path) -> dict[str, dict[str, int]]:
             if cell.get("committed"):
                 continue
             for arc in cell["arcs"]:
-                domain = {key: arc[key] for key in ("knots", "cin", "fitted_h", "heldout_h", "load_top")}
+                domain = {key: arc[key] for key in ("knots", "effort_knots", "cin", "fitted_h", "heldout_h",
+                                                    "load_top", "slew_top")}
                 out[corner][f"{name}/{arc['related']}-{arc['output']}"] = len(flow.domain_points(domain))
     return out
 

@@ -115,7 +115,8 @@ def corner_figures(build: Path, corner: str, jobs: int) -> dict:
         rows = measure.read_rows(build / "measure" / corner / f"{name}.csv")
         spec = f"{arc['related']}-{arc['output']}"
         expect = flow.expected_output(arc["arc_steady_delay"], arc["arc_steady_slew"], arc["cin"])
-        domain = {key: arc[key] for key in ("knots", "cin", "fitted_h", "heldout_h", "load_top")}
+        domain = {key: arc[key] for key in ("knots", "effort_knots", "cin", "fitted_h", "heldout_h",
+                                            "load_top", "slew_top")}
         for point, _ in flow.domain_points(domain):
             mine = [row for row in rows if row["context"] == "lumped" and row["arc"] == spec
                     and abs(row["t_in"] - point.slew) <= 1e-9 * point.slew

@@ -11,7 +11,7 @@ from . import kit, logic
 
 FOLDER = Path(__file__).resolve().parent / "coefficients"
 COMMAND = "iffy-effort coefficients --cells {cells} --corners {corners}"
-FORMAT = 1
+FORMAT = 2
 
 
 class CoefficientError(Exception):

@@ -169,12 +169,24 @@ def missing_groups(view: kit.CellView, cell: dict) -> list[str]:
     return list(dict.fromkeys(missing))
 
 
+def written_range(arc: dict) -> dict:
+    written = arc.get("written")
+    if written is None:
+        raise EmitError(f"arc {arc.get('related')}-{arc.get('output')} has no written range in its fit")
+    return written
+
+
 def arc_tables(arc: dict) -> liberty.TimingGroup:
+    """Tables of one arc on its written range, whose corners are a knot and a fitted load."""
     cin = arc["cin"]
+    written = written_range(arc)
+    tolerance = 1 + fit.DOMAIN_TOLERANCE
+    knots = [k for k in arc["knots"] if k <= written["slew_top"] * tolerance]
+    loads = [h * cin for h in arc["fitted_h"] if h * cin <= written["load_top"] * tolerance]
     models = {name: fit.Model.from_json(arc["edges"][edge][quantity]["model"])
               for name, (edge, quantity) in TABLE_MODELS.items()}
     functions = [lambda slew, load, m=model: m(slew, load / cin) for model in models.values()]
-    slews, loads = liberty.refine_axes(functions, arc["knots"], [h * cin for h in arc["fitted_h"]])
+    slews, loads = liberty.refine_axes(functions, knots, loads)
     tables = {name: liberty.table_from(f, slews, loads) for name, f in zip(models, functions)}
     return liberty.TimingGroup(related_pin=arc["related"], timing_sense=arc["sense"],
                                timing_type=arc["timing_type"], **tables)
@@ -198,7 +210,7 @@ def latch_pin(written: liberty.InputPin, pin: kit.Pin, cell: dict, view: kit.Cel
 
 
 def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
-    top_slew = max(arc["knots"][-1] for arc in cell["arcs"])
+    top_slew = min(written_range(arc)["slew_top"] for arc in cell["arcs"])
     inputs = []
     equivalent = cell.get("pin_capacitance", {})
     for pin in view.inputs:
@@ -221,7 +233,7 @@ def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
         outputs.append(liberty.OutputPin(
             name=pin.name, function=pin.function, related_power_pin=pin.related_power_pin,
             related_ground_pin=pin.related_ground_pin,
-            max_capacitance=max(arc["load_top"] for arc in arcs), max_transition=top_slew,
+            max_capacitance=min(written_range(arc)["load_top"] for arc in arcs), max_transition=top_slew,
             timing=[arc_tables(arc) for arc in arcs],
             power_down_function=pin.attributes.get("power_down_function")))
     attributes = {k: v for k, v in view.attributes.items() if k in CELL_ATTRIBUTES}

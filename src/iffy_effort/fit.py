@@ -23,6 +23,14 @@ HELDOUT_FANOUTS = (3.0, 5.0, 6.0, 7.0)
 POWERS = (0.0, 0.5, 1.0, 1.5)
 DOMAIN_TOLERANCE = 1e-6
 
+# Beyond fanout 8 the written model has a segment of its own: the cubic in
+# sqrt(h) is held at its fanout-8 value and hinge terms in h carry the rest,
+# so the far loads cannot bend the curve that logical effort is read from.
+SPLIT_FANOUT = FIT_FANOUTS[-1]
+HINGES = ("linear", "sqrt")
+# Above this input slew the knots are spaced by sqrt(2) rather than 2.
+DENSE_KNOTS_FROM = 640e-12
+
 
 class FitError(Exception):
     pass
@@ -87,6 +95,29 @@ def slew_knots(steady_slew: float) -> list[float]:
     return knots
 
 
+def written_knots(effort_knots: list[float], top: float, dense_from: float | None = None) -> list[float]:
+    """Slew knots of the written model: ratio 2 from the first knot, ratio sqrt(2) from
+    dense_from on, and the top itself the last knot. Every knot of the effort axis is kept."""
+    if not top > FIRST_KNOT:
+        raise FitError(f"slew axis top {top * 1e12:.1f} ps is not above the first knot")
+    if not effort_knots or effort_knots[-1] > top * (1 + DOMAIN_TOLERANCE):
+        raise FitError(f"the effort axis runs past the written top {top * 1e12:.1f} ps")
+    knots = [FIRST_KNOT]
+    exponent = 0.0
+    while True:
+        dense = dense_from is not None and knots[-1] >= dense_from * (1 - DOMAIN_TOLERANCE)
+        exponent += 0.5 if dense else 1.0
+        following = FIRST_KNOT * 2.0 ** exponent
+        if following >= top * (1 - DOMAIN_TOLERANCE):
+            break
+        knots.append(following)
+    knots.append(top)
+    for knot in effort_knots:
+        if not any(abs(knot - k) <= DOMAIN_TOLERANCE * knot for k in knots):
+            raise FitError(f"effort knot {knot * 1e12:.1f} ps is not a knot of the written axis")
+    return knots
+
+
 def geometric_midpoints(values: list[float]) -> list[float]:
     return [math.sqrt(a * b) for a, b in zip(values, values[1:])]
 
@@ -113,6 +144,28 @@ def fanouts(h_floor: float, h_top: float) -> tuple[list[float], list[float]]:
     return low + high, sorted(held)
 
 
+def written_rectangle(points: list[tuple[float, float, float]], slews: list[float],
+                      loads: list[float]) -> tuple[float, float] | None:
+    """Top slew and top load of the rectangle, with corners on the candidate axes, that holds
+    the most (slew, load, ratio) points all within the bound; None where even the least misses.
+    Ties go to the larger slew, then the larger load."""
+    if not slews or not loads:
+        raise FitError("no candidate top slew or top load for the written rectangle")
+    for point in points:
+        if len(point) != 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in point):
+            raise FitError(f"written-range point {point!r} is not a finite slew, load and ratio")
+    best = None
+    for slew_top in sorted(slews):
+        for load_top in sorted(loads):
+            inside = [ratio for slew, load, ratio in points
+                      if slew <= slew_top * (1 + DOMAIN_TOLERANCE) and load <= load_top * (1 + DOMAIN_TOLERANCE)]
+            if any(ratio > 1.0 for ratio in inside):
+                continue
+            if best is None or len(inside) >= best[0]:
+                best = (len(inside), slew_top, load_top)
+    return None if best is None else (best[1], best[2])
+
+
 @dataclass
 class Sample:
     role: str           # fit, heldout
@@ -131,15 +184,39 @@ def samples(knots: list[float], fitted: list[float], held: list[float]) -> list[
 # Written model
 # ----------------------------------------------------------------------
 
+def hinge(name: str, h, split: float):
+    if name == "linear":
+        return np.maximum(np.asarray(h, dtype=float) - split, 0.0)
+    if name == "sqrt":
+        return np.maximum(np.sqrt(np.asarray(h, dtype=float)) - math.sqrt(split), 0.0)
+    raise FitError(f"unknown hinge term {name!r}")
+
+
+def hinge_slope(name: str, h: float, split: float) -> float:
+    if h <= split:
+        return 0.0
+    return 1.0 if name == "linear" else 0.5 / math.sqrt(h)
+
+
+def basis(h, powers: tuple[float, ...], split: float | None, hinges: tuple[str, ...]) -> np.ndarray:
+    """Terms of the written model at one fanout or an array of them, last axis by term."""
+    h = np.asarray(h, dtype=float)
+    held = h if split is None else np.minimum(h, split)
+    terms = [held ** p for p in powers] + [hinge(name, h, split) for name in hinges]
+    return np.stack(terms, axis=-1)
+
+
 @dataclass
 class Model:
     knots: list[float]
-    coefficients: list[list[float]]     # per knot, per power of h
+    coefficients: list[list[float]]     # per knot, per term
     h_range: tuple[float, float]
     errors: list[list[float]] = field(default_factory=list)   # standard errors, same shape
     powers: tuple[float, ...] = POWERS
     covariance: np.ndarray | None = None    # of the coefficients, knot by knot; kept by the fit only
     no_error: str | None = None             # why a fit has no covariance
+    split: float | None = None              # fanout where the hinge terms start
+    hinges: tuple[str, ...] = ()
 
     def terms(self, slew: float) -> np.ndarray:
         self.check(slew, None)
@@ -153,14 +230,21 @@ class Model:
         if h is not None and not self.h_range[0] * (1 - DOMAIN_TOLERANCE) <= h <= self.h_range[1] * (1 + DOMAIN_TOLERANCE):
             raise FitError(f"fanout {h:.3g} lies outside the fitted {self.h_range[0]:.3g} to {self.h_range[1]:.3g}")
 
+    def basis(self, h: float) -> np.ndarray:
+        return basis(h, self.powers, self.split, self.hinges)
+
+    def basis_slope(self, h: float) -> np.ndarray:
+        held = self.split is None or h < self.split
+        slopes = [p * h ** (p - 1) if p and held else 0.0 for p in self.powers]
+        return np.array(slopes + [hinge_slope(name, h, self.split) for name in self.hinges])
+
     def __call__(self, slew: float, h: float) -> float:
         self.check(slew, h)
-        return float(self.terms(slew) @ np.array([h ** p for p in self.powers]))
+        return float(self.terms(slew) @ self.basis(h))
 
     def tangent(self, slew: float, h: float) -> tuple[float, float]:
         """Slope and intercept of the tangent in h at (slew, h)."""
-        terms = self.terms(slew)
-        slope = float(sum(c * p * h ** (p - 1) for c, p in zip(terms, self.powers) if p))
+        slope = float(self.terms(slew) @ self.basis_slope(h))
         return slope, self(slew, h) - slope * h
 
     def tangent_errors(self, slew: float, h: float) -> tuple[float, float]:
@@ -170,8 +254,8 @@ class Model:
         self.check(slew, h)
         unit = np.eye(len(self.knots))
         weights = np.array([np.interp(slew, self.knots, unit[k]) for k in range(len(self.knots))])
-        slope = np.array([p * h ** (p - 1) if p else 0.0 for p in self.powers])
-        intercept = np.array([h ** p for p in self.powers]) - slope * h
+        slope = self.basis_slope(h)
+        intercept = self.basis(h) - slope * h
         errors = []
         for row in (slope, intercept):
             gradient = np.outer(weights, row).ravel()
@@ -180,62 +264,83 @@ class Model:
 
     def to_json(self) -> dict:
         return {"knots": self.knots, "coefficients": self.coefficients, "h_range": list(self.h_range),
-                "powers": list(self.powers), "errors": self.errors}
+                "powers": list(self.powers), "errors": self.errors, "split": self.split,
+                "hinges": list(self.hinges)}
 
     @classmethod
     def from_json(cls, data: dict) -> "Model":
         if tuple(data["powers"]) != POWERS:
             raise FitError(f"model powers {data['powers']} differ from this version's {list(POWERS)}")
-        return cls(list(data["knots"]), [list(row) for row in data["coefficients"]],
-                   tuple(data["h_range"]), [list(row) for row in data.get("errors", [])])
+        for key in ("split", "hinges"):
+            if key not in data:
+                raise FitError(f"model has no {key!r}; it was written before the segment beyond fanout 8")
+        hinges = tuple(data["hinges"])
+        unknown = [name for name in hinges if name not in HINGES]
+        if unknown:
+            raise FitError(f"model hinge terms {unknown} are not among {list(HINGES)}")
+        coefficients = [list(row) for row in data["coefficients"]]
+        width = len(POWERS) + len(hinges)
+        if any(len(row) != width for row in coefficients):
+            raise FitError(f"model rows must hold {width} coefficients, one per term")
+        return cls(list(data["knots"]), coefficients, tuple(data["h_range"]),
+                   [list(row) for row in data.get("errors", [])], split=data["split"], hinges=hinges)
 
 
 def fit_model(points: list[tuple[float, float, float]], knots: list[float],
-              powers: tuple[float, ...] = POWERS) -> Model:
-    """Fit the written model to (slew, h, value) points that lie on the knots."""
-    params = lmfit.Parameters()
-    for k in range(len(knots)):
-        for j in range(len(powers)):
-            params.add(f"c{k}_{j}", value=0.0)
+              powers: tuple[float, ...] = POWERS, split: float | None = None,
+              hinges: tuple[str, ...] = ()) -> Model:
+    """Fit the written model to (slew, h, value) points that lie on the knots. Hinge terms
+    are kept only as far as the fitted fanouts beyond split can set them."""
     slews = np.array([p[0] for p in points])
     hs = np.array([p[1] for p in points])
     values = np.array([p[2] for p in points])
+    if split is None:
+        hinges = ()
+    else:
+        beyond = len({round(h, 9) for h in hs if h > split * (1 + DOMAIN_TOLERANCE)})
+        hinges = tuple(hinges[:beyond])
+    width = len(powers) + len(hinges)
+    params = lmfit.Parameters()
+    for k in range(len(knots)):
+        for j in range(width):
+            params.add(f"c{k}_{j}", value=0.0)
     scale = np.array([bound(v) for v in values])
-    basis = np.stack([hs ** p for p in powers], axis=1)
+    terms = basis(hs, powers, split, hinges)
     weights = _hat_weights(slews, knots)
     if not np.all(weights.sum(axis=1) > 0):
         raise FitError("a fit point lies outside the knots")
     exact = []
     for k in range(len(knots)):
         count = np.count_nonzero(weights[:, k] > 0.5)
-        if count < len(powers):
-            raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {len(powers)} fit points")
-        if count == len(powers):
+        if count < width:
+            raise FitError(f"knot {knots[k] * 1e12:.1f} ps has fewer than {width} fit points")
+        if count == width:
             exact.append(knots[k])
 
     def residual(p: lmfit.Parameters) -> np.ndarray:
-        table = np.array([[p[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))])
-        model = np.sum((weights @ table) * basis, axis=1)
+        table = np.array([[p[f"c{k}_{j}"].value for j in range(width)] for k in range(len(knots))])
+        model = np.sum((weights @ table) * terms, axis=1)
         return (model - values) / scale
 
     result = lmfit.minimize(residual, params, method="leastsq")
-    table = [[result.params[f"c{k}_{j}"].value for j in range(len(powers))] for k in range(len(knots))]
-    errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(len(powers))] for k in range(len(knots))]
+    table = [[result.params[f"c{k}_{j}"].value for j in range(width)] for k in range(len(knots))]
+    errors = [[result.params[f"c{k}_{j}"].stderr or 0.0 for j in range(width)] for k in range(len(knots))]
     h_range = (float(hs.min()), float(hs.max()))
+    shape = {"split": split, "hinges": hinges}
     if exact:
         # A knot with as many points as terms is met exactly, so the residual
         # gives its coefficients no error: lmfit scales their covariance by a
         # residual of rounding size (1e-26 s on the chain fits of inv_1 at tt).
         reason = (f"{len(exact)} knots ({', '.join(f'{k * 1e12:g}' for k in exact)} ps) have as many fit points "
-                  f"as the {len(powers)} terms, so the fit has no residual to give its figures a standard error")
-        return Model(list(knots), table, h_range, [], tuple(powers), None, reason)
+                  f"as the {width} terms, so the fit has no residual to give its figures a standard error")
+        return Model(list(knots), table, h_range, [], tuple(powers), None, reason, **shape)
     if result.covar is None:
         raise FitError("the fit gave no covariance, so its figures would have no standard error")
     # lmfit orders the covariance as the parameters were added, knot by knot
-    order = [f"c{k}_{j}" for k in range(len(knots)) for j in range(len(powers))]
+    order = [f"c{k}_{j}" for k in range(len(knots)) for j in range(width)]
     if list(result.var_names) != order:
         raise FitError(f"fit parameters came back as {result.var_names[:3]}..., not knot by knot")
-    return Model(list(knots), table, h_range, errors, tuple(powers), np.asarray(result.covar))
+    return Model(list(knots), table, h_range, errors, tuple(powers), np.asarray(result.covar), **shape)
 
 
 def _hat_weights(slews: np.ndarray, knots: list[float]) -> np.ndarray:

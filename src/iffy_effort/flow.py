@@ -182,16 +182,28 @@ def probe_values(conventions: kit.Conventions, setups: dict[str, CellSetup], cha
 # Lumped-load bench
 # ----------------------------------------------------------------------
 
-def output_tops(setup: CellSetup, cin: dict[str, float]) -> dict[str, float]:
-    tops: dict[str, float] = {}
-    for arc in setup.arcs + setup.enable_arcs:
-        tops[arc.output] = max(tops.get(arc.output, 0.0), fit.FIT_FANOUTS[-1] * cin[arc.related])
-    return tops
+def output_tops(corner: str, setup: CellSetup, kit_name: str | None) -> dict[str, float]:
+    """Top of each output pin's load axis: the pin's max_capacitance in the corner's kit Liberty."""
+    return {pin.name: kit.pin_limit(corner, setup.view.name, pin.name, "max_capacitance", kit_name)
+            for pin in setup.view.outputs}
 
 
-def arc_domain(arc: ArcSpec, knots: list[float], cin: float, load_top: float) -> dict:
+def slew_tops(corner: str, setup: CellSetup, kit_name: str | None) -> dict[str, float]:
+    """Top of each input pin's slew axis: the pin's max_transition in the corner's kit Liberty."""
+    return {pin.name: kit.pin_limit(corner, setup.view.name, pin.name, "max_transition", kit_name)
+            for pin in setup.view.inputs}
+
+
+def arc_domain(arc: ArcSpec, effort_knots: list[float], slew_top: float, cin: float, load_top: float) -> dict:
+    """Written domain of one arc: slew knots to the kit's max_transition and loads to its max_capacitance.
+    The textbook fit and the chain context keep the effort axis and fanouts 1 to 8."""
+    if load_top < fit.FIT_FANOUTS[-1] * cin * (1 - fit.DOMAIN_TOLERANCE):
+        raise FlowError(f"{arc.name}: the kit's max_capacitance {load_top * 1e15:.2f} fF lies below fanout 8 "
+                        f"({fit.FIT_FANOUTS[-1] * cin * 1e15:.2f} fF), where logical effort is fitted")
+    knots = fit.written_knots(effort_knots, slew_top, fit.DENSE_KNOTS_FROM)
     fitted, held = fit.fanouts(fit.LOAD_FLOOR / cin, load_top / cin)
-    return {"knots": knots, "cin": cin, "fitted_h": fitted, "heldout_h": held, "load_top": load_top}
+    return {"knots": knots, "effort_knots": list(effort_knots), "cin": cin, "fitted_h": fitted,
+            "heldout_h": held, "load_top": load_top, "slew_top": slew_top}
 
 
 # Expected output of a lumped point, from the probe's fanout-8 chain of its
@@ -264,16 +276,17 @@ def opening_edge(timing_type: str) -> str:
 
 def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, CellSetup], header: str,
                 cin: dict, steady: dict, arc_steady: dict, arc_delay: dict,
-                build: Path) -> tuple[list, list[LumpedPlan], dict]:
+                build: Path, kit_name: str | None = None) -> tuple[list, list[LumpedPlan], dict]:
     jobs = []
     plans = []
     domains: dict[str, dict[str, dict]] = {}
     for name, setup in setups.items():
         knots = fit.slew_knots(steady[name])
-        tops = output_tops(setup, cin[name])
+        tops = output_tops(corner, setup, kit_name)
+        slews = slew_tops(corner, setup, kit_name)
         domains[name] = {}
         for arc in setup.arcs:
-            domain = arc_domain(arc, knots, cin[name][arc.related], tops[arc.output])
+            domain = arc_domain(arc, knots, slews[arc.related], cin[name][arc.related], tops[arc.output])
             domains[name][arc.name] = domain
             points = domain_points(domain)
             expect = expected_output(arc_delay[name][arc.name], arc_steady[name][arc.name], domain["cin"])
@@ -292,7 +305,7 @@ def lumped_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cel
             if not source:
                 raise FlowError(f"{name} {arc.name}: no data arc drives {arc.output}, so no probe figure "
                                 "sets its windows")
-            domain = arc_domain(arc, knots, cin[name][arc.related], tops[arc.output])
+            domain = arc_domain(arc, knots, slews[arc.related], cin[name][arc.related], tops[arc.output])
             domains[name][arc.name] = domain
             points = domain_points(domain)
             expect = expected_output(arc_delay[name][source[0].name], arc_steady[name][source[0].name],
@@ -425,7 +438,7 @@ def chain_jobs(corner: str, conventions: kit.Conventions, setups: dict[str, Cell
     measured = chain_stages_measured()
     for name, setup in setups.items():
         for index, arc in enumerate(setup.arcs):
-            knots = domains[name][arc.name]["knots"]
+            knots = domains[name][arc.name]["effort_knots"]
             folder = build / "runs" / corner / name / f"{arc.name}.chain"
             netlist = benches.include(setup.copy.path, folder / "run")
             chains = chain.prepare(f"{name}/{arc.name}.chain", folder, liberty, conventions, setup.view,
@@ -504,21 +517,27 @@ def check_row(cell: str, arc: str, kind: str, point: Point, stage: int, edge: st
 # Fits and outputs
 # ----------------------------------------------------------------------
 
-def effort_domain(row: dict) -> bool:
-    return row["h"] >= 1.0 - fit.DOMAIN_TOLERANCE
+def effort_domain(row: dict, effort_knots: list[float]) -> bool:
+    """Fanouts 1 to 8 on the effort axis, where the textbook fit is made and judged."""
+    tolerance = fit.DOMAIN_TOLERANCE
+    return (1.0 - tolerance <= row["h"] <= fit.FIT_FANOUTS[-1] * (1 + tolerance)
+            and row["t_in"] <= effort_knots[-1] * (1 + tolerance))
 
 
 def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], context: str,
-                heldout_rows: list[dict], t_ref: float | None = None) -> dict:
+                heldout_rows: list[dict], t_ref: float | None = None,
+                effort_knots: list[float] | None = None) -> dict:
     """Written model and textbook fit of one arc in one load context, per edge and quantity."""
+    effort_knots = knots if effort_knots is None else effort_knots
     edges: dict[str, dict] = {}
     for edge in EDGES:
         edges[edge] = {}
         mine = [r for r in rows if r["context"] == context and r["arc"] == arc.name and r["edge"] == edge]
         for quantity in QUANTITIES:
             fitted = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit"]
-            textbook = [(r["t_in"], r["h"], r[quantity]) for r in mine if r["role"] == "fit" and effort_domain(r)]
-            model = fit.fit_model(fitted, knots)
+            textbook = [(r["t_in"], r["h"], r[quantity]) for r in mine
+                        if r["role"] == "fit" and effort_domain(r, effort_knots)]
+            model = fit.fit_model(fitted, knots, split=fit.SPLIT_FANOUT, hinges=fit.HINGES)
             effort = fit.fit_effort(textbook)
             for r in mine:
                 inside_axis(name, arc, r, knots)
@@ -529,9 +548,9 @@ def fit_context(name: str, arc: ArcSpec, rows: list[dict], knots: list[float], c
                     "measured": r[quantity], "model": predicted, "ratio": fit.ratio(predicted, r[quantity]),
                     "effort": effort(r["t_in"], r["h"]),
                     "effort_ratio": fit.ratio(effort(r["t_in"], r["h"]), r[quantity])})
-            # the textbook form is judged where it was fitted, fanout 1 and up
+            # the textbook form is judged where it was fitted
             misses = fit.effort_misses([(r["t_in"], r["h"], fit.ratio(effort(r["t_in"], r["h"]), r[quantity]))
-                                        for r in mine if effort_domain(r)])
+                                        for r in mine if effort_domain(r, effort_knots)])
             edges[edge][quantity] = {
                 "model": model.to_json(), "effort": effort.to_json(),
                 "effort_misses": [[run.low, run.high] for run in misses]}
@@ -558,7 +577,16 @@ def inside_axis(name: str, arc: ArcSpec, row: dict, knots: list[float]) -> None:
                         f"{low * 1e12:.0f} to {high * 1e12:.0f} ps")
 
 
-def worst_of(name: str, arc: dict, context: str, heldout_rows: list[dict], role: str) -> dict:
+def inside(row: dict, written: dict | None) -> bool:
+    if written is None:
+        return True
+    tolerance = 1 + fit.DOMAIN_TOLERANCE
+    return row["t_in"] <= written["slew_top"] * tolerance and row["load"] <= written["load_top"] * tolerance
+
+
+def worst_of(name: str, arc: dict, context: str, heldout_rows: list[dict], role: str,
+             written: dict | None = None) -> dict:
+    effort_knots = arc["effort_knots"]
     out: dict[str, dict] = {}
     for edge in EDGES:
         out[edge] = {}
@@ -566,10 +594,41 @@ def worst_of(name: str, arc: dict, context: str, heldout_rows: list[dict], role:
             mine = [r for r in heldout_rows if r["cell"] == name and r["context"] == context
                     and r["arc"] == f"{arc['related']}-{arc['output']}" and r["edge"] == edge
                     and r["quantity"] == quantity]
-            top = fit.worst([r for r in mine if r["role"] == role])
+            top = fit.worst([r for r in mine if r["role"] == role and inside(r, written)])
             out[edge][quantity] = {
                 "worst": top["ratio"], "at_slew": top["t_in"], "at_h": top["h"],
-                "effort_worst": fit.worst([r for r in mine if effort_domain(r)], "effort_ratio")["effort_ratio"]}
+                "effort_worst": fit.worst([r for r in mine if effort_domain(r, effort_knots)],
+                                          "effort_ratio")["effort_ratio"]}
+    return out
+
+
+def written_ranges(name: str, cell: dict, heldout_rows: list[dict]) -> dict[str, dict | None]:
+    """Written range of every arc: the whole domain where its held-out points hold, else the
+    rectangle that holds the most of them, shared by the arcs of a cell (the slew top) and of
+    an output pin (the load top). None for every arc where one arc misses even on the effort
+    domain, which leaves the cell out."""
+    rectangles = {}
+    for arc in cell["arcs"]:
+        arc_name = f"{arc['related']}-{arc['output']}"
+        points = [(r["t_in"], r["load"], r["ratio"]) for r in heldout_rows
+                  if r["cell"] == name and r["context"] == "lumped" and r["arc"] == arc_name
+                  and r["role"] == "heldout"]
+        least_slew = arc["effort_knots"][-1] * (1 - fit.DOMAIN_TOLERANCE)
+        least_load = fit.FIT_FANOUTS[-1] * arc["cin"] * (1 - fit.DOMAIN_TOLERANCE)
+        slews = [k for k in arc["knots"] if k >= least_slew]
+        loads = [h * arc["cin"] for h in arc["fitted_h"] if h * arc["cin"] >= least_load]
+        rectangles[arc_name] = fit.written_rectangle(points, slews, loads)
+    if any(rectangle is None for rectangle in rectangles.values()):
+        return {arc_name: None for arc_name in rectangles}
+    slew_top = min(slew for slew, _ in rectangles.values())
+    out = {}
+    for arc in cell["arcs"]:
+        arc_name = f"{arc['related']}-{arc['output']}"
+        load_top = min(rectangles[f"{other['related']}-{other['output']}"][1] for other in cell["arcs"]
+                       if other["output"] == arc["output"])
+        whole = (slew_top >= arc["knots"][-1] * (1 - fit.DOMAIN_TOLERANCE)
+                 and load_top >= arc["load_top"] * (1 - fit.DOMAIN_TOLERANCE))
+        out[arc_name] = {"slew_top": slew_top, "load_top": load_top, "whole": whole}
     return out
 
 
@@ -606,7 +665,8 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
             entry = {
                 "related": arc.related, "output": arc.output, "sense": arc.sense,
                 "timing_type": setup.timing_types[arc.name], "side_states": arc.side_states, **domain,
-                "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows, t_ref)}
+                "edges": fit_context(name, arc, rows[name], domain["knots"], "lumped", heldout_rows, t_ref,
+                                     domain["effort_knots"])}
             if arc in setup.enable_arcs:
                 entry["lumped_only"] = LUMPED_ONLY
                 arcs_out.append(entry)
@@ -615,7 +675,7 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                 raise FlowError(f"{name} {arc.name} has no chain point at {corner}")
             entry["chain"] = {
                 "fanouts": CHAIN_FANOUTS, "stages": CHAIN_FIT_STAGES,
-                "edges": fit_context(name, arc, rows[name], domain["knots"], "chain", heldout_rows, t_ref)}
+                "edges": fit_context(name, arc, rows[name], domain["effort_knots"], "chain", heldout_rows, t_ref)}
             arcs_out.append(entry)
         cells[name] = {
             "netlist": {"path": str(setup.copy.path), "edited": setup.copy.edited, "kind": setup.netlist_kind,
@@ -628,8 +688,12 @@ def fit_corner(corner: str, setups: dict[str, CellSetup], rows: dict[str, list[d
                        fit.Effort(**reference["fall"]["delay"]["effort"]))
     for name, cell in cells.items():
         tops = []
+        written = written_ranges(name, cell, heldout_rows)
         for arc in cell["arcs"]:
-            arc["heldout"] = worst_of(name, arc, "lumped", heldout_rows, "heldout")
+            arc["written"] = written[f"{arc['related']}-{arc['output']}"]
+            arc["heldout"] = worst_of(name, arc, "lumped", heldout_rows, "heldout", arc["written"])
+            if arc["written"] is not None and not arc["written"]["whole"]:
+                arc["heldout_outside"] = worst_of(name, arc, "lumped", heldout_rows, "heldout")
             add_figures(arc["edges"], tau, t_ref)
             tables = [arc["heldout"]]
             if "chain" in arc:
@@ -904,7 +968,7 @@ def characterise(cells: list[str], corners: list[str], build: Path, jobs: int | 
         mine, probes = probes[:len(plan["probe"])], probes[len(plan["probe"]):]
         cin, steady, t_ref, arc_steady, arc_delay = probe_values(conventions, setups, plan["chains_of"], mine)
         lumped, lumped_plans, domains = lumped_jobs(corner, conventions, setups, header, cin, steady, arc_steady,
-                                                    arc_delay, build)
+                                                    arc_delay, build, kit_name)
         for name, arcs in domains.items():
             for arc_name, domain in arcs.items():
                 if arc_name in arc_steady[name]:

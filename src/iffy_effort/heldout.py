@@ -19,10 +19,15 @@ class HeldoutError(Exception):
 
 
 def arc_points(arc: dict) -> list[Point]:
+    """Held-out points of the arc's written range."""
+    written = arc.get("written")
+    if written is None:
+        raise HeldoutError(f"arc {arc.get('related')}-{arc.get('output')} has no written range in its fit")
     points = []
     for index, sample in enumerate(fit.samples(arc["knots"], arc["fitted_h"], arc["heldout_h"])):
-        if sample.role == "heldout":
-            points.append(Point(f"h{index}", sample.slew, sample.h * arc["cin"]))
+        point = Point(f"h{index}", sample.slew, sample.h * arc["cin"])
+        if sample.role == "heldout" and flow.inside({"t_in": point.slew, "load": point.load}, written):
+            points.append(point)
     return points
 
 
@@ -87,7 +92,7 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
             continue
         chains = chain.prepare(f"{name}/{spec.name}.chain", folder / f"{spec.name}.chain", liberty, conventions,
                                view, subckt, spec, flow.CHAIN_FANOUTS, flow.HELDOUT_CHAIN_LENGTH,
-                               chain_heldout_slews(arc["knots"]), text, flow.chain_window(arc, HELDOUT_STAGES),
+                               chain_heldout_slews(arc["effort_knots"]), text, flow.chain_window(arc, HELDOUT_STAGES),
                                model, steady=arc["arc_steady_slew"], measured=HELDOUT_STAGES)
         chain_plans.append((arc, spec, chains))
     chain_decks = [job for _, _, chains in chain_plans for job in chains.jobs]
@@ -101,7 +106,7 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
                   for edge in EDGES for quantity in QUANTITIES}
         compared = {}
         for row in chain.measured_stages(chains, result):
-            if flow.chain_role(row, arc["knots"]) != "heldout":
+            if flow.chain_role(row, arc["effort_knots"]) != "heldout":
                 continue
             for quantity in QUANTITIES:
                 value = fit.ratio(models[(row["edge"], quantity)](row["t_in"], row["fanout"]), row[quantity])

@@ -560,16 +560,7 @@ def read_degrade_pct(corner: str, cell: str, kit: str | None = None, path: Path 
                 continue
             kinds.add(kind)
             check = f"pin {pins} {timing_type} against {_optional(timing, 'related_pin') or '(no pin)'}"
-            where = f"{path}: cell {name} {check}"
-            values = [_plain(value) for value in timing.get_attributes(DEGRADE_ATTRIBUTE)]
-            if not values:
-                raise KitError(f"{where}: missing attribute {DEGRADE_ATTRIBUTE}")
-            if len(values) > 1:
-                raise KitError(f"{where}: attribute {DEGRADE_ATTRIBUTE} given {len(values)} times")
-            value = values[0]
-            if not (_is_number(value) and math.isfinite(value) and value > 0):
-                raise KitError(f"{where}: attribute {DEGRADE_ATTRIBUTE} is not a finite positive number: {value!r}")
-            found.append((check, float(value)))
+            found.append((check, _positive(timing, DEGRADE_ATTRIBUTE, f"{path}: cell {name} {check}")))
 
     missing = [kind for kind in CHECK_KINDS if kind not in kinds]
     if missing:
@@ -578,6 +569,43 @@ def read_degrade_pct(corner: str, cell: str, kit: str | None = None, path: Path 
         listed = "; ".join(f"{check} gives {value:g}" for check, value in found)
         raise KitError(f"{path}: cell {name}: attribute {DEGRADE_ATTRIBUTE} differs between its checks ({listed})")
     return found[0][1]
+
+
+# ----------------------------------------------------------------------
+# Pin limits
+# ----------------------------------------------------------------------
+LIMITS = {"max_capacitance": "cap_scale", "max_transition": "time_scale"}
+
+
+def pin_limit(corner: str, cell: str, pin: str, attribute: str, kit: str | None = None,
+              path: Path | None = None) -> float:
+    """max_capacitance (F) or max_transition (s) of one pin, as the corner's Liberty gives it."""
+    if attribute not in LIMITS:
+        raise KitError(f"{attribute} is not a pin limit ({', '.join(LIMITS)})")
+    path = Path(path) if path is not None else liberty_path(corner, kit)
+    if not path.is_file():
+        raise KitError(f"Liberty not found: {path}")
+    name = full_name(cell)
+    group = _cell_group(_stamp(path), name)
+    groups = [g for g in group.get_groups("pin") if pin in _names(g)]
+    if len(groups) != 1:
+        raise KitError(f"{path}: cell {name} has {len(groups)} groups for pin {pin}")
+    value = _positive(groups[0], attribute, f"{path}: cell {name} pin {pin}")
+    scale = getattr(read_conventions(corner, kit, path), LIMITS[attribute])
+    return value * scale
+
+
+def _positive(group, attribute: str, where: str) -> float:
+    """The one finite positive value of an attribute of a group; missing, repeated or garbled fails."""
+    values = [_plain(value) for value in group.get_attributes(attribute)]
+    if not values:
+        raise KitError(f"{where}: missing attribute {attribute}")
+    if len(values) > 1:
+        raise KitError(f"{where}: attribute {attribute} given {len(values)} times")
+    value = values[0]
+    if not (_is_number(value) and math.isfinite(value) and value > 0):
+        raise KitError(f"{where}: attribute {attribute} is not a finite positive number: {value!r}")
+    return float(value)
 
 
 # ----------------------------------------------------------------------

@@ -137,6 +137,16 @@ def bilinear(index_1: Sequence[float], index_2: Sequence[float],
             + t * u * values[i + 1][j + 1])
 
 
+def interpolate(table: Table, x: float, y: float, tolerance: float = 1e-6) -> float:
+    """Bilinear reading of a written table inside its index only: a point past either
+    top, such as a load past max_capacitance, is refused rather than extrapolated."""
+    for name, axis, value in (("index_1", table.index_1, x), ("index_2", table.index_2, y)):
+        low, high = axis[0], axis[-1]
+        if not low - tolerance * abs(low) <= value <= high + tolerance * abs(high):
+            raise LibertyError(f"{value!r} lies outside {name}, {low!r} to {high!r}")
+    return bilinear(table.index_1, table.index_2, table.values, x, y)
+
+
 def table_from(function: Function, axis_1: Sequence[float],
                axis_2: Sequence[float]) -> Table:
     axis_1 = _check_axis(axis_1, "axis_1")

@@ -87,7 +87,7 @@ def simulate_arcs(name: str, folder: Path, corner: str, conventions: kit.Convent
         spec = arc_spec(name, arc)
         prepared.append(chain.prepare(f"{name}/{spec.name}.whole", folder / spec.name,
                                       kit.liberty_path(corner, kit_name), conventions, view, subckt, spec, [FANOUT],
-                                      STAGES, list(arc["knots"]), header, flow.chain_window(arc, STAGES), model))
+                                      STAGES, list(arc["effort_knots"]), header, flow.chain_window(arc, STAGES), model))
     return run_chains(prepared, None, workers)
 
 
@@ -241,7 +241,7 @@ def bench(cell: str, corner: str, sources: list[str], build: Path, header: Path,
 
     out = []
     for arc, run in zip(arcs, simulated):
-        slews = list(arc["knots"])
+        slews = list(arc["effort_knots"])
         arc_name = arc_spec(name, arc).name
         results = {}
         for source in sources:
