@@ -123,7 +123,7 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R22
      - inv_1 A to Y fall delay at tt, 905 ps input, 0.5 fF: 17.09 ps measured against 14.05 ps from the form of section 6.1 fitted with knots to 1.5 ns and loads to 181 fF, 1.52 of the bound.
      - serious
-     - Fixed. The written model gains a segment beyond fanout 8: the cubic in sqrt(h) is held at its fanout-8 value there and two hinge terms, (h - 8) and (sqrt(h) - sqrt(8)), carry the rest, so the model is continuous in h and fanout 8 is a grid point of every table. The knots step by sqrt(2) from 640 ps to the top. Both were proven on inv_1 and lpflow_isobufsrc_4 at tt, ss and ff before the other cells followed (``tools/domain_forms.py``, ``reports/domain.md`` section 1): one segment with knots of ratio 2 missed by 1.52 (tt, this case, 17.10 ps against 14.06 ps), 0.83 (ss) and 1.62 (ff), the segment alone by 0.99, 0.60 and 1.19, the denser knots alone by 1.12, 0.70 and 1.32, and both together held 0.71, 0.55 and 0.86. In the full fit every arc of the eight cells holds its held-out bound over the whole domain at every corner, so no arc is written to a smaller rectangle. An arc that misses would be written to the rectangle of a knot and a fitted load that holds the most held-out points (``fit.written_rectangle``, shared by the cell's arcs for the slew and by an output's arcs for the load), and would stand on ``signoff/pending`` with its range and error.
+     - Fixed. The written model gains a segment beyond fanout 8: the cubic in sqrt(h) is held at its fanout-8 value there and two hinge terms, (h - 8) and (sqrt(h) - sqrt(8)), carry the rest, so the model is continuous in h and fanout 8 is a grid point of every table. The knots step by sqrt(2) from 640 ps to the top. Both were proven on inv_1 and lpflow_isobufsrc_4 at tt, ss and ff before the other cells followed (``tools/domain_forms.py``, ``reports/domain.md`` section 3, from the full fit of run 5 of ``reports/bench.md``): one segment with knots of ratio 2 missed by 1.52 (tt, this case, 17.10 ps against 14.06 ps), 0.83 (ss) and 1.62 (ff), the segment alone by 0.99, 0.60 and 1.19, the denser knots alone by 1.12, 0.70 and 1.32, and both together held 0.71, 0.55 and 0.86. In the full fit every arc of the eight cells holds its held-out bound over the whole domain at every corner, so no arc is written to a smaller rectangle. An arc that misses would be written to the rectangle of a knot and a fitted load that holds the most held-out points (``fit.written_rectangle``, shared by the cell's arcs for the slew and by an output's arcs for the load), and would stand on ``signoff/pending`` with its range and error.
      - ``tests/test_domain.py`` (the segment recovered and continuous at fanout 8, hinge terms only as far as the fanouts beyond 8 allow, tangents on both sides by finite differences, a model without its segment or with a garbled one failing; the knots, an effort knot off the series and a top below the effort axis; the rectangle with the whole domain, a point at the bound and one just past it, misses placed to favour either axis, a miss on the effort domain, garbled points; the shared tops of a cell and a pin; tables off the grid in both axes in the last interval with all four corners different, a load or slew just past the top refused, tables cut at the rectangle). The signoff held-out rows simulate the held-out points of the whole written range afresh at every corner.
    * - R23
      - The ss_100C_1v60 Liberty indexes slews to 5.0 ns and loads to about 3.5 times max_capacitance (inv_1 409.7 fF against 115.4 fF), so axes taken to the index tops would allow output slews of three times max_transition.

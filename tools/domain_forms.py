@@ -11,7 +11,7 @@ import argparse
 import math
 from pathlib import Path
 
-from iffy_effort import fit, measure
+from iffy_effort import fit, kit, measure
 
 FORMS = (
     ("one segment, knots of ratio 2", False, False),
@@ -56,16 +56,18 @@ def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--cells", default=None, help="comma-separated cells (default: every cell measured)")
     args = parser.parse_args()
+    cells = None if args.cells is None else {kit.full_name(cell) for cell in args.cells.split(",")}
     print("| corner | form | judged points | worst | at |")
     print("|---|---|---|---|---|")
     for corner in args.corners.split(","):
         rows = []
         for path in sorted((args.build / "measure" / corner).glob("*.csv")):
-            if not path.name.endswith(".dcalc.csv"):
+            if not path.name.endswith(".dcalc.csv") and (cells is None or path.stem in cells):
                 rows += [r for r in measure.read_rows(path) if r["context"] == "lumped"]
-        if not rows:
-            raise SystemExit(f"no measurements under {args.build / 'measure' / corner}")
+        if not rows or (cells is not None and {r["cell"] for r in rows} != cells):
+            raise SystemExit(f"not every cell asked for is measured under {args.build / 'measure' / corner}")
         for name, split, dense in FORMS:
             judged = worst_of_form(rows, split, dense)
             top = fit.worst(judged)

@@ -102,8 +102,21 @@ def main() -> int:
     parser.add_argument("--medians-run", required=True, help="words naming the run that measured the medians")
     parser.add_argument("--before", type=Path, required=True, help="bench record before the extension")
     parser.add_argument("--after", type=Path, required=True, help="bench record with the extension")
+    parser.add_argument("--forms", type=Path, nargs=2, required=True, metavar=("PROOF", "ALL"),
+                        help="tables printed by tools/domain_forms.py on inv_1 and lpflow_isobufsrc_4, and on "
+                             "every cell, of the same fit")
     parser.add_argument("-o", "--out", type=Path, default=ROOT / "reports" / "domain.md")
     args = parser.parse_args()
+    forms = []
+    for path in args.forms:
+        if not path.is_file():
+            print(f"domain_report: {path} is missing; print it with tools/domain_forms.py", file=sys.stderr)
+            return 1
+        table = path.read_text().strip().splitlines()
+        if not table or not table[0].startswith("| corner | form |") or len(table) != 2 + 4 * len(CORNERS):
+            print(f"domain_report: {path} is not a table of tools/domain_forms.py at every corner", file=sys.stderr)
+            return 1
+        forms.append(table)
 
     try:
         rows = [line for corner in CORNERS for line in cell_rows(args.build, corner)]
@@ -153,7 +166,20 @@ def main() -> int:
         "|---|---|---|",
         *[f"| {corner} | {medians[corner]:.2f} | 10 |" for corner in CORNERS],
         "",
-        "## 3. Cost of the extension",
+        "## 3. Forms of the written model",
+        "",
+        "tools/domain_forms.py refits the measured lumped points of the same fit with each of four forms and "
+        "judges every point that the form did not fit: the held-out points, and for a form without the denser "
+        "knots the points at the knots that it leaves out. Worst is a share of max(5 %, 2 ps). The form was "
+        "proven on inv_1 and lpflow_isobufsrc_4 first (the first table, printed by "
+        "`tools/domain_forms.py --build BUILD --cells inv_1,lpflow_isobufsrc_4` on the build of the fit "
+        "named above), and the second table gives every cell (`tools/domain_forms.py --build BUILD`).",
+        "",
+        *forms[0],
+        "",
+        *forms[1],
+        "",
+        "## 4. Cost of the extension",
         "",
         f"Lumped decks of the full fit of the eight cells from an empty cache, bench record of "
         f"{before['commit']} against {after['commit']} (reports/bench.md). ngspice CPU is that of the bare runs.",

@@ -16,11 +16,13 @@ The runs below were made on one machine.
 | 2 | 139b024 | 2026-12-23 | x86_64, 8 cores | 5 | 1100 | 4267 | 1098 | 1.00 |
 | 3 | f721387 | 2026-12-24 | x86_64, 8 cores | 5 | 1249 | 5628 | 1509 | 0.83 |
 | 4 | 93b28b1 | 2026-12-24 | x86_64, 8 cores | 5 | 896 | 3769 | 807 | 1.11 |
+| 5 | e64eb98 | 2026-12-25 | x86_64, 8 cores | 5 | 881 | 3975 | 885 | 1.00 |
 
 Run 1: three other single-thread ngspice jobs (calibration runs of settling times and step limits) shared the 8-core machine during most of the run.
 Run 2: a fit of the CI sample on two cores and a settling-time run on one core shared the 8-core machine during the fit, and the decks of this run were pinned to five cores.
 Run 3: before merged side loads, with a CI run on two other cores
 Run 4: after merged side loads, with a CI run on two other cores
+Run 5: after the written domain reached the kit's limits, with a CI run on two other cores and a run of the latch's check grids on one more
 
 ## 2. Transients and ngspice CPU per corner and deck kind
 
@@ -98,25 +100,40 @@ Run 4 (93b28b1):
 
 Lumped points an arc, fitted and held-out, each run with both input edges: tt 132 to 240 (mean 183), ss 156 to 272 (mean 198), ff 132 to 240 (mean 183).
 
-## 3. Change of the figures between the runs
+Run 5 (e64eb98):
 
-The largest change of a held-out measured figure between run 3 and run 4 is 0.001 of its bound (tt sky130_fd_sc_hd__lpflow_inputisolatch_1 D-Q rise slew chain t_in 10.0 ps, load 8.46 fF: 114.735 to 114.738 ps).
-The largest change of a written tt table entry is 0.000 of its bound ("sky130_fd_sc_hd__inv_1" A to "Y" cell_rise entry 0: 0.02406380199 to 0.02406380199 ns).
+| corner | deck kind | decks | transients | retried | retried share | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | probe | 8 | 8 | 0 | 0 % | 20 |
+| tt | lumped | 12 | 10019 | 0 | 0 % | 781 |
+| tt | chain | 88 | 2364 | 0 | 0 % | 280 |
+| tt | constraint | 68 | 656 | 0 | 0 % | 139 |
+| ss | probe | 8 | 8 | 0 | 0 % | 36 |
+| ss | lumped | 12 | 9389 | 0 | 0 % | 609 |
+| ss | chain | 88 | 2556 | 0 | 0 % | 350 |
+| ss | constraint | 68 | 664 | 0 | 0 % | 153 |
+| ff | probe | 8 | 8 | 0 | 0 % | 15 |
+| ff | lumped | 12 | 10439 | 0 | 0 % | 833 |
+| ff | chain | 88 | 2364 | 0 | 0 % | 276 |
+| ff | constraint | 68 | 650 | 0 | 0 % | 138 |
+| all | all | 528 | 39125 | 0 | | 3630 |
 
-## 4. Quarter-step checks of the last run
+Lumped points an arc, fitted and held-out, each run with both input edges: tt 420 to 546 (mean 434), ss 378 to 504 (mean 406), ff 420 to 546 (mean 452).
+
+## 3. Quarter-step checks of the last run
 
 Each row gives the largest change of a quarter-step rerun against its point, as a share of the tenth of the bound that the fit allows (1 fails the fit). Every lumped arc checks its fastest input into its largest load, and every chain arc the smallest slew at fanouts 1 and 8.
 
 | corner | deck kind | comparisons | largest share | where |
 |---|---|---|---|---|
-| tt | lumped | 48 | 0.41 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| tt | lumped | 48 | 0.54 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
 | tt | chain | 264 | 0.44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X chain f8, 5 ps input, fall slew |
-| ss | lumped | 48 | 0.44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| ss | lumped | 48 | 0.35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP-X lumped, 5 ps input, fall slew |
 | ss | chain | 264 | 0.40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X chain f8, 5 ps input, fall slew |
-| ff | lumped | 48 | 0.48 | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X lumped, 5 ps input, fall slew |
+| ff | lumped | 48 | 0.45 | sky130_fd_sc_hd__lpflow_inputiso0n_1 SLEEP_B-X lumped, 5 ps input, fall delay |
 | ff | chain | 264 | 0.52 | sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP-X chain f8, 5 ps input, fall slew |
 
-## 5. Settling times against the lumped windows
+## 4. Settling times against the lumped windows
 
 tools/settle_times.py reran the first lumped deck of every arc of the first run with four times its windows and measured when each output last entered the band of 2 % of its rail. The table compares that time with the window that benches.settle_wait gives the same point from the probe's figures. The window constants were chosen on these times, so the table is their basis and not a test of them.
 
