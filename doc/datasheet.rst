@@ -18,9 +18,10 @@ sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt, ss  A to X                committed
 sky130_fd_sc_hd__lpflow_inputiso1p_1     tt, ss  A to X, SLEEP to X    committed
 sky130_fd_sc_hd__lpflow_inputiso0n_1     tt, ss  A to X, SLEEP_B to X  committed
 sky130_fd_sc_hd__lpflow_isobufsrc_4      tt, ss  A to X, SLEEP to X    CI         rise and fall swap fault
+sky130_fd_sc_hd__lpflow_inputisolatch_1  tt, ss  D to Q, SLEEP_B to Q  committed  the brief's D to Q arc, checks
 =======================================  ======  ====================  =========  ===============================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner but is left out of every library. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chain of its chain model. Its setup_falling and hold_falling of D and the min_pulse_width of SLEEP_B (section 2.4) are fitted on a grid of 5, 40 and 320 ps of SLEEP_B slew by the same slews of D, with 2 fF on Q, and those tables miss the checks measured between their points by up to 3.42 (tt), 2.32 (ss) and 3.60 (ff) of the bound (``reports/constraint_grid.md``). A cell whose timing groups are not all characterised within the bound is not written, so the latch stands on ``signoff/pending`` with those figures until its grids are refined. When it is written, its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner and written at tt and ss. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chains of its chain model and of sta. Its setup_falling and hold_falling of D against SLEEP_B and the min_pulse_width of SLEEP_B (section 2.4) are written on grids refined from 5 ps to 1.5 ns, with 2 fF on Q, until the checks between their points hold the bound, and the between-points gate of the sign-off judges their quarter points at tt. At ff the pulse width has no failing lower end at 1.5 ns of SLEEP_B slew, so the latch is left out of the ff library and stands on ``signoff/pending``. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -111,7 +112,38 @@ A cell is written into the library only if every held-out point of every arc, ed
 2.4 Latch checks
 ~~~~~~~~~~~~~~~~
 
-The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, exceeds its flat value by at most the push-out that the corner's kit Liberty gives as violation_delay_degrade_pct in the latch's setup and hold groups (10 % at tt, ss and ff), and Q holds the new level at the end. A missing, garbled or inconsistent value stops the run with the Liberty file named. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. The cost was measured at 656 transients and 204 s of ngspice CPU at tt and 664 transients and 237 s at ss (``reports/constraint_cost.md``). CI takes the latch from its committed fit, so it runs none of them. While the latch was in the tt library, signoff's arcs check simulated each of its checks once, and signoff's reference check, in ``make medians`` on the tree of the commit that added the latch to the library, put the written checks 41 % (tt), 51 % (ss) and 41 % (ff) from the kit's at the median and does not judge them, because their definitions vary. The kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so a pulse width differs from the kit's by definition and not only by the device models. Between the grid points the tables do not hold the bound: with the geometric midpoints of the slews added, the 3 x 3 tables miss the measured checks by up to 3.42 of max(5 %, 2 ps) at tt, 2.32 at ss and 3.60 at ff (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), so emit-lib leaves the latch out of the library of every corner.
+The setup, hold and pulse-width benches of lpflow_inputisolatch_1 (``src/iffy_effort/constraints.py``, ``src/iffy_effort/templates/constraint.sp``) measure every separation between the input threshold crossings of two driver-waveform edges. Each transient starts from its own operating point with SLEEP_B high and D at its old level. Setup is the least separation of a D edge before the falling SLEEP_B at which the D to Q delay, measured from D's crossing, exceeds its flat value by at most the push-out that the corner's kit Liberty gives as violation_delay_degrade_pct in the latch's setup and hold groups (10 % at tt, ss and ff), and Q holds the new level at the end. A missing, garbled or inconsistent value stops the run with the Liberty file named. Hold is the least separation of a D edge after the falling SLEEP_B at which Q stays within 10 % of the swing of its old level and ends there. The pulse width is the least high pulse of SLEEP_B that moves Q to the level D took while the latch was closed, the larger of both levels. Each figure is found by a bisection of a fixed count from a bracket whose ends are checked first, and every open bisection advances by one transient per round. The final interval is below 0.2 ps. A check transient takes its step from its own edges: the expected Q slew of the arc that moves Q, read from the written model of the D to Q or SLEEP_B to Q arc at the transient's slew, over 60, never below 0.25 ps, as the lumped points do (section 2.1), in place of the fixed 0.5 ps of the earlier grid. A deck that ngspice gives up runs again with the step halved, at most twice. The point of each check whose step is finest for its window is run again at a quarter of the step: its figure less a tenth of the bound must still fail and its figure plus a tenth must still pass. The flat D to Q delay of a check depends on the D slew and edge only, because its transient holds the delay and both whole edges before SLEEP_B moves, and a refined fit at tt that simulated a flat at every point gave one flat to the femtosecond at every SLEEP_B slew (6 to 8 of them) of each D slew, so every SLEEP_B slew takes the flat of a 5 ps SLEEP_B edge.
+The check grids are SLEEP_B slew by D slew for setup and hold (both D edges) and SLEEP_B slew for the pulse width. Each starts from the two ends of the written slew axis, 5 ps and 1.5 ns, and is refined (``src/iffy_effort/checkgrid.py``): every interval of each axis is judged at its geometric and at its arithmetic midpoint, on the lines of the grid and at every pair of them inside each cell, by a bracket check of two transients (the table's bilinear reading less max(5 %, 2 ps) must fail and the reading plus the bound must pass), and a miss at any of them adds the geometric midpoint of its interval as a grid point, with a figure of its own by bisection. A cell point waits while a point on an edge of its cell misses. The refinement ends when every midpoint holds, and an axis that would need more than 12 points fails naming the check and the interval. The arithmetic midpoints are judged because STA reads a table linearly in slew, so on a wide interval the reading errs most near its arithmetic middle: with the geometric midpoints alone, the tt tables missed at 3 of 1280 quarter points (setup with D falling at SLEEP_B 1.5 ns held 1.00 of the bound at D 20.8 ps and missed by 1.26 at 29.7 and 42.4 ps), and with the cell centres alone the ss tables missed at 1 of 1292 (setup with D rising, SLEEP_B 42.45 ps, D 10.2 ps, where a scan of the cell put the pairs of a geometric and an arithmetic midpoint at 1.25 of the bound). The committed fits of tt and ss (``iffy-effort coefficients --cells tests/cases/latch.txt --corners tt,ss`` on the tree of the commit that adds this paragraph) give the grids below, in ps.
+
+======  =============  ==============================================================  =======================================================
+corner  table          SLEEP_B slews                                                   D slews
+======  =============  ==============================================================  =======================================================
+tt      setup, D rise  5, 86.6, 176.7, 252.3, 360.4, 514.8, 735.3, 1500                5, 86.6, 176.7, 360.4, 514.8, 735.3, 1050.2, 1500
+tt      setup, D fall  5, 86.6, 176.7, 360.4, 735.3, 1500                              5, 20.8, 86.6, 360.4, 1500
+tt      hold, D rise   5, 20.8, 86.6, 176.7, 252.3, 360.4, 514.8, 735.3, 1500          5, 20.8, 86.6, 176.7, 360.4, 514.8, 735.3, 1050.2, 1500
+tt      hold, D fall   5, 86.6, 176.7, 360.4, 735.3, 1500                              5, 20.8, 86.6, 176.7, 360.4, 735.3, 1500
+tt      pulse width    5, 86.6, 360.4, 735.3, 1500                                     -
+ss      setup, D rise  5, 20.8, 86.6, 176.7, 252.3, 360.4, 514.8, 735.3, 1050.2, 1500  5, 20.8, 86.6, 360.4, 735.3, 1050.2, 1500
+ss      setup, D fall  5, 86.6, 360.4, 735.3, 1500                                     5, 86.6, 360.4, 1500
+ss      hold, D rise   5, 20.8, 86.6, 176.7, 252.3, 360.4, 514.8, 735.3, 1050.2, 1500  5, 20.8, 86.6, 176.7, 360.4, 514.8, 735.3, 1050.2, 1500
+ss      hold, D fall   5, 86.6, 360.4, 735.3, 1050.2, 1500                             5, 86.6, 176.7, 360.4, 735.3, 1500
+ss      pulse width    5, 86.6, 360.4, 1500                                            -
+======  =============  ==============================================================  =======================================================
+
+The midpoint figures of the same fits are given below per round: the midpoints judged afresh, the misses, and the worst miss at a point that became a grid point, as the distance of its figure from the reading before it in bounds. A miss at an arithmetic midpoint or at a cell point that waited has no figure of its own. The last round of each corner judged every midpoint of the final grids that had not kept its reading, and none missed. Each corner took 100 or 101 rounds of transients, 8180 transients at tt and 8174 at ss, with no deck given up, and the quarter-step checks held (``model.json``, ``iffy-effort fit``'s summary).
+
+======  ======================  ==================  =========================================================
+corner  judged per round        misses per round    worst miss with a figure (bounds, point)
+======  ======================  ==================  =========================================================
+tt      50, 164, 388, 780, 754  39, 90, 160, 78, 0  20.33, setup D rise, SLEEP_B 360.4 ps, D 1.5 ns (round 2)
+ss      50, 164, 392, 672, 860  38, 85, 150, 25, 0  11.75, hold D rise, SLEEP_B 735.3 ps, D 1.5 ns (round 3)
+======  ======================  ==================  =========================================================
+
+The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only, because both would pass the 45 minute budget (``signoff/pending``, ``project:gate:checkgate-ss``, ``reports/ci_time.md``). The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
+
+At ff the pulse width cannot be found at 1.5 ns of SLEEP_B slew: a high pulse whose threshold crossings meet already stores D, so its bisection has no failing lower end (bracket 0 to 4426.5 ps). The fit records that figure in place of the check tables, and emit-lib leaves the latch out of the ff library with it. A width between threshold crossings has no value below 0, and the kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so the definition of the check for pulses narrower than their own edges is open on ``signoff/pending``.
+
+signoff's arcs check simulates each written check once, and signoff's reference check puts the written checks 52 % (tt) and 54 % (ss) from the kit's at the median (``make medians`` on the tree of the commit that adds this paragraph) and does not judge them, because their definitions vary. The 3 x 3 grid of 5, 40 and 320 ps with the fixed step, which the fit no longer writes, missed the checks measured at its geometric midpoints by up to 3.42 of the bound at tt, 2.32 at ss and 3.60 at ff (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), and cost 656 transients and 204 s of ngspice CPU at tt (``reports/constraint_cost.md``). CI takes the latch from its committed fit, so it runs the benches of the gate only.
 
 2.5 Four sources of a chain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,7 +324,8 @@ The written library is judged by ``signoff run signoff/iffy_effort.toml``, which
 check                                    where
 =======================================  =================================================================================================================================================================
 held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the eight cells, lumped and chain context (the latch enable arc lumped only)
-whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty, for cells in the library) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty, at tt and ss) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
+latch checks between points, bound 1     bench ``checkgate_lpflow_inputisolatch_1`` at tt: every quarter point of the written setup, hold and pulse-width grids, two transients each
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``
 time step                                quarter-step reruns of section 2.1 in every fit

@@ -99,7 +99,7 @@ Each finding of the design review is listed below with its failing case, its sev
      - lpflow_inputisolatch_1 at tt, 10 ps slews, 2 fF, D falling a separation before SLEEP_B falls: D to Q is flat at 233.3 ps from 240 ps of separation, +2.8 % at 180 ps, and Q keeps its old value at 160 ps, so setup lies between 160 and 180 ps. The time from SLEEP_B's fall to Q crosses zero while D to Q is still flat, so a 10 % push-out on it puts setup at 923 ps with a 1 ns bracket top. Hold has no Q edge at all.
      - serious
      - Fixed. Setup is the least separation at which D to Q, measured from D's threshold crossing, is at most 1.1 times its flat value (taken at a separation of the flat delay plus both whole input edges) while Q holds the new level at the end, and hold the least separation at which Q stays within 10 % of the swing of its old level and ends there (``src/iffy_effort/constraints.py``). Each is found by a bisection of a fixed count from a bracket whose ends are checked first, in rounds that advance every grid point at once. On the C-only extraction at tt, 10 ps slews and 2 fF, a scratch run put the flat D to Q delay of D falling at 299.7 ps and setup at 218.2 ps, against 234.8 ps and 176.3 ps on the kit's plain netlist, which agree with the failing case. A coarse sweep of separations at one grid point brackets the bisection within one 20 ps step at tt and ss (``reports/constraint_cost.md``).
-     - ``tests/test_constraints.py`` (``test_setup_push_out_limit`` at 10.1 % and 9.9 %, ``test_hold_stray_limit``, ``test_bisection_one_step_short_fails``, ``test_bracket_check``, ``test_bracket_that_does_not_straddle_fails``, ``test_latch_whose_q_never_moves_fails``, ``test_setup_separation_by_hand``, ``test_sweep_agrees_with_the_bisection``), ``tests/test_flow.py::test_check_tables_run_over_enable_slew_then_data_slew`` (both orders), ``test_latch_cell_is_written_with_its_checks``. The latch is left out of every library while its check tables miss between their points (U1), so no signoff check simulates its setup and hold now.
+     - ``tests/test_constraints.py`` (``test_setup_push_out_limit`` at 10.1 % and 9.9 %, ``test_hold_stray_limit``, ``test_bisection_one_step_short_fails``, ``test_bracket_check``, ``test_bracket_that_does_not_straddle_fails``, ``test_latch_whose_q_never_moves_fails``, ``test_setup_separation_by_hand``, ``test_sweep_agrees_with_the_bisection``), ``tests/test_flow.py::test_check_tables_run_over_enable_slew_then_data_slew`` (both orders), ``test_latch_cell_is_written_with_its_checks``. With the latch in the tt and ss libraries, signoff's arcs check simulates each of its checks once at both corners, and the between-points gate of R24 judges the quarter points at tt.
    * - R18
      - A 3-stage fanout-4 chain of lpflow_inputisolatch_1 with SLEEP_B tied to 1, kit tt Liberty, 20 ps input: ``report_checks -unconstrained`` ends at the first latch, and report_dcalc gives stage 2 a zero input slew and 174.7 ps (D rising) against 88.6 ps and 202.2 ps with SLEEP_B clocked.
      - serious
@@ -133,13 +133,13 @@ Each finding of the design review is listed below with its failing case, its sev
    * - R24
      - A between-points gate on the midpoints that the refinement of a check grid stops on repeats a deterministic verdict, so no check point that the fit never saw is judged.
      - serious
-     - Not built yet. The check grids are not refined, so the latch is left out of every library (U1), and the gate on the geometric quarter points of the final grid comes with the refinement.
-     - ``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present`` and the ss and ff rows of ``signoff/pending``.
+     - Fixed. The refinement (``src/iffy_effort/checkgrid.py``) starts each setup, hold and pulse-width grid from 5 ps and the top of the written slew axis (1.5 ns) and judges every interval at its geometric and its arithmetic midpoint, on the lines of the grid and at every pair of them in each cell, by a two-transient bracket check. A miss adds the geometric midpoint of its interval, and an axis past 12 points fails naming the check and the interval. The between-points gate (``iffy-effort checkgate``, bench ``checkgate_lpflow_inputisolatch_1``) judges the geometric quarter points of the written tables afresh on signoff's extraction, points that the refinement never simulated. It found what the midpoints missed: with the geometric midpoints alone it failed 3 of 1280 quarter points at tt (setup with D falling at SLEEP_B 1.5 ns held 1.00 of the bound at D 20.8 ps and missed by 1.26 at 29.7 and 42.4 ps, a scan of that interval by bisection), and with the arithmetic midpoints added but only the two cell centres it failed 1 of 1292 at ss (setup with D rising at SLEEP_B 42.45 ps and D 10.2 ps; the pairs of a geometric and an arithmetic midpoint of that cell missed by 1.25). With the rule above the gate checked 1412 points at tt and 1408 at ss and none failed (``signoff sim`` on two cores, datasheet section 2.4). The latch is back in the tt and ss libraries; at ff its pulse width has no failing lower end at 1.5 ns (``signoff/pending``).
+     - ``tests/test_checkgrid.py`` (a plane needs no point; a curve ends with every midpoint held; unequal misses in both orders split both intervals; a geometric and an arithmetic midpoint just inside and just past the bound; a cell whose points miss alone splits both axes; the points on a cell's edges; no quarter point among the midpoints; a grid past its point count; a missing or non-finite figure and a missing verdict fail). ``tests/test_constraints.py`` (the bracket of a reading moved by 0.99 and 1.01 of the bound either way for setup, hold and pulse width; a refinement against a stand-in; a pulse that stores at zero width leaves the checks out while a lost measure stops the fit; flats shared across SLEEP_B slews). ``tests/test_checkgate.py`` (the written grids equal the fit's tables; a garbled, missing or non-finite entry and a missing table fail; one quarter point on ngspice; a corner that the gate does not judge prints no figure). The ``[[spec]]`` rows ``checkgate_lpflow_inputisolatch_1_failed`` and ``_checked`` at tt in every CI run.
    * - R25
      - The check decks use a fixed 0.5 ps step: a setup transient at tt cost about 0.8 s with 320 ps edges and 2.0 to 3.9 s with 1.5 ns edges, so a refined grid to 1.5 ns costs several times the 3 x 3 grid, and CI took 52 and 59 minutes against its 45 minute budget.
      - serious
-     - Not built yet. The check transients keep their fixed step, and none runs in CI, because the latch comes from its committed fit. The step rule, the refined grid measured at tt first and the gate at the signed corners come with the refinement. With merged side loads the whole CI run took 35 min 8 s at commit 841b93d, inside the 45 minute budget, which leaves about 10 minutes for the latch's gate.
-     - The latch rows of ``signoff/pending``; ``reports/ci_time.md``.
+     - Fixed. A check transient takes its step from the expected Q slew of the arc that moves Q (the written model at the transient's slew) over 60, never below 0.25 ps, a deck that ngspice gives up runs again with the step halved, and the point of each check whose step is finest for its window is run again at a quarter of the step, where its figure less and plus a tenth of the bound must still fail and pass (it held at tt and ss). The flat D to Q delay is taken once per D slew and edge at a 5 ps SLEEP_B edge, because a fit with a flat at every point gave the same flat to the femtosecond at every SLEEP_B slew of each D slew at tt; this cut the gate at tt from 3464 to 2892 transients. The refined grid was run at tt first, and its cost from an empty cache is in ``reports/constraint_cost.md`` section 7. The gate runs in CI at tt only: 411 s on two cores at tt and 346 s at ss, so both would pass the 45 minute budget (``project:gate:checkgate-ss``); ``reports/ci_time.md`` gives the whole CI run with the gate at tt.
+     - ``tests/test_constraints.py`` (the step of a check transient from the expected Q slew and at its floor, a deck given up and run again with half the step, the quarter-step check at 0.08, 0.12 and -0.12 of the bound, the checks of every SLEEP_B slew sharing one flat). ``reports/constraint_cost.md``, ``reports/ci_time.md``.
 
 2. Cases of the second review
 -----------------------------
@@ -420,7 +420,7 @@ The cases below were found by reading or running the fourth release on a clean c
      - test
    * - U1
      - The 3 x 3 setup, hold and pulse-width tables of lpflow_inputisolatch_1 missed the checks measured at their geometric midpoints by up to 3.42 of max(5 %, 2 ps) at tt and 2.32 at ss (``reports/constraint_grid.md``), yet ``build/lib/tt/iffy_effort_tt.lib`` held them in the signed library, and ``signoff/pending`` carried the miss of an accuracy gate as ``project:arc:lpflow_inputisolatch_1/check-grid``.
-     - emit-lib leaves out a cell with setup, hold or pulse width while no figure judges its check tables between their grid points, so the latch is out of the library of every corner. ff was measured too: up to 3.60 of the bound, 19 of 66 figures past it (``tools/constraint_grid.py run --corner ff``, twice with the same figures). ``signoff/pending`` lists the latch as ``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present`` with the tt figure, and with project rows at ss and ff, where signoff raises no present item because no lib is named (``project:tool:corner-present``). The sta whole-chain row of the latch left with it and is listed (``project:gate:lpflow_inputisolatch_1/chain-sta``); its held-out and chain-model rows stay. The check-grid row is gone.
+     - emit-lib leaves out a cell with setup, hold or pulse width while no figure judges its check tables between their grid points, so the latch is out of the library of every corner. Since the check grids are refined and gated between their points (R24), the latch is written at tt and ss, and the tt, ss and chain-sta rows have left ``signoff/pending``; at ff it stays out for its pulse width. ff was measured too: up to 3.60 of the bound, 19 of 66 figures past it (``tools/constraint_grid.py run --corner ff``, twice with the same figures). ``signoff/pending`` lists the latch as ``iffy_effort:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/present`` with the tt figure, and with project rows at ss and ff, where signoff raises no present item because no lib is named (``project:tool:corner-present``). The sta whole-chain row of the latch left with it and is listed (``project:gate:lpflow_inputisolatch_1/chain-sta``); its held-out and chain-model rows stay. The check-grid row is gone.
      - ``tests/test_flow.py::test_emit_leaves_out_a_latch_whose_checks_are_not_judged_between_points`` (a latch with every kit group and its held-out bound met stays out), ``test_emit_names_a_latch_that_misses_its_held_out_bound_by_that``, ``test_latch_cell_is_written_with_its_checks`` (the writer still gives the groups that sta reads), ``test_emit_load_floor_just_below_cin``. ``tests/test_wholechain.py::test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows`` (sta rows only for cells in the signed library). signoff's liberty check fails the tt present item, which the pending row holds open.
    * - U2
      - ``findings.fails_above`` returned the least input slew at which any point missed, and the textbook finding said "from X ps of input slew up". inv_1 A to Y lumped fall delay at tt read "from 5.0 ps up", while every point of fanouts 1 to 8 was inside the bound at 14.1, 20.0 and 28.3 ps; 28 of the 29 tt textbook findings had such a slew. ``fit.effort_fails_above`` in ``model.json`` had the same flaw.

@@ -133,8 +133,8 @@ def test_every_fanout_has_a_deck_of_its_own(fitted, cell):
 def library(fitted):
     # Written with the command of make main, so the committed sample still matches.
     path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
-    # the latch alone is left out, until its check tables hold between their grid points
-    assert left_out == [f"sky130_fd_sc_hd__lpflow_inputisolatch_1/tt: {emit.CHECKS_NOT_JUDGED}"]
+    # every cell is written at tt, the latch with its refined check tables
+    assert left_out == []
     return parse_liberty(path.read_text())
 
 

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from iffy_effort import constraints, flow, kit, spice
+from iffy_effort import benches, checkgrid, constraints, emit, fit, flow, kit, spice
 from iffy_effort.constraints import Bisection, ConstraintError, Figure, Point
 
 CASES = Path(__file__).parent / "cases"
@@ -47,6 +47,7 @@ def paper_bench(tmp_path, conventions, view, run=spice.run_all) -> constraints.B
 # is at least `width` wide between its threshold crossings.
 _ALTER = re.compile(r"^alter @v(data|sleep)\[pwl\] = \[ (.*) \]$", re.MULTILINE)
 _ECHO = re.compile(r'^echo "iffy (\S+) q0 ', re.MULTILINE)
+_TRAN = re.compile(r"^tran (\S+) ", re.MULTILINE)
 
 
 def pairs(text: str) -> list[tuple[float, float]]:
@@ -64,12 +65,16 @@ def crossings(pwl: list[tuple[float, float]], level: float) -> list[float]:
 
 class StandIn:
     def __init__(self, setup=100 * PS, hold=-50 * PS, width=150 * PS, q0_shift=0.0, aborted=None, drop=(),
-                 slow=0.0):
+                 slow=0.0, aborts=None, quarter_shift=0.0):
         self.setup, self.hold, self.width, self.slow = setup, hold, width, slow
+        # a setup limit that moves by quarter_shift in transients with less than the fixed step
+        self.quarter_shift = quarter_shift
         self.q0_shift, self.aborted, self.drop = q0_shift, aborted, drop
+        # with aborts = n, only the first n decks are given up
+        self.aborts = aborts
         self.decks = []
 
-    def answer(self, ident: str, data, sleep) -> dict:
+    def answer(self, ident: str, data, sleep, step: float = constraints.STEP) -> dict:
         rises = data[-1][1] > data[0][1]
         old, new = (0.0, VDD) if rises else (VDD, 0.0)
         edges = crossings(sleep, VDD / 2)
@@ -79,7 +84,8 @@ class StandIn:
             width = edges[2] - edges[1] if len(edges) == 3 else 0.0
             taken, quiet = width >= self.width, False
         else:
-            taken, quiet = ahead >= self.setup, -ahead >= self.hold
+            setup = self.setup + (self.quarter_shift if step < constraints.STEP else 0.0)
+            taken, quiet = ahead >= setup, -ahead >= self.hold
         got = {"q0": old + self.q0_shift, "qend": new if taken else old}
         got["qmax"], got["qmin"] = (max(old, new), min(old, new)) if taken else \
             (old, old) if quiet else (max(old, VDD / 2), min(old, VDD / 2))
@@ -96,14 +102,16 @@ class StandIn:
             alters = _ALTER.findall(deck.text)
             idents = _ECHO.findall(deck.text)
             values, failed = {}, {}
-            for ident, (_, data), (_, sleep) in zip(idents, alters[::2], alters[1::2]):
-                got = self.answer(ident, pairs(data), pairs(sleep))
+            steps = [float(step) for step in _TRAN.findall(deck.text)]
+            for ident, (_, data), (_, sleep), step in zip(idents, alters[::2], alters[1::2], steps):
+                got = self.answer(ident, pairs(data), pairs(sleep), step)
                 for name in deck.measures[ident]:
                     if name in got and name not in self.drop:
                         values.setdefault(ident, {})[name] = got[name]
                     else:
                         failed.setdefault(ident, {})[name] = ""
-            results.append(spice.Result(deck, "stand-in", "", False, values, failed, self.aborted))
+            aborted = self.aborted if self.aborts is None or len(self.decks) <= self.aborts else None
+            results.append(spice.Result(deck, "stand-in", "", False, values, failed, aborted))
         return results
 
 
@@ -351,8 +359,136 @@ def test_bracket_that_does_not_straddle_fails(tmp_path, conventions, view, setup
 
 def test_aborted_transient_fails(tmp_path, conventions, view):
     bench = paper_bench(tmp_path, conventions, view, StandIn(aborted="Timestep too small"))
-    with pytest.raises(ConstraintError, match="flat.r00.0/deck.sp: ngspice stopped a transient: Timestep too small"):
+    with pytest.raises(ConstraintError, match=r"flat.r00.0.h2/deck.sp: ngspice stopped a transient after 2 halvings "
+                                              r"of its step: Timestep too small"):
         constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")])
+
+
+def test_aborted_deck_runs_again_with_half_the_step(tmp_path, conventions, view):
+    stand_in = StandIn(aborted="Timestep too small", aborts=1)
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    outcome = constraints.characterise(bench, [Point(40 * PS, 5 * PS, "rise")], ("setup",))
+    assert outcome.tally.retried == 1
+    first, again = stand_in.decks[0], stand_in.decks[1]
+    assert first.name.endswith("flat.r00.0") and again.name.endswith("flat.r00.0.h1")
+    assert re.findall(r"^tran (\S+) ", first.text, re.MULTILINE) == ["5e-13"]
+    assert re.findall(r"^tran (\S+) ", again.text, re.MULTILINE) == ["2.5e-13"]
+
+
+# ----------------------------------------------------------------------
+# Step limit from the expected Q edge
+# ----------------------------------------------------------------------
+def test_step_follows_the_expected_q_slew(tmp_path, conventions, view):
+    seen = []
+
+    def q_slew(pin, edge, slew):
+        seen.append((pin, edge, slew))
+        return 90 * PS if pin == "D" else 30 * PS
+    bench = paper_bench(tmp_path, conventions, view)
+    bench.q_slew = q_slew
+    point = Point(40 * PS, 320 * PS, "fall")
+    assert constraints.setup_transient(bench, "s", point, 0.0, FLAT).step == pytest.approx(1.5 * PS)
+    assert constraints.hold_transient(bench, "h", point, 0.0, FLAT).step == pytest.approx(1.5 * PS)
+    # a pulse's Q edge follows SLEEP_B, and 30 ps over 60 lies below the floor
+    pulse = constraints.pulse_transient(bench, "p", 40 * PS, "rise", 100 * PS, FLAT)
+    assert pulse.step == pytest.approx(benches.STEP_FLOOR)
+    assert seen == [("D", "fall", 320 * PS), ("D", "fall", 320 * PS), ("SLEEP_B", "rise", 40 * PS)]
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12, float("nan")])
+def test_expected_q_slew_that_is_not_positive_fails(tmp_path, conventions, view, slew):
+    bench = paper_bench(tmp_path, conventions, view)
+    bench.q_slew = lambda pin, edge, value: slew
+    with pytest.raises(ConstraintError, match="expected Q slew of the arc from D .* is not positive"):
+        constraints.setup_transient(bench, "s", Point(40 * PS, 5 * PS, "rise"), 0.0, FLAT)
+
+
+# ----------------------------------------------------------------------
+# Bracket check of a table's reading
+# ----------------------------------------------------------------------
+LIMITS = {"setup": 123.4 * PS, "hold": -56.7 * PS, "pulse": 150 * PS}
+
+
+def bracket_of(tmp_path, conventions, view, check, moved):
+    """The bracket check of a reading that lies moved bounds above the stand-in's limit."""
+    stand_in = StandIn(setup=LIMITS["setup"], hold=LIMITS["hold"], width=LIMITS["pulse"])
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    key = checkgrid.Key(check, "high" if check == "pulse" else "rise", 40 * PS, None if check == "pulse" else 5 * PS)
+    limit = LIMITS[check]
+    # the reading r with r - bound(r) = limit + (moved - 1) bound(r), bound(r) = max(5 % |r|, 2 ps)
+    reading = limit + moved * fit.bound(limit)
+    for _ in range(50):
+        reading = limit + moved * fit.bound(reading)
+    tally = constraints.Tally()
+    return constraints.brackets_of(bench, [(key, reading)], constraints.Flats(bench, tally), tally, "quarter")[key]
+
+
+@pytest.mark.parametrize("check", ["setup", "hold", "pulse"])
+@pytest.mark.parametrize("moved, holds", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_reading_moved_by_just_inside_or_past_the_bound(tmp_path, conventions, view, check, moved, holds):
+    found = bracket_of(tmp_path, conventions, view, check, moved)
+    assert found.holds is holds
+    # past the bound above, the lower end passes; past it below, the upper end fails
+    if not holds:
+        assert (found.lower_passes, found.upper_passes) == ((True, True) if moved > 0 else (False, False))
+
+
+def test_checks_of_every_sleep_slew_share_the_flat_of_their_d_slew(tmp_path, conventions, view):
+    stand_in = StandIn(setup=LIMITS["setup"], hold=LIMITS["hold"], width=LIMITS["pulse"])
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    keys = [checkgrid.Key(check, "rise", sleep, data) for check in ("setup", "hold")
+            for sleep in (40 * PS, 1500 * PS) for data in (5 * PS, 320 * PS)]
+    keys += [checkgrid.Key("pulse", "high", sleep, None) for sleep in (40 * PS, 1500 * PS)]
+    tally = constraints.Tally()
+    flats = constraints.Flats(bench, tally)
+    flats.need(keys)
+    # one flat a D slew and edge, at the fastest SLEEP_B edge: D rising at 5 and 320 ps, and the pulse's
+    # D at 5 ps falling
+    assert sorted(flats.known, key=lambda p: (p.edge, p.data_slew)) == [
+        Point(5 * PS, 5 * PS, "fall"), Point(5 * PS, 5 * PS, "rise"), Point(5 * PS, 320 * PS, "rise")]
+    assert tally.transients == 3
+    assert flats.of(keys[0]) == flats.of(keys[2])
+    # the pulse takes the larger flat of both levels
+    assert flats.of(keys[-1]) == max(flats.known[Point(5 * PS, 5 * PS, edge)] for edge in ("rise", "fall"))
+
+
+# ----------------------------------------------------------------------
+# Refined grids against the stand-in
+# ----------------------------------------------------------------------
+def test_flat_stand_in_needs_no_refinement(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn(setup=123.4 * PS, hold=-56.7 * PS, width=150 * PS))
+    checks = constraints.refine_checks(bench, 5 * PS, 1500 * PS)
+    assert [(grid.check, grid.edge) for grid in checks.refinement.grids] == list(constraints.GRIDS)
+    assert all(grid.sleep == [5 * PS, 1500 * PS] for grid in checks.refinement.grids)
+    assert len(checks.refinement.rounds) == 1 and not checks.refinement.rounds[0].misses
+    setup = checks.refinement.grid("setup", "fall").table()
+    assert all(abs(value - 123.4 * PS) < constraints.resolution(value) for row in setup for value in row)
+    assert [item["check"] for item in checks.step_checks] == ["setup", "hold", "pulse"]
+    assert all(item["quarter"] == item["step"] / 4 for item in checks.step_checks)
+
+
+# The bisection ends within 0.2 ps of the limit, 0.016 of the bound of a 250 ps setup, so the
+# cases stand 0.02 of the bound either side of the tenth.
+@pytest.mark.parametrize("share, holds", [(0.08, True), (0.12, False), (-0.12, False)])
+def test_quarter_step_may_move_a_figure_by_a_tenth_of_its_bound(tmp_path, conventions, view, share, holds):
+    setup = 250 * PS
+    stand_in = StandIn(setup=setup, hold=-56.7 * PS, width=150 * PS, quarter_shift=share * fit.bound(setup))
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    if holds:
+        checks = constraints.refine_checks(bench, 5 * PS, 1500 * PS, grids=(("setup", "rise"),))
+        (item,) = checks.step_checks
+        assert item["upper"] - item["lower"] == pytest.approx(0.2 * fit.bound(item["value"]))
+        return
+    with pytest.raises(ConstraintError, match=r"stepcheck\.r\d+\.\d/deck.sp: point setup\.rise\.s\S+: with a quarter "
+                                              r"of its step \(0\.125 ps\) the figure \S+ ps moves by more than a "
+                                              r"tenth of its bound"):
+        constraints.refine_checks(bench, 5 * PS, 1500 * PS, grids=(("setup", "rise"),))
+
+
+def test_grid_needs_two_slews(tmp_path, conventions, view):
+    bench = paper_bench(tmp_path, conventions, view, StandIn())
+    with pytest.raises(ConstraintError, match="the slew axis .* is not a positive rising interval"):
+        constraints.refine_checks(bench, 1500 * PS, 5 * PS)
 
 
 def test_missing_final_level_fails_with_the_point(tmp_path, conventions, view):
@@ -386,12 +522,70 @@ def test_latch_pins_from_the_kit(view):
 def test_fit_records_the_push_out_beside_the_checks(tmp_path, conventions, view, monkeypatch):
     bench = paper_bench(tmp_path, conventions, view, StandIn(setup=123.4 * PS, hold=-56.7 * PS))
     monkeypatch.setattr(constraints, "prepare", lambda *args: bench)
+    monkeypatch.setattr(flow, "q_slews", lambda *args: None)
     setup = SimpleNamespace(view=view, copy=SimpleNamespace(path=tmp_path / "latch.spice"))
-    result = {"cells": {LATCH: {}}}
+    arcs = [{"related": pin, "output": "Q", "knots": [5 * PS, 40 * PS], "written": {"slew_top": top}}
+            for pin, top in (("D", 1500 * PS), ("SLEEP_B", 1200 * PS))]
+    result = {"cells": {LATCH: {"arcs": arcs}}}
     flow.latch_checks("tt", {LATCH: setup}, result, tmp_path, None, None)
     entry = result["cells"][LATCH]["constraints"]
     assert entry["degrade"] == 0.10
-    assert len(entry["setup_falling"]["rise"]) == len(constraints.SLEWS)
+    # the grids reach the top of the cell's written slew axis, the lower of its arcs'
+    assert entry["setup_falling"]["rise"]["index_1"] == [5 * PS, 1200 * PS]
+    assert entry["hold_falling"]["fall"]["index_2"] == [5 * PS, 1200 * PS]
+    assert len(entry["setup_falling"]["rise"]["values"]) == 2
+    assert entry["min_pulse_width"]["index_1"] == [5 * PS, 1200 * PS]
+    assert entry["refinement"][-1]["misses"] == []
+    assert emit.checks_status(entry) is None
+
+
+def latch_result(tmp_path, view, bench, monkeypatch):
+    monkeypatch.setattr(constraints, "prepare", lambda *args: bench)
+    monkeypatch.setattr(flow, "q_slews", lambda *args: None)
+    setup = SimpleNamespace(view=view, copy=SimpleNamespace(path=tmp_path / "latch.spice"))
+    arcs = [{"related": pin, "output": "Q", "knots": [5 * PS, 40 * PS], "written": {"slew_top": 1500 * PS}}
+            for pin in ("D", "SLEEP_B")]
+    result = {"cells": {LATCH: {"arcs": arcs}}}
+    flow.latch_checks("ff", {LATCH: setup}, result, tmp_path, None, None)
+    return result["cells"][LATCH]["constraints"]
+
+
+def test_pulse_that_stores_at_zero_width_leaves_the_checks_out(tmp_path, conventions, view, monkeypatch):
+    # a pulse whose threshold crossings meet already stores D (seen at ff with 1.5 ns edges): the
+    # bisection has no failing lower end, so the fit records why and the writer leaves the cell out
+    bench = paper_bench(tmp_path, conventions, view, StandIn(width=-10 * PS))
+    entry = latch_result(tmp_path, view, bench, monkeypatch)
+    assert "refinement" not in entry and "setup_falling" not in entry
+    assert re.search(r"point pulse\.\w+\.s5, bracket \[0\.000, [0-9.]+\] ps: the lower end passes", entry["failed"])
+    # the deck is named from the build folder, so that a committed fit names no machine's path
+    assert entry["failed"].startswith("runs/ff/")
+    assert emit.checks_status(entry) == f"{emit.CHECKS_FAILED}: {entry['failed']}"
+
+
+def test_a_failed_simulation_is_not_a_check_left_out(tmp_path, conventions, view, monkeypatch):
+    # only a measured check that cannot be tabulated leaves the cell out; a lost measure stops the fit
+    bench = paper_bench(tmp_path, conventions, view, StandIn(drop=("qend",)))
+    with pytest.raises(ConstraintError, match="measure qend of point") as caught:
+        latch_result(tmp_path, view, bench, monkeypatch)
+    assert not isinstance(caught.value, constraints.CheckMiss)
+
+
+def test_arc_without_a_written_range_leaves_the_checks_no_top():
+    arcs = [{"related": "D", "output": "Q", "knots": [5 * PS], "written": None}]
+    with pytest.raises(flow.FlowError, match="arc D-Q has no written range, so the check grids have no top"):
+        flow.check_axis(LATCH, {"arcs": arcs})
+
+
+@pytest.mark.parametrize("entry, status", [
+    ({"slews": [5e-12]}, emit.CHECKS_NOT_JUDGED),
+    ({"refinement": [{"misses": [{"id": "setup.rise.s80.d5"}]}]}, emit.CHECKS_MISS),
+    ({"refinement": []}, emit.CHECKS_MISS),
+    ({"refinement": [{"misses": [{"id": "x"}]}, {"misses": []}]}, None),
+    ({"failed": "pulse.rise.s1500: the lower end passes", "refinement": [{"misses": []}]},
+     f"{emit.CHECKS_FAILED}: pulse.rise.s1500: the lower end passes"),
+])
+def test_check_tables_that_keep_the_latch_out(entry, status):
+    assert emit.checks_status(entry) == status
 
 
 # ----------------------------------------------------------------------
@@ -449,6 +643,26 @@ def test_sweep_agrees_with_the_bisection(tmp_path):
     assert sum(check.verdicts.values()) >= 1 and not all(check.verdicts.values())
 
 
+def test_refined_setup_agrees_with_the_sweep(tmp_path):
+    # One setup figure of the committed refined fit at tt, against a coarse sweep of
+    # separations at the same point, with the same step rule and flat delay.
+    cell = json.loads((Path(constraints.__file__).parent / "coefficients" / "tt" / f"{LATCH}.json").read_text())
+    cell = cell["fit"]
+    figures = [f for f in cell["constraints"]["figures"] if f["bench"] == "setup" and f["edge"] == "fall"
+               and f["sleep_slew"] == 5e-12 and f["data_slew"] == 5e-12]
+    assert len(figures) == 1
+    figure = figures[0]
+    bench = constraints.prepare("tt", tmp_path / "build")
+    bench.q_slew = flow.q_slews(LATCH, cell, bench.pins.output, bench.load)
+    point = Point(5e-12, 5e-12, "fall")
+    step = constraints.SWEEP_STEP
+    verdicts = constraints.sweep(bench, point, figure["flat"], constraints.separations(*figure["bracket"], step),
+                                 constraints.Tally())
+    lower, upper = figure["interval"]
+    first = constraints.sweep_agrees(lower, upper, verdicts, step, "sweep")
+    assert first - step < upper and lower < first
+
+
 # ----------------------------------------------------------------------
 # Cost record and report
 # ----------------------------------------------------------------------
@@ -474,7 +688,36 @@ def test_report_of_a_stand_in_run(tmp_path, conventions, view):
     assert re.search(r"^\| 5 \| 40 \| 300\.0 \| 300\.0 \| 123\.\d\d \(0\.\d\d\) \|", text, re.MULTILINE)
     assert re.search(r"^\| 320 \| 150\.\d\d \(0\.\d\d\) \|", text, re.MULTILINE)
     assert "| 1 | tt | setup.fall.s10.d10 | 20 |" in text
-    assert "Corners ss and ff were not run." in text
+    assert "Corners ss and ff were not run on the fixed grid." in text
+    assert "## 7. Refined grids" not in text
+
+
+def test_report_of_a_refined_stand_in_run(tmp_path, conventions, view):
+    fixed = tmp_path / "tt.json"
+    fixed.write_text(json.dumps(stand_in_record(tmp_path, conventions, view)))
+    bench = paper_bench(tmp_path, conventions, view, StandIn(setup=123.4 * PS, hold=-56.7 * PS, width=150 * PS))
+    checks = constraints.refine_checks(bench, 5 * PS, 1500 * PS)
+    entry = flow.constraint_entry(checks, bench.pins)
+    record = {"command": "case", "commit": "case", "date": "case", "machine": "case", "cores": "2-6",
+              "ngspice": "case", "jobs": 5, "note": "",
+              **constraint_cost.refined_fields(checks, entry, "tt", 5 * PS, 1500 * PS, 12.0, 3.0)}
+    refined = tmp_path / "tt_refined.json"
+    refined.write_text(json.dumps(record))
+    text = constraint_cost.report([constraint_cost.load(fixed), constraint_cost.load(refined)], "case")
+    assert "## 7. Refined grids" in text
+    assert ("| R1 | tt | 5 to 1500 | setup rise 2 x 2, setup fall 2 x 2, hold rise 2 x 2, hold fall 2 x 2, "
+            "pulse 2 | 1 | 50 |") in text
+    # twelve midpoints of each 2 x 2 grid, two of the pulse grid
+    assert "| 1 | 50 | 0 (0) | - | - |" in text
+    # a record whose last round still misses, or that lacks a field, fails
+    record["refinement"][-1]["misses"] = [{"id": "setup.rise.s86.6.d5", "share": None}]
+    refined.write_text(json.dumps(record))
+    with pytest.raises(constraint_cost.CostError, match="the last round of the refinement has misses"):
+        constraint_cost.load(refined)
+    del record["tally"]
+    refined.write_text(json.dumps(record))
+    with pytest.raises(constraint_cost.CostError, match="the record has no tally"):
+        constraint_cost.load(refined)
 
 
 @pytest.mark.parametrize("garble, problem", [

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from iffy_effort import benches, chain, constraints, emit, fit, flow, kit, liberty
+from iffy_effort import benches, chain, checkgrid, constraints, emit, fit, flow, kit, liberty
 from iffy_effort.benches import Point
 from iffy_effort.emit import EmitError
 from iffy_effort.flow import FlowError
@@ -109,7 +109,7 @@ def test_emit_load_floor_just_below_cin(tmp_path, fitted, monkeypatch):
     assert path == tmp_path / "lib" / "tt" / "iffy_effort_tt.lib"
     text = path.read_text()
     for name, cell in fitted.model["cells"].items():
-        written = cell["passed"] and not cell.get("constraints")
+        written = cell["passed"] and not (cell.get("constraints") and emit.checks_status(cell["constraints"]))
         assert (f'cell ("{name}")' in text) is written
         assert any(line.startswith(f"{name}/tt:") for line in left_out) is not written
 
@@ -195,49 +195,54 @@ def test_latch_setup_and_jobs_hold_its_enable_arc(tmp_path):
 CHECK_SLEWS = [5e-12, 40e-12, 320e-12]
 
 
-def check_outcome(order: str = "given") -> constraints.Outcome:
-    # every figure differs: 100 ps per enable slew step, 10 ps per data slew step, 1 ps for the hold
-    figures = []
-    for i, sleep in enumerate(CHECK_SLEWS):
-        for j, data in enumerate(CHECK_SLEWS):
-            for edge, base in (("rise", 0.0), ("fall", 500e-12)):
-                for bench, sign in (("setup", 1.0), ("hold", -1.0)):
-                    value = sign * (base + 100e-12 * i + 10e-12 * j + (1e-12 if bench == "hold" else 0.0))
-                    figures.append(constraints.Figure(bench, "x", sleep, data, edge, value, value, value,
-                                                      (-1e-9, 1e-9), 12, 250e-12))
-    pulse = {}
-    for i, sleep in enumerate(CHECK_SLEWS):
-        for level, extra in (("rise", 0.0), ("fall", 7e-12)):
-            figure = constraints.Figure("pulse", "x", sleep, None, level, 200e-12 + 50e-12 * i + extra, 0, 0,
-                                        (0, 1e-9), 12, 250e-12)
-            figures.append(figure)
-            pulse[sleep] = constraints.larger(pulse[sleep], figure) if sleep in pulse else figure
-    if order == "reversed":
-        figures.reverse()
-    points = [constraints.Point(s, d, e) for s in CHECK_SLEWS for d in CHECK_SLEWS for e in ("rise", "fall")]
-    return constraints.Outcome("tt", points, {}, figures, constraints.Tally(), 0, pulse)
+def check_outcome(order: str = "given", misses: int = 0) -> constraints.Checks:
+    """Refined check grids of 3 x 3 points whose entries all differ: 100 ps per enable slew step, 10 ps per
+    data slew step, 1 ps for the hold."""
+    grids = []
+    for check, sign in (("setup", 1.0), ("hold", -1.0)):
+        for edge, base in (("rise", 0.0), ("fall", 500e-12)):
+            grid = checkgrid.Grid(check, edge, list(CHECK_SLEWS), list(CHECK_SLEWS))
+            items = [((sleep, data), sign * (base + 100e-12 * i + 10e-12 * j + (1e-12 if check == "hold" else 0.0)))
+                     for i, sleep in enumerate(CHECK_SLEWS) for j, data in enumerate(CHECK_SLEWS)]
+            if order == "reversed":
+                items.reverse()
+            grid.values = dict(items)
+            grids.append(grid)
+    pulse = checkgrid.Grid("pulse", "high", list(CHECK_SLEWS), None)
+    pulse.values = {(sleep, None): 207e-12 + 50e-12 * i for i, sleep in enumerate(CHECK_SLEWS)}
+    grids.append(pulse)
+    missed = [checkgrid.Miss(checkgrid.Key("setup", "rise", 14e-12, 5e-12), 5e-12, 9e-12)] * misses
+    rounds = [checkgrid.Round(16, 16, [checkgrid.Miss(checkgrid.Key("setup", "rise", 40e-12, 5e-12), 1e-12, 10e-12)]),
+              checkgrid.Round(60, 66, missed)]
+    return constraints.Checks("tt", checkgrid.Refinement(grids, rounds), {}, {}, constraints.Tally(), [])
 
 
 @pytest.mark.parametrize("order", ["given", "reversed"])
 def test_check_tables_run_over_enable_slew_then_data_slew(order):
     entry = flow.constraint_entry(check_outcome(order), constraints.LatchPins("D", "SLEEP_B", "Q"))
-    assert entry["slews"] == CHECK_SLEWS
-    assert entry["setup_falling"]["rise"][2][1] == approx(210e-12)
-    assert entry["setup_falling"]["fall"][0][2] == approx(520e-12)
-    assert entry["hold_falling"]["rise"][1][0] == approx(-101e-12)
-    assert entry["min_pulse_width"] == approx([207e-12, 257e-12, 307e-12])
+    setup = entry["setup_falling"]["rise"]
+    assert setup["index_1"] == CHECK_SLEWS and setup["index_2"] == CHECK_SLEWS
+    assert setup["values"][2][1] == approx(210e-12)
+    assert entry["setup_falling"]["fall"]["values"][0][2] == approx(520e-12)
+    assert entry["hold_falling"]["rise"]["values"][1][0] == approx(-101e-12)
+    assert entry["min_pulse_width"]["index_1"] == CHECK_SLEWS
+    assert entry["min_pulse_width"]["values"] == approx([207e-12, 257e-12, 307e-12])
+    # the midpoint that missed, with its reading and the figure of the point it added
+    (miss,) = entry["refinement"][0]["misses"]
+    assert (miss["id"], miss["reading"], miss["figure"], miss["share"]) == ("setup.rise.s40.d5", 1e-12, 10e-12, 4.5)
+    assert entry["refinement"][1] == {"judged": 60, "midpoints": 66, "misses": []}
 
 
 def test_check_tables_with_a_missing_figure_fail():
     outcome = check_outcome()
-    outcome.figures = [f for f in outcome.figures if not (f.bench == "hold" and f.edge == "fall"
-                                                          and f.sleep_slew == 40e-12 and f.data_slew == 5e-12)]
-    with pytest.raises(FlowError, match="hold fall has no figure"):
+    del outcome.refinement.grid("hold", "fall").values[(40e-12, 5e-12)]
+    with pytest.raises(checkgrid.GridError, match=r"hold fall: no figure at hold\.fall\.s40\.d5"):
         flow.constraint_entry(outcome, constraints.LatchPins("D", "SLEEP_B", "Q"))
-    outcome = check_outcome()
-    del outcome.pulse[320e-12]
-    with pytest.raises(FlowError, match="pulse width has no figure"):
-        flow.constraint_entry(outcome, constraints.LatchPins("D", "SLEEP_B", "Q"))
+
+
+def test_check_tables_whose_last_round_missed_fail():
+    with pytest.raises(FlowError, match="the last round of the check refinement still has misses"):
+        flow.constraint_entry(check_outcome(misses=1), constraints.LatchPins("D", "SLEEP_B", "Q"))
 
 
 def whole_latch_entry(fitted) -> dict:
@@ -284,19 +289,40 @@ def test_latch_cell_is_written_with_its_checks(tmp_path, fitted):
     assert "cells 2" in output
 
 
-def test_emit_leaves_out_a_latch_whose_checks_are_not_judged_between_points(tmp_path, fitted):
-    # every kit group characterised and the held-out bound met, but nothing has
-    # judged the check tables between their grid points
+@pytest.mark.parametrize("checks, status", [
+    # a fit of the fixed grid, which nothing judged between its points
+    ({"slews": CHECK_SLEWS}, emit.CHECKS_NOT_JUDGED),
+    # a refinement whose last round still missed
+    ({"refinement": [{"judged": 5, "midpoints": 5, "misses": [{"id": "setup.rise.s86.6.d5"}]}]}, emit.CHECKS_MISS),
+])
+def test_emit_leaves_out_a_latch_whose_checks_do_not_hold_between_points(tmp_path, fitted, checks, status):
+    # every kit group characterised and the held-out bound met, but the check tables
+    # are not shown to hold between their grid points
     entry = whole_latch_entry(fitted)
     entry.update(passed=True, committed=f"tt/{LATCH}.json")
+    entry["constraints"] = {**{k: v for k, v in entry["constraints"].items() if k != "refinement"}, **checks}
     build = build_with_latch(tmp_path, fitted, entry)
     path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
     text = path.read_text()
     # neither a cell nor a committed fit of the library's comment
     assert LATCH not in text
     assert f'cell ("{INV_1}")' in text
-    assert [item for item in left_out if item.startswith(f"{LATCH}/")] == [f"{LATCH}/tt: {emit.CHECKS_NOT_JUDGED}"]
+    assert [item for item in left_out if item.startswith(f"{LATCH}/")] == [f"{LATCH}/tt: {status}"]
     assert (tmp_path / "lib" / "tt" / "left_out.txt").read_text().count(LATCH) == 1
+
+
+def test_emit_writes_a_latch_whose_refined_checks_hold(tmp_path, fitted):
+    entry = whole_latch_entry(fitted)
+    entry.update(passed=True)
+    build = build_with_latch(tmp_path, fitted, entry)
+    path, left_out, _ = emit.emit(build, "tt", tmp_path, "iffy-effort emit-lib --corner tt")
+    assert not [item for item in left_out if item.startswith(f"{LATCH}/")]
+    cell = path.read_text()[path.read_text().index(f'cell ("{LATCH}")'):]
+    # the setup table of D rising, rows by SLEEP_B slew, in ns
+    setup = cell[cell.index('timing_type : "setup_falling"'):]
+    setup = setup[setup.index("rise_constraint"):]
+    assert 'index_1 ("0.005, 0.04, 0.32")' in setup
+    assert 'values ("0, 0.01, 0.02", \\\n' in setup or '"0, 0.01, 0.02"' in setup
 
 
 def test_emit_names_a_latch_that_misses_its_held_out_bound_by_that(tmp_path, fitted):

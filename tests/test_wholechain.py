@@ -33,8 +33,8 @@ def conventions():
 def library(fitted) -> Path:
     # Written with the command of make main, so the committed sample still matches.
     path, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, EMIT_COMMAND)
-    # the latch alone stays out, while its check tables are not judged between their points
-    assert left_out == [f"{LATCH}/tt: {emit.CHECKS_NOT_JUDGED}"]
+    # every cell is written at tt, the latch with its refined check tables
+    assert left_out == []
     return path
 
 
@@ -403,7 +403,7 @@ def test_every_arc_of_every_fitted_cell_has_its_whole_chain_rows(fitted):
     # sta reads the signed library, so a cell left out of it has model rows only
     _, left_out, _ = emit.emit(fitted.build, "tt", fitted.build, "iffy-effort emit-lib --corner tt -o build/")
     written = {name for name in fitted.model["cells"] if not any(item.startswith(f"{name}/") for item in left_out)}
-    assert written and written != set(fitted.model["cells"])
+    assert written
     # sta's rows stand at the corners whose library is signed, that is named in the configuration
     signed = [corner["name"] for corner in config["corner"] if corner.get("lib")]
     assert signed and signed[0] == "tt"
@@ -452,3 +452,21 @@ def test_cell_without_arcs_has_no_whole_chain():
         wholechain.arc_entries({"cells": {INV_1: {"arcs": []}}}, INV_1, "tt")
     with pytest.raises(WholeChainError, match="has no fit at tt"):
         wholechain.arc_entries({"cells": {}}, INV_1, "tt")
+
+
+# ----------------------------------------------------------------------
+# sta reads a written library only where it holds the cell
+# ----------------------------------------------------------------------
+def test_written_in_finds_a_cell_of_the_library(tmp_path):
+    path = tmp_path / "lib.lib"
+    path.write_text('library ("x") {\n    cell ("sky130_fd_sc_hd__inv_1") {\n    }\n}\n'
+                    '/* cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") left out */\n')
+    assert wholechain.written_in(path, "sky130_fd_sc_hd__inv_1")
+    # a cell named only in a comment, or a cell whose name begins the same, is not written
+    assert not wholechain.written_in(path, "sky130_fd_sc_hd__lpflow_inputisolatch_1")
+    assert not wholechain.written_in(path, "sky130_fd_sc_hd__inv")
+
+
+def test_written_in_a_missing_library_fails(tmp_path):
+    with pytest.raises(wholechain.WholeChainError, match="missing; run emit-lib first"):
+        wholechain.written_in(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_1")

@@ -27,7 +27,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from iffy_effort import constraints, kit, spice  # noqa: E402
+from iffy_effort import constraints, flow, kit, spice  # noqa: E402
 from iffy_effort.constraints import Point  # noqa: E402
 
 DESIGN_ESTIMATE = (1700, 2400)      # transients per corner, full grid
@@ -144,6 +144,60 @@ def run(corner: str, build: Path, jobs: int, record: Path, note: str = "") -> di
 
 
 # ----------------------------------------------------------------------
+# Refined grids, as the fit makes them
+# ----------------------------------------------------------------------
+
+def refined_fields(checks: constraints.Checks, entry: dict, corner: str, low: float, high: float, cpu: float,
+                   wall: float) -> dict:
+    """The figures of a refined run, beside the fit's own entry of the check tables."""
+    return {"corner": corner, "low": low, "high": high, "cpu": cpu, "wall": wall,
+            "bisections": sum(len(figures) for figures in checks.figures.values()),
+            "flat_points": len(checks.flats), **entry}
+
+
+def refined(corner: str, fit_path: Path, build: Path, jobs: int, record: Path, note: str = "") -> dict:
+    """The refined check grids of the latch, from the arcs of a fit, from an empty cache."""
+    build = build.resolve()
+    try:
+        cell = json.loads(fit_path.read_text())["cells"][constraints.LATCH_CELL]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise CostError(f"{fit_path}: no fit of the latch ({error})") from None
+    bench = constraints.prepare(corner, build, jobs=jobs)
+    bench.q_slew = flow.q_slews(constraints.LATCH_CELL, cell, bench.pins.output, bench.load)
+    low, high = flow.check_axis(constraints.LATCH_CELL, cell)
+    shutil.rmtree(bench.folder, ignore_errors=True)
+    cache = build / "cache" / corner
+    shutil.rmtree(cache, ignore_errors=True)
+    bench.cache = cache
+
+    cpu, wall = children_cpu(), time.monotonic()
+    checks = constraints.refine_checks(bench, low, high)
+    cpu, wall = children_cpu() - cpu, time.monotonic() - wall
+    if checks.tally.cached:
+        raise CostError(f"{checks.tally.cached} decks came from the cache, so the CPU time is short")
+    entry = flow.constraint_entry(checks, bench.pins)
+    print(f"{corner}: {checks.tally.transients} transients in {checks.tally.decks} decks and "
+          f"{checks.tally.rounds} rounds, {cpu:.1f} s ngspice CPU, {wall:.1f} s wall", flush=True)
+
+    dirty = bool(git("status", "--porcelain", "--", "src", "tools", "tests"))
+    pinned = ["taskset", "-c", core_list()] if len(os.sched_getaffinity(0)) < os.cpu_count() else []
+    command = pinned + ["python3", "tools/constraint_cost.py", "refined", "--corner", corner, "--fit",
+                        shown(fit_path), "--build", shown(build), "--jobs", str(jobs), "--record", shown(record)]
+    if note:
+        command += ["--note", note]
+    out = {
+        "command": shlex.join(command),
+        "commit": git("rev-parse", "--short", "HEAD") + ("+changes" if dirty else ""),
+        "date": time.strftime("%Y-%m-%d"), "machine": f"{platform.machine()}, {os.cpu_count()} cores",
+        "cores": core_list(), "ngspice": spice.ngspice_version().split(" :")[0], "jobs": jobs, "note": note,
+        **refined_fields(checks, entry, corner, low, high, cpu, wall),
+    }
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps(out, indent=1) + "\n")
+    return out
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
@@ -153,11 +207,29 @@ KEYS = ("command", "commit", "date", "machine", "cores", "ngspice", "corner", "j
 BENCH_KEYS = ("bench", "id", "sleep_slew", "data_slew", "edge", "value", "interval", "bracket", "steps", "flat")
 
 
+REFINED_KEYS = ("command", "commit", "date", "machine", "cores", "ngspice", "jobs", "note", "corner", "low", "high",
+                "cpu", "wall", "bisections", "flat_points", "setup_falling", "hold_falling", "min_pulse_width",
+                "refinement", "step_check", "tally", "axis_points")
+
+
+def is_refined(entry: dict) -> bool:
+    return "refinement" in entry
+
+
 def load(path: Path) -> dict:
     try:
         entry = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise CostError(f"{path}: cannot read the record ({error})") from None
+    if is_refined(entry):
+        missing = [key for key in REFINED_KEYS if key not in entry]
+        if missing:
+            raise CostError(f"{path}: the record has no {', '.join(missing)}")
+        if not entry["refinement"] or entry["refinement"][-1]["misses"]:
+            raise CostError(f"{path}: the last round of the refinement has misses or there is no round")
+        if not all(math.isfinite(value) for value in (entry["cpu"], entry["wall"])):
+            raise CostError(f"{path}: the CPU or wall time is not finite")
+        return entry
     missing = [key for key in KEYS if key not in entry]
     if missing:
         raise CostError(f"{path}: the record has no {', '.join(missing)}")
@@ -232,9 +304,80 @@ def results_section(entry: dict, number: int, run_number: int) -> list[str]:
     return lines + [""]
 
 
+def grid_sizes(entry: dict) -> str:
+    sizes = [f"{check} {edge} {len(entry[timing][edge]['index_1'])} x {len(entry[timing][edge]['index_2'])}"
+             for check, timing in (("setup", "setup_falling"), ("hold", "hold_falling")) for edge in constraints.EDGES]
+    return ", ".join(sizes + [f"pulse {len(entry['min_pulse_width']['index_1'])}"])
+
+
+def axis(values: list[float]) -> str:
+    return ", ".join(f"{value / PS:.4g}" for value in values)
+
+
+def refined_section(entries: list[dict]) -> list[str]:
+    lines = ["## 7. Refined grids", "",
+             "`iffy-effort fit` refines the check grids (iffy_effort.checkgrid): each grid starts from the ends of the "
+             "latch's written slew axis and gains a point between two neighbours, at their geometric midpoint, "
+             "wherever the check at that midpoint or at their arithmetic midpoint misses max(5 %, 2 ps) of the "
+             "bilinear reading of the grid, until every midpoint "
+             f"holds or an axis would pass {entries[0]['axis_points']} points, which fails. The check transients "
+             "take their step from their own edges (section 4.4 of the design), and a deck that ngspice gives up "
+             "runs again with the step halved. The runs below rebuilt the refinement of one corner from an empty "
+             "cache on the arcs of a fit, as `iffy-effort fit` does, and timed it.", "",
+             "| run | corner | commit | date | machine | cores used | ngspice | command | note |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for number, entry in enumerate(entries, 1):
+        lines.append(f"| R{number} | {entry['corner']} | {entry['commit']} | {entry['date']} | {entry['machine']} | "
+                     f"{entry['cores']} | {entry['ngspice']} | `{entry['command']}` | {entry['note']} |")
+    lines += ["", "The table below gives the grids that each run ended with (SLEEP_B slews by D slews), the rounds of "
+              "midpoints, the bisections, the transients (those run again with half the step in parentheses) and "
+              "the CPU time of the ngspice processes (user and system).", "",
+              "| run | corner | slew range (ps) | grids | rounds | midpoints judged per round | bisections "
+              "| flat points | transients (retried) | decks | ngspice CPU (s) | wall (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for number, entry in enumerate(entries, 1):
+        tally = entry["tally"]
+        judged = ", ".join(str(round_["judged"]) for round_ in entry["refinement"])
+        lines.append(f"| R{number} | {entry['corner']} | {entry['low'] / PS:g} to {entry['high'] / PS:g} | "
+                     f"{grid_sizes(entry)} | {len(entry['refinement'])} | {judged} | {entry['bisections']} | "
+                     f"{entry['flat_points']} | {tally['transients']} ({tally['retried']}) | {tally['decks']} | "
+                     f"{entry['cpu']:.0f} | {entry['wall']:.0f} |")
+    lines += ["", "The misses of each round and the axes that the final grids hold (ps) are given below. A miss at a "
+              "geometric midpoint of an interval became a grid point with a figure of its own, whose distance from "
+              "the reading of the grid before it is its share of the bound (their count in parentheses, and the "
+              "worst of them). A miss at an arithmetic midpoint, or at a cell centre that waited for the split of "
+              "an edge of its cell, has no figure of its own.", ""]
+    for number, entry in enumerate(entries, 1):
+        lines += [f"### 7.{number}. {entry['corner']}", "",
+                  "| round | midpoints judged | misses | worst miss | at |", "|---|---|---|---|---|"]
+        for index, round_ in enumerate(entry["refinement"], 1):
+            misses = round_["misses"]
+            measured = [miss for miss in misses if miss["share"] is not None]
+            worst = max(measured, key=lambda miss: abs(miss["share"])) if measured else None
+            lines.append(f"| {index} | {round_['judged']} | {len(misses)} ({len(measured)}) | "
+                         + (f"{abs(worst['share']):.2f} | {worst['id']} |" if worst else "- | - |"))
+        lines += ["", "| table | SLEEP_B slews | D slews |", "|---|---|---|"]
+        for check, timing in (("setup", "setup_falling"), ("hold", "hold_falling")):
+            for edge in constraints.EDGES:
+                table = entry[timing][edge]
+                lines.append(f"| {check} {edge} | {axis(table['index_1'])} | {axis(table['index_2'])} |")
+        lines.append(f"| pulse high | {axis(entry['min_pulse_width']['index_1'])} | - |")
+        lines += ["", "The quarter-step check of each check, at its point of finest step for its window: the figure "
+                  "less and plus a tenth of its bound, run again with a quarter of the step, must fail and pass.",
+                  "", "| check | point | step (ps) | figure (ps) | fails at (ps) | passes at (ps) |",
+                  "|---|---|---|---|---|---|"]
+        for item in entry["step_check"]:
+            lines.append(f"| {item['check']} | {item['id']} | {item['step'] / PS:.3g} | {item['value'] / PS:.2f} | "
+                         f"{item['lower'] / PS:.2f} | {item['upper'] / PS:.2f} |")
+        lines.append("")
+    return lines
+
+
 def report(entries: list[dict], command: str) -> str:
+    refined_entries = [entry for entry in entries if is_refined(entry)]
+    entries = [entry for entry in entries if not is_refined(entry)]
     if not entries:
-        raise CostError("no record to report")
+        raise CostError("no record of the fixed grid to report")
     first = entries[0]
     lines = [
         "# Latch constraint benches",
@@ -322,12 +465,14 @@ def report(entries: list[dict], command: str) -> str:
     run_corners = {entry["corner"] for entry in entries}
     missing = [corner for corner in kit.CORNERS if corner not in run_corners]
     lines += ["", "## 6. Not run", "",
-              "The benches are not yet part of `iffy-effort fit` or of the written Liberty, so no constraint table "
-              "was emitted or read by OpenSTA. "
-              + (f"Corner {missing[0]} was not run. " if len(missing) == 1 else
-                 f"Corners {' and '.join(missing)} were not run. " if missing else "")
-              + "The load on Q was held at the one value of section 1, the grid is the fixed slew list rather than "
-              "the slew knots of each corner, and no figure was compared with the kit's own tables.", ""]
+              "The runs of sections 2 to 5 measured the fixed grid of section 1 with a fixed step, which the fit no "
+              "longer uses (section 7 gives the refined grids that it writes). "
+              + (f"Corner {missing[0]} was not run on the fixed grid. " if len(missing) == 1 else
+                 f"Corners {' and '.join(missing)} were not run on the fixed grid. " if missing else "")
+              + "The load on Q was held at the one value of section 1, and no figure was compared with the kit's "
+              "own tables.", ""]
+    if refined_entries:
+        lines += refined_section(refined_entries)
     return "\n".join(lines)
 
 
@@ -344,6 +489,13 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--jobs", type=int, default=4)
     command.add_argument("--record", type=Path, required=True)
     command.add_argument("--note", default="", help="anything the report should say about the run")
+    command = commands.add_parser("refined", help="refined check grids of the latch at one corner, empty cache")
+    command.add_argument("--corner", required=True, choices=list(kit.CORNERS))
+    command.add_argument("--fit", type=Path, required=True, help="model.json of a fit that holds the latch's arcs")
+    command.add_argument("--build", type=Path, default=ROOT / "build" / "constraints")
+    command.add_argument("--jobs", type=int, default=4)
+    command.add_argument("--record", type=Path, required=True)
+    command.add_argument("--note", default="", help="anything the report should say about the run")
     command = commands.add_parser("report", help="markdown report from records")
     command.add_argument("records", type=Path, nargs="+")
     command.add_argument("-o", "--out", type=Path, default=ROOT / "reports" / "constraint_cost.md")
@@ -351,6 +503,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "run":
             run(args.corner, args.build, args.jobs, args.record, args.note)
+        elif args.command == "refined":
+            refined(args.corner, args.fit, args.build, args.jobs, args.record, args.note)
         else:
             entries = [load(path) for path in args.records]
             line = shlex.join(["python3", "tools/constraint_cost.py", "report", *(shown(p) for p in args.records),

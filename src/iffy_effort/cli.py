@@ -10,11 +10,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, cause, chain, coefficients, compare, emit, extract, findings, fit, flow, heldout,
+from . import (benches, cause, chain, checkgate, checkgrid, coefficients, constraints, compare, emit, extract, findings, fit, flow, heldout,
                histograms, kit,
                liberty, logic, measure, medians, plots, predict, sources, spice, wholechain)
 
-ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, coefficients.CoefficientError,
+ERRORS = (benches.BenchError, cause.CauseError, chain.ChainError, checkgate.GateError, checkgrid.GridError,
+          coefficients.CoefficientError, constraints.ConstraintError,
           compare.CompareError, emit.EmitError,
           extract.ExtractError, fit.FitError, flow.FlowError, heldout.HeldoutError, histograms.HistogramError,
           kit.KitError,
@@ -50,6 +51,11 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("heldout", help="held-out points afresh, under signoff")
     command.add_argument("--cell", required=True)
+    command.add_argument("--jobs", type=int, default=None)
+
+    command = commands.add_parser("checkgate", help="quarter points of the written check tables afresh, under signoff")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--corners", required=True, help="the corners that the gate's [[spec]] rows judge, a,b")
     command.add_argument("--jobs", type=int, default=None)
 
     command = commands.add_parser("chain", help="one chain of like cells: ngspice, model and report_dcalc")
@@ -207,6 +213,9 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "heldout":
             return heldout.from_environment(args.cell, args.build, args.jobs)
+        if args.command == "checkgate":
+            return checkgate.from_environment(args.cell, args.build, args.jobs,
+                                              [c.strip() for c in args.corners.split(",") if c.strip()])
         if args.command == "chain":
             lines, _ = wholechain.session(args.cell, args.stages, args.fanout, args.corner, args.slew * 1e-12,
                                        args.build, args.jobs, args.kit)

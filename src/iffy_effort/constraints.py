@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import benches, extract, fit, kit, spice
+from . import benches, checkgrid, extract, fit, kit, spice
 from .benches import render
 from .spice import Deck
 
@@ -26,6 +27,8 @@ WINDOW_DELAYS = 2.0     # flat D to Q delays after the last input edge
 STEP = 0.5e-12          # step limit; half of it moved no figure by 0.01 ps at tt
 FLAT_GUESS = 1e-9       # D to Q delay assumed by the first flat transient
 FLAT_RETRIES = 2
+STEP_RETRIES = 2        # halvings of the step of a deck that ngspice gave up
+STEP_CHECK_SHARE = 0.1  # of the bound, that a quarter of the step may move a figure
 SWEEP_STEP = 20e-12
 
 # Every round is cut into this many decks, dealt in turn, so that four
@@ -38,6 +41,11 @@ Runner = Callable[[list[Deck], Path | None, int | None], list[spice.Result]]
 
 class ConstraintError(Exception):
     pass
+
+
+class CheckMiss(ConstraintError):
+    """A check that the benches ran but cannot tabulate: a bisection whose bracket ends do not fail and
+    pass, or a grid that needs more points than it may hold. The fit leaves the cell's checks out with it."""
 
 
 # ----------------------------------------------------------------------
@@ -79,10 +87,24 @@ class Bench:
     run: Runner = spice.run_all
     load: float = LOAD
     step: float = STEP
+    # expected Q slew (s) of the arc from a pin, for a Q edge and an input slew; without
+    # it every transient takes the fixed step
+    q_slew: Callable[[str, str, float], float] | None = None
 
     @property
     def pins(self) -> LatchPins:
         return latch_pins(self.view)
+
+    def step_for(self, pin: str, edge: str, slew: float) -> float:
+        """Step limit of a transient whose Q edge follows the arc from pin at that input slew."""
+        if self.q_slew is None:
+            return self.step
+        expected = self.q_slew(pin, edge, slew)
+        if not (math.isfinite(expected) and expected > 0):
+            raise ConstraintError(f"expected Q slew of the arc from {pin} ({edge}, input slew {ps(slew)} ps) "
+                                  f"is not positive: {expected!r}")
+        # the rule of the lumped bench: the measures interpolate Q's edge
+        return benches.output_step(expected)
 
     def swing(self, pin: str) -> float:
         return benches.swing(self.view, self.conventions, pin)
@@ -190,6 +212,7 @@ class Transient:
     edge: str               # D edge
     delay: bool = False     # D to Q measure
     extremes: bool = False  # highest and lowest Q over the transient
+    step: float = STEP      # step limit (s)
 
     @property
     def measures(self) -> list[str]:
@@ -211,7 +234,8 @@ def separated(bench: Bench, ident: str, point: Point, offset: float, window: flo
         ident,
         edge(conventions, bench.swing(pins.data), data_cross, point.data_slew, point.edge),
         edge(conventions, bench.swing(pins.enable), sleep_cross, point.sleep_slew, "fall"),
-        benches.START / 2, last + window, point.edge, **measures)
+        benches.START / 2, last + window, point.edge, **measures,
+        step=bench.step_for(pins.data, point.edge, point.data_slew))
 
 
 def setup_transient(bench: Bench, ident: str, point: Point, separation: float, flat: float) -> Transient:
@@ -252,7 +276,8 @@ def pulse_transient(bench: Bench, ident: str, sleep_slew: float, level: str, wid
                     edge(conventions, vsleep, fall_cross, sleep_slew, "fall"), min)
     sleep = combine(edge(conventions, vsleep, close, sleep_slew, "fall"), pulse, max)
     return Transient(ident, edge(conventions, vdata, data_cross, data_slew, level), sleep,
-                     rise_start, last + WINDOW_DELAYS * flat, level)
+                     rise_start, last + WINDOW_DELAYS * flat, level,
+                     step=bench.step_for(pins.enable, level, sleep_slew))
 
 
 # ----------------------------------------------------------------------
@@ -326,9 +351,9 @@ class Bisection:
 
     def check(self, lower_passes: bool, upper_passes: bool) -> None:
         if lower_passes:
-            raise ConstraintError(f"{self.describe()}: the lower end passes")
+            raise CheckMiss(f"{self.describe()}: the lower end passes")
         if not upper_passes:
-            raise ConstraintError(f"{self.describe()}: the upper end fails")
+            raise CheckMiss(f"{self.describe()}: the upper end fails")
 
     @property
     def open(self) -> bool:
@@ -373,7 +398,7 @@ def deck(bench: Bench, name: str, folder: Path, label: str, transients: list[Tra
     blocks = []
     for transient in transients:
         values = {"ID": transient.id, "DATA": pwl_text(transient.data), "SLEEP": pwl_text(transient.sleep),
-                  "STEP": bench.step, "STOP": transient.end + 5e-12, "BEFORE": transient.before,
+                  "STEP": transient.step, "STOP": transient.end + 5e-12, "BEFORE": transient.before,
                   "END": transient.end, "EDGE": transient.edge,
                   "VIN": vdata * getattr(conventions, f"input_threshold_pct_{transient.edge}") / 100,
                   "VOUT": vout * getattr(conventions, f"output_threshold_pct_{transient.edge}") / 100}
@@ -414,30 +439,40 @@ class Tally:
     decks: int = 0
     rounds: int = 0
     cached: int = 0
+    retried: int = 0        # transients run again with half the step
 
 
 def run_round(bench: Bench, label: str, transients: list[Transient], tally: Tally) -> dict[str, Measured]:
-    """One round of transients, dealt over DECKS_PER_ROUND decks."""
+    """One round of transients, dealt over DECKS_PER_ROUND decks. A deck in which ngspice
+    gave a transient up runs again with every step halved, at most STEP_RETRIES times."""
     number = tally.rounds
     count = min(DECKS_PER_ROUND, len(transients))
-    decks = []
-    for index in range(count):
-        name = f"{label}.r{number:02d}.{index}"
-        decks.append(deck(bench, f"{bench.corner}/{name}", bench.folder / name, label,
-                          transients[index::count]))
-    results = bench.run(decks, bench.cache, bench.jobs)
-
+    waiting = {f"{label}.r{number:02d}.{index}": transients[index::count] for index in range(count)}
     measured: dict[str, Measured] = {}
-    for result in results:
-        where = str(result.deck.folder / "deck.sp")
-        if result.aborted:
-            raise ConstraintError(f"{where}: ngspice stopped a transient: {result.aborted}")
-        for ident in result.deck.measures:
-            measured[ident] = Measured(result.values.get(ident, {}), result.failed.get(ident, {}), where)
-    tally.transients += len(transients)
-    tally.decks += len(decks)
+    for halvings in range(STEP_RETRIES + 1):
+        decks = [deck(bench, f"{bench.corner}/{name}", bench.folder / name, label, members)
+                 for name, members in waiting.items()]
+        results = bench.run(decks, bench.cache, bench.jobs)
+        tally.transients += sum(len(members) for members in waiting.values())
+        tally.decks += len(decks)
+        tally.cached += sum(1 for result in results if result.cached)
+        again = {}
+        for (name, members), result in zip(waiting.items(), results):
+            where = str(result.deck.folder / "deck.sp")
+            if result.aborted:
+                if halvings == STEP_RETRIES:
+                    raise ConstraintError(f"{where}: ngspice stopped a transient after {STEP_RETRIES} halvings of "
+                                          f"its step: {result.aborted}")
+                base = name.split(".h")[0]
+                again[f"{base}.h{halvings + 1}"] = [dataclasses.replace(t, step=t.step / 2) for t in members]
+                tally.retried += len(members)
+                continue
+            for ident in result.deck.measures:
+                measured[ident] = Measured(result.values.get(ident, {}), result.failed.get(ident, {}), where)
+        waiting = again
+        if not waiting:
+            break
     tally.rounds += 1
-    tally.cached += sum(1 for result in results if result.cached)
     return measured
 
 
@@ -758,3 +793,210 @@ def cross_check(bench: Bench, point: Point, step: float = SWEEP_STEP) -> CrossCh
     verdicts = sweep(bench, point, figure.flat, separations(*figure.bracket, step), tally)
     first = sweep_agrees(figure.lower, figure.upper, verdicts, step, str(bench.folder / f"sweep.{point.id}"))
     return CrossCheck(figure, first, step, verdicts, tally)
+
+
+# ----------------------------------------------------------------------
+# Refined grids
+# ----------------------------------------------------------------------
+# Every check grid runs from the first knot to the top of the written slew
+# axis and is refined by checkgrid.refine: a figure by bisection at each grid
+# point, and at each geometric midpoint a bracket check of the table's
+# reading, which holds where the reading less the bound fails and the
+# reading plus the bound passes, and the same at each arithmetic midpoint.
+# The same bracket check judges the quarter points of the between-points gate.
+
+GRIDS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("pulse", "high"))
+
+
+def point_of(key: checkgrid.Key) -> Point:
+    if key.data is None:
+        raise ConstraintError(f"{key.id} has no D slew")
+    return Point(key.sleep, key.data, key.edge)
+
+
+def pulse_points(sleep_slew: float) -> list[Point]:
+    # the pulse transient moves D at the smallest grid slew (pulse_transient)
+    return [Point(sleep_slew, min(SLEWS), level) for level in EDGES]
+
+
+FLAT_SLEEP = min(SLEWS)     # SLEEP_B slew of the flat transients of the check grids
+
+
+def flat_points(key: checkgrid.Key) -> list[Point]:
+    """The flat D to Q delay that a check of the grids needs. It depends on the D slew and edge only:
+    its transient holds the delay and both whole edges before SLEEP_B moves, and the refined fit at tt
+    gave one flat to the femtosecond at every SLEEP_B slew of each D slew (6 to 8 slews from 5 ps to
+    1.5 ns). So every SLEEP_B slew takes the flat of the fastest SLEEP_B edge, the shortest transient."""
+    if key.check == "pulse":
+        return [Point(FLAT_SLEEP, min(SLEWS), level) for level in EDGES]
+    point = point_of(key)
+    return [Point(FLAT_SLEEP, point.data_slew, point.edge)]
+
+
+@dataclass
+class Flats:
+    """Flat D to Q delays, simulated once per point."""
+    bench: Bench
+    tally: Tally
+    known: dict[Point, float] = field(default_factory=dict)
+
+    def need(self, keys: list[checkgrid.Key]) -> None:
+        wanted = list(dict.fromkeys(point for key in keys for point in flat_points(key) if point not in self.known))
+        if wanted:
+            self.known.update(flat_delays(self.bench, wanted, self.tally))
+
+    def of(self, key: checkgrid.Key) -> float:
+        return max(self.known[point] for point in flat_points(key))
+
+
+def key_jobs(bench: Bench, key: checkgrid.Key, flat: float) -> list[Job]:
+    if key.check == "setup":
+        return [setup_job(bench, point_of(key), flat)]
+    if key.check == "hold":
+        return [hold_job(bench, point_of(key), flat)]
+    if key.check == "pulse":
+        return [pulse_job(bench, key.sleep, level, flat) for level in EDGES]
+    raise ConstraintError(f"{key.id}: check {key.check!r} is not one of {', '.join(BENCHES)}")
+
+
+@dataclass
+class Measurer:
+    """The bisections of the refinement, with every figure and job kept for the record and the step check."""
+    bench: Bench
+    flats: Flats
+    tally: Tally
+    done: dict[checkgrid.Key, list[tuple[Job, Figure]]] = field(default_factory=dict)
+
+    def __call__(self, keys: list[checkgrid.Key]) -> dict[checkgrid.Key, float]:
+        self.flats.need(keys)
+        jobs = {key: key_jobs(self.bench, key, self.flats.of(key)) for key in keys}
+        bisect(self.bench, [job for group in jobs.values() for job in group], self.tally)
+        out = {}
+        for key, group in jobs.items():
+            pairs = []
+            for job in group:
+                found = job.bisection
+                pairs.append((job, Figure(job.bench, job.id, job.sleep_slew, job.data_slew, job.edge, found.result(),
+                                          found.lower, found.upper, found.bracket, found.steps, job.flat)))
+            self.done[key] = pairs
+            # the pulse width is the larger of both levels
+            out[key] = max(figure.value for _, figure in pairs)
+        return out
+
+
+@dataclass
+class Bracket:
+    key: checkgrid.Key
+    reading: float
+    lower: float            # reading less the bound: must fail
+    upper: float            # reading plus the bound: must pass
+    lower_passes: bool
+    upper_passes: bool
+
+    @property
+    def holds(self) -> bool:
+        return not self.lower_passes and self.upper_passes
+
+
+def bracket_ends(key: checkgrid.Key, reading: float) -> tuple[float, float]:
+    if not math.isfinite(reading):
+        raise ConstraintError(f"{key.id}: the table reads {reading!r}")
+    bound = fit.bound(reading)
+    lower = reading - bound
+    # a pulse of no width only touches the threshold (pulse_bracket), and a narrower one is no pulse
+    if key.check == "pulse":
+        lower = max(lower, 0.0)
+    return lower, reading + bound
+
+
+def brackets_of(bench: Bench, items: list[tuple[checkgrid.Key, float]], flats: Flats, tally: Tally,
+                label: str) -> dict[checkgrid.Key, Bracket]:
+    """Two separations a point (four for a pulse width, both levels): the reading less and plus the bound."""
+    flats.need([key for key, _ in items])
+    made = {}
+    for key, reading in items:
+        lower, upper = bracket_ends(key, reading)
+        for job in key_jobs(bench, key, flats.of(key)):
+            for end, value in (("low", lower), ("high", upper)):
+                name = f"{job.id}.{label}.{end}"
+                made[name] = (key, job, end, job.make(name, value))
+    measured = run_round(bench, label, [transient for *_, transient in made.values()], tally)
+    passes: dict[tuple[checkgrid.Key, str], list[bool]] = {}
+    for name, (key, job, end, transient) in made.items():
+        passes.setdefault((key, end), []).append(job.judge(transient, measured[name]))
+    out = {}
+    for key, reading in items:
+        lower, upper = bracket_ends(key, reading)
+        # every level must pass for a pulse to pass
+        out[key] = Bracket(key, reading, lower, upper, all(passes[(key, "low")]), all(passes[(key, "high")]))
+    return out
+
+
+@dataclass
+class Checks:
+    corner: str
+    refinement: checkgrid.Refinement
+    figures: dict[checkgrid.Key, list[Figure]]
+    flats: dict[Point, float]
+    tally: Tally
+    step_checks: list[dict]
+
+
+def refine_checks(bench: Bench, low: float, high: float, grids: tuple[tuple[str, str], ...] = GRIDS,
+                  limit: int = checkgrid.AXIS_POINTS) -> Checks:
+    """Check grids from low to high on every axis, refined until every midpoint holds."""
+    if not grids:
+        raise ConstraintError("no check grid to refine")
+    tally = Tally()
+    flats = Flats(bench, tally)
+    measurer = Measurer(bench, flats, tally)
+
+    def judge(items: list[tuple[checkgrid.Key, float]]) -> dict[checkgrid.Key, bool]:
+        return {key: found.holds for key, found in brackets_of(bench, items, flats, tally, "midpoint").items()}
+
+    try:
+        start = [checkgrid.start(check, edge, low, high, check != "pulse") for check, edge in grids]
+        refinement = checkgrid.refine(start, measurer, judge, limit)
+        checkgrid.settle(refinement)
+    except checkgrid.GridError as error:
+        raise CheckMiss(f"{bench.view.name} at {bench.corner}: {error}") from None
+    figures = {key: [figure for _, figure in pairs] for key, pairs in measurer.done.items()}
+    return Checks(bench.corner, refinement, figures, dict(flats.known), tally, step_check(bench, measurer, tally))
+
+
+def step_check(bench: Bench, measurer: Measurer, tally: Tally) -> list[dict]:
+    """The figure of each check whose step is finest for its window, again with a quarter of the step: it must
+    lie within a tenth of the bound of the figure, that is the figure less a tenth of the bound must still
+    fail and the figure plus a tenth must still pass (section 4.4)."""
+    chosen: dict[str, tuple[float, Job, Figure]] = {}
+    for pairs in measurer.done.values():
+        for job, figure in pairs:
+            transient = job.make("window", figure.upper)
+            ratio = transient.end / transient.step
+            if job.bench not in chosen or ratio > chosen[job.bench][0]:
+                chosen[job.bench] = (ratio, job, figure)
+    made = {}
+    ends = {}
+    for check, (_, job, figure) in chosen.items():
+        share = STEP_CHECK_SHARE * fit.bound(figure.value)
+        ends[check] = (figure.value - share, figure.value + share)
+        for end, value in zip(("low", "high"), ends[check]):
+            name = f"{job.id}.stepcheck.{end}"
+            full = job.make(name, value)
+            made[name] = (full.step, dataclasses.replace(full, step=full.step / 4))
+    measured = run_round(bench, "stepcheck", [transient for _, transient in made.values()], tally)
+    out = []
+    for check, (_, job, figure) in chosen.items():
+        low, high = f"{job.id}.stepcheck.low", f"{job.id}.stepcheck.high"
+        lower_passes = job.judge(made[low][1], measured[low])
+        upper_passes = job.judge(made[high][1], measured[high])
+        step = made[low][0]
+        if lower_passes or not upper_passes:
+            raise ConstraintError(
+                f"{measured[low].where}: point {job.id}: with a quarter of its step ({ps(step / 4)} ps) the figure "
+                f"{ps(figure.value)} ps moves by more than a tenth of its bound: at {ps(ends[check][0])} ps it "
+                f"{'passes' if lower_passes else 'fails'} (must fail), at {ps(ends[check][1])} ps it "
+                f"{'passes' if upper_passes else 'fails'} (must pass)")
+        out.append({"check": check, "id": job.id, "step": step, "quarter": step / 4, "value": figure.value,
+                    "lower": ends[check][0], "upper": ends[check][1], "held": True})
+    return out

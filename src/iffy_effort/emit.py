@@ -22,10 +22,13 @@ TABLE_MODELS = {
 }
 
 
-# STA interpolates a check table between its points, and the fit has no
-# figure there yet, so a cell with setup, hold or pulse width stays out.
+# STA interpolates a check table between its points. A fit whose check
+# tables were written on a fixed grid, with no refinement until every
+# midpoint holds, leaves the cell out.
 CHECKS_NOT_JUDGED = ("setup, hold and pulse-width tables are not judged between their grid points, "
                      "so the cell is not characterised within the bound")
+CHECKS_MISS = "the refinement of its check grids ended with midpoints that miss the bound"
+CHECKS_FAILED = "its check grids could not be tabulated"
 
 
 class EmitError(Exception):
@@ -199,14 +202,29 @@ def latch_pin(written: liberty.InputPin, pin: kit.Pin, cell: dict, view: kit.Cel
         raise EmitError(f"{view.name} has no setup, hold or pulse width in its fit")
     written.clock = pin.attributes.get("clock") == "true"
     written.attributes = {k: pin.attributes[k] for k in LATCH_PIN_ATTRIBUTES if k in pin.attributes}
-    slews = checks["slews"]
     if pin.name == checks["constrained_pin"]:
         for timing_type in ("setup_falling", "hold_falling"):
-            tables = {edge: liberty.Table(slews, slews, checks[timing_type][edge]) for edge in ("rise", "fall")}
+            tables = {}
+            for edge in ("rise", "fall"):
+                table = checks[timing_type][edge]
+                tables[edge] = liberty.Table(table["index_1"], table["index_2"], table["values"])
             written.constraints.append(liberty.ConstraintGroup(checks["related_pin"], timing_type, tables["rise"],
                                                                tables["fall"]))
     if pin.name == checks["related_pin"]:
-        written.pulse_width = liberty.PulseWidth(slews, checks["min_pulse_width"], checks["output"])
+        width = checks["min_pulse_width"]
+        written.pulse_width = liberty.PulseWidth(width["index_1"], width["values"], checks["output"])
+
+
+def checks_status(checks: dict) -> str | None:
+    """Why the check tables of a fit keep its cell out, or None where they hold between their points."""
+    if "failed" in checks:
+        return f"{CHECKS_FAILED}: {checks['failed']}"
+    if "refinement" not in checks:
+        return CHECKS_NOT_JUDGED
+    rounds = checks["refinement"]
+    if not rounds or rounds[-1]["misses"]:
+        return CHECKS_MISS
+    return None
 
 
 def lib_cell(name: str, cell: dict, view: kit.CellView) -> liberty.LibCell:
@@ -262,8 +280,8 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
             left_out.append(f"{name}/{corner}: kit timing groups not characterised: {', '.join(missing)}")
         elif not cell["passed"]:
             left_out.append(f"{name}/{corner}: held-out worst {cell['heldout_worst']:.2f} of the bound")
-        elif cell.get("constraints"):
-            left_out.append(f"{name}/{corner}: {CHECKS_NOT_JUDGED}")
+        elif cell.get("constraints") and checks_status(cell["constraints"]):
+            left_out.append(f"{name}/{corner}: {checks_status(cell['constraints'])}")
         else:
             cells.append(lib_cell(name, cell, views[name]))
     if not cells:

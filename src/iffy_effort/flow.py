@@ -6,10 +6,11 @@ from __future__ import annotations
 import csv
 import hashlib
 import json
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, chain, coefficients, constraints, extract, fit, kit, logic, measure, spice
+from . import benches, chain, checkgrid, coefficients, constraints, extract, fit, kit, logic, measure, spice
 from .benches import ArcSpec, ChainSpec, Point
 from .predict import EDGES, QUANTITIES
 
@@ -776,31 +777,58 @@ def pin_capacitances(cell: dict, t_ref: float) -> dict[str, dict]:
 # Latch checks
 # ----------------------------------------------------------------------
 
-def constraint_entry(outcome: constraints.Outcome, pins: constraints.LatchPins) -> dict:
-    """Setup and hold tables by enable slew (rows) and data slew (columns), and the pulse width per enable slew."""
-    slews = sorted({point.sleep_slew for point in outcome.points})
-    data_slews = sorted({point.data_slew for point in outcome.points})
-    if slews != data_slews:
-        raise FlowError(f"the check grid has enable slews {slews} and data slews {data_slews}")
-    values: dict[tuple[str, str, float, float], float] = {}
-    for figure in outcome.figures:
-        if figure.bench in ("setup", "hold"):
-            values[(figure.bench, figure.edge, figure.sleep_slew, figure.data_slew)] = figure.value
+def constraint_entry(checks: constraints.Checks, pins: constraints.LatchPins) -> dict:
+    """Setup and hold tables by enable slew (index_1) and data slew (index_2), each on its own refined
+    grid, the pulse width by enable slew, and the midpoints that the refinement judged."""
+    refinement = checks.refinement
     entry = {"related_pin": pins.enable, "constrained_pin": pins.data, "output": pins.output,
-             "slews": slews, "load": constraints.LOAD}
+             "load": constraints.LOAD, "axis_points": checkgrid.AXIS_POINTS}
     for bench, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
         entry[timing_type] = {}
         for edge in EDGES:
-            missing = [(s, d) for s in slews for d in slews if (bench, edge, s, d) not in values]
-            if missing:
-                raise FlowError(f"{bench} {edge} has no figure at enable and data slews {missing[0]}")
-            entry[timing_type][edge] = [[values[(bench, edge, s, d)] for d in slews] for s in slews]
-    missing = [s for s in slews if s not in outcome.pulse]
-    if missing:
-        raise FlowError(f"the pulse width has no figure at enable slew {missing[0]}")
-    entry["min_pulse_width"] = [outcome.pulse[s].value for s in slews]
-    entry["figures"] = [figure.record() for figure in outcome.figures]
+            grid = refinement.grid(bench, edge)
+            entry[timing_type][edge] = {"index_1": list(grid.sleep), "index_2": list(grid.data),
+                                        "values": grid.table()}
+    pulse = refinement.grid("pulse", "high")
+    entry["min_pulse_width"] = {"index_1": list(pulse.sleep), "values": pulse.table()}
+    entry["refinement"] = [
+        {"judged": round_.judged, "midpoints": round_.midpoints,
+         "misses": [{"id": miss.key.id, "check": miss.key.check, "edge": miss.key.edge, "sleep_slew": miss.key.sleep,
+                     "data_slew": miss.key.data, "reading": miss.reading, "figure": miss.figure,
+                     "share": miss.share} for miss in round_.misses]}
+        for round_ in refinement.rounds]
+    if refinement.rounds[-1].misses:
+        raise FlowError("the last round of the check refinement still has misses")
+    entry["figures"] = [figure.record() for figures in checks.figures.values() for figure in figures]
+    entry["step_check"] = checks.step_checks
+    tally = checks.tally
+    entry["tally"] = {"transients": tally.transients, "decks": tally.decks, "rounds": tally.rounds,
+                      "retried": tally.retried}
     return entry
+
+
+def check_axis(name: str, cell: dict) -> tuple[float, float]:
+    """The check grids run from the first knot to the top of the cell's written slew axis."""
+    unwritten = [f"{arc['related']}-{arc['output']}" for arc in cell["arcs"] if arc.get("written") is None]
+    if unwritten:
+        raise FlowError(f"{name}: arc {unwritten[0]} has no written range, so the check grids have no top")
+    return min(arc["knots"][0] for arc in cell["arcs"]), min(arc["written"]["slew_top"] for arc in cell["arcs"])
+
+
+def q_slews(name: str, cell: dict, output: str, load: float):
+    """Expected Q slew of the arc from a pin, for a Q edge and an input slew: its written lumped model."""
+    models = {}
+    for arc in cell["arcs"]:
+        if arc["output"] == output:
+            for edge in EDGES:
+                models[(arc["related"], edge)] = (fit.Model.from_json(arc["edges"][edge]["slew"]["model"]), arc["cin"])
+
+    def expected(pin: str, edge: str, slew: float) -> float:
+        if (pin, edge) not in models:
+            raise FlowError(f"{name}: no arc from {pin} to {output} gives the {edge} slew of {output}")
+        model, cin = models[(pin, edge)]
+        return model(slew, load / cin)
+    return expected
 
 
 def latch_checks(corner: str, setups: dict[str, CellSetup], result: dict, build: Path, jobs: int | None,
@@ -808,12 +836,22 @@ def latch_checks(corner: str, setups: dict[str, CellSetup], result: dict, build:
     for name, setup in setups.items():
         if setup.view.latch is None:
             continue
+        cell = result["cells"][name]
         bench = constraints.prepare(corner, build, kit_name, setup.copy.path, build / "cache", jobs)
         bench.folder = build / "runs" / corner / name / "checks"
-        outcome = constraints.characterise(bench, constraints.grid())
-        entry = constraint_entry(outcome, bench.pins)
+        bench.q_slew = q_slews(name, cell, bench.pins.output, bench.load)
+        try:
+            checks = constraints.refine_checks(bench, *check_axis(name, cell))
+        except constraints.CheckMiss as error:
+            # measured, not tabulated: the writer leaves the cell out with this reason
+            message = str(error).replace(f"{Path(build).resolve()}/", "")
+            print(f"{name} at {corner}: no check tables: {message}", file=sys.stderr)
+            cell["constraints"] = {"related_pin": bench.pins.enable, "constrained_pin": bench.pins.data,
+                                   "output": bench.pins.output, "degrade": bench.degrade, "failed": message}
+            continue
+        entry = constraint_entry(checks, bench.pins)
         entry["degrade"] = bench.degrade
-        result["cells"][name]["constraints"] = entry
+        cell["constraints"] = entry
 
 
 HELDOUT_COLUMNS = ["cell", "arc", "edge", "quantity", "context", "stage", "role", "h", "t_in", "load",
@@ -897,15 +935,29 @@ def summary(result: dict) -> str:
         checks = cell.get("constraints")
         if not checks:
             continue
-        slews = " ".join(f"{s * ps:g}" for s in checks["slews"])
+        if "failed" in checks:
+            lines += ["", f"{name}: no check tables: {checks['failed']}"]
+            continue
+        if "refinement" not in checks:
+            # a committed fit of the fixed grid, which emit-lib leaves out
+            lines += ["", f"{name}: check tables on the fixed grid of an earlier fit, not refined"]
+            continue
         lines += ["", f"{name}: {checks['constrained_pin']} against {checks['related_pin']} falling (ps), rows "
-                      f"{checks['related_pin']} slew and columns {checks['constrained_pin']} slew of {slews} ps, "
+                      f"{checks['related_pin']} slew and columns {checks['constrained_pin']} slew, "
                       f"{checks['load'] * 1e15:g} fF on {checks['output']}"]
         for timing_type in ("setup_falling", "hold_falling"):
             for edge in EDGES:
-                rows = "; ".join(" ".join(f"{v * ps:8.2f}" for v in row) for row in checks[timing_type][edge])
-                lines.append(f"  {timing_type:13s} {edge:4s} {rows}")
-        lines.append(f"  {'min_pulse_width':13s} high " + " ".join(f"{v * ps:8.2f}" for v in checks["min_pulse_width"]))
+                table = checks[timing_type][edge]
+                lines.append(f"  {timing_type} {edge}: rows " + " ".join(f"{v * ps:g}" for v in table["index_1"])
+                             + ", columns " + " ".join(f"{v * ps:g}" for v in table["index_2"]))
+                lines += ["    " + " ".join(f"{v * ps:8.2f}" for v in row) for row in table["values"]]
+        width = checks["min_pulse_width"]
+        lines.append(f"  min_pulse_width high: " + " ".join(f"{v * ps:g}" for v in width["index_1"]))
+        lines.append("    " + " ".join(f"{v * ps:8.2f}" for v in width["values"]))
+        rounds = checks["refinement"]
+        lines.append(f"  refinement: {len(rounds)} rounds, midpoints judged "
+                     + ", ".join(str(round_["judged"]) for round_ in rounds) + "; misses "
+                     + ", ".join(str(len(round_["misses"])) for round_ in rounds))
     lines += ["",
               "g, p: textbook fit, tau (g h + p) + (k + m h) t, on fanouts 1 to 8",
               "g4, p4: tangent of the written model at fanout 4 and t_ref, in units of tau",

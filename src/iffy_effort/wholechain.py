@@ -274,18 +274,30 @@ def from_environment(cell: str, against: str, build: Path, workers: int | None) 
     corner = os.environ["SIGNOFF_CORNER"]
 
     # Both sources share one simulation. sta reads the written Liberty of a
-    # signed corner only, so elsewhere the model is compared alone.
+    # signed corner that holds the cell, so elsewhere the model is compared alone.
+    why_not = None
     if against == "both":
-        sources = ["model", "sta"] if corner in emit.signed_corners() else ["model"]
+        if corner not in emit.signed_corners():
+            why_not = f"corner {corner} is not signed, so sta has no written Liberty to read"
+        elif not written_in(emit.library_path(build, corner), kit.full_name(cell)):
+            why_not = f"the {corner} library leaves {kit.full_name(cell)} out, so sta has no table of it to read"
+        sources = ["model"] if why_not else ["model", "sta"]
     else:
         sources = [against]
     results = bench(cell, corner, sources, build, Path(os.environ["SIGNOFF_HEADER"]),
                     Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / against, workers)
     for line in figure_lines(results, sources):
         print(line)
-    if against == "both" and "sta" not in sources:
-        print(f"# sta: corner {corner} is not signed, so sta has no written Liberty to read")
+    if why_not:
+        print(f"# sta: {why_not}")
     return 0
+
+
+def written_in(path: Path, name: str) -> bool:
+    """Whether a written library holds the cell; a missing library fails."""
+    if not path.is_file():
+        raise WholeChainError(f"{path} is missing; run emit-lib first")
+    return re.search(r'^\s*cell \("' + re.escape(name) + r'"\)', path.read_text(), re.MULTILINE) is not None
 
 
 def figure_lines(results: list[tuple[dict, dict[str, tuple[float, list[str]]]]], sources: list[str]) -> list[str]:
