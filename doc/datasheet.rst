@@ -139,11 +139,11 @@ tt      50, 164, 388, 780, 754  39, 90, 160, 78, 0  20.33, setup D rise, SLEEP_B
 ss      50, 164, 392, 672, 860  38, 85, 150, 25, 0  11.75, hold D rise, SLEEP_B 735.3 ps, D 1.5 ns (round 3)
 ======  ======================  ==================  =========================================================
 
-The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only, because both would pass the 45 minute budget (``signoff/pending``, ``project:gate:checkgate-ss``, ``reports/ci_time.md``). The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
+The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only: the whole CI run with the gate at tt took 54 min 18 s on two cores at commit 0fbadf6, already past the 45 minute budget (``reports/ci_time.md``, ``project:ci:budget`` and ``project:gate:checkgate-ss`` on ``signoff/pending``). The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
 
 At ff the pulse width cannot be found at 1.5 ns of SLEEP_B slew: a high pulse whose threshold crossings meet already stores D, so its bisection has no failing lower end (bracket 0 to 4426.5 ps). The fit records that figure in place of the check tables, and emit-lib leaves the latch out of the ff library with it. A width between threshold crossings has no value below 0, and the kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so the definition of the check for pulses narrower than their own edges is open on ``signoff/pending``.
 
-signoff's arcs check simulates each written check once, and signoff's reference check puts the written checks 52 % (tt) and 54 % (ss) from the kit's at the median (``make medians`` on the tree of the commit that adds this paragraph) and does not judge them, because their definitions vary. The 3 x 3 grid of 5, 40 and 320 ps with the fixed step, which the fit no longer writes, missed the checks measured at its geometric midpoints by up to 3.42 of the bound at tt, 2.32 at ss and 3.60 at ff (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), and cost 656 transients and 204 s of ngspice CPU at tt (``reports/constraint_cost.md``). CI takes the latch from its committed fit, so it runs the benches of the gate only.
+signoff's arcs check simulates each written check once, and signoff's reference check puts the written checks 50 % (tt) and 54 % (ss) from the kit's at the median (``make medians`` on the libraries of ``make main`` of the tree of the commit that adds this paragraph) and does not judge them, because their definitions vary. The 3 x 3 grid of 5, 40 and 320 ps with the fixed step, which the fit no longer writes, missed the checks measured at its geometric midpoints by up to 3.42 of the bound at tt, 2.32 at ss and 3.60 at ff (``reports/constraint_grid.md``, made by ``tools/constraint_grid.py``), and cost 656 transients and 204 s of ngspice CPU at tt (``reports/constraint_cost.md``). CI takes the latch from its committed fit, so it runs the benches of the gate only.
 
 2.5 Four sources of a chain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -352,7 +352,7 @@ band_minmax                  lower and upper edge of the corner-sensitivity band
 merged_loads_multiplier      kit devices of the scaled copy of a merged load group written without m              ``tests/test_loads.py``, inv_1 A-Y at tt, merged against repeated loads
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit e64eb98, restricted to two cores. Its last line was SIGNOFF OPEN, so the library is not signed off: rebuilt 1 of 1, liberty 50 of 52, reference 2 of 2, logic 14 of 14, arcs 180 of 180, spec 29 of 29 and faults 6 of 6 items passed, and the two items that failed, lpflow_inputisolatch_1 present at tt and at ss, stand on ``signoff/pending`` because the latch is left out (section 2.4). The kit median on the extracted netlists (check reference) is 7.04 % over 6600 entries at tt and 9.39 % over 5200 entries at ss, against a bound of 10 %. ``make medians`` in the same run measured 15.42 % at ff over 8208 entries, so that library is written and left out. check faults caught all six faults. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``). ho is the held-out figure of the cell as a share of the bound over the whole written domain, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corners have. Each arc has a chain of its own through its input pin, and the latch's SLEEP_B to Q arc has lumped held-out rows only. The latch has no sta row, because no library holds it. The whole chains run at the effort knots, so cm and sta at tt equal those of the run at 841b93d, before the written domain grew, to the digits shown, while ho grew with the held-out points of the extension (inv_1 at tt from 0.5454 to 0.7013).
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 0fbadf6, restricted to two cores. Its last line was SIGNOFF PASS: rebuilt 1 of 1, liberty 56 of 56, reference 2 of 2, logic 16 of 16, arcs 226 of 226, spec 32 of 32 and faults 6 of 6 items passed, with lpflow_inputisolatch_1 in the tt and ss libraries. ``signoff/pending`` still holds the rows that signoff has no item for (the ff corner and the latch at ff among them), so no release is cut. The kit median on the extracted netlists (check reference) is 6.89 % over 7640 entries at tt and 9.26 % over 6160 entries at ss, against a bound of 10 %, the latch's arcs included; the latch's checks were 50 % (tt) and 54 % (ss) from the kit's at the median, which signoff reports and does not judge. ``make medians`` in the same run measured 15.42 % at ff over 8208 entries, so that library is written and left out. check faults caught all six faults. The between-points gate checked 1412 quarter points of the latch's check tables at tt and none failed. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``). ho is the held-out figure of the cell as a share of the bound over the whole written domain, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corners have. Each arc has a chain of its own through its input pin, and the latch's SLEEP_B to Q arc has lumped held-out rows only. Every figure but the latch's sta row equals that of the run at e64eb98 to the digits shown.
 
 ======================  ============  ======  ======  ======  ======  ======  ======  =======  =======
 cell                    arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt   sta ss
@@ -367,5 +367,5 @@ lpflow_inputiso0n_1     A to X        0.3610  0.2023  0.4556    1.71    1.16    
 lpflow_inputiso0n_1     SLEEP_B to X                            1.49    0.93    2.04     2.34     2.38
 lpflow_isobufsrc_4      A to X        0.6841  0.5207  0.8555    2.00    1.55    2.24     1.47     1.76
 lpflow_isobufsrc_4      SLEEP to X                              1.86    2.61    1.98     3.12     3.47
-lpflow_inputisolatch_1  D to Q        0.2571  0.2196  0.4430    1.94    1.96    1.77        -        -
+lpflow_inputisolatch_1  D to Q        0.2571  0.2196  0.4430    1.94    1.96    1.77     1.39     1.51
 ======================  ============  ======  ======  ======  ======  ======  ======  =======  =======

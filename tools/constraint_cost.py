@@ -321,7 +321,7 @@ def refined_section(entries: list[dict]) -> list[str]:
              "wherever the check at that midpoint or at their arithmetic midpoint misses max(5 %, 2 ps) of the "
              "bilinear reading of the grid, until every midpoint "
              f"holds or an axis would pass {entries[0]['axis_points']} points, which fails. The check transients "
-             "take their step from their own edges (section 4.4 of the design), and a deck that ngspice gives up "
+             "take their step from their own edges (iffy-effort architecture, section 4.4), and a deck that ngspice gives up "
              "runs again with the step halved. The runs below rebuilt the refinement of one corner from an empty "
              "cache on the arcs of a fit, as `iffy-effort fit` does, and timed it.", "",
              "| run | corner | commit | date | machine | cores used | ngspice | command | note |",

@@ -1,8 +1,10 @@
 # CI time on two cores
 
-One whole CI run took 2105 s of wall time (35 min 5 s) on a fresh clone of main at commit e64eb98 with an empty HOME, restricted to two cores (`taskset -c 0,1`) of an 8-core machine. Its last line was SIGNOFF OPEN: the two items that failed, lpflow_inputisolatch_1 present in the tt and in the ss library, stand on `signoff/pending`, because the latch is left out of every library until its check grids are refined. The run held the fit of the whole CI sample (inv_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4) from an empty cache at tt, ss and ff over the written domain out to the kit's max_capacitance and max_transition, with the other four cells of every corner read from their committed fits, emit-lib at all three corners, the test suite (1028 tests), the kit medians of all three corners (`make medians`), `signoff run` whole with its six faults, held-out rows of the eight cells at tt, ss and ff over the whole written domain, chain-model rows of every chain arc at tt, ss and ff (eleven arcs), sta rows of the ten chain arcs of the written tt and ss libraries, and the error histograms (`make histograms`). A full fit of the eight cells (`tools/bench.py run --jobs 5`, run 5 of `reports/bench.md`) ran on five other cores and a run of the latch's check grids on one more during the first 30 minutes of it, so the run shared the machine's memory and caches.
+One whole CI run took 3258 s of wall time (54 min 18 s) on a fresh clone of main at commit 0fbadf6 with an empty HOME, restricted to two cores (`taskset -c 0,1`) of an 8-core machine. Its last line was SIGNOFF PASS, with lpflow_inputisolatch_1 in the tt and ss libraries and the between-points gate of its check tables at tt (1412 quarter points checked, none failed). It is past the 45 minute budget of the design and within the 60 minute limit, so the budget stands on `signoff/pending` (`project:ci:budget`). The run held the fit of the whole CI sample (inv_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4) from an empty cache at tt, ss and ff, with the other four cells of every corner read from their committed fits, emit-lib at all three corners, the test suite (1108 tests), the kit medians of all three corners (`make medians`), `signoff run` whole with its six faults, held-out rows of the eight cells at tt, ss and ff, chain-model rows of every chain arc at tt, ss and ff (eleven arcs), sta rows of the eleven chain arcs of the written tt and ss libraries, the gate, and the error histograms (`make histograms`). A run of the latch's refined check grids at ss (`tools/constraint_cost.py refined`, run R2 of `reports/constraint_cost.md`) ran on four other cores during its first 11 minutes; apart from it only short commands ran on other cores.
 
-The run is inside the 45 minute budget of the design, with about 10 minutes to spare for the between-points gate of the latch. The run at 841b93d below, with the earlier domain, took 2108 s with no other simulation on the machine; a second run in the same way, on a fresh clone of commit 7bd3d09 (which changed only documents and `signoff/pending`), took 2163 s (36 min 3 s): `make main` 745 s, `make test` 338 s, `make medians` 9 s, `signoff run` 1063 s (held-out and whole-chain rows 974 s, faults 88 s) and `make histograms` 8 s, with the same last line.
+The sign-off grew by the gate and the latch's sta rows: its held-out, whole-chain and gate rows took 1393 s against 858 s at e64eb98, and the gate alone took 411 s on two cores under `signoff sim`. The fit of `make main` took 1393 s against 914 s for the same work at e64eb98 (the latch is read from its committed fit in both, and no latch deck ran in this run's build); this run does not explain that difference, which the next run on a quiet machine measures. The gate at ss as well (346 s under `signoff sim`) is left out of CI for the budget (`project:gate:checkgate-ss`).
+
+The run at e64eb98, before the latch returned, took 2105 s (35 min 5 s) with the last line SIGNOFF OPEN (the latch's present items at tt and ss on `signoff/pending`), while a full fit of the eight cells ran on five other cores and a run of the latch's check grids on one more during its first 30 minutes. The run at 841b93d below, with the earlier domain, took 2108 s with no other simulation on the machine; a second run in the same way, on a fresh clone of commit 7bd3d09 (which changed only documents and `signoff/pending`), took 2163 s (36 min 3 s): `make main` 745 s, `make test` 338 s, `make medians` 9 s, `signoff run` 1063 s (held-out and whole-chain rows 974 s, faults 88 s) and `make histograms` 8 s, with the same last line.
 
 Command:
 
@@ -12,19 +14,24 @@ Command:
 
 `.ci/run` prints the seconds since its start at every phase (`ci: PHASE at N s`) from commit 93b28b1 on. The signoff rows give the checks' own times. The run at 8709053, the last with repeated loads, has no phase marks, and it shared the machine with `make bench` on five other cores during most of its course, so its figures are not a clean measure. The run at 4f5f180 is the one that the design review quoted.
 
-| part | this run (e64eb98) | run at 841b93d | run at 8709053 | run at 4f5f180 |
-|---|---|---|---|---|
-| whole run | 2105 s | 2108 s | 3567 s | 3121 s |
-| installation, extraction, fit and emit-lib (`make main`) | 914 s | 729 s | not marked | about 20 min |
-| test suite (`make test`) | 255 s (pytest 249 s, 1028 tests) | 336 s (pytest 328 s, 995 tests) | pytest 318 s (970 tests) | 209 s (835 tests) |
-| kit medians (`make medians`) | 8 s | 13 s | not marked | not marked |
-| `signoff run` whole | 922 s | 1022 s | not marked | not marked |
-| signoff: held-out and whole-chain rows | 858 s (29 rows) | 937 s (29 rows) | 1698 s (29 rows) | 1594 s (30 rows) |
-| signoff: logic and arcs | 155 s and 164 s | 30 s and 32 s | 95 s and 95 s | 76 s and 47 s |
-| signoff: faults | 62 s (six) | 84 s (six) | 99 s (five) | 91 s (five) |
-| error histograms (`make histograms`) | 6 s | 8 s | not marked | not marked |
+| part | this run (0fbadf6) | run at e64eb98 | run at 841b93d | run at 8709053 | run at 4f5f180 |
+|---|---|---|---|---|---|
+| whole run | 3258 s | 2105 s | 2108 s | 3567 s | 3121 s |
+| installation, extraction, fit and emit-lib (`make main`) | 1393 s | 914 s | 729 s | not marked | about 20 min |
+| test suite (`make test`) | 351 s (pytest 344 s, 1108 tests) | 255 s (pytest 249 s, 1028 tests) | 336 s (pytest 328 s, 995 tests) | pytest 318 s (970 tests) | 209 s (835 tests) |
+| kit medians (`make medians`) | 13 s | 8 s | 13 s | not marked | not marked |
+| `signoff run` whole | 1493 s | 922 s | 1022 s | not marked | not marked |
+| signoff: held-out and whole-chain rows | 1393 s (32 rows, the gate among them) | 858 s (29 rows) | 937 s (29 rows) | 1698 s (29 rows) | 1594 s (30 rows) |
+| signoff: logic and arcs | 151 s and 161 s | 155 s and 164 s | 30 s and 32 s | 95 s and 95 s | 76 s and 47 s |
+| signoff: faults | 98 s (six) | 62 s (six) | 84 s (six) | 99 s (five) | 91 s (five) |
+| error histograms (`make histograms`) | 8 s | 6 s | 8 s | not marked | not marked |
 
 signoff runs its checks side by side, so the times of its checks add up to more than the whole of `signoff run`.
+
+## What changed between the runs at e64eb98 and 0fbadf6
+
+- lpflow_inputisolatch_1 is back in the tt and ss libraries with refined check grids (commit 0fbadf6), so signoff's liberty, logic and arcs checks judge it there (liberty 56 items against 52, arcs 226 against 180), its sta whole-chain row runs at tt and ss, and the bench `checkgate_lpflow_inputisolatch_1` judges the quarter points of its written setup, hold and pulse-width tables at tt (2892 transients).
+- The test suite gained the tests of the refinement and the gate (1108 tests against 1028), one quarter point of the gate on ngspice among them.
 
 ## What changed between the runs at 841b93d and e64eb98
 
@@ -39,4 +46,4 @@ signoff runs its checks side by side, so the times of its checks add up to more 
 
 ## Where the time goes
 
-In the run at e64eb98 the fit of `make main` is the largest part (914 s, 43 %), then the sign-off's held-out and whole-chain rows (858 s, 41 %) and the test suite (255 s, 12 %). Within the rows, the held-out chains at fanouts 3, 5, 6 and 7 run every knot and midpoint, because the held-out rule of the design fixes those points. The test suite's `compare` run (sta on every chain of the three written libraries) is shared by every test of a session.
+In the run at 0fbadf6 the fit of `make main` (1393 s, 43 %) and the sign-off's held-out, whole-chain and gate rows (1393 s, 43 %) are the largest parts, then the test suite (351 s, 11 %). In the run at e64eb98 they were 914 s (43 %), 858 s (41 %) and 255 s (12 %). Within the rows, the held-out chains at fanouts 3, 5, 6 and 7 run every knot and midpoint, because the held-out rule of the design fixes those points. The test suite's `compare` run (sta on every chain of the three written libraries) is shared by every test of a session.
