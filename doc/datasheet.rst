@@ -18,7 +18,7 @@ sky130_fd_sc_hd__lpflow_clkbufkapwr_2    tt, ss  A to X                committed
 sky130_fd_sc_hd__lpflow_inputiso1p_1     tt, ss  A to X, SLEEP to X    committed
 sky130_fd_sc_hd__lpflow_inputiso0n_1     tt, ss  A to X, SLEEP_B to X  committed
 sky130_fd_sc_hd__lpflow_isobufsrc_4      tt, ss  A to X, SLEEP to X    CI         rise and fall swap fault
-sky130_fd_sc_hd__lpflow_inputisolatch_1  tt, ss  D to Q, SLEEP_B to Q  committed  the brief's D to Q arc, checks
+sky130_fd_sc_hd__lpflow_inputisolatch_1  tt, ss  D to Q, SLEEP_B to Q  committed  latch: setup, hold, pulse width
 =======================================  ======  ====================  =========  ===============================
 
 The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner and written at tt and ss. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chains of its chain model and of sta. Its setup_falling and hold_falling of D against SLEEP_B and the min_pulse_width of SLEEP_B (section 2.4) are written on grids refined from 5 ps to 1.5 ns, with 2 fF on Q, until the checks between their points hold the bound, and the between-points gate of the sign-off judges their quarter points at tt. At ff the pulse width has no failing lower end at 1.5 ns of SLEEP_B slew, so the latch is left out of the ff library and stands on ``signoff/pending``. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.

@@ -28,10 +28,6 @@ class GateError(Exception):
     pass
 
 
-def library_path(build: Path, corner: str) -> Path:
-    return Path(build) / "lib" / corner / f"iffy_effort_{corner}.lib"
-
-
 def _table(group, where: str, time: float, two_axes: bool) -> tuple[list[float], list[float] | None, list]:
     """index_1, index_2 (two axes only) and values in seconds; one row of values for one axis."""
     try:
@@ -102,7 +98,7 @@ def run(cell: str, corner: str, build: Path, header: Path, netlist: Path, folder
     fitted = data["cells"][name]
     if not fitted.get("constraints"):
         raise GateError(f"{name} has no check tables in its fit at {corner}")
-    grids = written_grids(library_path(build, corner), name, corner, kit_name)
+    grids = written_grids(emit.library_path(Path(build), corner), name, corner, kit_name)
     items = quarter_points(grids)
     if not items:
         raise GateError(f"{name} at {corner}: the written grids have no quarter point")

@@ -814,11 +814,6 @@ def point_of(key: checkgrid.Key) -> Point:
     return Point(key.sleep, key.data, key.edge)
 
 
-def pulse_points(sleep_slew: float) -> list[Point]:
-    # the pulse transient moves D at the smallest grid slew (pulse_transient)
-    return [Point(sleep_slew, min(SLEWS), level) for level in EDGES]
-
-
 FLAT_SLEEP = min(SLEWS)     # SLEEP_B slew of the flat transients of the check grids
 
 
@@ -828,6 +823,7 @@ def flat_points(key: checkgrid.Key) -> list[Point]:
     gave one flat to the femtosecond at every SLEEP_B slew of each D slew (6 to 8 slews from 5 ps to
     1.5 ns). So every SLEEP_B slew takes the flat of the fastest SLEEP_B edge, the shortest transient."""
     if key.check == "pulse":
+        # the pulse transient moves D at the smallest grid slew (pulse_transient)
         return [Point(FLAT_SLEEP, min(SLEWS), level) for level in EDGES]
     point = point_of(key)
     return [Point(FLAT_SLEEP, point.data_slew, point.edge)]
@@ -835,7 +831,7 @@ def flat_points(key: checkgrid.Key) -> list[Point]:
 
 @dataclass
 class Flats:
-    """Flat D to Q delays, simulated once per point."""
+    """Flat D to Q delays, simulated once per D slew and edge (flat_points)."""
     bench: Bench
     tally: Tally
     known: dict[Point, float] = field(default_factory=dict)
@@ -913,9 +909,10 @@ def brackets_of(bench: Bench, items: list[tuple[checkgrid.Key, float]], flats: F
                 label: str) -> dict[checkgrid.Key, Bracket]:
     """Two separations a point (four for a pulse width, both levels): the reading less and plus the bound."""
     flats.need([key for key, _ in items])
+    ends = {key: bracket_ends(key, reading) for key, reading in items}
     made = {}
-    for key, reading in items:
-        lower, upper = bracket_ends(key, reading)
+    for key, _ in items:
+        lower, upper = ends[key]
         for job in key_jobs(bench, key, flats.of(key)):
             for end, value in (("low", lower), ("high", upper)):
                 name = f"{job.id}.{label}.{end}"
@@ -926,9 +923,8 @@ def brackets_of(bench: Bench, items: list[tuple[checkgrid.Key, float]], flats: F
         passes.setdefault((key, end), []).append(job.judge(transient, measured[name]))
     out = {}
     for key, reading in items:
-        lower, upper = bracket_ends(key, reading)
         # every level must pass for a pulse to pass
-        out[key] = Bracket(key, reading, lower, upper, all(passes[(key, "low")]), all(passes[(key, "high")]))
+        out[key] = Bracket(key, reading, *ends[key], all(passes[(key, "low")]), all(passes[(key, "high")]))
     return out
 
 

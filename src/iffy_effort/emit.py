@@ -280,8 +280,8 @@ def emit(build: Path, corner: str, out: Path, command: str, kit_name: str | None
             left_out.append(f"{name}/{corner}: kit timing groups not characterised: {', '.join(missing)}")
         elif not cell["passed"]:
             left_out.append(f"{name}/{corner}: held-out worst {cell['heldout_worst']:.2f} of the bound")
-        elif cell.get("constraints") and checks_status(cell["constraints"]):
-            left_out.append(f"{name}/{corner}: {checks_status(cell['constraints'])}")
+        elif cell.get("constraints") and (why := checks_status(cell["constraints"])):
+            left_out.append(f"{name}/{corner}: {why}")
         else:
             cells.append(lib_cell(name, cell, views[name]))
     if not cells:
