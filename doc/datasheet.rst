@@ -139,7 +139,7 @@ tt      50, 164, 388, 780, 754  39, 90, 160, 78, 0  20.33, setup D rise, SLEEP_B
 ss      50, 164, 392, 672, 860  38, 85, 150, 25, 0  11.75, hold D rise, SLEEP_B 735.3 ps, D 1.5 ns (round 3)
 ======  ======================  ==================  =========================================================
 
-The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only: the whole CI run with the gate at tt took 54 min 18 s and 59 min 50 s on two cores at commits 0fbadf6 and 109b144, already past the 45 minute budget (``reports/ci_time.md``, ``project:ci:budget`` and ``project:gate:checkgate-ss`` on ``signoff/pending``). The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
+The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only: the project's CI of the landing of commit 3b75ddc, with the gate at tt, passed in 2554 s, 146 s inside the 45 minute budget, fewer than the 346 s of the gate at ss (``reports/ci_time.md``, ``project:gate:checkgate-ss`` on ``signoff/pending``); clean-clone runs on two cores of the development machine took 54 min 18 s and 59 min 50 s at commits 0fbadf6 and 109b144. The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
 
 At ff the pulse width cannot be found at 1.5 ns of SLEEP_B slew: a high pulse whose threshold crossings meet already stores D, so its bisection has no failing lower end (bracket 0 to 4426.5 ps). The fit records that figure in place of the check tables, and emit-lib leaves the latch out of the ff library with it. A width between threshold crossings has no value below 0, and the kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so the definition of the check for pulses narrower than their own edges is open on ``signoff/pending``.
 

@@ -375,6 +375,16 @@ def test_aborted_deck_runs_again_with_half_the_step(tmp_path, conventions, view)
     assert re.findall(r"^tran (\S+) ", again.text, re.MULTILINE) == ["2.5e-13"]
 
 
+def test_retried_deck_keeps_a_label_that_holds_dot_h(tmp_path, conventions, view):
+    # a label with ".h" in it must not be cut there when the deck runs again
+    stand_in = StandIn(aborted="Timestep too small", aborts=2)
+    bench = paper_bench(tmp_path, conventions, view, stand_in)
+    transient = constraints.hold_transient(bench, "hold.rise.s40.d5.t0", Point(40 * PS, 5 * PS, "rise"), 0.0, FLAT)
+    constraints.run_round(bench, "sweep.hold", [transient], constraints.Tally())
+    assert [deck.name.split("/")[-1] for deck in stand_in.decks] == \
+        ["sweep.hold.r00.0", "sweep.hold.r00.0.h1", "sweep.hold.r00.0.h2"]
+
+
 # ----------------------------------------------------------------------
 # Step limit from the expected Q edge
 # ----------------------------------------------------------------------

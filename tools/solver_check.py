@@ -437,7 +437,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     command.add_argument("--pairs", type=int, default=3)
     command.add_argument("--records", type=Path, default=ROOT / "reports" / "solver")
-    command.add_argument("--scratch", type=Path, default=Path("/tmp/solver_check"),
+    command.add_argument("--scratch", type=Path, default=ROOT / "build" / "solver_check",
                          help="run folders, one per ngspice process")
     command.add_argument("--report", type=Path, default=ROOT / "reports" / "solver.md")
     command = commands.add_parser("report", help="markdown report from records")

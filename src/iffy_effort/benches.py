@@ -7,6 +7,7 @@ import math
 import os
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from importlib import resources
 from pathlib import Path
 from typing import Callable
@@ -101,7 +102,16 @@ WAVEFORM = "driver_waveform.txt"
 def driver_waveform(text: str | None = None) -> list[tuple[float, float]]:
     """(time, share of the transition) pairs of the committed shape."""
     if text is None:
-        text = resources.files("iffy_effort").joinpath("templates", WAVEFORM).read_text()
+        return list(_committed_waveform())
+    return _read_waveform(text)
+
+
+@lru_cache(maxsize=None)
+def _committed_waveform() -> tuple[tuple[float, float], ...]:
+    return tuple(_read_waveform(resources.files("iffy_effort").joinpath("templates", WAVEFORM).read_text()))
+
+
+def _read_waveform(text: str) -> list[tuple[float, float]]:
     points = []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.split("*")[0].strip()

@@ -447,24 +447,25 @@ def run_round(bench: Bench, label: str, transients: list[Transient], tally: Tall
     gave a transient up runs again with every step halved, at most STEP_RETRIES times."""
     number = tally.rounds
     count = min(DECKS_PER_ROUND, len(transients))
-    waiting = {f"{label}.r{number:02d}.{index}": transients[index::count] for index in range(count)}
+    # deck name -> (name of the deck's first run, its transients)
+    names = [f"{label}.r{number:02d}.{index}" for index in range(count)]
+    waiting = {name: (name, transients[index::count]) for index, name in enumerate(names)}
     measured: dict[str, Measured] = {}
     for halvings in range(STEP_RETRIES + 1):
         decks = [deck(bench, f"{bench.corner}/{name}", bench.folder / name, label, members)
-                 for name, members in waiting.items()]
+                 for name, (_, members) in waiting.items()]
         results = bench.run(decks, bench.cache, bench.jobs)
-        tally.transients += sum(len(members) for members in waiting.values())
+        tally.transients += sum(len(members) for _, members in waiting.values())
         tally.decks += len(decks)
         tally.cached += sum(1 for result in results if result.cached)
         again = {}
-        for (name, members), result in zip(waiting.items(), results):
+        for (base, members), result in zip(waiting.values(), results):
             where = str(result.deck.folder / "deck.sp")
             if result.aborted:
                 if halvings == STEP_RETRIES:
                     raise ConstraintError(f"{where}: ngspice stopped a transient after {STEP_RETRIES} halvings of "
                                           f"its step: {result.aborted}")
-                base = name.split(".h")[0]
-                again[f"{base}.h{halvings + 1}"] = [dataclasses.replace(t, step=t.step / 2) for t in members]
+                again[f"{base}.h{halvings + 1}"] = (base, [dataclasses.replace(t, step=t.step / 2) for t in members])
                 tally.retried += len(members)
                 continue
             for ident in result.deck.measures:

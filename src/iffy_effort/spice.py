@@ -65,33 +65,51 @@ def ngspice_version() -> str:
     raise SpiceError(f"cannot read the version of {NGSPICE}: {out[:200]!r}")
 
 
-def included_files(text: str, folder: Path) -> list[Path]:
-    seen: list[Path] = []
-    pending = [(text, folder)]
+# The include names found in a file, by the SHA-256 of its bytes: a file is
+# read and hashed on every call, and scanned for includes only when its
+# bytes are new to this process.
+_NAMES_BY_DIGEST: dict[str, tuple[str, ...]] = {}
+
+
+def _include_names(text: str) -> tuple[str, ...]:
+    return tuple(match.group(1).strip("\"'") for match in _INCLUDE.finditer(text))
+
+
+def _included(text: str, folder: Path) -> list[tuple[Path, str]]:
+    """Every file that the deck includes, nested ones too, with the SHA-256 of its bytes, by path."""
+    seen: dict[Path, str] = {}
+    pending = [(_include_names(text), folder)]
     while pending:
-        body, base = pending.pop()
-        for match in _INCLUDE.finditer(body):
-            name = os.path.expandvars(match.group(1).strip("\"'"))
-            path = (base / name).resolve()
+        names, base = pending.pop()
+        for name in names:
+            path = (base / os.path.expandvars(name)).resolve()
             if path in seen:
                 continue
             if not path.is_file():
                 raise SpiceError(f"included file {path} is missing")
-            seen.append(path)
-            pending.append((path.read_text(errors="replace"), path.parent))
-    return sorted(seen)
+            data = path.read_bytes()
+            digest = hashlib.sha256(data).hexdigest()
+            seen[path] = digest
+            if digest not in _NAMES_BY_DIGEST:
+                _NAMES_BY_DIGEST[digest] = _include_names(data.decode("utf-8", errors="replace"))
+            pending.append((_NAMES_BY_DIGEST[digest], path.parent))
+    return sorted(seen.items())
+
+
+def included_files(text: str, folder: Path) -> list[Path]:
+    return [path for path, _ in _included(text, folder)]
 
 
 def cache_key(text: str, folder: Path) -> str:
-    # every included file is hashed on every call (3.5 MB of models take about 10 ms)
+    # every included file is read and hashed on every call (3.5 MB of models take about 10 ms)
     init = folder / ".spiceinit"
     if not init.is_file():
         raise SpiceError(f"{init} is missing, so the run's start-up lines are unknown")
     digest = hashlib.sha256()
     digest.update(text.encode())
     digest.update(hashlib.sha256(init.read_bytes()).hexdigest().encode())
-    for path in included_files(text, folder):
-        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
+    for _, file_digest in _included(text, folder):
+        digest.update(file_digest.encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
@@ -103,6 +121,8 @@ def cache_key(text: str, folder: Path) -> str:
 def aborted(log: str) -> str | None:
     """ngspice's own lines where it gave up a transient, or None."""
     # ngspice writes them to stderr, so their place in the log names no point.
+    if not any(mark in log for mark in ABORTED):
+        return None
     lines = [line.strip() for line in log.splitlines() if any(mark in line for mark in ABORTED)]
     if not lines:
         return None

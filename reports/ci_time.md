@@ -1,6 +1,12 @@
 # CI time on two cores
 
-One whole CI run took 3258 s of wall time (54 min 18 s) on a fresh clone of main at commit 0fbadf6 with an empty HOME, restricted to two cores (`taskset -c 0,1`) of an 8-core machine. Its last line was SIGNOFF PASS, with lpflow_inputisolatch_1 in the tt and ss libraries and the between-points gate of its check tables at tt (1412 quarter points checked, none failed). It is past the 45 minute budget of the design and within the 60 minute limit, so the budget stands on `signoff/pending` (`project:ci:budget`). The run held the fit of the whole CI sample (inv_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4) from an empty cache at tt, ss and ff, with the other four cells of every corner read from their committed fits, emit-lib at all three corners, the test suite (1108 tests), the kit medians of all three corners (`make medians`), `signoff run` whole with its six faults, held-out rows of the eight cells at tt, ss and ff, chain-model rows of every chain arc at tt, ss and ff (eleven arcs), sta rows of the eleven chain arcs of the written tt and ss libraries, the gate, and the error histograms (`make histograms`). A run of the latch's refined check grids at ss (`tools/constraint_cost.py refined`, run R2 of `reports/constraint_cost.md`) ran on four other cores during its first 11 minutes; apart from it only short commands ran on other cores.
+## The project's CI
+
+The project's CI ran `.ci/run` on the landing of commit 3b75ddc, the latch back in the tt and ss libraries with the between-points gate at tt, and passed in 2554 s (42 min 34 s), as the issue tracker's record of that landing gives it: within the 45 minute budget of the design, with 146 s to spare. The record gives the whole time only, not its phases, and the machine is of the project's kind, whose settings give 2 cores. The landing before it, of commit 066047b, passed in 1312 s, where a clean-clone run of 8721ef9, which 066047b follows with one report, took 2124 s on two cores of this 8-core development machine; the clean-clone runs at 0fbadf6 and 109b144 below took 3258 s and 3590 s. So runs here take about 1.3 to 1.6 times CI's time, and the runs below, all of this machine, measure the shares of the run and what changed, while the budget is judged by CI's own run. The gate at ss took 346 s on two cores here, more than the 146 s that CI had to spare, so CI runs it at tt only (`project:gate:checkgate-ss` on `signoff/pending`).
+
+## Clean-clone runs on this machine
+
+One whole CI run took 3258 s of wall time (54 min 18 s) on a fresh clone of main at commit 0fbadf6 with an empty HOME, restricted to two cores (`taskset -c 0,1`) of an 8-core machine. Its last line was SIGNOFF PASS, with lpflow_inputisolatch_1 in the tt and ss libraries and the between-points gate of its check tables at tt (1412 quarter points checked, none failed). It is past the 45 minute budget of the design and within the 60 minute limit; CI's own run of 3b75ddc, above, is within the budget. The run held the fit of the whole CI sample (inv_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8 and lpflow_isobufsrc_4) from an empty cache at tt, ss and ff, with the other four cells of every corner read from their committed fits, emit-lib at all three corners, the test suite (1108 tests), the kit medians of all three corners (`make medians`), `signoff run` whole with its six faults, held-out rows of the eight cells at tt, ss and ff, chain-model rows of every chain arc at tt, ss and ff (eleven arcs), sta rows of the eleven chain arcs of the written tt and ss libraries, the gate, and the error histograms (`make histograms`). A run of the latch's refined check grids at ss (`tools/constraint_cost.py refined`, run R2 of `reports/constraint_cost.md`) ran on four other cores during its first 11 minutes; apart from it only short commands ran on other cores.
 
 A second run in the same way on a fresh clone of commit 109b144, which changed only documents, reports and `signoff/pending`, took 3590 s (59 min 50 s) with no other job on the machine beyond two runs of one ngspice deck (about 40 s) on other cores: `make main` 1327 s, `make test` 398 s (pytest 391 s), `make medians` 11 s, `signoff run` 1845 s (held-out, whole-chain and gate rows 1714 s, logic 215 s, arcs 180 s, faults 130 s) and `make histograms` 9 s, with the same last line and every figure of check spec equal to the first run's. That is 10 s inside the 60 minute limit.
 
@@ -49,3 +55,5 @@ signoff runs its checks side by side, so the times of its checks add up to more 
 ## Where the time goes
 
 In the run at 0fbadf6 the fit of `make main` (1393 s, 43 %) and the sign-off's held-out, whole-chain and gate rows (1393 s, 43 %) are the largest parts, then the test suite (351 s, 11 %). In the run at e64eb98 they were 914 s (43 %), 858 s (41 %) and 255 s (12 %). Within the rows, the held-out chains at fanouts 3, 5, 6 and 7 run every knot and midpoint, because the held-out rule of the design fixes those points. The test suite's `compare` run (sta on every chain of the three written libraries) is shared by every test of a session.
+
+`make main` alone on a clean clone of 3b75ddc, on two cores of this machine (`taskset -c 0,1`, `/usr/bin/time -v`), took 1278 s of wall time and 2453 s of user CPU, 195 % of one core. Sampled every 10 s from `/proc/stat`, the two cores were idle for less than 0.3 s of each sample from 60 s to 1250 s; the first minute (installation, extraction and the writing of the probe decks) and the last 30 s (fits and emit-lib) run on fewer than two cores. So the fit leaves no core waiting, and its time is the ngspice work of the sample. The fit run again on its own cache, as the test suite's `fitted` fixture does, took 54 s of one core with 3b75ddc and 41 s with the commit after it (cProfile), which still reads and hashes every included file for each deck's cache key but scans a file for its own includes only when its bytes are new to the process, and parses the committed driver waveform once.
