@@ -138,6 +138,21 @@ def test_missing_include_fails(tmp_path):
         spice.included_files("* deck\n.include \"absent.spice\"\n", tmp_path)
 
 
+def test_edited_include_is_read_again(tmp_path):
+    # the include names of a file are kept by its bytes, so an edit that adds
+    # an include is followed, and one that names a missing file fails
+    (tmp_path / "inner.spice").write_text("* inner\n")
+    outer = tmp_path / "outer.spice"
+    outer.write_text("* outer\n")
+    text = "* deck\n.include \"outer.spice\"\n"
+    assert spice.included_files(text, tmp_path) == [outer]
+    outer.write_text("* outer\n.include \"inner.spice\"\n")
+    assert spice.included_files(text, tmp_path) == [tmp_path / "inner.spice", outer]
+    outer.write_text("* outer\n.include \"gone.spice\"\n")
+    with pytest.raises(SpiceError, match="gone.spice is missing"):
+        spice.included_files(text, tmp_path)
+
+
 # ----------------------------------------------------------------------
 # One ngspice thread per run
 # ----------------------------------------------------------------------
