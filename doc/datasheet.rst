@@ -352,7 +352,7 @@ band_minmax                  lower and upper edge of the corner-sensitivity band
 merged_loads_multiplier      kit devices of the scaled copy of a merged load group written without m              ``tests/test_loads.py``, inv_1 A-Y at tt, merged against repeated loads
 ===========================  ===================================================================================  ===============================================
 
-The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 0fbadf6, restricted to two cores. Its last line was SIGNOFF PASS: rebuilt 1 of 1, liberty 56 of 56, reference 2 of 2, logic 16 of 16, arcs 226 of 226, spec 32 of 32 and faults 6 of 6 items passed, with lpflow_inputisolatch_1 in the tt and ss libraries. ``signoff/pending`` still holds the rows that signoff has no item for (the ff corner and the latch at ff among them), so no release is cut. The kit median on the extracted netlists (check reference) is 6.89 % over 7640 entries at tt and 9.26 % over 6160 entries at ss, against a bound of 10 %, the latch's arcs included; the latch's checks were 50 % (tt) and 54 % (ss) from the kit's at the median, which signoff reports and does not judge. ``make medians`` in the same run measured 15.42 % at ff over 8208 entries, so that library is written and left out. check faults caught all six faults. The between-points gate checked 1412 quarter points of the latch's check tables at tt and none failed. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``). ho is the held-out figure of the cell as a share of the bound over the whole written domain, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corners have. Each arc has a chain of its own through its input pin, and the latch's SLEEP_B to Q arc has lumped held-out rows only. Every figure but the latch's sta row equals that of the run at e64eb98 to the digits shown.
+The sign-off figures come from ``signoff run signoff/iffy_effort.toml`` as ``.ci/run`` ran it on a fresh clone of commit 0fbadf6, restricted to two cores. Its last line was SIGNOFF PASS: rebuilt 1 of 1, liberty 56 of 56, reference 2 of 2, logic 16 of 16, arcs 226 of 226, spec 32 of 32 and faults 6 of 6 items passed, with lpflow_inputisolatch_1 in the tt and ss libraries. ``signoff/pending`` still holds the rows that signoff has no item for (the ff corner and the latch at ff among them), so no release is cut. The kit median on the extracted netlists (check reference) is 6.89 % over 7640 entries at tt and 9.26 % over 6160 entries at ss, against a bound of 10 %, the latch's arcs included; the latch's checks were 50 % (tt) and 54 % (ss) from the kit's at the median, which signoff reports and does not judge. ``make medians`` in the same run measured 15.42 % at ff over 8208 entries, so that library is written and left out. check faults caught all six faults. The between-points gate checked 1412 quarter points of the latch's check tables at tt and none failed. The median on the kit's plain netlists is reported in ``reports/kit_median.md`` for an earlier tree. The held-out and whole-chain rows of check spec are listed below per cell and arc (``build/signoff/iffy_effort/spec/values.csv``). ho is the held-out figure of the cell as a share of the bound over the whole written domain, cm the worst whole-chain error of the chain model against ngspice in %, and sta the same for sta with the written Liberty, which only the signed corners have. Each arc has a chain of its own through its input pin, and the latch's SLEEP_B to Q arc has lumped held-out rows only. Every figure but the latch's sta row equals that of the run at e64eb98 to the digits shown. ``.ci/run`` on a fresh clone of commit 034fac0 ended with the same last line, the same item counts and kit medians, and the same ``values.csv`` byte for byte.
 
 ======================  ============  ======  ======  ======  ======  ======  ======  =======  =======
 cell                    arc            ho tt   ho ss   ho ff   cm tt   cm ss   cm ff   sta tt   sta ss

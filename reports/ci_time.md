@@ -10,6 +10,8 @@ One whole CI run took 3258 s of wall time (54 min 18 s) on a fresh clone of main
 
 A second run in the same way on a fresh clone of commit 109b144, which changed only documents, reports and `signoff/pending`, took 3590 s (59 min 50 s) with no other job on the machine beyond two runs of one ngspice deck (about 40 s) on other cores: `make main` 1327 s, `make test` 398 s (pytest 391 s), `make medians` 11 s, `signoff run` 1845 s (held-out, whole-chain and gate rows 1714 s, logic 215 s, arcs 180 s, faults 130 s) and `make histograms` 9 s, with the same last line and every figure of check spec equal to the first run's. That is 10 s inside the 60 minute limit.
 
+A third run in the same way on a fresh clone of commit 034fac0, which after 3b75ddc adds the changes to the cached fit and the retried deck names of 9b579da, a test, and documents, took 3245 s (54 min 5 s) with no other job on the machine: `make main` 1354 s, `make test` 336 s (pytest 328 s, 1110 tests), `make medians` 8 s, `signoff run` 1540 s (held-out, whole-chain and gate rows 1455 s, logic 134 s, arcs 64 s, faults 84 s; the gate's bench 321 s of wall time) and `make histograms` 7 s. Its last line was SIGNOFF PASS, and `build/signoff/iffy_effort/spec/values.csv`, every figure of check spec, is the same file as that of the run at 0fbadf6 byte for byte.
+
 The sign-off grew by the gate and the latch's sta rows: its held-out, whole-chain and gate rows took 1393 s and 1714 s in the two runs against 858 s at e64eb98, and the gate alone took 411 s on two cores under `signoff sim`. The fit of `make main` took 1393 s and 1327 s against 914 s for the same work at e64eb98 (the latch is read from its committed fit in all three, and no latch deck ran). This machine is slower per simulation than the one of the earlier runs: the tt lumped deck of inv_1 A to Y (842 transients) from the build of the second run took 18.8 s and 19.2 s of ngspice CPU run bare on one core, against 11.9 s for the cheapest 842-transient tt lumped deck of run 5 of `reports/bench.md` (e64eb98), whose record does not name its deck. The gate at ss as well (346 s under `signoff sim`) is left out of CI for the budget (`project:gate:checkgate-ss`).
 
 The run at e64eb98, before the latch returned, took 2105 s (35 min 5 s) with the last line SIGNOFF OPEN (the latch's present items at tt and ss on `signoff/pending`), while a full fit of the eight cells ran on five other cores and a run of the latch's check grids on one more during its first 30 minutes. The run at 841b93d below, with the earlier domain, took 2108 s with no other simulation on the machine; a second run in the same way, on a fresh clone of commit 7bd3d09 (which changed only documents and `signoff/pending`), took 2163 s (36 min 3 s): `make main` 745 s, `make test` 338 s, `make medians` 9 s, `signoff run` 1063 s (held-out and whole-chain rows 974 s, faults 88 s) and `make histograms` 8 s, with the same last line.
@@ -22,17 +24,17 @@ Command:
 
 `.ci/run` prints the seconds since its start at every phase (`ci: PHASE at N s`) from commit 93b28b1 on. The signoff rows give the checks' own times. The run at 8709053, the last with repeated loads, has no phase marks, and it shared the machine with `make bench` on five other cores during most of its course, so its figures are not a clean measure. The run at 4f5f180 is the one that the design review quoted.
 
-| part | first run (0fbadf6) | second run (109b144) | run at e64eb98 | run at 841b93d | run at 8709053 | run at 4f5f180 |
-|---|---|---|---|---|---|---|
-| whole run | 3258 s | 3590 s | 2105 s | 2108 s | 3567 s | 3121 s |
-| installation, extraction, fit and emit-lib (`make main`) | 1393 s | 1327 s | 914 s | 729 s | not marked | about 20 min |
-| test suite (`make test`) | 351 s (pytest 344 s, 1108 tests) | 398 s (pytest 391 s, 1108 tests) | 255 s (pytest 249 s, 1028 tests) | 336 s (pytest 328 s, 995 tests) | pytest 318 s (970 tests) | 209 s (835 tests) |
-| kit medians (`make medians`) | 13 s | 11 s | 8 s | 13 s | not marked | not marked |
-| `signoff run` whole | 1493 s | 1845 s | 922 s | 1022 s | not marked | not marked |
-| signoff: held-out and whole-chain rows | 1393 s (32 rows, the gate among them) | 1714 s (32 rows) | 858 s (29 rows) | 937 s (29 rows) | 1698 s (29 rows) | 1594 s (30 rows) |
-| signoff: logic and arcs | 151 s and 161 s | 215 s and 180 s | 155 s and 164 s | 30 s and 32 s | 95 s and 95 s | 76 s and 47 s |
-| signoff: faults | 98 s (six) | 130 s (six) | 62 s (six) | 84 s (six) | 99 s (five) | 91 s (five) |
-| error histograms (`make histograms`) | 8 s | 9 s | 6 s | 8 s | not marked | not marked |
+| part | third run (034fac0) | first run (0fbadf6) | second run (109b144) | run at e64eb98 | run at 841b93d | run at 8709053 | run at 4f5f180 |
+|---|---|---|---|---|---|---|---|
+| whole run | 3245 s | 3258 s | 3590 s | 2105 s | 2108 s | 3567 s | 3121 s |
+| installation, extraction, fit and emit-lib (`make main`) | 1354 s | 1393 s | 1327 s | 914 s | 729 s | not marked | about 20 min |
+| test suite (`make test`) | 336 s (pytest 328 s, 1110 tests) | 351 s (pytest 344 s, 1108 tests) | 398 s (pytest 391 s, 1108 tests) | 255 s (pytest 249 s, 1028 tests) | 336 s (pytest 328 s, 995 tests) | pytest 318 s (970 tests) | 209 s (835 tests) |
+| kit medians (`make medians`) | 8 s | 13 s | 11 s | 8 s | 13 s | not marked | not marked |
+| `signoff run` whole | 1540 s | 1493 s | 1845 s | 922 s | 1022 s | not marked | not marked |
+| signoff: held-out and whole-chain rows | 1455 s (32 rows, the gate among them) | 1393 s (32 rows, the gate among them) | 1714 s (32 rows) | 858 s (29 rows) | 937 s (29 rows) | 1698 s (29 rows) | 1594 s (30 rows) |
+| signoff: logic and arcs | 134 s and 64 s | 151 s and 161 s | 215 s and 180 s | 155 s and 164 s | 30 s and 32 s | 95 s and 95 s | 76 s and 47 s |
+| signoff: faults | 84 s (six) | 98 s (six) | 130 s (six) | 62 s (six) | 84 s (six) | 99 s (five) | 91 s (five) |
+| error histograms (`make histograms`) | 7 s | 8 s | 9 s | 6 s | 8 s | not marked | not marked |
 
 signoff runs its checks side by side, so the times of its checks add up to more than the whole of `signoff run`.
 
