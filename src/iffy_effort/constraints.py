@@ -447,25 +447,25 @@ def run_round(bench: Bench, label: str, transients: list[Transient], tally: Tall
     gave a transient up runs again with every step halved, at most STEP_RETRIES times."""
     number = tally.rounds
     count = min(DECKS_PER_ROUND, len(transients))
-    # deck name -> (name of the deck's first run, its transients)
-    names = [f"{label}.r{number:02d}.{index}" for index in range(count)]
-    waiting = {name: (name, transients[index::count]) for index, name in enumerate(names)}
+    # each deck keeps the name of its first run, with ".hN" after it once its step is halved N times
+    waiting = {f"{label}.r{number:02d}.{index}": transients[index::count] for index in range(count)}
     measured: dict[str, Measured] = {}
     for halvings in range(STEP_RETRIES + 1):
+        names = [base if halvings == 0 else f"{base}.h{halvings}" for base in waiting]
         decks = [deck(bench, f"{bench.corner}/{name}", bench.folder / name, label, members)
-                 for name, (_, members) in waiting.items()]
+                 for name, members in zip(names, waiting.values())]
         results = bench.run(decks, bench.cache, bench.jobs)
-        tally.transients += sum(len(members) for _, members in waiting.values())
+        tally.transients += sum(len(members) for members in waiting.values())
         tally.decks += len(decks)
         tally.cached += sum(1 for result in results if result.cached)
         again = {}
-        for (base, members), result in zip(waiting.values(), results):
+        for (base, members), result in zip(waiting.items(), results):
             where = str(result.deck.folder / "deck.sp")
             if result.aborted:
                 if halvings == STEP_RETRIES:
                     raise ConstraintError(f"{where}: ngspice stopped a transient after {STEP_RETRIES} halvings of "
                                           f"its step: {result.aborted}")
-                again[f"{base}.h{halvings + 1}"] = (base, [dataclasses.replace(t, step=t.step / 2) for t in members])
+                again[base] = [dataclasses.replace(t, step=t.step / 2) for t in members]
                 tally.retried += len(members)
                 continue
             for ident in result.deck.measures:
