@@ -12,6 +12,8 @@ A second run in the same way on a fresh clone of commit 109b144, which changed o
 
 A third run in the same way on a fresh clone of commit 034fac0, which after 3b75ddc adds the changes to the cached fit and the retried deck names of 9b579da, a test, and documents, took 3245 s (54 min 5 s) with no other job on the machine: `make main` 1354 s, `make test` 336 s (pytest 328 s, 1110 tests), `make medians` 8 s, `signoff run` 1540 s (held-out, whole-chain and gate rows 1455 s, logic 134 s, arcs 64 s, faults 84 s; the gate's bench 321 s of wall time) and `make histograms` 7 s. Its last line was SIGNOFF PASS, and `build/signoff/iffy_effort/spec/values.csv`, every figure of check spec, is the same file as that of the run at 0fbadf6 byte for byte.
 
+A fourth run in the same way on a fresh clone of commit e8898ad, which after 034fac0 changes only how run_round names a deck that runs again (the same names for every label in use) and two documents, took 3598 s (59 min 58 s), 2 s inside the 60 minute limit, with no other job on the machine: `make main` 1349 s, `make test` 388 s (pytest 382 s, 1110 tests), `make medians` 12 s, `signoff run` 1842 s (held-out, whole-chain and gate rows 1749 s, logic 245 s, arcs 298 s, faults 92 s) and `make histograms` 7 s. Its last line was SIGNOFF PASS with the same item counts and kit medians, and its `values.csv` is the same file as at 0fbadf6 byte for byte. The same work thus took from 3245 s to 3598 s on this machine from one run to the next, the sign-off's logic and arcs checks from 64 s to 298 s of it.
+
 The sign-off grew by the gate and the latch's sta rows: its held-out, whole-chain and gate rows took 1393 s and 1714 s in the two runs against 858 s at e64eb98, and the gate alone took 411 s on two cores under `signoff sim`. The fit of `make main` took 1393 s and 1327 s against 914 s for the same work at e64eb98 (the latch is read from its committed fit in all three, and no latch deck ran). This machine is slower per simulation than the one of the earlier runs: the tt lumped deck of inv_1 A to Y (842 transients) from the build of the second run took 18.8 s and 19.2 s of ngspice CPU run bare on one core, against 11.9 s for the cheapest 842-transient tt lumped deck of run 5 of `reports/bench.md` (e64eb98), whose record does not name its deck. The gate at ss as well (346 s under `signoff sim`) is left out of CI for the budget (`project:gate:checkgate-ss`).
 
 The run at e64eb98, before the latch returned, took 2105 s (35 min 5 s) with the last line SIGNOFF OPEN (the latch's present items at tt and ss on `signoff/pending`), while a full fit of the eight cells ran on five other cores and a run of the latch's check grids on one more during its first 30 minutes. The run at 841b93d below, with the earlier domain, took 2108 s with no other simulation on the machine; a second run in the same way, on a fresh clone of commit 7bd3d09 (which changed only documents and `signoff/pending`), took 2163 s (36 min 3 s): `make main` 745 s, `make test` 338 s, `make medians` 9 s, `signoff run` 1063 s (held-out and whole-chain rows 974 s, faults 88 s) and `make histograms` 8 s, with the same last line.
