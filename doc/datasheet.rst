@@ -4,7 +4,7 @@ iffy_effort library datasheet
 1. Library
 ----------
 
-The iffy_effort libraries are NLDM Liberty files made from a fitted model of the project's own ngspice runs on a C-only extraction of the kit's layout of each sky130_fd_sc_hd cell, with the combined sky130 device models. The header of each library is copied by value from the kit Liberty of its corner, and the tables are the fitted lumped-load model sampled on the library's own grid. Every input edge of the characterisation has the driver waveform of section 2.1. capacitance is the charge over swing of the pin, rise_capacitance and fall_capacitance are the delay-equivalent loads of the chain context, and max_transition and max_capacitance are the tops of the slew and load axes of section 2.2. No kit table is copied.
+The iffy_effort libraries are NLDM Liberty files made from a fitted model of the project's own ngspice runs on a C-only extraction of the kit's layout of each sky130_fd_sc_hd cell, with the combined sky130 device models. The header of each library is copied by value from the kit Liberty of its corner, and the tables are the fitted lumped-load model sampled on the library's own grid. Every input edge of the characterisation has the driver waveform of section 2.1. capacitance is the charge over swing of the pin, and rise_capacitance and fall_capacitance are the delay-equivalent loads of the chain context. A driver's slew into a heavy pin is slower than STA computes with the pin's delay-equivalent load, so the tt and ss libraries fail the whole-path bound on a path in which weak drivers feed heavy pins (``signoff/pending``). max_transition and max_capacitance are the tops of the slew and load axes of section 2.2. No kit table is copied.
 
 The release contents are given in the table below. Every other cell and corner of the study stands on ``signoff/pending``.
 
@@ -21,7 +21,7 @@ sky130_fd_sc_hd__lpflow_isobufsrc_4      tt, ss  A to X, SLEEP to X    CI       
 sky130_fd_sc_hd__lpflow_inputisolatch_1  tt, ss  D to Q, SLEEP_B to Q  committed  latch: setup, hold, pulse width
 =======================================  ======  ====================  =========  ===============================
 
-The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner and written at tt and ss. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chains of its chain model and of sta. Its setup_falling and hold_falling of D against SLEEP_B and the min_pulse_width of SLEEP_B (section 2.4) are written on grids refined from 5 ps to 1.5 ns, with 2 fF on Q, until the checks between their points hold the bound, and the between-points gate of the sign-off judges their quarter points at tt. At ff the pulse width has no failing lower end at 1.5 ns of SLEEP_B slew, so the latch is left out of the ff library and stands on ``signoff/pending``. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
+The cells marked CI are listed in ``tests/cases/ci_sample.txt`` and are fitted afresh in every CI run. The committed cells are listed in ``tests/cases/committed.txt`` and are written from the committed fits in ``src/iffy_effort/coefficients/CORNER/``, which ``make coefficients`` regenerates. signoff simulates every cell afresh. sky130_fd_sc_hd__lpflow_inputisolatch_1 is characterised and committed at every corner and written at tt and ss. Its D to Q arc (both load contexts) and its SLEEP_B to Q arc (rising_edge, lumped context only) hold their held-out bound, and the sign-off judges them with its held-out row and the whole chains of its chain model and of sta. Its setup_falling and hold_falling of D against SLEEP_B and the min_pulse_width of SLEEP_B (section 2.4) are written on grids refined from 5 ps to 1.5 ns, with 2 fF on Q, until the checks between their points hold the bound in the ngspice mode of section 2.1, and the between-points gate of the sign-off judges their quarter points at tt. At ff the pulse width has no failing lower end at 1.5 ns of SLEEP_B slew, so the latch is left out of the ff library and stands on ``signoff/pending``. Its pins carry the kit's clock and isolation flags, and SLEEP_B, which has no chain context, has its charge over swing as its rise and fall capacitance.
 
 The tt conventions are read from the header of sky130_fd_sc_hd__tt_025C_1v80 and are listed below.
 
@@ -41,11 +41,11 @@ rails             every pg_pin at its voltage_map value (KAPWR, VPWR, VPB 1.80 V
 2.1 Benches
 ~~~~~~~~~~~
 
-Every bench simulates a C-only extraction of the kit's layout. Magic 8.3 runs headless on the cell's layout in ``libs.ref/sky130_fd_sc_hd/mag`` with the kit's magicrc and the template ``src/iffy_effort/templates/extract.tcl``, which sets ``extract no resistance`` and ``ext2spice cthresh 0``. The threshold must be set because the kit's magicrc leaves it at 2 fF, which drops every wiring capacitor of a small cell. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the magicrc or the Magic version changes (``src/iffy_effort/extract.py``). lpflow_clkinvkapwr_2, for example, extracts with 21 capacitors, 0.816 fF on Y and 0.775 fF on A. signoff simulates its own extraction of the same layout (``parasitics = "c"`` in ``signoff/iffy_effort.toml``).
+Every bench simulates a C-only extraction of the kit's layout. Magic 8.3 runs headless on the cell's layout in ``libs.ref/sky130_fd_sc_hd/mag`` with the kit's magicrc and the template ``src/iffy_effort/templates/extract.tcl``, which sets ``extract no resistance`` and ``ext2spice cthresh 0``. The threshold must be set because the kit's magicrc leaves it at 2 fF, which drops every wiring capacitor of a small cell. The capacitors are sorted by node pair and renumbered, and a cell is extracted again only when the hash of its layout, the template, the magicrc or the Magic version changes (``src/iffy_effort/extract.py``). lpflow_clkinvkapwr_2, for example, extracts with 21 capacitors, 0.816 fF on Y and 0.775 fF on A. signoff simulates its own extraction of the same layout (``parasitics = "c"`` in ``signoff/iffy_effort.toml``). The ``.spiceinit`` of every run folder and signoff's ``[spice] init`` hold only ``set num_threads=1``, so ngspice runs with no compatibility mode, not with the kit's own init (``ngbehavior=hsa`` in ``libs.tech/ngspice/spinit``), which evaluates sky130_fd_pr__pfet_01v8_hvt of 0.55 um and 1 um width differently.
 
 A probe deck per cell measures the input capacitance of every pin as charge over swing and, for every arc, the steady output slew of a 4-stage chain of the cell at fanout 8, each stage loaded by real copies of its own input pin. inv_1 also gets a fanout-4 chain, whose steady slew is the reference slew t_ref. The lumped-load bench then drives the related pin with the driver waveform and loads the output with a capacitor, and measures both output edges in one transient per point. One ngspice process runs every point of an arc, each process in its own folder with ``set num_threads=1``. Each point sets the driver with ``alter @vrel[pwl] = [...]`` and the load with ``alter cload0 = value`` before its ``tran``, so the circuit is set up once per deck and not ``reset``. A pool of decks starts its costliest decks first, by an estimate of their instances times the time points that their step limits allow, so that no worker is left alone with a long deck at the end of the pool.
 
-The driver waveform is the shape of a real gate output. It was measured at the third stage input of a 5-stage fanout-4 chain of inv_1 at tt, normalised to its own 20 % to 80 % time, and rise and fall were averaged (``tools/driver_waveform.py``, which writes ``src/iffy_effort/templates/driver_waveform.txt``). Each imposed edge is that shape scaled so that its time between the slew thresholds is the Liberty slew, and the falling edge is its mirror. A straight ramp of the same slew drives a gate faster than the gate before it does, and with straight ramps the whole-chain rows missed their bound (Design review table, section 4). The same shape is given to the sign-off under ``[models] waveform``. It is used at every corner.
+The driver waveform is the shape of an inv_1 output in a fanout-4 chain. It was measured at the third stage input of a 5-stage fanout-4 chain of inv_1 at tt driven with an 80 ps edge, normalised to its own 20 % to 80 % time, and rise and fall were averaged (``tools/driver_waveform.py``, which writes ``src/iffy_effort/templates/driver_waveform.txt``). Each imposed edge is that shape scaled so that its time between the slew thresholds is the Liberty slew, and the falling edge is its mirror. Near that condition a straight ramp of the same slew drives a gate faster than the gate before it does, and with straight ramps the whole-chain rows missed their bound (Design review table, section 4). A slower edge from a gate driving a large load is nearer a straight ramp, and the tables read its delay high. The same shape is given to the sign-off under ``[models] waveform``. It is used at every corner.
 
 The chain bench is the logical-effort experiment. Python writes a Verilog chain of like cells in which every stage drives fanout copies of the same input pin, one of them the next stage, and the last stage drives fanout terminal copies. sta reads the kit Liberty of the corner, logs report_dcalc of every stage at every imposed slew, and writes each chain with write_path_spice. The decks are then repaired as listed below.
 
@@ -140,6 +140,8 @@ ss      50, 164, 392, 672, 860  38, 85, 150, 25, 0  11.75, hold D rise, SLEEP_B 
 ======  ======================  ==================  =========================================================
 
 The between-points gate (``iffy-effort checkgate``, ``[[bench]]`` ``checkgate_lpflow_inputisolatch_1``) reads the setup, hold and pulse-width tables of the written Liberty and judges every geometric quarter point of every interval, on the lines of the grid and their pairs inside each cell, points that the refinement never simulated, with the same two-transient bracket check on signoff's own extraction and models. It prints the points checked and failed and every failing point with its reading and both verdicts, and its ``[[spec]]`` rows fail on one failed point or on none checked. Run with ``signoff sim`` on two cores, on the libraries of ``make main`` of the same tree, it checked 1412 points at tt with none failing in 411 s, and 1408 points at ss with none failing in 346 s (on a copy of ``signoff/iffy_effort.toml`` whose gate rows list ss). CI runs it at tt only: the project's CI of the landing of commit 3b75ddc, with the gate at tt, passed in 2554 s, 146 s inside the 45 minute budget, fewer than the 346 s of the gate at ss (``reports/ci_time.md``, ``project:gate:checkgate-ss`` on ``signoff/pending``); clean-clone runs on two cores of the development machine took 54 min 18 s and 59 min 50 s at commits 0fbadf6 and 109b144. The refined grid's cost from an empty cache is in ``reports/constraint_cost.md`` section 7.
+
+The check tables were refined and gated in the ngspice mode of section 2.1. Under the kit's init, at the points tried at ss, the hold table of D rising fails the bound at fast edges on the unsafe side, at its grid points as well as between them, and the setup table of D rising at fast edges and the hold table of D falling at a slow SLEEP_B edge fail it on the safe side. At tt the points tried held in both modes.
 
 At ff the pulse width cannot be found at 1.5 ns of SLEEP_B slew: a high pulse whose threshold crossings meet already stores D, so its bisection has no failing lower end (bracket 0 to 4426.5 ps). The fit records that figure in place of the check tables, and emit-lib leaves the latch out of the ff library with it. A width between threshold crossings has no value below 0, and the kit's pulse widths at slow slews equal its ramp's full swing (0.833 and 2.5 ns at 0.5 and 1.5 ns), so the definition of the check for pulses narrower than their own edges is open on ``signoff/pending``.
 
@@ -324,7 +326,7 @@ The written library is judged by ``signoff run signoff/iffy_effort.toml``, which
 check                                    where
 =======================================  =================================================================================================================================================================
 held-out points, fresh ngspice, bound 1  ``[[bench]]`` and ``[[spec]]`` rows ``heldout_CELL`` of the eight cells, lumped and chain context (the latch enable arc lumped only)
-whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty, at tt and ss) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges
+whole chains, fresh ngspice, 10 %        rows ``chain_model_CELL_ARC`` (chain model) and ``chain_sta_CELL_ARC`` (sta with the written Liberty, at tt and ss) of one bench ``chain_CELL``, a chain through every input pin, 5 stages at fanout 4, both input edges, chains of like cells only
 latch checks between points, bound 1     bench ``checkgate_lpflow_inputisolatch_1`` at tt: every quarter point of the written setup, hold and pulse-width grids, two transients each
 kit median, 10 %                         check reference on signoff's own C-only extraction
 committed sample equals the rebuilt lib  ``[[rebuilt]]`` on ``doc/lib/iffy_effort_tt.lib``

@@ -408,7 +408,7 @@ The cases below were found by reading or running the third release on a clean cl
 8. Review of the fourth release
 -------------------------------
 
-The cases below were found by reading or running the fourth release on a clean clone of commit 3e29616. Each was fixed at its cause with a test that fails without the fix, or stands on ``signoff/pending`` with its reason. No bound was eased.
+The cases below were found by reading or running the fourth release on a clean clone of commit 3e29616, and U7 on later trees. Each was fixed at its cause with a test that fails without the fix, or stands on ``signoff/pending`` with its reason, except U7, which changed documents alone. No bound was eased.
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +442,7 @@ The cases below were found by reading or running the fourth release on a clean c
      - ``.ci/run`` with only PATH, HOME, PDK_ROOT and TMPDIR set hung in the three Yosys mapping tests until their 300 s limit. Yosys 0.69 waits on yosys-abc after its YOSYS_ABC_DONE line when ABC's readline redraws a command line scrolled sideways, which it does with TERM unset or dumb once the echo of ``source $TMPDIR/yosys-abc-XXXXXX/abc.script`` passes 80 columns: a TMPDIR of 25 characters passed, 45 and 81 hung, and TERM=xterm passed at any length.
      - ``mapping.run`` gives Yosys TERM=dumb and COLUMNS=4096, so the run does not depend on the caller's terminal or on the length of its folder. The cause is in Yosys and ABC, and ``project:tool:yosys-abc-terminal`` on ``signoff/pending`` says what was seen.
      - ``tests/test_yosys_mapping.py::test_run_without_a_terminal`` (``mapping.run`` in a process whose environment holds only PATH, HOME, PDK_ROOT and TMPDIR, in a folder deep enough to pass 80 columns; without the fix it stops at its 60 s limit).
+   * - U7
+     - The documents claimed the driver waveform for any edge, listed mixed-cell paths only as not built though the tt and ss libraries miss them, and named no ngspice mode for latch checks.
+     - Documents corrected; ``project:gate:mixed-cell-chains`` stays open.
+     - No test.

@@ -92,10 +92,11 @@ def ramp_scale(conventions: Conventions, edge: str) -> float:
 # ----------------------------------------------------------------------
 # Driver waveform
 # ----------------------------------------------------------------------
-# Every imposed input edge has the shape of a real gate output, scaled so
-# that its time between the slew thresholds is the Liberty slew, because a
-# straight ramp of the same slew drives a gate faster than the gate before
-# it does. The shape is the same for both edges, as signoff takes it.
+# Every imposed input edge has the shape of an inv_1 output in a fanout-4
+# chain, scaled so that its time between the slew thresholds is the Liberty
+# slew, because near that condition a straight ramp of the same slew drives
+# a gate faster than the gate before it does. The shape is the same for
+# both edges, as signoff takes it.
 WAVEFORM = "driver_waveform.txt"
 
 

@@ -2,7 +2,7 @@
 
 iffy-effort fits logical-effort parameters to the sky130_fd_sc_hd lpflow cells and reports where that model, the kit's shipped Liberty tables and transistor-level ngspice runs disagree. Every number it writes comes from its own ngspice runs with the combined sky130 device models, on netlists that it extracts itself with Magic from the kit's layout of each cell, capacitance only. The kit's plain SPICE netlists carry no junction or wiring capacitance, so a parasitic delay fitted on them describes a cell that does not exist. The kit's Liberty files are read for their headers and cell metadata only, and no table is copied from them.
 
-The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of a real gate output (the driver waveform), because a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). Each check grid is refined from the ends of the written slew axis until the check at the geometric and at the arithmetic midpoint of every interval lies within max(5 %, 2 ps) of the table's reading, and a between-points gate of the sign-off judges the geometric quarter points of the written tables afresh, points that the refinement never simulated (`iffy-effort checkgate`, at tt). The latch is written at tt and ss. At ff a SLEEP_B pulse with 1.5 ns edges whose threshold crossings meet already stores D, so its pulse width has no failing lower end, and the latch is left out of the ff library (`signoff/pending`). Every arc is written over the kit's own domain: its slew axis runs to the max_transition of the related pin and its load axis to the max_capacitance of the output, both read from the corner's kit Liberty, and the held-out points of the fit and of the sign-off reach the tops of both (`reports/domain.md`). The textbook fit and tau stay on fanouts 1 to 8 and the slews of the earlier axis. The tt and ss libraries are signed. At ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of that library against the kit's tables misses the 10 % bound (the figure of the last run stands on `signoff/pending`), so it is written and left out of the signed configuration, and CI measures its median in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). `reports/sources.md` lines up every chain stage of the fit from ngspice, the chain model, report_dcalc and the kit's and written tables, and splits report_dcalc's error into the slew that sta propagates, the kit's pin capacitance and the kit's table, and `reports/findings.md` ranks every disagreement of five kinds with its cause and an action. Everything else of the design stands on `signoff/pending` with its reason.
+The release characterises eight cells, the seven combinational ones (inv_1, the reference for tau, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkbufkapwr_2, lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_4) and the latch lpflow_inputisolatch_1, at tt, ss (ss_100C_1v60) and ff (ff_n40C_1v95), each corner with its own tau from inv_1, in two load contexts, a capacitor on the output (lumped) and chains of like cells built through OpenSTA's write_path_spice (chain), and writes a Liberty library that OpenSTA and Yosys read. Every imposed input edge has the shape of an inv_1 output in a fanout-4 chain (the driver waveform), because near that condition a straight ramp of the same slew drives a gate faster than the gate before it does, and each edge runs in a transient of its own that starts from the operating point before it, because lpflow_isobufsrc_4 SLEEP to X rises 4.5 ps later after 100 ns of rest than after 0.1 ns (`tests/test_benches.py`). lpflow_inputisolatch_1 has its D to Q arc in both contexts, its SLEEP_B to Q arc in the lumped context (a chain through SLEEP_B moves Q one way only), and setup, hold and SLEEP_B pulse width found by bisection on benches of their own (`reports/constraint_cost.md`). Each check grid is refined from the ends of the written slew axis until the check at the geometric and at the arithmetic midpoint of every interval lies within max(5 %, 2 ps) of the table's reading, and a between-points gate of the sign-off judges the geometric quarter points of the written tables afresh, points that the refinement never simulated (`iffy-effort checkgate`, at tt). The latch is written at tt and ss. At ff a SLEEP_B pulse with 1.5 ns edges whose threshold crossings meet already stores D, so its pulse width has no failing lower end, and the latch is left out of the ff library (`signoff/pending`). Every arc is written over the kit's own domain: its slew axis runs to the max_transition of the related pin and its load axis to the max_capacitance of the output, both read from the corner's kit Liberty, and the held-out points of the fit and of the sign-off reach the tops of both (`reports/domain.md`). The textbook fit and tau stay on fanouts 1 to 8 and the slews of the earlier axis. The tt and ss libraries are signed. At ff every cell has a fit (in CI the sample afresh and the others from committed fits) whose held-out rows and whole chains the sign-off simulates afresh, but the median error of that library against the kit's tables misses the 10 % bound (the figure of the last run stands on `signoff/pending`), so it is written and left out of the signed configuration, and CI measures its median in every run. `reports/kit_corners.md` measures, arc by arc, how far the legacy device models of the kit explain that spread. `reports/corner_sensitivity.md` answers the lead paper's claim of cell-specific corner sensitivity with the ss/tt and ff/tt ratios of tau·g and tau·p of every arc (`iffy-effort compare`, `iffy-effort findings`). `reports/sources.md` lines up every chain stage of the fit from ngspice, the chain model, report_dcalc and the kit's and written tables, and splits report_dcalc's error into the slew that sta propagates, the kit's pin capacitance and the kit's table, and `reports/findings.md` ranks every disagreement of five kinds with its cause and an action. Everything else of the design stands on `signoff/pending` with its reason.
 
 ## 1. Setting up a machine
 
